@@ -25,6 +25,8 @@ class Template:
     tie_cont_size: int
     tie_cont_pitch: int
     tie_cont_x0: int
+    track_pitch_y: int   # Metal1 (horizontal) tracks of the technology LEF
+    track_pitch_x: int   # Metal2 (vertical) tracks
     pin_layer: tuple
     label_layer: tuple
     boundary_layer: tuple

@@ -6,6 +6,7 @@ Each value is the one most kit cells share; the count of cells that agree is rec
 import argparse
 import json
 import math
+import re
 import sys
 from collections import Counter
 from functools import reduce
@@ -59,6 +60,16 @@ def _measure_cell(layout, cell):
     }
 
 
+def lef_pitch(layer_name: str) -> int:
+    """A routing layer's track pitch in nm from the kit's technology LEF."""
+    text = kit.tech_lef().read_text()
+    m = re.search(rf"LAYER\s+{layer_name}\b(.*?)END\s+{layer_name}\b", text, re.S)
+    pitch = m and re.search(r"PITCH\s+([\d.]+)", m.group(1))
+    if not pitch:
+        raise ValueError(f"no PITCH for {layer_name} in {kit.tech_lef()}")
+    return int(round(float(pitch.group(1)) * 1000))
+
+
 def measure_kit() -> dict:
     layout = db.Layout()
     layout.read(str(kit.stdcell_gds()))
@@ -93,6 +104,8 @@ def measure_kit() -> dict:
         "tie_cont_size": common("tie_cont_size"),
         "tie_cont_pitch": pitches.most_common(1)[0][0],
         "tie_cont_x0": x0.most_common(1)[0][0],  # centre of the first tie contact
+        "track_pitch_y": lef_pitch("Metal1"),
+        "track_pitch_x": lef_pitch("Metal2"),
         "pin_layer": list(kit.layer("Metal1.pin")),
         "label_layer": list(kit.layer("Metal1.text")),
         "boundary_layer": list(kit.layer("prBoundary.boundary")),
