@@ -1,0 +1,148 @@
+"""The ngspice runner, the characteriser's benches and the kit-built TH22 beside ours.
+
+Runs ngspice on 2 processes at most (about 40 s in all)."""
+import json
+import re
+from pathlib import Path
+
+import pytest
+
+from zith import catalogue, kit
+from zith.char import benches, characterise, kit_th22, ngspice
+
+CASES = Path(__file__).parent / "cases" / "char"
+CELL = "zith_th22_1"
+TT = "tt_1p20V_27C"
+MID = [(3, 3)]
+
+
+def _inverter_deck(extra_meas: str = "") -> str:
+    corner = ngspice.corner(TT)
+    return (ngspice.header("inverter", corner)
+            + f"vdd vdd 0 {corner['voltage']}\nva a 0 pwl(0 0 1n 0 1.05n {corner['voltage']})\n"
+            + "xp y a vdd vdd sg13_lv_pmos w=1.12u l=0.13u ng=1\n"
+            + "xn y a 0 0 sg13_lv_nmos w=0.74u l=0.13u ng=1\ncl y 0 5f\n"
+            + ".control\ntran 1p 3n\n"
+            + "meas tran zm_fall trig v(a) val=0.6 rise=1 targ v(y) val=0.6 fall=1\n"
+            + extra_meas + ".endc\n")
+
+
+# ------------------------------------------------------------------ runner
+
+def test_runner_writes_one_thread_spiceinit_with_absolute_osdi_paths():
+    folder = ngspice.run_folder("test", "runner_ok")
+    values = ngspice.run(_inverter_deck(), folder, expect=["zm_fall"])
+    init = (folder / ".spiceinit").read_text()
+    assert "set num_threads=1" in init
+    paths = re.findall(r"osdi '([^']+)'", init)
+    assert len(paths) == 4 and all(Path(p).is_absolute() and Path(p).exists() for p in paths)
+    assert str(kit.osdi_dir()) in paths[0]
+    assert 1e-12 < values["zm_fall"] < 100e-12
+
+
+def test_runner_raises_with_log_tail_when_a_measure_fails():
+    bad = "meas tran zm_never trig v(a) val=0.6 rise=3 targ v(y) val=0.6 fall=1\n"
+    with pytest.raises(ngspice.NgspiceError) as err:
+        ngspice.run(_inverter_deck(bad), ngspice.run_folder("test", "runner_failed_meas"))
+    assert "zm_never" in str(err.value) and "log tail" in str(err.value)
+
+
+def test_runner_raises_when_an_expected_measure_is_missing():
+    with pytest.raises(ngspice.NgspiceError, match="missing"):
+        ngspice.run(_inverter_deck(), ngspice.run_folder("test", "runner_missing"),
+                    expect=["zm_fall", "zm_rise"])
+
+
+def test_runner_raises_on_unknown_device_model():
+    deck = _inverter_deck().replace("sg13_lv_nmos", "sg13_lv_nmosx")
+    with pytest.raises(ngspice.NgspiceError, match="rc=1"):
+        ngspice.run(deck, ngspice.run_folder("test", "runner_bad_model"))
+
+
+def test_cdl_to_spice_turns_kit_m_lines_into_x_lines():
+    text = ngspice.cdl_to_spice(CASES / "kit_style.cdl")
+    lines = text.splitlines()
+    assert "XMN0 Y A VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1" in lines
+    assert "XMP0 Y A VDD VDD sg13_lv_pmos m=1 w=1.12u l=130.00n ng=1" in lines
+    assert "C0 Y VSS 1.5f" in lines
+    assert "X0 Y A VDD VSS pair" in lines
+    assert not any(l.startswith(("M", "*", "+")) for l in lines)
+    assert ngspice.subckt_ports(text, "pair") == ["Y", "A", "VDD", "VSS"]
+
+
+def test_cdl_to_spice_refuses_an_m_line_of_a_model_not_in_the_kit(tmp_path):
+    path = tmp_path / "other_model.cdl"
+    path.write_text(".SUBCKT x Y A VSS\nMN0 Y A VSS VSS nch w=1u l=0.13u\n.ENDS\n")
+    with pytest.raises(ValueError, match="nch"):
+        ngspice.cdl_to_spice(path)
+
+
+def test_instance_line_follows_the_subckt_port_order_and_refuses_a_missing_port():
+    text = ".subckt c VSS Y A B VDD\n.ends\n"
+    line = ngspice.instance_line("d", "c", text, {"Y": "y", "A": "a", "B": "b", "VDD": "v", "VSS": "0"})
+    assert line.split() == ["Xd", "0", "y", "a", "b", "v", "c"]
+    with pytest.raises(ngspice.NgspiceError, match="VDD"):
+        ngspice.instance_line("d", "c", text, {"Y": "y", "A": "a", "B": "b", "VSS": "0"})
+
+
+# ------------------------------------------------------------------ benches
+
+def test_leakage_bench_passes_every_stable_state():
+    assert sorted(benches.stable_states()) == sorted(
+        [(0, 0, 0), (1, 1, 1), (0, 1, 0), (1, 0, 0), (0, 1, 1), (1, 0, 1)])
+
+
+def test_conventions_come_from_the_kit_liberty():
+    conv = characterise.conventions(TT)
+    assert conv["units"]["time"] == "1ns" and conv["units"]["leakage_power"] == "1pW"
+    assert len(conv["slews"]) == 7 and len(conv["loads"]) == 7
+    assert conv["thresholds"]["slew_lower_threshold_pct_rise"] == 20
+    assert conv["time_scale"] == 1e-9 and conv["energy_scale"] == 1e-12
+
+
+def _hold1_cut_cdl(folder: Path) -> Path:
+    """Our CDL without the NMOS gated by Y on node Z: nothing keeps Z low (Y high) once one input
+    is back at NULL."""
+    lines = catalogue.cdl(CELL).read_text().splitlines()
+    keep = [l for l in lines if not (l.startswith("MN") and l.split()[1:3] == ["Z", "Y"])]
+    assert len(keep) == len(lines) - 1, "expected exactly one hold1 NMOS gated by Y on Z"
+    path = folder / f"{CELL}.hold1_cut.cdl"
+    path.write_text("\n".join(keep) + "\n")
+    return path
+
+
+def test_characteriser_refuses_a_cell_that_loses_its_held_data():
+    folder = ngspice.run_folder("test", "hold1_cut")
+    with pytest.raises(characterise.CharError, match="Y="):
+        characterise.characterise(_hold1_cut_cdl(folder), TT, worker="test/hold1_cut", points=MID)
+
+
+def test_characteriser_refuses_a_kit_th22_without_feedback(tmp_path):
+    """The kit-built TH22 with the o21ai's B1 tied to VSS instead of Y is an AND: Y = A*B."""
+    text = kit_th22.netlist_text()
+    cut = re.sub(r"^(Xu_hold \S+ \S+ \S+) Y ", r"\1 VSS ", text, flags=re.M)
+    assert cut != text
+    path = tmp_path / "kit_th22.no_feedback.sp"
+    path.write_text(cut)
+    with pytest.raises(characterise.CharError):
+        characterise.characterise(path, TT, cell=kit_th22.NAME, worker="test/kit_no_feedback",
+                                  points=MID)
+
+
+# ------------------------------------------------------------------ ours beside the kit-built TH22
+
+@pytest.fixture(scope="module")
+def kit_compare():
+    return kit_th22.compare(worker="test/kit_th22")
+
+
+def test_kit_built_th22_is_a_c_element_and_report_is_written(kit_compare):
+    # the benches raise CharError unless Y holds both values and follows when A and B agree
+    report = json.loads(kit_th22.REPORT.read_text())
+    for corner in ("tt_1p20V_27C", "ss_1p08V_125C"):
+        both = report["corners"][corner]
+        for cell in (CELL, kit_th22.NAME):
+            assert len(both[cell]["leakage"]) == 6
+            mid = both[cell]["arcs"]["A->Y"]["slew 0.3294 ns, load 0.0648 pF"]
+            assert 0.05 < mid["cell_rise"] < 2 and 0.05 < mid["cell_fall"] < 2
+            assert 0.001 < both[cell]["pin_capacitance"]["A"]["capacitance"] < 0.02

@@ -1,0 +1,1 @@
+"""Characterisation: the ngspice runner, benches, tables."""

@@ -1,0 +1,192 @@
+"""Parasitic extraction of a cell's layout with klayout-pex (kpex, 2.5D engine).
+
+    netlist = extract("zith_th22_1")          # build/pex/zith_th22_1/zith_th22_1.pex.spice
+
+Why kpex and not Magic: kpex extracts devices with KLayout's SG13G2 LVS deck, the same device
+recognition as the kit's sign-off LVS, and its 2.5D engine gives both coupling capacitance and wire
+resistance; Magic 8.3.629 counts sidewall capacitance 1.3-1.5x higher (KIT_NOTES §3) and writes its
+devices in a form netgen and our CDL do not share.
+
+kpex exits 0 even when its own LVS fails, so the result is judged here: a netlist must exist for the
+right cell, carry as many devices of each model as the hand CDL, and offer the CDL's ports. The
+sign-off gate on connectivity stays the kit's LVS of the same GDS (zith.signoff.lvs).
+
+kpex is installed in its own Python 3.12 venv (it needs 3.12):
+    /root/.pyenv/versions/3.12.1/bin/python -m venv .venv-kpex
+    .venv-kpex/bin/pip install -r requirements-kpex.txt
+ZITH_KPEX may name another kpex executable.
+"""
+import json
+import os
+import re
+import shutil
+import subprocess
+from collections import Counter
+from pathlib import Path
+
+from zith import catalogue
+from zith.char.ngspice import cdl_to_spice, subckt_ports
+from zith.signoff import kit_env
+
+KPEX_VENV = catalogue.ROOT / ".venv-kpex"
+# RC: the 2.5D engine adds the wire and contact resistances (tens of ohms in a cell) to the
+# coupling capacitances; they cost a few nodes in simulation and leave nothing out.
+MODE = "RC"
+NETLIST_SUFFIX = ".pex.spice"
+KPEX_LVS_MATCH = "Congratulations! Netlists match."
+
+
+class PexError(RuntimeError):
+    """kpex gave no usable netlist for the cell (missing, wrong cell, devices or ports off)."""
+
+
+def kpex_exe() -> Path:
+    exe = Path(os.environ.get("ZITH_KPEX", KPEX_VENV / "bin" / "kpex"))
+    if not exe.exists():
+        raise PexError(f"no kpex at {exe}: install it with "
+                       f"'python3.12 -m venv .venv-kpex && .venv-kpex/bin/pip install -r "
+                       f"requirements-kpex.txt' (or set ZITH_KPEX)")
+    return exe
+
+
+def kpex_version() -> str:
+    out = subprocess.run([str(kpex_exe()), "--version"], capture_output=True, text=True)
+    return out.stdout.strip() or "kpex (version unknown)"
+
+
+def one_core() -> str:
+    """The lowest core this process may run on: kpex starts KLayout with 22 threads, pinned here."""
+    return str(min(os.sched_getaffinity(0)))
+
+
+def kpex_command(name: str, gds: Path, schematic: Path, out_dir: Path, mode: str) -> list:
+    return ["taskset", "-c", one_core(), str(kpex_exe()), "extract",
+            "--pdk", "ihp_sg13g2", "--gds", str(gds), "--cell", name,
+            "--schematic", str(schematic), "--2.5D", "--mode", mode,
+            "--threads", "1", "--cache-lvs", "False", "--out-dir", str(out_dir)]
+
+
+def run_kpex(name: str, gds: Path, schematic: Path, run_dir: Path, mode: str) -> Path:
+    """Run kpex into run_dir/kpex (emptied first); return the folder kpex wrote the cell into."""
+    out_dir = run_dir.resolve() / "kpex"
+    if out_dir.exists():
+        shutil.rmtree(out_dir)
+    out_dir.mkdir(parents=True)
+    with open(run_dir / "kpex.log", "w") as log:
+        done = subprocess.run(kpex_command(name, Path(gds).resolve(), Path(schematic).resolve(),
+                                           out_dir, mode),
+                              stdout=log, stderr=subprocess.STDOUT, env=kit_env(), check=False,
+                              cwd=run_dir)
+    # exit 0 proves nothing (kpex exits 0 when its LVS fails), but a non-zero exit is a failure,
+    # e.g. the RC netlist check (a device terminal off its net's resistor network)
+    if done.returncode != 0:
+        raise PexError(f"kpex exited {done.returncode} on {name}; see {run_dir / 'kpex.log'}")
+    cell_dirs = sorted(p.parent for p in out_dir.glob(f"*/{name}_k25d_pex_netlist.spice"))
+    if len(cell_dirs) != 1:
+        raise PexError(f"kpex wrote {len(cell_dirs)} netlists for {name} under {out_dir} "
+                       f"(expected 1); see {run_dir / 'kpex.log'}")
+    return cell_dirs[0]
+
+
+def devices(spice_text: str) -> list:
+    """[(instance, [d, g, s, b], model)] of the MOS devices in ngspice text from cdl_to_spice."""
+    found = []
+    for line in spice_text.splitlines():
+        fields = line.split()
+        if len(fields) >= 6 and fields[0][0] in "Xx" and fields[5].startswith("sg13_"):
+            found.append((fields[0], fields[1:5], fields[5]))
+    return found
+
+
+def subckt_body(spice_text: str, name: str) -> str:
+    """The lines of subcircuit `name` (from its .subckt line to its .ends) in ngspice text."""
+    m = re.search(rf"^\.subckt\s+{re.escape(name)}\b.*?^\.ends\b[^\n]*", spice_text,
+                  re.I | re.M | re.S)
+    if not m:
+        raise PexError(f"no subcircuit {name} in the netlist")
+    return m.group(0)
+
+
+def device_models(path: Path, name: str) -> Counter:
+    """Count of MOS devices per model in subcircuit `name` of a CDL or SPICE file."""
+    return Counter(model for _, _, model in devices(subckt_body(cdl_to_spice(path), name)))
+
+
+def net_of(node: str) -> str:
+    """The net a kpex node belongs to: 'Y.P0.GatPoly' and 'Y.$1.Metal1' are on net 'Y'."""
+    return node.lstrip("\\").split(".")[0]
+
+
+def net_capacitance(path: Path) -> dict:
+    """Total extracted capacitance per net in fF: every capacitor with one end on the net and the
+    other on another net (capacitance between two nodes of one net charges nothing)."""
+    totals = Counter()
+    for line in cdl_to_spice(path).splitlines():
+        fields = line.split()
+        if not fields or fields[0][0] not in "Cc":
+            continue
+        a, b = net_of(fields[1]), net_of(fields[2])
+        if a == b:
+            continue
+        farads = spice_number(fields[3])
+        totals[a] += farads * 1e15
+        totals[b] += farads * 1e15
+    return {net: round(c, 4) for net, c in sorted(totals.items())}
+
+
+_SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+
+
+def spice_number(text: str) -> float:
+    m = re.fullmatch(r"([-+0-9.eE]+)(meg|[fpnumkg])?\w*", text.strip().lower())
+    if not m:
+        raise ValueError(f"not a SPICE number: {text!r}")
+    return float(m.group(1)) * _SCALE.get(m.group(2) or "", 1.0)
+
+
+def with_port_order(spice_text: str, name: str, ports: list) -> str:
+    """The text with the .SUBCKT line of `name` rewritten to list `ports` in that order."""
+    found = subckt_ports(spice_text, name)
+    if sorted(p.upper() for p in found) != sorted(p.upper() for p in ports):
+        raise PexError(f"extracted ports {found} of {name} are not the schematic's {ports}")
+    pattern = re.compile(rf"^\.subckt\s+{re.escape(name)}\b.*$", re.I | re.M)
+    return pattern.sub(f".SUBCKT {name} " + " ".join(ports), spice_text, count=1)
+
+
+def check_devices(extracted: Path, schematic: Path, name: str) -> None:
+    got, want = device_models(extracted, name), device_models(schematic, name)
+    if got != want:
+        raise PexError(f"kpex netlist of {name} has devices {dict(got)}, the schematic "
+                       f"{dict(want)}: {extracted}")
+
+
+def kpex_lvs_matched(cell_dir: Path, name: str) -> bool:
+    log = cell_dir / f"{name}_lvs.log"
+    return log.exists() and KPEX_LVS_MATCH in log.read_text(errors="replace")
+
+
+def extract(name: str, run_dir: Path = None, gds: Path = None, schematic: Path = None,
+            mode: str = MODE) -> Path:
+    """Extract cell `name` of `gds` (default: the catalogue's build/gds/<name>.gds) against
+    `schematic` (default: its hand CDL). Writes run_dir/<name>.pex.spice with `.SUBCKT <name>` in
+    the schematic's pin order, and run_dir/<name>.caps.json (total fF per net); returns the netlist.
+    """
+    gds = Path(gds or catalogue.gds(name))
+    schematic = Path(schematic or catalogue.cdl(name))
+    if not gds.exists():
+        raise PexError(f"no layout of {name} at {gds}: write it first "
+                       f"(zith.pcell.generate.write_gds)")
+    run_dir = Path(run_dir or catalogue.BUILD / "pex" / name)
+    run_dir.mkdir(parents=True, exist_ok=True)
+    cell_dir = run_kpex(name, gds, schematic, run_dir, mode)
+    raw = cell_dir / f"{name}_k25d_pex_netlist.spice"
+    text = raw.read_text()
+    ports = subckt_ports(cdl_to_spice(schematic), name)  # raises if the schematic lacks the cell
+    check_devices(raw, schematic, name)
+    out = run_dir / f"{name}{NETLIST_SUFFIX}"
+    out.write_text(f"* {name}: extracted by {kpex_version()} (2.5D, mode {mode}) from {gds.name}; "
+                   f"kpex's own LVS {'matched' if kpex_lvs_matched(cell_dir, name) else 'DID NOT match'}\n"
+                   + with_port_order(text, name, ports))
+    caps = {"cell": name, "unit": "fF", "mode": mode, "total_per_net": net_capacitance(out)}
+    (run_dir / f"{name}.caps.json").write_text(json.dumps(caps, indent=1) + "\n")
+    return out

@@ -1,0 +1,1 @@
+"""Views written from the cell data and our characterisation: Liberty (liberty.py), LEF, Verilog, datasheet."""

@@ -1,0 +1,472 @@
+"""Liberty: a small reader (ours and the kit's files) and the writer of our library.
+
+`read_liberty(path)` returns plain data:
+    {"name", "units": {"time", "capacitance", "leakage_power", "current", "voltage", "resistance"},
+     "thresholds": {"input_threshold_pct_rise", ..., "slew_upper_threshold_pct_fall"},
+     "nom": {"process", "temperature", "voltage"}, "operating_conditions": {name: {...}},
+     "default_max_transition", "templates": {name: {"variable_1", "index_1", ...}},
+     "cells": {cell: {"area", "cell_footprint", "cell_leakage_power", "leakage": [{"when", "value"}],
+                      "statetable": {"inputs", "state", "table"} | None,
+                      "pins": {pin: {"direction", "capacitance", "rise_capacitance", ...,
+                                     "timing": [{"related_pin", "timing_sense", "timing_type",
+                                                 "tables": {"cell_rise": {"index_1", "index_2",
+                                                                          "values"}, ...}}],
+                                     "internal_power": [{"related_pin", "when", "tables"}]}}}}}
+Numbers are floats, tables are lists of rows; units are as the file states them.
+"""
+import re
+from functools import lru_cache
+from pathlib import Path
+
+# ------------------------------------------------------------------ parsing
+
+_TOKEN = re.compile(r'''
+    (?P<comment>/\*.*?\*/|//[^\n]*)
+  | (?P<string>"(?:[^"\\]|\\.)*")
+  | (?P<cont>\\\s*\n)
+  | (?P<punct>[(){}:;,])
+  | (?P<word>[^\s(){}:;,"]+)
+  | (?P<space>\s+)
+''', re.S | re.X)
+
+
+class LibertyError(ValueError):
+    """The text is not Liberty this reader understands."""
+
+
+class Group:
+    """One Liberty group: `kind (args) { attributes; groups }`."""
+
+    def __init__(self, kind: str, args: list):
+        self.kind, self.args = kind, args
+        self.attrs = {}          # simple attributes: name -> value text
+        self.complex = {}        # complex attributes: name -> list of arg lists (they may repeat)
+        self.groups = []
+
+    def find(self, kind: str) -> list:
+        return [g for g in self.groups if g.kind == kind]
+
+    def first(self, kind: str):
+        found = self.find(kind)
+        return found[0] if found else None
+
+
+def _tokens(text: str) -> list:
+    out = []
+    for m in _TOKEN.finditer(text):
+        kind = m.lastgroup
+        if kind in ("comment", "space", "cont"):
+            continue
+        value = m.group()
+        if kind == "string":
+            value = ("str", value[1:-1].replace("\\\n", ""))
+        else:
+            value = ("sym" if kind == "punct" else "word", value)
+        out.append(value)
+    return out
+
+
+def _unquote_value(tokens: list) -> str:
+    return " ".join(v for _, v in tokens)
+
+
+def parse(text: str) -> Group:
+    """The top group (the library) of a Liberty text."""
+    toks = _tokens(text)
+    root = Group("<root>", [])
+    stack = [root]
+    i = 0
+    while i < len(toks):
+        kind, value = toks[i]
+        if kind == "sym" and value == "}":
+            if len(stack) == 1:
+                raise LibertyError("unbalanced '}'")
+            stack.pop()
+            i += 1
+            if i < len(toks) and toks[i] == ("sym", ";"):
+                i += 1
+            continue
+        if kind == "sym" and value == ";":
+            i += 1
+            continue
+        name = value
+        if i + 1 >= len(toks):
+            raise LibertyError(f"text ends after {name!r}")
+        nxt = toks[i + 1]
+        if nxt == ("sym", ":"):
+            j = i + 2
+            parts = []
+            while j < len(toks) and toks[j] not in (("sym", ";"), ("sym", "}")):
+                parts.append(toks[j])
+                j += 1
+            stack[-1].attrs[name] = _unquote_value(parts)
+            i = j + 1 if j < len(toks) and toks[j] == ("sym", ";") else j
+        elif nxt == ("sym", "("):
+            j = i + 2
+            args, depth = [], 1
+            while j < len(toks):
+                if toks[j] == ("sym", "("):
+                    depth += 1
+                elif toks[j] == ("sym", ")"):
+                    depth -= 1
+                    if depth == 0:
+                        break
+                if toks[j] != ("sym", ","):
+                    args.append(toks[j][1])
+                j += 1
+            j += 1
+            if j < len(toks) and toks[j] == ("sym", "{"):
+                group = Group(name, args)
+                stack[-1].groups.append(group)
+                stack.append(group)
+                i = j + 1
+            else:
+                stack[-1].complex.setdefault(name, []).append(args)
+                i = j + 1 if j < len(toks) and toks[j] == ("sym", ";") else j
+        else:
+            raise LibertyError(f"unexpected {nxt[1]!r} after {name!r}")
+    if len(stack) != 1:
+        raise LibertyError(f"{len(stack) - 1} group(s) not closed")
+    libs = root.find("library")
+    if len(libs) != 1:
+        raise LibertyError(f"expected one library group, found {len(libs)}")
+    return libs[0]
+
+
+# ------------------------------------------------------------------ reading
+
+def _num(text):
+    return None if text is None else float(text)
+
+
+def _numbers(text: str) -> list:
+    return [float(v) for v in re.split(r"[\s,]+", text.strip()) if v]
+
+
+def _table(group: Group) -> dict:
+    table = {}
+    for key in ("index_1", "index_2"):
+        if key in group.complex:
+            table[key] = _numbers(group.complex[key][0][0])
+    rows = [_numbers(r) for r in group.complex.get("values", [[]])[0]]
+    table["values"] = rows
+    table["template"] = group.args[0] if group.args else None
+    return table
+
+
+_TABLE_KINDS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition",
+                "rise_power", "fall_power", "rise_constraint", "fall_constraint")
+
+
+def _tables(group: Group) -> dict:
+    return {g.kind: _table(g) for g in group.groups if g.kind in _TABLE_KINDS}
+
+
+def _pin(group: Group) -> dict:
+    pin = {k: v for k, v in group.attrs.items()}
+    for key in ("capacitance", "rise_capacitance", "fall_capacitance", "max_capacitance",
+                "min_capacitance", "max_transition"):
+        if key in pin:
+            pin[key] = float(pin[key])
+    for key in ("rise_capacitance_range", "fall_capacitance_range"):
+        if key in group.complex:
+            pin[key] = tuple(float(v) for v in group.complex[key][0])
+    pin["timing"] = [dict(g.attrs, tables=_tables(g)) for g in group.find("timing")]
+    pin["internal_power"] = [dict(g.attrs, tables=_tables(g)) for g in group.find("internal_power")]
+    return pin
+
+
+def _cell(group: Group) -> dict:
+    cell = {k: v for k, v in group.attrs.items()}
+    for key in ("area", "cell_leakage_power"):
+        if key in cell:
+            cell[key] = float(cell[key])
+    cell["leakage"] = [{"when": g.attrs.get("when"), "value": float(g.attrs["value"])}
+                       for g in group.find("leakage_power")]
+    st = group.first("statetable")
+    cell["statetable"] = None if st is None else {
+        "inputs": st.args[0].split(), "state": st.args[1].split(), "table": st.attrs.get("table", "")}
+    cell["pins"] = {g.args[0]: _pin(g) for g in group.find("pin")}
+    cell["pg_pins"] = {g.args[0]: dict(g.attrs) for g in group.find("pg_pin")}
+    return cell
+
+
+def _capacitance_unit(lib: Group) -> str:
+    args = lib.complex.get("capacitive_load_unit", [[None, None]])[0]
+    return f"{args[0]}{args[1]}" if args[0] is not None else None
+
+
+THRESHOLDS = tuple(f"{kind}_threshold_pct_{edge}"
+                   for kind in ("input", "output", "slew_lower", "slew_upper")
+                   for edge in ("rise", "fall"))
+
+
+def library_data(lib: Group) -> dict:
+    a = lib.attrs
+    return {
+        "name": lib.args[0] if lib.args else None,
+        "units": {"time": a.get("time_unit"), "capacitance": _capacitance_unit(lib),
+                  "leakage_power": a.get("leakage_power_unit"), "current": a.get("current_unit"),
+                  "voltage": a.get("voltage_unit"), "resistance": a.get("pulling_resistance_unit")},
+        "thresholds": {k: _num(a.get(k)) for k in THRESHOLDS},
+        "slew_derate_from_library": _num(a.get("slew_derate_from_library")),
+        "nom": {k: _num(a.get(f"nom_{k}")) for k in ("process", "temperature", "voltage")},
+        "operating_conditions": {g.args[0]: {k: float(v) for k, v in g.attrs.items()}
+                                 for g in lib.find("operating_conditions")},
+        "default_max_transition": _num(a.get("default_max_transition")),
+        "default_operating_conditions": a.get("default_operating_conditions"),
+        "templates": {g.args[0]: dict(g.attrs, **{k: _numbers(v[0][0]) for k, v in g.complex.items()
+                                                   if k.startswith("index_")})
+                      for g in lib.groups if g.kind in ("lu_table_template", "power_lut_template")},
+        "voltage_map": {args[0]: float(args[1]) for args in lib.complex.get("voltage_map", [])},
+        "cells": {g.args[0]: _cell(g) for g in lib.find("cell")},
+    }
+
+
+@lru_cache(maxsize=8)
+def _read_cached(path: str, mtime: float) -> dict:
+    return library_data(parse(Path(path).read_text()))
+
+
+def read_liberty(path) -> dict:
+    """The library at `path` as plain data (see the module text)."""
+    path = Path(path)
+    return _read_cached(str(path.resolve()), path.stat().st_mtime)
+
+
+# ------------------------------------------------------------------ writing
+
+def _fmt(value: float) -> str:
+    return f"{value:.6g}"
+
+
+def _row(values) -> str:
+    return ", ".join(_fmt(v) for v in values)
+
+
+class _Writer:
+    def __init__(self):
+        self.lines, self.depth = [], 0
+
+    def line(self, text: str):
+        self.lines.append("  " * self.depth + text)
+
+    def attr(self, name: str, value, quote=False):
+        text = f'"{value}"' if quote else (_fmt(value) if isinstance(value, float) else value)
+        self.line(f"{name} : {text};")
+
+    def open(self, head: str):
+        self.line(head + " {")
+        self.depth += 1
+
+    def close(self):
+        self.depth -= 1
+        self.line("}")
+
+    def table(self, kind: str, template: str, index_1, values, index_2=None):
+        self.open(f"{kind} ({template})")
+        self.line(f'index_1 ("{_row(index_1)}");')
+        if index_2 is not None:
+            self.line(f'index_2 ("{_row(index_2)}");')
+        rows = values if index_2 is not None else [values]
+        self.line("values ( \\")
+        for k, row in enumerate(rows):
+            end = ", \\" if k < len(rows) - 1 else " \\"
+            self.line(f'  "{_row(row)}"{end}')
+        self.line(");")
+        self.close()
+
+
+DELAY_TEMPLATE, POWER_TEMPLATE, PASSIVE_TEMPLATE = "zith_delay_7x7", "zith_power_7x7", "zith_passive_7"
+
+
+def _header(w: _Writer, lib: dict):
+    conv, corner = lib["conventions"], lib["corner"]
+    units = conv["units"]
+    w.attr("comment", f"Zith cells, characterised with ngspice on {lib['netlist_kind']} netlists",
+           quote=True)
+    w.attr("delay_model", "table_lookup")
+    w.attr("time_unit", units["time"], quote=True)
+    w.attr("voltage_unit", units["voltage"], quote=True)
+    w.attr("current_unit", units["current"], quote=True)
+    w.attr("leakage_power_unit", units["leakage_power"], quote=True)
+    w.attr("pulling_resistance_unit", units["resistance"], quote=True)
+    value, unit = re.fullmatch(r"([0-9.]+)\s*(\w+)", units["capacitance"]).groups()
+    w.line(f"capacitive_load_unit ({value}, {unit.lower()});")
+    for key in THRESHOLDS:
+        w.attr(key, float(conv["thresholds"][key]))
+    w.attr("slew_derate_from_library", float(conv["slew_derate_from_library"]))
+    w.attr("default_max_transition", float(conv["default_max_transition"]))
+    w.attr("default_input_pin_cap", float(lib["default_input_pin_cap"]))
+    w.attr("default_output_pin_cap", 0.0)
+    w.attr("default_inout_pin_cap", float(lib["default_input_pin_cap"]))
+    w.attr("default_cell_leakage_power", 0.0)
+    w.attr("default_leakage_power_density", 0.0)
+    w.attr("default_fanout_load", 1.0)
+    w.attr("in_place_swap_mode", "match_footprint")
+    w.attr("nom_process", 1.0)
+    w.attr("nom_temperature", float(corner["temperature"]))
+    w.attr("nom_voltage", float(corner["voltage"]))
+    w.line(f"voltage_map (VDD, {_fmt(float(corner['voltage']))});")
+    w.line("voltage_map (VSS, 0);")
+    w.open(f"operating_conditions ({lib['name']})")
+    w.attr("process", 1.0)
+    w.attr("temperature", float(corner["temperature"]))
+    w.attr("voltage", float(corner["voltage"]))
+    w.close()
+    w.attr("default_operating_conditions", lib["name"])
+    for name, kind, variables, n in (
+            (DELAY_TEMPLATE, "lu_table_template",
+             ("input_net_transition", "total_output_net_capacitance"), 2),
+            (POWER_TEMPLATE, "power_lut_template",
+             ("input_transition_time", "total_output_net_capacitance"), 2),
+            (PASSIVE_TEMPLATE, "power_lut_template", ("input_transition_time",), 1)):
+        w.open(f"{kind} ({name})")
+        for k, var in enumerate(variables, 1):
+            w.attr(f"variable_{k}", var)
+        w.line(f'index_1 ("{_row(lib["slews"])}");')
+        if n == 2:
+            w.line(f'index_2 ("{_row(lib["loads"])}");')
+        w.close()
+
+
+def _statetable(w: _Writer, table: dict):
+    rows = [" ".join(r[:len(table["inputs"])]) + " : " + r[len(table["inputs"])] + " : " + r[-1]
+            for r in table["rows"]]
+    w.open(f'statetable ("{" ".join(table["inputs"])}", "{table["state"]}")')
+    w.line('table : "' + ", \\\n".join(rows) + '";')
+    w.close()
+
+
+def _cell_group(w: _Writer, lib: dict, cell: dict):
+    w.open(f"cell ({cell['name']})")
+    w.attr("area", float(cell["area"]))
+    w.attr("cell_footprint", cell["footprint"], quote=True)
+    w.attr("cell_leakage_power", float(cell["cell_leakage_power"]))
+    for state in cell["leakage"]:
+        w.open("leakage_power ()")
+        w.attr("value", float(state["value"]))
+        w.attr("when", state["when"], quote=True)
+        w.close()
+    for pg, kind in (("VDD", "primary_power"), ("VSS", "primary_ground")):
+        w.open(f"pg_pin ({pg})")
+        w.attr("voltage_name", pg)
+        w.attr("pg_type", kind)
+        w.close()
+    _statetable(w, cell["statetable"])
+    state = cell["statetable"]["state"]
+    w.open(f"pin ({state})")
+    w.attr("direction", "internal")
+    w.attr("internal_node", state, quote=True)
+    w.close()
+    for out in cell["outputs"]:
+        w.open(f"pin ({out})")
+        w.attr("direction", "output")
+        w.attr("related_power_pin", "VDD", quote=True)
+        w.attr("related_ground_pin", "VSS", quote=True)
+        w.attr("state_function", state, quote=True)
+        w.attr("min_capacitance", float(lib["loads"][0]))
+        w.attr("max_capacitance", float(cell["max_capacitance"]))
+        for arc in cell["arcs"]:
+            w.open("timing ()")
+            w.attr("related_pin", arc["related_pin"], quote=True)
+            w.attr("timing_sense", arc["timing_sense"])
+            w.attr("timing_type", "combinational")
+            for kind in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
+                w.table(kind, DELAY_TEMPLATE, lib["slews"], arc[kind], lib["loads"])
+            w.close()
+        for arc in cell["arcs"]:
+            w.open("internal_power ()")
+            w.attr("related_pin", arc["related_pin"], quote=True)
+            w.attr("related_pg_pin", "VDD", quote=True)
+            for kind in ("rise_power", "fall_power"):
+                w.table(kind, POWER_TEMPLATE, lib["slews"], arc[kind], lib["loads"])
+            w.close()
+        w.close()
+    for pin in cell["inputs"]:
+        caps = cell["pin_caps"][pin]
+        w.open(f"pin ({pin})")
+        w.attr("direction", "input")
+        w.attr("related_power_pin", "VDD", quote=True)
+        w.attr("related_ground_pin", "VSS", quote=True)
+        w.attr("max_transition", float(lib["conventions"]["default_max_transition"]))
+        w.attr("capacitance", float(caps["capacitance"]))
+        w.attr("rise_capacitance", float(caps["rise"]))
+        w.line(f"rise_capacitance_range ({_fmt(caps['rise_range'][0])}, {_fmt(caps['rise_range'][1])});")
+        w.attr("fall_capacitance", float(caps["fall"]))
+        w.line(f"fall_capacitance_range ({_fmt(caps['fall_range'][0])}, {_fmt(caps['fall_range'][1])});")
+        hidden = cell["hidden_power"][pin]
+        w.open("internal_power ()")
+        w.attr("related_pg_pin", "VDD", quote=True)
+        for kind in ("rise_power", "fall_power"):
+            w.table(kind, PASSIVE_TEMPLATE, lib["slews"], hidden[kind])
+        w.close()
+        w.close()
+    w.close()
+
+
+def liberty_text(lib: dict) -> str:
+    """Liberty text of a library description:
+    {"name", "corner": {temperature, voltage, ...}, "conventions": kit units/thresholds,
+     "netlist_kind", "slews", "loads", "default_input_pin_cap", "cells": [cell, ...]}
+    with cell = {"name", "area", "footprint", "outputs", "inputs", "statetable", "max_capacitance",
+    "cell_leakage_power", "leakage", "arcs", "pin_caps", "hidden_power"} as zith.char.characterise
+    makes it."""
+    w = _Writer()
+    w.open(f"library ({lib['name']})")
+    _header(w, lib)
+    for cell in lib["cells"]:
+        _cell_group(w, lib, cell)
+    w.close()
+    return "\n".join(w.lines) + "\n"
+
+
+def write_liberty(path, lib: dict) -> Path:
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(liberty_text(lib))
+    return path
+
+
+# ------------------------------------------------------------------ tool checks
+
+def _run_tool(args: list, folder: Path, log_name: str) -> str:
+    import subprocess
+    folder.mkdir(parents=True, exist_ok=True)
+    proc = subprocess.run(args, cwd=folder, capture_output=True, text=True)
+    text = proc.stdout + proc.stderr
+    (folder / log_name).write_text(f"$ {' '.join(map(str, args))}\nrc={proc.returncode}\n{text}")
+    return text if proc.returncode == 0 else text + f"\nError: exit code {proc.returncode}"
+
+
+def sta_findings(path, folder) -> list:
+    """OpenSTA's warnings and errors on reading the library, and every cell of the file whose
+    report does not come back with its timing arcs. Empty means clean."""
+    path, folder = Path(path).resolve(), Path(folder).resolve()
+    lib = read_liberty(path)
+    lines = [f"read_liberty {path}"] + [f"report_lib_cell {lib['name']}/{c}" for c in lib["cells"]]
+    (folder / "sta").mkdir(parents=True, exist_ok=True)
+    script = folder / "sta" / f"{path.stem}.tcl"
+    script.write_text("\n".join(lines + ["exit"]) + "\n")
+    text = _run_tool(["sta", "-no_init", "-no_splash", "-exit", str(script)], folder / "sta",
+                     f"{path.stem}.log")
+    found = [l.strip() for l in text.splitlines() if re.match(r"\s*(Warning|Error)", l)]
+    for name, cell in lib["cells"].items():
+        if f"Cell {name}" not in text:
+            found.append(f"sta reported no cell {name}")
+        for pin, data in cell["pins"].items():
+            for arc in data["timing"]:
+                if f"{arc.get('related_pin')} -> {pin}" not in text:
+                    found.append(f"sta shows no arc {arc.get('related_pin')} -> {pin} of {name}")
+    return found
+
+
+def yosys_findings(path, folder) -> list:
+    """Yosys `read_liberty -lib` errors and warnings; it must import every cell of the file."""
+    path, folder = Path(path).resolve(), Path(folder).resolve()
+    text = _run_tool(["yosys", "-p", f"read_liberty -lib {path}"], folder / "yosys", f"{path.stem}.log")
+    found = [l.strip() for l in text.splitlines() if re.match(r"\s*(ERROR|Warning|Error)", l)]
+    expected = len(read_liberty(path)["cells"]) if not found else None
+    if expected is not None and f"Imported {expected} cell types" not in text:
+        found.append(f"yosys did not say it imported {expected} cell types")
+    return found
