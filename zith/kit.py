@@ -117,3 +117,16 @@ def version() -> str:
     if not m:
         raise NoKit("nokit: no 'Revision :' line in the kit's stdcell ReleaseNotes.txt")
     return m.group(1)
+
+
+def in_kit(relative: str) -> Path:
+    """A kit file named by its path under the kit root, as spec files record them."""
+    return _require(root() / relative)
+
+
+def orfs_platform(*parts: str) -> Path:
+    """A file of ORFS's ihp-sg13g2 platform (the flow's copy of kit views), under $FLOW_HOME."""
+    flow_home = os.environ.get("FLOW_HOME")
+    if not flow_home:
+        raise NoKit("nokit: FLOW_HOME is not set (ORFS's flow folder holding platforms/ihp-sg13g2)")
+    return _require(Path(flow_home) / "platforms" / KIT_NAME / Path(*parts))
