@@ -1,0 +1,94 @@
+# Zith front door.
+#   make          install what is missing into .venv, then build the GDS and the views at the default
+#                 corners (spec/corners.json "default": tt 1.20 V 27 C, ss 1.08 V 125 C) into build/
+#   make test     the tests, stage by stage in pipeline order (.ci/stages); stops at the first failing stage
+#   make regen    the only target that rewrites committed references (views/, cells/<cell>/datasheet.md)
+# Everything generated goes under build/; the kit is found through PDK_ROOT (checked first: `nokit`).
+
+SHELL := /bin/bash
+.SHELLFLAGS := -euo pipefail -c
+.DEFAULT_GOAL := all
+
+VENV   ?= .venv
+PY     := $(VENV)/bin/python
+BUILD  := build
+VIEWS  := $(BUILD)/views
+# ngspice processes at once in characterisation (a count, not a time)
+JOBS   ?= 2
+export PDK := ihp-sg13g2
+
+CELLS          = $(notdir $(patsubst %/,%,$(dir $(wildcard cells/*/cell.json))))
+CORNERS        = $(shell $(PY) -m zith.spec default-corners)
+SWEEP_CORNERS  = $(shell $(PY) -m zith.spec sweep-corners)
+
+.PHONY: all setup kitcheck gds views lef liberty verilog sweep test regen block clean
+
+all: gds views
+
+# ---- environment -------------------------------------------------------------------------------
+# .venv holds what the project imports (requirements.txt); klayout-pex needs Python 3.12 and gets a venv
+# of its own (requirements-kpex.txt), run as a tool by zith.signoff.pex.
+KPEX_VENV   ?= .venv-kpex
+KPEX_PYTHON ?= python3.12
+PIP_QUIET   := --quiet --disable-pip-version-check
+
+setup: $(VENV)/.installed $(KPEX_VENV)/.installed
+
+$(VENV)/.installed: requirements.txt
+	test -x $(PY) || python3 -m venv $(VENV)
+	$(PY) -m pip install $(PIP_QUIET) -r requirements.txt
+	touch $@
+
+$(KPEX_VENV)/.installed: requirements-kpex.txt
+	test -x $(KPEX_VENV)/bin/python || $(KPEX_PYTHON) -m venv $(KPEX_VENV)
+	$(KPEX_VENV)/bin/python -m pip install $(PIP_QUIET) -r requirements-kpex.txt
+	touch $@
+
+kitcheck: setup
+	$(PY) -c 'import zith.kit as k; k.root(); print("kit", k.root(), k.version())'
+
+# ---- layout ------------------------------------------------------------------------------------
+gds: kitcheck
+	for cell in $(CELLS); do $(PY) -m zith.pcell.generate $$cell; done
+
+# ---- views (into build/views; `make regen` copies them over the committed views/) ---------------
+views: lef liberty verilog
+
+lef: gds
+	$(PY) -m zith.views.lef --out $(VIEWS)/zith.lef
+
+liberty: gds
+	for corner in $(CORNERS); do \
+	  $(PY) -m zith.char.characterise --corner $$corner --processes $(JOBS) --worker views \
+	    --out $(VIEWS)/zith_$$corner.lib; \
+	done
+
+verilog: liberty
+	$(PY) -m zith.views.verilog $(VIEWS)/zith.v $(VIEWS)/zith_$(firstword $(CORNERS)).lib
+
+# ---- all five processes at -40/27/125/150 C (build/sweep; never committed) ---------------------
+sweep: gds
+	for corner in $(SWEEP_CORNERS); do \
+	  $(PY) -m zith.char.characterise --corner $$corner --processes $(JOBS) --worker sweep \
+	    --out $(BUILD)/sweep/zith_$$corner.lib; \
+	done
+
+# ---- the routed block (ORFS, design block/spine), signed off with the kit's DRC and LVS ---------
+BLOCK_CORES ?= 2
+block: gds
+	$(PY) -m zith.block $(BUILD)/block/make --cores $(BLOCK_CORES)
+
+# ---- tests -------------------------------------------------------------------------------------
+test: kitcheck
+	PY=$(PY) .ci/stages
+
+# ---- committed references ----------------------------------------------------------------------
+regen: views
+	mkdir -p views
+	cp $(VIEWS)/zith.lef views/zith.lef
+	for corner in $(CORNERS); do cp $(VIEWS)/zith_$$corner.lib views/zith_$$corner.lib; done
+	cp $(VIEWS)/zith.v views/zith.v
+	for cell in $(CELLS); do $(PY) -m zith.views.datasheet $$cell; done
+
+clean:
+	rm -rf $(BUILD)

@@ -1,0 +1,49 @@
+"""Shared fixtures. Registers nothing that skips or deselects tests.
+
+`cell_gds(name) -> Path` gives a catalogue cell's layout at zith.catalogue.gds(name) (build/gds/<cell>.gds),
+written by zith.pcell.generate.write_gds from source. It is rebuilt once per session unless the file is
+newer than every source it comes from (zith/, the cell's folder, spec/), so the stages of `make test`
+(one pytest process each) share one build.
+"""
+import os
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
+os.environ.setdefault("PDK", "ihp-sg13g2")  # kit tools read $PDK_ROOT/$PDK; the environment says sky130A
+
+
+def _sources_of(name: str) -> list:
+    return [p for folder in (ROOT / "zith", ROOT / "cells" / name, ROOT / "spec")
+            for p in folder.rglob("*") if p.is_file() and p.suffix in (".py", ".json", ".cdl")]
+
+
+def _up_to_date(path: Path, name: str) -> bool:
+    return path.exists() and path.stat().st_mtime > max(p.stat().st_mtime for p in _sources_of(name))
+
+
+@pytest.fixture(scope="session")
+def cell_gds():
+    """Factory: cell_gds('zith_th22_1') -> build/gds/zith_th22_1.gds, current with the sources."""
+    from zith import catalogue
+    from zith.pcell import generate  # an ImportError here is a real failure: the generator is missing
+
+    built = {}
+
+    def build(name: str) -> Path:
+        if name not in built:
+            path = catalogue.gds(name)
+            if not _up_to_date(path, name):
+                path.parent.mkdir(parents=True, exist_ok=True)
+                # other sessions may read the same file meanwhile: write aside, then rename
+                part = path.with_name(f"{path.stem}.{os.getpid()}.part.gds")
+                generate.write_gds(name, part)
+                os.replace(part, path)
+            built[name] = path
+        return built[name]
+
+    return build

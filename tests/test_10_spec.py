@@ -1,0 +1,184 @@
+"""Stage spec: the spec files are sound against the kit, and the block's SDC/config and our Liberty follow them.
+
+Each check is first shown to pass on a file of tests/cases/spec/ written to follow the spec, then to fail on
+a copy with one value off."""
+import json
+import shutil
+
+import pytest
+
+from zith import catalogue, kit, spec
+from zith.views.liberty import read_liberty
+
+CASES = catalogue.ROOT / "tests" / "cases" / "spec"
+BLOCK = catalogue.ROOT / "block" / "spine"
+VIEWS = catalogue.ROOT / "views"
+
+
+@pytest.fixture
+def spec_copy(tmp_path):
+    """A copy of spec/ to doctor."""
+    folder = tmp_path / "spec"
+    shutil.copytree(spec.SPEC, folder)
+    yield folder
+    spec.load.cache_clear()
+
+
+def _edit_json(folder, name, change):
+    path = folder / f"{name}.json"
+    data = json.loads(path.read_text())
+    change(data)
+    path.write_text(json.dumps(data))
+    spec.load.cache_clear()
+
+
+# ---- RC pairing ----------------------------------------------------------------------------------
+def test_every_corner_pairs_with_an_rc_set_whose_files_exist():
+    assert spec.rc_problems() == []
+    for name in list(spec.corners()) + list(spec.sweep_corners()):
+        assert spec.corner(name)["rc"] == "typ"
+
+
+def test_rc_check_fails_when_a_sweep_process_has_no_pairing(spec_copy):
+    _edit_json(spec_copy, "rc", lambda d: d["pairing"].pop("fs"))
+    assert any("fs" in p for p in spec.rc_problems(spec_copy))
+
+
+def test_rc_check_fails_when_corners_json_names_another_rc_set(spec_copy):
+    _edit_json(spec_copy, "corners", lambda d: d["corners"]["ss_1p08V_125C"].update(rc="max"))
+    assert any("ss_1p08V_125C" in p for p in spec.rc_problems(spec_copy))
+
+
+def test_rc_check_raises_nokit_when_an_rc_file_is_missing(spec_copy):
+    _edit_json(spec_copy, "rc", lambda d: d["sets"]["typ"].update(itf="libs.tech/parasitics/itf/sg13g2_max.itf"))
+    with pytest.raises(kit.NoKit, match="^nokit"):
+        spec.rc_problems(spec_copy)
+
+
+def test_kit_ships_exactly_the_itf_sets_we_pair():
+    itf_folder = kit.in_kit("libs.tech/parasitics/itf")
+    assert sorted(p.name for p in itf_folder.glob("*.itf")) == sorted(
+        f"sg13g2_{name}.itf" for name in spec.load("rc")["sets"])
+
+
+def test_orfs_platform_rcx_rules_are_the_kits_openrcx_rules():
+    files = spec.rc_files("typ")
+    assert files["orfs_rcx_rules"].read_bytes() == files["openrcx_rules"].read_bytes()
+
+
+# ---- limits against the kit ----------------------------------------------------------------------
+@pytest.mark.parametrize("corner_name", spec.default_corners())
+def test_limits_are_the_kit_liberty_conventions(corner_name):
+    kit_lib = read_liberty(kit.stdcell_lib(spec.corners()[corner_name]["kit_liberty"]))
+    limits = spec.load("limits")
+    assert kit_lib["default_max_transition"] == limits["max_transition_ns"]["value"]
+    delay = next(t for t in kit_lib["templates"].values() if t.get("variable_1") == "input_net_transition")
+    assert delay["index_1"] == limits["index_slew_ns"]["value"]
+    assert delay["index_2"] == limits["index_load_pf"]["value"]
+    caps_of_x1 = {p["max_capacitance"] for name, c in kit_lib["cells"].items() if name.endswith("_1")
+                  for p in c["pins"].values() if p.get("direction") == "output" and "max_capacitance" in p}
+    assert limits["max_capacitance_pf"]["value"] in caps_of_x1
+
+
+@pytest.mark.parametrize("measured, reference, allowed", [
+    (1.05, 1.0, True), (1.0501, 1.0, False), (0.95, 1.0, True), (0.9499, 1.0, False),
+    (0.012, 0.010, True), (0.0121, 0.010, False), (0.008, 0.010, True), (0.0079, 0.010, False)])
+def test_resimulation_tolerance_is_5_percent_or_2_ps(measured, reference, allowed):
+    assert spec.tolerance("resimulation").allows(measured, reference) is allowed
+
+
+def test_tolerances_of_the_gates_are_as_briefed():
+    assert spec.tolerance("recharacterisation") == spec.Tolerance(rel=0.01, abs=0.0005)
+    assert spec.tolerance("resimulation") == spec.Tolerance(rel=0.05, abs=0.002)
+    assert spec.value("limits", "drc_under_by_nm") == 5
+
+
+def test_sweep_covers_five_processes_at_four_temperatures():
+    names = list(spec.sweep_corners())
+    assert len(names) == 20 and len(set(names)) == 20
+    assert {"tt_1p20V_27C", "ss_1p08V_125C", "ff_1p32V_m40C", "fs_1p20V_150C"} <= set(names)
+
+
+# ---- SDC -----------------------------------------------------------------------------------------
+def test_sdc_check_passes_a_file_following_the_spec():
+    assert spec.sdc_differences((CASES / "constraint.sdc").read_text()) == []
+
+
+@pytest.mark.parametrize("old, new, key", [
+    ("set ring_budget 2.0", "set ring_budget 2.1", "max_delay_ns"),
+    ("set ring_budget 2.0", "set ring_budget 1.9", "max_delay_ns"),
+    ("set_input_delay 0.2", "set_input_delay 0.3", "input_delay_ns"),
+    ("set_output_delay 0.2", "set_output_delay 0.1", "output_delay_ns"),
+    ("-lib_cell sg13g2_buf_1", "-lib_cell sg13g2_buf_4", "driving_cell"),
+    ("set_load 0.006", "set_load 0.007", "load_pf"),
+    ("-early 0.95", "-early 0.96", "derate_early"),
+    ("-late 1.05", "-late 1.04", "derate_late"),
+    ("set_load 0.006 [all_outputs]\n", "", "load_pf"),
+])
+def test_sdc_check_catches_one_value_off(old, new, key):
+    text = (CASES / "constraint.sdc").read_text()
+    assert old in text
+    problems = spec.sdc_differences(text.replace(old, new))
+    assert [p.split(":")[0] for p in problems] == [key]
+
+
+def test_block_sdc_follows_spec():
+    assert spec.sdc_differences((BLOCK / "constraint.sdc").read_text()) == []
+
+
+# ---- block config --------------------------------------------------------------------------------
+def test_config_check_passes_a_file_following_the_spec():
+    assert spec.config_differences((CASES / "config.mk").read_text()) == []
+
+
+@pytest.mark.parametrize("old, new, word", [
+    ("PLATFORM    = ihp-sg13g2", "PLATFORM    = sky130hd", "PLATFORM"),
+    ("zith_tt_1p20V_27C.lib", "zith_tt_1p20V_125C.lib", "ADDITIONAL_TYP_LIBS"),
+    ("zith_ss_1p08V_125C.lib", "zith_ss_1p08V_150C.lib", "ADDITIONAL_SLOW_LIBS"),
+    ("export ADDITIONAL_TYP_LIBS", "export ADDITIONAL_LIBS", "ADDITIONAL_LIBS"),
+    ("export SDC_FILE", "export SET_RC_TCL = my_rc.tcl\nexport SDC_FILE", "SET_RC_TCL"),
+])
+def test_config_check_catches_one_value_off(old, new, word):
+    text = (CASES / "config.mk").read_text()
+    assert old in text
+    problems = spec.config_differences(text.replace(old, new))
+    assert len(problems) == 1 and problems[0].startswith(word), problems
+
+
+def test_block_config_follows_spec():
+    assert spec.config_differences((BLOCK / "config.mk").read_text()) == []
+
+
+# ---- Liberty -------------------------------------------------------------------------------------
+MINIMAL = CASES / "zith_tt_1p20V_27C.minimal.lib"
+
+
+def test_liberty_check_passes_a_file_following_the_spec():
+    assert spec.liberty_differences(read_liberty(MINIMAL), "tt_1p20V_27C") == []
+
+
+@pytest.mark.parametrize("old, new, word", [
+    ("    temperature : 27;", "    temperature : 28;", "operating_conditions temperature"),
+    ("    voltage : 1.2;", "    voltage : 1.21;", "operating_conditions voltage"),
+    ("nom_temperature : 27;", "nom_temperature : 26;", "nom_temperature"),
+    ("default_max_transition : 2.5074;", "default_max_transition : 2.6;", "default_max_transition"),
+    ("max_capacitance : 0.3;", "max_capacitance : 0.31;", "zith_th22_1/Y max_capacitance"),
+    ("max_capacitance : 0.3;", "max_capacitance : 0.0009;", "zith_th22_1/Y max_capacitance"),
+    ('time_unit : "1ns";', 'time_unit : "1ps";', "time unit"),
+    ("slew_upper_threshold_pct_rise : 80;", "slew_upper_threshold_pct_rise : 90;", "slew_upper_threshold_pct_rise"),
+    ('2.5074");\n    index_2', '2.5");\n    index_2', "template delay_7x7 index_1"),
+])
+def test_liberty_check_catches_one_value_off(tmp_path, old, new, word):
+    text = MINIMAL.read_text()
+    assert text.count(old) == 1
+    doctored = tmp_path / "doctored.lib"
+    doctored.write_text(text.replace(old, new))
+    problems = spec.liberty_differences(read_liberty(doctored), "tt_1p20V_27C")
+    assert len(problems) == 1 and problems[0].startswith(word), problems
+
+
+@pytest.mark.parametrize("corner_name", spec.default_corners())
+def test_committed_liberty_follows_spec(corner_name):
+    path = VIEWS / f"zith_{corner_name}.lib"
+    assert path.exists(), f"{path} is missing: `make regen` writes it"
+    assert spec.liberty_differences(read_liberty(path), corner_name) == []
