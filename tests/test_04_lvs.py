@@ -1,0 +1,141 @@
+"""Stage lvs: the kit LVS judged from its .lvsdb only (cross reference and compare log).
+
+Every gate runs on a kit cell with its kit CDL (a known-good pair) and on every catalogue cell with its
+hand CDL.
+"""
+import re
+import shutil
+
+import klayout.db as db
+import pytest
+
+from zith import catalogue, kit, rules
+from zith.signoff import damage, kit_cell_cdl, kit_cell_gds, remove_stale, run_folder
+from zith.signoff.lvs import judge_lvs, run_lvs
+from zith.signoff.verdict import FAIL, PASS, UNKNOWN
+
+KIT_REFERENCE = "sg13g2_a21oi_1"
+SUBJECTS = [f"kit:{KIT_REFERENCE}"] + [f"catalogue:{name}" for name in catalogue.names()]
+
+
+def _folder(request, *more):
+    return run_folder("lvs", re.sub(r"[^\w.-]+", "_", request.node.name), *more)
+
+
+@pytest.fixture(scope="module", params=SUBJECTS)
+def subject(request, cell_gds):
+    """(name, gds, cdl, the two inputs to swap)."""
+    kind, name = request.param.split(":")
+    if kind == "kit":
+        return name, kit_cell_gds(name), kit_cell_cdl(name), ("A1", "B1")   # A1 and B1 are not symmetric
+    return name, cell_gds(name), catalogue.cdl(name), tuple(catalogue.cell(name)["inputs"][:2])
+
+
+@pytest.fixture(scope="module")
+def clean_run(subject):
+    name, gds, cdl, _ = subject
+    run_dir = run_folder("lvs", name, "clean")
+    return run_lvs(gds, name, cdl, run_dir), run_dir
+
+
+def _damaged_schematic(run_dir, name, cdl, text_change, *args):
+    out = run_dir / f"{name}.{text_change.__name__}.cdl"
+    out.write_text(text_change(cdl.read_text(), *args))
+    return out
+
+
+def test_lvs_passes_clean_cell(clean_run):
+    verdict, _ = clean_run
+    assert verdict.status == PASS, str(verdict)
+    assert not any(verdict.counts.values())
+
+
+def test_lvs_passes_clean_cell_in_deep_mode(request, subject):
+    name, gds, cdl, _ = subject
+    verdict = run_lvs(gds, name, cdl, _folder(request), deep=True)
+    assert verdict.status == PASS, str(verdict)
+
+
+def test_lvs_fails_when_only_contact_of_node_removed(request, subject):
+    name, gds, cdl, _ = subject
+    run_dir = _folder(request)
+    damaged = run_dir / f"{name}.sole_contact_removed.gds"
+    damage.write_damaged(gds, name, damaged, damage.remove_only_contact_of_node)
+    verdict = run_lvs(damaged, name, cdl, run_dir / "lvs")
+    assert verdict.status == FAIL, str(verdict)
+    assert verdict.counts["nets"] >= 1
+
+
+def test_lvs_fails_when_inner_node_cut(request, subject):
+    name, gds, cdl, _ = subject
+    run_dir = _folder(request)
+    damaged = run_dir / f"{name}.inner_node_cut.gds"
+    damage.write_damaged(gds, name, damaged, damage.cut_inner_node)
+    verdict = run_lvs(damaged, name, cdl, run_dir / "lvs")
+    assert verdict.status == FAIL, str(verdict)
+    assert verdict.counts["nets"] >= 1
+
+
+def test_lvs_fails_when_schematic_device_width_one_grid_step_off(request, subject):
+    name, gds, cdl, _ = subject
+    run_dir = _folder(request)
+    device = next(line.split()[0] for line in cdl.read_text().splitlines() if line[:1].upper() == "M")
+    narrower = damage.device_width_nm(cdl.read_text(), device) - rules.nm("grid")
+    schematic = _damaged_schematic(run_dir, name, cdl, damage.change_device_width, device, f"{narrower}n")
+    verdict = run_lvs(gds, name, schematic, run_dir / "lvs")
+    assert verdict.status == FAIL, str(verdict)
+    assert verdict.counts["devices"] >= 1
+
+
+def test_lvs_fails_when_schematic_inputs_swapped(request, subject):
+    name, gds, cdl, (pin_a, pin_b) = subject
+    run_dir = _folder(request)
+    schematic = _damaged_schematic(run_dir, name, cdl, damage.swap_inputs, pin_a, pin_b)
+    verdict = run_lvs(gds, name, schematic, run_dir / "lvs")
+    assert verdict.status == FAIL, str(verdict)
+
+
+def test_lvs_swap_of_asymmetric_inputs_shows_only_as_port_mismatch(request):
+    """The case the cross reference hides (it says Match): only the compare log tells."""
+    gds, cdl = kit_cell_gds(KIT_REFERENCE), kit_cell_cdl(KIT_REFERENCE)
+    run_dir = _folder(request)
+    schematic = _damaged_schematic(run_dir, KIT_REFERENCE, cdl, damage.swap_inputs, "A1", "B1")
+    verdict = run_lvs(gds, KIT_REFERENCE, schematic, run_dir / "lvs")
+    assert verdict.status == FAIL, str(verdict)
+    assert verdict.counts["port_mismatch"] == 2
+    assert verdict.counts["nets"] == verdict.counts["devices"] == verdict.counts["circuits"] == 0
+    long_form = run_folder("lvs", "port_mismatch_long_form")
+    remove_stale(long_form, "*.lvsdb")
+    report = db.LayoutVsSchematic()
+    report.read(str(verdict.report))
+    report.write(str(long_form / verdict.report.name), False)
+    assert judge_lvs(long_form, KIT_REFERENCE).counts["port_mismatch"] == 2
+
+
+def test_lvs_unknown_when_no_report_written(request, subject):
+    _, gds, cdl, _ = subject
+    verdict = run_lvs(gds, "no_such_cell", cdl, _folder(request))
+    assert verdict.status == UNKNOWN and ".lvsdb" in verdict.detail
+
+
+def test_lvs_unknown_when_report_is_for_another_top_cell(subject, clean_run):
+    name = subject[0]
+    verdict = judge_lvs(clean_run[1], name + "_other")
+    assert verdict.status == UNKNOWN and "top circuit" in verdict.detail
+
+
+def test_lvs_unknown_when_report_empty(request, subject, clean_run):
+    name = subject[0]
+    copy = _folder(request)
+    shutil.rmtree(copy)
+    shutil.copytree(clean_run[1], copy)
+    for report in copy.glob("*.lvsdb"):
+        report.write_text("")
+    verdict = judge_lvs(copy, name)
+    assert verdict.status == UNKNOWN and "empty report" in verdict.detail
+
+
+def test_lvs_raises_nokit_when_kit_missing(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(kit.NoKit, match="nokit"):
+        run_lvs(tmp_path / "any.gds", "any", tmp_path / "any.cdl", tmp_path / "run")

@@ -1,0 +1,142 @@
+"""Sign-off wrappers (DRC, LVS, XOR against kit cells, abutment), each returning a Verdict.
+
+This module holds what the wrappers share: how a kit tool is run and logged, and small layout helpers.
+"""
+import argparse
+import os
+import subprocess
+import sys
+from functools import lru_cache
+from pathlib import Path
+
+import klayout.db as db
+
+from zith import catalogue, kit
+
+
+def kit_env() -> dict:
+    """The environment for kit tools: the machine says PDK=sky130A, the kit needs its own name."""
+    env = dict(os.environ)
+    env["PDK"] = kit.KIT_NAME
+    env["PDK_ROOT"] = str(kit.root().parent)
+    return env
+
+
+def run_kit_script(script: Path, args: list, run_dir: Path, log_name: str) -> int:
+    """Run a kit Python script with an argument list; its output goes to run_dir/log_name.
+
+    The exit code is returned for the record only: the kit's scripts are judged by their reports.
+    """
+    run_dir.mkdir(parents=True, exist_ok=True)
+    with open(run_dir / log_name, "w") as log:
+        done = subprocess.run([sys.executable, str(script), *args], cwd=run_dir, env=kit_env(),
+                              stdout=log, stderr=subprocess.STDOUT, check=False)
+    return done.returncode
+
+
+def remove_stale(run_dir: Path, *patterns: str) -> None:
+    """Delete reports of an earlier run so that only this run's reports can be judged."""
+    for pattern in patterns:
+        for old in run_dir.glob(pattern):
+            old.unlink()
+
+
+@lru_cache(maxsize=1)
+def klayout_version() -> str:
+    out = subprocess.run(["klayout", "-b", "-v"], capture_output=True, text=True, check=False)
+    return out.stdout.strip() or "klayout (version unknown)"
+
+
+def boundary_box(layout: db.Layout, cell: db.Cell) -> db.Box:
+    """The cell's prBoundary box (its bounding box when it has none)."""
+    li = layout.find_layer(*kit.layer("prBoundary.boundary"))
+    if li is not None:
+        box = cell.bbox(li)
+        if not box.empty():
+            return box
+    return cell.bbox()
+
+
+def copy_cell(source: db.Layout, name: str, target: db.Layout, new_name: str = None) -> db.Cell:
+    """Copy cell `name` with its hierarchy from source into target, optionally under a new name."""
+    if not source.has_cell(name):
+        raise KeyError(f"no cell {name!r} in the layout read")
+    if target.dbu != source.dbu and target.cells() == 0:
+        target.dbu = source.dbu
+    copy = target.create_cell(new_name or name)
+    copy.copy_tree(source.cell(name))
+    return copy
+
+
+def read_layout(gds: Path) -> db.Layout:
+    if not Path(gds).exists():
+        raise FileNotFoundError(f"no layout at {gds}")
+    layout = db.Layout()
+    layout.read(str(gds))
+    return layout
+
+
+def extract_cell(gds: Path, name: str, out_gds: Path, new_name: str = None) -> Path:
+    """Write cell `name` of gds (with its children) alone to out_gds, optionally renamed."""
+    out = db.Layout()
+    copy_cell(read_layout(gds), name, out, new_name)
+    out_gds.parent.mkdir(parents=True, exist_ok=True)
+    out.write(str(out_gds))
+    return out_gds
+
+
+RUNS = catalogue.BUILD / "signoff"
+
+
+def run_folder(*names: str) -> Path:
+    """build/signoff/<names...>/, created: each sign-off run gets a folder of its own."""
+    path = RUNS.joinpath(*names)
+    path.mkdir(parents=True, exist_ok=True)
+    return path
+
+
+def kit_cell_gds(name: str) -> Path:
+    """A kit cell alone in build/signoff/kit/<name>.gds (a reference subject for the gates)."""
+    out = run_folder("kit") / f"{name}.gds"
+    return _replace(out, lambda part: extract_cell(kit.stdcell_gds(), name, part))
+
+
+def kit_cell_cdl(name: str) -> Path:
+    """The kit CDL's subcircuit of one cell in build/signoff/kit/<name>.cdl."""
+    out = run_folder("kit") / f"{name}.cdl"
+    text = subckt_text(kit.stdcell_cdl().read_text(), name)
+    return _replace(out, lambda part: part.write_text(text))
+
+
+def subckt_text(cdl_text: str, name: str) -> str:
+    """The .SUBCKT name … .ENDS block of a CDL text."""
+    lines, inside = [], False
+    for line in cdl_text.splitlines():
+        words = line.split()
+        if words[:1] and words[0].upper() == ".SUBCKT":
+            inside = len(words) > 1 and words[1] == name
+        if inside:
+            lines.append(line)
+            if words[:1] and words[0].upper() == ".ENDS":
+                return "\n".join(lines) + "\n"
+    raise KeyError(f"no complete .SUBCKT {name} in the CDL")
+
+
+def _replace(out: Path, write) -> Path:
+    """Write through a private name, then rename: other test sessions may read `out` meanwhile."""
+    part = out.with_name(f"{out.stem}.{os.getpid()}.part{out.suffix}")
+    write(part)
+    os.replace(part, out)
+    return out
+
+
+def cli(check, argv=None, doc: str = "") -> int:
+    """`python -m zith.signoff.<gate> CELL [--cores N]` for a catalogue cell: prints the verdict;
+    exit code 0 only on PASS. check(name, cores) -> Verdict."""
+    parser = argparse.ArgumentParser(description=doc)
+    parser.add_argument("cell", help="catalogue cell name, e.g. zith_th22_1 (layout from build/gds/)")
+    parser.add_argument("--cores", type=int, default=1)
+    args = parser.parse_args(argv)
+    verdict = check(args.cell, args.cores)
+    print(verdict)
+    return 0 if verdict.ok else 1
