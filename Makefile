@@ -29,7 +29,8 @@ all: gds views
 # .venv holds what the project imports (requirements.txt); klayout-pex needs Python 3.12 and gets a venv
 # of its own (requirements-kpex.txt), run as a tool by zith.signoff.pex.
 KPEX_VENV   ?= .venv-kpex
-KPEX_PYTHON ?= python3.12
+# The machine's Python 3.12 is pyenv's (not the global version, so its shim does not run it): take it by path.
+KPEX_PYTHON ?= $(firstword $(wildcard $(PYENV_ROOT)/versions/3.12*/bin/python3.12 /root/.pyenv/versions/3.12*/bin/python3.12 /usr/bin/python3.12))
 PIP_QUIET   := --quiet --disable-pip-version-check
 
 setup: $(VENV)/.installed $(KPEX_VENV)/.installed
@@ -40,6 +41,7 @@ $(VENV)/.installed: requirements.txt
 	touch $@
 
 $(KPEX_VENV)/.installed: requirements-kpex.txt
+	@test -n "$(KPEX_PYTHON)" || { echo "no Python 3.12 for klayout-pex (pyenv 3.12 or /usr/bin/python3.12)"; exit 1; }
 	test -x $(KPEX_VENV)/bin/python || $(KPEX_PYTHON) -m venv $(KPEX_VENV)
 	$(KPEX_VENV)/bin/python -m pip install $(PIP_QUIET) -r requirements-kpex.txt
 	touch $@
