@@ -82,3 +82,19 @@ def test_largest_disturbance_is_withstood_below_and_lost_above(state, extracted)
     above = hold.hold_run(extracted, CELL, "tt", hold.HOLD_TEMPERATURE, state, folder / "above",
                           current=amps * (1 + MARGIN))
     assert not below["lost"] and above["lost"], (amps, below, above)
+
+
+@pytest.mark.parametrize("cut", CUTS)
+def test_hold_interval_judges_a_loss_just_inside_and_just_past_it(cut, extracted):
+    """The interval is a gate too: a state lost at t is caught by an interval 10 % longer than t and
+    not by one 10 % shorter, so the bench neither stops early nor reads past its interval."""
+    netlist = _extracted_cut(extracted, cut)
+    state = hold.LOSES[cut]
+    folder = RUNS / "interval" / cut
+    t_lost = hold.hold_run(netlist, CELL, "tt", hold.HOLD_TEMPERATURE, state, folder / "full")["t_lost"]
+    assert t_lost is not None and t_lost < hold.HOLD_INTERVAL
+    longer = hold.hold_run(netlist, CELL, "tt", hold.HOLD_TEMPERATURE, state, folder / "longer",
+                           interval=t_lost * (1 + 2 * MARGIN))
+    shorter = hold.hold_run(netlist, CELL, "tt", hold.HOLD_TEMPERATURE, state, folder / "shorter",
+                            interval=t_lost * (1 - 2 * MARGIN))
+    assert longer["lost"] and not shorter["lost"], (t_lost, longer, shorter)
