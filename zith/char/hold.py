@@ -271,15 +271,17 @@ _FIGURES = {}
 
 def hold_figures(netlist: Path, cell: str, run_dir: Path, workers: int = 1) -> dict:
     """The datasheet's hold figures of `netlist` (computed once per netlist text and process):
-    the stated bench, whether each process keeps each held state at HOLD_TEMPERATURE, and the
+    the stated bench, whether each process keeps each held state at each temperature, and the
     largest disturbance per temperature. Also written to run_dir/hold_figures.json."""
     key = (cell, Path(netlist).read_text())
     if key not in _FIGURES:
-        matrix = hold_matrix(netlist, cell, Path(run_dir) / "hold", workers)
+        kept = {}
+        for t in temperatures():
+            matrix = hold_matrix(netlist, cell, Path(run_dir) / "hold", workers, temperature=t)
+            kept[t] = {p: {s: not r["lost"] for s, r in states.items()} for p, states in matrix.items()}
         figures = {
             "cell": cell, "disturbance_A": DISTURBANCE, "interval_s": HOLD_INTERVAL,
-            "temperature_C": HOLD_TEMPERATURE,
-            "kept": {p: {s: not r["lost"] for s, r in states.items()} for p, states in matrix.items()},
+            "kept": kept,
             "max_disturbance": max_disturbance_table(netlist, cell, Path(run_dir) / "imax", workers),
         }
         Path(run_dir).mkdir(parents=True, exist_ok=True)

@@ -135,15 +135,17 @@ def _pins_and_delays(lib: dict) -> list:
 
 
 def _hold(h: dict) -> list:
-    processes = list(h["kept"])
+    processes = list(next(iter(h["kept"].values())))
     lines = ["## Hold", "",
              f"Extracted netlist; a current of {h['disturbance_A'] * 1e9:g} nA drawn from the state "
-             f"node against the held state for {h['interval_s'] * 1e6:g} us at {h['temperature_C']} C; "
+             f"node against the held state for {h['interval_s'] * 1e6:g} us; "
              "kept = the output stays on its side of VDD/2.", "",
-             "| held state | " + " | ".join(processes) + " |", "|---|" + "---|" * len(processes)]
+             "| held state | temperature (C) | " + " | ".join(processes) + " |",
+             "|---|---|" + "---|" * len(processes)]
     for state, label in STATE_NAMES.items():
-        lines.append(f"| {label} | " + " | ".join("kept" if h["kept"][p][state] else "LOST"
-                                                  for p in processes) + " |")
+        for temp, kept in h["kept"].items():
+            lines.append(f"| {label} | {temp} | " + " | ".join("kept" if kept[p][state] else "LOST"
+                                                               for p in processes) + " |")
     lines += ["", "Largest DC disturbance current the held state withstands (uA), worst process:", "",
               "| temperature (C) | " + " | ".join(STATE_NAMES) + " |", "|---|" + "---|" * len(STATE_NAMES)]
     for temp, states in h["max_disturbance"].items():

@@ -33,12 +33,18 @@ Liberty cell_rise / cell_fall at table point (1, 1), the point the Verilog model
 
 ## Hold
 
-Extracted netlist; a current of 10 nA drawn from the state node against the held state for 10 us at 125 C; kept = the output stays on its side of VDD/2.
+Extracted netlist; a current of 10 nA drawn from the state node against the held state for 10 us; kept = the output stays on its side of VDD/2.
 
-| held state | tt | ss | ff | sf | fs |
-|---|---|---|---|---|---|
-| held NULL (Y=0, one input DATA) | kept | kept | kept | kept | kept |
-| held DATA (Y=1, one input NULL) | kept | kept | kept | kept | kept |
+| held state | temperature (C) | tt | ss | ff | sf | fs |
+|---|---|---|---|---|---|---|
+| held NULL (Y=0, one input DATA) | -40 | kept | kept | kept | kept | kept |
+| held NULL (Y=0, one input DATA) | 27 | kept | kept | kept | kept | kept |
+| held NULL (Y=0, one input DATA) | 125 | kept | kept | kept | kept | kept |
+| held NULL (Y=0, one input DATA) | 150 | kept | kept | kept | kept | kept |
+| held DATA (Y=1, one input NULL) | -40 | kept | kept | kept | kept | kept |
+| held DATA (Y=1, one input NULL) | 27 | kept | kept | kept | kept | kept |
+| held DATA (Y=1, one input NULL) | 125 | kept | kept | kept | kept | kept |
+| held DATA (Y=1, one input NULL) | 150 | kept | kept | kept | kept | kept |
 
 Largest DC disturbance current the held state withstands (uA), worst process:
 
