@@ -30,6 +30,7 @@ def _up_to_date(path: Path, name: str) -> bool:
 def cell_gds():
     """Factory: cell_gds('zith_th22_1') -> build/gds/zith_th22_1.gds, current with the sources."""
     from zith import catalogue
+    from zith.files import write_aside
     from zith.pcell import generate  # an ImportError here is a real failure: the generator is missing
 
     built = {}
@@ -39,10 +40,7 @@ def cell_gds():
             path = catalogue.gds(name)
             if not _up_to_date(path, name):
                 path.parent.mkdir(parents=True, exist_ok=True)
-                # other sessions may read the same file meanwhile: write aside, then rename
-                part = path.with_name(f"{path.stem}.{os.getpid()}.part.gds")
-                generate.write_gds(name, part)
-                os.replace(part, path)
+                write_aside(path, lambda part: generate.write_gds(name, part))
             built[name] = path
         return built[name]
 

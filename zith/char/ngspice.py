@@ -9,7 +9,6 @@ ngspice's log. Results are the `.meas`/`meas` values whose names start with `zm_
 `cdl_to_spice` turns kit-style CDL M-lines (and the M-lines of an extracted netlist) into the
 X-instances the kit's ngspice models need; X-lines, R and C parasitics pass through unchanged.
 """
-import os
 import re
 import subprocess
 from concurrent.futures import ThreadPoolExecutor
@@ -17,6 +16,7 @@ from pathlib import Path
 
 from zith import kit, spec
 from zith.catalogue import BUILD
+from zith.files import write_aside
 
 MEASURE_PREFIX = "zm_"
 OSDI_FILES = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
@@ -163,13 +163,6 @@ def failed_measures(log: str) -> list:
             re.finditer(rf"meas\w*\s+\w+\s+({MEASURE_PREFIX}\w+)\b.*failed", log, re.I)]
 
 
-def _write_atomically(path: Path, text: str) -> None:
-    """Runs that share a folder may start together: never let one read a half-written file."""
-    part = path.with_name(f"{path.name}.{os.getpid()}.part")
-    part.write_text(text)
-    os.replace(part, path)
-
-
 def run(deck: str, folder: Path, name: str = "deck", expect=None, lenient: bool = False) -> dict:
     """Run `deck` with `ngspice -b` in `folder`; return its zm_* measurements.
 
@@ -178,7 +171,7 @@ def run(deck: str, folder: Path, name: str = "deck", expect=None, lenient: bool 
     the errors they print) pass as missing values, for callers that judge the waveforms first."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    _write_atomically(folder / ".spiceinit", spiceinit_text())
+    write_aside(folder / ".spiceinit", lambda part: part.write_text(spiceinit_text()))
     deck_path = folder / f"{name}.cir"
     if not deck.rstrip().lower().endswith(".end"):
         deck = deck.rstrip() + "\n.end\n"

@@ -12,6 +12,7 @@ from pathlib import Path
 import klayout.db as db
 
 from zith import catalogue, kit
+from zith.files import write_aside
 
 
 def kit_env() -> dict:
@@ -98,14 +99,14 @@ def run_folder(*names: str) -> Path:
 def kit_cell_gds(name: str) -> Path:
     """A kit cell alone in build/signoff/kit/<name>.gds (a reference subject for the gates)."""
     out = run_folder("kit") / f"{name}.gds"
-    return _replace(out, lambda part: extract_cell(kit.stdcell_gds(), name, part))
+    return write_aside(out, lambda part: extract_cell(kit.stdcell_gds(), name, part))
 
 
 def kit_cell_cdl(name: str) -> Path:
     """The kit CDL's subcircuit of one cell in build/signoff/kit/<name>.cdl."""
     out = run_folder("kit") / f"{name}.cdl"
     text = subckt_text(kit.stdcell_cdl().read_text(), name)
-    return _replace(out, lambda part: part.write_text(text))
+    return write_aside(out, lambda part: part.write_text(text))
 
 
 def subckt_text(cdl_text: str, name: str) -> str:
@@ -120,14 +121,6 @@ def subckt_text(cdl_text: str, name: str) -> str:
             if words[:1] and words[0].upper() == ".ENDS":
                 return "\n".join(lines) + "\n"
     raise KeyError(f"no complete .SUBCKT {name} in the CDL")
-
-
-def _replace(out: Path, write) -> Path:
-    """Write through a private name, then rename: other test sessions may read `out` meanwhile."""
-    part = out.with_name(f"{out.stem}.{os.getpid()}.part{out.suffix}")
-    write(part)
-    os.replace(part, out)
-    return out
 
 
 def cli(check, argv=None, doc: str = "") -> int:
