@@ -4,6 +4,7 @@
 * Pull-down of Z: set (A*B) in parallel with hold1 ((A+B) in series with Y).
 * Pull-up of Z:   reset (A'*B') in parallel with hold0 ((A'+B') in series with Y').
 * In each series chain the first factor of the equation sits next to Z.
+* Layout: `python -m zith.pcell.generate zith_th22_1` draws it from cell.json beside this file.
 .SUBCKT zith_th22_1 Y A B VDD VSS
 *.PININFO A:I B:I Y:O VDD:B VSS:B
 * set
