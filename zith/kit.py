@@ -49,10 +49,6 @@ def stdcell_cdl() -> Path:
     return stdcell("cdl", "sg13g2_stdcell.cdl")
 
 
-def stdcell_spice() -> Path:
-    return stdcell("spice", "sg13g2_stdcell.spice")
-
-
 def stdcell_lib(corner: str) -> Path:
     """corner as the kit names it, e.g. 'typ_1p20V_25C'."""
     return stdcell("lib", f"sg13g2_stdcell_{corner}.lib")
