@@ -29,7 +29,8 @@ and the core count, and runs `make test` with each stage's wall time.
 
 | what | where |
 |---|---|
-| cell data, hand netlists | `cells/<cell>/cell.json`, `cells/<cell>/<cell>.cdl` |
+| cell data, hand netlists | `cells/<cell>/cell.json`, `cells/<cell>/<cell>.cdl`, `cells/<cell>/datasheet.md` |
+| layout generator | `zith/pcell/` (network strings → gate order → Metal1 routing → drawing); `python -m zith.pcell.generate <cell>`; in KLayout, `import zith.pcell.library as z; z.register()` gives the PCell `ZithGate` in library `zith` |
 | our choices, each with a reason | `spec/`: `template.json` (recorded from the kit GDS), `corners.json`, `rc.json` (RC set per corner), `sdc.json` (block constraints), `limits.json` (Liberty limits, tolerances of the gates) |
 | LEF abstract (committed) | `views/zith.lef` (use with the kit's `sg13g2_tech.lef` and `sg13g2_stdcell.lef`, which defines `CoreSite`) |
 | Liberty (committed) | `views/zith_<corner>.lib`, e.g. `views/zith_tt_1p20V_27C.lib`, `views/zith_ss_1p08V_125C.lib` |
