@@ -56,21 +56,13 @@ def test_lvs_passes_clean_cell_in_deep_mode(request, subject):
     assert verdict.status == PASS, str(verdict)
 
 
-def test_lvs_fails_when_only_contact_of_node_removed(request, subject):
+@pytest.mark.parametrize("damage_name", ["remove_only_contact_of_node", "cut_inner_node"])
+def test_lvs_fails_when_layout_node_broken(request, subject, damage_name):
+    """The only contact of a node removed, or an inner node's Metal1 cut: a net splits."""
     name, gds, cdl, _ = subject
     run_dir = _folder(request)
-    damaged = run_dir / f"{name}.sole_contact_removed.gds"
-    damage.write_damaged(gds, name, damaged, damage.remove_only_contact_of_node)
-    verdict = run_lvs(damaged, name, cdl, run_dir / "lvs")
-    assert verdict.status == FAIL, str(verdict)
-    assert verdict.counts["nets"] >= 1
-
-
-def test_lvs_fails_when_inner_node_cut(request, subject):
-    name, gds, cdl, _ = subject
-    run_dir = _folder(request)
-    damaged = run_dir / f"{name}.inner_node_cut.gds"
-    damage.write_damaged(gds, name, damaged, damage.cut_inner_node)
+    damaged = run_dir / f"{name}.{damage_name}.gds"
+    damage.write_damaged(gds, name, damaged, getattr(damage, damage_name))
     verdict = run_lvs(damaged, name, cdl, run_dir / "lvs")
     assert verdict.status == FAIL, str(verdict)
     assert verdict.counts["nets"] >= 1
