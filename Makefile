@@ -21,7 +21,7 @@ CELLS          = $(notdir $(patsubst %/,%,$(dir $(wildcard cells/*/cell.json))))
 CORNERS        = $(shell $(PY) -m zith.spec default-corners)
 SWEEP_CORNERS  = $(shell $(PY) -m zith.spec sweep-corners)
 
-.PHONY: all setup kitcheck gds views lef liberty verilog sweep test regen block clean
+.PHONY: all setup kitcheck gds bench views lef liberty verilog sweep test regen block clean
 
 all: gds views
 
@@ -52,6 +52,10 @@ kitcheck: setup
 # ---- layout ------------------------------------------------------------------------------------
 gds: kitcheck
 	for cell in $(CELLS); do $(PY) -m zith.pcell.generate $$cell; done
+
+# the generator's seconds (one core), solver conflicts and width per cell: a benchmark, not a test
+bench: kitcheck
+	$(PY) -m zith.pcell.bench
 
 # ---- views (into build/views; `make regen` copies them over the committed views/) ---------------
 views: lef liberty verilog
@@ -90,7 +94,7 @@ regen: views
 	cp $(VIEWS)/zith.lef views/zith.lef
 	for corner in $(CORNERS); do cp $(VIEWS)/zith_$$corner.lib views/zith_$$corner.lib; done
 	cp $(VIEWS)/zith.v views/zith.v
-	for cell in $(CELLS); do $(PY) -m zith.views.datasheet $$cell; done
+	$(PY) -m zith.views.datasheet
 
 clean:
 	rm -rf $(BUILD)

@@ -1,9 +1,9 @@
 """Shared fixtures. Registers nothing that skips or deselects tests.
 
 `cell_gds(name) -> Path` gives a catalogue cell's layout at zith.catalogue.gds(name) (build/gds/<cell>.gds),
-written by zith.pcell.generate.write_gds from source. It is rebuilt once per session unless the file is
-newer than every source it comes from (zith/, the cell's folder, spec/), so the stages of `make test`
-(one pytest process each) share one build.
+written by zith.pcell.generate.write_gds from source together with its search report. It is rebuilt
+once per session unless the file is newer than every source it comes from (zith/, the cell's folder,
+spec/), so the stages of `make test` (one pytest process each) share one build.
 """
 import os
 import sys
@@ -30,7 +30,6 @@ def _up_to_date(path: Path, name: str) -> bool:
 def cell_gds():
     """Factory: cell_gds('zith_th22_1') -> build/gds/zith_th22_1.gds, current with the sources."""
     from zith import catalogue
-    from zith.files import write_aside
     from zith.pcell import generate  # an ImportError here is a real failure: the generator is missing
 
     built = {}
@@ -38,9 +37,8 @@ def cell_gds():
     def build(name: str) -> Path:
         if name not in built:
             path = catalogue.gds(name)
-            if not _up_to_date(path, name):
-                path.parent.mkdir(parents=True, exist_ok=True)
-                write_aside(path, lambda part: generate.write_gds(name, part))
+            if not _up_to_date(path, name) or not generate.report_path(path).exists():
+                generate.write_gds(name)
             built[name] = path
         return built[name]
 

@@ -1,12 +1,24 @@
-"""Stage pcell: pull-network strings, gate order and the drawn cell's template, pins and grid."""
+"""Stage pcell: pull-network strings, gate orders found from them, the exact router and its checks, and
+the drawn cells' template, pins and grid — for every cell of the catalogue."""
+import json
+import os
+import subprocess
+import sys
+
 import klayout.db as db
 import pytest
 
-from zith import catalogue, kit
+from zith import catalogue, kit, spec
 from zith.pcell import generate, library, network, placement
+from zith.pcell.grid import lattice_for
+from zith.pcell.polish import Layout, problems, prune
+from zith.pcell.route import RowModel, net_rows, plan_row
 from zith.template import load
 
 SIGNALS = {"A", "B", "Y", "Z"}
+CELLS = catalogue.names()
+TH22 = "zith_th22_1"
+HAND_ORDER = "A B B A = Y # Z"   # the order zith_th22_1 carried before the generator found its own
 
 
 @pytest.mark.parametrize("text, message", [
@@ -44,45 +56,185 @@ def test_first_factor_of_a_series_sits_next_to_the_output():
 
 
 def test_stage_that_is_not_static_is_rejected():
-    cell = dict(catalogue.cell("zith_th22_1"))
+    cell = dict(catalogue.cell(TH22))
     cell["stages"] = [{"node": "Z", "pull_down": "A*B", "pull_up": "A*B"},
                       {"node": "Y", "pull_down": "Z", "pull_up": "Z"}]
     with pytest.raises(network.NetworkError, match="stage Z is not static: neither network conducts at A=0 B=1"):
         network.build_stages(cell)
 
 
-def test_th22_stages_expand_to_the_hand_cdl_device_count():
-    stages = network.build_stages(catalogue.cell("zith_th22_1"))
-    devices = [d for st in stages for d in st.nmos + st.pmos]
-    cdl_devices = [ln for ln in catalogue.cdl("zith_th22_1").read_text().splitlines() if ln.startswith("M")]
-    assert len(devices) == len(cdl_devices) == 12
+@pytest.mark.parametrize("name", CELLS)
+def test_stages_expand_to_the_hand_cdl_devices(name):
+    stages = network.build_stages(catalogue.cell(name))
+    devices = sorted((d.kind, d.gate) for st in stages for d in st.nmos + st.pmos)
+    cdl = [ln.split() for ln in catalogue.cdl(name).read_text().splitlines() if ln.startswith("M")]
+    assert devices == sorted(("n" if "nmos" in f[5] else "p", f[2]) for f in cdl)
+
+
+@pytest.mark.parametrize("name", CELLS)
+def test_catalogue_cell_names_no_gate_order(name):
+    assert "gate_order" not in catalogue.cell(name)
+
+
+@pytest.mark.parametrize("name", CELLS)
+def test_rows_from_the_networks_hold_every_device_once(name):
+    stages = network.build_stages(catalogue.cell(name))
+    rows = placement.rows(stages)
+    assert rows
+    signals = sorted(d.gate for st in stages for d in st.nmos)
+    for row in rows:
+        assert sorted(g for g in row.gates if placement.is_gate(g)) == signals
+        assert len(row.n_diff) == len(row.p_diff) == len(row.gates) + 1
+        assert row.breaks == rows[0].breaks
+    assert len(set(rows)) == len(rows)
+    assert all(r.reversed() == r or r.reversed() not in set(rows) for r in rows), "a row and its mirror"
+
 
 
 def test_gate_order_naming_a_gate_twice_is_rejected():
-    stages = network.build_stages(catalogue.cell("zith_th22_1"))
+    stages = network.build_stages(catalogue.cell(TH22))
     with pytest.raises(placement.OrderError, match="does not name each transistor's gate once"):
         placement.rows_for_order(stages, "A B B = Y # Z")
 
 
 def test_gate_order_no_device_path_follows_is_rejected():
-    stages = network.build_stages(catalogue.cell("zith_th22_1"))
+    stages = network.build_stages(catalogue.cell(TH22))
     with pytest.raises(placement.OrderError, match="no assignment of the devices follows"):
         placement.rows_for_order(stages, "Z A B A B Y")
 
 
+# ---- the search and its record ---------------------------------------------------------------------
+def _report(cell_gds, name) -> dict:
+    return json.loads(generate.report_path(cell_gds(name)).read_text())
+
+
+@pytest.mark.parametrize("name", CELLS)
+def test_width_goal_is_met_or_stands_in_unmet(cell_gds, name):
+    sites = _report(cell_gds, name)["sites"]
+    goal = spec.width_goal(name)
+    rows = [r for r in spec.unmet() if name in r.get("figure", "") and "width" in r.get("figure", "")]
+    if sites <= goal:
+        assert not rows, f"{name} meets its goal ({sites} <= {goal} sites): its UNMET.md row must go"
+    else:
+        assert len(rows) == 1, f"{name} is {sites} sites, its goal {goal}: UNMET.md needs a row"
+        assert rows[0]["measured"].split()[0] == str(sites), rows[0]
+
+
+@pytest.mark.parametrize("name", CELLS)
+def test_report_width_is_the_drawn_boundary(cell_gds, name):
+    layout = db.Layout()
+    layout.read(str(cell_gds(name)))
+    box = _shapes(layout, layout.cell(name), "prBoundary.boundary").bbox()
+    assert box.width() == _report(cell_gds, name)["sites"] * load().site_width
+
+
+def test_automatic_th22_is_no_wider_than_its_old_hand_order(cell_gds):
+    hand = dict(catalogue.cell(TH22), gate_order=HAND_ORDER)
+    assert _report(cell_gds, TH22)["sites"] <= generate.search(hand).sites
+
+
+def test_router_proves_th22_unroutable_one_site_narrower(cell_gds):
+    """The gate just past its limit: every row tried one site narrower than the route is INFEASIBLE."""
+    found = _report(cell_gds, TH22)
+    narrower = [a for a in found["attempts"] if a["sites"] == found["sites"] - 1]
+    assert narrower and all(a["status"] == "INFEASIBLE" for a in narrower), narrower
+    assert found["proved_narrower"]
+
+
+def _th22_plan():
+    params = catalogue.cell(TH22)
+    stages = network.build_stages(params)
+    lat = lattice_for(params["w_nmos"], params["w_pmos"])
+    nets = set(params["inputs"]) | {s.node for s in stages} | {"VSS", "VDD"}
+    row = placement.rows_for_order(stages, "B B A Y A Z")[0]
+    return plan_row(row, lat, nets, tuple(params["outputs"]) + tuple(params["inputs"])), lat
+
+
+def test_row_whose_gates_do_not_fit_is_infeasible_without_search():
+    plan, lat = _th22_plan()
+    narrow = 6 * load().site_width
+    assert not RowModel.fits(plan, lat, narrow)
+    answer = generate.row_model(plan, lat, narrow).solve(10, 10)
+    assert answer.status == "INFEASIBLE" and answer.stats["conflicts"] == 0
+
+
+def test_router_gives_up_as_unknown_when_its_conflict_budget_is_spent():
+    plan, lat = _th22_plan()
+    answer = generate.row_model(plan, lat, 9 * load().site_width).solve(1, 1)
+    assert answer.status == "UNKNOWN" and answer.route is None
+
+
+@pytest.fixture(scope="module")
+def th22_route():
+    plan, lat = _th22_plan()
+    answer = generate.row_model(plan, lat, 9 * load().site_width).solve(generate.limits()["conflicts"], 0)
+    assert answer.status == "FEASIBLE"
+    lay = Layout(answer.route, plan, lat, net_rows(plan, lat), generate.grid_nm())
+    prune(lay)    # the solver may leave closed loops of Metal1 that join nothing
+    return lay
+
+
+def test_router_answer_breaks_no_rule_the_check_reads(th22_route):
+    assert problems(th22_route) == []
+
+
+def _other_net_beside(lay):
+    for p, net in sorted(lay.owner.items()):
+        for q in ((p[0] + 1, p[1]), (p[0], p[1] + 1)):
+            if q not in lay.owner and lay.inside(q):
+                return p, net, q
+    raise AssertionError("no free node beside a wire")
+
+
+def test_check_catches_two_nets_one_node_apart(th22_route):
+    lay = th22_route
+    p, net, q = _other_net_beside(lay)
+    other = next(n for n in lay.plan.nets if n != net)
+    lay.owner[q] = other
+    try:
+        assert any("Metal1 space" in t for t in problems(lay))
+    finally:
+        del lay.owner[q]
+
+
+def test_check_catches_a_contact_without_line_end_enclosure(th22_route):
+    lay = th22_route
+    node, entry = next((p, e) for p, e in sorted(lay.contacts.items()) if e[2])
+    caps = entry[2]
+    entry[2] = ()
+    try:
+        assert any("encloses it along no axis" in t for t in problems(lay))
+    finally:
+        entry[2] = caps
+
+
+def test_check_catches_a_net_split_in_two(th22_route):
+    lay = th22_route
+    net = next(n for n in lay.plan.nets if n not in ("VSS", "VDD") and len(lay.nodes_of(n)) > 4)
+    contacts = {p for p, e in lay.contacts.items() if e[1] == net}
+    cut = next(p for p in sorted(lay.nodes_of(net)) if p not in contacts and len(
+        [q for q in lay.nodes_of(net) if abs(q[0] - p[0]) + abs(q[1] - p[1]) == 1]) == 2)
+    del lay.owner[cut]
+    try:
+        assert any(f"{net} is" in t and "pieces" in t for t in problems(lay))
+    finally:
+        lay.owner[cut] = net
+
+
+# ---- the drawn cells ---------------------------------------------------------------------------
 def _shapes(layout, cell, name):
     return db.Region(cell.shapes(layout.layer(*kit.layer(name))))
 
 
-@pytest.fixture(scope="module")
-def th22(cell_gds):
+@pytest.fixture(scope="module", params=CELLS)
+def drawn(request, cell_gds):
     layout = db.Layout()
-    layout.read(str(cell_gds("zith_th22_1")))
-    return layout, layout.cell("zith_th22_1")
+    layout.read(str(cell_gds(request.param)))
+    return request.param, layout, layout.cell(request.param)
 
 
-def test_boundary_is_whole_sites_by_the_row_height(th22):
-    layout, cell = th22
+def test_boundary_is_whole_sites_by_the_row_height(drawn):
+    _, layout, cell = drawn
     t = load()
     boxes = list(_shapes(layout, cell, "prBoundary.boundary").each())
     assert len(boxes) == 1
@@ -91,10 +243,9 @@ def test_boundary_is_whole_sites_by_the_row_height(th22):
     assert b.width() % t.site_width == 0
 
 
-def test_rails_and_ties_follow_the_recorded_template(th22):
-    layout, cell = th22
+def test_rails_and_ties_follow_the_recorded_template(drawn):
+    _, layout, cell = drawn
     t = load()
-    w = cell.bbox().width()
     width = _shapes(layout, cell, "prBoundary.boundary").bbox().width()
     pins = _shapes(layout, cell, "Metal1.pin")
     for y in (0, t.row_height):
@@ -105,45 +256,65 @@ def test_rails_and_ties_follow_the_recorded_template(th22):
         assert (db.Region(db.Box(0, y0, width, y1)) - activ).is_empty()
     nwell = _shapes(layout, cell, "NWell.drawing").bbox()
     assert (nwell.bottom, nwell.top) == tuple(t.nwell_y)
-    assert w == width + 2 * t.nwell_overhang
+    assert cell.bbox().width() == width + 2 * t.nwell_overhang
 
 
-def test_every_signal_pin_holds_a_routing_grid_point(th22):
-    layout, cell = th22
-    t = load()
+def _labels(layout, cell):
+    return [(s.text_string, s.text_pos) for s in cell.shapes(layout.layer(*kit.layer("Metal1.text"))).each()
+            if s.is_text()]
+
+
+def test_pins_are_rectangles_on_metal1_with_the_label_in_one(drawn):
+    name, layout, cell = drawn
+    li = layout.layer(*kit.layer("Metal1.pin"))
+    shapes = list(cell.shapes(li).each())
+    assert shapes and all(s.is_box() for s in shapes), "a pin shape is not a rectangle"
+    assert (_shapes(layout, cell, "Metal1.pin") - _shapes(layout, cell, "Metal1.drawing")).is_empty()
+    params = catalogue.cell(name)
+    labels = dict(_labels(layout, cell))
+    assert set(labels) == set(params["inputs"] + params["outputs"] + ["VDD", "VSS"])
+    for pin, at in labels.items():
+        assert any(s.box.contains(at) for s in shapes), f"label {pin} sits in no pin rectangle"
+
+
+def test_every_signal_pin_holds_a_routing_grid_point(drawn):
+    name, layout, cell = drawn
+    g = spec.load("limits")["lef_grid_um"]
+    gx, gy = round(g["x"] * 1000), round(g["y"] * 1000)
     pins = _shapes(layout, cell, "Metal1.pin")
-    texts = [s for s in cell.shapes(layout.layer(*kit.layer("Metal1.text"))).each()]
-    params = catalogue.cell("zith_th22_1")
-    for name in params["inputs"] + params["outputs"]:
-        label = next(s for s in texts if s.text_string == name)
-        pin = pins.interacting(db.Region(db.Box(label.text_pos.x - 1, label.text_pos.y - 1,
-                                                label.text_pos.x + 1, label.text_pos.y + 1)))
-        assert not pin.is_empty(), f"label {name} sits on no pin"
-        p = label.text_pos
-        assert p.x % t.track_pitch_x == 0 and p.y % t.track_pitch_y == 0, f"{name} label off the grid"
+    params = catalogue.cell(name)
+    for pin, at in _labels(layout, cell):
+        if pin in params["inputs"] + params["outputs"]:
+            assert at.x % gx == 0 and at.y % gy == 0, f"{pin} label off the grid"
+            carrying = pins.interacting(db.Region(db.Box(at, at).enlarged(1, 1)))
+            assert not carrying.is_empty()
 
 
-def test_cell_uses_no_metal_above_metal1(th22):
-    layout, cell = th22
+def test_cell_uses_no_metal_above_metal1(drawn):
+    _, layout, cell = drawn
     for name in ("Via1.drawing", "Metal2.drawing", "Metal2.pin"):
         assert _shapes(layout, cell, name).is_empty()
 
 
-def test_gates_are_straight_rectangles_across_activ(th22):
-    layout, cell = th22
+def test_gates_are_straight_rectangles_across_activ(drawn):
+    name, layout, cell = drawn
     gates = _shapes(layout, cell, "GatPoly.drawing") & _shapes(layout, cell, "Activ.drawing")
-    assert gates.count() == 12
+    devices = sum(len(st.nmos) + len(st.pmos) for st in network.build_stages(catalogue.cell(name)))
+    assert gates.count() == devices
     assert all(p.is_box() for p in gates.each())
 
 
-def test_generator_is_deterministic():
-    params = catalogue.cell("zith_th22_1")
-    first, second = db.Layout(), db.Layout()
-    a, b = generate.build(params, first), generate.build(params, second)
-    for li in first.layer_indexes():
-        info = first.get_info(li)
-        lb = second.layer(info)
-        assert (db.Region(a.shapes(li)) ^ db.Region(b.shapes(lb))).is_empty(), f"layer {info} differs"
+def test_same_cell_data_gives_the_same_gds_byte_for_byte(tmp_path):
+    """Two runs in fresh interpreters with different string hashing write identical files."""
+    name = CELLS[0]
+    written = []
+    for seed in ("1", "2"):
+        out = tmp_path / f"{name}.{seed}.gds"
+        env = dict(os.environ, PYTHONHASHSEED=seed)
+        subprocess.run([sys.executable, "-m", "zith.pcell.generate", name, "--out", str(out)],
+                       cwd=catalogue.ROOT, env=env, check=True, capture_output=True)
+        written.append(out.read_bytes())
+    assert written[0] == written[1]
 
 
 def test_pcell_forwards_to_the_generator():
@@ -151,13 +322,32 @@ def test_pcell_forwards_to_the_generator():
     layout = db.Layout()
     variant = layout.create_cell("ZithGate", library.LIBRARY, {})
     scratch = db.Layout()
-    direct = generate.build(catalogue.cell("zith_th22_1"), scratch)
+    direct = generate.build(library.default_cell(), scratch)
     assert variant.bbox() == direct.bbox()
 
 
 def test_pcell_shows_a_malformed_string_instead_of_an_empty_cell():
     library.register()
     layout = db.Layout()
-    variant = layout.create_cell("ZithGate", library.LIBRARY, {"stages": "Z: A*(B | A+B ; Y: Z | Z"})
+    variant = layout.create_cell("ZithGate", library.LIBRARY, {"inputs": "A B", "outputs": "Y",
+                                                               "stages": "Z: A*(B | A+B ; Y: Z | Z"})
     texts = [s.text_string for li in layout.layer_indexes() for s in variant.shapes(li).each() if s.is_text()]
     assert any("unbalanced '(' at column 3 of pull-down of stage Z" in t for t in texts)
+
+
+def test_kit_has_no_threshold_gate_nor_the_catalogue_cells():
+    """Checked again on the kit's own cell list (GDS and LEF): no th22n, a32oi, th23 or any C-element."""
+    layout = db.Layout()
+    layout.read(str(kit.stdcell_gds()))
+    gds_cells = {c.name for c in layout.each_cell()}
+    lef_cells = set(_kit_lef_macros())
+    assert len(gds_cells & lef_cells) >= 80
+    for name in CELLS:
+        kind = name.split("_")[1]
+        assert not any(kind in c.split("_") for c in gds_cells | lef_cells), kind
+    kinds = {c.split("_")[1] for c in gds_cells | lef_cells if c.count("_") >= 2}
+    assert not {k for k in kinds if k.startswith(("th", "celem", "muller", "a32", "maj", "o32", "nand5"))}
+
+
+def _kit_lef_macros():
+    return [line.split()[1] for line in kit.stdcell_lef().read_text().splitlines() if line.startswith("MACRO ")]

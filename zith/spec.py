@@ -81,6 +81,30 @@ def rc_files(rc_set: str, folder: Path = SPEC) -> dict:
             "orfs_rcx_rules": kit.orfs_platform(entry["orfs_rcx_rules"])}
 
 
+UNMET = SPEC.parent / "UNMET.md"
+
+
+def unmet(path: Path = UNMET) -> list:
+    """The rows of UNMET.md (the one list of figures not yet met) as {column heading: cell text}."""
+    lines = [l.strip() for l in Path(path).read_text().splitlines() if l.strip().startswith("|")]
+    if not lines:
+        return []
+    heads = [h.strip() for h in lines[0].strip("|").split("|")]
+    rows = []
+    for line in lines[1:]:
+        cells = [c.strip() for c in line.strip("|").split("|")]
+        if all(set(c) <= set("-: ") for c in cells):
+            continue
+        rows.append(dict(zip(heads, cells)))
+    return rows
+
+
+def width_goal(cell: str, folder: Path = SPEC):
+    """The cell's width goal in sites (spec/widths.json), or None when it has none."""
+    entry = load("widths", folder).get(cell)
+    return entry["value"] if isinstance(entry, dict) else None
+
+
 def sdc(folder: Path = SPEC) -> dict:
     """SDC entry -> value (ns, pF, cell names), without the reasons."""
     return {k: v["value"] for k, v in load("sdc", folder).items() if isinstance(v, dict)}

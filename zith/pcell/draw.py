@@ -1,11 +1,13 @@
-"""Draw a placed and routed row into a klayout.db cell: strips, straight gates, contacts, Metal1, pins."""
+"""Draw a placed and routed row into a klayout.db cell: strips, straight gates, pads and bars, contacts,
+Metal1, and pins as the kit draws them (rectangles on Metal1.pin inside Metal1, the label inside one)."""
 import klayout.db as db
 
 from zith import rules
-from zith.pcell.placement import BREAK, is_gate
-from zith.pcell.route import poly_groups
+from zith.pcell.grid import DIRECTIONS, holds_grid_point
 from zith.template import load
 from zith.template.draw import draw_frame, layer_index
+
+RAILS = ("VSS", "VDD")
 
 
 def _box(xc, yc, half_x, half_y):
@@ -13,131 +15,136 @@ def _box(xc, yc, half_x, half_y):
 
 
 def close_gaps(reg: db.Region) -> db.Region:
-    """Fill the notches and holes narrower than the Metal1 space that a net's own squares, pads and
+    """Fill the notches and holes narrower than the Metal1 space that a net's own squares, caps and
     wires leave between them (a closing by half the space: the outline elsewhere is unchanged)."""
     half = rules.nm("M1_b") // 2
     return reg.merged().sized(half).sized(-half).merged()
 
 
-def _strip_spans(diff):
-    """(first, last) diffusion column of each unbroken strip, given the row's gate list."""
-    spans, start = [], 0
-    for k, g in enumerate(diff):
-        if g is BREAK:
-            spans.append((start, k))
-            start = k + 1
-    spans.append((start, len(diff)))
-    return spans
-
-
 class RowDrawing:
-    """Shapes of one row in local coordinates (column 0 at x = 0); `place` shifts them into a cell."""
+    """The shapes of one routed row in cell coordinates (the cell's left edge at x = 0)."""
 
-    def __init__(self, row, geom, problem, solution):
-        self.row, self.g, self.problem, self.sol = row, geom, problem, solution
+    def __init__(self, plan, lat, width, gate_columns, owner, contacts, pads):
+        self.plan, self.lat, self.width = plan, lat, width
+        self.gates, self.owner, self.contacts, self.pads = gate_columns, owner, contacts, pads
         self.cont_half = rules.nm("Cnt_a") // 2
         self.wire_half = rules.nm("M1_a") // 2
-        self.endcap = self.wire_half + rules.nm("M1_c1")
         self.act_margin = self.cont_half + rules.nm("Cnt_c")
         self.pad_half = self.cont_half + rules.nm("Cnt_d")
         self.gate_half = rules.nm("Gat_a") // 2
 
-    def x(self, c):
-        return c * self.g.half_pitch
+    def x(self, column):
+        return self.lat.x(column)
 
-    def y(self, j):
-        return self.g.row_y[j]
+    def y(self, row):
+        return self.lat.row_y[row]
 
-    def activ(self):
+    def gate_x(self, k):
+        return self.lat.gate_x(self.gates[k])
+
+    def activ(self) -> list:
         boxes = []
-        for first, last in _strip_spans(self.row.gates):
-            for (y0, y1) in (self.g.n_act, self.g.p_act):
-                boxes.append(db.Box(self.x(2 * first) - self.act_margin, y0,
-                                    self.x(2 * last) + self.act_margin, y1))
+        for strip, (y0, y1) in (("n", self.lat.n_act), ("p", self.lat.p_act)):
+            diffs = [d for d in self.plan.diffusions if d.strip == strip]
+            for first, last in _islands(diffs):
+                boxes.append(db.Box(self._end_x(strip, first, -1), y0, self._end_x(strip, last, 1), y1))
         return boxes
 
-    def poly(self):
+    def _end_x(self, strip, diffusion, side):
+        """Outer x of an island's end diffusion (side -1 left, +1 right): past its contact column, or
+        past its gate by the source/drain extension when it has no contact."""
+        gate = diffusion.right if side < 0 else diffusion.left
+        if diffusion.contacted:
+            column = self.gates[gate] + (self.lat.contact_right if side > 0 else -self.lat.contact_left)
+            return self.x(column) + side * self.act_margin
+        return self.gate_x(gate) + side * (self.gate_half + rules.nm("Act_c"))
+
+    def poly(self) -> list:
         boxes = []
-        for k, g in enumerate(self.row.gates):
-            if is_gate(g):
-                boxes.append(db.Box(self.x(2 * k + 1) - self.gate_half, self.g.poly_y[0],
-                                    self.x(2 * k + 1) + self.gate_half, self.g.poly_y[1]))
-        poly_contacts = [node for node, kind in self.sol.contacts if kind == "poly"]
-        for _, first, last in poly_groups(self.row):
-            if last > first:
-                yp = next(self.y(j) for c, j in poly_contacts if first <= c <= last)
-                boxes.append(db.Box(self.x(first) - self.gate_half, yp - self.pad_half,
-                                    self.x(last) + self.gate_half, yp + self.pad_half))
-        for c, j in poly_contacts:
-            boxes.append(_box(self.x(c), self.y(j), self.pad_half, self.pad_half))
+        for k in range(len(self.plan.gates)):
+            gx = self.gate_x(k)
+            boxes.append(db.Box(gx - self.gate_half, self.lat.poly_y[0], gx + self.gate_half, self.lat.poly_y[1]))
+        for (c, r), grp in self.pads:
+            boxes.append(_box(self.x(c), self.y(r), self.pad_half, self.pad_half))
+            if grp.last > grp.first:
+                boxes.append(db.Box(self.gate_x(grp.first) - self.gate_half, self.y(r) - self.gate_half,
+                                    self.gate_x(grp.last) + self.gate_half, self.y(r) + self.gate_half))
         return boxes
 
-    def contacts(self):
-        return [_box(self.x(c), self.y(j), self.cont_half, self.cont_half) for (c, j), _ in self.sol.contacts]
+    def cuts(self) -> list:
+        return [_box(self.x(c), self.y(r), self.cont_half, self.cont_half) for (c, r), _, _, _ in self.contacts]
 
-    def metal1_by_net(self):
+    def metal1_by_net(self) -> dict:
         nets = {}
-        owner = self.sol.owner
         w = self.wire_half
-        rail_y = {"VSS": self.g.vss_y, "VDD": self.g.vdd_y}
-        for (c, j), net in owner.items():
+        rail_y = {"VSS": 0, "VDD": load().row_height}
+        top = len(self.lat.row_y) - 1
+        for (c, r), net in self.owner.items():
             reg = nets.setdefault(net, db.Region())
-            if (c, j) in self.sol.drops:
-                y0, y1 = sorted((rail_y[net], self.y(j)))
+            reg.insert(_box(self.x(c), self.y(r), w, w))
+            for q in ((c + 1, r), (c, r + 1)):
+                if self.owner.get(q) == net:
+                    reg.insert(db.Box(self.x(c) - w, self.y(r) - w, self.x(q[0]) + w, self.y(q[1]) + w))
+            if (net, r) in (("VSS", 0), ("VDD", top)):
+                y0, y1 = sorted((rail_y[net], self.y(r)))
                 reg.insert(db.Box(self.x(c) - w, y0, self.x(c) + w, y1))
-            reg.insert(_box(self.x(c), self.y(j), w, w))
-            for nb in ((c + 1, j), (c, j + 1)):
-                if owner.get(nb) == net:
-                    reg.insert(db.Box(self.x(c) - w, self.y(j) - w, self.x(nb[0]) + w, self.y(nb[1]) + w))
-        for (c, j), kind in self.sol.contacts:
-            net = owner[(c, j)]
-            if kind == "poly":
-                nets[net].insert(_box(self.x(c), self.y(j), self.endcap, w))
-            else:
-                nets[net].insert(_box(self.x(c), self.y(j), w, self.endcap))
+        cap = self.lat.endcap
+        for (c, r), _, net, caps in self.contacts:
+            for d in caps:
+                dc, dr = DIRECTIONS[d]
+                xc, yc = self.x(c) + dc * (w + cap // 2), self.y(r) + dr * (w + cap // 2)
+                half_x, half_y = (w, cap // 2) if dc == 0 else (cap // 2, w)
+                nets[net].insert(_box(xc, yc, half_x, half_y))
         return {net: close_gaps(reg) for net, reg in nets.items()}
 
-    def bbox_of_devices(self):
-        """Left and right extent of every shape that must keep half a space from the cell edge."""
-        spans = []
-        margins = {"Activ": rules.nm("Act_b"), "GatPoly": rules.nm("Gat_b"), "Metal1": rules.nm("M1_b")}
-        for name, boxes in (("Activ", self.activ()), ("GatPoly", self.poly())):
-            for b in boxes:
-                spans.append((b.left - (margins[name] + 1) // 2, b.right + (margins[name] + 1) // 2))
-        for reg in self.metal1_by_net().values():
-            b = reg.bbox()
-            spans.append((b.left - margins["Metal1"] // 2, b.right + margins["Metal1"] // 2))
-        return min(s[0] for s in spans), max(s[1] for s in spans)
+
+def _islands(diffs) -> list:
+    """(first, last) diffusion of each Activ island of one strip, left to right."""
+    found, first = [], None
+    for d in diffs:
+        if d.left is None:
+            first = d
+        if d.right is None:
+            found.append((first, d))
+    return found
 
 
-def draw_cell(layout: db.Layout, name: str, drawing: RowDrawing, pin_nets, label_nets) -> db.Cell:
+def draw_cell(layout: db.Layout, name: str, drawing: RowDrawing, pin_nets, grid: tuple) -> db.Cell:
     t = load()
-    left, right = drawing.bbox_of_devices()
-    width = -(-(right - left) // t.site_width) * t.site_width
-    shift = -left + ((width - (right - left)) // 2) // 5 * 5
-    move = db.Trans(shift, 0)
     cell = layout.create_cell(name)
-    draw_frame(layout, cell, width, t)
+    draw_frame(layout, cell, drawing.width, t)
     for layer_name, boxes in (("Activ.drawing", drawing.activ()), ("GatPoly.drawing", drawing.poly()),
-                              ("Cont.drawing", drawing.contacts())):
+                              ("Cont.drawing", drawing.cuts())):
         li = layer_index(layout, layer_name)
+        region = db.Region()
         for b in boxes:
-            cell.shapes(li).insert(b.transformed(move))
+            region.insert(b)
+        cell.shapes(li).insert(region.merged())
     m1 = layer_index(layout, "Metal1.drawing")
     pin = layer_index(layout, "Metal1.pin")
     text = layer_index(layout, "Metal1.text")
-    for net, reg in sorted(drawing.metal1_by_net().items()):
-        reg = reg.transformed(move)
-        if net in ("VSS", "VDD"):
-            cell.shapes(m1).insert(reg)
-            continue
-        cell.shapes(m1).insert(reg)
+    metal = drawing.metal1_by_net()
+    for net in sorted(metal):
+        cell.shapes(m1).insert(metal[net])
         if net in pin_nets:
-            cell.shapes(pin).insert(reg)
-            at = label_point(reg, t)
+            rects = pin_rectangles(metal[net])
+            for box in rects:
+                cell.shapes(pin).insert(box)
+            at = label_point(rects, grid)
             cell.shapes(text).insert(db.Text(net, db.Trans(at.x, at.y)))
     merge_layer(cell, m1)
     return cell
+
+
+def pin_rectangles(region: db.Region) -> list:
+    """The net's Metal1 as rectangles, as the kit draws pins (Magic reads a port only off boxes)."""
+    slabs = region.merged().decompose_trapezoids_to_region(db.Polygon.TD_htrapezoids)
+    boxes = []
+    for poly in slabs.each():
+        if not poly.is_box():
+            raise ValueError(f"pin shape {poly} is not a rectangle (non-Manhattan Metal1?)")
+        boxes.append(poly.bbox())
+    return sorted(boxes, key=lambda b: (b.bottom, b.left, b.top, b.right))
 
 
 def merge_layer(cell, li):
@@ -146,12 +153,10 @@ def merge_layer(cell, li):
     cell.shapes(li).insert(reg)
 
 
-def label_point(reg: db.Region, t) -> db.Point:
-    """A routing-grid point (x = k·site, y = j·track) inside the pin, where the router will land."""
-    b = reg.bbox()
-    for y in range(-(-b.bottom // t.track_pitch_y) * t.track_pitch_y, b.top + 1, t.track_pitch_y):
-        for x in range(-(-b.left // t.track_pitch_x) * t.track_pitch_x, b.right + 1, t.track_pitch_x):
-            if reg.interacting(db.Region(db.Box(x - 1, y - 1, x + 1, y + 1))).count() and \
-                    (db.Region(db.Box(x - 1, y - 1, x + 1, y + 1)) - reg).is_empty():
-                return db.Point(x, y)
+def label_point(rects: list, grid: tuple) -> db.Point:
+    """A routing-grid point (k·gx, j·gy) strictly inside one of the pin rectangles."""
+    gx, gy = grid
+    for b in rects:
+        if holds_grid_point(b.left, b.bottom, b.right, b.top, gx, gy):
+            return db.Point((b.left // gx + 1) * gx, (b.bottom // gy + 1) * gy)
     raise ValueError("pin holds no routing-grid point")

@@ -1,70 +1,222 @@
-"""Generate a catalogue cell's layout: parse its stages, order its gates, route Metal1, draw.
+"""Generate a catalogue cell's layout from its pull networks alone.
 
-`python -m zith.pcell.generate zith_th22_1` writes build/gds/zith_th22_1.gds.
+    python -m zith.pcell.generate zith_th22_1        # writes build/gds/zith_th22_1.gds
+
+Parse the stages, list the rows of straight gates (gate order, shared diffusions, breaks), then from the
+narrowest width the gate columns allow, try the most promising rows at each width with the exact router
+(zith.pcell.route) and widen by one site when none routes.  The first route found is polished, checked
+and drawn.  A cell may name its order (`gate_order`), which then is the only row tried.
 """
 import argparse
+import json
 import sys
+from dataclasses import asdict, dataclass, field
 from pathlib import Path
 
 import klayout.db as db
 
-from zith import catalogue, rules
+from zith import catalogue, rules, spec
+from zith.files import write_aside
 from zith.pcell import network, placement
 from zith.pcell.draw import RowDrawing, draw_cell
-from zith.pcell.grid import geometry_for
-from zith.pcell.route import solve
+from zith.pcell.grid import lattice_for
+from zith.pcell.polish import Layout, polish, problems
+from zith.pcell.route import RowModel, net_rows, plan_row
+from zith.template import load
 
 
 class LayoutError(RuntimeError):
     pass
 
 
-def _metal1_area_ok(drawing) -> bool:
-    limit = rules.um("M1_d") / rules.DBU_UM ** 2
-    return all(reg.area() >= limit for net, reg in drawing.metal1_by_net().items() if net not in ("VSS", "VDD"))
+@dataclass
+class Attempt:
+    sites: int
+    order: str
+    status: str
+    conflicts: int
+    seconds: float
 
 
-def plan(params: dict, candidates: int = 400, keep: int = 2):
-    """The narrowest routed row among the first candidate gate orders: (row, geometry, drawing)."""
+@dataclass
+class Search:
+    """What the search tried and what it drew."""
+    cell: str
+    attempts: list = field(default_factory=list)
+    sites: int = 0
+    order: str = ""
+    drawing: object = None
+
+    @property
+    def conflicts(self) -> int:
+        return sum(a.conflicts for a in self.attempts)
+
+    @property
+    def seconds(self) -> float:
+        return sum(a.seconds for a in self.attempts)
+
+    def proved_narrower(self) -> bool:
+        """Whether every row tried at every narrower width was proved unroutable."""
+        return all(a.status == "INFEASIBLE" for a in self.attempts if a.sites < self.sites)
+
+
+def limits() -> dict:
+    return {k: v["value"] for k, v in spec.load("generator").items() if isinstance(v, dict)}
+
+
+def grid_nm() -> tuple:
+    """The routing grid a pin must hold a point of (spec/limits.json lef_grid_um), in nm."""
+    g = spec.load("limits")["lef_grid_um"]
+    return rules.to_nm(g["x"]), rules.to_nm(g["y"])
+
+
+def row_model(plan, lat, width: int) -> RowModel:
+    """The SAT problem of a row at `width` nm with the search limits of spec/generator.json."""
+    lim = limits()
+    return RowModel(plan, lat, width, grid_nm(), lim["reach"], lim["pin_reach"], lim["spread"])
+
+
+def order_text(row) -> str:
+    return " ".join("#" if g is placement.BREAK else g for g in row.gates)
+
+
+def narrowest_sites(plan, lat, site) -> int:
+    """The fewest sites whose node columns hold the row's gate columns."""
+    sites = 1
+    while not RowModel.fits(plan, lat, sites * site):
+        sites += 1
+    return sites
+
+
+def promise(plan, lat) -> tuple:
+    """Rank of a row before routing: shorter nets (the spans of their terminals with every gate at its
+    leftmost column), then fewer poly pads (each wants its own stretch of the channel)."""
+    at = [0]
+    for gap in plan.gaps:
+        at.append(at[-1] + gap)
+    spans = {}
+    for d in plan.diffusions:
+        if d.contacted:
+            g = d.left if d.left is not None else d.right
+            spans.setdefault(d.net, []).append(at[g] + (1 if d.left is not None else -1))
+    for grp in plan.groups:
+        spans.setdefault(grp.net, []).append(at[grp.first])
+    return sum(max(c) - min(c) for c in spans.values()), len(plan.groups)
+
+
+def search(params: dict) -> Search:
+    lim = limits()
     stages = network.build_stages(params)
-    geom = geometry_for(params["w_nmos"], params["w_pmos"])
+    lat = lattice_for(params["w_nmos"], params["w_pmos"])
+    site = load().site_width
     global_nets = set(params["inputs"]) | {s.node for s in stages} | {"VSS", "VDD"}
-    pin_nets = tuple(params["outputs"]) + tuple(params["inputs"])
-    found = []
+    pins = tuple(params["outputs"]) + tuple(params["inputs"])
     order = params.get("gate_order")
-    rows = placement.rows_for_order(stages, order) if order else placement.rows(stages)[:candidates]
-    for row in rows:
-        solved = solve(row, geom, global_nets, pin_nets)
-        if solved is None:
-            continue
-        drawing = RowDrawing(row, geom, *solved)
-        if not _metal1_area_ok(drawing):
-            continue
-        left, right = drawing.bbox_of_devices()
-        wire = len(solved[1].owner)
-        found.append(((right - left, len(solved[1].contacts) * -1, wire), len(found), drawing))
-        if len(found) >= keep:
+    rows = placement.rows_for_order(stages, order) if order else placement.rows(stages)
+    plans = [(plan_row(row, lat, global_nets, pins), row) for row in rows]
+    first = {id(p): narrowest_sites(p, lat, site) for p, _ in plans}
+    start = min(first.values())
+    found = Search(params["name"])
+    for sites in range(start, start + lim["extra_sites"] + 1):
+        ready = sorted((p for p in plans if first[id(p[0])] <= sites),
+                       key=lambda p: (first[id(p[0])],) + promise(p[0], lat) + (order_text(p[1]),))
+        winner = race_width(ready, lat, sites, lim, found)
+        if winner is not None:
+            plan, row, answer = winner
+            lay = polish(Layout(answer.route, plan, lat, net_rows(plan, lat), grid_nm()))
+            wrong = problems(lay)
+            if wrong:
+                raise LayoutError(f"{params['name']}: the route breaks the rules: {wrong[:5]}")
+            found.sites, found.order = sites, order_text(row)
+            found.drawing = RowDrawing(plan, lat, sites * site, answer.route.gate_columns, lay.owner,
+                                       [(p, *e) for p, e in sorted(lay.contacts.items())], answer.route.pads)
+            return found
+    raise LayoutError(f"{params['name']}: no row of {len(plans)} routes within {lim['extra_sites']} sites "
+                      f"past {start} ({found.conflicts} conflicts)")
+
+
+def race_width(ready: list, lat, sites: int, lim: dict, found: Search):
+    """The rows at one width, best estimate first, in batches of `candidates_per_width`: the next batch
+    races only when every row of the last was proved unroutable and the width's budget lasts."""
+    left = lim["width_conflicts"]
+    size = lim["candidates_per_width"]
+    for first in range(0, len(ready), size):
+        winner, spent, proved = race(ready[first:first + size], lat, sites, lim, left, found)
+        left -= spent
+        if winner is not None or not proved or left <= 0:
+            return winner
+    return None
+
+
+def race(candidates: list, lat, sites: int, lim: dict, budget: int, found: Search):
+    """Let the rows take turns at one width, in slices of conflicts that double each round, until one
+    routes, every row is proved unroutable, or `budget` is spent.  The k-th row's slice is half the
+    (k-1)-th's, so the best estimate gets about half the budget and a row refuted in few conflicts
+    still finishes early.  Each row keeps its solver between turns, so no work is lost; the turns are
+    in a fixed order.  Returns (winner or None, conflicts spent, whether every row was proved
+    unroutable)."""
+    models = [(plan, row, row_model(plan, lat, sites * load().site_width).start()) for plan, row in candidates]
+    spent, slice_, winner = 0, lim["slice_conflicts"], None
+    while winner is None and spent < budget:
+        running = [m for m in models if m[2].status == "RUNNING"]
+        if not running:
             break
-    if not found:
-        raise LayoutError(f"{params['name']}: no row of gate order {order or '(searched)'} routes in Metal1")
-    return min(found)[2]
+        for plan, row, model in running:
+            rank = next(k for k, m in enumerate(models) if m[2] is model)
+            before = model.stats["conflicts"]
+            model.advance(min(max(slice_ >> rank, 1), budget - spent))
+            spent += model.stats["conflicts"] - before
+            if model.status == "FEASIBLE":
+                winner = (plan, row, model.finish(lim["improve_conflicts"]))
+                break
+            if spent >= budget:
+                break
+        slice_ *= 2
+    proved = all(model.status == "INFEASIBLE" for _, _, model in models)
+    for plan, row, model in models:
+        status = "UNKNOWN" if model.status == "RUNNING" else model.status
+        found.attempts.append(Attempt(sites, order_text(row), status, model.stats["conflicts"],
+                                      model.stats["seconds"]))
+        model.close()
+    return winner, spent, proved
+
+
+def draw(params: dict, found: Search, layout: db.Layout = None) -> db.Cell:
+    layout = layout or db.Layout()
+    layout.dbu = rules.DBU_UM
+    return draw_cell(layout, params["name"], found.drawing, tuple(params["outputs"]) + tuple(params["inputs"]),
+                     grid_nm())
 
 
 def build(params: dict, layout: db.Layout = None) -> db.Cell:
     """Draw the cell described by `params` (a catalogue cell.json) into `layout`."""
-    layout = layout or db.Layout()
-    layout.dbu = rules.DBU_UM
-    drawing = plan(params)
-    return draw_cell(layout, params["name"], drawing, tuple(params["outputs"]) + tuple(params["inputs"]),
-                     params["inputs"])
+    return draw(params, search(params), layout)
+
+
+def report(found: Search) -> dict:
+    return {"cell": found.cell, "sites": found.sites, "order": found.order, "conflicts": found.conflicts,
+            "solver_seconds": round(found.seconds, 3), "proved_narrower": found.proved_narrower(),
+            "attempts": [asdict(a) for a in found.attempts]}
+
+
+def report_path(gds: Path) -> Path:
+    """The search report written beside a generated GDS (what was tried, what it cost)."""
+    return Path(gds).with_suffix(".search.json")
 
 
 def write_gds(name: str, path: Path = None) -> Path:
+    """Write the cell's GDS (default build/gds/<cell>.gds) and its search report beside it."""
     path = Path(path or catalogue.gds(name))
     path.parent.mkdir(parents=True, exist_ok=True)
+    params = catalogue.cell(name)
     layout = db.Layout()
-    build(catalogue.cell(name), layout)
-    layout.write(str(path))
+    found = search(params)
+    draw(params, found, layout)
+    options = db.SaveLayoutOptions()
+    options.gds2_write_timestamps = False      # the same cell data gives the same file, byte for byte
+    write_aside(path, lambda part: layout.write(str(part), options))
+    text = json.dumps(report(found), indent=1) + "\n"
+    write_aside(report_path(path), lambda part: part.write_text(text))
     return path
 
 

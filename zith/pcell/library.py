@@ -19,16 +19,16 @@ class ZithGate(db.PCellDeclarationHelper):
 
     def __init__(self):
         super().__init__()
-        th22 = catalogue.cell("zith_th22_1") if "zith_th22_1" in catalogue.names() else None
-        stage = (th22 or {}).get("stages", [{}])
-        self.param("name", self.TypeString, "Cell name", default="zith_th22_1")
-        self.param("inputs", self.TypeString, "Inputs (space separated)", default="A B")
-        self.param("outputs", self.TypeString, "Outputs (space separated)", default="Y")
+        first = default_cell()
+        self.param("name", self.TypeString, "Cell name", default=first["name"])
+        self.param("inputs", self.TypeString, "Inputs (space separated)", default=" ".join(first["inputs"]))
+        self.param("outputs", self.TypeString, "Outputs (space separated)", default=" ".join(first["outputs"]))
         self.param("stages", self.TypeString, "Stages: node: pull-down | pull-up ; …",
-                   default=" ; ".join(f"{s['node']}: {s['pull_down']} | {s['pull_up']}" for s in stage if s))
-        self.param("gate_order", self.TypeString, "Gate order (optional)", default=(th22 or {}).get("gate_order", ""))
-        self.param("w_nmos", self.TypeDouble, "nMOS width (um)", default=0.74)
-        self.param("w_pmos", self.TypeDouble, "pMOS width (um)", default=1.12)
+                   default=" ; ".join(f"{s['node']}: {s['pull_down']} | {s['pull_up']}" for s in first["stages"]))
+        self.param("gate_order", self.TypeString, "Gate order (optional; found from the strings when empty)",
+                   default=first.get("gate_order", ""))
+        self.param("w_nmos", self.TypeDouble, "nMOS width (um)", default=first["w_nmos"])
+        self.param("w_pmos", self.TypeDouble, "pMOS width (um)", default=first["w_pmos"])
 
     def display_text_impl(self):
         return f"{self.name} ({self.stages})"
@@ -42,6 +42,11 @@ class ZithGate(db.PCellDeclarationHelper):
             self.cell.copy_shapes(built)
         except Exception as err:  # shown in the layout, never swallowed silently
             self.cell.shapes(self.layout.layer(189, 4)).insert(db.Text(f"zith error: {err}", db.Trans()))
+
+
+def default_cell() -> dict:
+    """The cell the PCell shows before its parameters are edited: the catalogue's first."""
+    return catalogue.cell(catalogue.names()[0])
 
 
 def params_from_text(name, inputs, outputs, stages, gate_order, w_nmos, w_pmos) -> dict:

@@ -1,14 +1,15 @@
 """Gate order: one row of straight gates shared by the nMOS and pMOS strips.
 
-Each stage's devices are ordered along an Euler trail of its nMOS graph, and the pMOS graph must follow a
-trail with the same gate sequence so that every gate column is one straight poly line.  Stages are
-joined where their end diffusions are the same nets on both strips, otherwise with a diffusion break.
+Each gate column holds one nMOS and one pMOS device with the same gate signal.  Consecutive columns
+share their diffusion on both strips where the nets allow (one source/drain region serves both
+devices); elsewhere the row breaks into two diffusion islands.  `rows` finds the orders from the pull
+networks alone: a depth-first search over both strips together, fewest breaks first, one of each
+mirrored pair.
 
-A cell may fix its order as a gate-order string: gate signals in row order, `#` for a diffusion break
-and `=` for a widened diffusion (one more contact column on the same diffusion, which gives the
-Metal1 a column to cross between the strips).
+A cell may still fix its order as a gate-order string: gate signals in row order, `#` for a diffusion
+break and `=` for a widened diffusion (its gates kept at least one Metal1 pitch further apart).
 """
-import itertools
+from collections import Counter
 from dataclasses import dataclass
 
 BREAK = None
@@ -17,8 +18,8 @@ JOIN = "="
 
 @dataclass(frozen=True)
 class Row:
-    """gates[k] is the signal of gate column k (BREAK for a diffusion break); n_diff/p_diff hold the
-    net of each diffusion column, len(gates) + 1 of them."""
+    """gates[k] is the signal of gate column k (BREAK for a diffusion break, JOIN for a widened
+    diffusion); n_diff/p_diff hold the net of each diffusion, one more than the gate columns."""
     gates: tuple
     n_diff: tuple
     p_diff: tuple
@@ -27,106 +28,112 @@ class Row:
     def breaks(self) -> int:
         return sum(g is BREAK for g in self.gates)
 
+    def reversed(self) -> "Row":
+        return Row(self.gates[::-1], self.n_diff[::-1], self.p_diff[::-1])
+
 
 def is_gate(slot) -> bool:
     return slot is not BREAK and slot != JOIN
 
 
-def _odd_nodes(devs):
-    degree = {}
-    for d in devs:
-        degree[d.a] = degree.get(d.a, 0) + 1
-        degree[d.b] = degree.get(d.b, 0) + 1
-    return sorted(n for n, k in degree.items() if k % 2), sorted(degree)
-
-
-def euler_trails(devs) -> list:
-    """Every trail through all devices once: (node sequence, gate sequence)."""
-    odd, nodes = _odd_nodes(devs)
-    if len(odd) not in (0, 2):
-        return []
-    starts = odd if odd else nodes
-    found = []
-
-    def walk(node, used, path_nodes, path_gates):
-        if len(used) == len(devs):
-            found.append((tuple(path_nodes), tuple(path_gates)))
-            return
-        for i, d in enumerate(devs):
-            if i in used or node not in (d.a, d.b):
-                continue
-            other = d.b if node == d.a else d.a
-            walk(other, used | {i}, path_nodes + [other], path_gates + [d.gate])
-
-    for s in starts:
-        walk(s, frozenset(), [s], [])
-    return sorted(set(found))
-
-
-def trails_with_gates(devs, gates) -> list:
-    """Node sequences of trails through all devices whose gate sequence is exactly `gates`."""
-    found = []
-    nodes = sorted({d.a for d in devs} | {d.b for d in devs})
-
-    def walk(node, used, path):
-        k = len(used)
-        if k == len(devs):
-            found.append(tuple(path))
-            return
-        for i, d in enumerate(devs):
-            if i in used or d.gate != gates[k] or node not in (d.a, d.b):
-                continue
-            walk(d.b if node == d.a else d.a, used | {i}, path + [d.b if node == d.a else d.a])
-
-    if len(devs) == len(gates):
-        for s in nodes:
-            walk(s, frozenset(), [s])
-    return sorted(set(found))
-
-
-def stage_pieces(stage) -> list:
-    """Candidate (gates, n_nodes, p_nodes) orderings of one stage, both directions."""
-    pieces = set()
-    for n_nodes, gates in euler_trails(list(stage.nmos)):
-        for p_nodes in trails_with_gates(list(stage.pmos), gates):
-            pieces.add((gates, n_nodes, p_nodes))
-            pieces.add((gates[::-1], n_nodes[::-1], p_nodes[::-1]))
-    return sorted(pieces)
-
-
-def _join(pieces) -> Row:
-    gates, n_diff, p_diff = list(pieces[0][0]), list(pieces[0][1]), list(pieces[0][2])
-    for g, n, p in pieces[1:]:
-        if n_diff[-1] == n[0] and p_diff[-1] == p[0]:
-            n, p = n[1:], p[1:]
-        else:
-            gates.append(BREAK)
-        gates += g
-        n_diff += n
-        p_diff += p
-    return Row(tuple(gates), tuple(n_diff), tuple(p_diff))
-
-
-def rows(stages, limit: int = 4000) -> list:
-    """Candidate rows, fewest breaks first; deterministic order."""
-    per_stage = []
-    for st in stages:
-        pieces = stage_pieces(st)
-        if not pieces:
-            raise ValueError(f"stage {st.node}: no gate order serves both the nMOS and the pMOS network "
-                             f"with straight gates")
-        per_stage.append(pieces)
-    found = set()
-    for order in itertools.permutations(range(len(stages))):
-        for choice in itertools.product(*(per_stage[i] for i in order)):
-            found.add(_join(choice))
-            if len(found) >= limit:
-                break
-    return sorted(found, key=lambda r: (r.breaks, len(r.gates), r.gates, r.n_diff, r.p_diff))
-
-
 class OrderError(ValueError):
-    """A gate-order string that no assignment of the cell's devices follows."""
+    """A gate order that no assignment of the cell's devices follows, or a cell no row can hold."""
+
+
+def _check_pairs(nmos, pmos):
+    n, p = Counter(d.gate for d in nmos), Counter(d.gate for d in pmos)
+    if n != p:
+        raise OrderError(f"straight gates need as many nMOS as pMOS devices per gate signal: "
+                         f"nMOS {dict(sorted(n.items()))}, pMOS {dict(sorted(p.items()))}")
+
+
+def _components_trails(devs, used) -> int:
+    """Trails needed to cover the unused devices: per connected piece, half its odd nodes (at least 1)."""
+    left = [d for i, d in enumerate(devs) if i not in used]
+    parent = {}
+
+    def find(x):
+        while parent.setdefault(x, x) != x:
+            x = parent[x]
+        return x
+
+    degree = Counter()
+    for d in left:
+        parent[find(d.a)] = find(d.b)
+        degree[d.a] += 1
+        degree[d.b] += 1
+    pieces = {}
+    for node, k in degree.items():
+        pieces.setdefault(find(node), 0)
+        pieces[find(node)] += k % 2
+    return sum(max(1, odd // 2) for odd in pieces.values())
+
+
+def rows(stages, extra_breaks: int = 0) -> list:
+    """Every row of the cell's devices with at most the fewest breaks + `extra_breaks`, one of each
+    mirrored pair, in a deterministic order.  Identical devices (same gate and nodes) count once."""
+    nmos = [d for st in stages for d in st.nmos]
+    pmos = [d for st in stages for d in st.pmos]
+    _check_pairs(nmos, pmos)
+    least = max(_components_trails(nmos, ()), _components_trails(pmos, ())) - 1
+    for fewest in range(least, len(nmos)):
+        tails = _tails(tuple(nmos), tuple(pmos), fewest + extra_breaks)
+        rows_found = {_canonical(Row(*tail[1:])) for tail in tails if tail[0] >= extra_breaks}
+        if rows_found:
+            allowed = min(r.breaks for r in rows_found) + extra_breaks
+            return sorted((r for r in rows_found if r.breaks <= allowed), key=_row_key)
+    raise OrderError("no row of straight gates holds the cell's devices")
+
+
+def _canonical(row: Row) -> Row:
+    return min(row, row.reversed(), key=_row_key)
+
+
+def _tails(nmos, pmos, budget) -> set:
+    """(breaks left unused, gates, n_diff, p_diff) of every whole row within `budget` breaks."""
+    memo = {}
+
+    def moves(devs, used, signal):
+        seen = set()
+        for i, d in enumerate(devs):
+            if i in used or d.gate != signal:
+                continue
+            for a, b in ((d.a, d.b), (d.b, d.a)):
+                if (a, b) not in seen:
+                    seen.add((a, b))
+                    yield i, a, b
+
+    def rest(n_used, p_used, n_end, p_end, left):
+        """Tails after diffusions (n_end, p_end) with `left` breaks allowed."""
+        key = (n_used, p_used, n_end, p_end, left)
+        if key in memo:
+            return memo[key]
+        found = set()
+        if len(n_used) == len(nmos):
+            found.add((left, (), (), ()))
+        elif max(_components_trails(nmos, n_used), _components_trails(pmos, p_used)) - 1 <= left:
+            for signal in sorted({d.gate for i, d in enumerate(nmos) if i not in n_used}):
+                for i, an, bn in moves(nmos, n_used, signal):
+                    for j, ap, bp in moves(pmos, p_used, signal):
+                        start = n_end is None
+                        shared = not start and (an, ap) == (n_end, p_end)
+                        if not (start or shared or left):
+                            continue
+                        cost = 0 if start or shared else 1
+                        for k, g, nd, pd in rest(n_used | {i}, p_used | {j}, bn, bp, left - cost):
+                            head_g = (signal,) if start or shared else (BREAK, signal)
+                            head_n = (an, bn) if start or not shared else (bn,)
+                            head_p = (ap, bp) if start or not shared else (bp,)
+                            found.add((k, head_g + g, head_n + nd, head_p + pd))
+        memo[key] = found
+        return found
+
+    return {(left, g, nd, pd) for left, g, nd, pd in rest(frozenset(), frozenset(), None, None, budget)}
+
+
+def _row_key(row: Row):
+    return (row.breaks, len(row.gates), tuple("#" if g is BREAK else g for g in row.gates),
+            row.n_diff, row.p_diff)
 
 
 def _order_tokens(order: str):
@@ -184,9 +191,4 @@ def rows_for_order(stages, order: str) -> list:
 
 def _diffusions(path):
     """Diffusion nets per column: a break leaves the nets on both of its sides."""
-    out = []
-    for k, net in enumerate(path):
-        if net is BREAK:
-            continue
-        out.append(net)
-    return tuple(out)
+    return tuple(net for net in path if net is not BREAK)

@@ -1,297 +1,693 @@
-"""Metal1 routing of one cell row on a grid of columns × rows.
+"""Exact placement and routing of one row at one cell width, as one SAT problem.
 
-A node is (column, row): columns half a contacted gate pitch apart, rows half a Metal1 track apart.
-Both steps are closer than Metal1 width plus space, so wires of different nets may not sit on nodes
-that touch, diagonals included; two steps apart they are clear, pads and end caps included.
-A terminal is a set of alternative nodes (the contact rows of a diffusion, the columns and rows of a
-poly group); a net is routed when one node of each of its terminals is joined.  Rail nets join each of
-their terminals to the row nearest their rail, from which the wire drops onto the rail.
+The row (gate order, diffusion nets, breaks) is fixed; the SAT problem chooses
+- where each gate column sits: a gap grows where a contact or a crossing needs room,
+- one contact on every diffusion that must be wired, and one poly pad for every run of joined gates,
+  beside its gate on either side, at any row between the strips,
+- which net owns each Metal1 node.
+
+The rules are clauses, not checks after the fact: nodes of two nets never sit at an offset the lattice
+marks as too close; a contact is enclosed along one axis by its own wire or by a line-end cap, and a cap
+keeps the Metal1 space; poly pads keep the poly space to other gates and pads.  Each net is a set of
+two-terminal paths (a chain through its terminals, one path from each rail terminal to its rail, one
+from a pin net to a routing-grid point), each path a chain of nodes with two path neighbours, one at
+its ends, that touches itself only along its own edges.  Every Metal1 node lies on a path of its net.
+
+`RowModel.solve` answers FEASIBLE (a route, then shortened while its conflict budget lasts), INFEASIBLE
+(proved: no route of this model at this width) or UNKNOWN (the conflict budget ran out).  The solver
+(CaDiCaL through PySAT) runs one thread and is deterministic: the same row and width give the same route.
 """
-import heapq
-import random
+import itertools
+import math
+import time
 from dataclasses import dataclass, field
+from typing import Optional
 
-from zith.pcell.placement import JOIN, Row, is_gate
+from pysat.card import CardEnc, EncType, ITotalizer
+from pysat.solvers import Solver
+
+from zith import rules
+from zith.pcell.grid import DIRECTIONS, Lattice, holds_grid_point
+from zith.pcell.placement import BREAK, Row, is_gate
 
 RAILS = ("VSS", "VDD")
+SOLVER = "cadical195"
 
 
 @dataclass(frozen=True)
-class Terminal:
+class Diffusion:
+    strip: str                 # 'n' or 'p'
     net: str
-    kind: str                 # 'ndiff', 'pdiff' or 'poly'
-    alts: frozenset           # nodes that reach it
+    left: Optional[int]        # gate index on its left, None at the start of an island
+    right: Optional[int]       # gate index on its right, None at the end of an island
+    contacted: bool
 
 
-@dataclass
-class Problem:
-    columns: range
-    rows: range
-    terminals: list
-    rail_rows: dict           # 'VSS'/'VDD' -> the row that drops onto that rail
-    pin_rows: tuple
-    pin_nets: tuple
-
-    def nets(self) -> list:
-        return list(dict.fromkeys(t.net for t in self.terminals))
+@dataclass(frozen=True)
+class PolyGroup:
+    net: str
+    first: int                 # gate indices joined by a poly bar
+    last: int
 
 
-@dataclass
-class Solution:
-    owner: dict = field(default_factory=dict)      # node -> net
-    contacts: list = field(default_factory=list)   # (node, kind)
-    drops: dict = field(default_factory=dict)      # node -> rail it drops onto
+@dataclass(frozen=True)
+class RowPlan:
+    gates: tuple               # signal of each gate, left to right
+    gaps: tuple                # least gate-column step from gate k to gate k+1
+    diffusions: tuple
+    groups: tuple
+    nets: tuple                # nets that need Metal1
+    pins: tuple
 
 
-def _steps(node):
-    c, j = node
-    return ((c - 1, j), (c + 1, j), (c, j - 1), (c, j + 1))
-
-
-def _touching(node):
-    c, j = node
-    return tuple((c + dc, j + dj) for dc in (-1, 0, 1) for dj in (-1, 0, 1) if dc or dj)
-
-
-def poly_groups(row: Row) -> list:
-    """Runs of adjacent gate columns with the same signal: joined by poly, one contact serves them."""
-    groups, k = [], 0
-    while k < len(row.gates):
-        if not is_gate(row.gates[k]):
-            k += 1
-            continue
-        end = k
-        while end + 1 < len(row.gates) and row.gates[end + 1] == row.gates[k]:
-            end += 1
-        groups.append((row.gates[k], 2 * k + 1, 2 * end + 1))
-        k = end + 1
-    return groups
-
-
-def diffusion_runs(row: Row, diff) -> list:
-    """(net, [columns]) of each diffusion node: columns joined by a widened diffusion form one node."""
-    runs = []
-    for i, net in enumerate(diff):
-        if i > 0 and row.gates[i - 1] == JOIN:
-            runs[-1][1].append(2 * i)
+def plan_row(row: Row, lat: Lattice, global_nets, pin_nets) -> RowPlan:
+    """The row as gates, gaps, diffusions and poly groups; which diffusions need a contact."""
+    gates, kinds, pending = [], [], "shared"
+    for slot in row.gates:
+        if is_gate(slot):
+            if gates:
+                kinds.append(pending)
+            gates.append(slot)
+            pending = "shared"
         else:
-            runs.append((net, [2 * i]))
-    return runs
+            pending = "break" if slot is BREAK else "join"
+    found = []
+    for strip, nets in (("n", row.n_diff), ("p", row.p_diff)):
+        left, g = None, -1
+        for slot, net in zip(row.gates, nets):
+            if is_gate(slot):
+                g += 1
+                found.append((strip, net, left, g))
+                left = g
+            elif slot is BREAK:
+                found.append((strip, net, left, None))
+                left = None
+        found.append((strip, nets[-1], left, None))
+    count = {}
+    for strip, net, _, _ in found:
+        count[strip, net] = count.get((strip, net), 0) + 1
+    diffusions = tuple(Diffusion(strip, net, left, right, net in global_nets or count[strip, net] > 1)
+                       for strip, net, left, right in found)
+    gaps = []
+    for k, kind in enumerate(kinds):
+        contacted = any(d.contacted for d in diffusions if d.left == k and d.right == k + 1)
+        least = lat.contact_right + lat.contact_left if contacted else lat.gate_gap
+        if kind == "break":
+            least = lat.contact_right + lat.break_contacts + lat.contact_left
+        elif kind == "join":
+            least = lat.contact_right + lat.contact_left + 2
+        gaps.append(max(least, lat.gate_gap))
+    groups, g = [], 0
+    while g < len(gates):
+        last = g
+        while last + 1 < len(gates) and gates[last + 1] == gates[g]:
+            last += 1
+        groups.append(PolyGroup(gates[g], g, last))
+        g = last + 1
+    nets = tuple(dict.fromkeys([d.net for d in diffusions if d.contacted] + [p.net for p in groups]))
+    return RowPlan(tuple(gates), tuple(gaps), diffusions, tuple(groups), nets,
+                   tuple(n for n in pin_nets if n in nets))
 
 
-def problem_for(row: Row, geom, global_nets, pin_nets, margin_columns: int = 2) -> Problem:
-    """The routing problem of a row: which nodes reach which net."""
-    terms = []
-    for kind, diff, rows in (("ndiff", row.n_diff, geom.n_cont_rows), ("pdiff", row.p_diff, geom.p_cont_rows)):
-        runs = diffusion_runs(row, diff)
-        for net, cols in runs:
-            if net in global_nets or sum(n == net for n, _ in runs) > 1:
-                terms.append(Terminal(net, kind, frozenset((c, j) for c in cols for j in rows)))
-    for signal, first, last in poly_groups(row):
-        terms.append(Terminal(signal, "poly",
-                              frozenset((c, j) for c in range(first, last + 1) for j in geom.poly_rows)))
-    return Problem(columns=range(-margin_columns, 2 * len(row.gates) + 1 + margin_columns),
-                   rows=range(len(geom.row_y)), terminals=terms,
-                   rail_rows={"VSS": geom.vss_row, "VDD": geom.vdd_row},
-                   pin_rows=geom.pin_rows, pin_nets=tuple(pin_nets))
+def net_rows(plan: RowPlan, lat: Lattice) -> dict:
+    """net -> the node rows it may use: rails up to their strip's contacts, nets of one strip kept
+    off the other strip, the rest anywhere."""
+    strips = {}
+    for d in plan.diffusions:
+        if d.contacted:
+            strips.setdefault(d.net, set()).add(d.strip)
+    for grp in plan.groups:
+        strips.setdefault(grp.net, set()).add("g")
+    rows = len(lat.row_y)
+    poly_lo, poly_hi = min(lat.poly_rows), max(lat.poly_rows)
+    found = {}
+    for net in plan.nets:
+        if net == "VSS":
+            found[net] = range(0, max(lat.n_rows) + 1)
+        elif net == "VDD":
+            found[net] = range(min(lat.p_rows), rows)
+        elif strips[net] == {"n"}:
+            found[net] = range(0, poly_hi + 1)
+        elif strips[net] == {"p"}:
+            found[net] = range(poly_lo, rows)
+        else:
+            found[net] = range(0, rows)
+    return found
 
 
-class Router:
-    def __init__(self, problem: Problem):
-        self.p = problem
-        self.owner = {}
-        self.done = set()           # indices of joined terminals
+@dataclass
+class Route:
+    width: int
+    gate_columns: tuple                 # node column left of each gate (gate x = x(column) + step/2)
+    owner: dict                         # (column, row) -> net
+    contacts: list                      # ((column, row), kind 'n' | 'p' | 'poly', net, caps)
+    pads: list                          # ((column, row), PolyGroup)
+    stats: dict = field(default_factory=dict)
 
-    def free_for(self, net, node):
-        c, j = node
-        if c not in self.p.columns or j not in self.p.rows or self.owner.get(node, net) != net:
-            return False
-        return all(self.owner.get(t, net) == net for t in _touching(node))
 
-    def available_alts(self, index):
-        t = self.p.terminals[index]
-        return [n for n in t.alts if self.free_for(t.net, n)]
+@dataclass
+class Answer:
+    status: str                         # FEASIBLE, INFEASIBLE or UNKNOWN
+    route: Optional[Route]
+    stats: dict
 
-    def kills_terminal(self, net, node):
-        """Taking `node` for `net` would leave another net's open terminal without a node."""
-        taken = {node, *_touching(node)}
-        for i, t in enumerate(self.p.terminals):
-            if t.net != net and i not in self.done:
-                alts = self.available_alts(i)
-                if alts and all(a in taken for a in alts):
-                    return True
-        return False
 
-    def step_cost(self, net, node):
-        near = {node, *_touching(node)}
-        cost = 1
-        for i, t in enumerate(self.p.terminals):
-            if t.net != net and i not in self.done and not near.isdisjoint(t.alts):
-                cost += 4
-        return cost
+class Cnf:
+    """Clauses over integer literals, with the few shapes the model needs."""
 
-    def shortest(self, net, sources, targets):
-        targets = set(targets)
-        dist, prev, heap = {}, {}, []
-        for s in sorted(sources):
-            dist[s] = 0
-            heapq.heappush(heap, (0, s))
-        while heap:
-            d, node = heapq.heappop(heap)
-            if d > dist[node]:
+    def __init__(self):
+        self.top = 0
+        self.clauses = []
+        self.true = self.new()
+        self.clauses.append([self.true])
+
+    def new(self) -> int:
+        self.top += 1
+        return self.top
+
+    def add(self, lits):
+        lits = list(lits)
+        if self.true in lits:
+            return
+        self.clauses.append([l for l in lits if l != -self.true])
+
+    def implies(self, a, b):
+        self.add([-a, b])
+
+    def at_most_one(self, lits):
+        lits = list(lits)
+        if len(lits) <= 6:
+            for a, b in itertools.combinations(lits, 2):
+                self.add([-a, -b])
+            return
+        enc = CardEnc.atmost(lits, 1, top_id=self.top, encoding=EncType.seqcounter)
+        self.top = max(self.top, enc.nv)
+        self.clauses += enc.clauses
+
+    def exactly_one(self, lits):
+        lits = list(lits)
+        self.add(lits)
+        self.at_most_one(lits)
+
+    def any_of(self, lits) -> int:
+        """A literal true exactly when one of `lits` is."""
+        lits = list(lits)
+        if not lits:
+            return -self.true
+        v = self.new()
+        for lit in lits:
+            self.implies(lit, v)
+        self.add([-v] + lits)
+        return v
+
+    def degree(self, edges, k, when):
+        """Exactly k of `edges` when every literal of `when` holds."""
+        unless = [-w for w in when]
+        if len(edges) < k:
+            self.add(unless)
+            return
+        for group in itertools.combinations(edges, k + 1):
+            self.add(unless + [-e for e in group])
+        for group in itertools.combinations(edges, len(edges) - k + 1):
+            self.add(unless + list(group))
+
+
+class RowModel:
+    """The SAT problem of one row at one width."""
+
+    def __init__(self, plan: RowPlan, lat: Lattice, width: int, grid: tuple, reach: int, pin_reach: int,
+                 spread: int):
+        self.plan, self.lat, self.width, self.grid = plan, lat, width, grid
+        self.reach, self.pin_reach, self.spread = reach, pin_reach, spread
+        self.cols = lat.columns(width)
+        self.rows = len(lat.row_y)
+        self.cnf = Cnf()
+        self.feasible = self._bounds()
+        if self.feasible:
+            self._gates()
+            self._net_regions()
+            self._occupancy()
+            self.caps = {}
+            self._contacts()
+            self._pads()
+            self._spacing()
+            self._paths()
+
+    # ---- gate columns ---------------------------------------------------------------------------
+    @staticmethod
+    def gate_bounds(plan: RowPlan, lat: Lattice, width: int) -> tuple:
+        """Least and greatest column of each gate, from the gaps and the cell edges."""
+        n = len(plan.gates)
+        lo, hi = [0] * n, [0] * n
+        lo[0] = lat.edge_contact + lat.contact_left
+        for k in range(n - 1):
+            lo[k + 1] = lo[k] + plan.gaps[k]
+        hi[-1] = lat.last_contact(width) - lat.contact_right
+        for k in range(n - 2, -1, -1):
+            hi[k] = hi[k + 1] - plan.gaps[k]
+        return lo, hi
+
+    @staticmethod
+    def fits(plan: RowPlan, lat: Lattice, width: int) -> bool:
+        lo, hi = RowModel.gate_bounds(plan, lat, width)
+        return all(a <= b for a, b in zip(lo, hi))
+
+    def _bounds(self) -> bool:
+        self.lo, self.hi = self.gate_bounds(self.plan, self.lat, self.width)
+        return all(a <= b for a, b in zip(self.lo, self.hi))
+
+    def _gates(self):
+        """Order encoding: ge(k, j) is true when gate k sits at column j or right of it."""
+        cnf = self.cnf
+        self.ge_vars = [{j: cnf.new() for j in range(self.lo[k] + 1, self.hi[k] + 1)}
+                        for k in range(len(self.plan.gates))]
+        for k, vs in enumerate(self.ge_vars):
+            for j in range(self.lo[k] + 1, self.hi[k]):
+                cnf.implies(vs[j + 1], vs[j])
+        for k, gap in enumerate(self.plan.gaps):
+            for j in range(self.lo[k] + 1, self.hi[k] + 1):
+                cnf.implies(self.ge(k, j), self.ge(k + 1, j + gap))
+            for j in range(self.lo[k], self.hi[k] + 1):
+                cnf.implies(self.ge(k + 1, j + gap + self.spread + 1), self.ge(k, j + 1))
+        cnf.add([-self.ge(0, self.lo[0] + self.spread + 1)])
+
+    def ge(self, k, j) -> int:
+        if j <= self.lo[k]:
+            return self.cnf.true
+        if j > self.hi[k]:
+            return -self.cnf.true
+        return self.ge_vars[k][j]
+
+    def at_most(self, v, k, j):
+        """v -> gate k at column j or left of it."""
+        self.cnf.add([-v, -self.ge(k, j + 1)])
+
+    def at_least(self, v, k, j):
+        self.cnf.add([-v, self.ge(k, j)])
+
+    # ---- Metal1 nodes ---------------------------------------------------------------------------
+    def _net_regions(self):
+        self.allowed = net_rows(self.plan, self.lat)
+
+    def _occupancy(self):
+        cnf = self.cnf
+        self.o, self.u = {}, {}
+        for c in range(self.cols):
+            for r in range(self.rows):
+                lits = []
+                for net in self.plan.nets:
+                    if r in self.allowed[net]:
+                        v = cnf.new()
+                        self.o[(c, r), net] = v
+                        lits.append(v)
+                cnf.at_most_one(lits)
+                self.u[(c, r)] = cnf.any_of(lits)
+
+    def occ(self, node, net):
+        return self.o.get((node, net))
+
+    def _spacing(self):
+        """Two nets never on nodes the Metal1 space forbids: a used neighbour carries the same net."""
+        half = [o for o in self.lat.metal_conflicts if o > (0, 0)]
+        for (node, net), v in self.o.items():
+            for dc, dr in half:
+                q = (node[0] + dc, node[1] + dr)
+                if q in self.u:
+                    same = self.occ(q, net)
+                    self.cnf.add([-v, -self.u[q]] + ([same] if same else []))
+
+    # ---- contacts and pads ----------------------------------------------------------------------
+    def _contact(self, node, net) -> int:
+        """A contact at node for net: the node is the net's, and a line-end cap where the wire stops."""
+        cnf, lat = self.cnf, self.lat
+        v = cnf.new()
+        o = self.occ(node, net)
+        if o is None:
+            cnf.add([-v])
+            return v
+        cnf.implies(v, o)
+        vertical = cnf.new()
+        caps = {}
+        for d, (dc, dr) in DIRECTIONS.items():
+            cap = cnf.new()
+            cnf.implies(cap, v)
+            caps[d] = cap
+            beside = self.u.get((node[0] + dc, node[1] + dr))
+            along = -vertical if dr else vertical
+            cnf.add([-v, along, cap] + ([beside] if beside else []))
+            for oc, orow in lat.endcap_conflicts[d]:
+                q = (node[0] + oc, node[1] + orow)
+                if q in self.u:
+                    same = self.occ(q, net)
+                    cnf.add([-cap, -self.u[q]] + ([same] if same else []))
+        self.caps[v] = caps
+        return v
+
+    def _contacts(self):
+        lat, plan, cnf = self.lat, self.plan, self.cnf
+        self.ct = {}
+        last = lat.last_contact(self.width)
+        for k, d in enumerate(plan.diffusions):
+            if not d.contacted:
                 continue
-            if node in targets:
-                path = [node]
-                while path[-1] in prev:
-                    path.append(prev[path[-1]])
-                return path[::-1]
-            for nb in _steps(node):
-                if not self.free_for(net, nb):
-                    continue
-                if self.owner.get(nb) != net and self.kills_terminal(net, nb):
-                    continue
-                nd = d + self.step_cost(net, nb)
-                if nd < dist.get(nb, 1 << 30):
-                    dist[nb], prev[nb] = nd, node
-                    heapq.heappush(heap, (nd, nb))
-        return None
-
-    def claim(self, net, nodes):
-        for n in nodes:
-            self.owner[n] = net
-        for i, t in enumerate(self.p.terminals):
-            if t.net == net and any(self.owner.get(a) == net for a in t.alts):
-                self.done.add(i)
-
-    def rail_targets(self, net):
-        row = self.p.rail_rows[net]
-        return [(c, row) for c in self.p.columns if self.free_for(net, (c, row))]
-
-    def route_net(self, net):
-        mine = [i for i, t in enumerate(self.p.terminals) if t.net == net]
-        for i in mine:
-            if i in self.done:
-                continue
-            alts = self.available_alts(i)
-            if not alts:
-                return False
-            tree = {n for n, o in self.owner.items() if o == net}
-            if net in RAILS:
-                path = self.shortest(net, alts, self.rail_targets(net))
-            elif not tree:
-                path = [min(alts)]
+            rows = lat.n_rows if d.strip == "n" else lat.p_rows
+            if d.left is not None and d.right is not None:
+                cols = range(self.lo[d.left] + lat.contact_right, self.hi[d.right] - lat.contact_left + 1)
+            elif d.left is None:
+                cols = range(self.lo[d.right] - lat.contact_left, self.hi[d.right] - lat.contact_left + 1)
             else:
-                path = self.shortest(net, tree, alts)
-            if path is None:
-                return False
-            self.claim(net, path)
-        return True
+                cols = range(self.lo[d.left] + lat.contact_right, self.hi[d.left] + lat.contact_right + 1)
+            here = []
+            for c in (c for c in cols if lat.edge_contact <= c <= last):
+                at_c = [self._contact((c, r), d.net) for r in rows]
+                for r, v in zip(rows, at_c):
+                    self.ct[k, c, r] = v
+                col = cnf.any_of(at_c)
+                here += at_c
+                if d.left is not None:
+                    self.at_most(col, d.left, c - lat.contact_right)
+                    if d.right is None:
+                        self.at_least(col, d.left, c - lat.contact_right)
+                if d.right is not None:
+                    self.at_least(col, d.right, c + lat.contact_left)
+                    if d.left is None:
+                        self.at_most(col, d.right, c + lat.contact_left)
+            cnf.exactly_one(here)
 
+    def _pads(self):
+        """One poly pad per group of joined gates.  The pad covers one gate of the group (offset to
+        either side of it) and keeps the poly space to the gates beside that gate, in or out of the
+        group: a pad between two joined gates would leave a notch narrower than the poly space."""
+        lat, plan, cnf = self.lat, self.plan, self.cnf
+        self.pc = {}
+        last = lat.last_pad(self.width)
+        own_lo, own_hi = min(lat.pad_own) + 1, max(lat.pad_own) + 1
+        for k, grp in enumerate(plan.groups):
+            here = []
+            for c in range(max(lat.edge_pad, self.lo[grp.first] + own_lo),
+                           min(last, self.hi[grp.last] + own_hi) + 1):
+                at_c = [self._contact((c, r), grp.net) for r in lat.poly_rows]
+                for r, v in zip(lat.poly_rows, at_c):
+                    self.pc[k, c, r] = v
+                col = cnf.any_of(at_c)
+                here += at_c
+                covers = []
+                for g in range(grp.first, grp.last + 1):
+                    if not self.lo[g] + own_lo <= c <= self.hi[g] + own_hi:
+                        continue
+                    a = cnf.new()
+                    self.at_most(a, g, c - own_lo)
+                    self.at_least(a, g, c - own_hi)
+                    if g > 0:
+                        self.at_most(a, g - 1, c - lat.pad_left_gate)
+                    if g + 1 < len(plan.gates):
+                        self.at_least(a, g + 1, c + lat.pad_right_gate)
+                    covers.append(a)
+                cnf.add([-col] + covers)
+            cnf.exactly_one(here)
+        items = list(self.pc.items())
+        for a, ((ka, ca, ra), va) in enumerate(items):
+            for (kb, cb, rb), vb in items[a + 1:]:
+                if ka != kb and (cb - ca, rb - ra) in lat.pad_conflicts:
+                    cnf.add([-va, -vb])
 
-def _orders(nets, tries, seed):
-    yield sorted(nets, key=lambda n: (n not in RAILS, n))
-    rng = random.Random(seed)
-    for _ in range(tries):
-        order = list(nets)
-        rng.shuffle(order)
-        yield order
+    # ---- connectivity ---------------------------------------------------------------------------
+    def _terminals(self) -> dict:
+        """net -> its terminals, each {node: contact literal}, left to right."""
+        found = {}
+        for k, d in enumerate(self.plan.diffusions):
+            if d.contacted:
+                found.setdefault(d.net, []).append({(c, r): v for (kk, c, r), v in self.ct.items() if kk == k})
+        for k, grp in enumerate(self.plan.groups):
+            found.setdefault(grp.net, []).append({(c, r): v for (kk, c, r), v in self.pc.items() if kk == k})
+        return {net: sorted(terms, key=lambda t: (sum(c for c, _ in t) / len(t), min(t)))
+                for net, terms in found.items()}
 
-
-def route(problem: Problem, tries: int = 40, seed: int = 1):
-    """Route the nets one after another; a net that cannot be joined (or given its pin run) moves to
-    the front and the routing starts again.  Returns the router once every net is joined, or None
-    after `tries` restarts from each of a fixed sequence of first orders."""
-    for first in _orders(problem.nets(), 4, seed):
-        order = list(first)
-        for _ in range(tries):
-            r = Router(problem)
-            failed = next((n for n in order if not (r.route_net(n) and
-                                                    (n not in problem.pin_nets or add_pin_run(r, n)))), None)
-            if failed is None:
-                failed = close_notches(r)
-                if failed is None:
-                    return r
-            order.remove(failed)
-            order.insert(0, failed)
-    return None
-
-
-def close_notches(router: Router):
-    """Join same-net nodes that touch only at a corner through one of the two corner nodes (drawn as
-    squares they would leave a notch narrower than the Metal1 space).  Returns None when all are
-    closed, else the net whose corner could not be filled."""
-    for (c, j), net in sorted(router.owner.items()):
-        for dc in (-1, 1):
-            other = (c + dc, j + 1)
-            if router.owner.get(other) != net:
+    def _connections(self) -> list:
+        """(net, terminal a, terminal b or None, virtual end nodes or None) of every path."""
+        conns = []
+        grid_nodes = [p for p in self.u if self._holds_grid(p)]
+        for net, terms in self._terminals().items():
+            if net in RAILS:
+                row = 0 if net == "VSS" else self.rows - 1
+                for t in terms:
+                    near = _span(t, self.reach)
+                    conns.append((net, t, None, [(c, row) for c in near if (c, row) in self.u]))
                 continue
-            corners = ((c + dc, j), (c, j + 1))
-            if any(router.owner.get(k) == net for k in corners):
-                continue
-            fill = next((k for k in corners if router.free_for(net, k)), None)
-            if fill is None:
-                return net
-            router.owner[fill] = net
-    return None
+            conns += [(net, a, b, None) for a, b in zip(terms, terms[1:])]
+            if net in self.plan.pins:
+                home = min(terms, key=len)
+                near = _span(home, self.pin_reach)
+                conns.append((net, home, None, [p for p in grid_nodes if p[0] in near]))
+        return conns
+
+    def _holds_grid(self, node) -> bool:
+        half = rules.nm("M1_a") // 2
+        x, y = self.lat.x(node[0]), self.lat.row_y[node[1]]
+        return holds_grid_point(x - half, y - half, x + half, y + half, *self.grid)
+
+    def _column_at_least(self, terminal) -> dict:
+        """(lo, hi, {j: literal 'the terminal's contact sits at column j or right of it'})."""
+        cnf = self.cnf
+        by_col = {}
+        for (c, _), lit in terminal.items():
+            by_col.setdefault(c, []).append(lit)
+        lo, hi = min(by_col), max(by_col)
+        found, right = {}, -cnf.true
+        for j in range(hi, lo, -1):
+            right = cnf.any_of(by_col.get(j, []) + [right])
+            found[j] = right
+        return lo, hi, found
+
+    def _paths(self):
+        cnf = self.cnf
+        on_path = {}
+        at_least = {}
+        connections = self._connections()
+        # a net's paths are asked for only while the net is switched on (see solve)
+        self.active = {net: cnf.new() for net in dict.fromkeys(c[0] for c in connections)}
+        for net, a, b, virtual in connections:
+            act = self.active[net]
+            ends = list(a) + list(b or []) + list(virtual or [])
+            cols = [c for c, _ in ends]
+            lo, hi = min(cols) - self.reach, max(cols) + self.reach
+            x = {p: cnf.new() for p in self.u if lo <= p[0] <= hi and self.occ(p, net) is not None}
+            ge = [at_least.setdefault(id(t), self._column_at_least(t)) for t in (a, b) if t]
+            for (c, r), xp in x.items():
+                # the path keeps within `reach` columns of the columns its terminals sit at
+                cnf.add([-xp] + [-_ge(g, c + self.reach + 1, cnf) for g in ge])
+                cnf.add([-xp] + [_ge(g, c - self.reach, cnf) for g in ge])
+            self._one_run_per_line(x, self._line_of(a, b, virtual))
+            edges = {p: [] for p in x}
+            for p, xp in x.items():
+                cnf.implies(xp, self.occ(p, net))
+                on_path.setdefault((p, net), []).append(xp)
+                for dc, dr in ((1, 0), (0, 1)):
+                    q = (p[0] + dc, p[1] + dr)
+                    if q in x:
+                        e = cnf.new()
+                        cnf.implies(e, xp)
+                        cnf.implies(e, x[q])
+                        cnf.add([-xp, -x[q], e])      # an induced path: it touches itself only along its edges
+                        edges[p].append(e)
+                        edges[q].append(e)
+            if virtual is not None:
+                out = {}
+                for p in virtual:
+                    if p in x:
+                        e = cnf.new()
+                        cnf.implies(e, x[p])
+                        edges[p].append(e)
+                        out[p] = e
+                cnf.add([-act] + list(out.values()))
+                cnf.at_most_one(out.values())
+                if net not in RAILS and b is None:
+                    self._far_enough(a, out)
+            for p, xp in x.items():
+                end = (a.get(p) or (b or {}).get(p))
+                if end:
+                    cnf.add([-end, -act, xp])
+                    cnf.degree(edges[p], 1, [end, act])
+                    cnf.degree(edges[p], 2, [xp, -end])
+                else:
+                    cnf.degree(edges[p], 2, [xp])
+            for p, lit in list(a.items()) + list((b or {}).items()):
+                if p not in x:
+                    cnf.add([-lit])
+        for (p, net), v in self.o.items():
+            if net in self.active:
+                cnf.add([-v, -self.active[net]] + on_path.get((p, net), []))
+
+    def _line_of(self, a, b, virtual):
+        """Along which lines a path keeps one run: 'column' (it never turns back in x) between two
+        terminals on the same strip or both pads, 'row' (never back in y) across the strips and down
+        to a rail, None for a pin."""
+        if virtual is not None:
+            return "row" if b is None and self._strip(a) in ("n", "p") else None
+        return "column" if self._strip(a) == self._strip(b) else "row"
+
+    def _strip(self, terminal):
+        r = next(iter(terminal))[1]
+        return "n" if r in self.lat.n_rows else "p" if r in self.lat.p_rows else "g"
+
+    def _one_run_per_line(self, x, line):
+        """The path's nodes on each column (or row) form one unbroken run."""
+        if line is None:
+            return
+        cnf = self.cnf
+        lines = {}
+        for (c, r) in x:
+            key, pos = (c, r) if line == "column" else (r, c)
+            lines.setdefault(key, []).append(((c, r), pos))
+        for nodes in lines.values():
+            nodes.sort(key=lambda n: n[1])
+            beyond = {}
+            later = None
+            for node, pos in reversed(nodes):
+                v = cnf.new()
+                cnf.implies(x[node], v)
+                if later is not None:
+                    cnf.implies(later, v)
+                beyond[pos] = v
+                later = v
+            for node, pos in nodes:
+                nxt = x.get((node[0], pos + 1) if line == "column" else (pos + 1, node[1]))
+                far = beyond.get(pos + 2)
+                if far is not None:
+                    cnf.add([-x[node], -far] if nxt is None else [-x[node], nxt, -far])
+
+    def _far_enough(self, anchor, targets):
+        """The path from a net's only terminal to its pin runs at least as many nodes as the Metal1 area
+        (M1.d) needs: the grid point it ends on lies that many steps from the anchor."""
+        least = math.ceil(rules.um("M1_d") / (rules.DBU_UM ** 2) / (self.lat.step * rules.nm("M1_a")))
+        for p, lit in anchor.items():
+            for q, e in targets.items():
+                if abs(q[0] - p[0]) + abs(q[1] - p[1]) < least - 1:
+                    self.cnf.add([-lit, -e])
+
+    # ---- solving --------------------------------------------------------------------------------
+    # The nets are switched on one at a time, each call starting from the last answer (the solver keeps
+    # its phases and what it learnt): a net that cannot join the others shows as INFEASIBLE at once, and
+    # the whole problem is solved as a sequence of small repairs.  All nets on is the real question.
+    # `advance` runs for a slice of conflicts and may be called again, so that several rows can take
+    # turns (zith.pcell.generate races them); `solve` is the one-row, one-call form.
+    def start(self):
+        self.stats = {"conflicts": 0, "calls": 0, "variables": self.cnf.top, "clauses": len(self.cnf.clauses),
+                      "seconds": 0.0}
+        self.status = "RUNNING" if self.feasible else "INFEASIBLE"
+        if not self.feasible:
+            self.stats["reason"] = "gate columns do not fit"
+            self.solver = None
+            return self
+        self.solver = Solver(name=SOLVER, bootstrap_with=self.cnf.clauses)
+        self.order = [self.active[net] for net in self.switch_order()]
+        self.switched = 1
+        return self
+
+    def advance(self, budget: int) -> str:
+        """Spend up to `budget` more conflicts; the status is then FEASIBLE, INFEASIBLE or RUNNING."""
+        t0 = time.process_time()
+        while self.status == "RUNNING" and budget > 0:
+            before = self.stats["conflicts"]
+            found = self._call(self.solver, budget, self.order[:self.switched], self.stats)
+            budget -= self.stats["conflicts"] - before
+            if found is False:
+                self.status = "INFEASIBLE"
+            elif found is True and self.switched == len(self.order):
+                self.status = "FEASIBLE"
+            elif found is True:
+                self.switched += 1
+        self.stats["seconds"] += time.process_time() - t0
+        return self.status
+
+    def finish(self, improve_conflicts: int) -> Answer:
+        """The answer: for a route, its Metal1 first shortened within `improve_conflicts`."""
+        if self.status != "FEASIBLE":
+            self.close()
+            return Answer("UNKNOWN" if self.status == "RUNNING" else self.status, None, self.stats)
+        t0 = time.process_time()
+        s = self.solver
+        best = s.get_model()
+        nodes = list(self.u.values())
+        metal = _count(best, nodes)
+        total = ITotalizer(lits=nodes, ubound=metal, top_id=max(self.cnf.top, s.nof_vars()))
+        s.append_formula(total.cnf.clauses)
+        left = improve_conflicts
+        while left > 0 and metal > 0:
+            before = self.stats["conflicts"]
+            shorter = self._call(s, left, self.order + [-total.rhs[metal - 1]], self.stats)
+            left -= self.stats["conflicts"] - before
+            if not shorter:
+                self.stats["shortest"] = shorter is False
+                break
+            best = s.get_model()
+            metal = _count(best, nodes)
+        total.delete()
+        self.close()
+        self.stats["metal_nodes"] = metal
+        self.stats["seconds"] += time.process_time() - t0
+        return Answer("FEASIBLE", self._route(set(l for l in best if l > 0), self.stats), self.stats)
+
+    def close(self):
+        if getattr(self, "solver", None) is not None:
+            self.solver.delete()
+            self.solver = None
+
+    def solve(self, conflicts: int, improve_conflicts: int) -> Answer:
+        """Find a route within `conflicts`, then shorten its Metal1 within `improve_conflicts`."""
+        self.start()
+        self.advance(conflicts)
+        return self.finish(improve_conflicts)
+
+    def switch_order(self) -> list:
+        """Rails first, then the nets with most terminals."""
+        terms = self._terminals()
+        return sorted(self.active, key=lambda n: (n not in RAILS, -len(terms.get(n, ())), self.plan.nets.index(n)))
+
+    @staticmethod
+    def _call(s, budget, assumptions, stats):
+        s.conf_budget(max(1, budget))
+        result = s.solve_limited(assumptions=assumptions)
+        stats["calls"] += 1
+        stats["conflicts"] = s.accum_stats()["conflicts"]
+        return result
+
+    def _route(self, true, stats) -> Route:
+        owner = {node: net for (node, net), v in self.o.items() if v in true}
+        gate_columns = tuple(max([self.lo[k]] + [j for j, v in vs.items() if v in true])
+                             for k, vs in enumerate(self.ge_vars))
+        contacts, pads = [], []
+        for (k, c, r), v in self.ct.items():
+            if v in true:
+                d = self.plan.diffusions[k]
+                contacts.append(((c, r), d.strip, d.net, self._caps_of(true, v)))
+        for (k, c, r), v in self.pc.items():
+            if v in true:
+                grp = self.plan.groups[k]
+                contacts.append(((c, r), "poly", grp.net, self._caps_of(true, v)))
+                pads.append(((c, r), grp))
+        return Route(self.width, gate_columns, owner, sorted(contacts), sorted(pads, key=lambda p: p[0]),
+                     dict(stats))
+
+    def _caps_of(self, true, v):
+        return tuple(d for d, cap in self.caps[v].items() if cap in true)
 
 
-def _has_pin_run(owner, net, rows, span):
-    return any(o == net and j in rows and all(owner.get((c + k, j)) == net for k in range(span + 1))
-               for (c, j), o in owner.items())
+def _count(model, lits) -> int:
+    true = set(l for l in model if l > 0)
+    return sum(1 for l in lits if l in true)
 
 
-def add_pin_run(router: Router, net: str, span: int = 2, nearest: int = 6) -> bool:
-    """Give a pin net a run of `span` column steps on a Metal1 track: a gate pitch, wider than the
-    0.48 µm x-grid, so it holds a routing-grid point wherever the cell sits.  The run may hang off the
-    net by a short stub.  False if it cannot have one."""
-    rows = router.p.pin_rows
-    if _has_pin_run(router.owner, net, rows, span):
-        return True
-    tree = {n for n, o in router.owner.items() if o == net}
-    runs = []
-    for j in rows:
-        for lo in router.p.columns:
-            run = [(lo + k, j) for k in range(span + 1)]
-            if all(router.owner.get(n) == net or (router.free_for(net, n) and
-                                                  not router.kills_terminal(net, n)) for n in run):
-                gap = min(abs(c - rc) + abs(r - rj) for c, r in tree for rc, rj in run)
-                runs.append((gap, run))
-    best = None
-    for gap, run in sorted(runs)[:nearest]:
-        path = run if tree & set(run) else router.shortest(net, tree, run)
-        if path is not None and (best is None or len(path) < len(best[0])):
-            best = (path, run)
-    if best is None:
-        return False
-    router.claim(net, best[0] + best[1])
-    return True
+def _ge(order, j: int, cnf: Cnf) -> int:
+    """The literal 'column >= j' of a terminal from its order encoding (lo, hi, {j: literal})."""
+    lo, hi, found = order
+    if j <= lo:
+        return cnf.true
+    if j > hi:
+        return -cnf.true
+    return found[j]
 
 
-def choose_contacts(router: Router, min_rows: int = 2) -> list:
-    """Contacts at every owned node of a terminal, and at free ones beside them on the same diffusion,
-    keeping contacts of one column `min_rows` rows apart (closer would break the contact space)."""
-    contacts = []
-    for t in router.p.terminals:
-        if t.kind != "poly":
-            for node in sorted(t.alts):
-                if router.owner.get(node) != t.net and router.free_for(t.net, node) and \
-                        any(router.owner.get(s) == t.net for s in _steps(node)):
-                    router.owner[node] = t.net
-        chosen = []
-        for node in sorted((a for a in t.alts if router.owner.get(a) == t.net), key=lambda n: (n[0], n[1])):
-            if all(node[0] != c or abs(node[1] - j) >= min_rows for c, j in chosen):
-                chosen.append(node)
-        if t.kind == "poly":
-            chosen = chosen[:1]
-        contacts += [(n, t.kind) for n in chosen]
-    return contacts
-
-
-def solve(row: Row, geom, global_nets, pin_nets, tries: int = 40):
-    problem = problem_for(row, geom, global_nets, pin_nets)
-    router = route(problem, tries=tries)
-    if router is None:
-        return None
-    contacts = choose_contacts(router)
-    drops = {n: o for n, o in router.owner.items() if o in RAILS and n[1] == problem.rail_rows[o]}
-    return problem, Solution(owner=dict(router.owner), contacts=contacts, drops=drops)
+def _span(terminal, reach):
+    cols = [c for c, _ in terminal]
+    return range(min(cols) - reach, max(cols) + reach + 1)

@@ -1,0 +1,50 @@
+"""Benchmark of the layout generator: per cell, the seconds it takes on one core, the solver's
+conflicts and the width it reaches.
+
+    python -m zith.pcell.bench [CELL ...]          (make bench)
+
+A benchmark, not a test: seconds depend on the machine.  Each cell is generated in a fresh process
+pinned to one core, so that cells do not share caches and the figure is one core's.
+"""
+import argparse
+import json
+import os
+import subprocess
+import sys
+import tempfile
+import time
+from pathlib import Path
+
+from zith import catalogue, spec
+from zith.pcell import generate
+
+
+def measure(name: str, out_dir: Path) -> dict:
+    gds = out_dir / f"{name}.gds"
+    core = str(min(os.sched_getaffinity(0)))
+    start = time.perf_counter()
+    subprocess.run(["taskset", "-c", core, sys.executable, "-m", "zith.pcell.generate", name, "--out", str(gds)],
+                   cwd=catalogue.ROOT, check=True, capture_output=True)
+    seconds = time.perf_counter() - start
+    found = json.loads(generate.report_path(gds).read_text())
+    return {"cell": name, "seconds": round(seconds, 1), "conflicts": found["conflicts"], "sites": found["sites"],
+            "goal_sites": spec.width_goal(name), "proved_narrower": found["proved_narrower"],
+            "attempts": len(found["attempts"]), "order": found["order"]}
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(description=__doc__)
+    ap.add_argument("cells", nargs="*", help="catalogue cell names (default: all)")
+    args = ap.parse_args(argv)
+    print(f"{'cell':<16}{'seconds':>9}{'conflicts':>11}{'sites':>7}{'goal':>6}  narrower widths")
+    with tempfile.TemporaryDirectory() as tmp:
+        for name in args.cells or catalogue.names():
+            m = measure(name, Path(tmp))
+            proved = "proved unroutable" if m["proved_narrower"] else "not all proved"
+            print(f"{m['cell']:<16}{m['seconds']:>9.1f}{m['conflicts']:>11}{m['sites']:>7}{m['goal_sites'] or '-':>6}"
+                  f"  {proved} ({m['attempts']} rows tried; order {m['order']})", flush=True)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
