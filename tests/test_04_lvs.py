@@ -1,4 +1,6 @@
-"""Stage lvs: the kit LVS judged from its .lvsdb only (cross reference and compare log).
+"""Stage lvs: the kit LVS judged from its .lvsdb only (cross reference and compare log), and the second
+LVS (Magic extraction with the kit's magicrc, netgen against the hand CDL) judged from Magic's ports and
+netgen's report.
 
 Every gate runs on a kit cell with its kit CDL (a known-good pair) and on every catalogue cell with its
 hand CDL.
@@ -12,6 +14,7 @@ import pytest
 from zith import catalogue, kit, rules
 from zith.signoff import damage, kit_cell_cdl, kit_cell_gds, remove_stale, run_folder
 from zith.signoff.lvs import judge_lvs, run_lvs
+from zith.signoff.netgen_lvs import judge_netgen_lvs, run_netgen_lvs
 from zith.signoff.verdict import FAIL, PASS, UNKNOWN
 
 KIT_REFERENCE = "sg13g2_a21oi_1"
@@ -36,6 +39,13 @@ def clean_run(subject):
     name, gds, cdl, _ = subject
     run_dir = run_folder("lvs", name, "clean")
     return run_lvs(gds, name, cdl, run_dir), run_dir
+
+
+@pytest.fixture(scope="module")
+def netgen_clean_run(subject):
+    name, gds, cdl, _ = subject
+    run_dir = run_folder("netgen_lvs", name, "clean")
+    return run_netgen_lvs(gds, name, cdl, run_dir), run_dir
 
 
 def _damaged_schematic(run_dir, name, cdl, text_change, *args):
@@ -131,3 +141,113 @@ def test_lvs_raises_nokit_when_kit_missing(tmp_path, monkeypatch):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
     with pytest.raises(kit.NoKit, match="nokit"):
         run_lvs(tmp_path / "any.gds", "any", tmp_path / "any.cdl", tmp_path / "run")
+    with pytest.raises(kit.NoKit, match="nokit"):
+        run_netgen_lvs(tmp_path / "any.gds", "any", tmp_path / "any.cdl", tmp_path / "run")
+
+
+# ---- the second LVS: Magic and netgen ---------------------------------------------------------------
+def _cdl_pins(cdl, name):
+    line = next(l for l in cdl.read_text().splitlines() if l.upper().startswith(f".SUBCKT {name.upper()} "))
+    return line.split()[2:]
+
+
+def test_netgen_lvs_passes_clean_cell_with_magic_ports_the_cdl_pins(subject, netgen_clean_run):
+    name, _, cdl, _ = subject
+    verdict, run_dir = netgen_clean_run
+    assert verdict.status == PASS, str(verdict)
+    assert sorted(_magic_ports(run_dir, name)) == sorted(_cdl_pins(cdl, name))
+
+
+def _magic_ports(run_dir, name):
+    line = next(l for l in (run_dir / f"{name}.spice").read_text().splitlines()
+                if l.lower().startswith(f".subckt {name.lower()} "))
+    return line.split()[2:]
+
+
+def _multi_rectangle_pins(gds, name):
+    """The signal pins drawn as several rectangles that merge into one polygon."""
+    layout = db.Layout()
+    layout.read(str(gds))
+    cell = layout.cell(name)
+    pins = db.Region(cell.shapes(layout.layer(*kit.layer("Metal1.pin")))).merged()
+    found = []
+    for shape in cell.shapes(layout.layer(*kit.layer("Metal1.text"))).each():
+        at = shape.text_pos
+        carrying = pins.interacting(db.Region(db.Box(at, at).enlarged(1, 1)))
+        if shape.text_string not in ("VDD", "VSS") and not next(carrying.each()).is_box():
+            found.append(shape.text_string)
+    return sorted(found)
+
+
+@pytest.mark.parametrize("name", catalogue.names())
+def test_netgen_lvs_fails_exactly_when_magic_loses_a_pin_drawn_as_one_polygon(request, cell_gds, name):
+    """The defect that hid ports from Magic: a pin's rectangles merged into one polygon again. Magic
+    loses some such ports and keeps others; the verdict must follow its port list, and at least one pin
+    of every cell must show the loss (else the damage proves nothing here)."""
+    gds = cell_gds(name)
+    lost = []
+    for pin in _multi_rectangle_pins(gds, name):
+        run_dir = _folder(request, pin)
+        damaged = run_dir / f"{name}.{pin}_polygon.gds"
+        damage.write_damaged(gds, name, damaged, damage.pin_as_polygon, pin)
+        verdict = run_netgen_lvs(damaged, name, catalogue.cdl(name), run_dir / "netgen")
+        kept = pin in _magic_ports(run_dir / "netgen", name)
+        assert verdict.status == (PASS if kept else FAIL), f"{pin}: {verdict}"
+        if not kept:
+            lost.append(pin)
+            assert verdict.counts["missing_ports"] == 1
+    assert lost, f"Magic kept every polygon pin of {name}"
+
+
+@pytest.mark.parametrize("check", ["kit", "netgen"])
+def test_both_lvs_fail_when_a1_and_b1_are_swapped_in_the_a32oi_layout(request, cell_gds, check):
+    name = "zith_a32oi_1"
+    run_dir = _folder(request)
+    damaged = run_dir / f"{name}.a1_b1_swapped.gds"
+    damage.write_damaged(cell_gds(name), name, damaged, damage.swap_labels, "A1", "B1")
+    run = run_lvs if check == "kit" else run_netgen_lvs
+    verdict = run(damaged, name, catalogue.cdl(name), run_dir / check)
+    assert verdict.status == FAIL, str(verdict)
+    if check == "kit":
+        assert verdict.counts["port_mismatch"] == 2
+    else:
+        assert verdict.counts["pin_mismatches"] >= 1
+
+
+@pytest.mark.parametrize("damage_name", ["remove_only_contact_of_node", "cut_inner_node"])
+def test_netgen_lvs_fails_when_layout_node_broken(request, subject, damage_name):
+    name, gds, cdl, _ = subject
+    run_dir = _folder(request)
+    damaged = run_dir / f"{name}.{damage_name}.gds"
+    damage.write_damaged(gds, name, damaged, getattr(damage, damage_name))
+    verdict = run_netgen_lvs(damaged, name, cdl, run_dir / "netgen")
+    assert verdict.status == FAIL, str(verdict)
+
+
+def test_netgen_lvs_fails_when_schematic_inputs_swapped(request, subject):
+    name, gds, cdl, (pin_a, pin_b) = subject
+    run_dir = _folder(request)
+    schematic = _damaged_schematic(run_dir, name, cdl, damage.swap_inputs, pin_a, pin_b)
+    verdict = run_netgen_lvs(gds, name, schematic, run_dir / "netgen")
+    assert verdict.status == FAIL, str(verdict)
+
+
+def test_netgen_lvs_unknown_when_magic_wrote_no_netlist(request, subject):
+    name, gds, cdl, _ = subject
+    verdict = run_netgen_lvs(gds, "no_such_cell", cdl, _folder(request))
+    assert verdict.status == UNKNOWN and "Magic wrote no netlist" in verdict.detail
+
+
+def test_netgen_lvs_unknown_when_report_empty_or_for_another_cell(request, subject, netgen_clean_run):
+    name, _, cdl, _ = subject
+    copy = _folder(request)
+    shutil.rmtree(copy)
+    shutil.copytree(netgen_clean_run[1], copy)
+    pins = _cdl_pins(cdl, name)
+    (copy / f"{name}.spice").rename(copy / "other.spice")
+    assert judge_netgen_lvs(copy, name, pins).status == UNKNOWN
+    (copy / "other.spice").rename(copy / f"{name}.spice")
+    assert judge_netgen_lvs(copy, name + "_other", pins).status == UNKNOWN
+    (copy / "comp.out").write_text("")
+    verdict = judge_netgen_lvs(copy, name, pins)
+    assert verdict.status == UNKNOWN and "no report" in verdict.detail

@@ -126,6 +126,44 @@ def cut_inner_node(layout: db.Layout, cell: db.Cell) -> db.Box:
     raise ValueError(f"{cell.name} has no unlabelled Metal1 shape joining two separate pieces")
 
 
+def pin_as_polygon(layout: db.Layout, cell: db.Cell, pin: str) -> db.Polygon:
+    """Draw the pin shapes of `pin` as one merged polygon again (as the generator once did).
+
+    Returns the polygon; raises if the pin is a single rectangle, which no merge can make a polygon."""
+    li = _layer_index(layout, "Metal1.pin")
+    label = next(p for t, p in _texts(layout, cell) if t == pin)
+    probe = db.Region(db.Box(label, label).enlarged(1, 1))
+    shapes = db.Region(cell.shapes(li))
+    carrying = shapes.merged().interacting(probe)
+    polygons = list(carrying.each())
+    if len(polygons) != 1 or polygons[0].is_box():
+        raise ValueError(f"pin {pin} of {cell.name} is not several rectangles making one polygon")
+    cell.shapes(li).clear()
+    cell.shapes(li).insert(shapes.merged().not_interacting(probe).decompose_trapezoids_to_region(
+        db.Polygon.TD_htrapezoids))
+    cell.shapes(li).insert(polygons[0])
+    return polygons[0]
+
+
+def swap_labels(layout: db.Layout, cell: db.Cell, a: str, b: str) -> tuple:
+    """Exchange the names of two pin labels, as if the layout's inputs a and b were swapped."""
+    li = _layer_index(layout, "Metal1.text")
+    moved = []
+    for shape in cell.shapes(li).each():
+        if shape.is_text() and shape.text_string in (a, b):
+            text = shape.text
+            text.string = b if text.string == a else a
+            shape.text = text
+            moved.append(text.string)
+    if sorted(moved) != sorted((a, b)):
+        raise ValueError(f"{cell.name} has not one label each for {a} and {b}")
+    return a, b
+
+
+def _texts(layout, cell) -> list:
+    return [(s.text_string, s.text_pos) for s in _shapes(layout, cell, "Metal1.text") if s.is_text()]
+
+
 def change_device_width(cdl_text: str, device: str, new_w: str) -> str:
     """The CDL with device `device` (e.g. 'MN0') given width new_w (e.g. '640.00n')."""
     pattern = re.compile(rf"^({re.escape(device)}\s.*?\bw=)(\S+)", re.IGNORECASE | re.MULTILINE)
