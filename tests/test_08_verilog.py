@@ -7,9 +7,10 @@ import pytest
 
 from zith import catalogue
 from zith.views import verilog
-from zith.views.liberty import read_liberty
+from zith import spec
+from zith.views.liberty import characterised, read_liberty
 
-CELLS = catalogue.names()
+CELLS = characterised(read_liberty(verilog.TT_LIBERTY))
 ONE_PS_PAST = 2e-3   # ns: past the model's rounding to 1 ps
 
 
@@ -21,6 +22,14 @@ def liberty():
 @pytest.fixture(scope="module")
 def model_text():
     return verilog.VERILOG.read_text()
+
+
+def test_catalogue_cells_without_liberty_stand_in_unmet():
+    """The views that come from characterisation cover the characterised cells; every other catalogue
+    cell has its row in UNMET.md, the one list of what is not yet met."""
+    waiting = [n for n in catalogue.names() if n not in CELLS]
+    figures = " ".join(r.get("figure", "") for r in spec.unmet())
+    assert [n for n in waiting if n not in figures] == []
 
 
 def test_views_zith_v_is_written_from_the_current_liberty(model_text):

@@ -16,7 +16,7 @@ from pathlib import Path
 from zith import catalogue, kit, spec
 from zith.char import hold
 from zith.views import verilog
-from zith.views.liberty import read_liberty
+from zith.views.liberty import characterised, read_liberty
 
 KIT_TH22_CELLS = {"sg13g2_nand2_1": 2, "sg13g2_o21ai_1": 1}
 KIT_TH22_REPORT = catalogue.BUILD / "char" / "kit_th22_compare.json"
@@ -199,5 +199,5 @@ def write_datasheet(cell: str, workers: int = 1) -> Path:
 
 
 if __name__ == "__main__":
-    for name in sys.argv[1:] or catalogue.names():
+    for name in sys.argv[1:] or characterised(read_liberty(liberty_path(spec.default_corners()[0]))):
         print(write_datasheet(name, workers=2))

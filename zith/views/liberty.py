@@ -236,6 +236,13 @@ def read_liberty(path) -> dict:
 
 # ------------------------------------------------------------------ writing
 
+def characterised(liberty: dict) -> list:
+    """The catalogue cells a Liberty holds, in catalogue order (the views that come from Liberty,
+    Verilog and datasheet, cover these; the rest stand in UNMET.md)."""
+    from zith import catalogue
+    return [name for name in catalogue.names() if name in liberty["cells"]]
+
+
 def _fmt(value: float) -> str:
     return f"{value:.6g}"
 

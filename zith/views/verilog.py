@@ -18,7 +18,7 @@ import sys
 from pathlib import Path
 
 from zith import catalogue
-from zith.views.liberty import read_liberty
+from zith.views.liberty import characterised, read_liberty
 
 VERILOG = catalogue.ROOT / "views" / "zith.v"
 TT_LIBERTY = catalogue.ROOT / "views" / "zith_tt_1p20V_27C.lib"
@@ -133,7 +133,7 @@ def verilog_text(liberty_path: Path = TT_LIBERTY) -> str:
     liberty = read_liberty(liberty_path)
     parts = [f"// Zith cells: Verilog models. Written by zith.views.verilog from "
              f"{Path(liberty_path).name}; do not edit.", ""]
-    for name in catalogue.names():
+    for name in characterised(liberty):
         cell = catalogue.cell(name)
         slew, load = point_values(liberty, name)
         where = (f"cell_rise/cell_fall of {Path(liberty_path).name} at index point "
@@ -204,7 +204,7 @@ def specify_mismatches(verilog: str, liberty: dict, point: tuple = SPECIFY_POINT
     tolerance = 0.5 * 10 ** -DELAY_DIGITS + 1e-9
     written = specify_delays(verilog)
     problems = []
-    for name in catalogue.names():
+    for name in characterised(liberty):
         want = {(name, pin, out): d for (pin, out), d in arc_delays(liberty, name, point).items()}
         for key in sorted(set(want) | {k for k in written if k[0] == name}):
             if key not in want or key not in written:

@@ -2,12 +2,46 @@
 
 Zith is a standard-cell library for the IHP SG13G2 open PDK: NULL Convention Logic threshold gates with
 hysteresis, drawn on the kit's own cell template so that they abut the kit's cells and run through
-OpenROAD-flow-scripts (platform `ihp-sg13g2`) beside them. The first cell is `zith_th22_1`, a static
-12-transistor TH22 (a 2-input Muller C-element).
+OpenROAD-flow-scripts (platform `ihp-sg13g2`) beside them. The cells so far:
+
+| cell | what | devices |
+|---|---|---|
+| `zith_th22_1` | TH22, a 2-input Muller C-element, static | 12 |
+| `zith_th22n_1` | TH22 with an active-high `RST` that forces Y = 0 (NULL) | 14 |
+| `zith_th23_1` | TH23 (2 of 3) with hysteresis, static | 20 |
+| `zith_a32oi_1` | Y = !((A1&A2&A3) \| (B1&B2)), the kit's pin names | 10 |
 
 Each cell is data (`cells/<cell>/cell.json`: pull networks, pins, widths, state table) plus a hand-written
-netlist (`cells/<cell>/<cell>.cdl`). The layout is generated from that data; every view is derived from
-the layout or from simulation of its extracted netlist, and checked against the kit's own sign-off decks.
+netlist (`cells/<cell>/<cell>.cdl`). The layout is generated from the pull networks alone; every view is
+derived from the layout or from simulation of its extracted netlist, and checked against the kit's own
+sign-off decks and a second LVS (Magic and netgen).
+
+## How a layout is made
+
+`python -m zith.pcell.generate <cell>` (`make gds` for all):
+
+1. **Rows** (`zith/pcell/placement.py`): every order of straight gates that holds each nMOS and pMOS
+   device once, sharing diffusions where the nets allow, fewest diffusion breaks first.
+2. **Lattice** (`zith/pcell/grid.py`): Metal1 nodes half a Metal1 pitch apart, gates halfway between
+   node columns, strips placed for the most contact rows; every spacing it uses comes from the kit's rule
+   values (`zith/rules.py`).
+3. **Exact router** (`zith/pcell/route.py`): for one row at one width, a SAT problem (CaDiCaL through
+   PySAT, one thread) that chooses the gate columns (gaps grow where a contact or crossing needs room),
+   the contacts, one poly pad per group of joined gates (either side of its gate, any row between the
+   strips) and every Metal1 node's net, with the rules as clauses. It answers with a route, a proof that
+   none exists, or UNKNOWN when its conflict budget runs out.
+4. **Search** (`zith/pcell/generate.py`): from the narrowest width the gate columns allow, the most
+   promising rows race at each width (turns of conflicts that double); the first route wins, otherwise
+   the cell widens by one site. Limits are counts in `spec/generator.json`, so the same cell data gives
+   the same GDS byte for byte.
+5. **Polish and check** (`zith/pcell/polish.py`): stray Metal1 dropped, each net rerouted by shortest
+   paths where that is shorter, more contacts per diffusion where they fit, then the rules read a second
+   way on the result. **Draw** (`zith/pcell/draw.py`): pins as rectangles on Metal1.pin with the label in
+   one, on a routing-grid point.
+
+`make bench` prints each cell's generation seconds on one core, solver conflicts and width in sites.
+`gate_order` in a cell.json (e.g. `"A B B A = Y # Z"`, `#` a break, `=` a widened diffusion) still fixes
+the order by hand; no cell uses it.
 
 ## Two commands
 
@@ -30,8 +64,9 @@ and the core count, and runs `make test` with each stage's wall time.
 | what | where |
 |---|---|
 | cell data, hand netlists | `cells/<cell>/cell.json`, `cells/<cell>/<cell>.cdl`, `cells/<cell>/datasheet.md` |
-| layout generator | `zith/pcell/` (network strings → gate order → Metal1 routing → drawing); `python -m zith.pcell.generate <cell>`; in KLayout, `import zith.pcell.library as z; z.register()` gives the PCell `ZithGate` in library `zith` |
-| our choices, each with a reason | `spec/`: `template.json` (recorded from the kit GDS), `corners.json`, `rc.json` (RC set per corner), `sdc.json` (block constraints), `limits.json` (Liberty limits, tolerances of the gates) |
+| layout generator | `zith/pcell/` (network strings → rows → exact router → polish → drawing); `python -m zith.pcell.generate <cell>` writes `build/gds/<cell>.gds` and `<cell>.search.json` (what was tried); in KLayout, `import zith.pcell.library as z; z.register()` gives the PCell `ZithGate` in library `zith` |
+| sign-off | `zith/signoff/`: `drc.py`, `lvs.py` (kit decks), `netgen_lvs.py` (Magic extraction with the kit's magicrc, netgen against the hand CDL), `xor.py`, `abut.py`; each returns a PASS/FAIL/UNKNOWN verdict |
+| our choices, each with a reason | `spec/`: `template.json` (recorded from the kit GDS), `corners.json`, `rc.json` (RC set per corner), `sdc.json` (block constraints), `limits.json` (Liberty limits, tolerances of the gates), `generator.json` (search limits), `widths.json` (width goals per cell) |
 | LEF abstract (committed) | `views/zith.lef` (use with the kit's `sg13g2_tech.lef` and `sg13g2_stdcell.lef`, which defines `CoreSite`) |
 | Liberty (committed) | `views/zith_<corner>.lib`, e.g. `views/zith_tt_1p20V_27C.lib`, `views/zith_ss_1p08V_125C.lib` |
 | Verilog model (committed) | `views/zith.v` |
@@ -44,7 +79,7 @@ and the core count, and runs `make test` with each stage's wall time.
 ## Packages
 
 Python packages the project imports are listed once, in `requirements.txt` (pytest, klayout, numpy, pyyaml,
-pandas, docopt), installed into `.venv`. klayout-pex (`kpex`, the cell extractor) needs Python 3.12 and
+pandas, docopt, python-sat), installed into `.venv`. klayout-pex (`kpex`, the cell extractor) needs Python 3.12 and
 runs as a tool from its own venv `.venv-kpex` (`requirements-kpex.txt`); `make` installs both.
 The Liberty characteriser is our own (ngspice benches in `zith/char/`): LibreCell's `lctime` was not
 available from the package registry, and CharLib does not run as shipped and cannot handle a
