@@ -111,13 +111,15 @@ def _report(cell_gds, name) -> dict:
 @pytest.mark.parametrize("name", CELLS)
 def test_width_goal_is_met_or_stands_in_unmet(cell_gds, name):
     sites = _report(cell_gds, name)["sites"]
-    goal = spec.width_goal(name)
-    rows = [r for r in spec.unmet() if name in r.get("figure", "") and "width" in r.get("figure", "")]
-    if sites <= goal:
-        assert not rows, f"{name} meets its goal ({sites} <= {goal} sites): its UNMET.md row must go"
-    else:
-        assert len(rows) == 1, f"{name} is {sites} sites, its goal {goal}: UNMET.md needs a row"
-        assert rows[0]["measured"].split()[0] == str(sites), rows[0]
+    assert spec.width_goal_problem(name, sites, spec.width_goal(name), spec.unmet()) is None
+
+
+@pytest.mark.parametrize("sites, measured, wrong", [
+    (9, None, False), (10, None, True), (10, "10 sites", False), (10, "11 sites", True), (9, "9 sites", True)])
+def test_width_goal_check_at_its_edges(sites, measured, wrong):
+    """Goal 9: one site past it without a row fails, a row whose figure is off fails, a stale row fails."""
+    rows = [{"figure": "zith_x_1 width", "measured": measured}] if measured else []
+    assert (spec.width_goal_problem("zith_x_1", sites, 9, rows) is not None) == wrong
 
 
 @pytest.mark.parametrize("name", CELLS)
@@ -167,7 +169,7 @@ def test_router_gives_up_as_unknown_when_its_conflict_budget_is_spent():
 @pytest.fixture(scope="module")
 def th22_route():
     plan, lat = _th22_plan()
-    answer = generate.row_model(plan, lat, 9 * load().site_width).solve(generate.limits()["conflicts"], 0)
+    answer = generate.row_model(plan, lat, 9 * load().site_width).solve(generate.limits()["width_conflicts"], 0)
     assert answer.status == "FEASIBLE"
     lay = Layout(answer.route, plan, lat, net_rows(plan, lat), generate.grid_nm())
     prune(lay)    # the solver may leave closed loops of Metal1 that join nothing

@@ -66,16 +66,21 @@ def test_lvs_passes_clean_cell_in_deep_mode(request, subject):
     assert verdict.status == PASS, str(verdict)
 
 
+TOOLS = {"kit": run_lvs, "netgen": run_netgen_lvs}
+
+
+@pytest.mark.parametrize("tool", TOOLS)
 @pytest.mark.parametrize("damage_name", ["remove_only_contact_of_node", "cut_inner_node"])
-def test_lvs_fails_when_layout_node_broken(request, subject, damage_name):
-    """The only contact of a node removed, or an inner node's Metal1 cut: a net splits."""
+def test_lvs_fails_when_layout_node_broken(request, subject, damage_name, tool):
+    """The only contact of a node removed, or an inner node's Metal1 cut: a net splits, in both LVS."""
     name, gds, cdl, _ = subject
     run_dir = _folder(request)
     damaged = run_dir / f"{name}.{damage_name}.gds"
     damage.write_damaged(gds, name, damaged, getattr(damage, damage_name))
-    verdict = run_lvs(damaged, name, cdl, run_dir / "lvs")
+    verdict = TOOLS[tool](damaged, name, cdl, run_dir / tool)
     assert verdict.status == FAIL, str(verdict)
-    assert verdict.counts["nets"] >= 1
+    if tool == "kit":
+        assert verdict.counts["nets"] >= 1
 
 
 def test_lvs_fails_when_schematic_device_width_one_grid_step_off(request, subject):
@@ -89,11 +94,12 @@ def test_lvs_fails_when_schematic_device_width_one_grid_step_off(request, subjec
     assert verdict.counts["devices"] >= 1
 
 
-def test_lvs_fails_when_schematic_inputs_swapped(request, subject):
+@pytest.mark.parametrize("tool", TOOLS)
+def test_lvs_fails_when_schematic_inputs_swapped(request, subject, tool):
     name, gds, cdl, (pin_a, pin_b) = subject
     run_dir = _folder(request)
     schematic = _damaged_schematic(run_dir, name, cdl, damage.swap_inputs, pin_a, pin_b)
-    verdict = run_lvs(gds, name, schematic, run_dir / "lvs")
+    verdict = TOOLS[tool](gds, name, schematic, run_dir / tool)
     assert verdict.status == FAIL, str(verdict)
 
 
@@ -199,37 +205,18 @@ def test_netgen_lvs_fails_exactly_when_magic_loses_a_pin_drawn_as_one_polygon(re
     assert lost, f"Magic kept every polygon pin of {name}"
 
 
-@pytest.mark.parametrize("check", ["kit", "netgen"])
-def test_both_lvs_fail_when_a1_and_b1_are_swapped_in_the_a32oi_layout(request, cell_gds, check):
+@pytest.mark.parametrize("tool", TOOLS)
+def test_both_lvs_fail_when_a1_and_b1_are_swapped_in_the_a32oi_layout(request, cell_gds, tool):
     name = "zith_a32oi_1"
     run_dir = _folder(request)
     damaged = run_dir / f"{name}.a1_b1_swapped.gds"
     damage.write_damaged(cell_gds(name), name, damaged, damage.swap_labels, "A1", "B1")
-    run = run_lvs if check == "kit" else run_netgen_lvs
-    verdict = run(damaged, name, catalogue.cdl(name), run_dir / check)
+    verdict = TOOLS[tool](damaged, name, catalogue.cdl(name), run_dir / tool)
     assert verdict.status == FAIL, str(verdict)
-    if check == "kit":
+    if tool == "kit":
         assert verdict.counts["port_mismatch"] == 2
     else:
         assert verdict.counts["pin_mismatches"] >= 1
-
-
-@pytest.mark.parametrize("damage_name", ["remove_only_contact_of_node", "cut_inner_node"])
-def test_netgen_lvs_fails_when_layout_node_broken(request, subject, damage_name):
-    name, gds, cdl, _ = subject
-    run_dir = _folder(request)
-    damaged = run_dir / f"{name}.{damage_name}.gds"
-    damage.write_damaged(gds, name, damaged, getattr(damage, damage_name))
-    verdict = run_netgen_lvs(damaged, name, cdl, run_dir / "netgen")
-    assert verdict.status == FAIL, str(verdict)
-
-
-def test_netgen_lvs_fails_when_schematic_inputs_swapped(request, subject):
-    name, gds, cdl, (pin_a, pin_b) = subject
-    run_dir = _folder(request)
-    schematic = _damaged_schematic(run_dir, name, cdl, damage.swap_inputs, pin_a, pin_b)
-    verdict = run_netgen_lvs(gds, name, schematic, run_dir / "netgen")
-    assert verdict.status == FAIL, str(verdict)
 
 
 def test_netgen_lvs_unknown_when_magic_wrote_no_netlist(request, subject):

@@ -105,6 +105,20 @@ def width_goal(cell: str, folder: Path = SPEC):
     return entry["value"] if isinstance(entry, dict) else None
 
 
+def width_goal_problem(cell: str, sites: int, goal: int, rows: list):
+    """Why a cell's drawn width and UNMET.md disagree, or None: a width within its goal has no row
+    there; a wider one has exactly one, whose measured figure is the width drawn."""
+    mine = [r for r in rows if cell in r.get("figure", "") and "width" in r.get("figure", "")]
+    if sites <= goal:
+        return f"{cell} meets its goal ({sites} <= {goal} sites) but UNMET.md still lists it" if mine else None
+    if len(mine) != 1:
+        return f"{cell} is {sites} sites, its goal {goal}: UNMET.md needs one row for it, has {len(mine)}"
+    measured = mine[0].get("measured", "").split()
+    if not measured or measured[0] != str(sites):
+        return f"{cell} is {sites} sites but UNMET.md says {mine[0].get('measured')!r}"
+    return None
+
+
 def sdc(folder: Path = SPEC) -> dict:
     """SDC entry -> value (ns, pF, cell names), without the reasons."""
     return {k: v["value"] for k, v in load("sdc", folder).items() if isinstance(v, dict)}

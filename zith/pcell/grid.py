@@ -39,6 +39,7 @@ class Lattice:
     metal_conflicts: frozenset   # (dc, dr) offsets at which two Metal1 nodes of different nets are too close
     contact_conflicts: frozenset # offsets at which two contacts are too close
     pad_conflicts: frozenset     # offsets at which two poly pads of different nets are too close
+    area_nodes: int          # Metal1 nodes in a line that a net needs for the minimum area (M1.d)
     endcap: int              # Metal1 past a contact on its line ends (M1.c1)
     endcap_conflicts: dict   # direction -> offsets (from the contact) of nodes a line-end cap is too close to
 
@@ -166,6 +167,7 @@ def lattice(w_n: int, w_p: int, t: Template = None) -> Lattice:
         metal_conflicts=_conflicts(step, wire // 2, wire // 2, space),
         contact_conflicts=_conflicts(step, cont_half, cont_half, rules.nm("Cnt_b")),
         pad_conflicts=_conflicts(step, pad_half, pad_half, rules.nm("Gat_b")),
+        area_nodes=math.ceil(rules.um("M1_d") / rules.DBU_UM ** 2 / (step * wire)),
         endcap=rules.nm("M1_c1"),
         endcap_conflicts=_endcap_conflicts(step, wire // 2, rules.nm("M1_c1"), space),
     )

@@ -25,7 +25,7 @@ class Layout:
         self.owner = dict(route.owner)
         self.contacts = {node: [kind, net, tuple(caps)] for node, kind, net, caps in route.contacts}
         self.rows_of = rows_of
-        self.least = least_nodes(lat)
+        self.least = lat.area_nodes
 
     # ---- queries --------------------------------------------------------------------------------
     def inside(self, node) -> bool:
@@ -110,12 +110,6 @@ class Layout:
                     return False
                 entry[2] = caps
         return True
-
-
-def least_nodes(lat: Lattice) -> int:
-    """Metal1 nodes a net needs for the minimum Metal1 area (M1.d), counted as wire steps."""
-    area_nm2 = rules.um("M1_d") / rules.DBU_UM ** 2
-    return -(-int(area_nm2) // (lat.step * rules.nm("M1_a")))
 
 
 # ---- the rules, read a second way ---------------------------------------------------------------

@@ -11,14 +11,16 @@ marks as too close; a contact is enclosed along one axis by its own wire or by a
 keeps the Metal1 space; poly pads keep the poly space to other gates and pads.  Each net is a set of
 two-terminal paths (a chain through its terminals, one path from each rail terminal to its rail, one
 from a pin net to a routing-grid point), each path a chain of nodes with two path neighbours, one at
-its ends, that touches itself only along its own edges.  Every Metal1 node lies on a path of its net.
+its ends, that touches itself only along its own edges, keeps within `reach` columns of the contacts
+it joins, and never turns back along the strips (between two contacts of one strip) or across them
+(between the strips, and down to a rail).  Every Metal1 node lies on a path of its net.  A gap between
+two gates grows at most `spread` columns past its least.
 
 `RowModel.solve` answers FEASIBLE (a route, then shortened while its conflict budget lasts), INFEASIBLE
 (proved: no route of this model at this width) or UNKNOWN (the conflict budget ran out).  The solver
 (CaDiCaL through PySAT) runs one thread and is deterministic: the same row and width give the same route.
 """
 import itertools
-import math
 import time
 from dataclasses import dataclass, field
 from typing import Optional
@@ -225,7 +227,7 @@ class RowModel:
         self.feasible = self._bounds()
         if self.feasible:
             self._gates()
-            self._net_regions()
+            self.allowed = net_rows(plan, lat)
             self._occupancy()
             self.caps = {}
             self._contacts()
@@ -286,9 +288,6 @@ class RowModel:
         self.cnf.add([-v, self.ge(k, j)])
 
     # ---- Metal1 nodes ---------------------------------------------------------------------------
-    def _net_regions(self):
-        self.allowed = net_rows(self.plan, self.lat)
-
     def _occupancy(self):
         cnf = self.cnf
         self.o, self.u = {}, {}
@@ -559,10 +558,9 @@ class RowModel:
     def _far_enough(self, anchor, targets):
         """The path from a net's only terminal to its pin runs at least as many nodes as the Metal1 area
         (M1.d) needs: the grid point it ends on lies that many steps from the anchor."""
-        least = math.ceil(rules.um("M1_d") / (rules.DBU_UM ** 2) / (self.lat.step * rules.nm("M1_a")))
         for p, lit in anchor.items():
             for q, e in targets.items():
-                if abs(q[0] - p[0]) + abs(q[1] - p[1]) < least - 1:
+                if abs(q[0] - p[0]) + abs(q[1] - p[1]) < self.lat.area_nodes - 1:
                     self.cnf.add([-lit, -e])
 
     # ---- solving --------------------------------------------------------------------------------
