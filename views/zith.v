@@ -35,8 +35,8 @@ module zith_th22_1 (Y, A, B);
 
 	// Timing: cell_rise/cell_fall of zith_tt_1p20V_27C.lib at index point (1, 1) (input slew 0.0966 ns, load 0.0234 pF)
 	specify
-		(A => Y) = (0.213, 0.224);
-		(B => Y) = (0.208, 0.223);
+		(A => Y) = (0.216, 0.228);
+		(B => Y) = (0.209, 0.224);
 	endspecify
 
 endmodule

@@ -17,9 +17,9 @@ library (zith_ss_1p08V_125C) {
   slew_upper_threshold_pct_fall : 80;
   slew_derate_from_library : 1;
   default_max_transition : 2.5074;
-  default_input_pin_cap : 0.00635051;
+  default_input_pin_cap : 0.00672189;
   default_output_pin_cap : 0;
-  default_inout_pin_cap : 0.00635051;
+  default_inout_pin_cap : 0.00672189;
   default_cell_leakage_power : 0;
   default_leakage_power_density : 0;
   default_fanout_load : 1;
@@ -52,31 +52,31 @@ library (zith_ss_1p08V_125C) {
     index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
   }
   cell (zith_th22_1) {
-    area : 18.144;
+    area : 16.3296;
     cell_footprint : "zith_th22";
-    cell_leakage_power : 845.401;
+    cell_leakage_power : 845.362;
     leakage_power () {
-      value : 587.952;
+      value : 587.9;
       when : "!A&!B&!Y";
     }
     leakage_power () {
-      value : 747.387;
+      value : 747.341;
       when : "!A&B&!Y";
     }
     leakage_power () {
-      value : 673.932;
+      value : 673.924;
       when : "A&B&Y";
     }
     leakage_power () {
-      value : 1091.52;
+      value : 1091.51;
       when : "A&!B&Y";
     }
     leakage_power () {
-      value : 734.819;
+      value : 734.731;
       when : "A&!B&!Y";
     }
     leakage_power () {
-      value : 1236.79;
+      value : 1236.77;
       when : "!A&B&Y";
     }
     pg_pin (VDD) {
@@ -112,52 +112,52 @@ H L : - : N";
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.179377, 0.29142, 0.361256, 0.474874, 0.663785, 0.977673, 1.50025", \
-            "0.207424, 0.31881, 0.388698, 0.502393, 0.691314, 1.00527, 1.52789", \
-            "0.237384, 0.348106, 0.418074, 0.531968, 0.721124, 1.03532, 1.55809", \
-            "0.297422, 0.407851, 0.477876, 0.591967, 0.781308, 1.09558, 1.618", \
-            "0.390544, 0.503606, 0.573944, 0.687996, 0.877486, 1.19179, 1.71475", \
-            "0.51945, 0.639425, 0.709422, 0.823697, 1.01384, 1.32885, 1.85148", \
-            "0.688285, 0.827252, 0.897481, 1.01101, 1.20019, 1.51524, 2.03997" \
+            "0.186688, 0.29801, 0.367526, 0.480627, 0.668713, 0.981373, 1.50196", \
+            "0.213693, 0.324363, 0.393974, 0.507205, 0.69536, 1.00807, 1.52869", \
+            "0.243218, 0.353124, 0.422795, 0.536261, 0.724675, 1.03767, 1.5585", \
+            "0.303059, 0.412707, 0.482481, 0.596174, 0.784815, 1.0979, 1.61838", \
+            "0.396875, 0.509119, 0.579285, 0.692933, 0.881798, 1.19499, 1.71609", \
+            "0.526967, 0.645501, 0.715394, 0.829283, 1.01906, 1.333, 1.85393", \
+            "0.697571, 0.834196, 0.904291, 1.01748, 1.20605, 1.52021, 2.0432" \
           );
         }
         rise_transition (zith_delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0522923, 0.185449, 0.281639, 0.441764, 0.710482, 1.15857, 1.90555", \
-            "0.0523154, 0.185357, 0.281513, 0.441623, 0.710382, 1.15844, 1.90552", \
-            "0.0525614, 0.185372, 0.281491, 0.441615, 0.710343, 1.15846, 1.90539", \
-            "0.0551072, 0.18582, 0.281619, 0.441677, 0.710361, 1.15837, 1.90539", \
-            "0.0650199, 0.189059, 0.284042, 0.442901, 0.710409, 1.15869, 1.90557", \
-            "0.0861543, 0.197085, 0.288637, 0.446064, 0.71366, 1.16076, 1.90592", \
-            "0.11643, 0.216463, 0.299558, 0.451652, 0.717395, 1.16408, 1.91006" \
+            "0.053521, 0.186337, 0.282185, 0.441746, 0.709442, 1.15585, 1.90011", \
+            "0.0535283, 0.186281, 0.282088, 0.44167, 0.709373, 1.15583, 1.90012", \
+            "0.0537743, 0.186309, 0.282079, 0.441613, 0.709375, 1.15586, 1.89996", \
+            "0.0554796, 0.186497, 0.282262, 0.441642, 0.709379, 1.15573, 1.90007", \
+            "0.0657367, 0.190308, 0.284652, 0.443001, 0.709476, 1.15608, 1.90023", \
+            "0.0870825, 0.197594, 0.289073, 0.446233, 0.713002, 1.15823, 1.90055", \
+            "0.118026, 0.216177, 0.300195, 0.451379, 0.716567, 1.16174, 1.90499" \
           );
         }
         cell_fall (zith_delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.209153, 0.31519, 0.376112, 0.473691, 0.634949, 0.902323, 1.34698", \
-            "0.233907, 0.339334, 0.400253, 0.497814, 0.659001, 0.926313, 1.37088", \
-            "0.262104, 0.367057, 0.428044, 0.525708, 0.687003, 0.954365, 1.39915", \
-            "0.31995, 0.424958, 0.486084, 0.584008, 0.745481, 1.01297, 1.45753", \
-            "0.410746, 0.519996, 0.582221, 0.680331, 0.842002, 1.10959, 1.55448", \
-            "0.53208, 0.648454, 0.711044, 0.810192, 0.973373, 1.24235, 1.6869", \
-            "0.684283, 0.817594, 0.881947, 0.98114, 1.14322, 1.4122, 1.85953" \
+            "0.21596, 0.321505, 0.382337, 0.479858, 0.641087, 0.908462, 1.35311", \
+            "0.239596, 0.344482, 0.405328, 0.50286, 0.664079, 0.931401, 1.37602", \
+            "0.267431, 0.371768, 0.43269, 0.530329, 0.691638, 0.959025, 1.40385", \
+            "0.325177, 0.429527, 0.49065, 0.588557, 0.750064, 1.01757, 1.46219", \
+            "0.416405, 0.525081, 0.587326, 0.685505, 0.847218, 1.11487, 1.55981", \
+            "0.538497, 0.653673, 0.716289, 0.815587, 0.97911, 1.24828, 1.69301", \
+            "0.691499, 0.82313, 0.887267, 0.986455, 1.14873, 1.41807, 1.8658" \
           );
         }
         fall_transition (zith_delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0577952, 0.162484, 0.237532, 0.363682, 0.577146, 0.934171, 1.53012", \
-            "0.0577319, 0.162382, 0.237361, 0.363478, 0.5769, 0.934018, 1.52982", \
-            "0.0580109, 0.162524, 0.23737, 0.363491, 0.576849, 0.934117, 1.52983", \
-            "0.0596577, 0.16313, 0.23759, 0.363643, 0.576965, 0.934097, 1.53007", \
-            "0.0704796, 0.168928, 0.242111, 0.366102, 0.577702, 0.934332, 1.53024", \
-            "0.091145, 0.18011, 0.249602, 0.372302, 0.583809, 0.938423, 1.53166", \
-            "0.120415, 0.202212, 0.265664, 0.382067, 0.588217, 0.943621, 1.53801" \
+            "0.0586847, 0.163413, 0.238543, 0.364797, 0.578269, 0.93536, 1.53121", \
+            "0.0586564, 0.163342, 0.238435, 0.364673, 0.578163, 0.935321, 1.53106", \
+            "0.0588068, 0.163416, 0.238463, 0.364643, 0.578074, 0.935343, 1.53116", \
+            "0.0601743, 0.163833, 0.238655, 0.364683, 0.578132, 0.935203, 1.5312", \
+            "0.0711178, 0.170069, 0.243163, 0.367278, 0.578718, 0.935563, 1.53132", \
+            "0.0918179, 0.180391, 0.250714, 0.374005, 0.585387, 0.940121, 1.53308", \
+            "0.120372, 0.202157, 0.265843, 0.382678, 0.589984, 0.945213, 1.53998" \
           );
         }
       }
@@ -169,52 +169,52 @@ H L : - : N";
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.172023, 0.283573, 0.353385, 0.467112, 0.656195, 0.970325, 1.49306", \
-            "0.202914, 0.314162, 0.383998, 0.497741, 0.686822, 1.00095, 1.52383", \
-            "0.232466, 0.343351, 0.413268, 0.527186, 0.716441, 1.03079, 1.55372", \
-            "0.288774, 0.399543, 0.469628, 0.583742, 0.773156, 1.08748, 1.6101", \
-            "0.379202, 0.492681, 0.562719, 0.676673, 0.866168, 1.18075, 1.70355", \
-            "0.509276, 0.63003, 0.70037, 0.8145, 1.00388, 1.31857, 1.84053", \
-            "0.686652, 0.824486, 0.895713, 1.00987, 1.19916, 1.51376, 2.03752" \
+            "0.174336, 0.28511, 0.354684, 0.468021, 0.656454, 0.969475, 1.49032", \
+            "0.204821, 0.31531, 0.38491, 0.498278, 0.686721, 0.999754, 1.52076", \
+            "0.234295, 0.3444, 0.414096, 0.527629, 0.716247, 1.02951, 1.55056", \
+            "0.290586, 0.400563, 0.470443, 0.584174, 0.772938, 1.08616, 1.6069", \
+            "0.381433, 0.49385, 0.563643, 0.677221, 0.86607, 1.17954, 1.70048", \
+            "0.512641, 0.631662, 0.701731, 0.815501, 1.00424, 1.31784, 1.83795", \
+            "0.691791, 0.827037, 0.897876, 1.01166, 1.20031, 1.51386, 2.03579" \
           );
         }
         rise_transition (zith_delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0522322, 0.185397, 0.28158, 0.441694, 0.710478, 1.15864, 1.90569", \
-            "0.0522999, 0.185282, 0.281448, 0.441556, 0.710308, 1.15847, 1.9056", \
-            "0.0525246, 0.185376, 0.28149, 0.441528, 0.710279, 1.1584, 1.90547", \
-            "0.0545096, 0.185622, 0.281639, 0.441614, 0.710294, 1.1585, 1.90556", \
-            "0.0631862, 0.188564, 0.282786, 0.442099, 0.710668, 1.15856, 1.90571", \
-            "0.0800676, 0.195902, 0.287474, 0.444544, 0.711884, 1.15973, 1.90587", \
-            "0.107844, 0.213386, 0.298509, 0.45077, 0.716042, 1.162, 1.90794" \
+            "0.0534747, 0.186308, 0.282166, 0.4417, 0.709471, 1.15595, 1.90027", \
+            "0.0534461, 0.186207, 0.282027, 0.441574, 0.709345, 1.15588, 1.90023", \
+            "0.0537008, 0.186243, 0.282083, 0.441548, 0.709301, 1.15576, 1.90019", \
+            "0.0551647, 0.186574, 0.282186, 0.441626, 0.709297, 1.1559, 1.90024", \
+            "0.0641111, 0.189316, 0.283272, 0.442059, 0.709688, 1.15587, 1.90038", \
+            "0.0798799, 0.196461, 0.287832, 0.444519, 0.710907, 1.1571, 1.90063", \
+            "0.107811, 0.21325, 0.298091, 0.450488, 0.715055, 1.1594, 1.90246" \
           );
         }
         cell_fall (zith_delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.204172, 0.309781, 0.370751, 0.468449, 0.629868, 0.897411, 1.34224", \
-            "0.233917, 0.339406, 0.4004, 0.49811, 0.659508, 0.927043, 1.37183", \
-            "0.260624, 0.365939, 0.427011, 0.524813, 0.686299, 0.953909, 1.39892", \
-            "0.311345, 0.416906, 0.478208, 0.576198, 0.737856, 1.00552, 1.45036", \
-            "0.392305, 0.502031, 0.563978, 0.662247, 0.823976, 1.0919, 1.5369", \
-            "0.504169, 0.622724, 0.685944, 0.785035, 0.947272, 1.21515, 1.65966", \
-            "0.649431, 0.784505, 0.850658, 0.951175, 1.11386, 1.38216, 1.82825" \
+            "0.205746, 0.310819, 0.371791, 0.469548, 0.631046, 0.898674, 1.34357", \
+            "0.235036, 0.339966, 0.400954, 0.498711, 0.660198, 0.927814, 1.37269", \
+            "0.261566, 0.366314, 0.42738, 0.525228, 0.6868, 0.954487, 1.39958", \
+            "0.312111, 0.417099, 0.478399, 0.576444, 0.738181, 1.00593, 1.45083", \
+            "0.393081, 0.501925, 0.56382, 0.66213, 0.82395, 1.09198, 1.53705", \
+            "0.505483, 0.622554, 0.685607, 0.784658, 0.946937, 1.21488, 1.65947", \
+            "0.652114, 0.784717, 0.850466, 0.95081, 1.11353, 1.38198, 1.82817" \
           );
         }
         fall_transition (zith_delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0577275, 0.162432, 0.237432, 0.363577, 0.577005, 0.934273, 1.53004", \
-            "0.0577183, 0.162368, 0.237326, 0.363418, 0.576816, 0.93403, 1.53003", \
-            "0.0579821, 0.162469, 0.237382, 0.36346, 0.576833, 0.934081, 1.52999", \
-            "0.0594097, 0.162889, 0.237762, 0.3636, 0.576894, 0.934153, 1.53013", \
-            "0.0676121, 0.167298, 0.240655, 0.365223, 0.577512, 0.934194, 1.53029", \
-            "0.0848007, 0.178628, 0.249082, 0.370895, 0.580834, 0.936403, 1.53122", \
-            "0.110822, 0.199394, 0.264652, 0.381345, 0.587589, 0.940648, 1.53413" \
+            "0.058625, 0.163351, 0.238463, 0.36473, 0.578227, 0.935455, 1.53127", \
+            "0.0586444, 0.163255, 0.238347, 0.364557, 0.57803, 0.93524, 1.53125", \
+            "0.0588519, 0.16339, 0.238374, 0.364598, 0.578015, 0.935297, 1.53123", \
+            "0.0601469, 0.163809, 0.238759, 0.364733, 0.578098, 0.935351, 1.53131", \
+            "0.068191, 0.168032, 0.241507, 0.366253, 0.578691, 0.935375, 1.53147", \
+            "0.0852515, 0.178989, 0.249658, 0.371748, 0.581878, 0.93754, 1.53238", \
+            "0.110858, 0.199052, 0.264647, 0.381814, 0.588464, 0.941762, 1.53524" \
           );
         }
       }
@@ -225,26 +225,26 @@ H L : - : N";
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0076206, 0.00858806, 0.00877112, 0.00888243, 0.00894044, 0.00899625, 0.00898452", \
-            "0.00719842, 0.00810035, 0.00829853, 0.00843684, 0.00851051, 0.008589, 0.0088127", \
-            "0.00695912, 0.00775887, 0.0079713, 0.00814601, 0.00829441, 0.00843879, 0.00854477", \
-            "0.0066614, 0.0073809, 0.00760273, 0.00780433, 0.00796159, 0.00809408, 0.00815471", \
-            "0.00659656, 0.00720374, 0.00742362, 0.00762231, 0.0078273, 0.00798896, 0.00812842", \
-            "0.00710929, 0.00756329, 0.00776276, 0.00800011, 0.00825856, 0.00834138, 0.0085262", \
-            "0.00849396, 0.00880727, 0.00900145, 0.00915532, 0.00937813, 0.00943718, 0.00979805" \
+            "0.00786092, 0.00882717, 0.00900213, 0.00909573, 0.00913268, 0.00916689, 0.0091368", \
+            "0.00737076, 0.00826786, 0.00845988, 0.00858502, 0.00864119, 0.00869376, 0.0089099", \
+            "0.00709629, 0.00788307, 0.00808967, 0.00825401, 0.00838837, 0.00851871, 0.00863549", \
+            "0.00673661, 0.00746039, 0.00768103, 0.00787929, 0.00802963, 0.0081524, 0.00820007", \
+            "0.00660683, 0.00723614, 0.00745743, 0.00765525, 0.00786078, 0.00801812, 0.0081511", \
+            "0.00707528, 0.00755681, 0.00775596, 0.00799428, 0.00825856, 0.00834138, 0.0085262", \
+            "0.00848514, 0.00877044, 0.00896257, 0.00911233, 0.00933709, 0.00937994, 0.00970517" \
           );
         }
         fall_power (zith_power_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0156159, 0.0165526, 0.0167132, 0.0168482, 0.0169368, 0.0170105, 0.0170523", \
-            "0.0152194, 0.0161106, 0.0162859, 0.0164148, 0.0165076, 0.0165766, 0.0166424", \
-            "0.0150462, 0.0158661, 0.0160426, 0.0161956, 0.016308, 0.0163913, 0.0163978", \
-            "0.0148686, 0.0156102, 0.0158127, 0.0159853, 0.0161257, 0.0162416, 0.0163179", \
-            "0.0148778, 0.0155253, 0.0157451, 0.0159543, 0.0161347, 0.0162968, 0.0164095", \
-            "0.0154511, 0.015906, 0.0161058, 0.0163206, 0.0165388, 0.0167103, 0.0168667", \
-            "0.0168692, 0.0171416, 0.0173281, 0.0175362, 0.0177582, 0.0179766, 0.0182121" \
+            "0.0163628, 0.0173249, 0.0174766, 0.0175992, 0.0176747, 0.0177399, 0.0177729", \
+            "0.0159034, 0.0168165, 0.0169867, 0.0171058, 0.0171876, 0.0172486, 0.0173155", \
+            "0.0157025, 0.0165383, 0.0167122, 0.0168592, 0.016964, 0.0170423, 0.0170427", \
+            "0.0154802, 0.0162425, 0.0164475, 0.0166195, 0.0167565, 0.0168678, 0.01694", \
+            "0.0154605, 0.0161201, 0.0163477, 0.0165626, 0.0167469, 0.0169098, 0.0170215", \
+            "0.0159979, 0.0164692, 0.0166766, 0.016901, 0.0171286, 0.0173037, 0.017464", \
+            "0.0174087, 0.0176793, 0.0178742, 0.0180912, 0.0183247, 0.0185519, 0.018796" \
           );
         }
       }
@@ -255,26 +255,26 @@ H L : - : N";
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.00667071, 0.00756727, 0.00774104, 0.00785787, 0.00793825, 0.0080146, 0.00803314", \
-            "0.00640103, 0.00726132, 0.00744406, 0.00757947, 0.00766384, 0.00777043, 0.00799957", \
-            "0.00628789, 0.00708865, 0.00728715, 0.00745107, 0.00759678, 0.00774982, 0.0078418", \
-            "0.00610493, 0.00683769, 0.00705142, 0.0072364, 0.00737844, 0.00750556, 0.0075673", \
-            "0.00602871, 0.00664044, 0.00685849, 0.00705794, 0.00724632, 0.00739287, 0.00752157", \
-            "0.00635895, 0.00683216, 0.00703488, 0.00727116, 0.00751235, 0.00758438, 0.00775304", \
-            "0.00743525, 0.00777754, 0.00797313, 0.00812862, 0.00833816, 0.00841128, 0.00878514" \
+            "0.0069066, 0.0077945, 0.00796925, 0.00808964, 0.00817261, 0.00825112, 0.00826858", \
+            "0.0066422, 0.00749698, 0.00768144, 0.00781955, 0.00790684, 0.00801559, 0.00825121", \
+            "0.00652619, 0.00732311, 0.00752367, 0.00769083, 0.00784086, 0.00799822, 0.00809452", \
+            "0.0063363, 0.00707054, 0.00728686, 0.00747551, 0.00762144, 0.00775288, 0.00781894", \
+            "0.00625191, 0.00687113, 0.0070921, 0.00729435, 0.00748824, 0.00763911, 0.00777213", \
+            "0.00657733, 0.00706318, 0.00726946, 0.00751146, 0.00776075, 0.0078317, 0.00800576", \
+            "0.00764482, 0.00800401, 0.00820177, 0.00835974, 0.00857361, 0.00863916, 0.00901518" \
           );
         }
         fall_power (zith_power_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0158594, 0.0167514, 0.0169179, 0.0170768, 0.0171893, 0.0172992, 0.0173634", \
-            "0.0156933, 0.0165734, 0.0167513, 0.016894, 0.017008, 0.0170999, 0.0171907", \
-            "0.0156159, 0.0164636, 0.0166407, 0.0167993, 0.0169244, 0.0170255, 0.017051", \
-            "0.0154729, 0.0162787, 0.0164826, 0.0166542, 0.0167981, 0.0169244, 0.0170165", \
-            "0.015359, 0.0160809, 0.0163045, 0.0165221, 0.0167025, 0.0168682, 0.0169908", \
-            "0.0156778, 0.0161823, 0.0163997, 0.016615, 0.016825, 0.0170273, 0.0171876", \
-            "0.0168295, 0.0170919, 0.0172931, 0.0175181, 0.0177432, 0.0179856, 0.0182132" \
+            "0.0161539, 0.0170743, 0.0172479, 0.0174171, 0.0175376, 0.0176506, 0.0177222", \
+            "0.0159797, 0.0168918, 0.0170789, 0.0172308, 0.0173535, 0.0174527, 0.0175512", \
+            "0.0158962, 0.0167754, 0.0169624, 0.0171313, 0.0172665, 0.0173764, 0.0174056", \
+            "0.015744, 0.0165815, 0.0167967, 0.0169801, 0.0171353, 0.0172719, 0.0173732", \
+            "0.0156167, 0.0163716, 0.0166072, 0.0168397, 0.0170341, 0.0172135, 0.0173471", \
+            "0.0159301, 0.0164692, 0.0166983, 0.0169271, 0.0171513, 0.0173705, 0.0175453", \
+            "0.0170726, 0.0173784, 0.017592, 0.0178318, 0.0180736, 0.0183365, 0.018581" \
           );
         }
       }
@@ -284,23 +284,23 @@ H L : - : N";
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
       max_transition : 2.5074;
-      capacitance : 0.00635051;
-      rise_capacitance : 0.006379;
-      rise_capacitance_range (0.00552944, 0.00723688);
-      fall_capacitance : 0.00632201;
-      fall_capacitance_range (0.00544534, 0.00719036);
+      capacitance : 0.00672189;
+      rise_capacitance : 0.00675222;
+      rise_capacitance_range (0.00579849, 0.00772447);
+      fall_capacitance : 0.00669157;
+      fall_capacitance_range (0.00574577, 0.00762111);
       internal_power () {
         related_pg_pin : "VDD";
         rise_power (zith_passive_7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "-0.00394825, -0.00394827, -0.00394532, -0.00394642, -0.00395043, -0.00394828, -0.00394634" \
+            "-0.00447434, -0.00447476, -0.00447247, -0.00447358, -0.00447763, -0.00447565, -0.0044738" \
           );
         }
         fall_power (zith_passive_7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "0.00311292, 0.00310267, 0.00308289, 0.00305307, 0.00301822, 0.00298282, 0.00290752" \
+            "0.00321548, 0.00321272, 0.00319614, 0.00316973, 0.00313621, 0.00310362, 0.00303152" \
           );
         }
       }
@@ -310,23 +310,23 @@ H L : - : N";
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
       max_transition : 2.5074;
-      capacitance : 0.00610867;
-      rise_capacitance : 0.00607612;
-      rise_capacitance_range (0.0058532, 0.00634081);
-      fall_capacitance : 0.00614123;
-      fall_capacitance_range (0.00592753, 0.006358);
+      capacitance : 0.00608807;
+      rise_capacitance : 0.00605727;
+      rise_capacitance_range (0.00582599, 0.00633388);
+      fall_capacitance : 0.00611888;
+      fall_capacitance_range (0.0059169, 0.00633141);
       internal_power () {
         related_pg_pin : "VDD";
         rise_power (zith_passive_7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "-0.00363356, -0.00363207, -0.00362753, -0.003628, -0.00363501, -0.00363397, -0.00363558" \
+            "-0.00368667, -0.0036855, -0.003681, -0.00368144, -0.00368827, -0.00368704, -0.00368865" \
           );
         }
         fall_power (zith_passive_7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "0.00386073, 0.00387199, 0.00387124, 0.00387175, 0.00387403, 0.00387909, 0.00384565" \
+            "0.00397767, 0.00398525, 0.00397983, 0.00397144, 0.00396178, 0.00396123, 0.0039265" \
           );
         }
       }

@@ -17,9 +17,9 @@ library (zith_tt_1p20V_27C) {
   slew_upper_threshold_pct_fall : 80;
   slew_derate_from_library : 1;
   default_max_transition : 2.5074;
-  default_input_pin_cap : 0.00665798;
+  default_input_pin_cap : 0.00702807;
   default_output_pin_cap : 0;
-  default_inout_pin_cap : 0.00665798;
+  default_inout_pin_cap : 0.00702807;
   default_cell_leakage_power : 0;
   default_leakage_power_density : 0;
   default_fanout_load : 1;
@@ -52,31 +52,31 @@ library (zith_tt_1p20V_27C) {
     index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
   }
   cell (zith_th22_1) {
-    area : 18.144;
+    area : 16.3296;
     cell_footprint : "zith_th22";
-    cell_leakage_power : 187.823;
+    cell_leakage_power : 187.752;
     leakage_power () {
-      value : 204.566;
+      value : 204.135;
       when : "!A&!B&!Y";
     }
     leakage_power () {
-      value : 192.717;
+      value : 192.715;
       when : "!A&B&!Y";
     }
     leakage_power () {
-      value : 108.804;
+      value : 108.801;
       when : "A&B&Y";
     }
     leakage_power () {
-      value : 230.903;
+      value : 230.916;
       when : "A&!B&Y";
     }
     leakage_power () {
-      value : 190.148;
+      value : 190.142;
       when : "A&!B&!Y";
     }
     leakage_power () {
-      value : 199.802;
+      value : 199.806;
       when : "!A&B&Y";
     }
     pg_pin (VDD) {
@@ -112,52 +112,52 @@ H L : - : N";
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.113026, 0.185262, 0.23014, 0.303048, 0.42418, 0.625455, 0.960963", \
-            "0.141138, 0.212574, 0.257519, 0.330604, 0.451979, 0.65347, 0.988795", \
-            "0.170175, 0.241236, 0.286246, 0.359402, 0.480782, 0.682216, 1.01725", \
-            "0.216849, 0.289073, 0.334087, 0.407281, 0.52888, 0.730616, 1.06585", \
-            "0.282308, 0.357106, 0.402166, 0.475644, 0.597785, 0.79936, 1.13506", \
-            "0.36946, 0.451746, 0.496469, 0.569692, 0.691273, 0.893041, 1.23073", \
-            "0.482376, 0.581271, 0.628, 0.701161, 0.822504, 1.0246, 1.36157" \
+            "0.117502, 0.189218, 0.23382, 0.306281, 0.426709, 0.626859, 0.960464", \
+            "0.144915, 0.215792, 0.260478, 0.333121, 0.453811, 0.654225, 0.987817", \
+            "0.17376, 0.244301, 0.289092, 0.361856, 0.482568, 0.682916, 1.01613", \
+            "0.22079, 0.292547, 0.337271, 0.410134, 0.531112, 0.731813, 1.06527", \
+            "0.286982, 0.360999, 0.405779, 0.479133, 0.600695, 0.801185, 1.13513", \
+            "0.374947, 0.456146, 0.500823, 0.573608, 0.694633, 0.895388, 1.23166", \
+            "0.489658, 0.586601, 0.632877, 0.705778, 0.826633, 1.02783, 1.36328" \
           );
         }
         rise_transition (zith_delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0339047, 0.120397, 0.182961, 0.287087, 0.461862, 0.753232, 1.23911", \
-            "0.0340414, 0.120399, 0.182859, 0.286999, 0.461799, 0.753271, 1.2392", \
-            "0.0348392, 0.120576, 0.182899, 0.287052, 0.461806, 0.753141, 1.239", \
-            "0.0398562, 0.122465, 0.184049, 0.287439, 0.461719, 0.753286, 1.23916", \
-            "0.0510909, 0.125661, 0.186351, 0.289338, 0.463171, 0.754099, 1.23943", \
-            "0.0669087, 0.134377, 0.19109, 0.291848, 0.464966, 0.756458, 1.24111", \
-            "0.0845816, 0.150313, 0.203483, 0.297648, 0.467434, 0.757756, 1.24286" \
+            "0.0347154, 0.120797, 0.183027, 0.286585, 0.460397, 0.750231, 1.23355", \
+            "0.0348775, 0.12077, 0.182974, 0.286561, 0.460396, 0.750323, 1.23365", \
+            "0.0356567, 0.120931, 0.183052, 0.286557, 0.460408, 0.750189, 1.23342", \
+            "0.0411115, 0.122858, 0.184142, 0.28689, 0.460336, 0.750325, 1.23353", \
+            "0.0512625, 0.125851, 0.186302, 0.288778, 0.461961, 0.751165, 1.23382", \
+            "0.0665736, 0.134736, 0.191037, 0.291496, 0.463486, 0.753649, 1.23557", \
+            "0.0843339, 0.150087, 0.203554, 0.296866, 0.465887, 0.754938, 1.23742" \
           );
         }
         cell_fall (zith_delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.134595, 0.20029, 0.237352, 0.296334, 0.393507, 0.554467, 0.822039", \
-            "0.159438, 0.224496, 0.261578, 0.320581, 0.417769, 0.578802, 0.846631", \
-            "0.18698, 0.251908, 0.2891, 0.348238, 0.445529, 0.606557, 0.874156", \
-            "0.23299, 0.300096, 0.33753, 0.396875, 0.494222, 0.655392, 0.923092", \
-            "0.295717, 0.365928, 0.404126, 0.464385, 0.563007, 0.724198, 0.991926", \
-            "0.376643, 0.454531, 0.493297, 0.553381, 0.651382, 0.813304, 1.08413", \
-            "0.477676, 0.569963, 0.611968, 0.673509, 0.772042, 0.933889, 1.20347" \
+            "0.138926, 0.204392, 0.24141, 0.300353, 0.397512, 0.558485, 0.826074", \
+            "0.163055, 0.227781, 0.264822, 0.32381, 0.421, 0.582037, 0.84989", \
+            "0.190496, 0.255065, 0.292215, 0.351358, 0.448666, 0.609713, 0.877333", \
+            "0.236782, 0.303628, 0.341024, 0.400383, 0.497766, 0.658937, 0.926656", \
+            "0.300036, 0.369629, 0.407819, 0.468217, 0.567042, 0.728248, 0.995967", \
+            "0.381655, 0.458546, 0.497215, 0.557359, 0.655448, 0.817526, 1.08853", \
+            "0.483438, 0.574447, 0.616102, 0.677591, 0.776152, 0.938158, 1.20796" \
           );
         }
         fall_transition (zith_delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0368555, 0.100389, 0.145729, 0.22208, 0.351403, 0.56808, 0.929731", \
-            "0.036941, 0.100401, 0.145735, 0.222008, 0.351313, 0.568011, 0.929796", \
-            "0.0373465, 0.100596, 0.145811, 0.222036, 0.351372, 0.568151, 0.92973", \
-            "0.0430707, 0.103751, 0.147636, 0.222731, 0.351642, 0.568224, 0.930126", \
-            "0.0522245, 0.108997, 0.152548, 0.227391, 0.355216, 0.570456, 0.930562", \
-            "0.0677035, 0.119682, 0.159984, 0.231424, 0.357587, 0.573852, 0.934095", \
-            "0.0856174, 0.139364, 0.174695, 0.242532, 0.363764, 0.575786, 0.936106" \
+            "0.0374567, 0.100957, 0.146357, 0.222711, 0.352135, 0.568813, 0.930495", \
+            "0.0375681, 0.101029, 0.146334, 0.222644, 0.351964, 0.568789, 0.930469", \
+            "0.0381199, 0.101282, 0.146491, 0.222637, 0.352013, 0.568847, 0.93054", \
+            "0.0439646, 0.104493, 0.148361, 0.223538, 0.3522, 0.568822, 0.930789", \
+            "0.05279, 0.109469, 0.152988, 0.228437, 0.35621, 0.571226, 0.931271", \
+            "0.0678057, 0.120415, 0.160227, 0.231951, 0.358425, 0.574906, 0.935065", \
+            "0.0853237, 0.139219, 0.175329, 0.242835, 0.364079, 0.576329, 0.937197" \
           );
         }
       }
@@ -169,52 +169,52 @@ H L : - : N";
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.108603, 0.180483, 0.225326, 0.29828, 0.419525, 0.620931, 0.956508", \
-            "0.136708, 0.20822, 0.253136, 0.32622, 0.447646, 0.649206, 0.984499", \
-            "0.162948, 0.234253, 0.279252, 0.352408, 0.473756, 0.67526, 1.01036", \
-            "0.206044, 0.278278, 0.323314, 0.39653, 0.518095, 0.719661, 1.05491", \
-            "0.268858, 0.344328, 0.389445, 0.462633, 0.584193, 0.785568, 1.12124", \
-            "0.354774, 0.437734, 0.483323, 0.556514, 0.678267, 0.880223, 1.21562", \
-            "0.469554, 0.5673, 0.614938, 0.688617, 0.810191, 1.01212, 1.34755" \
+            "0.110197, 0.181538, 0.226156, 0.29875, 0.419383, 0.619747, 0.953546", \
+            "0.138105, 0.209053, 0.253752, 0.326475, 0.447286, 0.64781, 0.981342", \
+            "0.164292, 0.2351, 0.279867, 0.352665, 0.473405, 0.673856, 1.0072", \
+            "0.207639, 0.279248, 0.324075, 0.396922, 0.517868, 0.718391, 1.05187", \
+            "0.271073, 0.345637, 0.390554, 0.463378, 0.584341, 0.78466, 1.11861", \
+            "0.35799, 0.439607, 0.484941, 0.557815, 0.678955, 0.879851, 1.21352", \
+            "0.473792, 0.569958, 0.617222, 0.690553, 0.811557, 1.01248, 1.34621" \
           );
         }
         rise_transition (zith_delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0338697, 0.120367, 0.182905, 0.287029, 0.461801, 0.753296, 1.23905", \
-            "0.0340053, 0.120318, 0.182885, 0.286956, 0.46175, 0.753248, 1.23916", \
-            "0.0346894, 0.120538, 0.182987, 0.28698, 0.461669, 0.753246, 1.23903", \
-            "0.0389726, 0.121771, 0.18359, 0.287248, 0.461952, 0.753388, 1.23903", \
-            "0.0483897, 0.125021, 0.185635, 0.288801, 0.462752, 0.753916, 1.23913", \
-            "0.0614253, 0.133327, 0.190466, 0.290864, 0.4646, 0.755342, 1.24007", \
-            "0.0801, 0.150608, 0.200688, 0.297525, 0.468016, 0.756367, 1.2416" \
+            "0.0346877, 0.120774, 0.182988, 0.286562, 0.460374, 0.750338, 1.2335", \
+            "0.0348098, 0.120768, 0.182974, 0.286486, 0.460331, 0.750276, 1.23359", \
+            "0.0356582, 0.120907, 0.183062, 0.286502, 0.460289, 0.75031, 1.23357", \
+            "0.0395799, 0.122061, 0.183606, 0.286764, 0.460539, 0.750402, 1.23361", \
+            "0.0485697, 0.12519, 0.185737, 0.288318, 0.461348, 0.750935, 1.23358", \
+            "0.0610745, 0.132987, 0.190457, 0.290262, 0.463207, 0.752372, 1.2347", \
+            "0.0806239, 0.149895, 0.200326, 0.296818, 0.466486, 0.753484, 1.23598" \
           );
         }
         cell_fall (zith_delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.13199, 0.197385, 0.234455, 0.293483, 0.39073, 0.551763, 0.819442", \
-            "0.157692, 0.22291, 0.260026, 0.319114, 0.416405, 0.577566, 0.84549", \
-            "0.180953, 0.246226, 0.283444, 0.342625, 0.439991, 0.601119, 0.868831", \
-            "0.219538, 0.286649, 0.324178, 0.383526, 0.481017, 0.642225, 0.910019", \
-            "0.274136, 0.345553, 0.383871, 0.443761, 0.541635, 0.702761, 0.970565", \
-            "0.347422, 0.42648, 0.466153, 0.526975, 0.625142, 0.787109, 1.05598", \
-            "0.440492, 0.531941, 0.575153, 0.638202, 0.7372, 0.899016, 1.1672" \
+            "0.133249, 0.198375, 0.235452, 0.294518, 0.391821, 0.552914, 0.820634", \
+            "0.158659, 0.223585, 0.260702, 0.319815, 0.417158, 0.578365, 0.846341", \
+            "0.181846, 0.246828, 0.284046, 0.343258, 0.440672, 0.601847, 0.869608", \
+            "0.220492, 0.287184, 0.3247, 0.38408, 0.481633, 0.6429, 0.910741", \
+            "0.275458, 0.346203, 0.38446, 0.444335, 0.542247, 0.703455, 0.971328", \
+            "0.349379, 0.427476, 0.466999, 0.527767, 0.625982, 0.787987, 1.05694", \
+            "0.443188, 0.533408, 0.576277, 0.63913, 0.738119, 0.899988, 1.16824" \
           );
         }
         fall_transition (zith_delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0368106, 0.10034, 0.145687, 0.22197, 0.351301, 0.568058, 0.929887", \
-            "0.0369438, 0.100395, 0.145696, 0.221995, 0.351316, 0.567963, 0.929806", \
-            "0.0376197, 0.100733, 0.145886, 0.222081, 0.351371, 0.5681, 0.929868", \
-            "0.0415355, 0.103142, 0.147471, 0.222812, 0.35162, 0.568303, 0.930018", \
-            "0.0496934, 0.108783, 0.151345, 0.225879, 0.353679, 0.568922, 0.93019", \
-            "0.0634561, 0.118527, 0.160005, 0.230554, 0.357313, 0.571073, 0.932862", \
-            "0.081585, 0.136626, 0.174578, 0.242233, 0.362927, 0.575788, 0.934049" \
+            "0.0374224, 0.10094, 0.146307, 0.222679, 0.352008, 0.56881, 0.930585", \
+            "0.0375632, 0.100944, 0.14633, 0.222667, 0.352011, 0.568697, 0.930519", \
+            "0.0382014, 0.101286, 0.14647, 0.222746, 0.352077, 0.568815, 0.930531", \
+            "0.0423533, 0.103621, 0.148018, 0.223451, 0.352331, 0.56901, 0.930714", \
+            "0.0498455, 0.109167, 0.151703, 0.226422, 0.354276, 0.569642, 0.930828", \
+            "0.0636436, 0.118508, 0.16015, 0.230935, 0.35787, 0.571676, 0.933478", \
+            "0.0821065, 0.136313, 0.174441, 0.242121, 0.363397, 0.57638, 0.934717" \
           );
         }
       }
@@ -225,26 +225,26 @@ H L : - : N";
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.00929475, 0.0105785, 0.0108282, 0.0109797, 0.0110653, 0.0110444, 0.0116831", \
-            "0.00858825, 0.00968434, 0.0099721, 0.01021, 0.0104005, 0.0106387, 0.0105166", \
-            "0.00823125, 0.00921584, 0.00951536, 0.00977389, 0.00998165, 0.0101407, 0.0101758", \
-            "0.00806466, 0.00888868, 0.00918665, 0.00947529, 0.00972001, 0.00993548, 0.010057", \
-            "0.00871431, 0.00927668, 0.00951801, 0.0097085, 0.0100091, 0.010251, 0.0104613", \
-            "0.0104517, 0.0106532, 0.0108603, 0.0109448, 0.011113, 0.01162, 0.0118963", \
-            "0.0144989, 0.0144117, 0.0146816, 0.0149579, 0.0153727, 0.0157825, 0.0159088" \
+            "0.00958157, 0.0108638, 0.0111036, 0.0112353, 0.0112921, 0.0112424, 0.0118523", \
+            "0.00877895, 0.00986086, 0.0101391, 0.0103618, 0.0105289, 0.0107791, 0.010645", \
+            "0.00836652, 0.00934208, 0.00963992, 0.00989341, 0.0100909, 0.0102415, 0.0102418", \
+            "0.00814497, 0.0089548, 0.00925349, 0.00954345, 0.00978481, 0.00999428, 0.010105", \
+            "0.0086822, 0.00928208, 0.00952569, 0.00972914, 0.0100319, 0.010275, 0.0104817", \
+            "0.0103195, 0.0106269, 0.0108267, 0.0109139, 0.0110698, 0.0116068, 0.0118807", \
+            "0.0143241, 0.0143754, 0.0146307, 0.0149069, 0.0153535, 0.0157957, 0.0159772" \
           );
         }
         fall_power (zith_power_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0197119, 0.0209416, 0.0211569, 0.0213328, 0.0214453, 0.0215237, 0.0216033", \
-            "0.019124, 0.0202118, 0.0204523, 0.0206352, 0.020769, 0.0208455, 0.0208385", \
-            "0.0189351, 0.0199245, 0.0201749, 0.0203977, 0.0205596, 0.0206542, 0.0207296", \
-            "0.0190229, 0.0198214, 0.0200983, 0.0203545, 0.0205772, 0.0207672, 0.020893", \
-            "0.0195345, 0.0202739, 0.0205335, 0.0208065, 0.0210586, 0.0212875, 0.0214469", \
-            "0.0213873, 0.0218293, 0.0220746, 0.0223142, 0.0225926, 0.0228504, 0.0230729", \
-            "0.0254442, 0.0253489, 0.0255753, 0.0258277, 0.026111, 0.0263563, 0.0265915" \
+            "0.0206119, 0.0218741, 0.0220796, 0.0222425, 0.0223407, 0.0224099, 0.0224956", \
+            "0.0199414, 0.021048, 0.0212851, 0.0214588, 0.021583, 0.0216575, 0.0216248", \
+            "0.0197113, 0.0207147, 0.0209658, 0.0211861, 0.0213418, 0.021428, 0.0214977", \
+            "0.0197138, 0.0205684, 0.0208513, 0.021113, 0.0213375, 0.0215266, 0.0216507", \
+            "0.0201929, 0.0209799, 0.0212477, 0.0215325, 0.0217914, 0.0220258, 0.0221866", \
+            "0.0220223, 0.0225089, 0.0227598, 0.0230108, 0.0233015, 0.0235678, 0.0237954", \
+            "0.0259852, 0.0260062, 0.0262395, 0.0264984, 0.0267913, 0.0270415, 0.0272718" \
           );
         }
       }
@@ -255,26 +255,26 @@ H L : - : N";
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0080232, 0.00921168, 0.00944461, 0.0096051, 0.0097177, 0.00974717, 0.0103871", \
-            "0.00762943, 0.00871811, 0.00898835, 0.00921508, 0.00940808, 0.00962955, 0.00952186", \
-            "0.00742729, 0.00842985, 0.00871209, 0.0089501, 0.00913926, 0.00928873, 0.00933944", \
-            "0.00726994, 0.00814265, 0.00844193, 0.00871294, 0.00893762, 0.00913629, 0.00924341", \
-            "0.00768679, 0.00840237, 0.00865305, 0.00882362, 0.00911395, 0.00933181, 0.00952773", \
-            "0.00924112, 0.00949889, 0.00974142, 0.00985571, 0.010111, 0.0104465, 0.0107084", \
-            "0.0127374, 0.0127329, 0.0130452, 0.0133338, 0.0136519, 0.0140281, 0.0140045" \
+            "0.00833213, 0.00951276, 0.00974785, 0.00991134, 0.0100285, 0.0100556, 0.0107075", \
+            "0.00794221, 0.00902735, 0.00930035, 0.00953128, 0.00972848, 0.00995955, 0.00985306", \
+            "0.0077324, 0.00873909, 0.00902493, 0.00926762, 0.00946206, 0.00961633, 0.00967065", \
+            "0.00757028, 0.00844841, 0.00875105, 0.00902758, 0.00925802, 0.00946269, 0.00957461", \
+            "0.00800064, 0.00870921, 0.00896385, 0.00913514, 0.00943315, 0.00965701, 0.00986013", \
+            "0.00954843, 0.00979493, 0.0100353, 0.0101444, 0.0103942, 0.0107645, 0.0110312", \
+            "0.0130145, 0.0130281, 0.0133417, 0.0136364, 0.0139723, 0.0143581, 0.0143729" \
           );
         }
         fall_power (zith_power_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0201224, 0.0212916, 0.0215141, 0.0217144, 0.0218558, 0.0219627, 0.0220678", \
-            "0.0198873, 0.0209943, 0.0212339, 0.0214254, 0.0215758, 0.0216683, 0.0216895", \
-            "0.0197436, 0.0207988, 0.0210477, 0.0212689, 0.0214363, 0.0215477, 0.0216419", \
-            "0.0196605, 0.0205872, 0.0208736, 0.0211252, 0.0213447, 0.0215369, 0.0216725", \
-            "0.0200724, 0.0207457, 0.0210211, 0.0213044, 0.0215587, 0.0217819, 0.0219483", \
-            "0.0213634, 0.021919, 0.022203, 0.0224925, 0.0227934, 0.0229992, 0.0232229", \
-            "0.0247419, 0.0249501, 0.0251832, 0.0254679, 0.0257877, 0.0260794, 0.0263998" \
+            "0.0204904, 0.021698, 0.0219316, 0.0221411, 0.0222919, 0.0224067, 0.0225227", \
+            "0.0202414, 0.0213874, 0.02164, 0.0218439, 0.0220068, 0.0221087, 0.0221363", \
+            "0.0200879, 0.021183, 0.0214454, 0.0216806, 0.0218615, 0.0219844, 0.0220904", \
+            "0.0200016, 0.0209605, 0.0212621, 0.0215308, 0.0217672, 0.0219749, 0.022124", \
+            "0.0203927, 0.0211117, 0.0214021, 0.0217024, 0.021975, 0.0222166, 0.0224011", \
+            "0.0216846, 0.0222831, 0.0225818, 0.0228915, 0.0232133, 0.0234322, 0.0236747", \
+            "0.0250934, 0.0252939, 0.0255418, 0.0258443, 0.0261835, 0.0264961, 0.0268388" \
           );
         }
       }
@@ -284,23 +284,23 @@ H L : - : N";
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
       max_transition : 2.5074;
-      capacitance : 0.00665798;
-      rise_capacitance : 0.00669132;
-      rise_capacitance_range (0.00581075, 0.00759384);
-      fall_capacitance : 0.00662464;
-      fall_capacitance_range (0.00561923, 0.00754471);
+      capacitance : 0.00702807;
+      rise_capacitance : 0.00706307;
+      rise_capacitance_range (0.00608035, 0.00807968);
+      fall_capacitance : 0.00699308;
+      fall_capacitance_range (0.00591311, 0.00796843);
       internal_power () {
         related_pg_pin : "VDD";
         rise_power (zith_passive_7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "-0.00517446, -0.00517498, -0.00517178, -0.00517309, -0.00517797, -0.00517614, -0.00517517" \
+            "-0.00581165, -0.00581289, -0.00581017, -0.00581134, -0.00581616, -0.00581483, -0.00581388" \
           );
         }
         fall_power (zith_passive_7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "0.00390581, 0.00389395, 0.00384674, 0.00379723, 0.00375685, 0.00367113, 0.0034052" \
+            "0.00406392, 0.00405981, 0.00401667, 0.00396728, 0.00393105, 0.00384797, 0.00358685" \
           );
         }
       }
@@ -310,23 +310,23 @@ H L : - : N";
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
       max_transition : 2.5074;
-      capacitance : 0.00644884;
-      rise_capacitance : 0.00641703;
-      rise_capacitance_range (0.00619861, 0.00668124);
-      fall_capacitance : 0.00648064;
-      fall_capacitance_range (0.0062229, 0.00669662);
+      capacitance : 0.00642726;
+      rise_capacitance : 0.00639777;
+      rise_capacitance_range (0.00617116, 0.00667413);
+      fall_capacitance : 0.00645675;
+      fall_capacitance_range (0.0062024, 0.00666762);
       internal_power () {
         related_pg_pin : "VDD";
         rise_power (zith_passive_7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "-0.00476459, -0.00476281, -0.00475753, -0.00475802, -0.00476608, -0.00476444, -0.00476701" \
+            "-0.00482987, -0.00482824, -0.00482317, -0.00482356, -0.00483143, -0.00482994, -0.00483215" \
           );
         }
         fall_power (zith_passive_7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "0.00501773, 0.00503334, 0.00502172, 0.0050175, 0.00502723, 0.00499745, 0.00478835" \
+            "0.00516116, 0.00517052, 0.00514885, 0.00512569, 0.00512657, 0.00509477, 0.00488781" \
           );
         }
       }

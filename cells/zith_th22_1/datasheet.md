@@ -19,8 +19,8 @@ Change one input at a time, as NCL does; Y only follows when both inputs agree.
 
 | pin | tt_1p20V_27C | ss_1p08V_125C |
 |---|---|---|
-| A | 6.66 | 6.35 |
-| B | 6.45 | 6.11 |
+| A | 7.03 | 6.72 |
+| B | 6.43 | 6.09 |
 
 ## Delays (ns) at input slew 0.0966 ns, load 0.0234 pF
 
@@ -28,8 +28,8 @@ Liberty cell_rise / cell_fall at table point (1, 1), the point the Verilog model
 
 | corner | A->Y rise | A->Y fall | B->Y rise | B->Y fall |
 |---|---|---|---|---|
-| tt_1p20V_27C | 0.213 | 0.224 | 0.208 | 0.223 |
-| ss_1p08V_125C | 0.319 | 0.339 | 0.314 | 0.339 |
+| tt_1p20V_27C | 0.216 | 0.228 | 0.209 | 0.224 |
+| ss_1p08V_125C | 0.324 | 0.344 | 0.315 | 0.340 |
 
 ## Hold
 
@@ -51,8 +51,8 @@ Largest DC disturbance current the held state withstands (uA), worst process:
 | temperature (C) | null | data |
 |---|---|---|
 | -40 | 53.7 (ss) | 75.7 (ss) |
-| 27 | 51.2 (ss) | 75.2 (ss) |
-| 125 | 50.2 (ss) | 69.2 (ss) |
+| 27 | 51.2 (ss) | 75.7 (ss) |
+| 125 | 50.2 (ss) | 69.7 (ss) |
 | 150 | 50.2 (ss) | 67.7 (ss) |
 
 ## Beside the kit-built TH22
@@ -61,7 +61,7 @@ Kit-built: 2 x sg13g2_nand2_1 + sg13g2_o21ai_1 with the output fed back (areas f
 
 | | area (um2) | delay tt_1p20V_27C (ns) | pin cap tt_1p20V_27C (fF) | delay ss_1p08V_125C (ns) | pin cap ss_1p08V_125C (fF) |
 |---|---|---|---|---|---|
-| zith_th22_1 | 18.14 | 0.390 | 5.86 | 0.568 | 5.55 |
+| zith_th22_1 | 16.33 | 0.390 | 5.86 | 0.568 | 5.55 |
 | kit_th22 | 23.59 | 0.524 | 6.35 | 0.799 | 6.00 |
 
 Middle table point: slew 0.3294 ns, load 0.0648 pF.
