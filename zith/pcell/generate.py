@@ -136,11 +136,12 @@ def search(params: dict) -> Search:
 
 
 def race_width(ready: list, lat, sites: int, lim: dict, found: Search):
-    """The rows at one width, best estimate first, in batches of `candidates_per_width`: the next batch
-    races only when every row of the last was proved unroutable and the width's budget lasts."""
+    """The rows at one width, best estimate first, in up to `batches_per_width` batches of
+    `candidates_per_width`: the next batch races only when every row of the last was proved
+    unroutable and the width's budget lasts."""
     left = lim["width_conflicts"]
     size = lim["candidates_per_width"]
-    for first in range(0, len(ready), size):
+    for first in range(0, min(len(ready), size * lim["batches_per_width"]), size):
         winner, spent, proved = race(ready[first:first + size], lat, sites, lim, left, found)
         left -= spent
         if winner is not None or not proved or left <= 0:
