@@ -3,9 +3,9 @@
     python -m zith.pcell.generate zith_th22_1        # writes build/gds/zith_th22_1.gds
 
 Parse the stages, list the rows of straight gates (gate order, shared diffusions, breaks), then from the
-narrowest width the gate columns allow, try the most promising rows at each width with the exact router
-(zith.pcell.route) and widen by one site when none routes.  The first route found is polished, checked
-and drawn.  A cell may name its order (`gate_order`), which then is the only row tried.
+narrowest width the gate columns allow, let the most promising rows race at each width with the exact
+router (zith.pcell.route) and widen by one site when none routes.  The first route found is polished,
+checked and drawn.  A cell may name its order (`gate_order`), which then fixes the rows tried.
 """
 import argparse
 import json
@@ -113,13 +113,15 @@ def search(params: dict) -> Search:
     pins = tuple(params["outputs"]) + tuple(params["inputs"])
     order = params.get("gate_order")
     rows = placement.rows_for_order(stages, order) if order else placement.rows(stages)
-    plans = [(plan_row(row, lat, global_nets, pins), row) for row in rows]
-    first = {id(p): narrowest_sites(p, lat, site) for p, _ in plans}
-    start = min(first.values())
+    plans = []
+    for row in rows:
+        plan = plan_row(row, lat, global_nets, pins)
+        plans.append((narrowest_sites(plan, lat, site),) + promise(plan, lat) + (order_text(row), plan, row))
+    plans.sort(key=lambda p: p[:4])      # stable: rows alike in rank keep the placement's order
+    start = plans[0][0]
     found = Search(params["name"])
     for sites in range(start, start + lim["extra_sites"] + 1):
-        ready = sorted((p for p in plans if first[id(p[0])] <= sites),
-                       key=lambda p: (first[id(p[0])],) + promise(p[0], lat) + (order_text(p[1]),))
+        ready = [(plan, row) for narrowest, *_, plan, row in plans if narrowest <= sites]
         winner = race_width(ready, lat, sites, lim, found)
         if winner is not None:
             plan, row, answer = winner

@@ -151,8 +151,9 @@ def lattice(w_n: int, w_p: int, t: Template = None) -> Lattice:
     island_gap = 2 * act_margin + rules.nm("Act_b")             # end contacts of two Activ islands
     gate_ext = rules.nm("Gat_c")
     space = rules.nm("M1_b")
+    x0 = space // 2 + wire // 2      # a wire at column 0 keeps half the Metal1 space to the cell edge
     return Lattice(
-        step=step, x0=rules.nm("M1_b") // 2 + wire // 2, row_y=row_y, n_act=n_act, p_act=p_act,
+        step=step, x0=x0, row_y=row_y, n_act=n_act, p_act=p_act,
         n_rows=n_rows, p_rows=p_rows, poly_rows=poly_rows,
         poly_y=(n_act[0] - gate_ext, p_act[1] + gate_ext),
         contact_right=math.ceil((to_gate + step / 2) / step),
@@ -162,8 +163,8 @@ def lattice(w_n: int, w_p: int, t: Template = None) -> Lattice:
         pad_own=tuple(o for o in (-1, 0) if abs(step * o + step // 2) <= pad_half - gate_half),
         pad_left_gate=math.ceil((pad_to_gate + step / 2) / step),
         pad_right_gate=math.ceil((pad_to_gate - step / 2) / step),
-        edge_contact=max(0, math.ceil((rules.nm("Act_b") / 2 + act_margin - (rules.nm("M1_b") // 2 + wire // 2)) / step)),
-        edge_pad=max(0, math.ceil((rules.nm("Gat_b") / 2 + pad_half - (rules.nm("M1_b") // 2 + wire // 2)) / step)),
+        edge_contact=max(0, math.ceil((rules.nm("Act_b") / 2 + act_margin - x0) / step)),
+        edge_pad=max(0, math.ceil((rules.nm("Gat_b") / 2 + pad_half - x0) / step)),
         metal_conflicts=_conflicts(step, wire // 2, wire // 2, space),
         contact_conflicts=_conflicts(step, cont_half, cont_half, rules.nm("Cnt_b")),
         pad_conflicts=_conflicts(step, pad_half, pad_half, rules.nm("Gat_b")),

@@ -69,19 +69,17 @@ def _components_trails(devs, used) -> int:
     return sum(max(1, odd // 2) for odd in pieces.values())
 
 
-def rows(stages, extra_breaks: int = 0) -> list:
-    """Every row of the cell's devices with at most the fewest breaks + `extra_breaks`, one of each
-    mirrored pair, in a deterministic order.  Identical devices (same gate and nodes) count once."""
+def rows(stages) -> list:
+    """Every row of the cell's devices with the fewest breaks, one of each mirrored pair, in a
+    deterministic order.  Identical devices (same gate and nodes) count once."""
     nmos = [d for st in stages for d in st.nmos]
     pmos = [d for st in stages for d in st.pmos]
     _check_pairs(nmos, pmos)
     least = max(_components_trails(nmos, ()), _components_trails(pmos, ())) - 1
     for fewest in range(least, len(nmos)):
-        tails = _tails(tuple(nmos), tuple(pmos), fewest + extra_breaks)
-        rows_found = {_canonical(Row(*tail[1:])) for tail in tails if tail[0] >= extra_breaks}
-        if rows_found:
-            allowed = min(r.breaks for r in rows_found) + extra_breaks
-            return sorted((r for r in rows_found if r.breaks <= allowed), key=_row_key)
+        found = {_canonical(Row(*tail)) for tail in _tails(tuple(nmos), tuple(pmos), fewest)}
+        if found:
+            return sorted(found, key=_row_key)
     raise OrderError("no row of straight gates holds the cell's devices")
 
 
@@ -90,7 +88,8 @@ def _canonical(row: Row) -> Row:
 
 
 def _tails(nmos, pmos, budget) -> set:
-    """(breaks left unused, gates, n_diff, p_diff) of every whole row within `budget` breaks."""
+    """(gates, n_diff, p_diff) of every whole row within `budget` breaks: the search lays one column
+    after another, memoised on the devices used, the two diffusions it ends on and the breaks left."""
     memo = {}
 
     def moves(devs, used, signal):
@@ -110,7 +109,7 @@ def _tails(nmos, pmos, budget) -> set:
             return memo[key]
         found = set()
         if len(n_used) == len(nmos):
-            found.add((left, (), (), ()))
+            found.add(((), (), ()))
         elif max(_components_trails(nmos, n_used), _components_trails(pmos, p_used)) - 1 <= left:
             for signal in sorted({d.gate for i, d in enumerate(nmos) if i not in n_used}):
                 for i, an, bn in moves(nmos, n_used, signal):
@@ -120,15 +119,15 @@ def _tails(nmos, pmos, budget) -> set:
                         if not (start or shared or left):
                             continue
                         cost = 0 if start or shared else 1
-                        for k, g, nd, pd in rest(n_used | {i}, p_used | {j}, bn, bp, left - cost):
+                        for g, nd, pd in rest(n_used | {i}, p_used | {j}, bn, bp, left - cost):
                             head_g = (signal,) if start or shared else (BREAK, signal)
                             head_n = (an, bn) if start or not shared else (bn,)
                             head_p = (ap, bp) if start or not shared else (bp,)
-                            found.add((k, head_g + g, head_n + nd, head_p + pd))
+                            found.add((head_g + g, head_n + nd, head_p + pd))
         memo[key] = found
         return found
 
-    return {(left, g, nd, pd) for left, g, nd, pd in rest(frozenset(), frozenset(), None, None, budget)}
+    return rest(frozenset(), frozenset(), None, None, budget)
 
 
 def _row_key(row: Row):

@@ -18,6 +18,8 @@ import re
 from functools import lru_cache
 from pathlib import Path
 
+from zith import catalogue
+
 # ------------------------------------------------------------------ parsing
 
 _TOKEN = re.compile(r'''
@@ -234,14 +236,13 @@ def read_liberty(path) -> dict:
     return _read_cached(str(path.resolve()), path.stat().st_mtime)
 
 
-# ------------------------------------------------------------------ writing
-
 def characterised(liberty: dict) -> list:
     """The catalogue cells a Liberty holds, in catalogue order (the views that come from Liberty,
     Verilog and datasheet, cover these; the rest stand in UNMET.md)."""
-    from zith import catalogue
     return [name for name in catalogue.names() if name in liberty["cells"]]
 
+
+# ------------------------------------------------------------------ writing
 
 def _fmt(value: float) -> str:
     return f"{value:.6g}"
