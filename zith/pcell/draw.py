@@ -7,9 +7,6 @@ from zith.pcell.grid import DIRECTIONS, holds_grid_point
 from zith.template import load
 from zith.template.draw import draw_frame, layer_index
 
-RAILS = ("VSS", "VDD")
-
-
 def _box(xc, yc, half_x, half_y):
     return db.Box(xc - half_x, yc - half_y, xc + half_x, yc + half_y)
 

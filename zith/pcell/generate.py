@@ -109,7 +109,7 @@ def search(params: dict) -> Search:
     stages = network.build_stages(params)
     lat = lattice_for(params["w_nmos"], params["w_pmos"])
     site = load().site_width
-    global_nets = set(params["inputs"]) | {s.node for s in stages} | {"VSS", "VDD"}
+    global_nets = set(params["inputs"]) | {s.node for s in stages} | set(network.RAILS)
     pins = tuple(params["outputs"]) + tuple(params["inputs"])
     order = params.get("gate_order")
     rows = placement.rows_for_order(stages, order) if order else placement.rows(stages)

@@ -10,6 +10,7 @@ import re
 from dataclasses import dataclass
 
 SIGNAL = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
+RAILS = ("VSS", "VDD")      # the rails the pull-down and pull-up networks end on
 
 
 class NetworkError(ValueError):
@@ -185,8 +186,8 @@ def build_stages(cell: dict) -> list:
         up = parse(s["pull_up"], signals, f"pull-up of stage {node}")
         check_complementary(down, up, f"stage {node}")
         stages.append(Stage(node,
-                            tuple(devices(down, node, "VSS", "n", f"{node}_n")),
-                            tuple(devices(up, node, "VDD", "p", f"{node}_p"))))
+                            tuple(devices(down, node, RAILS[0], "n", f"{node}_n")),
+                            tuple(devices(up, node, RAILS[1], "p", f"{node}_p"))))
     undriven = set(cell["outputs"]) - set(stage_nodes)
     if undriven:
         raise NetworkError(f"outputs {sorted(undriven)} of {cell['name']} are driven by no stage")

@@ -12,8 +12,7 @@ from collections import deque
 
 from zith import rules
 from zith.pcell.grid import DIRECTIONS, Lattice, holds_grid_point
-
-RAILS = ("VSS", "VDD")
+from zith.pcell.network import RAILS
 
 
 class Layout:

@@ -30,9 +30,8 @@ from pysat.solvers import Solver
 
 from zith import rules
 from zith.pcell.grid import DIRECTIONS, Lattice, holds_grid_point
+from zith.pcell.network import RAILS
 from zith.pcell.placement import BREAK, Row, is_gate
-
-RAILS = ("VSS", "VDD")
 SOLVER = "cadical195"
 
 
