@@ -13,8 +13,8 @@ VENV   ?= .venv
 PY     := $(VENV)/bin/python
 BUILD  := build
 VIEWS  := $(BUILD)/views
-# ngspice processes at once in characterisation (a count, not a time)
-JOBS   ?= 2
+# ngspice processes at once in characterisation (a count, not a time): one per core
+JOBS   ?= $(shell nproc)
 export PDK := ihp-sg13g2
 
 CELLS          = $(notdir $(patsubst %/,%,$(dir $(wildcard cells/*/cell.json))))

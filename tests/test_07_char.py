@@ -1,14 +1,13 @@
 """The ngspice runner, the characteriser's benches and the kit-built TH22 beside ours.
 
 Runs ngspice on 2 processes at most (about 40 s in all)."""
-import json
 import re
 from pathlib import Path
 
 import pytest
 
-from zith import catalogue, kit
-from zith.char import benches, characterise, kit_th22, ngspice
+from zith import catalogue, kit, logic
+from zith.char import benches, characterise, kit_built, ngspice
 
 CASES = Path(__file__).parent / "cases" / "char"
 CELL = "zith_th22_1"
@@ -85,11 +84,75 @@ def test_instance_line_follows_the_subckt_port_order_and_refuses_a_missing_port(
         ngspice.instance_line("d", "c", text, {"Y": "y", "A": "a", "B": "b", "VSS": "0"})
 
 
-# ------------------------------------------------------------------ benches
+# ------------------------------------------------------------------ logic and bench sequences
 
-def test_leakage_bench_passes_every_stable_state():
-    assert sorted(benches.stable_states()) == sorted(
-        [(0, 0, 0), (1, 1, 1), (0, 1, 0), (1, 0, 0), (0, 1, 1), (1, 0, 1)])
+CELLS = catalogue.names()
+
+
+@pytest.mark.parametrize("name", CELLS)
+def test_leakage_walk_visits_every_reachable_stable_state(name):
+    cell = logic.of(name)
+    walk = benches.leakage_walk(cell)
+    visited = {cell.initial(), *cell.path_states(cell.initial(), walk)}
+    assert visited == set(cell.reachable_states())
+
+
+@pytest.mark.parametrize("name", CELLS)
+def test_hidden_walk_takes_every_edge_that_moves_no_output_once(name):
+    cell = logic.of(name)
+    seq = benches.hidden_sequence(cell)
+    states = seq.states()
+    taken = [(states[k], seq.pins[k]) for k in seq.hidden]
+    assert all(states[k][1] == states[k + 1][1] for k in seq.hidden)
+    want = {(s, p) for s in cell.reachable_states() for p in cell.inputs if cell.toggle(s, p)[1] == s[1]}
+    assert sorted(taken) == sorted(want) and len(taken) == len(set(taken))
+
+
+@pytest.mark.parametrize("name", CELLS)
+def test_arc_sequences_time_each_edge_in_its_context(name):
+    cell = logic.of(name)
+    for pin, out in cell.arcs():
+        contexts = {e: cs[0] for e, cs in characterise.candidates(cell, pin, out).items() if cs}
+        seq = benches.arc_sequence(cell, pin, contexts)
+        states = seq.states()
+        timed = {states[k]: outs[out] for k, outs in seq.timed.items() if seq.pins[k] == pin}
+        assert timed == {c: e for e, c in contexts.items()}, (pin, out)
+
+
+def test_logic_of_a32oi_is_negative_unate_and_b1_has_seven_side_input_cases():
+    cell = logic.of("zith_a32oi_1")
+    assert {cell.sense(p, "Y") for p in cell.inputs} == {"negative_unate"}
+    assert [len(cell.contexts("B1", "Y", e)) for e in ("rise", "fall")] == [7, 7]
+    assert [len(cell.contexts("A1", "Y", e)) for e in ("rise", "fall")] == [3, 3]
+
+
+def test_logic_of_th23_holds_with_one_input_data_and_sets_with_two():
+    cell = logic.of("zith_th23_1")
+    assert cell.next_outputs((1, 0, 0), (0,)) == (0,) and cell.next_outputs((1, 0, 0), (1,)) == (1,)
+    assert cell.next_outputs((1, 1, 0), (0,)) == (1,) and cell.next_outputs((0, 0, 0), (1,)) == (0,)
+    assert {cell.sense(p, "Y") for p in cell.inputs} == {"positive_unate"}
+
+
+def test_logic_of_th22n_reset_is_negative_unate_and_forces_null():
+    cell = logic.of("zith_th22n_1")
+    assert cell.sense("RST", "Y") == "negative_unate"
+    assert {cell.next_outputs((a, b, 1), (y,)) for a in (0, 1) for b in (0, 1) for y in (0, 1)} == {(0,)}
+
+
+def test_function_parser_reads_the_kit_liberty_forms():
+    values = {"A1": 1, "A2": 1, "B1": 0}
+    assert logic.parse_function("!((A1*A2)+B1)")(values) == 0
+    assert logic.parse_function("(A1 A2)' + B1")(values) == 0
+    assert logic.parse_function("!A1|B1")(values) == 0
+    with pytest.raises(logic.LogicError, match="column"):
+        logic.parse_function("A1 & $")
+
+
+def test_logic_refuses_a_cell_with_two_start_states():
+    data = {"name": "latch", "inputs": ["A"], "outputs": ["Y"],
+            "statetable": {"inputs": ["A"], "state": "IQ", "rows": [["H", "-", "H"], ["L", "-", "N"]]}}
+    with pytest.raises(logic.LogicError, match="start state"):
+        logic.CellLogic(data).initial()
 
 
 def test_conventions_come_from_the_kit_liberty():
@@ -114,35 +177,17 @@ def _hold1_cut_cdl(folder: Path) -> Path:
 def test_characteriser_refuses_a_cell_that_loses_its_held_data():
     folder = ngspice.run_folder("test", "hold1_cut")
     with pytest.raises(characterise.CharError, match="Y="):
-        characterise.characterise(_hold1_cut_cdl(folder), TT, worker="test/hold1_cut", points=MID)
+        characterise.characterise(_hold1_cut_cdl(folder), TT, CELL, worker="test/hold1_cut", points=MID)
 
 
-def test_characteriser_refuses_a_kit_th22_without_feedback(tmp_path):
-    """The kit-built TH22 with the o21ai's B1 tied to VSS instead of Y is an AND: Y = A*B."""
-    text = kit_th22.netlist_text()
-    cut = re.sub(r"^(Xu_hold \S+ \S+ \S+) Y ", r"\1 VSS ", text, flags=re.M)
-    assert cut != text
-    path = tmp_path / "kit_th22.no_feedback.sp"
-    path.write_text(cut)
-    with pytest.raises(characterise.CharError):
-        characterise.characterise(path, TT, cell=kit_th22.NAME, worker="test/kit_no_feedback",
-                                  points=MID)
-
-
-# ------------------------------------------------------------------ ours beside the kit-built TH22
-
-@pytest.fixture(scope="module")
-def kit_compare():
-    return kit_th22.compare(worker="test/kit_th22")
-
-
-def test_kit_built_th22_is_a_c_element_and_report_is_written(kit_compare):
-    # the benches raise CharError unless Y holds both values and follows when A and B agree
-    report = json.loads(kit_th22.REPORT.read_text())
-    for corner in ("tt_1p20V_27C", "ss_1p08V_125C"):
-        both = report["corners"][corner]
-        for cell in (CELL, kit_th22.NAME):
-            assert len(both[cell]["leakage"]) == 6
-            mid = both[cell]["arcs"]["A->Y"]["slew 0.3294 ns, load 0.0648 pF"]
-            assert 0.05 < mid["cell_rise"] < 2 and 0.05 < mid["cell_fall"] < 2
-            assert 0.001 < both[cell]["pin_capacitance"]["A"]["capacitance"] < 0.02
+def test_characteriser_refuses_a_kit_built_th22_without_feedback(tmp_path):
+    """The kit-built TH22 with its fed-back input tied to VSS instead of Y is an AND: Y = A*B."""
+    feedback = kit_built.feedback_pins(CELL)
+    assert feedback
+    given = [dict(i, pins={p: "VSS" if (i["name"], p) in feedback else n for p, n in i["pins"].items()})
+             for i in kit_built.instances(CELL)]
+    path = tmp_path / "kit_built_th22.no_feedback.sp"
+    path.write_text(kit_built.netlist_text(CELL, given))
+    with pytest.raises(characterise.CharError, match="logic gives"):
+        characterise.characterise(path, TT, CELL, worker="test/kit_no_feedback", points=MID,
+                                  subckt=kit_built.subckt_name(CELL))

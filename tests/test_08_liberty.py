@@ -1,23 +1,25 @@
-"""The committed Liberty views: read by sta and yosys, reproduced by a fresh run, agreeing with an
-independent bench, monotone; and every check fails on a copy damaged just past its limit.
+"""The committed Liberty views: one file per default corner holding every catalogue cell, read by
+sta, openroad and yosys without a warning, reproduced by a fresh run of the characteriser, monotone;
+and every check fails on a copy damaged just past its limit. (The independent bench that checks each
+entry type against a simulation of its own is tests/test_08_liberty_independent.py.)
 
-About 2 minutes on 2 cores (a full 7x7 two-arc re-characterisation at both default corners, plus
-the spot benches)."""
+About 3 minutes on 4 cores (a full 7x7 re-characterisation of every cell at both default corners)."""
 import re
 from pathlib import Path
 
 import pytest
 
-from zith import catalogue, spec
-from zith.char import characterise, compare, spot
+from zith import catalogue, logic, spec
+from zith.char import characterise, compare, ngspice
 from zith.views import liberty
 
 ROOT = Path(__file__).resolve().parents[1]
-CELL = "zith_th22_1"
+CELLS = catalogue.names()
+CELL = "zith_th22_1"  # the cell whose tables the damaged copies change
 CORNERS = spec.default_corners()
-MID = (3, 3)          # grid indices of the spot point in the middle of the table
-SMALL = (0, 0)        # fastest slew, smallest load: where the 2 ps tolerance binds
+MID = (3, 3)          # grid indices of a point in the middle of the table
 DOCTORED = catalogue.BUILD / "char" / "test" / "doctored"
+PROCESSES = ngspice.cores()
 
 
 def committed(corner: str) -> Path:
@@ -54,10 +56,16 @@ def _timing_group(text: str, related: str, group: str = "timing") -> tuple:
     raise AssertionError(f"no {group} group related to {related}")
 
 
-def scale_entry(text: str, related: str, kind: str, point: tuple, factor=None, add=0.0) -> str:
-    """`kind` table value at grid `point` of the arc from `related`, times factor (plus add)."""
+def _cell_span(text: str, cell: str) -> tuple:
+    return _group_span(text, text.index(f"cell ({cell})"))
+
+
+def scale_entry(text: str, related: str, kind: str, point: tuple, factor=None, add=0.0,
+                cell: str = CELL) -> str:
+    """`kind` table value at grid `point` of the arc from `related` of `cell`, times factor (plus add)."""
     group = "internal_power" if kind.endswith("_power") else "timing"
-    g0, g1 = _timing_group(text, related, group)
+    c0, c1 = _cell_span(text, cell)
+    g0, g1 = (c0 + k for k in _timing_group(text[c0:c1], related, group))
     t0 = text.index(f"{kind} (", g0, g1)
     t0, t1 = _group_span(text, t0)
     rows = list(re.finditer(r'"([^"]*)"', text[t0:t1]))[2:]      # skip index_1, index_2
@@ -69,17 +77,10 @@ def scale_entry(text: str, related: str, kind: str, point: tuple, factor=None, a
     return text[:a] + new_row + text[b:]
 
 
-def table_value(lib: dict, related: str, kind: str, point: tuple) -> float:
+def table_value(lib: dict, related: str, kind: str, point: tuple, cell: str = CELL) -> float:
     group = "internal_power" if kind.endswith("_power") else "timing"
-    arc = [g for g in lib["cells"][CELL]["pins"]["Y"][group] if g.get("related_pin") == related][0]
+    arc = [g for g in lib["cells"][cell]["pins"]["Y"][group] if g.get("related_pin") == related][0]
     return arc["tables"][kind]["values"][point[0]][point[1]]
-
-
-def swap_tables(text: str, related: str, kind_a: str, kind_b: str) -> str:
-    group = "internal_power" if kind_a.endswith("_power") else "timing"
-    g0, g1 = _timing_group(text, related, group)
-    body = text[g0:g1].replace(f"{kind_a} (", "@@@ (").replace(f"{kind_b} (", f"{kind_a} (")
-    return text[:g0] + body.replace("@@@ (", f"{kind_b} (") + text[g1:]
 
 
 def write_copy(text: str, name: str) -> Path:
@@ -96,21 +97,48 @@ def read_copy(text: str, name: str) -> dict:
 # ------------------------------------------------------------------ reading
 
 @pytest.mark.parametrize("corner", CORNERS)
-def test_liberty_has_statetable_form_and_unique_footprint(corner):
+def test_one_liberty_per_corner_holds_every_catalogue_cell(corner):
+    assert liberty.characterised(liberty.read_liberty(committed(corner))) == CELLS
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+@pytest.mark.parametrize("name", CELLS)
+def test_liberty_cell_has_the_form_of_its_logic(name, corner):
+    """TH cells: statetable with the internal node and state_function; combinational cells: the
+    cell.json function; an arc from every input that moves the output, with the logic's sense."""
     lib = liberty.read_liberty(committed(corner))
-    cell = lib["cells"][CELL]
-    assert cell["statetable"]["inputs"] == ["A", "B"] and cell["statetable"]["state"] == ["IQ"]
-    assert cell["pins"]["IQ"]["direction"] == "internal"
-    assert cell["pins"]["Y"]["state_function"] == "IQ" and "function" not in cell["pins"]["Y"]
-    assert cell["cell_footprint"] == catalogue.cell(CELL)["footprint"] == "zith_th22"
+    cell, data, cell_logic = lib["cells"][name], catalogue.cell(name), logic.of(name)
+    y = cell["pins"]["Y"]
+    if "statetable" in data:
+        assert cell["statetable"]["inputs"] == data["statetable"]["inputs"]
+        assert cell["statetable"]["state"] == ["IQ"] and cell["pins"]["IQ"]["direction"] == "internal"
+        assert y["state_function"] == "IQ" and "function" not in y
+    else:
+        assert cell["statetable"] is None and y["function"] == data["function"]
+    assert cell["cell_footprint"] == data["footprint"]
     assert set(cell["pg_pins"]) == {"VDD", "VSS"}
-    assert {a["related_pin"] for a in cell["pins"]["Y"]["timing"]} == {"A", "B"}
-    assert all(a["timing_sense"] == "positive_unate" and a["timing_type"] == "combinational"
-               for a in cell["pins"]["Y"]["timing"])
-    assert len(cell["leakage"]) == 6
+    assert {(a["related_pin"], a["timing_sense"]) for a in y["timing"]} == {
+        (p, cell_logic.sense(p, o)) for p, o in cell_logic.arcs()}
+    assert all(a["timing_type"] == "combinational" for a in y["timing"])
+    assert {s["when"] for s in cell["leakage"]} == {cell_logic.when(s) for s in cell_logic.reachable_states()}
     c = spec.corner(corner)
     assert lib["operating_conditions"][lib["name"]] == {
         "process": 1.0, "temperature": c["temperature"], "voltage": c["voltage"]}
+
+
+def test_a32oi_function_and_negative_unate_arcs_from_every_input():
+    y = liberty.read_liberty(committed(CORNERS[0]))["cells"]["zith_a32oi_1"]["pins"]["Y"]
+    assert y["function"] == "!((A1&A2&A3)|(B1&B2))"
+    assert sorted((a["related_pin"], a["timing_sense"]) for a in y["timing"]) == [
+        (p, "negative_unate") for p in ("A1", "A2", "A3", "B1", "B2")]
+
+
+def test_a32oi_arcs_name_their_worst_side_input_case():
+    text = committed(CORNERS[0]).read_text()
+    c0, c1 = _cell_span(text, "zith_a32oi_1")
+    g0, g1 = _timing_group(text[c0:c1], "B1")
+    assert re.search(r"/\* Y rise: side inputs A1=. A2=. A3=. B2=1, the slowest of 7 cases",
+                     text[c0 + g0:c0 + g1])
 
 
 @pytest.mark.parametrize("corner", CORNERS)
@@ -123,10 +151,11 @@ def test_liberty_units_and_indices_are_the_kits(corner):
     assert table["index_1"] == conv["slews"] and table["index_2"] == conv["loads"]
 
 
-def test_liberty_area_is_the_layout_boundary(cell_gds):
-    area = characterise.cell_area(cell_gds(CELL), CELL)
+@pytest.mark.parametrize("name", CELLS)
+def test_liberty_area_is_the_layout_boundary(name, cell_gds):
+    area = characterise.cell_area(cell_gds(name), name)
     for corner in CORNERS:
-        assert liberty.read_liberty(committed(corner))["cells"][CELL]["area"] == pytest.approx(area)
+        assert liberty.read_liberty(committed(corner))["cells"][name]["area"] == pytest.approx(area)
 
 
 # ------------------------------------------------------------------ tools read it
@@ -151,6 +180,34 @@ def test_sta_check_fails_on_arc_from_unknown_pin(tmp_path):
 
 
 @pytest.mark.parametrize("corner", CORNERS)
+def test_openroad_reads_liberty_without_warnings(corner, tmp_path):
+    assert liberty.openroad_findings(committed(corner), tmp_path) == []
+
+
+def test_openroad_check_fails_on_unknown_timing_sense(tmp_path):
+    text = committed(CORNERS[0]).read_text().replace("timing_sense : positive_unate;",
+                                                     "timing_sense : positive_unat;", 1)
+    assert liberty.openroad_findings(write_copy(text, "bad_sense.lib"), tmp_path)
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_sta_times_the_reset_arc_with_default_settings(corner, tmp_path):
+    assert liberty.reset_arc_findings(committed(corner), tmp_path) == []
+
+
+def test_reset_arc_typed_clear_is_not_timed_by_default(tmp_path):
+    """Why the reset arc is combinational: OpenSTA disables clear/preset arcs by default."""
+    text = committed(CORNERS[0]).read_text()
+    c0, c1 = _cell_span(text, "zith_th22n_1")
+    g0, g1 = (c0 + k for k in _timing_group(text[c0:c1], "RST"))
+    group = text[g0:g1].replace("timing_sense : negative_unate;", "timing_sense : positive_unate;")
+    group = group.replace("timing_type : combinational;", "timing_type : clear;")
+    group = re.sub(r"\s*(cell_rise|rise_transition) \(.*?\}", "", group, flags=re.S)
+    found = liberty.reset_arc_findings(write_copy(text[:g0] + group + text[g1:], "reset_clear.lib"), tmp_path)
+    assert any("no path RST -> Y" in f for f in found), found
+
+
+@pytest.mark.parametrize("corner", CORNERS)
 def test_yosys_reads_liberty(corner, tmp_path):
     assert liberty.yosys_findings(committed(corner), tmp_path) == []
 
@@ -163,50 +220,82 @@ def test_yosys_check_fails_on_pin_group_without_brace(tmp_path):
 # ------------------------------------------------------------------ re-characterisation
 
 @pytest.fixture(scope="module")
-def netlist(cell_gds):
-    """The netlist of the kind the committed views were made from; an extracted one is extracted
-    anew from the layout built from source."""
+def netlists(cell_gds):
+    """The netlists of the kind the committed views were made from; extracted ones are extracted
+    anew from the layouts built from source."""
     kinds = {characterise.netlist_kind_of(committed(c)) for c in CORNERS}
     assert len(kinds) == 1, f"the committed views come from different netlists: {kinds}"
-    cell_gds(CELL)
-    return characterise.netlist_path(kinds.pop(), worker="test")
+    kind = kinds.pop()
+    for name in CELLS:
+        cell_gds(name)
+    return {name: characterise.netlist_path(kind, name, worker="test") for name in CELLS}
 
 
 @pytest.fixture(scope="module")
-def fresh(netlist):
-    """Fresh Liberty per default corner."""
-    return {c: liberty.read_liberty(characterise.recharacterise(committed(c), worker="test/recheck",
-                                                                netlist=netlist))
+def fresh(netlists):
+    """Fresh characteriser results per default corner at the spec's re-characterisation points."""
+    points = [tuple(p) for p in spec.value("limits", "recharacterisation_points")]
+    return {c: characterise.recharacterise(committed(c), points, worker="test/recheck",
+                                           processes=PROCESSES, netlists=netlists)
             for c in CORNERS}
 
 
 @pytest.mark.parametrize("corner", CORNERS)
 def test_committed_liberty_is_reproduced_by_a_fresh_run(corner, fresh):
-    assert compare.compare_libraries(liberty.read_liberty(committed(corner)), fresh[corner]) == []
+    assert compare.result_disagreements(liberty.read_liberty(committed(corner)), fresh[corner]) == []
+
+
+def test_recharacterisation_points_hold_the_middle_of_the_table():
+    assert MID in [tuple(p) for p in spec.value("limits", "recharacterisation_points")]
 
 
 @pytest.mark.parametrize("factor", [1.011, 0.989])
 def test_recharacterisation_fails_on_delay_1p1_percent_off(factor, fresh):
     corner = CORNERS[0]
     text = scale_entry(committed(corner).read_text(), "A", "cell_rise", MID, factor)
-    found = compare.compare_libraries(read_copy(text, f"cell_rise_x{factor}.lib"), fresh[corner])
+    found = compare.result_disagreements(read_copy(text, f"cell_rise_x{factor}.lib"), fresh[corner])
     assert len(found) == 1 and "cell_rise[3][3]" in found[0]
 
 
 @pytest.mark.parametrize("factor", [1.011, 0.989])
-def test_recharacterisation_fails_on_pin_capacitance_1p1_percent_off(factor, fresh):
+def test_recharacterisation_fails_on_leakage_1p1_percent_off(factor, fresh):
     corner = CORNERS[-1]
     text = committed(corner).read_text()
-    m = re.search(r"(pin \(B\).*?rise_capacitance : )([0-9.e-]+)", text, re.S)
+    c0, _ = _cell_span(text, CELL)
+    m = re.compile(r'(leakage_power \(\) \{\s*value : )([0-9.e-]+)(;\s*when : "A&B&Y")').search(text, c0)
     text = text[:m.start(2)] + f"{float(m.group(2)) * factor:.9g}" + text[m.end(2):]
-    found = compare.compare_libraries(read_copy(text, f"cap_x{factor}.lib"), fresh[corner])
-    assert len(found) == 1 and "B: rise_capacitance" in found[0]
+    found = compare.result_disagreements(read_copy(text, f"leak_x{factor}.lib"), fresh[corner])
+    assert len(found) == 1 and "leakage when A&B&Y" in found[0]
+
+
+@pytest.mark.parametrize("factor", [1.011, 0.989])
+def test_recharacterisation_fails_on_hidden_power_1p1_percent_off(factor, fresh):
+    corner = CORNERS[0]
+    text = committed(corner).read_text()
+    c0, c1 = _cell_span(text, CELL)
+    p0 = text.index("pin (B)", c0)
+    t0 = text.index("rise_power (", p0)
+    row = re.compile(r'values \( \\\s*"([^"]*)"').search(text, t0)
+    values = [float(v) for v in row.group(1).split(",")]
+    values[0] *= factor
+    text = text[:row.start(1)] + ", ".join(f"{v:.9g}" for v in values) + text[row.end(1):]
+    found = compare.result_disagreements(read_copy(text, f"hidden_x{factor}.lib"), fresh[corner])
+    assert len(found) == 1 and "B hidden rise_power[0]" in found[0], found
+
+
+def test_recharacterisation_fails_on_flipped_timing_sense(fresh):
+    corner = CORNERS[0]
+    text = committed(corner).read_text()
+    c0, c1 = _cell_span(text, CELL)
+    body = text[c0:c1].replace("timing_sense : positive_unate;", "timing_sense : negative_unate;", 1)
+    found = compare.result_disagreements(read_copy(text[:c0] + body + text[c1:], "flipped.lib"), fresh[corner])
+    assert len(found) == 1 and "timing_sense" in found[0]
 
 
 def test_recharacterisation_passes_a_copy_0p9_percent_off(fresh):
     corner = CORNERS[0]
     text = scale_entry(committed(corner).read_text(), "A", "cell_fall", MID, 1.009)
-    assert compare.compare_libraries(read_copy(text, "cell_fall_x1.009.lib"), fresh[corner]) == []
+    assert compare.result_disagreements(read_copy(text, "cell_fall_x1.009.lib"), fresh[corner]) == []
 
 
 # ------------------------------------------------------------------ monotony
@@ -226,106 +315,3 @@ def test_monotony_check_catches_a_dip_in_load_and_in_slew():
     found = compare.monotony_violations(read_copy(scale_entry(lib_text, "B", "cell_fall", (4, 3),
                                                               1.0, dip), "dip.lib"))
     assert any("(load)" in f for f in found) and any("(slew)" in f for f in found)
-
-
-# ------------------------------------------------------------------ independent bench
-
-@pytest.fixture(scope="module")
-def spots(netlist):
-    """Spot benches per corner: both arcs at MID, and A at the smallest point (the hidden-power
-    load, and where the 2 ps tolerance binds)."""
-    out = {}
-    for corner in CORNERS:
-        lib = liberty.read_liberty(committed(corner))
-        requests = [(related, *grid(lib, point))
-                    for related, point in (("A", MID), ("B", MID), ("A", SMALL), ("B", SMALL))]
-        out[corner] = spot.measure_many(netlist, corner, requests, worker="test/spot")
-    return out
-
-
-@pytest.mark.parametrize("corner", CORNERS)
-def test_independent_bench_agrees_with_every_liberty_entry_type(corner, spots):
-    assert spot.disagreements(liberty.read_liberty(committed(corner)), spots[corner]) == []
-
-
-def _caught(text: str, name: str, corner: str, spots) -> list:
-    return spot.disagreements(read_copy(text, name), spots[corner])
-
-
-def test_liberty_delay_halved_is_caught(spots):
-    c = CORNERS[0]
-    text = scale_entry(committed(c).read_text(), "A", "cell_rise", MID, 0.5)
-    assert any("cell_rise" in f for f in _caught(text, "delay_halved.lib", c, spots))
-
-
-@pytest.mark.parametrize("kind", ["cell_fall", "rise_transition", "rise_power", "fall_power"])
-def test_liberty_entry_doubled_is_caught(kind, spots):
-    c = CORNERS[-1]
-    text = scale_entry(committed(c).read_text(), "B", kind, MID, 2.0)
-    assert any(kind in f for f in _caught(text, f"{kind}_doubled.lib", c, spots))
-
-
-@pytest.mark.parametrize("pair", [("cell_rise", "cell_fall"), ("rise_transition", "fall_transition"),
-                                  ("rise_power", "fall_power")])
-def test_liberty_rise_fall_swapped_is_caught(pair, spots):
-    c = CORNERS[0]
-    text = swap_tables(committed(c).read_text(), "A", *pair)
-    found = _caught(text, f"swap_{pair[0]}.lib", c, spots)
-    assert any(pair[0] in f for f in found) and any(pair[1] in f for f in found)
-
-
-def test_liberty_negative_unate_is_caught(spots):
-    c = CORNERS[0]
-    text = committed(c).read_text().replace("timing_sense : positive_unate;",
-                                            "timing_sense : negative_unate;", 1)
-    assert any("timing_sense" in f for f in _caught(text, "negative_unate.lib", c, spots))
-
-
-def test_liberty_capacitance_range_min_for_max_is_caught(spots):
-    c = CORNERS[0]
-    text = committed(c).read_text()
-    m = re.search(r"pin \(A\).*?rise_capacitance_range \(([0-9.e-]+), ([0-9.e-]+)\)", text, re.S)
-    text = text[:m.start(2)] + m.group(1) + text[m.end(2):]
-    assert any("A rise" in f for f in _caught(text, "cap_range_min_for_max.lib", c, spots))
-
-
-def test_liberty_cell_leakage_min_for_mean_is_caught(spots):
-    c = CORNERS[-1]
-    text = committed(c).read_text()
-    states = [float(v) for v in re.findall(r"leakage_power \(\) \{\s*value : ([0-9.e-]+);", text)]
-    text = re.sub(r"cell_leakage_power : [0-9.e-]+;", f"cell_leakage_power : {min(states):.9g};", text)
-    assert any("cell_leakage_power" in f for f in _caught(text, "leak_min_for_mean.lib", c, spots))
-
-
-def test_liberty_leakage_states_swapped_is_caught(spots):
-    c = CORNERS[0]
-    text = committed(c).read_text()
-    text = text.replace('when : "!A&!B&!Y";', "@@@").replace('when : "A&B&Y";', 'when : "!A&!B&!Y";')
-    text = text.replace("@@@", 'when : "A&B&Y";')
-    found = _caught(text, "leak_swapped.lib", c, spots)
-    assert any("!A&!B&!Y" in f for f in found) and any("A&B&Y" in f for f in found)
-
-
-@pytest.mark.parametrize("factor, fails", [(1.051, True), (0.949, True), (1.049, False), (0.951, False)])
-def test_resimulation_tolerance_edge_at_5_percent(factor, fails, spots):
-    """The MID delay (far above 40 ps, so 5 % binds) set to the bench value times `factor`."""
-    c = CORNERS[0]
-    lib = liberty.read_liberty(committed(c))
-    bench = spots[c][0]["cell_rise"]
-    now = table_value(lib, "A", "cell_rise", MID)
-    text = scale_entry(committed(c).read_text(), "A", "cell_rise", MID, 0.0, bench * factor)
-    found = [f for f in _caught(text, f"edge5_{factor}.lib", c, spots) if "cell_rise" in f]
-    assert bool(found) is fails, (now, bench, found)
-
-
-@pytest.mark.parametrize("delta_ps, fails", [(2.1, True), (-2.1, True), (1.9, False), (-1.9, False)])
-def test_resimulation_tolerance_edge_at_2_ps(delta_ps, fails, spots):
-    """The fastest rise transition (about 30 ps: 5 % is under 2 ps, so 2 ps binds) set to the
-    bench value plus `delta_ps`."""
-    c = CORNERS[0]
-    bench = spots[c][2]["rise_transition"]
-    assert bench * 0.05 < 0.0019, "the point no longer makes 2 ps the binding tolerance"
-    text = scale_entry(committed(c).read_text(), "A", "rise_transition", SMALL, 0.0,
-                       bench + delta_ps * 1e-3)
-    found = [f for f in _caught(text, f"edge2_{delta_ps}.lib", c, spots) if "rise_transition" in f]
-    assert bool(found) is fails, found

@@ -1,5 +1,6 @@
-"""Characterise a C-element netlist at one corner and write its Liberty view.
+"""Characterise the catalogue cells at one corner and write their Liberty view (one file, all cells).
 
+The logic of each cell comes from its cell.json (zith.logic); the benches are zith.char.benches.
 Conventions (units, thresholds, slew and load indices, default_max_transition) are read from the
 kit's Liberty of the corner (`kit_liberty` in spec/corners.json) at run time, so that our tables
 line up with the kit's.
@@ -8,33 +9,40 @@ line up with the kit's.
         --out views/zith_tt_1p20V_27C.lib
 
 Conventions of the figures:
-- delays at input/output_threshold_pct, transitions between the slew thresholds, linear input ramps;
-- rise_power/fall_power: energy drawn from VDD in the switching window, less the energy that
-  charges the load (V*C*dV_Y, only on output rise) and less the state leakage over the window;
-- pin hidden power (input internal_power): the same energy for the input edges that do not switch
-  Y in NCL order (first input of a DATA or NULL wave), at the smallest table load; it may be negative
-  (channel charge of PMOS devices returns to VDD when they turn off);
-- pin capacitance: charge delivered by the input source over the edge window / VDD, averaged over
-  every table point of the switching and hidden edges; the range is min..max of those;
-- leakage: VDD power in each stable (A, B, Y) state; cell_leakage_power is their mean.
+- delays at input/output_threshold_pct, transitions between the slew thresholds, linear input ramps,
+  one input changing at a time;
+- an arc's edge that several side-input cases (contexts, zith.logic) sensitise is characterised in
+  the case with the largest delay at spec/limits.json's side_input_selection_point; the Liberty names
+  the case in a comment of the timing group;
+- rise_power/fall_power: energy drawn from VDD in the switching window, less the energy that charges
+  the load (V*C*dV on an output rise) and less the state leakage over the window, in the arc's case;
+- pin internal_power (hidden power): the same energy for an edge of the pin that changes no output,
+  the mean over every reachable stable state that allows such an edge, at the smallest table load;
+  it may be negative (channel charge of PMOS devices returns to VDD when they turn off);
+- pin capacitance: charge delivered by the input's source over the window / VDD, for every switching
+  edge of the pin at every table point and every hidden edge at every slew; rise/fall capacitance is
+  the mean of those samples, the range their min..max;
+- leakage: VDD power in each reachable stable state (inputs and outputs in its `when`);
+  cell_leakage_power is their mean.
 """
 import argparse
 import json
+import math
 import re
 import sys
 import time
 from pathlib import Path
 
-from zith import catalogue, kit, spec
+from zith import catalogue, kit, logic, spec
 from zith.char import benches, ngspice
 from zith.views import liberty
 
 DEFAULT_WORKER = "views"
-CELL = "zith_th22_1"
+MAX_CAP_STEP = 1e-4         # pF: a max_capacitance below the spec's is rounded down to 0.1 fF
 
 
 class CharError(RuntimeError):
-    """A bench ran but its waveforms are not those of a C-element (or did not settle)."""
+    """A bench ran but its waveforms are not the cell's logic (or did not settle)."""
 
 
 # ------------------------------------------------------------------ conventions from the kit
@@ -79,11 +87,19 @@ def conventions(corner_name: str) -> dict:
             "energy_scale": unit_scale(units["capacitance"]) * unit_scale(units["voltage"]) ** 2}
 
 
+def settled_level_fraction() -> float:
+    return spec.value("limits", "settled_level_fraction")
+
+
+def selection_point() -> tuple:
+    return tuple(spec.value("limits", "side_input_selection_point"))
+
+
 # ------------------------------------------------------------------ netlists
 
-def netlist_path(choice: str, cell: str = CELL, worker: str = DEFAULT_WORKER) -> Path:
+def netlist_path(choice: str, cell: str, worker: str = DEFAULT_WORKER) -> Path:
     """'cdl' -> the hand CDL; 'extracted' -> zith.signoff.pex.extract of build/gds/<cell>.gds into
-    build/char/<worker>/pex; anything else is a path."""
+    build/char/<worker>/pex/<cell>; anything else is a path."""
     if choice == "cdl":
         return catalogue.cdl(cell)
     if choice == "extracted":
@@ -92,89 +108,198 @@ def netlist_path(choice: str, cell: str = CELL, worker: str = DEFAULT_WORKER) ->
     return Path(choice)
 
 
-# ------------------------------------------------------------------ running the benches
+# ------------------------------------------------------------------ what a cell needs measured
 
-def leakage_when(a: int, b: int, y: int) -> str:
-    """The Liberty `when` of a stable state, e.g. (1, 0, 1) -> 'A&!B&Y'."""
-    return "&".join(("" if v else "!") + n for n, v in (("A", a), ("B", b), ("Y", y)))
+class Job:
+    """One cell at one corner: its logic, netlist and the decks it needs."""
+
+    def __init__(self, cell: str, netlist: Path, corner_name: str, folder: Path, subckt: str = None,
+                 points=None):
+        self.cell, self.netlist, self.folder = cell, Path(netlist), Path(folder)
+        self.logic = logic.of(cell)
+        self.corner = ngspice.corner(corner_name)
+        self.conv = conventions(corner_name)
+        self.spice = ngspice.cdl_to_spice(self.netlist)
+        self.dut = subckt or cell
+        self.slews_s = [s * self.conv["time_scale"] for s in self.conv["slews"]]
+        self.loads_f = [c * self.conv["cap_scale"] for c in self.conv["loads"]]
+        self.points = points or [(i, j) for i in range(len(self.slews_s)) for j in range(len(self.loads_f))]
+        self.hidden_points = sorted({(i, 0) for i, _ in self.points})
+
+    def deck(self, title: str, seq: benches.Sequence, points: list) -> str:
+        return benches.sequence_deck(f"{title} of {self.cell} ({self.dut})", seq, self.spice, self.dut,
+                                     self.corner, self.conv["thresholds"], self.slews_s, self.loads_f,
+                                     points)
+
+    def run_spec(self, name: str, deck: str, expect: list, lenient: bool = True) -> tuple:
+        """zith.char.ngspice.run's arguments; lenient: failed measurements are judged here, after
+        the output levels (a cell that is not its logic shows there first)."""
+        return deck, self.folder / name, name, expect, lenient
 
 
-def leakage_by_state(values: dict, vdd: float, power_scale: float) -> dict:
-    """{(a, b, y): power in Liberty units} from the leakage bench, checking Y in every state."""
-    states, y = {}, 0
-    for step, (a, b) in enumerate(benches.LEAK_SEQUENCE):
-        if a == b:
-            y = a
-        measured_y = values[f"zm_ystate{step}"] / vdd
-        if abs(measured_y - y) > 0.01:
-            raise CharError(f"leakage bench: step {step} (A={a}, B={b}) shows Y={measured_y:.3f}·VDD,"
-                            f" a C-element would show {y}")
-        states.setdefault((a, b, y), []).append(-vdd * values[f"zm_leak{step}"] / power_scale)
-    return {state: sum(p) / len(p) for state, p in states.items()}
+def candidates(cell_logic, pin: str, output: str) -> dict:
+    return {edge: cell_logic.contexts(pin, output, edge) for edge in ("rise", "fall")}
 
 
-EXPECTED_Y = (0, 0, 1, 1, 0)   # Y at the start of W1 and at the end of W1..W4, in units of VDD
+def selection_sequences(job: Job) -> dict:
+    """{pin: Sequence} for each pin with an output edge that more than one context sensitises."""
+    out = {}
+    for pin in job.logic.inputs:
+        many = [c for o in job.logic.outputs for cs in candidates(job.logic, pin, o).values()
+                if len(cs) > 1 for c in cs]
+        if many:
+            out[pin] = benches.selection_sequence(job.logic, pin, many)
+    return out
 
 
-def _check_point(values: dict, tag: str, vdd: float, where: str):
-    """Y at the window ends as a C-element's, then every measurement of the point present."""
-    for k, want in enumerate(EXPECTED_Y):
-        got = values[f"zm_{tag}_y{k}"] / vdd
-        if abs(got - want) > 0.01:
-            raise CharError(f"{where} point {tag}: Y={got:.3f}·VDD at the end of window {k}, "
-                            f"expected {want} (not a C-element, or the window is too short)")
-    missing = [n for n in benches.arc_measure_names([tag]) if n not in values]
+def _delay(values: dict, tag: str, output: str, k: int) -> float:
+    return values[f"zm_{tag}_d{benches.net(output)}{k}"]
+
+
+def chosen_contexts(job: Job, selections: dict, raw: dict) -> dict:
+    """{(pin, output): {edge: (context, n_candidates, delay at the selection point or None)}}: the
+    slowest context of each edge at the selection point, the only one where there is one."""
+    tag = benches.point_tag(*selection_point())
+    chosen = {}
+    for pin, output in job.logic.arcs():
+        entry = {}
+        for edge, contexts in candidates(job.logic, pin, output).items():
+            if len(contexts) <= 1:
+                entry[edge] = (contexts[0] if contexts else None, len(contexts), None)
+                continue
+            seq, values = selections[pin], raw[pin]
+            _check_levels(job, seq, values, tag)
+            states = seq.states()
+            timed = {states[k]: _delay(values, tag, output, k) for k, outs in seq.timed.items()
+                     if seq.pins[k] == pin and outs.get(output) == edge}
+            worst = max(contexts, key=lambda c: timed[c])
+            entry[edge] = (worst, len(contexts), timed[worst] / job.conv["time_scale"])
+        chosen[(pin, output)] = entry
+    return chosen
+
+
+# ------------------------------------------------------------------ judging and reading the runs
+
+def _check_levels(job: Job, seq: benches.Sequence, values: dict, tag: str):
+    """Every output at its logic level at the start and at the end of every window."""
+    vdd = job.corner["voltage"]
+    states = seq.states()
+    for o_index, out in enumerate(job.logic.outputs):
+        for k, state in enumerate(states):
+            key = f"zm_{tag}_{benches.net(out)}{'start' if k == 0 else k - 1}"
+            if key not in values:
+                raise CharError(f"{job.cell} ({job.dut}) at {job.corner['name']} point {tag}: "
+                                f"measurement {key} failed (see {job.folder})")
+            got, want = values[key] / vdd, state[1][o_index]
+            if abs(got - want) > settled_level_fraction():
+                where = "at the start" if k == 0 else f"after window {k - 1} ({seq.pins[k - 1]} toggled)"
+                raise CharError(f"{job.cell} ({job.dut}) at {job.corner['name']} point {tag}: {out}="
+                                f"{got:.3f}·VDD {where}, the cell's logic gives {want} in state "
+                                f"{job.logic.when(state)} (not this cell, or the window is too short)")
+    missing = [n for n in benches.measure_names(seq, [_indices(tag)]) if n not in values]
     if missing:
-        raise CharError(f"{where} point {tag}: measurements {missing} failed (see the arc log)")
+        raise CharError(f"{job.cell} at {job.corner['name']} point {tag}: measurements {missing[:4]} "
+                        f"failed (see {job.folder})")
 
 
-def arc_tables(values: dict, related: str, other: str, conv: dict, corner: dict,
-               leak: dict, points: list) -> tuple:
-    """(arc dict, hidden-power samples of `other`, cap samples {pin: {'rise': [], 'fall': []}})."""
-    vdd = corner["voltage"]
-    n_s, n_l = len(conv["slews"]), len(conv["loads"])
-    empty = lambda: [[None] * n_l for _ in range(n_s)]
-    arc = {"related_pin": related, "timing_sense": "positive_unate",
-           **{k: empty() for k in ("cell_rise", "rise_transition", "cell_fall", "fall_transition",
-                                   "rise_power", "fall_power")}}
-    hidden = {"rise_power": [None] * n_s, "fall_power": [None] * n_s}
-    caps = {related: {"rise": [], "fall": []}, other: {"rise": [], "fall": []}}
-    rel_is_a = related == "A"
-
-    def state(x, o, y):
-        return (x, o, y) if rel_is_a else (o, x, y)
-
-    # states before/after windows 1..4 as (X, O, Y)
-    sequence = [(0, 0, 0), (0, 1, 0), (1, 1, 1), (1, 0, 1), (0, 0, 0)]
-    for i, j in points:
-        tag = benches.point_tag(i, j)
-        _check_point(values, tag, vdd, f"arc {related}->Y at {corner['name']}")
-        slew_s = conv["slews"][i] * conv["time_scale"]
-        load_f = conv["loads"][j] * conv["cap_scale"]
-        win = benches.window(benches.ramp_time(slew_s, conv["thresholds"]), load_f)
-        t = lambda key: values[f"zm_{tag}_{key}"] / conv["time_scale"]
-        arc["cell_rise"][i][j], arc["rise_transition"][i][j] = t("dr"), t("tr")
-        arc["cell_fall"][i][j], arc["fall_transition"][i][j] = t("df"), t("tf")
-        energy = []
-        for k in range(4):
-            leak_w = (leak[state(*sequence[k])] + leak[state(*sequence[k + 1])]) / 2 \
-                * conv["power_scale"]
-            e = -vdd * values[f"zm_{tag}_e{k + 1}"] - leak_w * win
-            if k == 1:   # output rise: the load's charge came from VDD too
-                e -= vdd * load_f * (values[f"zm_{tag}_y2"] - values[f"zm_{tag}_y1"])
-            energy.append(e / conv["energy_scale"])
-        arc["rise_power"][i][j], arc["fall_power"][i][j] = energy[1], energy[3]
-        if j == 0:
-            hidden["rise_power"][i], hidden["fall_power"][i] = energy[0], energy[2]
-        q = lambda k: values[f"zm_{tag}_q{k}"] / vdd / conv["cap_scale"]
-        caps[related]["rise"].append(-q(2))
-        caps[related]["fall"].append(q(4))
-        caps[other]["rise"].append(-q(1))
-        caps[other]["fall"].append(q(3))
-    return arc, hidden, caps
+def _indices(tag: str) -> tuple:
+    m = re.fullmatch(r"s(\d+)l(\d+)", tag)
+    return int(m.group(1)), int(m.group(2))
 
 
-def _pin_caps(samples: dict) -> dict:
+def leakage_by_state(job: Job, pins: list, values: dict) -> dict:
+    """{state: power in Liberty units} from the leakage walk, checking the outputs in every state."""
+    vdd = job.corner["voltage"]
+    states = [job.logic.initial()] + job.logic.path_states(job.logic.initial(), pins)
+    found = {}
+    for step, state in enumerate(states):
+        for o_index, out in enumerate(job.logic.outputs):
+            got = values[f"zm_{benches.net(out)}state{step}"] / vdd
+            if abs(got - state[1][o_index]) > settled_level_fraction():
+                raise CharError(f"{job.cell} leakage walk at {job.corner['name']}: step {step} shows "
+                                f"{out}={got:.3f}·VDD, the logic gives {state[1][o_index]} in "
+                                f"{job.logic.when(state)}")
+        found.setdefault(state, []).append(-vdd * values[f"zm_leak{step}"] / job.conv["power_scale"])
+    return {state: sum(p) / len(p) for state, p in found.items()}
+
+
+def window_figures(job: Job, seq: benches.Sequence, values: dict, i: int, j: int, leak: dict) -> list:
+    """Per window: {"energy" (Liberty energy unit), "cap" (input charge / VDD, Liberty cap unit),
+    "delay": {output: time}, "transition": {output: time}}."""
+    tag = benches.point_tag(i, j)
+    _check_levels(job, seq, values, tag)
+    conv, vdd = job.conv, job.corner["voltage"]
+    load = job.loads_f[j]
+    win = benches.window(benches.ramp_time(job.slews_s[i], conv["thresholds"]), load)
+    states = seq.states()
+    level = lambda out, k: values[f"zm_{tag}_{benches.net(out)}{'start' if k < 0 else k}"]
+    out = []
+    for k, in_edge in enumerate(seq.input_edges()):
+        static = (leak[states[k]] + leak[states[k + 1]]) / 2 * conv["power_scale"] * win
+        energy = -vdd * values[f"zm_{tag}_e{k}"] - static
+        for o in job.logic.outputs:
+            rise = level(o, k) - level(o, k - 1)
+            if rise > 0:          # the load's charge came from VDD too
+                energy -= vdd * load * rise
+        charge = values[f"zm_{tag}_q{k}"] / vdd / conv["cap_scale"]
+        out.append({"energy": energy / conv["energy_scale"],
+                    "cap": -charge if in_edge == "rise" else charge,
+                    "delay": {o: _delay(values, tag, o, k) / conv["time_scale"] for o in seq.timed.get(k, {})},
+                    "transition": {o: values[f"zm_{tag}_t{benches.net(o)}{k}"] / conv["time_scale"]
+                                   for o in seq.timed.get(k, {})}})
+    return out
+
+
+# ------------------------------------------------------------------ tables
+
+def _empty(job: Job) -> list:
+    return [[None] * len(job.loads_f) for _ in job.slews_s]
+
+
+def arc_tables(job: Job, pin: str, output: str, contexts: dict, seq: benches.Sequence, values: dict,
+               leak: dict, caps: dict) -> dict:
+    """The timing and power tables of pin -> output from its arc bench; the pin's switching-edge
+    capacitance samples are added to caps[pin]."""
+    arc = {"related_pin": pin, "output": output, "timing_sense": job.logic.sense(pin, output),
+           **{k: _empty(job) for k in ("cell_rise", "rise_transition", "cell_fall", "fall_transition",
+                                       "rise_power", "fall_power")},
+           "cases": {edge: {"side_inputs": job.logic.describe(c, leave_out=(pin,)) if c else None,
+                            "candidates": n,
+                            "delay_at_selection": d}
+                     for edge, (c, n, d) in contexts.items()}}
+    edges = seq.input_edges()
+    for i, j in job.points:
+        figures = window_figures(job, seq, values, i, j, leak)
+        for k, outs in seq.timed.items():
+            if seq.pins[k] != pin or output not in outs:
+                continue
+            edge, w = outs[output], figures[k]
+            arc[f"cell_{edge}"][i][j] = w["delay"][output]
+            arc[f"{edge}_transition"][i][j] = w["transition"][output]
+            arc[f"{edge}_power"][i][j] = w["energy"]
+            caps[pin][edges[k]].append(w["cap"])
+    return arc
+
+
+def hidden_tables(job: Job, seq: benches.Sequence, values: dict, leak: dict, caps: dict) -> dict:
+    """{pin: {"rise_power": [per slew], "fall_power": [...]}}: the mean energy of the pin's hidden
+    edges (one per (state, pin) of the walk); their capacitance samples are added to caps."""
+    edges = seq.input_edges()
+    power = {p: {"rise_power": [None] * len(job.slews_s), "fall_power": [None] * len(job.slews_s)}
+             for p in job.logic.inputs}
+    for i, j in job.hidden_points:
+        figures = window_figures(job, seq, values, i, j, leak)
+        samples = {}
+        for k in seq.hidden:
+            pin, edge = seq.pins[k], edges[k]
+            samples.setdefault((pin, edge), []).append(figures[k]["energy"])
+            caps[pin][edge].append(figures[k]["cap"])
+        for (pin, edge), energies in samples.items():
+            power[pin][f"{edge}_power"][i] = sum(energies) / len(energies)
+    return power
+
+
+def pin_caps(samples: dict) -> dict:
     rise, fall = samples["rise"], samples["fall"]
     mean = lambda v: sum(v) / len(v)
     return {"rise": mean(rise), "rise_range": (min(rise), max(rise)),
@@ -182,60 +307,103 @@ def _pin_caps(samples: dict) -> dict:
             "capacitance": (mean(rise) + mean(fall)) / 2}
 
 
-def run_benches(cell: str, netlist: Path, corner_name: str, folder: Path, processes: int = 2,
-                points=None) -> dict:
-    """Raw zm_* values of the two arc decks and the leakage deck."""
-    corner = ngspice.corner(corner_name)
-    conv = conventions(corner_name)
-    subckt = ngspice.cdl_to_spice(netlist)
-    slews_s = [s * conv["time_scale"] for s in conv["slews"]]
-    loads_f = [c * conv["cap_scale"] for c in conv["loads"]]
-    points = points or [(i, j) for i in range(len(slews_s)) for j in range(len(loads_f))]
-    jobs = []
-    for related, other in (("A", "B"), ("B", "A")):
-        deck = benches.arc_deck(cell, subckt, related, other, corner, conv["thresholds"],
-                                slews_s, loads_f, points)
-        jobs.append((deck, folder / f"arc_{related}", "arc", benches.arc_measure_names(points), True))
-    jobs.append((benches.leakage_deck(cell, subckt, corner), folder / "leakage", "leakage",
-                 benches.leakage_measure_names()))
-    arc_a, arc_b, leak = ngspice.run_many(jobs, processes)
-    return {"A": arc_a, "B": arc_b, "leakage": leak, "points": points}
+# ------------------------------------------------------------------ running
+
+def _selection_runs(job: Job) -> tuple:
+    seqs = selection_sequences(job)
+    point = [selection_point()]
+    runs = {pin: job.run_spec(f"select_{pin}", job.deck(f"selection bench {pin}", seq, point),
+                              benches.measure_names(seq, point))
+            for pin, seq in seqs.items()}
+    return seqs, runs
 
 
-def characterise(netlist, corner_name: str, cell: str = CELL, worker: str = DEFAULT_WORKER,
-                 processes: int = 2, points=None) -> dict:
-    """Tables of one cell at one corner (Liberty units), from our ngspice benches on `netlist`."""
-    netlist = Path(netlist)
-    corner = ngspice.corner(corner_name)
-    conv = conventions(corner_name)
-    folder = ngspice.run_folder(worker, cell, corner_name)
+def _table_runs(job: Job, chosen: dict) -> tuple:
+    arcs = {(pin, out): benches.arc_sequence(job.logic, pin, {e: c for e, (c, _, _) in entry.items()})
+            for (pin, out), entry in chosen.items()}
+    hidden = benches.hidden_sequence(job.logic)
+    walk = benches.leakage_walk(job.logic)
+    runs = {key: job.run_spec(f"arc_{key[0]}_{key[1]}", job.deck(f"arc bench {key[0]}->{key[1]}", seq,
+                                                                   job.points),
+                              benches.measure_names(seq, job.points))
+            for key, seq in arcs.items()}
+    runs["hidden"] = job.run_spec("hidden", job.deck("hidden-edge walk", hidden, job.hidden_points),
+                                  benches.measure_names(hidden, job.hidden_points))
+    runs["leakage"] = job.run_spec("leakage", benches.leakage_deck(
+        f"leakage walk of {job.cell} ({job.dut})", job.logic, walk, job.spice, job.dut, job.corner),
+        benches.leakage_measure_names(job.logic, walk), lenient=False)
+    return arcs, hidden, walk, runs
+
+
+def _run_all(runs: dict, processes: int) -> dict:
+    """{key: values} of every run of every job, `processes` ngspice at once, the longest decks
+    (most windows and points) first so that none is left running alone at the end."""
+    keys = sorted(runs, key=lambda k: -len(runs[k][0]))
+    results = ngspice.run_many([runs[k] for k in keys], processes)
+    return dict(zip(keys, results))
+
+
+def characterise_many(jobs: list, processes: int = 2) -> list:
+    """Tables of each Job (Liberty units): selection benches first, then every cell's arc benches,
+    hidden walk and leakage walk, all in one pool of `processes` ngspice."""
     start = time.monotonic()
-    raw = run_benches(cell, netlist, corner_name, folder, processes, points)
-    leak = leakage_by_state(raw["leakage"], corner["voltage"], conv["power_scale"])
-    arcs, hidden, cap_samples = [], {}, {"A": {"rise": [], "fall": []}, "B": {"rise": [], "fall": []}}
-    for related, other in (("A", "B"), ("B", "A")):
-        arc, hid, caps = arc_tables(raw[related], related, other, conv, corner, leak, raw["points"])
-        arcs.append(arc)
-        hidden[other] = hid
-        for pin, s in caps.items():
-            for edge in ("rise", "fall"):
-                cap_samples[pin][edge] += s[edge]
+    selections = {}
+    runs = {}
+    for n, job in enumerate(jobs):
+        seqs, job_runs = _selection_runs(job)
+        selections[n] = seqs
+        runs.update({(n, pin): r for pin, r in job_runs.items()})
+    raw = _run_all(runs, processes)
+    plans, runs = {}, {}
+    for n, job in enumerate(jobs):
+        chosen = chosen_contexts(job, selections[n], {pin: raw[(n, pin)] for pin in selections[n]})
+        arcs, hidden, walk, job_runs = _table_runs(job, chosen)
+        plans[n] = (chosen, arcs, hidden, walk)
+        runs.update({(n, key): r for key, r in job_runs.items()})
+    raw = _run_all(runs, processes)
+    wall = round(time.monotonic() - start, 1)
+    return [_result(job, *plans[n], {key: v for (m, key), v in raw.items() if m == n}, wall)
+            for n, job in enumerate(jobs)]
+
+
+def _result(job: Job, chosen: dict, arcs: dict, hidden, walk: list, raw: dict, wall: float) -> dict:
+    leak = leakage_by_state(job, walk, raw["leakage"])
+    caps = {p: {"rise": [], "fall": []} for p in job.logic.inputs}
+    tables = [arc_tables(job, pin, out, chosen[(pin, out)], arcs[(pin, out)], raw[(pin, out)], leak, caps)
+              for pin, out in arcs]
+    hidden_power = hidden_tables(job, hidden, raw["hidden"], leak, caps)
     result = {
-        "cell": cell, "corner": corner, "netlist": str(netlist), "conventions": conv,
-        "slews": conv["slews"], "loads": conv["loads"], "points": raw["points"],
-        "arcs": arcs, "hidden_power": hidden,
-        "pin_caps": {pin: _pin_caps(s) for pin, s in cap_samples.items()},
-        "leakage": [{"state": list(s), "when": leakage_when(*s), "value": v} for s, v in leak.items()],
+        "cell": job.cell, "subckt": job.dut, "corner": job.corner, "netlist": str(job.netlist),
+        "conventions": job.conv, "slews": job.conv["slews"], "loads": job.conv["loads"],
+        "points": job.points, "arcs": tables, "hidden_power": hidden_power,
+        "pin_caps": {pin: pin_caps(s) for pin, s in caps.items()},
+        "leakage": [{"state": [list(s[0]), list(s[1])], "when": job.logic.when(s), "value": v}
+                    for s, v in sorted(leak.items(), key=lambda kv: job.logic.reachable_states().index(kv[0]))],
         "cell_leakage_power": sum(leak.values()) / len(leak),
-        "wall_seconds": round(time.monotonic() - start, 1),
+        "wall_seconds": wall,
     }
-    (folder / "result.json").write_text(json.dumps(result, indent=1))
+    (job.folder / "result.json").write_text(json.dumps(result, indent=1))
     return result
+
+
+def characterise(netlist, corner_name: str, cell: str, worker: str = DEFAULT_WORKER,
+                 processes: int = 2, points=None, subckt: str = None) -> dict:
+    """Tables of one cell at one corner (Liberty units), from our ngspice benches on `netlist`
+    (whose subcircuit `subckt`, default the cell's name, has the cell's ports)."""
+    folder = ngspice.run_folder(worker, subckt or cell, corner_name)
+    return characterise_many([Job(cell, netlist, corner_name, folder, subckt, points)], processes)[0]
+
+
+def characterise_cells(cells: list, netlists: dict, corner_name: str, worker: str = DEFAULT_WORKER,
+                       processes: int = 2) -> list:
+    """Tables of each cell at one corner, on netlists[cell]."""
+    jobs = [Job(c, netlists[c], corner_name, ngspice.run_folder(worker, c, corner_name)) for c in cells]
+    return characterise_many(jobs, processes)
 
 
 # ------------------------------------------------------------------ library assembly
 
-def cell_area(gds_path, cell: str = CELL) -> float:
+def cell_area(gds_path, cell: str) -> float:
     """Area in µm² of the cell's prBoundary.boundary box in its GDS."""
     import klayout.db as db
     layout = db.Layout()
@@ -253,48 +421,65 @@ def cell_area(gds_path, cell: str = CELL) -> float:
     return round(box.width() * box.height(), 6)
 
 
+def _worst_transition(result: dict, j: int) -> float:
+    """The largest output transition over every arc, edge and slew at load index j."""
+    return max(v for arc in result["arcs"] for k in ("rise_transition", "fall_transition")
+               for row in arc[k] for v in [row[j]] if v is not None)
+
+
 def max_capacitance(result: dict) -> float:
-    """spec/limits.json's max_capacitance_pf, checked: it must be a load of the table (no
-    extrapolation) and both output transitions there, at the largest table slew, must stay within
-    default_max_transition."""
+    """spec/limits.json's max_capacitance_pf, which must be a load of the table (no extrapolation),
+    or less where the cell's output transition there would pass default_max_transition: then the
+    load (interpolated between table loads, rounded down to MAX_CAP_STEP) at which the worst output
+    transition reaches it."""
     value = spec.value("limits", "max_capacitance_pf")
-    if value not in result["loads"]:
-        raise CharError(f"max_capacitance {value} pF is not a load of the table {result['loads']}")
-    j = result["loads"].index(value)
+    loads = result["loads"]
+    if value not in loads:
+        raise CharError(f"max_capacitance {value} pF is not a load of the table {loads}")
     limit = result["conventions"]["default_max_transition"]
-    worst = max(arc[k][-1][j] for arc in result["arcs"] for k in ("rise_transition", "fall_transition"))
-    if worst > limit:
-        raise CharError(f"at max_capacitance {value} pF the output transition {worst:g} exceeds "
-                        f"default_max_transition {limit:g}")
-    return value
+    top = loads.index(value)
+    if _worst_transition(result, top) <= limit:
+        return value
+    for j in range(top, 0, -1):
+        below, above = _worst_transition(result, j - 1), _worst_transition(result, j)
+        if below <= limit:
+            load = loads[j - 1] + (loads[j] - loads[j - 1]) * (limit - below) / (above - below)
+            return round(math.floor(load / MAX_CAP_STEP) * MAX_CAP_STEP, 9)
+    raise CharError(f"{result['cell']}: even at {loads[0]} pF the output transition "
+                    f"{_worst_transition(result, 0):g} exceeds default_max_transition {limit:g}")
 
 
-def library(result: dict, area: float, netlist_kind: str) -> dict:
-    """The description zith.views.liberty.liberty_text writes, for one cell at one corner."""
-    cell_data = catalogue.cell(result["cell"])
-    table = cell_data["statetable"]
-    cell = {
-        "name": result["cell"], "area": area, "footprint": cell_data["footprint"],
-        "outputs": cell_data["outputs"], "inputs": cell_data["inputs"],
-        "statetable": {"inputs": table["inputs"], "state": table["state"], "rows": table["rows"]},
-        "max_capacitance": max_capacitance(result),
-        "cell_leakage_power": result["cell_leakage_power"], "leakage": result["leakage"],
-        "arcs": result["arcs"], "pin_caps": result["pin_caps"],
-        "hidden_power": result["hidden_power"],
-    }
-    return {"name": f"zith_{result['corner']['name']}", "corner": result["corner"],
-            "conventions": result["conventions"], "netlist_kind": netlist_kind,
-            "slews": result["slews"], "loads": result["loads"],
-            "default_input_pin_cap": max(p["capacitance"] for p in result["pin_caps"].values()),
-            "cells": [cell]}
+def liberty_cell(result: dict, area: float) -> dict:
+    """The description of one cell that zith.views.liberty writes."""
+    data = catalogue.cell(result["cell"])
+    cell = {"name": result["cell"], "area": area, "footprint": data["footprint"],
+            "outputs": data["outputs"], "inputs": data["inputs"],
+            "max_capacitance": max_capacitance(result),
+            "cell_leakage_power": result["cell_leakage_power"], "leakage": result["leakage"],
+            "arcs": result["arcs"], "pin_caps": result["pin_caps"],
+            "hidden_power": result["hidden_power"]}
+    if "statetable" in data:
+        table = data["statetable"]
+        cell["statetable"] = {"inputs": table["inputs"], "state": table["state"], "rows": table["rows"]}
+    else:
+        cell["function"] = logic.of(result["cell"]).function_text
+    return cell
 
 
-def resolve_area(area, cell: str = CELL) -> float:
-    if area is not None:
-        return float(area)
+def library(results: list, areas: dict, netlist_kind: str) -> dict:
+    """The description zith.views.liberty.liberty_text writes: every result at one corner."""
+    first = results[0]
+    return {"name": f"zith_{first['corner']['name']}", "corner": first["corner"],
+            "conventions": first["conventions"], "netlist_kind": netlist_kind,
+            "slews": first["slews"], "loads": first["loads"],
+            "default_input_pin_cap": max(p["capacitance"] for r in results for p in r["pin_caps"].values()),
+            "cells": [liberty_cell(r, areas[r["cell"]]) for r in results]}
+
+
+def layout_area(cell: str) -> float:
     gds = catalogue.gds(cell)
     if not gds.exists():
-        raise FileNotFoundError(f"{gds} is missing: run `make gds` (or give --area)")
+        raise FileNotFoundError(f"{gds} is missing: run `make gds`")
     return cell_area(gds, cell)
 
 
@@ -309,40 +494,38 @@ def netlist_kind_of(path) -> str:
     return m.group(1)
 
 
-def recharacterise(committed, worker: str = "recheck", processes: int = 2, netlist=None) -> Path:
-    """A fresh run of the benches for the corner and netlist kind of the `committed` Liberty,
-    written as build/char/<worker>/<same file name>. The area is copied (it is not a figure the
-    benches make; a test compares it with the layout). `netlist` saves making the netlist of
-    that kind again."""
-    committed = Path(committed)
+def recharacterise(committed, points=None, worker: str = "recheck", processes: int = 2,
+                   netlists: dict = None) -> list:
+    """Fresh results of the benches, at table `points` (default every point), for the corner, cells
+    and netlist kind of the `committed` Liberty (zith.char.compare.result_disagreements compares
+    them). `netlists` ({cell: path}) saves making the netlists of that kind again."""
     data = liberty.read_liberty(committed)
     corner = data["name"].removeprefix("zith_")
     kind = netlist_kind_of(committed)
-    netlist = netlist or netlist_path(kind, worker=worker)
-    results = characterise(netlist, corner, worker=worker, processes=processes)
-    area = data["cells"][CELL]["area"]
-    out = ngspice.run_folder(worker) / committed.name
-    liberty.write_liberty(out, library(results, area, kind))
-    return out
+    cells = liberty.characterised(data)
+    netlists = netlists or {c: netlist_path(kind, c, worker=worker) for c in cells}
+    jobs = [Job(c, netlists[c], corner, ngspice.run_folder(worker, c, corner), points=points) for c in cells]
+    return characterise_many(jobs, processes)
 
 
 def main(argv=None) -> int:
-    parser = argparse.ArgumentParser(prog="python -m zith.char.characterise", description=__doc__.split("\n")[0])
+    parser = argparse.ArgumentParser(prog="python -m zith.char.characterise",
+                                     description=__doc__.split("\n")[0])
     parser.add_argument("--corner", required=True, help="a corner of spec/corners.json")
-    parser.add_argument("--netlist", default="extracted",
-                        help="'extracted' (zith.signoff.pex), 'cdl' (hand CDL) or a SPICE/CDL path")
-    parser.add_argument("--area", type=float, default=None,
-                        help="cell area in µm² (default: from build/gds/<cell>.gds)")
+    parser.add_argument("--netlist", default="extracted", choices=("extracted", "cdl"),
+                        help="'extracted' (zith.signoff.pex of build/gds) or 'cdl' (the hand CDL)")
+    parser.add_argument("--cells", nargs="*", default=None, help="default: every catalogue cell")
     parser.add_argument("--out", required=True, help="Liberty file to write")
     parser.add_argument("--processes", type=int, default=2, help="ngspice processes at once")
     parser.add_argument("--worker", default=DEFAULT_WORKER, help="run folder build/char/<worker>/")
     args = parser.parse_args(argv)
-    area = resolve_area(args.area)
-    netlist = netlist_path(args.netlist, worker=args.worker)
-    kind = args.netlist if args.netlist in ("cdl", "extracted") else f"given ({netlist.name})"
-    result = characterise(netlist, args.corner, worker=args.worker, processes=args.processes)
-    liberty.write_liberty(args.out, library(result, area, kind))
-    print(f"{args.corner}: {args.out} written from {netlist} in {result['wall_seconds']} s "
+    cells = args.cells or catalogue.names()
+    netlists = {c: netlist_path(args.netlist, c, worker=args.worker) for c in cells}
+    results = characterise_cells(cells, netlists, args.corner, worker=args.worker,
+                                 processes=args.processes)
+    areas = {c: layout_area(c) for c in cells}
+    liberty.write_liberty(args.out, library(results, areas, args.netlist))
+    print(f"{args.corner}: {args.out} written ({', '.join(cells)}) in {results[0]['wall_seconds']} s "
           f"on {args.processes} process(es)")
     return 0
 

@@ -1,12 +1,10 @@
-"""Comparisons of Liberty data: a committed library against a fresh run, a table against a bench,
-and the monotony of timing tables. Each returns a list of findings (empty when all agree)."""
+"""Comparisons of Liberty data: a committed library against fresh characteriser results, and the
+monotony of timing tables. Each returns a list of findings (empty when all agree)."""
 from zith import spec
 from zith.char.characterise import unit_scale
 
 TIMING_KINDS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 POWER_KINDS = ("rise_power", "fall_power")
-PIN_FIGURES = ("capacitance", "rise_capacitance", "fall_capacitance", "max_capacitance",
-               "min_capacitance", "max_transition")
 
 
 def within(value: float, reference: float, rel: float, abs_=0.0) -> bool:
@@ -20,85 +18,79 @@ def in_time_unit(lib: dict, value: float, unit: str) -> float:
     return value * unit_scale(f"1{unit}") / unit_scale(lib["units"]["time"])
 
 
-def _compare_table(where: str, a: dict, b: dict, rel: float, abs_: float) -> list:
+def _lib_arc(cell: dict, output: str, related: str, group: str) -> dict:
+    found = [g for g in cell["pins"][output][group] if g.get("related_pin") == related]
+    return found[0] if len(found) == 1 else None
+
+
+def _hidden(cell: dict, pin: str) -> dict:
+    found = [g for g in cell["pins"][pin]["internal_power"] if not g.get("related_pin")]
+    return found[0]["tables"] if found else {}
+
+
+def _points_disagree(where: str, table: dict, fresh: list, points: list, rel: float, abs_: float) -> list:
     out = []
-    for key in ("index_1", "index_2"):
-        if a.get(key) != b.get(key):
-            out.append(f"{where}: {key} differs ({a.get(key)} vs {b.get(key)})")
-    rows_a, rows_b = a["values"], b["values"]
-    if [len(r) for r in rows_a] != [len(r) for r in rows_b]:
-        return out + [f"{where}: table shape differs"]
-    for i, (ra, rb) in enumerate(zip(rows_a, rows_b)):
-        for j, (va, vb) in enumerate(zip(ra, rb)):
-            if not within(va, vb, rel, abs_):
-                out.append(f"{where}[{i}][{j}]: {va:g} vs fresh {vb:g}")
+    for i, j in points:
+        if fresh[i][j] is None:
+            continue
+        value = table["values"][i][j]
+        if not within(value, fresh[i][j], rel, abs_):
+            out.append(f"{where}[{i}][{j}]: {value:g} vs fresh {fresh[i][j]:g}")
     return out
 
 
-def _groups_by_related(groups: list) -> dict:
-    return {(g.get("related_pin"), g.get("when")): g for g in groups}
-
-
-def _compare_groups(where: str, groups_a: list, groups_b: list, rel: float, abs_time: float) -> list:
-    out = []
-    ga, gb = _groups_by_related(groups_a), _groups_by_related(groups_b)
-    if set(ga) != set(gb):
-        out.append(f"{where}: groups {sorted(map(str, ga))} vs fresh {sorted(map(str, gb))}")
-    for key in sorted(set(ga) & set(gb), key=str):
-        a, b = ga[key], gb[key]
-        for attr in ("timing_sense", "timing_type"):
-            if a.get(attr) != b.get(attr):
-                out.append(f"{where} {key}: {attr} {a.get(attr)} vs fresh {b.get(attr)}")
-        if set(a["tables"]) != set(b["tables"]):
-            out.append(f"{where} {key}: tables {sorted(a['tables'])} vs fresh {sorted(b['tables'])}")
-        for kind in sorted(set(a["tables"]) & set(b["tables"])):
-            abs_ = abs_time if kind in TIMING_KINDS else 0.0
-            out += _compare_table(f"{where} {key} {kind}", a["tables"][kind], b["tables"][kind],
-                                  rel, abs_)
+def _arc_disagreements(name: str, cell: dict, arc: dict, points: list, rel: float, abs_time: float) -> list:
+    out, where = [], f"{name}/{arc['output']} from {arc['related_pin']}"
+    timing = _lib_arc(cell, arc["output"], arc["related_pin"], "timing")
+    power = _lib_arc(cell, arc["output"], arc["related_pin"], "internal_power")
+    if timing is None or power is None:
+        return [f"{where}: no single timing and internal_power group"]
+    if timing.get("timing_sense") != arc["timing_sense"]:
+        out.append(f"{where}: timing_sense {timing.get('timing_sense')} vs fresh {arc['timing_sense']}")
+    for kind in TIMING_KINDS:
+        out += _points_disagree(f"{where} {kind}", timing["tables"][kind], arc[kind], points, rel, abs_time)
+    for kind in POWER_KINDS:
+        out += _points_disagree(f"{where} {kind}", power["tables"][kind], arc[kind], points, rel, 0.0)
     return out
 
 
-def compare_libraries(committed: dict, fresh: dict, tolerance: str = "recharacterisation") -> list:
-    """Every figure of `committed` (read_liberty data) within the spec tolerance's `rel` of `fresh`,
-    times also passing within its `abs`; structure (cells, pins, arcs, indices, units) identical."""
+def _cell_disagreements(name: str, cell: dict, result: dict, rel: float, abs_time: float) -> list:
+    points = [tuple(p) for p in result["points"]]
     out = []
-    if committed["units"] != fresh["units"]:
-        out.append(f"units {committed['units']} vs fresh {fresh['units']}")
+    for arc in result["arcs"]:
+        out += _arc_disagreements(name, cell, arc, points, rel, abs_time)
+    for pin, fresh in result["hidden_power"].items():
+        tables = _hidden(cell, pin)
+        for kind in POWER_KINDS:
+            for i, value in enumerate(fresh[kind]):
+                if value is not None and not within(tables[kind]["values"][0][i], value, rel):
+                    out.append(f"{name}/{pin} hidden {kind}[{i}]: {tables[kind]['values'][0][i]:g} "
+                               f"vs fresh {value:g}")
+    committed = {s["when"]: s["value"] for s in cell["leakage"]}
+    fresh = {s["when"]: s["value"] for s in result["leakage"]}
+    if set(committed) != set(fresh):
+        out.append(f"{name}: leakage states {sorted(committed)} vs fresh {sorted(fresh)}")
+    for when in sorted(set(committed) & set(fresh)):
+        if not within(committed[when], fresh[when], rel):
+            out.append(f"{name}: leakage when {when} {committed[when]:g} vs fresh {fresh[when]:g}")
+    if not within(cell["cell_leakage_power"], result["cell_leakage_power"], rel):
+        out.append(f"{name}: cell_leakage_power {cell['cell_leakage_power']:g} vs fresh "
+                   f"{result['cell_leakage_power']:g}")
+    return out
+
+
+def result_disagreements(committed: dict, results: list, tolerance: str = "recharacterisation") -> list:
+    """What in the `committed` Liberty (read_liberty data) differs from fresh characteriser results
+    (zith.char.characterise, at all or some table points) beyond the spec tolerance: every table
+    entry at the points the results measured, the hidden power at their slews, the unateness, the
+    leakage of every state, and every cell of either side."""
     entry = spec.load("limits")["tolerances"][tolerance]
-    rel = float(entry["rel"])
-    abs_time = in_time_unit(fresh, float(entry["abs"]), entry["unit"])
-    if set(committed["cells"]) != set(fresh["cells"]):
-        out.append(f"cells {sorted(committed['cells'])} vs fresh {sorted(fresh['cells'])}")
-    for name in sorted(set(committed["cells"]) & set(fresh["cells"])):
-        a, b = committed["cells"][name], fresh["cells"][name]
-        if a.get("area") != b.get("area"):
-            out.append(f"{name}: area {a.get('area')} vs fresh {b.get('area')}")
-        if not within(a["cell_leakage_power"], b["cell_leakage_power"], rel):
-            out.append(f"{name}: cell_leakage_power {a['cell_leakage_power']:g} vs fresh "
-                       f"{b['cell_leakage_power']:g}")
-        la = {s["when"]: s["value"] for s in a["leakage"]}
-        lb = {s["when"]: s["value"] for s in b["leakage"]}
-        if set(la) != set(lb):
-            out.append(f"{name}: leakage states {sorted(la)} vs fresh {sorted(lb)}")
-        for when in sorted(set(la) & set(lb)):
-            if not within(la[when], lb[when], rel):
-                out.append(f"{name}: leakage when {when} {la[when]:g} vs fresh {lb[when]:g}")
-        if set(a["pins"]) != set(b["pins"]):
-            out.append(f"{name}: pins {sorted(a['pins'])} vs fresh {sorted(b['pins'])}")
-        for pin in sorted(set(a["pins"]) & set(b["pins"])):
-            pa, pb = a["pins"][pin], b["pins"][pin]
-            for fig in PIN_FIGURES:
-                if (fig in pa) != (fig in pb):
-                    out.append(f"{name}/{pin}: {fig} present in only one")
-                elif fig in pa and not within(pa[fig], pb[fig], rel):
-                    out.append(f"{name}/{pin}: {fig} {pa[fig]:g} vs fresh {pb[fig]:g}")
-            for fig in ("rise_capacitance_range", "fall_capacitance_range"):
-                for k, (va, vb) in enumerate(zip(pa.get(fig, ()), pb.get(fig, ()))):
-                    if not within(va, vb, rel):
-                        out.append(f"{name}/{pin}: {fig}[{k}] {va:g} vs fresh {vb:g}")
-            out += _compare_groups(f"{name}/{pin} timing", pa["timing"], pb["timing"], rel, abs_time)
-            out += _compare_groups(f"{name}/{pin} internal_power", pa["internal_power"],
-                                   pb["internal_power"], rel, abs_time)
+    rel, abs_time = float(entry["rel"]), in_time_unit(committed, float(entry["abs"]), entry["unit"])
+    names = {r["cell"] for r in results}
+    out = [f"cells {sorted(committed['cells'])} vs fresh {sorted(names)}"] if set(committed["cells"]) != names else []
+    for result in results:
+        if result["cell"] in committed["cells"]:
+            out += _cell_disagreements(result["cell"], committed["cells"][result["cell"]], result, rel, abs_time)
     return out
 
 

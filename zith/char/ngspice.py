@@ -9,6 +9,7 @@ ngspice's log. Results are the `.meas`/`meas` values whose names start with `zm_
 `cdl_to_spice` turns kit-style CDL M-lines (and the M-lines of an extracted netlist) into the
 X-instances the kit's ngspice models need; X-lines, R and C parasitics pass through unchanged.
 """
+import os
 import re
 import subprocess
 from concurrent.futures import ThreadPoolExecutor
@@ -190,6 +191,11 @@ def run(deck: str, folder: Path, name: str = "deck", expect=None, lenient: bool 
             f"ngspice run {deck_path} failed (rc={proc.returncode}; errors={errors[:3]}; "
             f"failed measures={failed[:5]}; missing={missing[:5]}); log tail:\n{_tail(log)}")
     return values
+
+
+def cores() -> int:
+    """The cores this process may run on: as many ngspice at once as a run that has the machine."""
+    return max(1, len(os.sched_getaffinity(0)))
 
 
 def run_many(jobs: list, processes: int = 2) -> list:

@@ -346,10 +346,7 @@ def _statetable(w: _Writer, table: dict):
     w.close()
 
 
-def _cell_group(w: _Writer, lib: dict, cell: dict):
-    w.open(f"cell ({cell['name']})")
-    w.attr("area", float(cell["area"]))
-    w.attr("cell_footprint", cell["footprint"], quote=True)
+def _leakage_and_supplies(w: _Writer, cell: dict):
     w.attr("cell_leakage_power", float(cell["cell_leakage_power"]))
     for state in cell["leakage"]:
         w.open("leakage_power ()")
@@ -361,55 +358,93 @@ def _cell_group(w: _Writer, lib: dict, cell: dict):
         w.attr("voltage_name", pg)
         w.attr("pg_type", kind)
         w.close()
-    _statetable(w, cell["statetable"])
-    state = cell["statetable"]["state"]
-    w.open(f"pin ({state})")
-    w.attr("direction", "internal")
-    w.attr("internal_node", state, quote=True)
+
+
+def _case_comment(arc: dict) -> str:
+    """Which side-input case each edge was characterised in, when it had a choice."""
+    parts = []
+    for edge, case in arc.get("cases", {}).items():
+        if case and case["candidates"] > 1:
+            parts.append(f"{arc['output']} {edge}: side inputs {case['side_inputs']}, the slowest of "
+                         f"{case['candidates']} cases at the selection point")
+    return "; ".join(parts)
+
+
+def _timing(w: _Writer, lib: dict, arc: dict):
+    w.open("timing ()")
+    comment = _case_comment(arc)
+    if comment:
+        w.line(f"/* {comment} */")
+    w.attr("related_pin", arc["related_pin"], quote=True)
+    w.attr("timing_sense", arc["timing_sense"])
+    w.attr("timing_type", "combinational")
+    for kind in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
+        w.table(kind, DELAY_TEMPLATE, lib["slews"], arc[kind], lib["loads"])
     w.close()
-    for out in cell["outputs"]:
-        w.open(f"pin ({out})")
-        w.attr("direction", "output")
-        w.attr("related_power_pin", "VDD", quote=True)
-        w.attr("related_ground_pin", "VSS", quote=True)
-        w.attr("state_function", state, quote=True)
-        w.attr("min_capacitance", float(lib["loads"][0]))
-        w.attr("max_capacitance", float(cell["max_capacitance"]))
-        for arc in cell["arcs"]:
-            w.open("timing ()")
-            w.attr("related_pin", arc["related_pin"], quote=True)
-            w.attr("timing_sense", arc["timing_sense"])
-            w.attr("timing_type", "combinational")
-            for kind in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
-                w.table(kind, DELAY_TEMPLATE, lib["slews"], arc[kind], lib["loads"])
-            w.close()
-        for arc in cell["arcs"]:
-            w.open("internal_power ()")
-            w.attr("related_pin", arc["related_pin"], quote=True)
-            w.attr("related_pg_pin", "VDD", quote=True)
-            for kind in ("rise_power", "fall_power"):
-                w.table(kind, POWER_TEMPLATE, lib["slews"], arc[kind], lib["loads"])
-            w.close()
+
+
+def _output_pin(w: _Writer, lib: dict, cell: dict, out: str):
+    w.open(f"pin ({out})")
+    w.attr("direction", "output")
+    w.attr("related_power_pin", "VDD", quote=True)
+    w.attr("related_ground_pin", "VSS", quote=True)
+    if "statetable" in cell:
+        w.attr("state_function", cell["statetable"]["state"], quote=True)
+    else:
+        w.attr("function", cell["function"][out], quote=True)
+    w.attr("min_capacitance", float(lib["loads"][0]))
+    w.attr("max_capacitance", float(cell["max_capacitance"]))
+    arcs = [a for a in cell["arcs"] if a["output"] == out]
+    for arc in arcs:
+        _timing(w, lib, arc)
+    for arc in arcs:
+        w.open("internal_power ()")
+        w.attr("related_pin", arc["related_pin"], quote=True)
+        w.attr("related_pg_pin", "VDD", quote=True)
+        for kind in ("rise_power", "fall_power"):
+            w.table(kind, POWER_TEMPLATE, lib["slews"], arc[kind], lib["loads"])
         w.close()
-    for pin in cell["inputs"]:
-        caps = cell["pin_caps"][pin]
-        w.open(f"pin ({pin})")
-        w.attr("direction", "input")
-        w.attr("related_power_pin", "VDD", quote=True)
-        w.attr("related_ground_pin", "VSS", quote=True)
-        w.attr("max_transition", float(lib["conventions"]["default_max_transition"]))
-        w.attr("capacitance", float(caps["capacitance"]))
-        w.attr("rise_capacitance", float(caps["rise"]))
-        w.line(f"rise_capacitance_range ({_fmt(caps['rise_range'][0])}, {_fmt(caps['rise_range'][1])});")
-        w.attr("fall_capacitance", float(caps["fall"]))
-        w.line(f"fall_capacitance_range ({_fmt(caps['fall_range'][0])}, {_fmt(caps['fall_range'][1])});")
-        hidden = cell["hidden_power"][pin]
+    w.close()
+
+
+def _input_pin(w: _Writer, lib: dict, cell: dict, pin: str):
+    caps = cell["pin_caps"][pin]
+    w.open(f"pin ({pin})")
+    w.attr("direction", "input")
+    w.attr("related_power_pin", "VDD", quote=True)
+    w.attr("related_ground_pin", "VSS", quote=True)
+    w.attr("max_transition", float(lib["conventions"]["default_max_transition"]))
+    w.attr("capacitance", float(caps["capacitance"]))
+    w.attr("rise_capacitance", float(caps["rise"]))
+    w.line(f"rise_capacitance_range ({_fmt(caps['rise_range'][0])}, {_fmt(caps['rise_range'][1])});")
+    w.attr("fall_capacitance", float(caps["fall"]))
+    w.line(f"fall_capacitance_range ({_fmt(caps['fall_range'][0])}, {_fmt(caps['fall_range'][1])});")
+    hidden = cell["hidden_power"].get(pin)
+    if hidden and all(v is not None for kind in ("rise_power", "fall_power") for v in hidden[kind]):
         w.open("internal_power ()")
         w.attr("related_pg_pin", "VDD", quote=True)
         for kind in ("rise_power", "fall_power"):
             w.table(kind, PASSIVE_TEMPLATE, lib["slews"], hidden[kind])
         w.close()
+    w.close()
+
+
+def _cell_group(w: _Writer, lib: dict, cell: dict):
+    w.open(f"cell ({cell['name']})")
+    w.attr("area", float(cell["area"]))
+    w.attr("cell_footprint", cell["footprint"], quote=True)
+    _leakage_and_supplies(w, cell)
+    if "statetable" in cell:
+        _statetable(w, cell["statetable"])
+        state = cell["statetable"]["state"]
+        w.open(f"pin ({state})")
+        w.attr("direction", "internal")
+        w.attr("internal_node", state, quote=True)
         w.close()
+    for out in cell["outputs"]:
+        _output_pin(w, lib, cell, out)
+    for pin in cell["inputs"]:
+        _input_pin(w, lib, cell, pin)
     w.close()
 
 
@@ -417,9 +452,9 @@ def liberty_text(lib: dict) -> str:
     """Liberty text of a library description:
     {"name", "corner": {temperature, voltage, ...}, "conventions": kit units/thresholds,
      "netlist_kind", "slews", "loads", "default_input_pin_cap", "cells": [cell, ...]}
-    with cell = {"name", "area", "footprint", "outputs", "inputs", "statetable", "max_capacitance",
-    "cell_leakage_power", "leakage", "arcs", "pin_caps", "hidden_power"} as zith.char.characterise
-    makes it."""
+    with cell = {"name", "area", "footprint", "outputs", "inputs", "statetable" or "function"
+    ({output: expression}), "max_capacitance", "cell_leakage_power", "leakage", "arcs", "pin_caps",
+    "hidden_power"} as zith.char.characterise.liberty_cell makes it."""
     w = _Writer()
     w.open(f"library ({lib['name']})")
     _header(w, lib)
@@ -477,4 +512,56 @@ def yosys_findings(path, folder) -> list:
     expected = len(read_liberty(path)["cells"]) if not found else None
     if expected is not None and f"Imported {expected} cell types" not in text:
         found.append(f"yosys did not say it imported {expected} cell types")
+    return found
+
+
+def openroad_findings(path, folder) -> list:
+    """OpenROAD's warnings and errors on reading the library (its own Liberty reader, the one the
+    flow uses). Empty means clean."""
+    path, folder = Path(path).resolve(), Path(folder).resolve()
+    (folder / "openroad").mkdir(parents=True, exist_ok=True)
+    script = folder / "openroad" / f"{path.stem}.tcl"
+    script.write_text(f"read_liberty {path}\nputs \"read [llength [get_lib_cells */*]] cells\"\nexit\n")
+    text = _run_tool(["openroad", "-no_init", "-no_splash", "-exit", str(script)], folder / "openroad",
+                     f"{path.stem}.log")
+    found = [l.strip() for l in text.splitlines() if re.match(r"\s*\[?(WARNING|ERROR|Warning|Error)", l)]
+    expected = len(read_liberty(path)["cells"])
+    if f"read {expected} cells" not in text:
+        found.append(f"openroad did not report {expected} cells read")
+    return found
+
+
+def _reset_netlist(cell: str, data: dict) -> str:
+    pins = data["outputs"] + data["inputs"]
+    ports = ", ".join(p.lower() for p in pins)
+    decl = [f"  output {p.lower()};" for p in data["outputs"]] + [f"  input {p.lower()};" for p in data["inputs"]]
+    conns = ", ".join(f".{p}({p.lower()})" for p in pins)
+    return "\n".join([f"module reset_top ({ports});", *decl, f"  {cell} dut ({conns});", "endmodule", ""])
+
+
+def reset_arc_findings(path, folder) -> list:
+    """For every cell of the library whose cell.json names a reset pin: OpenSTA (default settings)
+    must time a path from that pin through the cell to each output. A reset arc typed `clear` or
+    `preset` is disabled by default and shows as "No paths found"."""
+    path, folder = Path(path).resolve(), Path(folder).resolve()
+    lib = read_liberty(path)
+    found = []
+    for name in characterised(lib):
+        data = catalogue.cell(name)
+        if "reset" not in data:
+            continue
+        pin = data["reset"]["pin"]
+        run = folder / "sta_reset" / name
+        run.mkdir(parents=True, exist_ok=True)
+        (run / "top.v").write_text(_reset_netlist(name, data))
+        lines = [f"read_liberty {path}", "read_verilog top.v", "link_design reset_top"]
+        for out in data["outputs"]:
+            lines.append(f"report_checks -unconstrained -from [get_ports {pin.lower()}] "
+                         f"-to [get_ports {out.lower()}] -format full")
+        (run / "reset.tcl").write_text("\n".join(lines + ["exit"]) + "\n")
+        text = _run_tool(["sta", "-no_init", "-no_splash", "-exit", "reset.tcl"], run, "reset.log")
+        for out in data["outputs"]:
+            if not re.search(rf"dut/{out}\s+\(\s*{name}\s*\)", text) and f"dut/{out} ({name})" not in text:
+                found.append(f"{name}: OpenSTA times no path {pin} -> {out} (see {run / 'reset.log'})")
+        found += [f"{name}: {l.strip()}" for l in text.splitlines() if re.match(r"\s*(Warning|Error)", l)]
     return found

@@ -6,6 +6,3 @@ One list for the whole project; `.ci/run` prints it. A figure leaves this table 
 |---|---|---|---|
 | zith_th23_1 width | ≤ 13 sites | 16 sites (rows tried and proved unroutable: 12 of 12 at 13 sites, 8 of 12 at 14, 2 of 4 at 15) | 5 |
 | zith_th23_1 generation time on one core (`make bench`) | < 60 s | 266 s, 1.65 M solver conflicts | 5 |
-| zith_th22n_1 Liberty, Verilog model and datasheet | characterised at the default corners, as zith_th22_1 | none yet | 6 |
-| zith_th23_1 Liberty, Verilog model and datasheet | characterised at the default corners, as zith_th22_1 | none yet | 6 |
-| zith_a32oi_1 Liberty, Verilog model and datasheet | characterised at the default corners, as zith_th22_1 | none yet | 6 |
