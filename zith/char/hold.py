@@ -1,49 +1,114 @@
-"""Hold benches: does the cell keep a held state against a stated disturbance current?
+"""Hold benches: does a TH cell keep a held state against a stated disturbance current?
 
-A TH gate holds its output while its inputs are partly DATA (held NULL) or partly NULL (held DATA).
+A TH cell holds its output while its inputs alone do not decide it:
+    held NULL: Y=0 where the same inputs would also keep Y=1 (a TH22 with one input DATA);
+    held DATA: Y=1 where the same inputs would also keep Y=0 (a TH22 with one input still DATA).
 Leakage alone drifts the held node one way or the other depending on the corner (KIT_NOTES §6), so
-each bench draws a stated current DISTURBANCE from the state node against the held state, over the
-stated interval HOLD_INTERVAL, and the cell must keep its output on the right side of VDD/2.
+each bench draws a stated current (spec/hold.json) from the state node against the held state over
+the stated interval, and the cell must keep its output on its side of VDD/2.
 
-    held NULL: inputs A=1 B=0 after A rose from NULL; Y=0, the state node Z high; current drawn out of Z
-    held DATA: inputs A=0 B=1 after A fell from DATA; Y=1, Z low; current pushed into Z
+The bench drives every input of the cell (a reset pin held inactive, cell.json "reset") and reaches
+the held state from all inputs 0 by single-input steps (zith.logic). The context of each held
+level: of the reachable stable states that hold it, the one the fewest steps from all inputs 0,
+ties to the earlier pin in cell.json (the first in zith.logic's breadth-first order). `context`
+names it for the datasheet.
 
-`max_disturbance` finds the largest such DC current the held state survives (a DC sweep that follows
-the held branch up to its fold), a datasheet figure per temperature.
+The state node is the gate of the output stage's nMOS: the device between the output and VSS gated
+by neither the output nor an input pin (th22n's NOR also has RST there). Current pushed into it
+pulls Y low (against held DATA); current drawn out of it lets Y rise (against held NULL).
 
-`cut_hold(text, cell, "hold0"|"hold1")` removes the device of one hold chain that the output Y
-gates, so that chain never conducts: the damaged copies that the benches must catch.
+`max_disturbance` finds the largest DC current a held state survives (a DC sweep that follows the
+held branch up to its fold), a datasheet figure per temperature.
+
+`cut_hold(text, cell, "hold0"|"hold1")` removes the device of one hold chain that the output gates,
+so that chain never conducts: hold0 = set' (pMOS, keeps NULL), hold1 = reset' (nMOS, keeps DATA),
+the paper's naming. These are the damaged copies the benches must catch.
 """
 import json
 import re
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from zith import spec
+from zith import catalogue, logic, spec
 from zith.char import ngspice as ng
 from zith.signoff import pex
 
-DISTURBANCE = 10e-9          # A: far above the leakage of the held node, far below the hold devices
-HOLD_INTERVAL = 10e-6        # s, stated in the datasheet
-HOLD_TEMPERATURE = 125       # degC of the pass/fail benches
-TRAN_POINTS = 2000           # print step = interval / TRAN_POINTS, also the largest time step
-SETTLE = 5e-9                # s: the held state is set by then, the disturbance starts
-EDGE = 50e-12                # s: input ramps of the set-up sequence
-DC_STEP = 0.5e-6             # A: resolution of max_disturbance
-DC_LIMIT = 2e-3              # A: the sweep ends here (far past any _1 cell's hold strength)
-HOLD_CUTS = {"hold0": "sg13_lv_pmos", "hold1": "sg13_lv_nmos"}   # cut -> model of its Y-gated device
-# held state -> (set-up input edges [(pin, time, level)], held Y level, disturbance sign: +1 pushes
-# current into the state node, -1 draws it out)
-STATES = {
-    "null": ([("A", 1e-9, 1)], 0, -1),
-    "data": ([("A", 1e-9, 1), ("B", 2e-9, 1), ("A", 3e-9, 0)], 1, +1),
-}
-# which held state each cut is expected to lose
-LOSES = {"hold0": "null", "hold1": "data"}
+DISTURBANCE = spec.value("hold", "disturbance_A")
+HOLD_INTERVAL = spec.value("hold", "interval_s")
+HOLD_TEMPERATURE = spec.value("hold", "temperature_C")
+DC_STEP = spec.value("hold", "dc_step_A")
+DC_LIMIT = spec.value("hold", "dc_limit_A")
+TRAN_POINTS = spec.value("hold", "tran_points")
+SETUP_STEP = spec.value("hold", "setup_step_s")
+EDGE = spec.value("hold", "edge_s")
+
+NMOS, PMOS = "sg13_lv_nmos", "sg13_lv_pmos"
+HELD_Y = {"null": 0, "data": 1}                  # held state -> the output level it keeps
+STATES = tuple(HELD_Y)
+HOLD_CUTS = {"hold0": PMOS, "hold1": NMOS}      # cut -> model of its output-gated device
+LOSES = {"hold0": "null", "hold1": "data"}      # the held state each cut's chain keeps
+STATE_NET = "zstate"                            # the bench's net on the state node
 
 
 class HoldError(RuntimeError):
-    """The netlist is not a cell these benches understand (no single state node or Y-gated hold device)."""
+    """The cell or netlist is not one these benches understand (no held state, no single state
+    node or output-gated hold device)."""
+
+
+# ---------------------------------------------------------------- the held states (zith.logic)
+
+def th_cells() -> list:
+    """The catalogue cells that hold state (a `statetable` in cell.json)."""
+    return [n for n in catalogue.names() if "statetable" in catalogue.cell(n)]
+
+
+def inactive_resets(cell: str) -> dict:
+    """{reset pin: its inactive level} from cell.json "reset" (absent, one entry or a list)."""
+    entries = catalogue.cell(cell).get("reset") or []
+    entries = entries if isinstance(entries, list) else [entries]
+    return {e["pin"]: 0 if e["active"] == "high" else 1 for e in entries}
+
+
+def held_states(cell: str, state: str) -> list:
+    """The reachable stable states that keep the output at `state`'s level while the same inputs
+    would also keep the other level, resets inactive; in zith.logic's breadth-first order."""
+    cl = logic.of(cell)
+    stable, level = set(cl.stable_states()), HELD_Y[state]
+    resets = inactive_resets(cell)
+    return [s for s in cl.reachable_states()
+            if s[1] == (level,) and (s[0], (1 - level,)) in stable
+            and all(cl.level(s, pin) == v for pin, v in resets.items())]
+
+
+def context(cell: str, state: str) -> dict:
+    """The bench's held `state`: {"inputs": {pin: level}, "walk": [pins toggled from all inputs 0],
+    "text": "A=1 B=0"}; the first of held_states (fewest steps, then pin order)."""
+    cl = logic.of(cell)
+    found = held_states(cell, state)
+    if not found:
+        raise HoldError(f"{cell}: no reachable held {state} with the resets inactive")
+    start, resets = cl.initial(), inactive_resets(cell)
+    if any(cl.level(start, pin) != v for pin, v in resets.items()):
+        raise HoldError(f"{cell}: all inputs 0 assert a reset {sorted(resets)}")
+    walk = cl.walk(start, [found[0]])
+    if set(walk) & set(resets):
+        raise HoldError(f"{cell}: the walk {walk} to held {state} toggles a reset")
+    return {"inputs": dict(zip(cl.inputs, found[0][0])), "walk": walk, "text": cl.describe(found[0])}
+
+
+def setup_edges(cell: str, state: str) -> list:
+    """[(pin, time, level after)] of the single-input steps that set up held `state`."""
+    levels = dict(zip(logic.of(cell).inputs, logic.of(cell).initial()[0]))
+    edges = []
+    for k, pin in enumerate(context(cell, state)["walk"]):
+        levels[pin] = 1 - levels[pin]
+        edges.append((pin, (k + 1) * SETUP_STEP, levels[pin]))
+    return edges
+
+
+def disturbance_start(cell: str, state: str) -> float:
+    """The held state is set by then (one set-up step after the last input step)."""
+    return (len(context(cell, state)["walk"]) + 1) * SETUP_STEP
 
 
 # ---------------------------------------------------------------- netlist surgery
@@ -71,19 +136,15 @@ def _is_mos(fields: list) -> bool:
     return len(fields) >= 6 and fields[0][0] in "MmXx" and fields[5].startswith("sg13_")
 
 
-def _output_net(text: str, cell: str) -> str:
-    """The first port of `cell` (outputs come first in the kit's pin order)."""
-    for group in _groups(text):
-        fields = _fields(group)
-        if len(fields) > 2 and fields[0].lower() == ".subckt" and fields[1] == cell:
-            return _net(fields[2])
-    raise HoldError(f"no subcircuit {cell}")
+def output_net(cell: str) -> str:
+    """The net of the TH cell's one output (cell.json), upper case."""
+    return catalogue.cell(cell)["outputs"][0].upper()
 
 
 def cut_hold(text: str, cell: str, cut: str) -> str:
-    """The CDL/SPICE text with the Y-gated device of hold chain `cut` removed: the one device of
-    the cut's model whose gate is on the output net. A comment line stands where it was."""
-    out_net = _output_net(text, cell)
+    """The CDL/SPICE text with the output-gated device of hold chain `cut` removed: the one device
+    of the cut's model whose gate is on the output net. A comment line stands where it was."""
+    out_net = output_net(cell)
     groups = _groups(text)
     feet = [k for k, g in enumerate(groups) if _is_mos(_fields(g))
             and _fields(g)[5] == HOLD_CUTS[cut] and _net(_fields(g)[2]) == out_net]
@@ -95,15 +156,23 @@ def cut_hold(text: str, cell: str, cut: str) -> str:
     return "".join(line for g in groups for line in g)
 
 
+def cut_copy(netlist: Path, cell: str, cut: str, folder: Path) -> Path:
+    """folder/<cell>.<cut>_cut<the netlist's suffixes>: cut_hold of the netlist, written."""
+    path = Path(folder) / f"{cell}.{cut}_cut{''.join(Path(netlist).suffixes)}"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(cut_hold(Path(netlist).read_text(), cell, cut))
+    return path
+
+
 def state_node(spice: str, cell: str) -> str:
-    """The node at the gate of the output stage's NMOS (the device between the output and VSS that
-    the output does not gate): the node a disturbance acts on."""
-    out_net = _net(ng.subckt_ports(spice, cell)[0])
+    """The node at the gate of the output stage's nMOS (between the output and VSS, gated by
+    neither the output nor an input pin): the node a disturbance acts on."""
+    out_net = output_net(cell)
+    pins = {p.upper() for p in catalogue.cell(cell)["inputs"]} | {out_net}
     gates = [g for _, (d, g, s, _), model in pex.devices(pex.subckt_body(spice, cell))
-             if model == "sg13_lv_nmos" and {_net(d), _net(s)} == {out_net, "VSS"}
-             and _net(g) != out_net]
+             if model == NMOS and {_net(d), _net(s)} == {out_net, "VSS"} and _net(g) not in pins]
     if len(gates) != 1:
-        raise HoldError(f"{cell}: expected one output-stage NMOS, found {len(gates)}")
+        raise HoldError(f"{cell}: expected one output-stage nMOS, found {len(gates)}")
     return gates[0]
 
 
@@ -118,64 +187,78 @@ def probe_subckt(spice: str, cell: str) -> tuple:
 
 # ---------------------------------------------------------------- benches
 
-def _pwl(edges: list, pin: str, vdd: float) -> str:
-    points, level = ["0 0"], 0
-    for p, t, to in edges:
-        if p != pin:
-            continue
-        points += [f"{t:g} {level * vdd:g}", f"{t + EDGE:g} {to * vdd:g}"]
-        level = to
-    return " ".join(points)
-
-
-def _levels(edges: list) -> dict:
-    level = {"A": 0, "B": 0}
-    for pin, _, to in edges:
-        level[pin] = to
-    return level
-
-
-BENCH_NETS = ["y", "a", "b", "vdd", "0", "zn"]   # Y A B VDD VSS and the state node
+def bench_nets(cell: str) -> dict:
+    """Port (upper case) -> bench net: each pin its own name in lower case, VSS ground."""
+    data = catalogue.cell(cell)
+    nets = {p.upper(): p.lower() for p in data["outputs"] + data["inputs"]}
+    nets.update(VDD="vdd", VSS="0")
+    return nets
 
 
 def _dut(spice: str, cell: str) -> str:
     """The probe copy of the cell and its instance on the bench nets."""
     probe, ports = probe_subckt(spice, cell)
-    if [p.upper() for p in ports[:5]] != ["Y", "A", "B", "VDD", "VSS"]:
-        raise HoldError(f"{cell}: ports {ports[:5]} are not Y A B VDD VSS")
-    return probe + ng.instance_line("cell", f"{cell}_probe", probe, dict(zip(ports, BENCH_NETS)))
+    nets = bench_nets(cell)
+    if sorted(p.upper() for p in ports[:-1]) != sorted(nets):
+        raise HoldError(f"{cell}: netlist ports {ports[:-1]} are not cell.json's pins and VDD VSS")
+    wiring = {p: nets[p.upper()] for p in ports[:-1]}
+    wiring[ports[-1]] = STATE_NET
+    return probe + ng.instance_line("cell", f"{cell}_probe", probe, wiring)
 
 
-def _bench(spice: str, cell: str, corner: dict, state: str, source: str) -> str:
-    edges, vdd = STATES[state][0], corner["voltage"]
-    return (ng.header(f"hold {state} of {cell}", corner) + _dut(spice, cell) +
-            f"VDD vdd 0 {vdd}\n"
-            f"VA a 0 PWL({_pwl(edges, 'A', vdd)})\n"
-            f"VB b 0 PWL({_pwl(edges, 'B', vdd)})\n"
-            f"Idist {source}\n")
+def _pwl(edges: list, pin: str, start: int, vdd: float) -> str:
+    points, level = [f"0 {start * vdd:g}"], start
+    for p, t, to in edges:
+        if p == pin:
+            points += [f"{t:g} {level * vdd:g}", f"{t + EDGE:g} {to * vdd:g}"]
+            level = to
+    return " ".join(points)
+
+
+def _inputs_stepped(cell: str, state: str, vdd: float) -> str:
+    """A source on every input: all at their start level, stepped one at a time to the held state
+    (a pin that never steps, a reset among them, is a DC source)."""
+    cl, edges = logic.of(cell), setup_edges(cell, state)
+    stepped = {pin for pin, _, _ in edges}
+    return "".join(f"V{pin} {pin.lower()} 0 PWL({_pwl(edges, pin, level, vdd)})\n" if pin in stepped
+                   else f"V{pin} {pin.lower()} 0 {level * vdd:g}\n"
+                   for pin, level in zip(cl.inputs, cl.initial()[0]))
+
+
+def _inputs_held(cell: str, state: str, vdd: float) -> str:
+    """A DC source on every input at its level in the held state."""
+    return "".join(f"V{pin} {pin.lower()} 0 {level * vdd:g}\n"
+                   for pin, level in context(cell, state)["inputs"].items())
 
 
 def _current_source(state: str, amps: str) -> str:
     """'<from> <to> <value>': SPICE pushes the current from the first node through the source to
-    the second, so 'zn 0' draws it out of the state node and '0 zn' pushes it in."""
-    sign = STATES[state][2]
-    return f"0 zn {amps}" if sign > 0 else f"zn 0 {amps}"
+    the second, so 'zstate 0' draws it out of the state node (against held NULL) and '0 zstate'
+    pushes it in (against held DATA)."""
+    return f"0 {STATE_NET} {amps}" if HELD_Y[state] else f"{STATE_NET} 0 {amps}"
 
 
-def hold_deck(spice: str, cell: str, corner: dict, state: str, current: float,
-              interval: float, lost_time: bool = False) -> str:
-    vdd = corner["voltage"]
-    ramp = f"PWL(0 0 {SETTLE:g} 0 {SETTLE + EDGE:g} {current:g})"
-    end = SETTLE + interval
-    deck = _bench(spice, cell, corner, state, _current_source(state, ramp))
-    deck += f".tran {interval / TRAN_POINTS:g} {end:g}\n"
-    deck += (f".meas tran zm_ymin min v(y) from={SETTLE:g} to={end:g}\n"
-             f".meas tran zm_ymax max v(y) from={SETTLE:g} to={end:g}\n"
-             f".meas tran zm_zstart find v(zn) at={SETTLE:g}\n"
-             f".meas tran zm_zend find v(zn) at={end:g}\n")
-    if lost_time:
-        deck += f".meas tran zm_tlost when v(y)={vdd / 2:g} cross=1 td={SETTLE:g}\n"
-    return deck
+def _output(cell: str) -> str:
+    return bench_nets(cell)[output_net(cell)]
+
+
+def hold_deck(spice: str, cell: str, corner: dict, state: str, current: float, interval: float) -> str:
+    vdd, y = corner["voltage"], _output(cell)
+    start = disturbance_start(cell, state)
+    end = start + interval
+    ramp = f"PWL(0 0 {start:g} 0 {start + EDGE:g} {current:g})"
+    step = interval / TRAN_POINTS
+    # the run goes one step past the interval: ngspice may find a measurement AT its last time
+    # point out of interval
+    return (ng.header(f"hold {state} of {cell}", corner) + _dut(spice, cell) +
+            f"VDD vdd 0 {vdd}\n" + _inputs_stepped(cell, state, vdd) +
+            f"Idist {_current_source(state, ramp)}\n"
+            f".tran {step:g} {end + step:g}\n"
+            f".meas tran zm_ymin min v({y}) from={start:g} to={end:g}\n"
+            f".meas tran zm_ymax max v({y}) from={start:g} to={end:g}\n"
+            f".meas tran zm_zstart find v({STATE_NET}) at={start:g}\n"
+            f".meas tran zm_zend find v({STATE_NET}) at={end:g}\n"
+            f".meas tran zm_tlost when v({y})={vdd / 2:g} cross=1 td={start:g} to={end:g}\n")
 
 
 def hold_run(netlist: Path, cell: str, process: str, temperature: float, state: str,
@@ -183,18 +266,21 @@ def hold_run(netlist: Path, cell: str, process: str, temperature: float, state: 
     """Hold `state` at the corner for `interval` with `current` against it. Returns
     {lost, t_lost (s after the disturbance starts, None if kept), y_min, y_max, z_drift (V)}."""
     corner = sweep_corner(process, temperature)
-    spice = ng.cdl_to_spice(netlist)
-    values = ng.run(hold_deck(spice, cell, corner, state, current, interval), folder, name=state)
-    held_y = STATES[state][1] * corner["voltage"]
-    worst = values["zm_ymin"] if held_y else values["zm_ymax"]
-    lost = abs(worst - held_y) > corner["voltage"] / 2
-    result = {"lost": lost, "t_lost": None, "y_min": values["zm_ymin"], "y_max": values["zm_ymax"],
-              "z_drift": values["zm_zend"] - values["zm_zstart"]}
-    if lost:
-        timed = ng.run(hold_deck(spice, cell, corner, state, current, interval, lost_time=True),
-                       folder, name=f"{state}_lost", expect=["zm_tlost"])
-        result["t_lost"] = timed["zm_tlost"] - SETTLE
-    return result
+    deck = hold_deck(ng.cdl_to_spice(netlist), cell, corner, state, current, interval)
+    # lenient: zm_tlost fails when the state is kept; the other measurements must be there
+    values = ng.run(deck, folder, name=state, lenient=True)
+    missing = [k for k in ("zm_ymin", "zm_ymax", "zm_zstart", "zm_zend") if k not in values]
+    if missing:
+        raise HoldError(f"{cell}: hold run in {folder} gave no {missing}")
+    vdd = corner["voltage"]
+    worst = values["zm_ymin"] if HELD_Y[state] else values["zm_ymax"]
+    lost = abs(worst - HELD_Y[state] * vdd) > vdd / 2
+    if lost != ("zm_tlost" in values):
+        raise HoldError(f"{cell}: hold run in {folder}: output extreme {worst} V and crossing "
+                        f"{values.get('zm_tlost')} disagree")
+    return {"lost": lost, "t_lost": values["zm_tlost"] - disturbance_start(cell, state) if lost else None,
+            "y_min": values["zm_ymin"], "y_max": values["zm_ymax"],
+            "z_drift": values["zm_zend"] - values["zm_zstart"]}
 
 
 def sweep_corner(process: str, temperature: float) -> dict:
@@ -204,16 +290,14 @@ def sweep_corner(process: str, temperature: float) -> dict:
 
 def max_disturbance_deck(spice: str, cell: str, corner: dict, state: str) -> str:
     """Inputs at the held state's levels, the held state set by .nodeset, the current swept up."""
-    edges, held, _ = STATES[state]
-    vdd = corner["voltage"]
-    level = _levels(edges)
-    held_y = held * vdd
+    vdd, y = corner["voltage"], _output(cell)
+    held_y = HELD_Y[state] * vdd
     return (ng.header(f"largest disturbance of held {state} of {cell}", corner) + _dut(spice, cell) +
-            f"VDD vdd 0 {vdd}\nVA a 0 {level['A'] * vdd}\nVB b 0 {level['B'] * vdd}\n"
+            f"VDD vdd 0 {vdd}\n" + _inputs_held(cell, state, vdd) +
             f"Idist {_current_source(state, 'DC 0')}\n"
-            f".nodeset v(y)={held_y:g} v(zn)={vdd - held_y:g}\n"
+            f".nodeset v({y})={held_y:g} v({STATE_NET})={vdd - held_y:g}\n"
             f".dc Idist 0 {DC_LIMIT:g} {DC_STEP:g}\n"
-            f".meas dc zm_iflip when v(y)={vdd / 2:g} cross=1\n")
+            f".meas dc zm_iflip when v({y})={vdd / 2:g} cross=1\n")
 
 
 def max_disturbance(netlist: Path, cell: str, process: str, temperature: float, state: str,
@@ -224,7 +308,7 @@ def max_disturbance(netlist: Path, cell: str, process: str, temperature: float, 
     return ng.run(deck, folder, name=f"imax_{state}", expect=["zm_iflip"])["zm_iflip"]
 
 
-# ---------------------------------------------------------------- figures for the datasheet
+# ---------------------------------------------------------------- matrices and figures
 
 def processes() -> list:
     return list(spec.load("corners")["sweep"]["processes"])
@@ -241,16 +325,40 @@ def _in_parallel(function, jobs: list, workers: int) -> list:
         return list(pool.map(lambda job: function(*job), jobs))
 
 
+def hold_matrices(netlists: dict, cell: str, run_dir: Path, temps: list, workers: int = 1) -> dict:
+    """{tag: {temperature: {process: {state: hold_run result}}}} of each netlist {tag: path} with
+    the stated disturbance, every run in one pool; run folders run_dir/<tag>/<process>_<T>C_<state>."""
+    keys = [(tag, t, p, s) for tag in netlists for t in temps for p in processes() for s in STATES]
+    jobs = [(netlists[tag], cell, p, t, s, Path(run_dir) / tag / f"{p}_{t:g}C_{s}")
+            for tag, t, p, s in keys]
+    out = {}
+    for (tag, t, p, s), r in zip(keys, _in_parallel(hold_run, jobs, workers)):
+        out.setdefault(tag, {}).setdefault(t, {}).setdefault(p, {})[s] = r
+    return out
+
+
 def hold_matrix(netlist: Path, cell: str, run_dir: Path, workers: int = 1,
                 temperature: float = HOLD_TEMPERATURE) -> dict:
-    """{process: {state: hold_run result}} at `temperature` with the stated disturbance."""
-    jobs = [(netlist, cell, p, temperature, s, Path(run_dir) / f"{p}_{temperature:g}C_{s}")
-            for p in processes() for s in STATES]
-    results = _in_parallel(hold_run, jobs, workers)
-    matrix = {}
-    for (_, _, p, _, s, _), r in zip(jobs, results):
-        matrix.setdefault(p, {})[s] = r
-    return matrix
+    """{process: {state: hold_run result}} of one netlist at `temperature`."""
+    return hold_matrices({"": netlist}, cell, run_dir, [temperature], workers)[""][temperature]
+
+
+def losses(matrix: dict) -> dict:
+    """{process: {"lost": [held states lost], "t_lost_s": {state: s after the disturbance starts}}}."""
+    return {p: {"lost": [s for s in STATES if r[s]["lost"]],
+                "t_lost_s": {s: r[s]["t_lost"] for s in STATES if r[s]["lost"]}}
+            for p, r in matrix.items()}
+
+
+def cut_summary(matrix: dict) -> dict:
+    """What a cut copy loses, measured: {"loses": the held state lost in the most processes (None
+    if none), "lost_after": {process: s until it was lost, None where kept}, "per_process": losses()}."""
+    per = losses(matrix)
+    counts = {s: sum(s in e["lost"] for e in per.values()) for s in STATES}
+    loses = max(STATES, key=lambda s: counts[s]) if any(counts.values()) else None
+    return {"loses": loses,
+            "lost_after": {p: e["t_lost_s"].get(loses) for p, e in per.items()},
+            "per_process": per}
 
 
 def max_disturbance_table(netlist: Path, cell: str, run_dir: Path, workers: int = 1) -> dict:
@@ -266,25 +374,37 @@ def max_disturbance_table(netlist: Path, cell: str, run_dir: Path, workers: int 
     return table
 
 
+def bench_statement(cell: str) -> dict:
+    """The stated bench: current, interval, temperature of the gates, and the held contexts
+    ("contexts": {state: "A=1 B=0"}; "setup": {state: context()} with the steps that reach it)."""
+    return {"disturbance_A": DISTURBANCE, "interval_s": HOLD_INTERVAL,
+            "temperature_C": HOLD_TEMPERATURE,
+            "contexts": {s: context(cell, s)["text"] for s in STATES},
+            "setup": {s: context(cell, s) for s in STATES}}
+
+
 _FIGURES = {}
 
 
 def hold_figures(netlist: Path, cell: str, run_dir: Path, workers: int = 1) -> dict:
     """The datasheet's hold figures of `netlist` (computed once per netlist text and process):
-    the stated bench, whether each process keeps each held state at each temperature, and the
-    largest disturbance per temperature. Also written to run_dir/hold_figures.json."""
+      - the stated bench (bench_statement's keys);
+      - "kept": {temperature: {process: {state: kept?}}} at every sweep temperature;
+      - "max_disturbance": max_disturbance_table;
+      - "cuts": {"hold0"|"hold1": cut_summary} of the netlist's cut copies at HOLD_TEMPERATURE.
+    Runs under run_dir (the cell's own); also written to run_dir/hold_figures.json."""
     key = (cell, Path(netlist).read_text())
     if key not in _FIGURES:
-        kept = {}
-        for t in temperatures():
-            matrix = hold_matrix(netlist, cell, Path(run_dir) / "hold", workers, temperature=t)
-            kept[t] = {p: {s: not r["lost"] for s, r in states.items()} for p, states in matrix.items()}
-        figures = {
-            "cell": cell, "disturbance_A": DISTURBANCE, "interval_s": HOLD_INTERVAL,
-            "kept": kept,
-            "max_disturbance": max_disturbance_table(netlist, cell, Path(run_dir) / "imax", workers),
-        }
-        Path(run_dir).mkdir(parents=True, exist_ok=True)
-        (Path(run_dir) / "hold_figures.json").write_text(json.dumps(figures, indent=1) + "\n")
+        here = Path(run_dir)
+        copies = {cut: cut_copy(netlist, cell, cut, here / "netlists") for cut in HOLD_CUTS}
+        kept = hold_matrices({"intact": netlist}, cell, here / "hold", temperatures(), workers)["intact"]
+        cut = hold_matrices(copies, cell, here / "hold", [HOLD_TEMPERATURE], workers)
+        figures = {"cell": cell, **bench_statement(cell),
+                   "kept": {t: {p: {s: not r["lost"] for s, r in states.items()}
+                                for p, states in matrix.items()} for t, matrix in kept.items()},
+                   "max_disturbance": max_disturbance_table(netlist, cell, here / "imax", workers),
+                   "cuts": {c: cut_summary(cut[c][HOLD_TEMPERATURE]) for c in HOLD_CUTS}}
+        here.mkdir(parents=True, exist_ok=True)
+        (here / "hold_figures.json").write_text(json.dumps(figures, indent=1) + "\n")
         _FIGURES[key] = figures
     return _FIGURES[key]
