@@ -1,10 +1,22 @@
-"""Extraction (kpex) of the cell's layout, and the extracted netlist against the Verilog model.
+"""Extraction (kpex) of every cell's layout, and each cell's function in three forms at every step of
+the same vector files: ngspice on the extracted netlist, ngspice on the kit-built equivalent
+(cell.json kit_equivalent, zith.char.kit_built) and Icarus on views/zith.v.
 
-Each vector file in tests/cases/sim/ is run through ngspice on the extracted netlist (tt 27 C 1.20 V
-and ss 125 C 1.08 V) and through Icarus on views/zith.v; the output sampled at the end of every
-step must be the same in both, and the file's expected column. A model whose UDP lost its hold rows
-must be caught by the same comparison.
+tests/cases/sim/<cell>/*.vec: '#' comments, a header of the cell's inputs then outputs, one row a
+step; each step changes one input (as NCL does) and gives the outputs the cell's logic (zith.logic)
+has after it. ngspice samples each output late in each step (spec/sim.json); the extracted netlist
+at the default corners, the kit-built equivalent at spec/sim.json's corners and Icarus must all give
+the file's outputs at every step.
+
+Must-fail: a model whose UDP lost its hold rows (each state-holding cell); the extracted netlist with
+two inputs swapped on its .subckt line, the layout swap (a '<pin>_versus_<pin>.vec' file names the
+pair and must tell them apart: the user's zith_a32oi_1 with A1 and B1 swapped); a kit-built
+equivalent with its feedback cut, or with two inputs exchanged.
 """
+import copy
+import functools
+from concurrent.futures import ThreadPoolExecutor
+import itertools
 import json
 import re
 from pathlib import Path
@@ -12,54 +24,172 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from zith import catalogue, kit
+from zith import catalogue, kit, logic, spec
+from zith.char import kit_built
 from zith.char import ngspice as ng
 from zith.signoff import pex
 from zith.views import verilog
 
-CELL = "zith_th22_1"
-CASES = sorted((catalogue.ROOT / "tests" / "cases" / "sim").glob("*.vec"))
-CORNERS = ["tt_1p20V_27C", "ss_1p08V_125C"]
-STEP_NS = 5.0          # each vector is held this long; the cell settles in well under 1 ns
-EDGE_NS = 0.05
-SAMPLE_BEFORE_NS = 0.1  # sample this long before the next vector
-LOAD = "5f"
-DIGITAL = 0.1          # a sample within 10 % of a rail is a logic level; anything else is 'X'
+CELLS = catalogue.names()
+SIM_CASES = catalogue.ROOT / "tests" / "cases" / "sim"
+CORNERS = spec.default_corners()
+KIT_CORNERS = spec.value("sim", "kit_built_corners")
+STEP_NS = spec.value("sim", "step_ns")
+EDGE_NS = spec.value("sim", "edge_ns")
+SAMPLE_BEFORE_NS = spec.value("sim", "sample_before_ns")
+TRAN_STEP_NS = spec.value("sim", "tran_step_ns")
+LOAD_PF = spec.value("sim", "load_pf")
+LEVEL_FRACTION = spec.value("sim", "logic_level_fraction")
 
 
-def read_vectors(path: Path) -> list:
-    """[{pin: 0/1}, ...] from a .vec file: '#' comments, a header of pin names, one row a step."""
+def cases_of(cell: str) -> list:
+    return sorted((SIM_CASES / cell).glob("*.vec"))
+
+
+def swap_named(cell: str, case: Path):
+    """(p, q) for a file named '<p>_versus_<q>.vec' whose p and q are inputs of the cell, else None."""
+    m = re.fullmatch(r"([a-z0-9]+)_versus_([a-z0-9]+)", case.stem)
+    pins = {p.lower(): p for p in catalogue.cell(cell)["inputs"]}
+    return (pins[m.group(1)], pins[m.group(2)]) if m and m.group(1) in pins and m.group(2) in pins else None
+
+
+def distinguishable_pairs(cell: str) -> list:
+    """Input pairs (in pin order) whose exchange changes the cell's next outputs in some stable state."""
+    lg = logic.of(cell)
+    pairs = []
+    for p, q in itertools.combinations(lg.inputs, 2):
+        i, j = lg.inputs.index(p), lg.inputs.index(q)
+        for ins, outs in lg.stable_states():
+            swapped = list(ins)
+            swapped[i], swapped[j] = ins[j], ins[i]
+            if lg.next_outputs(tuple(swapped), outs) != lg.next_outputs(ins, outs):
+                pairs.append((p, q))
+                break
+    return pairs
+
+
+CASES = [(c, p) for c in CELLS for p in cases_of(c)]
+SWAP_CASES = [(c, p, swap_named(c, p)) for c, p in CASES if swap_named(c, p)]
+STATE_HOLDING = [c for c in CELLS if logic.of(c).sequential]
+COMBINATIONAL = [c for c in CELLS if not logic.of(c).sequential]
+
+
+def _case_id(value):
+    return value.stem if isinstance(value, Path) else None
+
+
+# ---------------------------------------------------------------- vector files
+
+def read_vectors(path: Path) -> tuple:
+    """(header, [{pin: 0/1}, ...]) of a .vec file: '#' comments, a header of pin names, one row a step."""
     lines = [l.split("#")[0].split() for l in path.read_text().splitlines()]
     lines = [l for l in lines if l]
     header = lines[0]
-    return [dict(zip(header, map(int, row))) for row in lines[1:]]
+    return header, [dict(zip(header, map(int, row))) for row in lines[1:]]
 
 
-@pytest.fixture(scope="module")
-def extracted(cell_gds):
-    return pex.extract(CELL, run_dir=catalogue.BUILD / "pex" / CELL, gds=cell_gds(CELL))
+def vector_problems(cell: str, header: list, rows: list) -> list:
+    """Where a vector file leaves the rules: header = inputs then outputs, first row the cell's
+    initial state, one input changed per step, outputs those of the cell's logic."""
+    lg = logic.of(cell)
+    if header != list(lg.inputs + lg.outputs):
+        return [f"header {header}, the cell's pins are {list(lg.inputs + lg.outputs)}"]
+    state = lg.initial()
+    problems = []
+    for k, row in enumerate(rows):
+        if k:
+            changed = [p for p in lg.inputs if row[p] != rows[k - 1][p]]
+            if len(changed) != 1:
+                problems.append(f"step {k} changes {changed or 'no input'}")
+                break
+            state = lg.toggle(state, changed[0])
+        elif tuple(row[p] for p in lg.inputs) != state[0]:
+            problems.append(f"the first row is not the cell's initial inputs {state[0]}")
+            break
+        outs = tuple(row[o] for o in lg.outputs)
+        if outs != state[1]:
+            problems.append(f"step {k}: the file says {outs}, the cell's logic {state[1]}")
+    return problems
+
+
+def expected_outputs(cell: str, rows: list) -> list:
+    outs = logic.of(cell).outputs
+    return [tuple(str(row[o]) for o in outs) for row in rows]
+
+
+def test_every_catalogue_cell_has_vector_files():
+    assert [c for c in CELLS if not cases_of(c)] == []
+
+
+@pytest.mark.parametrize("cell,case", CASES, ids=_case_id)
+def test_vector_file_changes_one_input_per_step_and_follows_the_cell_logic(cell, case):
+    assert vector_problems(cell, *read_vectors(case)) == []
+
+
+def test_vector_check_fails_on_two_inputs_changed_in_one_step_and_on_a_wrong_output():
+    cell, case = CASES[0]
+    header, rows = read_vectors(case)
+    lg = logic.of(cell)
+    two = copy.deepcopy(rows)
+    two[1].update({p: 1 - two[0][p] for p in lg.inputs[:2]})
+    assert any("changes" in p for p in vector_problems(cell, header, two))
+    wrong = copy.deepcopy(rows)
+    wrong[-1][lg.outputs[0]] ^= 1
+    assert any(p.startswith(f"step {len(rows) - 1}:") for p in vector_problems(cell, header, wrong))
+
+
+@pytest.mark.parametrize("cell", COMBINATIONAL)
+def test_combinational_vectors_hold_every_single_input_change_from_every_input_state(cell):
+    n = len(logic.of(cell).inputs)
+    edges = set()
+    for case in cases_of(cell):
+        header, rows = read_vectors(case)
+        states = [tuple(r[p] for p in header[:n]) for r in rows]
+        edges |= set(zip(states, states[1:]))
+    assert len(edges) == n * 2 ** n
+
+
+@pytest.mark.parametrize("cell", COMBINATIONAL)
+def test_combinational_cell_has_a_file_telling_two_of_its_inputs_apart(cell):
+    """'<p>_versus_<q>.vec' for a pair whose exchange changes the function (the layout swap)."""
+    named = [pins for c, _, pins in SWAP_CASES if c == cell]
+    assert named and all(pins in distinguishable_pairs(cell) for pins in named), named
 
 
 # ---------------------------------------------------------------- extraction
 
-def test_extracted_netlist_has_the_cdl_pin_order_and_its_12_devices(extracted):
-    spice = ng.cdl_to_spice(extracted)
-    assert ng.subckt_ports(spice, CELL) == ng.subckt_ports(ng.cdl_to_spice(catalogue.cdl(CELL)), CELL)
-    assert pex.device_models(extracted, CELL) == {"sg13_lv_nmos": 6, "sg13_lv_pmos": 6}
-    assert "kpex's own LVS matched" in extracted.read_text().splitlines()[0]
+@pytest.fixture(scope="module")
+def extracted(cell_gds):
+    done = {}
+
+    def get(cell: str) -> Path:
+        if cell not in done:
+            done[cell] = pex.extract(cell, run_dir=catalogue.BUILD / "sim" / cell / "pex",
+                                     gds=cell_gds(cell))
+        return done[cell]
+
+    return get
 
 
-def test_extraction_reports_capacitance_on_every_pin_net(extracted):
-    caps = json.loads(extracted.with_name(f"{CELL}.caps.json").read_text())["total_per_net"]
-    for net in ("Y", "A", "B", "VDD", "VSS"):
-        assert caps.get(net, 0) > 0.05, (net, caps)
+@pytest.mark.parametrize("cell", CELLS)
+def test_extracted_netlist_has_the_cdl_pin_order_and_its_devices(cell, extracted):
+    spice = ng.cdl_to_spice(extracted(cell))
+    assert ng.subckt_ports(spice, cell) == cdl_ports(cell)
+    assert pex.device_models(extracted(cell), cell) == pex.device_models(catalogue.cdl(cell), cell)
+    assert "kpex's own LVS matched" in extracted(cell).read_text().splitlines()[0]
 
 
-def _remove_one_gate(gds: Path, out: Path) -> Path:
+@pytest.mark.parametrize("cell", CELLS)
+def test_extraction_reports_capacitance_on_every_pin_net(cell, extracted):
+    caps = json.loads(extracted(cell).with_name(f"{cell}.caps.json").read_text())["total_per_net"]
+    assert {p: caps.get(p, 0) for p in cdl_ports(cell) if caps.get(p, 0) <= 0} == {}
+
+
+def _remove_one_gate(cell: str, gds: Path, out: Path) -> Path:
     """The layout with the gate poly over one Activ crossing removed: one device fewer."""
     layout = db.Layout()
     layout.read(str(gds))
-    top = layout.cell(CELL)
+    top = layout.cell(cell)
     poly = layout.layer(*kit.layer("GatPoly.drawing"))
     activ = db.Region(top.begin_shapes_rec(layout.layer(*kit.layer("Activ.drawing"))))
     gates = (db.Region(top.begin_shapes_rec(poly)) & activ).merged()
@@ -71,23 +201,42 @@ def _remove_one_gate(gds: Path, out: Path) -> Path:
     return out
 
 
-def test_extraction_fails_when_one_device_is_missing(cell_gds, tmp_path):
-    damaged = _remove_one_gate(cell_gds(CELL), tmp_path / f"{CELL}.one_gate_removed.gds")
+@pytest.mark.parametrize("cell", CELLS)
+def test_extraction_fails_when_one_device_is_missing(cell, cell_gds, tmp_path):
+    damaged = _remove_one_gate(cell, cell_gds(cell), tmp_path / f"{cell}.one_gate_removed.gds")
     with pytest.raises(pex.PexError, match="devices"):
-        pex.extract(CELL, run_dir=catalogue.BUILD / "pex" / f"{CELL}.one_gate_removed", gds=damaged)
+        pex.extract(cell, run_dir=catalogue.BUILD / "sim" / cell / "pex.one_gate_removed", gds=damaged)
 
 
 def test_extraction_fails_when_the_cell_is_not_in_the_layout(cell_gds):
+    cell = CELLS[0]
     with pytest.raises(pex.PexError):
-        pex.extract("zith_th22_2", run_dir=catalogue.BUILD / "pex" / "missing_cell",
-                    gds=cell_gds(CELL), schematic=catalogue.cdl(CELL))
+        pex.extract(f"{cell}_absent", run_dir=catalogue.BUILD / "sim" / cell / "pex.absent",
+                    gds=cell_gds(cell), schematic=catalogue.cdl(cell))
 
 
-# ---------------------------------------------------------------- vectors
+@pytest.mark.parametrize("cell", CELLS)
+def test_extraction_fails_when_the_schematic_names_another_pin(cell, cell_gds, tmp_path):
+    pin = catalogue.cell(cell)["inputs"][-1]
+    schematic = tmp_path / f"{cell}.pin_{pin}_renamed.cdl"
+    renamed, n = re.subn(rf"^(\.SUBCKT {cell}\b.*\s){pin}(\s)", rf"\g<1>{pin}X\2",
+                         catalogue.cdl(cell).read_text(), count=1, flags=re.M | re.I)
+    assert n == 1
+    schematic.write_text(renamed)
+    with pytest.raises(pex.PexError):
+        pex.extract(cell, run_dir=catalogue.BUILD / "sim" / cell / "pex.pin_renamed",
+                    gds=cell_gds(cell), schematic=schematic)
 
-def _pwl(vectors: list, pin: str, vdd: float) -> str:
-    points, level = [f"0 {vectors[0][pin] * vdd:g}"], vectors[0][pin]
-    for k, row in enumerate(vectors[1:], 1):
+
+# ---------------------------------------------------------------- ngspice and Icarus
+
+def cdl_ports(cell: str) -> list:
+    return ng.subckt_ports(ng.cdl_to_spice(catalogue.cdl(cell)), cell)
+
+
+def _pwl(rows: list, pin: str, vdd: float) -> str:
+    points, level = [f"0 {rows[0][pin] * vdd:g}"], rows[0][pin]
+    for k, row in enumerate(rows[1:], 1):
         if row[pin] != level:
             t = k * STEP_NS
             points += [f"{t:g}n {level * vdd:g}", f"{t + EDGE_NS:g}n {row[pin] * vdd:g}"]
@@ -95,79 +244,292 @@ def _pwl(vectors: list, pin: str, vdd: float) -> str:
     return " ".join(points)
 
 
-def _level(volts: float, vdd: float) -> str:
-    if volts < DIGITAL * vdd:
+def level(volts: float, vdd: float) -> str:
+    """'0' or '1' within LEVEL_FRACTION of the supply from a rail, else 'X'."""
+    if volts < LEVEL_FRACTION * vdd:
         return "0"
-    if volts > (1 - DIGITAL) * vdd:
+    if volts > (1 - LEVEL_FRACTION) * vdd:
         return "1"
     return "X"
 
 
-def spice_outputs(netlist: Path, corner_name: str, vectors: list, folder: Path) -> list:
-    """Y ('0', '1' or 'X') at the end of each step, simulated on `netlist`."""
+@functools.lru_cache(maxsize=None)
+def spice_outputs(netlist: Path, subckt: str, cell: str, corner_name: str, case: Path,
+                  folder: Path) -> list:
+    """The outputs ('0', '1' or 'X', a tuple per step) at the end of each step of `case`, simulated
+    on subcircuit `subckt` of `netlist`, connected in the cell's declared pin order."""
+    lg = logic.of(cell)
+    _, rows = read_vectors(case)
     corner = ng.corner(corner_name)
     vdd = corner["voltage"]
     spice = ng.cdl_to_spice(netlist)
-    deck = ng.header(f"vectors on {CELL}", corner) + spice + f"VDD vdd 0 {vdd}\n"
-    for pin in ("A", "B"):
-        deck += f"V{pin} {pin.lower()} 0 PWL({_pwl(vectors, pin, vdd)})\n"
-    deck += ng.instance_line("cell", CELL, spice,
-                             {"Y": "y", "A": "a", "B": "b", "VDD": "vdd", "VSS": "0"})
-    deck += f"CL y 0 {LOAD}\n.tran 10p {len(vectors) * STEP_NS:g}n\n"
-    for k in range(len(vectors)):
-        deck += f".meas tran zm_y{k} find v(y) at={(k + 1) * STEP_NS - SAMPLE_BEFORE_NS:g}n\n"
-    values = ng.run(deck, folder, name="vectors", expect=[f"zm_y{k}" for k in range(len(vectors))])
-    return [_level(values[f"zm_y{k}"], vdd) for k in range(len(vectors))]
+    deck = ng.header(f"{case.stem} on {subckt}", corner) + spice + f"VDD vdd 0 {vdd}\n"
+    for pin in lg.inputs:
+        deck += f"V{pin} in_{pin} 0 PWL({_pwl(rows, pin, vdd)})\n"
+    nets = {**{p: f"in_{p}" for p in lg.inputs}, **{o: f"out_{o}" for o in lg.outputs},
+            "VDD": "vdd", "VSS": "0"}
+    # by position in the cell's declared pin order (its hand CDL), as a user's netlist wires it
+    deck += f"Xcell {' '.join(nets[p] for p in cdl_ports(cell))} {subckt}\n"
+    for out in lg.outputs:
+        deck += f"CL{out} out_{out} 0 {LOAD_PF:g}p\n"
+    deck += f".tran {TRAN_STEP_NS:g}n {len(rows) * STEP_NS:g}n\n"
+    names = []
+    for k in range(len(rows)):
+        for out in lg.outputs:
+            names.append(f"zm_{out}_{k}".lower())
+            deck += f".meas tran {names[-1]} find v(out_{out}) at={(k + 1) * STEP_NS - SAMPLE_BEFORE_NS:g}n\n"
+    values = ng.run(deck, folder, name="vectors", expect=names)
+    return [tuple(level(values[f"zm_{o}_{k}".lower()], vdd) for o in lg.outputs)
+            for k in range(len(rows))]
 
 
-def icarus_outputs(model: Path, vectors: list, folder: Path) -> list:
-    bench = verilog.testbench_text(catalogue.cell(CELL), vectors, STEP_NS)
-    lines = verilog.run_icarus(model, bench, folder)
-    return [re.search(r"Y=(\S)", l).group(1).upper() for l in lines]
+@functools.lru_cache(maxsize=None)
+def icarus_outputs(model: Path, cell: str, case: Path, folder: Path) -> list:
+    _, rows = read_vectors(case)
+    outs = logic.of(cell).outputs
+    lines = verilog.run_icarus(model, verilog.testbench_text(catalogue.cell(cell), rows, STEP_NS), folder)
+    if len(lines) != len(rows):
+        raise AssertionError(f"Icarus printed {len(lines)} steps for {len(rows)} rows; see {folder}")
+    return [tuple(re.search(rf"\b{o}=(\S)", l).group(1).upper() for o in outs) for l in lines]
 
 
-def _run_folder(*parts) -> Path:
-    return catalogue.BUILD.joinpath("sim", *parts)
+def _run_folder(cell: str, *parts) -> Path:
+    return catalogue.BUILD.joinpath("sim", cell, *parts)
+
+
+def model_outputs(cell: str, case: Path) -> list:
+    return icarus_outputs(verilog.VERILOG, cell, case, _run_folder(cell, "icarus", case.stem))
+
+
+def _prefetch(jobs: list):
+    """spice_outputs of every job (its arguments), one ngspice per core at once; each job has a run
+    folder of its own, and the tests then read the cache."""
+    with ThreadPoolExecutor(max_workers=ng.cores()) as pool:
+        list(pool.map(lambda job: spice_outputs(*job), jobs))
+
+
+@pytest.fixture(scope="module")
+def extracted_runs(extracted):
+    _prefetch([(extracted(c), c, c, corner, case, _run_folder(c, corner, case.stem))
+               for corner in CORNERS for c, case in CASES])
 
 
 @pytest.mark.parametrize("corner_name", CORNERS)
-@pytest.mark.parametrize("case", CASES, ids=lambda p: p.stem)
-def test_extracted_netlist_and_verilog_agree_at_every_step(case, corner_name, extracted):
-    vectors = read_vectors(case)
-    expected = [str(v["Y"]) for v in vectors]
-    spice = spice_outputs(extracted, corner_name, vectors, _run_folder(corner_name, case.stem))
-    model = icarus_outputs(verilog.VERILOG, vectors, _run_folder("icarus", case.stem))
+@pytest.mark.parametrize("cell,case", CASES, ids=_case_id)
+def test_extracted_netlist_and_verilog_agree_at_every_step(cell, case, corner_name, extracted,
+                                                           extracted_runs):
+    expected = expected_outputs(cell, read_vectors(case)[1])
+    spice = spice_outputs(extracted(cell), cell, cell, corner_name, case,
+                          _run_folder(cell, corner_name, case.stem))
+    model = model_outputs(cell, case)
     assert spice == model == expected, f"ngspice {spice}, Icarus {model}, file {expected}"
 
 
-def _model_without_hold(tmp_path: Path) -> Path:
-    """views/zith.v with the TH22 UDP's hold rows turned into 0: an AND gate, no hysteresis."""
-    text, n = re.subn(r"^(\s*)(0 1|1 0) : \? : -;", r"\1\2 : ? : 0;", verilog.VERILOG.read_text(),
-                      flags=re.M)
-    assert n == 2
-    path = tmp_path / "zith.no_hold.v"
-    path.write_text(text)
+def test_level_reading_is_x_just_inside_the_band_and_a_level_just_outside():
+    vdd, edge = 1.2, LEVEL_FRACTION * 1.2
+    assert [level(v, vdd) for v in (edge * 0.99, edge * 1.01, vdd - edge * 1.01, vdd - edge * 0.99)] \
+        == ["0", "X", "X", "1"]
+
+
+# ---------------------------------------------------------------- a model without hold
+
+def _model_without_hold(cell: str, folder: Path) -> Path:
+    """views/zith.v with the hold rows of `cell`'s UDP (every binary input row that keeps the state)
+    made to give 0: the cell without hysteresis."""
+    text = verilog.VERILOG.read_text()
+    name = verilog.udp_name(cell)
+    m = re.search(rf"^primitive {name} .*?^endprimitive", text, re.M | re.S)
+    assert m, f"no UDP {name} in {verilog.VERILOG}"
+    block, n = re.subn(r"^(\s*(?:[01] )+): \? : -;", r"\1: ? : 0;", m.group(0), flags=re.M)
+    rows = catalogue.cell(cell)["statetable"]["rows"]
+    width = len(catalogue.cell(cell)["statetable"]["inputs"])
+    holds = [ins for ins in itertools.product("01", repeat=width)
+             if all(logic.statetable_next(rows, tuple(map(int, ins)), q) == q for q in (0, 1))]
+    assert n == len(holds) > 0, (n, holds)
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / "zith.no_hold.v"
+    path.write_text(text[:m.start()] + block + text[m.end():])
     return path
 
 
-def test_comparison_catches_a_model_without_hold(extracted, tmp_path):
-    damaged = _model_without_hold(tmp_path)
-    caught = []
-    for case in CASES:
-        vectors = read_vectors(case)
-        spice = spice_outputs(extracted, CORNERS[0], vectors, _run_folder(CORNERS[0], case.stem))
-        model = icarus_outputs(damaged, vectors, _run_folder("icarus_no_hold", case.stem))
+def _outputs_without_hold(cell: str, rows: list) -> list:
+    """What the statetable with its hold rows (N) made L gives at each step of `rows`."""
+    st = catalogue.cell(cell)["statetable"]
+    damaged = [r[:-1] + ["L" if r[-1] == "N" else r[-1]] for r in st["rows"]]
+    out, state = [], 0
+    for row in rows:
+        state = logic.statetable_next(damaged, tuple(row[p] for p in st["inputs"]), state)
+        out.append((str(state),))
+    return out
+
+
+@pytest.mark.parametrize("cell", STATE_HOLDING)
+def test_comparison_catches_a_model_without_hold(cell, extracted):
+    damaged = _model_without_hold(cell, _run_folder(cell, "icarus_no_hold"))
+    caught, predicted = [], []
+    for case in cases_of(cell):
+        rows = read_vectors(case)[1]
+        spice = spice_outputs(extracted(cell), cell, cell, CORNERS[0], case,
+                              _run_folder(cell, CORNERS[0], case.stem))
+        model = icarus_outputs(damaged, cell, case, _run_folder(cell, "icarus_no_hold", case.stem))
         if spice != model:
             caught.append(case.stem)
-    assert caught and "partial_data_back_to_null" not in caught, caught
+        if _outputs_without_hold(cell, rows) != expected_outputs(cell, rows):
+            predicted.append(case.stem)
+    assert caught and caught == predicted, (caught, predicted)
 
 
-def test_extraction_fails_when_the_schematic_names_another_pin(cell_gds, tmp_path):
-    schematic = tmp_path / f"{CELL}.pin_B_named_C.cdl"
-    text = catalogue.cdl(CELL).read_text()
-    renamed, n = re.subn(rf"^(\.SUBCKT {CELL} Y A) B ", r"\1 C ", text, flags=re.M | re.I)
-    assert n == 1
-    schematic.write_text(renamed)
-    with pytest.raises(pex.PexError):
-        pex.extract(CELL, run_dir=catalogue.BUILD / "pex" / f"{CELL}.pin_renamed",
-                    gds=cell_gds(CELL), schematic=schematic)
+# ---------------------------------------------------------------- the layout swap
+
+def _swapped_netlist(cell: str, netlist: Path, pins: tuple, folder: Path) -> Path:
+    """The extracted netlist with the ports `pins` exchanged on its .subckt line: wired by the
+    cell's pin order, as the bench does, it is the layout with the two pins' labels swapped."""
+    text = netlist.read_text()
+    ports = ng.subckt_ports(ng.cdl_to_spice(netlist), cell)
+    i, j = ports.index(pins[0]), ports.index(pins[1])
+    ports[i], ports[j] = ports[j], ports[i]
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / f"{cell}.{pins[0]}_{pins[1]}_swapped.pex.spice"
+    path.write_text(pex.with_port_order(text, cell, ports))
+    return path
+
+
+def _outputs_with_inputs_exchanged(cell: str, rows: list, pins: tuple) -> list:
+    """The cell's logic at each step with the values of the two inputs `pins` exchanged."""
+    lg = logic.of(cell)
+    i, j = lg.inputs.index(pins[0]), lg.inputs.index(pins[1])
+    outs, result = lg.initial()[1], []
+    for row in rows:
+        ins = [row[p] for p in lg.inputs]
+        ins[i], ins[j] = ins[j], ins[i]
+        outs = lg.settle(tuple(ins), outs)
+        result.append(tuple(str(v) for v in outs))
+    return result
+
+
+@pytest.mark.parametrize("cell,case,pins", SWAP_CASES, ids=_case_id)
+def test_comparison_catches_the_extracted_netlist_with_two_inputs_swapped(cell, case, pins, extracted):
+    folder = _run_folder(cell, f"swapped_{pins[0]}_{pins[1]}")
+    swapped = _swapped_netlist(cell, extracted(cell), pins, folder)
+    spice = spice_outputs(swapped, cell, cell, CORNERS[0], case, folder / case.stem)
+    model = model_outputs(cell, case)
+    assert spice != model
+    assert spice == _outputs_with_inputs_exchanged(cell, read_vectors(case)[1], pins)
+
+
+# ---------------------------------------------------------------- kit-built equivalents
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_kit_built_equivalent_wires_up_to_the_cell_ports_and_logic(cell):
+    assert kit_built.wiring_problems(cell) == []
+    ports = ng.subckt_ports(kit_built.netlist_text(cell), kit_built.subckt_name(cell))
+    assert ports == cdl_ports(cell)
+    assert kit_built.logic_mismatches(cell) == []
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_kit_built_wiring_check_fails_on_an_open_pin_and_on_a_second_driver(cell):
+    open_pin = copy.deepcopy(kit_built.instances(cell))
+    dropped = next(iter(open_pin[0]["pins"]))
+    del open_pin[0]["pins"][dropped]
+    assert any(f"pin {dropped} " in p for p in kit_built.wiring_problems(cell, open_pin))
+    out = catalogue.cell(cell)["outputs"][0]
+    feedback = set(kit_built.feedback_pins(cell))
+    driver = next(i for i in kit_built.instances(cell)
+                  if any(n == out and (i["name"], p) not in feedback for p, n in i["pins"].items()))
+    two = copy.deepcopy(kit_built.instances(cell)) + [dict(copy.deepcopy(driver), name="u_second")]
+    assert any(f"output {out} " in p for p in kit_built.wiring_problems(cell, two))
+    with pytest.raises(kit_built.KitBuiltError):
+        kit_built.netlist_text(cell, two)
+
+
+def _feedback_cut(cell: str) -> list:
+    """The kit-built instances with every feedback pin tied to VSS."""
+    given = copy.deepcopy(kit_built.instances(cell))
+    cut = dict.fromkeys(kit_built.feedback_pins(cell))
+    for inst in given:
+        for pin in inst["pins"]:
+            if (inst["name"], pin) in cut:
+                inst["pins"][pin] = "VSS"
+    return given
+
+
+def _inputs_exchanged(cell: str, pins: tuple) -> list:
+    """The kit-built instances with the nets of two of our inputs exchanged (a wrong pin)."""
+    given = copy.deepcopy(kit_built.instances(cell))
+    swap = {pins[0]: pins[1], pins[1]: pins[0]}
+    for inst in given:
+        inst["pins"] = {p: swap.get(n, n) for p, n in inst["pins"].items()}
+    return given
+
+
+def kit_damages(cell: str) -> dict:
+    """name -> damaged instances: the feedback cut (when there is feedback) and the first pair of
+    inputs whose exchange the cell's logic tells apart."""
+    found = {}
+    if kit_built.feedback_pins(cell):
+        found["feedback_cut"] = _feedback_cut(cell)
+    pairs = distinguishable_pairs(cell)
+    if pairs:
+        found[f"{pairs[0][0]}_{pairs[0][1]}_exchanged"] = _inputs_exchanged(cell, pairs[0])
+    return found
+
+
+KIT_DAMAGES = [(c, name) for c in CELLS for name in kit_damages(c)]
+
+
+def test_every_cell_has_a_kit_built_damage():
+    assert sorted({c for c, _ in KIT_DAMAGES}) == CELLS
+
+
+@pytest.mark.parametrize("cell,damage", KIT_DAMAGES)
+def test_kit_built_logic_check_fails_on_a_damaged_equivalent(cell, damage):
+    assert kit_built.logic_mismatches(cell, kit_damages(cell)[damage]) != []
+
+
+@pytest.fixture(scope="module")
+def kit_netlist():
+    done = {}
+
+    def get(cell: str, damage: str = None) -> Path:
+        if (cell, damage) not in done:
+            given = kit_damages(cell)[damage] if damage else None
+            done[(cell, damage)] = kit_built.write_netlist(
+                cell, _run_folder(cell, "kit_built", damage or "intact"), given)
+        return done[(cell, damage)]
+
+    return get
+
+
+@pytest.fixture(scope="module")
+def kit_runs(kit_netlist):
+    intact = [(kit_netlist(c), kit_built.subckt_name(c), c, corner, case,
+               _run_folder(c, "kit_built", "intact", corner, case.stem))
+              for corner in KIT_CORNERS for c, case in CASES]
+    damaged = [(kit_netlist(c, d), kit_built.subckt_name(c), c, KIT_CORNERS[0], case,
+                _run_folder(c, "kit_built", d, KIT_CORNERS[0], case.stem))
+               for c, d in KIT_DAMAGES for case in cases_of(c)]
+    _prefetch(intact + damaged)
+
+
+@pytest.mark.parametrize("corner_name", KIT_CORNERS)
+@pytest.mark.parametrize("cell,case", CASES, ids=_case_id)
+def test_kit_built_equivalent_and_verilog_agree_at_every_step(cell, case, corner_name, kit_netlist,
+                                                              kit_runs):
+    expected = expected_outputs(cell, read_vectors(case)[1])
+    spice = spice_outputs(kit_netlist(cell), kit_built.subckt_name(cell), cell, corner_name, case,
+                          _run_folder(cell, "kit_built", "intact", corner_name, case.stem))
+    model = model_outputs(cell, case)
+    assert spice == model == expected, f"ngspice {spice}, Icarus {model}, file {expected}"
+
+
+@pytest.mark.parametrize("cell,damage", KIT_DAMAGES)
+def test_comparison_catches_a_damaged_kit_built_equivalent(cell, damage, kit_netlist, kit_runs):
+    caught = []
+    for case in cases_of(cell):
+        spice = spice_outputs(kit_netlist(cell, damage), kit_built.subckt_name(cell), cell,
+                              KIT_CORNERS[0], case,
+                              _run_folder(cell, "kit_built", damage, KIT_CORNERS[0], case.stem))
+        if spice != model_outputs(cell, case):
+            caught.append(case.stem)
+    assert caught

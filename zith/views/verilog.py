@@ -1,11 +1,15 @@
 """Verilog simulation models of the catalogue cells: views/zith.v.
 
-Each cell is a sequential UDP made from the cell's statetable (cell.json) plus a module with the
-kit's conventions (sg13g2_stdcell.v): `timescale, `celldefine, ports outputs then inputs with no
-supply pins, an unnamed UDP instance driving the output through a buf, and a `specify` block.
+Each cell a Liberty holds gets a module with the kit's conventions (sg13g2_stdcell.v): `timescale,
+`celldefine, ports outputs then inputs with no supply pins, the function, and a `specify` block.
+The function comes from cell.json: a state-holding cell (`statetable`) is a sequential UDP with
+the statetable's rows (hysteresis and reset alike), instanced unnamed and driving the output
+through a buf, as the kit's latches are; a combinational cell (`function`) is one continuous
+assignment per output, the Liberty expression written with Verilog's operators.
 
 The kit's own models carry zero delays, so there is no kit index point to follow. Ours take each
-arc's delay from the tt Liberty at one stated table point, SPECIFY_POINT.
+arc's delay from the tt Liberty at one stated table point, SPECIFY_POINT, for every arc the Liberty
+holds, with the arc's timing_sense as the path's polarity (`+=>`, `-=>`).
 
     python -m zith.views.verilog            # writes views/zith.v from views/zith_tt_1p20V_27C.lib
 
@@ -17,7 +21,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from zith import catalogue
+from zith import catalogue, logic
 from zith.views.liberty import characterised, read_liberty
 
 VERILOG = catalogue.ROOT / "views" / "zith.v"
@@ -29,28 +33,16 @@ SPECIFY_POINT = (1, 1)
 TIMESCALE = "`timescale 1ns/1ps"
 DELAY_DIGITS = 3            # ns to 1 ps, the timescale's precision
 
-_LEVEL = {"L": "0", "H": "1"}
-
-
 def udp_name(cell: str) -> str:
     return f"{cell}_udp"
 
 
-def next_state(rows: list, inputs: tuple, state: str) -> str:
-    """Next state of binary inputs ('0'/'1') and state ('0'/'1') from statetable rows
-    [in..., state, next] with L/H/- entries and next L, H or N (no change)."""
-    for row in rows:
-        *ins, now, nxt = row
-        if all(r == "-" or _LEVEL[r] == v for r, v in zip((*ins, now), (*inputs, state))):
-            return state if nxt == "N" else _LEVEL[nxt]
-    raise ValueError(f"statetable has no row for inputs {inputs} in state {state}")
-
-
 def resolved(rows: list, inputs: tuple, state: str) -> str:
-    """Next state with x inputs or state: '0'/'1' when every 0/1 reading of the x's agrees, else 'x'."""
-    options = [("0", "1") if v == "x" else (v,) for v in (*inputs, state)]
-    results = {next_state(rows, tuple(c[:-1]), c[-1]) for c in itertools.product(*options)}
-    return results.pop() if len(results) == 1 else "x"
+    """Next state ('0', '1' or 'x') with 0/1/x inputs and state: '0'/'1' when every 0/1 reading of
+    the x's agrees (zith.logic.statetable_next), else 'x'."""
+    options = [(0, 1) if v == "x" else (int(v),) for v in (*inputs, state)]
+    results = {logic.statetable_next(rows, c[:-1], c[-1]) for c in itertools.product(*options)}
+    return str(results.pop()) if len(results) == 1 else "x"
 
 
 def udp_rows(rows: list, n_inputs: int) -> list:
@@ -82,26 +74,87 @@ def udp_text(cell: dict) -> str:
     return "\n".join(lines)
 
 
-def arc_delays(liberty: dict, cell: str, point: tuple = SPECIFY_POINT) -> dict:
-    """{(related_pin, output): (rise_ns, fall_ns)} at table point `point` of the cell's arcs."""
-    i, j = point
-    delays = {}
+_FUNCTION_TOKEN = re.compile(r"\s*(?:(?P<name>[A-Za-z_]\w*)|(?P<op>[!&|*+()^']))")
+_VERILOG_OP = {"!": "~", "&": "&", "*": "&", "|": "|", "+": "|", "^": "^", "(": "(", ")": ")"}
+
+
+def verilog_expression(function: str) -> str:
+    """A Liberty function ('!((A1&A2&A3)|(B1&B2))', also * + and juxtaposition for AND) as a
+    Verilog expression ('~((A1&A2&A3)|(B1&B2))'): the same operators with the same precedence
+    (unary not, and, xor, or), so the text maps token by token."""
+    out, pos, text = [], 0, function.strip()
+    while pos < len(text):
+        m = _FUNCTION_TOKEN.match(text, pos)
+        if not m or m.group("op") == "'":
+            raise ValueError(f"cannot write {text[pos:]!r} (column {pos + 1} of {function!r}) "
+                             "as Verilog: postfix ' is not supported, write !")
+        token = m.group("name") or _VERILOG_OP[m.group("op")]
+        operand_start = m.group("name") or token in ("(", "~")
+        if operand_start and out and (out[-1] == ")" or re.fullmatch(r"\w+", out[-1])):
+            out.append("&")  # Liberty's juxtaposition 'A B' is A and B
+        out.append(token)
+        pos = m.end()
+    return "".join(out)
+
+
+def function_lines(cell: dict) -> list:
+    """The model's function: a UDP instance driving the output through a buf (statetable), as the
+    kit's latches do, or one continuous assignment per output (function)."""
+    cell_logic = logic.CellLogic(cell)  # raises on what cell.json cannot say (a statetable of two outputs)
+    if cell_logic.sequential:
+        st = cell["statetable"]
+        wire = f"int_fwire_{st['state']}"
+        return [f"\twire {wire};", "",
+                f"\t{udp_name(cell['name'])} ({', '.join([wire] + st['inputs'])});",
+                f"\tbuf ({cell['outputs'][0]}, {wire});"]
+    return [f"\tassign {out} = {verilog_expression(text)};  // {text}"
+            for out, text in cell_logic.function_text.items()]
+
+
+def _arcs(liberty: dict, cell: str):
+    """(related_pin, output, timing group) of every timing group of the cell's outputs; a
+    related_pin naming several pins ("A B") gives one per pin."""
     for out, pin in liberty["cells"][cell]["pins"].items():
         if pin.get("direction") != "output":
             continue
         for arc in pin["timing"]:
-            tables = arc["tables"]
-            delays[(arc["related_pin"], out)] = (tables["cell_rise"]["values"][i][j],
-                                                 tables["cell_fall"]["values"][i][j])
+            for related in arc["related_pin"].split():
+                yield related, out, arc
+
+
+def arc_delays(liberty: dict, cell: str, point: tuple = SPECIFY_POINT) -> dict:
+    """{(related_pin, output): (rise_ns, fall_ns)} at table point `point` of the cell's arcs; an
+    edge whose table the arc lacks is None. Several timing groups of one pin pair (e.g. under
+    different `when`) give the largest value of each edge: the model has one path per pair."""
+    i, j = point
+    delays = {}
+    for related, out, arc in _arcs(liberty, cell):
+        found = [arc["tables"][k]["values"][i][j] if k in arc["tables"] else None
+                 for k in ("cell_rise", "cell_fall")]
+        before = delays.get((related, out), (None, None))
+        delays[(related, out)] = tuple(max((v for v in (a, b) if v is not None), default=None)
+                                       for a, b in zip(before, found))
     return delays
+
+
+_POLARITY = {"positive_unate": "+", "negative_unate": "-", "non_unate": ""}
+
+
+def arc_senses(liberty: dict, cell: str) -> dict:
+    """{(related_pin, output): timing_sense} of the cell's arcs; pairs whose groups disagree are
+    non_unate."""
+    senses = {}
+    for related, out, arc in _arcs(liberty, cell):
+        sense = arc.get("timing_sense", "non_unate")
+        senses[(related, out)] = sense if senses.get((related, out), sense) == sense else "non_unate"
+    return senses
 
 
 def point_values(liberty: dict, cell: str, point: tuple = SPECIFY_POINT) -> tuple:
     """(input slew, load) at `point` of the cell's first delay table, for the model's comment."""
-    for pin in liberty["cells"][cell]["pins"].values():
-        for arc in pin.get("timing", []):
-            table = arc["tables"]["cell_rise"]
-            return table["index_1"][point[0]], table["index_2"][point[1]]
+    for _, _, arc in _arcs(liberty, cell):
+        table = arc["tables"].get("cell_rise") or arc["tables"]["cell_fall"]
+        return table["index_1"][point[0]], table["index_2"][point[1]]
     raise ValueError(f"cell {cell} has no timing arcs in the Liberty")
 
 
@@ -109,22 +162,30 @@ def ns(value: float) -> str:
     return f"{value:.{DELAY_DIGITS}f}"
 
 
-def module_text(cell: dict, delays: dict, where: str) -> str:
+def path_line(pin: str, out: str, delays: tuple, sense: str) -> str:
+    """A specify path: '(A1 -=> Y) = (rise, fall);' with the Liberty's timing_sense as the
+    polarity (+ positive, - negative, none for non_unate); an arc with one edge's table only gives
+    that delay to both edges ('= d;'), as Verilog reads a single delay."""
+    head = f"\t\t({pin} {_POLARITY[sense]}=> {out}) = "
+    present = [d for d in delays if d is not None]
+    if len(present) == 2:
+        return head + f"({ns(delays[0])}, {ns(delays[1])});"
+    if len(present) == 1:
+        return head + f"{ns(present[0])};"
+    raise ValueError(f"arc {pin} -> {out} has neither cell_rise nor cell_fall")
+
+
+def module_text(cell: dict, delays: dict, senses: dict, where: str) -> str:
     outs, ins = cell["outputs"], cell["inputs"]
-    if len(outs) != 1:
-        raise ValueError(f"{cell['name']}: the model writes one output, the cell has {outs}")
-    out = outs[0]
     lines = [TIMESCALE, "`celldefine",
              f"// {cell['name']}: {cell['description']}",
              f"module {cell['name']} ({', '.join(outs + ins)});", "",
              f"\toutput {', '.join(outs)};", f"\tinput {', '.join(ins)};", "",
-             "\t// Function", "\twire int_fwire_IQ;", "",
-             f"\t{udp_name(cell['name'])} ({', '.join(['int_fwire_IQ'] + ins)});",
-             f"\tbuf ({out}, int_fwire_IQ);", "",
+             "\t// Function", *function_lines(cell), "",
              f"\t// Timing: {where}", "\tspecify"]
-    for pin in ins:
-        rise, fall = delays[(pin, out)]
-        lines.append(f"\t\t({pin} => {out}) = ({ns(rise)}, {ns(fall)});")
+    order = {p: k for k, p in enumerate(outs + ins)}
+    for pin, out in sorted(delays, key=lambda key: (order.get(key[1], 0), order.get(key[0], 0))):
+        lines.append(path_line(pin, out, delays[(pin, out)], senses[(pin, out)]))
     lines += ["\tendspecify", "", "endmodule", "`endcelldefine", ""]
     return "\n".join(lines)
 
@@ -138,22 +199,29 @@ def verilog_text(liberty_path: Path = TT_LIBERTY) -> str:
         slew, load = point_values(liberty, name)
         where = (f"cell_rise/cell_fall of {Path(liberty_path).name} at index point "
                  f"{SPECIFY_POINT} (input slew {slew:g} ns, load {load:g} pF)")
-        parts.append(TIMESCALE)
-        parts.append(udp_text(cell))
-        parts.append(module_text(cell, arc_delays(liberty, name), where))
+        if "statetable" in cell:
+            parts.append(TIMESCALE)
+            parts.append(udp_text(cell))
+        parts.append(module_text(cell, arc_delays(liberty, name), arc_senses(liberty, name), where))
     return "\n".join(parts)
 
 
-def specify_delays(verilog: str) -> dict:
-    """{(module, input, output): (rise_ns, fall_ns)} read back from the specify lines of a model."""
+_PATH = re.compile(r"\s*\(\s*(\w+)\s*([+-]?)=>\s*(\w+)\s*\)\s*=\s*"
+                   r"(?:\(\s*([-0-9.]+)\s*,\s*([-0-9.]+)\s*\)|([-0-9.]+))\s*;")
+
+
+def specify_paths(verilog: str) -> dict:
+    """{(module, input, output): (rise_ns, fall_ns, polarity '+', '-' or '')} read back from the
+    specify lines of a model ('= d;' gives d for both edges)."""
     found, module = {}, None
     for line in verilog.splitlines():
         m = re.match(r"\s*module\s+(\w+)", line)
         if m:
             module = m.group(1)
-        m = re.match(r"\s*\((\w+)\s*=>\s*(\w+)\)\s*=\s*\(([-0-9.]+),\s*([-0-9.]+)\)", line)
+        m = _PATH.match(line)
         if m and module:
-            found[(module, m.group(1), m.group(2))] = (float(m.group(3)), float(m.group(4)))
+            rise, fall = (m.group(4), m.group(5)) if m.group(4) else (m.group(6), m.group(6))
+            found[(module, m.group(1), m.group(3))] = (float(rise), float(fall), m.group(2))
     return found
 
 
@@ -199,19 +267,24 @@ def run_icarus(model: Path, testbench: str, run_dir: Path) -> list:
 
 
 def specify_mismatches(verilog: str, liberty: dict, point: tuple = SPECIFY_POINT) -> list:
-    """Differences between a model's specify delays and the Liberty's at `point`: one text per arc
-    that is missing on either side or differs by more than the model's rounding (half a ps)."""
+    """Differences between a model's specify paths and the Liberty's arcs at `point`: one text per
+    arc that is missing on either side, whose polarity is not the Liberty's timing_sense, or whose
+    delay differs by more than the model's rounding (half a ps) on an edge the Liberty tables."""
     tolerance = 0.5 * 10 ** -DELAY_DIGITS + 1e-9
-    written = specify_delays(verilog)
+    written = specify_paths(verilog)
     problems = []
     for name in characterised(liberty):
         want = {(name, pin, out): d for (pin, out), d in arc_delays(liberty, name, point).items()}
+        senses = {(name, pin, out): s for (pin, out), s in arc_senses(liberty, name).items()}
         for key in sorted(set(want) | {k for k in written if k[0] == name}):
             if key not in want or key not in written:
                 problems.append(f"{key}: in {'Verilog' if key in written else 'Liberty'} only")
                 continue
-            for edge, w, l in zip(("rise", "fall"), written[key], want[key]):
-                if abs(w - l) > tolerance:
+            if written[key][2] != _POLARITY[senses[key]]:
+                problems.append(f"{key}: Verilog polarity {written[key][2] or 'none'!r}, "
+                                f"Liberty {senses[key]}")
+            for edge, w, l in zip(("rise", "fall"), written[key][:2], want[key]):
+                if l is not None and abs(w - l) > tolerance:
                     problems.append(f"{key} {edge}: Verilog {w} ns, Liberty {l:.6g} ns")
     return problems
 
