@@ -13,7 +13,7 @@ import pytest
 
 from zith import catalogue, kit, rules
 from zith.signoff import damage, kit_cell_cdl, kit_cell_gds, remove_stale, run_folder
-from zith.signoff.lvs import judge_lvs, run_lvs
+from zith.signoff.lvs import KINDS, compare_log, judge_lvs, run_lvs
 from zith.signoff.netgen_lvs import judge_netgen_lvs, run_netgen_lvs
 from zith.signoff.verdict import FAIL, PASS, UNKNOWN
 
@@ -217,6 +217,30 @@ def test_both_lvs_fail_when_a1_and_b1_are_swapped_in_the_a32oi_layout(request, c
         assert verdict.counts["port_mismatch"] == 2
     else:
         assert verdict.counts["pin_mismatches"] >= 1
+
+
+@pytest.mark.parametrize("tool", TOOLS)
+def test_both_lvs_fail_when_a1_and_b1_are_swapped_in_the_a32oi_hand_cdl(request, cell_gds, tool):
+    """The user's damaged copy: the hand CDL's devices wire A1 where B1 belongs and B1 where A1 belongs
+    (the .SUBCKT line keeps its order), against the intact layout. The swap is made in the device lines
+    because that is the mistake that changes the circuit: both tools match pins by name, so the same two
+    names swapped only in the port list reorder the ports and pass. The topology still matches (a32oi is
+    the same graph with A1 and B1 renamed), so only the pin evidence shows it, and it must name A1 and B1."""
+    name = "zith_a32oi_1"
+    run_dir = _folder(request)
+    schematic = _damaged_schematic(run_dir, name, catalogue.cdl(name), damage.swap_inputs, "A1", "B1")
+    verdict = TOOLS[tool](cell_gds(name), name, schematic, run_dir / tool)
+    assert verdict.status == FAIL, str(verdict)
+    report = verdict.report.read_text(errors="replace")
+    if tool == "kit":
+        ports = sorted(m for sev, m in compare_log(report) if sev == "error")
+        assert ports == ["Port mismatch 'A1' vs. 'B1'", "Port mismatch 'B1' vs. 'A1'"], str(verdict)
+        assert not any(verdict.counts[kind] for kind in KINDS), str(verdict)
+    else:
+        assert sorted(re.findall(r"^(\w+)\s*\|(\w+) \*\*Mismatch\*\*", report, re.MULTILINE)) == \
+            [("A1", "B1"), ("B1", "A1")], str(verdict)
+        assert "Netlists match uniquely." in report
+        assert "Final result: Top level cell failed pin matching." in report
 
 
 def test_netgen_lvs_unknown_when_magic_wrote_no_netlist(request, subject):
