@@ -1,37 +1,58 @@
-"""The datasheet's figures are those of their sources (cell.json, Liberty views, hold benches on the
-extracted netlist, the kit-built TH22 report): a fresh datasheet equals the committed one."""
+"""Each cell's datasheet holds the figures of its sources (cell.json, Liberty views, hold benches on
+the extracted netlist, the kit-built equivalent measured beside it): a fresh datasheet equals the
+committed one, line for line."""
 import re
 
 import pytest
 
+from zith import catalogue
+from zith.char import ngspice
 from zith.views import datasheet
 
-CELL = "zith_th22_1"
+CELLS = catalogue.names()
 
 
 @pytest.fixture(scope="module")
 def fresh(cell_gds):
-    cell_gds(CELL)
-    return datasheet.datasheet_text(datasheet.figures(CELL, workers=2))
+    texts = {}
+    for name in CELLS:
+        cell_gds(name)
+        texts[name] = datasheet.datasheet_text(datasheet.figures(name, workers=ngspice.cores()))
+    return texts
 
 
-def test_datasheet_figures_match_their_sources(fresh):
-    written = datasheet.datasheet_path(CELL).read_text()
-    assert datasheet.differences(written, fresh) == []
+@pytest.mark.parametrize("name", CELLS)
+def test_datasheet_figures_match_their_sources(name, fresh):
+    written = datasheet.datasheet_path(name).read_text()
+    assert datasheet.differences(written, fresh[name]) == []
+
+
+@pytest.mark.parametrize("name", CELLS)
+def test_datasheet_sets_the_cell_beside_its_kit_built_equivalent(name):
+    text = datasheet.datasheet_path(name).read_text()
+    assert "## Beside the kit-built equivalent" in text and "| kit-built |" in text
 
 
 def test_datasheet_check_fails_when_one_delay_is_off_by_1ps(fresh):
-    written = datasheet.datasheet_path(CELL).read_text()
-    row = next(l for l in written.splitlines() if l.startswith("| tt_"))
+    name = CELLS[0]
+    written = datasheet.datasheet_path(name).read_text()
+    row = next(l for l in written.splitlines() if re.match(r"\| \w+->\w+ \|", l))
     first = re.search(r"\d+\.\d{3}", row).group(0)
     changed = row.replace(first, f"{float(first) + 0.001:.3f}", 1)
-    damaged = written.replace(row, changed, 1)
-    found = datasheet.differences(damaged, fresh)
+    found = datasheet.differences(written.replace(row, changed, 1), fresh[name])
     assert len(found) == 1 and found[0][1] == changed
 
 
 def test_datasheet_check_fails_when_a_hold_verdict_is_changed(fresh):
-    written = datasheet.datasheet_path(CELL).read_text()
+    name = next(n for n in CELLS if "statetable" in catalogue.cell(n))
+    written = datasheet.datasheet_path(name).read_text()
     damaged = written.replace("| kept |", "| LOST |", 1)
     assert damaged != written
-    assert len(datasheet.differences(damaged, fresh)) == 1
+    assert len(datasheet.differences(damaged, fresh[name])) == 1
+
+
+def test_reset_cell_datasheet_says_why_its_reset_arc_is_combinational():
+    for name in CELLS:
+        if "reset" in catalogue.cell(name):
+            text = datasheet.datasheet_path(name).read_text()
+            assert "not `clear`" in text and "disables clear and preset arcs by default" in text

@@ -1,29 +1,26 @@
-"""The cell's datasheet, cells/<cell>/datasheet.md, written from its sources only:
+"""A cell's datasheet, cells/<cell>/datasheet.md, written from its sources only:
 
-- function: the statetable of cells/<cell>/cell.json;
-- pin capacitance, delays, area: the Liberty views of the default corners (views/zith_<corner>.lib),
-  delays at the Verilog model's table point (zith.views.verilog.SPECIFY_POINT);
-- hold: zith.char.hold benches on the extracted netlist (zith.signoff.pex);
-- the kit-built TH22 beside ours: the kit Liberty's areas of its cells, and the same benches on both
-  (zith.char.kit_th22's report, build/char/kit_th22_compare.json).
+- function: cell.json (statetable, function, reset);
+- pin capacitance, delays, side-input cases, area: the Liberty views of the default corners
+  (views/zith_<corner>.lib), delays at the Verilog model's table point (zith.views.verilog.SPECIFY_POINT);
+- hold (state-holding cells): zith.char.hold benches on the extracted netlist (zith.signoff.pex);
+- the kit-built equivalent beside ours: cell.json's kit_equivalent, the kit Liberty's areas, and the
+  same benches on both schematic netlists in one run (zith.char.kit_built.compare).
 
-    python -m zith.views.datasheet [cell]       # rewrites cells/<cell>/datasheet.md
+    python -m zith.views.datasheet [cell ...]       # rewrites cells/<cell>/datasheet.md
 """
-import json
+import re
 import sys
 from pathlib import Path
 
-from zith import catalogue, kit, spec
-from zith.char import hold
+from zith import catalogue, spec
+from zith.char import hold, kit_built, ngspice
 from zith.views import verilog
 from zith.views.liberty import characterised, read_liberty
 
-KIT_TH22_CELLS = {"sg13g2_nand2_1": 2, "sg13g2_o21ai_1": 1}
-KIT_TH22_REPORT = catalogue.BUILD / "char" / "kit_th22_compare.json"
-KIT_TH22_POINT = (3, 3)     # the middle of the 7x7 table, a point the report always measures
-KIT_TYP_LIBERTY = "typ_1p20V_25C"
 LEVEL = {"L": "0", "H": "1"}
-STATE_NAMES = {"null": "held NULL (Y=0, one input DATA)", "data": "held DATA (Y=1, one input NULL)"}
+STATE_NAMES = {"null": "held NULL (Y=0)", "data": "held DATA (Y=1)"}
+CASE = re.compile(r"(\w+) (rise|fall): side inputs ([^,]*), the slowest of (\d+) cases")
 
 
 def datasheet_path(cell: str) -> Path:
@@ -51,69 +48,58 @@ def liberty_figures(cell: str) -> dict:
     return out
 
 
-def kit_th22_area() -> float:
-    lib = read_liberty(kit.stdcell_lib(KIT_TYP_LIBERTY))
-    return sum(n * lib["cells"][c]["area"] for c, n in KIT_TH22_CELLS.items())
+def side_input_cases(cell: str) -> list:
+    """(related pin, output, edge, side inputs, number of cases) of every arc edge the Liberty of the
+    first default corner names a side-input case for."""
+    text = liberty_path(spec.default_corners()[0]).read_text()
+    start = text.index(f"cell ({cell})")
+    end = text.find("\n  cell (", start + 1)
+    body = text[start:end if end > 0 else len(text)]
+    found = []
+    for group in re.finditer(r"timing \(\) \{\s*/\*(.*?)\*/\s*related_pin : \"(\w+)\"", body, re.S):
+        for m in CASE.finditer(group.group(1)):
+            found.append((group.group(2), m.group(1), m.group(2), m.group(3), int(m.group(4))))
+    return found
 
 
-def kit_th22_compare() -> dict:
-    """build/char/kit_th22_compare.json, measured first if it is not there."""
-    if not KIT_TH22_REPORT.exists():
-        from zith.char import kit_th22
-        kit_th22.compare()
-    return json.loads(KIT_TH22_REPORT.read_text())
-
-
-def compare_figures(report: dict) -> dict:
-    """Per corner of the report, for ours and the kit-built TH22: worst delay of the middle table
-    point (ns) and mean input pin capacitance (pF)."""
-    out = {}
-    for corner, entry in report["corners"].items():
-        row = {}
-        for who in ("zith_th22_1", "kit_th22"):
-            arcs = entry[who]["arcs"]
-            key = middle_point_key(arcs)
-            row[who] = {
-                "point": key,
-                "delay": max(max(a[key]["cell_rise"], a[key]["cell_fall"]) for a in arcs.values()),
-                "cap": sum(c["capacitance"] for c in entry[who]["pin_capacitance"].values())
-                       / len(entry[who]["pin_capacitance"]),
-            }
-        out[corner] = row
-    return out
-
-
-def middle_point_key(arcs: dict) -> str:
-    """The report's point key whose slew and load are the middle of the kit's 7x7 indices."""
-    lib = read_liberty(kit.stdcell_lib(KIT_TYP_LIBERTY))
-    template = lib["templates"]["TIMING_DELAY_7x7ds1"]
-    slew, load = template["index_1"][KIT_TH22_POINT[0]], template["index_2"][KIT_TH22_POINT[1]]
-    key = f"slew {slew} ns, load {load} pF"
-    if key not in next(iter(arcs.values())):
-        raise KeyError(f"{KIT_TH22_REPORT} has no point {key!r}")
-    return key
+def hold_figures(cell: str, workers: int) -> dict:
+    from zith.signoff import pex
+    netlist = pex.extract(cell, run_dir=catalogue.BUILD / "pex" / cell)
+    return hold.hold_figures(netlist, cell, catalogue.BUILD / "sim" / "datasheet" / cell, workers)
 
 
 def figures(cell: str, workers: int = 1) -> dict:
-    from zith.signoff import pex
-    netlist = pex.extract(cell, run_dir=catalogue.BUILD / "pex" / cell)
-    return {"cell": cell, "statetable": catalogue.cell(cell)["statetable"],
-            "liberty": liberty_figures(cell),
-            "hold": hold.hold_figures(netlist, cell, catalogue.BUILD / "sim" / "datasheet", workers),
-            "kit_area": kit_th22_area(), "compare": compare_figures(kit_th22_compare())}
+    data = catalogue.cell(cell)
+    return {"cell": cell, "data": data, "liberty": liberty_figures(cell),
+            "cases": side_input_cases(cell),
+            "hold": hold_figures(cell, workers) if "statetable" in data else None,
+            "kit": kit_built.compare(cell, processes=workers)}
 
 
 # ---------------------------------------------------------------- text
 
-def _function(table: dict) -> list:
+def _function(data: dict) -> list:
+    lines = ["## Function", ""]
+    if "statetable" not in data:
+        return lines + [f"`{data['outputs'][0]} = {data['function']}`", ""]
+    table = data["statetable"]
     ins = table["inputs"]
-    lines = ["## Function", "",
-             "| " + " | ".join(ins) + " | Y after |", "|" + "---|" * (len(ins) + 1)]
+    lines += ["| " + " | ".join(ins) + " | Y after |", "|" + "---|" * (len(ins) + 1)]
     for row in table["rows"]:
         *levels, _, nxt = row
         after = "Y (held)" if nxt == "N" else LEVEL[nxt]
         lines.append("| " + " | ".join(LEVEL.get(v, v) for v in levels) + f" | {after} |")
-    return lines + ["", "Change one input at a time, as NCL does; Y only follows when both inputs agree.", ""]
+    lines += ["", "Change one input at a time, as NCL does; '-' is either level."]
+    if "reset" in data:
+        r = data["reset"]
+        forced = ", ".join(f"{o} = {LEVEL[v]}" for o, v in r["forces"].items())
+        lines += ["", f"{r['pin']} is active {r['active']}: it forces {forced}. Its arc to the output "
+                  "is typed `combinational` (negative_unate) in the Liberty, not `clear`: OpenSTA "
+                  "disables clear and preset arcs by default, so a reset arc of those types would go "
+                  "untimed in a block (tests/test_08_liberty.py checks both). cell_fall of the arc is "
+                  "the reset asserted with Y = 1; cell_rise is the reset released with every input "
+                  "DATA."]
+    return lines + [""]
 
 
 def _pins_and_delays(lib: dict) -> list:
@@ -126,22 +112,40 @@ def _pins_and_delays(lib: dict) -> list:
     lines += ["", f"## Delays (ns) at input slew {first['slew']:g} ns, load {first['load']:g} pF", "",
               "Liberty cell_rise / cell_fall at table point "
               f"{verilog.SPECIFY_POINT}, the point the Verilog model's specify block uses.", "",
-              "| corner | " + " | ".join(f"{arc} rise | {arc} fall" for arc in first["delays"]) + " |",
-              "|---|" + "---|---|" * len(first["delays"])]
-    for c in corners:
-        cells = [f"{r:.3f} | {f:.3f}" for r, f in lib[c]["delays"].values()]
-        lines.append(f"| {c} | " + " | ".join(cells) + " |")
+              "| arc | " + " | ".join(f"{c} rise | {c} fall" for c in corners) + " |",
+              "|---|" + "---|---|" * len(corners)]
+    for arc in first["delays"]:
+        cells = [f"{lib[c]['delays'][arc][0]:.3f} | {lib[c]['delays'][arc][1]:.3f}" for c in corners]
+        lines.append(f"| {arc} | " + " | ".join(cells) + " |")
+    return lines + [""]
+
+
+def _cases(cases: list) -> list:
+    if not cases:
+        return []
+    point = tuple(spec.value("limits", "side_input_selection_point"))
+    lines = ["## Side-input cases", "",
+             "Where several states of the other inputs let an input move the output, each edge is "
+             f"characterised in the slowest of them at table point {point}:", "",
+             "| arc | output edge | side inputs | of cases |", "|---|---|---|---|"]
+    lines += [f"| {pin}->{out} | {edge} | {side} | {n} |" for pin, out, edge, side, n in cases]
     return lines + [""]
 
 
 def _hold(h: dict) -> list:
+    if h is None:
+        return []
     processes = list(next(iter(h["kept"].values())))
     lines = ["## Hold", "",
              f"Extracted netlist; a current of {h['disturbance_A'] * 1e9:g} nA drawn from the state "
              f"node against the held state for {h['interval_s'] * 1e6:g} us; "
-             "kept = the output stays on its side of VDD/2.", "",
-             "| held state | temperature (C) | " + " | ".join(processes) + " |",
-             "|---|---|" + "---|" * len(processes)]
+             "kept = the output stays on its side of VDD/2.", ""]
+    contexts = h.get("contexts", {})
+    if contexts:
+        lines += ["Held states: " + "; ".join(f"{STATE_NAMES[s]} with {c}" for s, c in contexts.items())
+                  + ".", ""]
+    lines += ["| held state | temperature (C) | " + " | ".join(processes) + " |",
+              "|---|---|" + "---|" * len(processes)]
     for state, label in STATE_NAMES.items():
         for temp, kept in h["kept"].items():
             lines.append(f"| {label} | {temp} | " + " | ".join("kept" if kept[p][state] else "LOST"
@@ -151,35 +155,58 @@ def _hold(h: dict) -> list:
     for temp, states in h["max_disturbance"].items():
         lines.append(f"| {temp} | " + " | ".join(
             f"{states[s]['amps'] * 1e6:.1f} ({states[s]['process']})" for s in STATE_NAMES) + " |")
+    return lines + [""] + _cuts(h)
+
+
+def _cuts(h: dict) -> list:
+    cuts = h.get("cuts")
+    if not cuts:
+        return []
+    processes = list(next(iter(cuts.values()))["lost_after"])
+    lines = [f"Damaged copies at {h['temperature_C']:g} C (the extracted netlist with one hold chain's "
+             "output-gated device removed): which held state each loses, and after how long (us). "
+             "In the naming of Zhou and Smith (Static Implementation of Quasi-Delay-Insensitive "
+             "Pre-Charge Half-Buffers, Fig. 2) hold0 = set' keeps NULL and hold1 = reset' keeps DATA, "
+             "so the hold0-cut copy loses held NULL and the hold1-cut copy held DATA.", "",
+             "| copy | loses | " + " | ".join(processes) + " |", "|---|---|" + "---|" * len(processes)]
+    for cut, entry in cuts.items():
+        times = [("kept" if t is None else f"{t * 1e6:.2f}") for t in entry["lost_after"].values()]
+        lines.append(f"| {cut} cut | {STATE_NAMES[entry['loses']]} | " + " | ".join(times) + " |")
     return lines + [""]
 
 
-def _area(lib: dict, kit_area: float, compare: dict) -> list:
-    ours = next(iter(lib.values()))["area"]
-    kit_cells = " + ".join(f"{n} x {c}" if n > 1 else c for c, n in KIT_TH22_CELLS.items())
-    lines = ["## Beside the kit-built TH22", "",
-             f"Kit-built: {kit_cells} with the output fed back (areas from the kit's "
-             f"{KIT_TYP_LIBERTY} Liberty); delays and pin capacitance from the same ngspice "
-             "benches on both schematic netlists (zith.char.kit_th22), worst arc at the middle "
-             "table point.", "",
-             "| | area (um2) | " + " | ".join(f"delay {c} (ns) | pin cap {c} (fF)" for c in compare) + " |",
-             "|---|---|" + "---|---|" * len(compare)]
-    for who, area in (("zith_th22_1", ours), ("kit_th22", kit_area)):
-        cells = [f"{compare[c][who]['delay']:.3f} | {compare[c][who]['cap'] * 1e3:.2f}" for c in compare]
-        lines.append(f"| {who} | {area:.2f} | " + " | ".join(cells) + " |")
-    point = next(iter(compare.values()))["zith_th22_1"]["point"]
-    return lines + ["", f"Middle table point: {point}.", ""]
+def _kit(k: dict, cell: str) -> list:
+    corners = list(k["corners"])
+    points = [tuple(p) for p in k["points"]]
+    lines = ["## Beside the kit-built equivalent", "",
+             f"Kit-built: {k['description']}, wired as cell.json's kit_equivalent says; areas from the kit's "
+             f"{k['kit_liberty']} Liberty. Both measured by the same ngspice benches on their schematic "
+             "netlists in one run (zith.char.kit_built); worst edge over every arc at each table point.",
+             "", "| | area (um2) | " + " | ".join(f"{c} {p} (ns)" for c in corners for p in points) + " |",
+             "|---|---|" + "---|" * (len(corners) * len(points))]
+    for who, label in (("ours", cell), ("kit", "kit-built")):
+        cells = [f"{k['corners'][c][who]['worst_delay'][str(list(p))]:.3f}" for c in corners for p in points]
+        lines.append(f"| {label} | {k['area'][who]:.2f} | " + " | ".join(cells) + " |")
+    lines += ["", "Table points are (slew index, load index) of the kit's 7x7 template.", "",
+              "| | " + " | ".join(f"mean pin cap {c} (fF) | leakage {c} (pW)" for c in corners) + " |",
+              "|---|" + "---|---|" * len(corners)]
+    for who, label in (("ours", cell), ("kit", "kit-built")):
+        cells = [f"{k['corners'][c][who]['pin_cap'] * 1e3:.2f} | {k['corners'][c][who]['cell_leakage_power']:.1f}"
+                 for c in corners]
+        lines.append(f"| {label} | " + " | ".join(cells) + " |")
+    return lines + [""]
 
 
 def datasheet_text(f: dict) -> str:
-    cell = catalogue.cell(f["cell"])
-    lines = [f"# {f['cell']}", "", cell["description"] + ".", "",
+    data = f["data"]
+    lines = [f"# {f['cell']}", "", data["description"] + ".", "",
              "Written by zith.views.datasheet from cell.json, the Liberty views, the hold benches "
              "and the kit comparison; do not edit.", ""]
-    lines += _function(f["statetable"])
+    lines += _function(data)
     lines += _pins_and_delays(f["liberty"])
+    lines += _cases(f["cases"])
     lines += _hold(f["hold"])
-    lines += _area(f["liberty"], f["kit_area"], f["compare"])
+    lines += _kit(f["kit"], f["cell"])
     return "\n".join(lines)
 
 
@@ -200,4 +227,4 @@ def write_datasheet(cell: str, workers: int = 1) -> Path:
 
 if __name__ == "__main__":
     for name in sys.argv[1:] or characterised(read_liberty(liberty_path(spec.default_corners()[0]))):
-        print(write_datasheet(name, workers=2))
+        print(write_datasheet(name, workers=ngspice.cores()))

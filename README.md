@@ -4,17 +4,19 @@ Zith is a standard-cell library for the IHP SG13G2 open PDK: NULL Convention Log
 hysteresis, drawn on the kit's own cell template so that they abut the kit's cells and run through
 OpenROAD-flow-scripts (platform `ihp-sg13g2`) beside them. The cells so far:
 
-| cell | what | devices |
-|---|---|---|
-| `zith_th22_1` | TH22, a 2-input Muller C-element, static | 12 |
-| `zith_th22n_1` | TH22 with an active-high `RST` that forces Y = 0 (NULL) | 14 |
-| `zith_th23_1` | TH23 (2 of 3) with hysteresis, static | 20 |
-| `zith_a32oi_1` | Y = !((A1&A2&A3) \| (B1&B2)), the kit's pin names | 10 |
+| cell | what | devices | area | kit-built equivalent (area) |
+|---|---|---|---|---|
+| `zith_th22_1` | TH22, a 2-input Muller C-element, static | 12 | 16.33 µm² | 2 × nand2 + o21ai, fed back (23.59 µm²) |
+| `zith_th22n_1` | TH22 with an active-high `RST` that forces Y = 0 (NULL) | 14 | 18.14 µm² | that loop + nor2b (32.66 µm²) |
+| `zith_th23_1` | TH23 (2 of 3) with hysteresis, static | 20 | 29.03 µm² | a22oi + or2 + o21ai + nand2, fed back (36.25 µm²) |
+| `zith_a32oi_1` | Y = !((A1&A2&A3) \| (B1&B2)), the kit's pin names | 10 | 12.70 µm² | and3 + a21oi (21.77 µm²) |
 
-Each cell is data (`cells/<cell>/cell.json`: pull networks, pins, widths, state table) plus a hand-written
-netlist (`cells/<cell>/<cell>.cdl`). The layout is generated from the pull networks alone; every view is
-derived from the layout or from simulation of its extracted netlist, and checked against the kit's own
-sign-off decks and a second LVS (Magic and netgen).
+Each cell is data (`cells/<cell>/cell.json`: pull networks, pins, widths, state table or function, reset,
+kit-built equivalent) plus a hand-written netlist (`cells/<cell>/<cell>.cdl`). The layout is generated from
+the pull networks alone; every view is derived from the layout or from simulation of its extracted netlist,
+and checked against the kit's own sign-off decks and a second LVS (Magic and netgen). Each cell has a
+datasheet (`cells/<cell>/datasheet.md`) that sets it beside its kit-built equivalent, measured by the same
+benches in the same run.
 
 ## How a layout is made
 
@@ -43,6 +45,32 @@ sign-off decks and a second LVS (Magic and netgen).
 `gate_order` in a cell.json (e.g. `"A B B A = Y # Z"`, `#` a break, `=` a widened diffusion) still fixes
 the order by hand; no cell uses it.
 
+## How a cell is characterised
+
+`python -m zith.char.characterise --corner <corner> --out <file>` (`make liberty` for the default corners)
+writes one Liberty per corner holding every cell, from ngspice runs on the extracted netlists:
+
+1. **Logic** (`zith/logic.py`): from cell.json alone, the next output of every input state (statetable or
+   `function`), the stable states, and walks that change one input at a time from all inputs at 0.
+2. **Benches** (`zith/char/benches.py`): every bench is such a walk, one window per step. For each arc
+   the input edge that moves the output is timed in its context; where several side-input cases sensitise
+   an edge (a32oi's B1 has 7), each is timed at table point (3, 3) first and the slowest is used for the
+   whole table and named in a comment of the timing group. A hidden-edge walk takes every input edge that
+   moves no output from every reachable state (input-pin power and capacitance); a leakage walk holds
+   every reachable state.
+3. **Liberty** (`zith/views/liberty.py`): TH cells as `statetable` + internal node + `state_function`;
+   combinational cells with `function`; every arc `combinational` with the logic's unateness (the reset
+   arc of th22n too: OpenSTA disables `clear`/`preset` arcs by default); `max_capacitance` 0.3 pF or less
+   where the output transition would pass `default_max_transition`.
+
+An independent bench (`zith/crosscheck/`) shares no code with the characteriser: it has its own deck
+writer, measurement, logic reader and Liberty reader (liberty-parser), and checks every entry type at
+table points (0,6), (6,0) and (3,3) against tolerances in `spec/limits.json`. Hold (`zith/char/hold.py`):
+every TH cell keeps both held states against a stated disturbance current (`spec/hold.json`) in every
+process corner, and copies with one hold chain cut lose theirs. The vector files of
+`tests/cases/sim/<cell>/` drive ngspice on the extracted netlist, ngspice on the kit-built equivalent and
+Icarus on `views/zith.v`, which must agree at every step.
+
 ## Two commands
 
 ```
@@ -63,13 +91,17 @@ and the core count, and runs `make test` with each stage's wall time.
 
 | what | where |
 |---|---|
-| cell data, hand netlists | `cells/<cell>/cell.json`, `cells/<cell>/<cell>.cdl`, `cells/<cell>/datasheet.md` |
+| cell data, hand netlists | `cells/<cell>/cell.json`, `cells/<cell>/<cell>.cdl`, `cells/<cell>/datasheet.md`; hold-cut copies `cells/<cell>/<cell>.hold{0,1}_cut.cdl` |
+| cell logic | `zith/logic.py` (statetable or function, stable states, single-input walks, side-input cases) |
+| characterisation | `zith/char/`: `characterise.py` (tables, Liberty assembly), `benches.py`, `ngspice.py` (the runner), `hold.py`, `kit_built.py` (kit-built equivalents and the comparison beside them), `compare.py` (re-run and monotony checks) |
+| independent bench | `zith/crosscheck/` (imports nothing from `zith.char` or `zith.views`) |
 | layout generator | `zith/pcell/` (network strings → rows → exact router → polish → drawing); `python -m zith.pcell.generate <cell>` writes `build/gds/<cell>.gds` and `<cell>.search.json` (what was tried); in KLayout, `import zith.pcell.library as z; z.register()` gives the PCell `ZithGate` in library `zith` |
 | sign-off | `zith/signoff/`: `drc.py`, `lvs.py` (kit decks), `netgen_lvs.py` (Magic extraction with the kit's magicrc, netgen against the hand CDL), `xor.py`, `abut.py`; each returns a PASS/FAIL/UNKNOWN verdict |
-| our choices, each with a reason | `spec/`: `template.json` (recorded from the kit GDS), `corners.json`, `rc.json` (RC set per corner), `sdc.json` (block constraints), `limits.json` (Liberty limits, tolerances of the gates), `generator.json` (search limits), `widths.json` (width goals per cell) |
+| our choices, each with a reason | `spec/`: `template.json` (recorded from the kit GDS), `corners.json`, `rc.json` (RC set per corner), `sdc.json` (block constraints), `limits.json` (Liberty limits, tolerances of the gates), `hold.json` (disturbance, interval, temperature), `sim.json` (vector simulations), `generator.json` (search limits), `widths.json` (width goals per cell) |
 | LEF abstract (committed) | `views/zith.lef` (use with the kit's `sg13g2_tech.lef` and `sg13g2_stdcell.lef`, which defines `CoreSite`) |
 | Liberty (committed) | `views/zith_<corner>.lib`, e.g. `views/zith_tt_1p20V_27C.lib`, `views/zith_ss_1p08V_125C.lib` |
-| Verilog model (committed) | `views/zith.v` |
+| Verilog model (committed) | `views/zith.v` (UDP with hysteresis and reset for TH cells, `assign` for combinational cells; specify delays from the tt Liberty) |
+| vector files | `tests/cases/sim/<cell>/*.vec` |
 | layout GDS (generated, never committed) | `build/gds/<cell>.gds` (`make gds`) |
 | freshly built views | `build/views/` (`make views`; `make regen` copies them to `views/`) |
 | corner sweep | `build/sweep/zith_<corner>.lib` |
@@ -79,8 +111,8 @@ and the core count, and runs `make test` with each stage's wall time.
 ## Packages
 
 Python packages the project imports are listed once, in `requirements.txt` (pytest, klayout, numpy, pyyaml,
-pandas, docopt, python-sat), installed into `.venv`. klayout-pex (`kpex`, the cell extractor) needs Python 3.12 and
+pandas, docopt, python-sat, liberty-parser), installed into `.venv`. klayout-pex (`kpex`, the cell extractor) needs Python 3.12 and
 runs as a tool from its own venv `.venv-kpex` (`requirements-kpex.txt`); `make` installs both.
 The Liberty characteriser is our own (ngspice benches in `zith/char/`): LibreCell's `lctime` was not
 available from the package registry, and CharLib does not run as shipped and cannot handle a
-C-element, so neither is used.
+C-element, so neither is used. The independent bench reads Liberty through liberty-parser.

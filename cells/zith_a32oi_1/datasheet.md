@@ -1,0 +1,64 @@
+# zith_a32oi_1
+
+A32OI: 3-input AND and 2-input AND into a 2-input NOR, Y = !((A1&A2&A3)|(B1&B2)); pin names as the kit's a21oi and a221oi.
+
+Written by zith.views.datasheet from cell.json, the Liberty views, the hold benches and the kit comparison; do not edit.
+
+## Function
+
+`Y = !((A1&A2&A3)|(B1&B2))`
+
+## Pin capacitance (fF)
+
+| pin | tt_1p20V_27C | ss_1p08V_125C |
+|---|---|---|
+| A1 | 3.22 | 3.07 |
+| A2 | 3.24 | 3.08 |
+| A3 | 3.45 | 3.27 |
+| B1 | 3.34 | 3.20 |
+| B2 | 3.55 | 3.38 |
+
+## Delays (ns) at input slew 0.0966 ns, load 0.0234 pF
+
+Liberty cell_rise / cell_fall at table point (1, 1), the point the Verilog model's specify block uses.
+
+| arc | tt_1p20V_27C rise | tt_1p20V_27C fall | ss_1p08V_125C rise | ss_1p08V_125C fall |
+|---|---|---|---|---|
+| A1->Y | 0.225 | 0.236 | 0.336 | 0.367 |
+| A2->Y | 0.237 | 0.248 | 0.354 | 0.387 |
+| A3->Y | 0.243 | 0.249 | 0.363 | 0.391 |
+| B1->Y | 0.221 | 0.158 | 0.327 | 0.237 |
+| B2->Y | 0.228 | 0.160 | 0.338 | 0.243 |
+
+## Side-input cases
+
+Where several states of the other inputs let an input move the output, each edge is characterised in the slowest of them at table point (3, 3):
+
+| arc | output edge | side inputs | of cases |
+|---|---|---|---|
+| A1->Y | rise | A2=1 A3=1 B1=1 B2=0 | 3 |
+| A1->Y | fall | A2=1 A3=1 B1=0 B2=0 | 3 |
+| A2->Y | rise | A1=1 A3=1 B1=1 B2=0 | 3 |
+| A2->Y | fall | A1=1 A3=1 B1=0 B2=0 | 3 |
+| A3->Y | rise | A1=1 A2=1 B1=1 B2=0 | 3 |
+| A3->Y | fall | A1=1 A2=1 B1=0 B2=0 | 3 |
+| B1->Y | rise | A1=1 A2=1 A3=0 B2=1 | 7 |
+| B1->Y | fall | A1=1 A2=0 A3=1 B2=1 | 7 |
+| B2->Y | rise | A1=1 A2=1 A3=0 B1=1 | 7 |
+| B2->Y | fall | A1=1 A2=0 A3=1 B1=1 | 7 |
+
+## Beside the kit-built equivalent
+
+Kit-built: sg13g2_and3_1 + sg13g2_a21oi_1, wired as cell.json's kit_equivalent says; areas from the kit's typ_1p20V_25C Liberty. Both measured by the same ngspice benches on their schematic netlists in one run (zith.char.kit_built); worst edge over every arc at each table point.
+
+| | area (um2) | tt_1p20V_27C (1, 1) (ns) | tt_1p20V_27C (3, 3) (ns) | ss_1p08V_125C (1, 1) (ns) | ss_1p08V_125C (3, 3) (ns) |
+|---|---|---|---|---|---|
+| zith_a32oi_1 | 12.70 | 0.249 | 0.574 | 0.394 | 0.884 |
+| kit-built | 21.77 | 0.287 | 0.600 | 0.429 | 0.901 |
+
+Table points are (slew index, load index) of the kit's 7x7 template.
+
+| | mean pin cap tt_1p20V_27C (fF) | leakage tt_1p20V_27C (pW) | mean pin cap ss_1p08V_125C (fF) | leakage ss_1p08V_125C (pW) |
+|---|---|---|---|---|
+| zith_a32oi_1 | 2.67 | 108.4 | 2.53 | 491.9 |
+| kit-built | 2.40 | 219.0 | 2.27 | 1047.1 |
