@@ -1,9 +1,13 @@
 """Stage drc: the kit DRC (both default decks) judged from its reports, and abutment in rows.
 
-Every gate runs on a kit cell (a known-clean reference) and on every catalogue cell.
+Every gate runs on a kit cell (a known-clean reference) and on every catalogue cell. The DRC runs
+of every subject (clean, squeezed spaces, abutment rows, crowded edge) are independent: the module
+starts them all at once, one kit DRC per core, and the tests judge their verdicts.
 """
+import os
 import re
 import shutil
+from concurrent.futures import ThreadPoolExecutor
 
 import klayout.db as db
 import pytest
@@ -17,23 +21,56 @@ from zith.signoff.verdict import FAIL, PASS, UNKNOWN, Verdict
 KIT_REFERENCE = "sg13g2_a21oi_1"
 SUBJECTS = [f"kit:{KIT_REFERENCE}"] + [f"catalogue:{name}" for name in catalogue.names()]
 CORES = 1   # a lone cell gains nothing from a second thread (measured: 14 s on 1 or 2)
+SQUEEZES = [("Metal1.drawing", "M1_b", "M1.b"), ("GatPoly.drawing", "Gat_b", "Gat.b")]
 
 
 def _folder(request, *more):
     return run_folder("drc", re.sub(r"[^\w.-]+", "_", request.node.name), *more)
 
 
-@pytest.fixture(scope="module", params=SUBJECTS)
-def subject(request, cell_gds):
-    kind, name = request.param.split(":")
+def _subject_gds(entry: str, cell_gds) -> tuple:
+    kind, name = entry.split(":")
     return name, (kit_cell_gds(name) if kind == "kit" else cell_gds(name))
 
 
+def _jobs(name: str, gds) -> dict:
+    """(name, what) -> (damage or None, function, arguments) of every DRC run of one subject."""
+    jobs = {(name, "clean"): (None, run_drc, (gds, name, run_folder("drc", name, "clean"), CORES)),
+            (name, "abut"): (None, check_abutment, (gds, name, run_folder("drc", name, "abut"), CORES))}
+    for layer, rule, _ in SQUEEZES:
+        run_dir = run_folder("drc", name, f"{rule}_under")
+        damaged = run_dir / f"{name}.{rule.lower()}_under.gds"
+        squeeze = damage.write_damaged(gds, name, damaged, damage.squeeze_space, layer, rule)
+        jobs[(name, rule)] = (squeeze, run_drc, (damaged, name, run_dir / "drc", CORES))
+    run_dir = run_folder("drc", name, "crowd")
+    damaged = run_dir / f"{name}.m1_crowds_edge.gds"
+    crowd = damage.write_damaged(gds, name, damaged, damage.crowd_cell_edge, "Metal1.drawing", "M1_b")
+    jobs[(name, "crowd_alone")] = (crowd, run_drc, (damaged, name, run_dir / "alone", CORES))
+    jobs[(name, "crowd_abut")] = (crowd, check_abutment, (damaged, name, run_dir / "abut", CORES))
+    return jobs
+
+
 @pytest.fixture(scope="module")
-def clean_run(subject):
-    name, gds = subject
-    run_dir = run_folder("drc", name, "clean")
-    return run_drc(gds, name, run_dir, cores=CORES), run_dir
+def runs(cell_gds):
+    """(subject name, what) -> (damage or None, Verdict) of every subject's DRC runs, run at once."""
+    jobs = {}
+    for entry in SUBJECTS:
+        jobs.update(_jobs(*_subject_gds(entry, cell_gds)))
+    keys = list(jobs)
+    with ThreadPoolExecutor(max_workers=len(os.sched_getaffinity(0))) as pool:
+        verdicts = list(pool.map(lambda k: jobs[k][1](*jobs[k][2]), keys))
+    return {k: (jobs[k][0], v) for k, v in zip(keys, verdicts)}
+
+
+@pytest.fixture(scope="module", params=SUBJECTS)
+def subject(request, cell_gds):
+    return _subject_gds(request.param, cell_gds)
+
+
+@pytest.fixture(scope="module")
+def clean_run(subject, runs):
+    name, _ = subject
+    return runs[(name, "clean")][1], run_folder("drc", name, "clean")
 
 
 def _under_nm():
@@ -53,17 +90,11 @@ def test_drc_passes_clean_cell(clean_run):
     assert not any(verdict.counts.values())
 
 
-@pytest.mark.parametrize("layer, rule, category", [
-    ("Metal1.drawing", "M1_b", "M1.b"),
-    ("GatPoly.drawing", "Gat_b", "Gat.b"),
-])
-def test_drc_fails_when_space_squeezed_under_rule(request, subject, layer, rule, category):
-    name, gds = subject
-    run_dir = _folder(request)
-    damaged = run_dir / f"{name}.{rule.lower()}_under.gds"
-    squeeze = damage.write_damaged(gds, name, damaged, damage.squeeze_space, layer, rule)
+@pytest.mark.parametrize("layer, rule, category", SQUEEZES)
+def test_drc_fails_when_space_squeezed_under_rule(subject, runs, layer, rule, category):
+    name, _ = subject
+    squeeze, verdict = runs[(name, rule)]
     assert squeeze.space_after == rules.nm(rule) - _under_nm() <= squeeze.space_before - _under_nm()
-    verdict = run_drc(damaged, name, run_dir / "drc", cores=CORES)
     assert verdict.status == FAIL, str(verdict)
     assert verdict.counts.get(category, 0) >= 1, f"{category} not reported: {verdict}"
 
@@ -125,21 +156,18 @@ def test_abutment_rows_hold_every_neighbour_pair_on_site_grid(subject):
     assert all(box.left % site == 0 for box in (p.bbox() for p in boundary.each()))
 
 
-def test_abutment_drc_clean(request, subject):
-    name, gds = subject
-    verdict = check_abutment(gds, name, _folder(request), cores=CORES)
+def test_abutment_drc_clean(subject, runs):
+    name, _ = subject
+    verdict = runs[(name, "abut")][1]
     assert verdict.status == PASS, str(verdict)
 
 
-def test_abutment_fails_when_metal1_crowds_cell_edge(request, subject):
-    name, gds = subject
-    run_dir = _folder(request)
-    damaged = run_dir / f"{name}.m1_crowds_edge.gds"
-    crowd = damage.write_damaged(gds, name, damaged, damage.crowd_cell_edge, "Metal1.drawing", "M1_b")
+def test_abutment_fails_when_metal1_crowds_cell_edge(subject, runs):
+    name, _ = subject
+    crowd, alone = runs[(name, "crowd_alone")]
     assert crowd.space_after < rules.nm("M1_b") <= crowd.space_before
-    alone = run_drc(damaged, name, run_dir / "alone", cores=CORES)
     assert alone.status == PASS, f"the damage must be invisible in the lone cell: {alone}"
-    verdict = check_abutment(damaged, name, run_dir / "abut", cores=CORES)
+    verdict = runs[(name, "crowd_abut")][1]
     assert verdict.status == FAIL and verdict.counts.get("M1.b", 0) >= 1, str(verdict)
 
 
