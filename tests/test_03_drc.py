@@ -4,15 +4,13 @@ Every gate runs on a kit cell (a known-clean reference) and on every catalogue c
 of every subject (clean, squeezed spaces, abutment rows, crowded edge) are independent: the module
 starts them all at once, one kit DRC per core, and the tests judge their verdicts.
 """
-import os
 import re
 import shutil
-from concurrent.futures import ThreadPoolExecutor
 
 import klayout.db as db
 import pytest
 
-from zith import catalogue, kit, rules, spec, template
+from zith import catalogue, kit, pool, rules, spec, template
 from zith.signoff import damage, kit_cell_gds, run_folder
 from zith.signoff.abut import abutment_array, check_abutment, neighbour_sequence
 from zith.signoff.drc import judge_drc, run_drc
@@ -57,8 +55,7 @@ def runs(cell_gds):
     for entry in SUBJECTS:
         jobs.update(_jobs(*_subject_gds(entry, cell_gds)))
     keys = list(jobs)
-    with ThreadPoolExecutor(max_workers=len(os.sched_getaffinity(0))) as pool:
-        verdicts = list(pool.map(lambda k: jobs[k][1](*jobs[k][2]), keys))
+    verdicts = pool.in_parallel(lambda k: jobs[k][1](*jobs[k][2]), [(k,) for k in keys])
     return {k: (jobs[k][0], v) for k, v in zip(keys, verdicts)}
 
 

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import pytest
 
-from zith import catalogue, logic, spec
+from zith import catalogue, logic, pool, spec
 from zith.char import hold
 from zith.char import ngspice as ng
 from zith.signoff import pex
@@ -17,7 +17,7 @@ TH_CELLS = hold.th_cells()
 OTHER_CELLS = [n for n in catalogue.names() if n not in TH_CELLS]
 CUTS = tuple(hold.HOLD_CUTS)
 RUNS = catalogue.BUILD / "sim" / "hold"
-WORKERS = ng.cores()      # ngspice processes at once: one per core
+WORKERS = pool.cores()      # ngspice processes at once: one per core
 DISTURBANCE_MARGIN = spec.value("hold", "disturbance_margin")
 INTERVAL_MARGIN = spec.value("hold", "interval_margin")
 

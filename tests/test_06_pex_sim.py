@@ -15,7 +15,6 @@ equivalent with its feedback cut, or with two inputs exchanged.
 """
 import copy
 import functools
-from concurrent.futures import ThreadPoolExecutor
 import itertools
 import json
 import re
@@ -24,7 +23,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from zith import catalogue, kit, logic, spec
+from zith import catalogue, kit, logic, pool, spec
 from zith.char import kit_built
 from zith.char import ngspice as ng
 from zith.signoff import pex
@@ -304,8 +303,7 @@ def model_outputs(cell: str, case: Path) -> list:
 def _prefetch(jobs: list):
     """spice_outputs of every job (its arguments), one ngspice per core at once; each job has a run
     folder of its own, and the tests then read the cache."""
-    with ThreadPoolExecutor(max_workers=ng.cores()) as pool:
-        list(pool.map(lambda job: spice_outputs(*job), jobs))
+    pool.in_parallel(spice_outputs, jobs)
 
 
 @pytest.fixture(scope="module")
@@ -443,17 +441,6 @@ def test_kit_built_wiring_check_fails_on_an_open_pin_and_on_a_second_driver(cell
         kit_built.netlist_text(cell, two)
 
 
-def _feedback_cut(cell: str) -> list:
-    """The kit-built instances with every feedback pin tied to VSS."""
-    given = copy.deepcopy(kit_built.instances(cell))
-    cut = dict.fromkeys(kit_built.feedback_pins(cell))
-    for inst in given:
-        for pin in inst["pins"]:
-            if (inst["name"], pin) in cut:
-                inst["pins"][pin] = "VSS"
-    return given
-
-
 def _inputs_exchanged(cell: str, pins: tuple) -> list:
     """The kit-built instances with the nets of two of our inputs exchanged (a wrong pin)."""
     given = copy.deepcopy(kit_built.instances(cell))
@@ -468,7 +455,7 @@ def kit_damages(cell: str) -> dict:
     inputs whose exchange the cell's logic tells apart."""
     found = {}
     if kit_built.feedback_pins(cell):
-        found["feedback_cut"] = _feedback_cut(cell)
+        found["feedback_cut"] = kit_built.feedback_cut(cell)
     pairs = distinguishable_pairs(cell)
     if pairs:
         found[f"{pairs[0][0]}_{pairs[0][1]}_exchanged"] = _inputs_exchanged(cell, pairs[0])

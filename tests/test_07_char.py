@@ -7,7 +7,7 @@ from pathlib import Path
 import pytest
 
 from zith import catalogue, kit, logic
-from zith.char import benches, characterise, kit_built, ngspice
+from zith.char import benches, characterise, hold, kit_built, ngspice
 
 CASES = Path(__file__).parent / "cases" / "char"
 CELL = "zith_th22_1"
@@ -163,31 +163,19 @@ def test_conventions_come_from_the_kit_liberty():
     assert conv["time_scale"] == 1e-9 and conv["energy_scale"] == 1e-12
 
 
-def _hold1_cut_cdl(folder: Path) -> Path:
-    """Our CDL without the NMOS gated by Y on node Z: nothing keeps Z low (Y high) once one input
-    is back at NULL."""
-    lines = catalogue.cdl(CELL).read_text().splitlines()
-    keep = [l for l in lines if not (l.startswith("MN") and l.split()[1:3] == ["Z", "Y"])]
-    assert len(keep) == len(lines) - 1, "expected exactly one hold1 NMOS gated by Y on Z"
-    path = folder / f"{CELL}.hold1_cut.cdl"
-    path.write_text("\n".join(keep) + "\n")
-    return path
-
-
-def test_characteriser_refuses_a_cell_that_loses_its_held_data():
-    folder = ngspice.run_folder("test", "hold1_cut")
+@pytest.mark.parametrize("name", hold.th_cells())
+def test_characteriser_refuses_a_cell_that_loses_its_held_data(name):
+    """The committed hold1-cut copy (nothing keeps DATA once one input is back at NULL)."""
+    cut = catalogue.CELLS / name / f"{name}.hold1_cut.cdl"
     with pytest.raises(characterise.CharError, match="Y="):
-        characterise.characterise(_hold1_cut_cdl(folder), TT, CELL, worker="test/hold1_cut", points=MID)
+        characterise.characterise(cut, TT, name, worker=f"test/hold1_cut/{name}", points=MID)
 
 
 def test_characteriser_refuses_a_kit_built_th22_without_feedback(tmp_path):
     """The kit-built TH22 with its fed-back input tied to VSS instead of Y is an AND: Y = A*B."""
-    feedback = kit_built.feedback_pins(CELL)
-    assert feedback
-    given = [dict(i, pins={p: "VSS" if (i["name"], p) in feedback else n for p, n in i["pins"].items()})
-             for i in kit_built.instances(CELL)]
+    assert kit_built.feedback_pins(CELL)
     path = tmp_path / "kit_built_th22.no_feedback.sp"
-    path.write_text(kit_built.netlist_text(CELL, given))
+    path.write_text(kit_built.netlist_text(CELL, kit_built.feedback_cut(CELL)))
     with pytest.raises(characterise.CharError, match="logic gives"):
         characterise.characterise(path, TT, CELL, worker="test/kit_no_feedback", points=MID,
                                   subckt=kit_built.subckt_name(CELL))

@@ -9,8 +9,8 @@ from pathlib import Path
 
 import pytest
 
-from zith import catalogue, logic, spec
-from zith.char import characterise, compare, ngspice
+from zith import catalogue, logic, pool, spec
+from zith.char import characterise, compare
 from zith.views import liberty
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -19,7 +19,7 @@ CELL = "zith_th22_1"  # the cell whose tables the damaged copies change
 CORNERS = spec.default_corners()
 MID = (3, 3)          # grid indices of a point in the middle of the table
 DOCTORED = catalogue.BUILD / "char" / "test" / "doctored"
-PROCESSES = ngspice.cores()
+PROCESSES = pool.cores()
 
 
 def committed(corner: str) -> Path:

@@ -10,20 +10,19 @@ taken for max and a transposed table are caught; and so are the user's damaged z
 About 3 minutes with 3 ngspice processes (extraction, then the benches: 2.5 minutes); one
 ngspice per core.
 """
-import os
 import subprocess
 import sys
 from pathlib import Path
 
 import pytest
 
-from zith import catalogue, spec
+from zith import catalogue, pool, spec
 from zith.crosscheck import bench, compare, damage, library
 from zith.signoff import pex
 
 ROOT = Path(__file__).resolve().parents[1]
 CORNERS = spec.default_corners()
-PROCESSES = len(os.sched_getaffinity(0))     # one ngspice per core
+PROCESSES = pool.cores()     # one ngspice per core
 DOCTORED = catalogue.BUILD / "crosscheck" / "doctored"
 USER_CELL = "zith_th23_1"          # the user's damaged copies: its A->Y arc
 

@@ -51,12 +51,18 @@ def sta_verdict(routed):
 
 # ---- the views the flow reads --------------------------------------------------------------------
 
+def test_config_reads_the_layout_of_every_catalogue_cell_the_design_instantiates():
+    config = (block.BLOCK / "config.mk").read_text()
+    gds = re.search(r"^export ADDITIONAL_GDS\s*=\s*(.*)$", config, re.MULTILINE).group(1).split()
+    assert block.our_cells() and sorted(Path(g).stem for g in gds) == block.our_cells()
+
+
 def test_our_cells_have_footprints_no_kit_cell_has():
     assert block.footprint_clashes(block.cell_views()["lib"]) == []
 
 
 def test_footprint_check_catches_our_cell_with_kit_and2_footprint():
-    assert block.footprint_clashes(CASES / "footprint_and2.lib") == [(block.CELL, "and2")]
+    assert block.footprint_clashes(CASES / "footprint_and2.lib") == [("zith_th22_1", "and2")]
 
 
 # ---- routing -------------------------------------------------------------------------------------
@@ -120,7 +126,7 @@ def test_merged_gds_matches_routed_netlist_in_kit_lvs(lvs_verdict):
 def test_lvs_netlist_holds_fillers_and_masters(lvs_netlist):
     text = lvs_netlist.read_text()
     assert re.search(r"^XFILLER\S* VDD VSS sg13g2_fill_", text, re.MULTILINE)
-    for cell in ("sg13g2_inv_1", "sg13g2_and2_1", block.CELL):
+    for cell in ("sg13g2_inv_1", "sg13g2_and2_1", *block.our_cells()):
         assert f".SUBCKT {cell} " in text
 
 
@@ -168,7 +174,7 @@ def test_ring_path_runs_through_each_zith_th22_1(sta_verdict):
     path = block.ring_path(block.sta_sections(text)["ring path"])
     for member in block.RING:
         points = [p for p in path if block.ring_member(p.pin) == member]
-        assert [p.cell for p in points] == [block.CELL, block.CELL], f"{member}: {points}"
+        assert [p.cell for p in points] == [block.instance_cells()[member]] * 2, f"{member}: {points}"
         assert [p.pin for p in points] == [f"{member}/A", f"{member}/Y"]
         assert points[1].delay_ns > 0
     assert 0 < block.ring_delay_ns(sta_verdict.report) < block.spec.sdc()["max_delay_ns"]

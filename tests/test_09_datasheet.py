@@ -5,8 +5,7 @@ import re
 
 import pytest
 
-from zith import catalogue
-from zith.char import ngspice
+from zith import catalogue, pool
 from zith.views import datasheet
 
 CELLS = catalogue.names()
@@ -17,7 +16,7 @@ def fresh(cell_gds):
     texts = {}
     for name in CELLS:
         cell_gds(name)
-        texts[name] = datasheet.datasheet_text(datasheet.figures(name, workers=ngspice.cores()))
+        texts[name] = datasheet.datasheet_text(datasheet.figures(name, workers=pool.cores()))
     return texts
 
 

@@ -27,7 +27,6 @@ from zith.signoff.verdict import FAIL, PASS, UNKNOWN, Verdict
 DESIGN = "spine"
 PLATFORM = "ihp-sg13g2"
 BLOCK = catalogue.ROOT / "block" / DESIGN
-CELL = "zith_th22_1"
 STAGES = ("synth", "floorplan", "place", "cts", "route", "finish")
 
 # The ring as spine.v draws it: the C-element instances in ring order, and where the forward ring is
@@ -41,11 +40,26 @@ class NoFlow(RuntimeError):
     """ORFS (FLOW_HOME) is missing, or a flow stage stopped."""
 
 
-# ---- our cell's views ------------------------------------------------------------------------------
+# ---- our cells and their views -------------------------------------------------------------------
+
+_INSTANCE = re.compile(r"^\s*(\w+)\s+(\w+)\s*\(", re.MULTILINE)
+
+
+def instance_cells() -> dict:
+    """instance -> cell of every instance the block's Verilog makes: the design names its cells."""
+    text = (BLOCK / f"{DESIGN}.v").read_text()
+    return {inst: cell for cell, inst in _INSTANCE.findall(text) if cell != "module"}
+
+
+def our_cells() -> list:
+    """The catalogue cells the block instantiates, in catalogue order."""
+    used = set(instance_cells().values())
+    return [name for name in catalogue.names() if name in used]
+
 
 def cell_views() -> dict:
-    """The views of our cell the block needs: name -> path (the same paths block/spine/config.mk uses)."""
-    return {"gds": catalogue.gds(CELL),
+    """The views of our cells the block needs: name -> path (the same paths block/spine/config.mk uses)."""
+    return {**{f"gds {name}": catalogue.gds(name) for name in our_cells()},
             "lef": catalogue.ROOT / "views" / "zith.lef",
             "lib": catalogue.ROOT / "views" / "zith_tt_1p20V_27C.lib"}
 
@@ -124,7 +138,7 @@ def make_args(run_dir: Path, target: str, cores: int) -> list:
 def run_stage(run_dir: Path, stage: str, cores: int) -> float:
     """One ORFS make target in run_dir; returns its wall time in seconds. Its log: run_dir/make_<stage>.log."""
     if missing_views():
-        raise FileNotFoundError(f"{CELL} views missing: {', '.join(missing_views())} "
+        raise FileNotFoundError(f"views of {', '.join(our_cells())} missing: {', '.join(missing_views())} "
                                 f"({', '.join(str(p) for p in cell_views().values())})")
     run_dir = Path(run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
@@ -195,7 +209,7 @@ def openroad_version() -> str:
 
 def cdl_masters() -> list:
     """The subcircuits the routed netlist instantiates: the kit's CDL and ours."""
-    return [kit.stdcell_cdl(), catalogue.cdl(CELL)]
+    return [kit.stdcell_cdl()] + [catalogue.cdl(name) for name in our_cells()]
 
 
 def write_lvs_netlist(run_dir: Path) -> Path:

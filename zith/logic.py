@@ -6,7 +6,7 @@ A state is (inputs, outputs): two tuples of 0/1 in the cell's pin order. A state
 L, H or N (no change); a combinational cell gives `function`, a Liberty expression with ! & | and
 parentheses (one output) or {output: expression}.
 
-    logic = CellLogic(catalogue.cell("zith_th23_1"))
+    logic = CellLogic(catalogue.cell(name))
     logic.contexts("A", "Y", "rise")      # stable states from which A's edge makes Y rise
     logic.walk(logic.initial(), [state])  # pin toggles from one state to another
 """
@@ -124,6 +124,7 @@ class CellLogic:
         self.inputs = tuple(data["inputs"])
         self.outputs = tuple(data["outputs"])
         self.reset = data.get("reset")
+        self._reachable = None
         self.statetable = data.get("statetable")
         if self.statetable:
             if len(self.outputs) != 1:
@@ -190,7 +191,13 @@ class CellLogic:
         return ins, self.settle(ins, outs)
 
     def reachable_states(self) -> list:
-        """The stable states a walk from initial() reaches, in the order a breadth-first search finds them."""
+        """The stable states a walk from initial() reaches, in the order a breadth-first search finds
+        them (searched once per CellLogic: contexts, walks and benches all ask for it)."""
+        if self._reachable is None:
+            self._reachable = self._search_reachable()
+        return list(self._reachable)
+
+    def _search_reachable(self) -> list:
         start = self.initial()
         seen, queue = [start], deque([start])
         while queue:

@@ -160,6 +160,8 @@ def chosen_contexts(job: Job, selections: dict, raw: dict) -> dict:
     """{(pin, output): {edge: (context, n_candidates, delay at the selection point or None)}}: the
     slowest context of each edge at the selection point, the only one where there is one."""
     tag = benches.point_tag(*selection_point())
+    for pin, seq in selections.items():
+        _check_levels(job, seq, raw[pin], tag)
     chosen = {}
     for pin, output in job.logic.arcs():
         entry = {}
@@ -168,7 +170,6 @@ def chosen_contexts(job: Job, selections: dict, raw: dict) -> dict:
                 entry[edge] = (contexts[0] if contexts else None, len(contexts), None)
                 continue
             seq, values = selections[pin], raw[pin]
-            _check_levels(job, seq, values, tag)
             states = seq.states()
             timed = {states[k]: _delay(values, tag, output, k) for k, outs in seq.timed.items()
                      if seq.pins[k] == pin and outs.get(output) == edge}

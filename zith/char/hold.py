@@ -26,10 +26,9 @@ the paper's naming. These are the damaged copies the benches must catch.
 """
 import json
 import re
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from zith import catalogue, logic, spec
+from zith import catalogue, logic, pool, spec
 from zith.char import ngspice as ng
 from zith.signoff import pex
 
@@ -318,13 +317,6 @@ def temperatures() -> list:
     return list(spec.load("corners")["sweep"]["temperatures"])
 
 
-def _in_parallel(function, jobs: list, workers: int) -> list:
-    """function(*job) for each job, `workers` at once; each job must have a run folder of its own
-    (ngspice reads the folder's .spiceinit, which every run rewrites)."""
-    with ThreadPoolExecutor(max_workers=max(1, workers)) as pool:
-        return list(pool.map(lambda job: function(*job), jobs))
-
-
 def hold_matrices(netlists: dict, cell: str, run_dir: Path, temps: list, workers: int = 1) -> dict:
     """{tag: {temperature: {process: {state: hold_run result}}}} of each netlist {tag: path} with
     the stated disturbance, every run in one pool; run folders run_dir/<tag>/<process>_<T>C_<state>."""
@@ -332,15 +324,9 @@ def hold_matrices(netlists: dict, cell: str, run_dir: Path, temps: list, workers
     jobs = [(netlists[tag], cell, p, t, s, Path(run_dir) / tag / f"{p}_{t:g}C_{s}")
             for tag, t, p, s in keys]
     out = {}
-    for (tag, t, p, s), r in zip(keys, _in_parallel(hold_run, jobs, workers)):
+    for (tag, t, p, s), r in zip(keys, pool.in_parallel(hold_run, jobs, workers)):
         out.setdefault(tag, {}).setdefault(t, {}).setdefault(p, {})[s] = r
     return out
-
-
-def hold_matrix(netlist: Path, cell: str, run_dir: Path, workers: int = 1,
-                temperature: float = HOLD_TEMPERATURE) -> dict:
-    """{process: {state: hold_run result}} of one netlist at `temperature`."""
-    return hold_matrices({"": netlist}, cell, run_dir, [temperature], workers)[""][temperature]
 
 
 def losses(matrix: dict) -> dict:
@@ -365,7 +351,7 @@ def max_disturbance_table(netlist: Path, cell: str, run_dir: Path, workers: int 
     """{temperature: {state: {"amps": worst over the processes, "process": where}}}."""
     jobs = [(netlist, cell, p, t, s, Path(run_dir) / f"imax_{p}_{t:g}C_{s}")
             for t in temperatures() for p in processes() for s in STATES]
-    results = _in_parallel(max_disturbance, jobs, workers)
+    results = pool.in_parallel(max_disturbance, jobs, workers)
     table = {}
     for (_, _, p, t, s, _), amps in zip(jobs, results):
         entry = table.setdefault(t, {}).setdefault(s, {"amps": amps, "process": p})

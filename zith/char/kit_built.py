@@ -7,8 +7,8 @@ Every signal pin of each kit cell is mapped to a net; a net named as one of our 
 port, any other net is internal; VDD and VSS connect to the supplies. An input pin on one of our
 cell's output nets is a feedback pin (the loop that holds a threshold gate's state).
 
-    netlist_text("zith_th22_1")     # kit subcircuits (from the kit CDL) + .subckt kit_zith_th22_1
-    kit_area("zith_th22_1")         # um2, the sum of the kit Liberty areas of its instances
+    netlist_text(cell)     # kit subcircuits (from the kit CDL) + .subckt kit_<cell>
+    kit_area(cell)         # um2, the sum of the kit Liberty areas of its instances
 """
 import json
 from functools import lru_cache
@@ -103,6 +103,14 @@ def feedback_pins(cell: str, given: list = None) -> list:
     given = given if given is not None else instances(cell)
     return [(i["name"], pin) for i in given for pin, net in i["pins"].items()
             if net in outs and _directions(i["cell"]).get(pin) == "input"]
+
+
+def feedback_cut(cell: str) -> list:
+    """The instances with every feedback pin tied to VSS: the loop that holds the state opened
+    (a damaged copy the benches must refuse)."""
+    cut = set(feedback_pins(cell))
+    return [dict(i, pins={p: "VSS" if (i["name"], p) in cut else n for p, n in i["pins"].items()})
+            for i in instances(cell)]
 
 
 def netlist_text(cell: str, given: list = None) -> str:

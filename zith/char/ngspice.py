@@ -9,13 +9,11 @@ ngspice's log. Results are the `.meas`/`meas` values whose names start with `zm_
 `cdl_to_spice` turns kit-style CDL M-lines (and the M-lines of an extracted netlist) into the
 X-instances the kit's ngspice models need; X-lines, R and C parasitics pass through unchanged.
 """
-import os
 import re
 import subprocess
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from zith import kit, spec
+from zith import kit, pool, spec
 from zith.catalogue import BUILD
 from zith.files import write_aside
 
@@ -193,13 +191,7 @@ def run(deck: str, folder: Path, name: str = "deck", expect=None, lenient: bool 
     return values
 
 
-def cores() -> int:
-    """The cores this process may run on: as many ngspice at once as a run that has the machine."""
-    return max(1, len(os.sched_getaffinity(0)))
-
-
 def run_many(jobs: list, processes: int = 2) -> list:
     """Run [(deck, folder, name[, expect[, lenient]]), ...] (run()'s arguments) with at most
     `processes` ngspice at once; results in order."""
-    with ThreadPoolExecutor(max_workers=max(1, processes)) as pool:
-        return list(pool.map(lambda job: run(*job), jobs))
+    return pool.in_parallel(run, jobs, processes)

@@ -8,7 +8,7 @@ walk, pins in cell.json order), as the Liberty conventions define the context. A
 the smallest table load; the probe's own load joins through a switch just before the
 measured edge, precharged to the output's level, so walks take a few ns whatever the load.
 
-    benches = measure([("zith_th22_1", "tt_1p20V_27C", netlist)])
+    benches = measure([(cell, corner, netlist)])
     entry = benches[0].switching[("A", "Y", "rise")]
     entry.points[entry.chosen][(3, 3)]["delay"]                 # seconds
 """

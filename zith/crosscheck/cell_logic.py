@@ -4,7 +4,7 @@ A state is (inputs, outputs), tuples of 0/1 in the cell.json pin order. A statet
 [inputs in the table's order..., present state, next state] of L/H/- with next L, H or N (no change);
 a `function` is a Liberty expression of ! & | ( ) (* and + as & and |, a space as &).
 
-    logic = Logic(catalogue.cell("zith_th23_1"))
+    logic = Logic(catalogue.cell(cell))
     logic.paths()          # {reachable stable state: the pins toggled, one at a time, from all 0}
 """
 import itertools

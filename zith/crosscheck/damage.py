@@ -3,7 +3,7 @@
 Each function changes a parsed library (liberty-parser's tree) in place; `save` writes the copy.
 
     tree = load(path)
-    swap_tables(arc(tree, "zith_th23_1", "Y", "A"), "cell_rise", "cell_fall")
+    swap_tables(arc(tree, cell, "Y", "A"), "cell_rise", "cell_fall")
     save(tree, build / "th23_rise_fall_swapped.lib")
 """
 from pathlib import Path

@@ -4,7 +4,7 @@ Tables are looked up by index value, the axis each variable names in its templat
 own index_1/index_2), so a table stored with its axes swapped is read the way a tool reads it.
 
     lib = read("views/zith_tt_1p20V_27C.lib")
-    lib.cells["zith_th22_1"].pins["Y"].timing[0].tables["cell_rise"].at(slew=0.3294, load=0.0648)
+    lib.cells[cell].pins["Y"].timing[0].tables["cell_rise"].at(slew=0.3294, load=0.0648)
 """
 import re
 from dataclasses import dataclass, field

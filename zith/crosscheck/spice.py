@@ -1,7 +1,7 @@
 """The bench's own ngspice plumbing: netlist text for the kit's models, its .spiceinit, a runner
 that parses the printed values itself. Nothing here is shared with zith.char.
 
-    text = subcircuit_text(path, "zith_th22_1")        # .SUBCKT ... .ENDS, M-lines made X-lines
+    text = subcircuit_text(path, cell)        # .SUBCKT ... .ENDS, M-lines made X-lines
     values = run(deck, folder, expect=["d1", "e1"])    # {"d1": 1.2e-10, "e1": -3e-15}
 """
 import re

@@ -1,6 +1,6 @@
 """Generate a catalogue cell's layout from its pull networks alone.
 
-    python -m zith.pcell.generate zith_th22_1        # writes build/gds/zith_th22_1.gds
+    python -m zith.pcell.generate <cell>        # writes build/gds/<cell>.gds
 
 Parse the stages, list the rows of straight gates (gate order, shared diffusions, breaks), then from the
 narrowest width the gate columns allow, let the most promising rows race at each width with the exact

@@ -127,7 +127,7 @@ def cli(check, argv=None, doc: str = "") -> int:
     """`python -m zith.signoff.<gate> CELL [--cores N]` for a catalogue cell: prints the verdict;
     exit code 0 only on PASS. check(name, cores) -> Verdict."""
     parser = argparse.ArgumentParser(description=doc)
-    parser.add_argument("cell", help="catalogue cell name, e.g. zith_th22_1 (layout from build/gds/)")
+    parser.add_argument("cell", help="a catalogue cell (cells/<cell>/cell.json; layout from build/gds/)")
     parser.add_argument("--cores", type=int, default=1)
     args = parser.parse_args(argv)
     verdict = check(args.cell, args.cores)

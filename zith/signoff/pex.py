@@ -1,6 +1,6 @@
 """Parasitic extraction of a cell's layout with klayout-pex (kpex, 2.5D engine).
 
-    netlist = extract("zith_th22_1")          # build/pex/zith_th22_1/zith_th22_1.pex.spice
+    netlist = extract(cell)          # build/pex/<cell>/<cell>.pex.spice
 
 Why kpex and not Magic: kpex extracts devices with KLayout's SG13G2 LVS deck, the same device
 recognition as the kit's sign-off LVS, and its 2.5D engine gives both coupling capacitance and wire

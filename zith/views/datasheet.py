@@ -13,8 +13,8 @@ import re
 import sys
 from pathlib import Path
 
-from zith import catalogue, spec
-from zith.char import hold, kit_built, ngspice
+from zith import catalogue, pool, spec
+from zith.char import hold, kit_built
 from zith.views import verilog
 from zith.views.liberty import characterised, read_liberty
 
@@ -227,4 +227,4 @@ def write_datasheet(cell: str, workers: int = 1) -> Path:
 
 if __name__ == "__main__":
     for name in sys.argv[1:] or characterised(read_liberty(liberty_path(spec.default_corners()[0]))):
-        print(write_datasheet(name, workers=ngspice.cores()))
+        print(write_datasheet(name, workers=pool.cores()))

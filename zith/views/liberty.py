@@ -561,7 +561,7 @@ def reset_arc_findings(path, folder) -> list:
         (run / "reset.tcl").write_text("\n".join(lines + ["exit"]) + "\n")
         text = _run_tool(["sta", "-no_init", "-no_splash", "-exit", "reset.tcl"], run, "reset.log")
         for out in data["outputs"]:
-            if not re.search(rf"dut/{out}\s+\(\s*{name}\s*\)", text) and f"dut/{out} ({name})" not in text:
+            if not re.search(rf"dut/{out}\s+\(\s*{name}\s*\)", text):
                 found.append(f"{name}: OpenSTA times no path {pin} -> {out} (see {run / 'reset.log'})")
         found += [f"{name}: {l.strip()}" for l in text.splitlines() if re.match(r"\s*(Warning|Error)", l)]
     return found

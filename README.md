@@ -95,6 +95,7 @@ and the core count, and runs `make test` with each stage's wall time.
 | cell logic | `zith/logic.py` (statetable or function, stable states, single-input walks, side-input cases) |
 | characterisation | `zith/char/`: `characterise.py` (tables, Liberty assembly), `benches.py`, `ngspice.py` (the runner), `hold.py`, `kit_built.py` (kit-built equivalents and the comparison beside them), `compare.py` (re-run and monotony checks) |
 | independent bench | `zith/crosscheck/` (imports nothing from `zith.char` or `zith.views`) |
+| tool runs at once | `zith/pool.py`: independent ngspice and kit DRC runs, one per core |
 | layout generator | `zith/pcell/` (network strings → rows → exact router → polish → drawing); `python -m zith.pcell.generate <cell>` writes `build/gds/<cell>.gds` and `<cell>.search.json` (what was tried); in KLayout, `import zith.pcell.library as z; z.register()` gives the PCell `ZithGate` in library `zith` |
 | sign-off | `zith/signoff/`: `drc.py`, `lvs.py` (kit decks), `netgen_lvs.py` (Magic extraction with the kit's magicrc, netgen against the hand CDL), `xor.py`, `abut.py`; each returns a PASS/FAIL/UNKNOWN verdict |
 | our choices, each with a reason | `spec/`: `template.json` (recorded from the kit GDS), `corners.json`, `rc.json` (RC set per corner), `sdc.json` (block constraints), `limits.json` (Liberty limits, tolerances of the gates), `hold.json` (disturbance, interval, temperature), `sim.json` (vector simulations), `generator.json` (search limits), `widths.json` (width goals per cell) |
