@@ -18,6 +18,7 @@ import klayout.db as db
 from zith import catalogue, rules, spec
 from zith.files import write_aside
 from zith.pcell import network, placement
+from zith.pcell.access import missing_offsets
 from zith.pcell.draw import RowDrawing, draw_cell
 from zith.pcell.grid import lattice_for
 from zith.pcell.polish import Layout, polish, problems
@@ -42,6 +43,7 @@ class Attempt:
 class Search:
     """What the search tried and what it drew."""
     cell: str
+    landing_pins: tuple = ()
     attempts: list = field(default_factory=list)
     sites: int = 0
     order: str = ""
@@ -70,10 +72,10 @@ def grid_nm() -> tuple:
     return rules.to_nm(g["x"]), rules.to_nm(g["y"])
 
 
-def row_model(plan, lat, width: int) -> RowModel:
+def row_model(plan, lat, width: int, landing_pins: tuple = ()) -> RowModel:
     """The SAT problem of a row at `width` nm with the search limits of spec/generator.json."""
     lim = limits()
-    return RowModel(plan, lat, width, grid_nm(), lim["reach"], lim["pin_reach"], lim["spread"])
+    return RowModel(plan, lat, width, grid_nm(), lim["reach"], lim["pin_reach"], lim["spread"], landing_pins)
 
 
 def order_text(row) -> str:
@@ -104,7 +106,9 @@ def promise(plan, lat) -> tuple:
     return sum(max(c) - min(c) for c in spans.values()), len(plan.groups)
 
 
-def search(params: dict) -> Search:
+def search(params: dict, landing_pins: tuple = (), least_sites: int = 0) -> Search:
+    """The first route found, narrowest width first (from `least_sites` up, when that is wider); the
+    pins of `landing_pins` hold a via landing for every track offset (zith.pcell.access)."""
     lim = limits()
     stages = network.build_stages(params)
     lat = lattice_for(params["w_nmos"], params["w_pmos"])
@@ -118,14 +122,14 @@ def search(params: dict) -> Search:
         plan = plan_row(row, lat, global_nets, pins)
         plans.append((narrowest_sites(plan, lat, site),) + promise(plan, lat) + (order_text(row), plan, row))
     plans.sort(key=lambda p: p[:4])      # stable: rows alike in rank keep the placement's order
-    start = plans[0][0]
-    found = Search(params["name"])
+    start = max(plans[0][0], least_sites)
+    found = Search(params["name"], landing_pins)
     for sites in range(start, start + lim["extra_sites"] + 1):
         ready = [(plan, row) for narrowest, *_, plan, row in plans if narrowest <= sites]
         winner = race_width(ready, lat, sites, lim, found)
         if winner is not None:
             plan, row, answer = winner
-            lay = polish(Layout(answer.route, plan, lat, net_rows(plan, lat), grid_nm()))
+            lay = polish(Layout(answer.route, plan, lat, net_rows(plan, lat), grid_nm(), landing_pins))
             wrong = problems(lay)
             if wrong:
                 raise LayoutError(f"{params['name']}: the route breaks the rules: {wrong[:5]}")
@@ -158,7 +162,8 @@ def race(candidates: list, lat, sites: int, lim: dict, budget: int, found: Searc
     still finishes early.  Each row keeps its solver between turns, so no work is lost; the turns are
     in a fixed order.  Returns (winner or None, conflicts spent, whether every row was proved
     unroutable)."""
-    models = [(plan, row, row_model(plan, lat, sites * load().site_width).start()) for plan, row in candidates]
+    models = [(plan, row, row_model(plan, lat, sites * load().site_width, found.landing_pins).start())
+              for plan, row in candidates]
     spent, slice_, winner = 0, lim["slice_conflicts"], None
     while winner is None and spent < budget:
         running = [m for m in models if m[2].status == "RUNNING"]
@@ -191,13 +196,33 @@ def draw(params: dict, found: Search, layout: db.Layout = None) -> db.Cell:
                      grid_nm())
 
 
+def search_reachable(params: dict) -> Search:
+    """The route of `search`, searched again with a via landing on each pin that the first route
+    leaves out of a track's reach at some placement (zith.pcell.access); a cell whose pins all reach
+    keeps its first route."""
+    found = search(params)
+    layout = db.Layout()
+    unreachable = missing_offsets(draw(params, found, layout), layout)
+    if not unreachable:
+        return found
+    # a landing only adds constraints: the widths the first search found no route at are not tried again
+    again = search(params, tuple(sorted(unreachable)), found.sites)
+    again.attempts = found.attempts + again.attempts
+    layout = db.Layout()
+    still = missing_offsets(draw(params, again, layout), layout)
+    if still:
+        raise LayoutError(f"{params['name']}: pins out of the tracks' reach with landings: {still}")
+    return again
+
+
 def build(params: dict, layout: db.Layout = None) -> db.Cell:
     """Draw the cell described by `params` (a catalogue cell.json) into `layout`."""
-    return draw(params, search(params), layout)
+    return draw(params, search_reachable(params), layout)
 
 
 def report(found: Search) -> dict:
-    return {"cell": found.cell, "sites": found.sites, "order": found.order, "conflicts": found.conflicts,
+    return {"cell": found.cell, "sites": found.sites, "order": found.order, "landing_pins": list(found.landing_pins),
+            "conflicts": found.conflicts,
             "solver_seconds": round(found.seconds, 3), "proved_narrower": found.proved_narrower(),
             "attempts": [asdict(a) for a in found.attempts]}
 
@@ -213,7 +238,7 @@ def write_gds(name: str, path: Path = None) -> Path:
     path.parent.mkdir(parents=True, exist_ok=True)
     params = catalogue.cell(name)
     layout = db.Layout()
-    found = search(params)
+    found = search_reachable(params)
     draw(params, found, layout)
     options = db.SaveLayoutOptions()
     options.gds2_write_timestamps = False      # the same cell data gives the same file, byte for byte

@@ -11,6 +11,7 @@ import heapq
 from collections import deque
 
 from zith import rules
+from zith.pcell.access import has_landing
 from zith.pcell.grid import DIRECTIONS, Lattice, holds_grid_point
 from zith.pcell.network import RAILS
 
@@ -18,8 +19,9 @@ from zith.pcell.network import RAILS
 class Layout:
     """The mutable state of a route on the lattice."""
 
-    def __init__(self, route, plan, lat: Lattice, rows_of: dict, grid: tuple):
+    def __init__(self, route, plan, lat: Lattice, rows_of: dict, grid: tuple, landing_pins: tuple = ()):
         self.route, self.plan, self.lat, self.grid = route, plan, lat, grid
+        self.landing_pins = landing_pins
         self.cols, self.rows = lat.columns(route.width), len(lat.row_y)
         self.owner = dict(route.owner)
         self.contacts = {node: [kind, net, tuple(caps)] for node, kind, net, caps in route.contacts}
@@ -153,6 +155,8 @@ def problems(lay: Layout) -> list:
                 found.append(f"{net} has {len(parts[0])} Metal1 nodes, the area needs {lay.least} (M1.d)")
         if net in lay.plan.pins and not lay.holds_grid(lay.nodes_of(net)):
             found.append(f"pin {net} holds no routing-grid point")
+        if net in lay.landing_pins and not has_landing(lay.owner, lat, lay.cols, lay.rows, net):
+            found.append(f"pin {net} holds no via landing for every track offset")
     return found
 
 
@@ -246,8 +250,8 @@ def shorten(lay: Layout, net: str):
 
 
 def _net_ok(lay: Layout, net) -> bool:
-    sub = [p for p in problems(lay) if net in p.split()]
-    return not sub
+    """No problem anywhere: a net laid again may also take the room beside another pin's landing."""
+    return not problems(lay)
 
 
 def _wire(lay: Layout, net, contacts, blocked):

@@ -29,6 +29,7 @@ from pysat.card import CardEnc, EncType, ITotalizer
 from pysat.solvers import Solver
 
 from zith import rules
+from zith.pcell.access import landing_sites
 from zith.pcell.grid import DIRECTIONS, Lattice, holds_grid_point
 from zith.pcell.network import RAILS
 from zith.pcell.placement import BREAK, Row, is_gate
@@ -217,8 +218,9 @@ class RowModel:
     """The SAT problem of one row at one width."""
 
     def __init__(self, plan: RowPlan, lat: Lattice, width: int, grid: tuple, reach: int, pin_reach: int,
-                 spread: int):
+                 spread: int, landing_pins: tuple = ()):
         self.plan, self.lat, self.width, self.grid = plan, lat, width, grid
+        self.landing_pins = landing_pins
         self.reach, self.pin_reach, self.spread = reach, pin_reach, spread
         self.cols = lat.columns(width)
         self.rows = len(lat.row_y)
@@ -233,6 +235,7 @@ class RowModel:
             self._pads()
             self._spacing()
             self._paths()
+            self._landings()
 
     # ---- gate columns ---------------------------------------------------------------------------
     @staticmethod
@@ -313,6 +316,30 @@ class RowModel:
                 if q in self.u:
                     same = self.occ(q, net)
                     self.cnf.add([-v, -self.u[q]] + ([same] if same else []))
+
+    def _landings(self):
+        """Each pin of `landing_pins` holds a run of nodes that a Metal2 track reaches at any placement
+        (zith.pcell.access), the rows beside it free of other nets. The run lies on the path from the
+        pin's terminal and ends where that path ends, so it is joined to the pin (a closed loop of
+        nodes elsewhere would meet the path rules too)."""
+        cnf = self.cnf
+        for net in self.landing_pins:
+            x, out = self.pin_paths[net]
+            choices = []
+            for run, clear in landing_sites(self.lat, self.cols, self.rows, self.allowed[net]):
+                ends = [out[p] for p in (run[0], run[-1]) if p in out]
+                if not ends or any(p not in x for p in run):
+                    continue
+                v = cnf.new()
+                cnf.add([-v] + ends)
+                for p in run:
+                    cnf.implies(v, x[p])
+                for q in clear:
+                    if q in self.u:
+                        same = self.occ(q, net)
+                        cnf.add([-v, -self.u[q]] + ([same] if same else []))
+                choices.append(v)
+            cnf.add([-self.active[net]] + choices)
 
     # ---- contacts and pads ----------------------------------------------------------------------
     def _contact(self, node, net) -> int:
@@ -459,6 +486,7 @@ class RowModel:
 
     def _paths(self):
         cnf = self.cnf
+        self.pin_paths = {}
         on_path = {}
         at_least = {}
         connections = self._connections()
@@ -501,6 +529,7 @@ class RowModel:
                 cnf.at_most_one(out.values())
                 if net not in RAILS and b is None:
                     self._far_enough(a, out)
+                    self.pin_paths[net] = (x, out)
             for p, xp in x.items():
                 end = (a.get(p) or (b or {}).get(p))
                 if end:

@@ -22,9 +22,9 @@ Change one input at a time, as NCL does; '-' is either level.
 
 | pin | tt_1p20V_27C | ss_1p08V_125C |
 |---|---|---|
-| A | 7.56 | 7.22 |
-| B | 10.69 | 10.19 |
-| C | 10.33 | 9.81 |
+| A | 7.55 | 7.21 |
+| B | 10.70 | 10.19 |
+| C | 10.28 | 9.77 |
 
 ## Delays (ns) at input slew 0.0966 ns, load 0.0234 pF
 
@@ -32,9 +32,9 @@ Liberty cell_rise / cell_fall at table point (1, 1), the point the Verilog model
 
 | arc | tt_1p20V_27C rise | tt_1p20V_27C fall | ss_1p08V_125C rise | ss_1p08V_125C fall |
 |---|---|---|---|---|
-| A->Y | 0.227 | 0.286 | 0.344 | 0.436 |
-| B->Y | 0.248 | 0.301 | 0.375 | 0.463 |
-| C->Y | 0.236 | 0.297 | 0.359 | 0.456 |
+| A->Y | 0.227 | 0.286 | 0.343 | 0.437 |
+| B->Y | 0.247 | 0.301 | 0.374 | 0.462 |
+| C->Y | 0.236 | 0.296 | 0.358 | 0.455 |
 
 ## Side-input cases
 
@@ -68,15 +68,15 @@ Largest DC disturbance current the held state withstands (uA), worst process:
 | temperature (C) | null | data |
 |---|---|---|
 | -40 | 35.7 (ss) | 75.7 (ss) |
-| 27 | 34.2 (ss) | 75.7 (ss) |
-| 125 | 34.2 (ss) | 69.7 (ss) |
+| 27 | 34.2 (ss) | 75.2 (ss) |
+| 125 | 34.2 (ss) | 69.2 (ss) |
 | 150 | 34.2 (ss) | 67.7 (ss) |
 
 Damaged copies at 125 C (the extracted netlist with one hold chain's output-gated device removed): which held state each loses, and after how long (us). In the naming of Zhou and Smith (Static Implementation of Quasi-Delay-Insensitive Pre-Charge Half-Buffers, Fig. 2) hold0 = set' keeps NULL and hold1 = reset' keeps DATA, so the hold0-cut copy loses held NULL and the hold1-cut copy held DATA.
 
 | copy | loses | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|---|
-| hold0 cut | held NULL (Y=0) | 0.34 | 0.38 | 0.24 | 0.49 | 0.27 |
+| hold0 cut | held NULL (Y=0) | 0.34 | 0.38 | 0.23 | 0.48 | 0.27 |
 | hold1 cut | held DATA (Y=1) | 0.38 | 0.48 | 0.16 | 0.27 | 0.50 |
 
 ## Beside the kit-built equivalent
