@@ -79,10 +79,12 @@ sweep: gds
 	    --out $(BUILD)/sweep/zith_$$corner.lib; \
 	done
 
-# ---- the routed block (ORFS, design block/spine), signed off with the kit's DRC and LVS ---------
+# ---- the routed blocks (ORFS, block/<design>), signed off with the kit's DRC and LVS and timed by
+# OpenSTA on the loop-free view at the default corners ------------------------------------------
 BLOCK_CORES ?= 2
+BLOCKS       = $(notdir $(patsubst %/,%,$(dir $(wildcard block/*/config.mk))))
 block: gds
-	$(PY) -m zith.block $(BUILD)/block/make --cores $(BLOCK_CORES)
+	for design in $(BLOCKS); do $(PY) -m zith.block $$design $(BUILD)/block/make --cores $(BLOCK_CORES); done
 
 # ---- tests -------------------------------------------------------------------------------------
 test: kitcheck

@@ -1,64 +1,108 @@
-"""Stage block: the spine ring with zith_th22_1 routed by ORFS (ihp-sg13g2), signed off on the merged GDS.
+"""Stage block: the routed blocks of block/ through ORFS (ihp-sg13g2), signed off on their merged GDS.
 
-One flow run per session (about 1 minute on 2 cores) into build/block/test/, then the kit's DRC and
-LVS and OpenSTA on it. Every verdict also has a damaged input that must not pass.
+- spine: three zith_th22_1 in a Muller ring;
+- ncl_add4: a 4-bit dual-rail NCL adder in two pipeline stages with all four of our cells, and the same
+  netlist with kit-built threshold gates (FLOW_VARIANT kit_built) for the figures beside it;
+- gcd_zith: ORFS's gcd synthesised with zith_a32oi_1 offered, and synthesised without our views
+  (FLOW_VARIANT kit_only) for the area beside it.
+Every flow runs at once in build/block/test/ (one share of the cores each), then the kit's DRC and LVS
+on the merged GDS, and OpenSTA on the loop-free view (zith.loopfree) at both default corners. Every
+verdict also has a damaged input that must not pass.
 """
 import json
+import random
 import re
 import shutil
 from pathlib import Path
 
 import pytest
 
-from zith import block
+from zith import block, block_sim, catalogue, loopfree, pool, spec
+from zith.signoff import damage
 from zith.signoff import drc as drc_signoff
 from zith.signoff import lvs as lvs_signoff
 from zith.signoff.verdict import FAIL, PASS, UNKNOWN
 
 CASES = Path(__file__).parent / "cases" / "block"
-RUN_DIR = block.catalogue.BUILD / "block" / "test"
-CORES = 2
+RUN_DIR = catalogue.BUILD / "block" / "test"
+SPINE, NCL, GCD = block.Design("spine"), block.Design("ncl_add4"), block.Design("gcd_zith")
+GCD_KIT_ONLY = block.Design("gcd_zith", "kit_only")
+SIGNED = (SPINE, NCL, GCD)                # the designs whose merged GDS is signed off
+TIMED = ("spine_base", "ncl_add4_base", "ncl_add4_kit_built")
+CORNERS = spec.default_corners()
+SEED = 20261217
 
 
 @pytest.fixture(scope="module")
-def routed() -> Path:
-    """A fresh run of the whole flow, synth to the merged GDS."""
+def designs(cell_gds) -> dict:
+    """Every flow at once, synth to the merged GDS; tag -> Design. Seconds per stage in stage_seconds.json."""
+    for name in catalogue.names():
+        cell_gds(name)                 # the layouts the configs read, current with the sources
     shutil.rmtree(RUN_DIR, ignore_errors=True)
-    times = block.run_flow(RUN_DIR, CORES)
-    (RUN_DIR / "stage_seconds.json").write_text(json.dumps(times, indent=1))
-    return RUN_DIR
+    kit_built = block.write_kit_built(NCL, RUN_DIR / "kit_built")
+    found = {d.tag: d for d in (SPINE, NCL, kit_built, GCD, GCD_KIT_ONLY)}
+    stages = {d.tag: block.STAGES[:1] if d is GCD_KIT_ONLY else block.STAGES for d in found.values()}
+    # gcd routes longest (about 6 minutes on 2 cores): it takes half the cores, the NCL runs a quarter each
+    cores = {d.tag: max(1, pool.cores() // (2 if d is GCD else 4)) for d in found.values()}
+    times = pool.in_parallel(lambda d: {s: block.run_stage(d, RUN_DIR, s, cores[d.tag]) for s in stages[d.tag]},
+                             [(d,) for d in found.values()], workers=len(found))
+    (RUN_DIR / "stage_seconds.json").write_text(json.dumps(
+        {"cores": cores, **dict(zip(found, times))}, indent=1))
+    return found
 
 
 @pytest.fixture(scope="module")
-def drc_verdict(routed):
-    return block.drc(routed, CORES)
+def drc_verdicts(designs) -> dict:
+    share = max(1, pool.cores() // len(SIGNED))
+    verdicts = pool.in_parallel(lambda d: block.drc(d, RUN_DIR, share), [(d,) for d in SIGNED], len(SIGNED))
+    return {d.tag: v for d, v in zip(SIGNED, verdicts)}
 
 
 @pytest.fixture(scope="module")
-def lvs_netlist(routed) -> Path:
-    return block.write_lvs_netlist(routed)
+def lvs_netlists(designs) -> dict:
+    return {d.tag: block.write_lvs_netlist(d, RUN_DIR) for d in SIGNED}
 
 
 @pytest.fixture(scope="module")
-def lvs_verdict(routed, lvs_netlist):
-    return block.lvs(routed, lvs_netlist)
+def lvs_verdicts(lvs_netlists) -> dict:
+    verdicts = pool.in_parallel(lambda d: block.lvs(d, RUN_DIR, lvs_netlists[d.tag]), [(d,) for d in SIGNED],
+                                len(SIGNED))
+    return {d.tag: v for d, v in zip(SIGNED, verdicts)}
 
 
 @pytest.fixture(scope="module")
-def sta_verdict(routed):
-    return block.sta_ring(routed)
+def timing(designs) -> dict:
+    """(tag, corner) -> zith.loopfree.ViewTiming of every design at every default corner."""
+    jobs = [(designs[tag], c) for tag in TIMED for c in CORNERS]
+    results = pool.in_parallel(lambda d, c: block.sta(d, RUN_DIR, c), jobs)
+    return {(d.tag, c): t for (d, c), t in zip(jobs, results)}
 
 
-# ---- the views the flow reads --------------------------------------------------------------------
+# ---- the designs and the views the flow reads ----------------------------------------------------
 
-def test_config_reads_the_layout_of_every_catalogue_cell_the_design_instantiates():
-    config = (block.BLOCK / "config.mk").read_text()
+@pytest.mark.parametrize("design", (SPINE, NCL), ids=lambda d: d.name)
+def test_config_reads_the_layout_of_every_catalogue_cell_the_design_instantiates(design):
+    config = design.config.read_text().replace("\\\n", " ")
     gds = re.search(r"^export ADDITIONAL_GDS\s*=\s*(.*)$", config, re.MULTILINE).group(1).split()
-    assert block.our_cells() and sorted(Path(g).stem for g in gds) == block.our_cells()
+    assert block.our_cells(design) and sorted(Path(g).stem for g in gds) == block.our_cells(design)
+
+
+def test_ncl_block_uses_every_catalogue_cell_with_kit_cells():
+    cells = set(block.instance_cells(NCL).values())
+    assert set(catalogue.names()) <= cells
+    assert any(c.startswith("sg13g2_") for c in cells)
+
+
+def test_kit_built_variant_has_none_of_our_cells_and_passes_the_same_testbench(tmp_path):
+    variant = block.write_kit_built(NCL, tmp_path)
+    assert block.our_cells(variant) == []
+    verdict = block_sim.simulate(NCL.folder / "ncl_add4_tb.v", [variant.netlist, *block_sim.cell_models()],
+                                 catalogue.BUILD / "block_sim" / "kit_built", "ncl_add4_tb")
+    assert verdict.status == PASS, str(verdict)
 
 
 def test_our_cells_have_footprints_no_kit_cell_has():
-    assert block.footprint_clashes(block.cell_views()["lib"]) == []
+    assert block.footprint_clashes(block.cell_views(NCL)["lib"]) == []
 
 
 def test_footprint_check_catches_our_cell_with_kit_and2_footprint():
@@ -67,14 +111,15 @@ def test_footprint_check_catches_our_cell_with_kit_and2_footprint():
 
 # ---- routing -------------------------------------------------------------------------------------
 
-def test_block_routes_with_zero_router_drc_violations(routed):
-    verdict = block.route_verdict(routed)
+@pytest.mark.parametrize("tag", ["spine_base", "ncl_add4_base", "ncl_add4_kit_built", "gcd_zith_base"])
+def test_block_routes_with_zero_router_drc_violations(designs, tag):
+    verdict = block.route_verdict(designs[tag], RUN_DIR)
     assert verdict.status == PASS, str(verdict)
     assert verdict.counts == {"report_violations": 0, "metric_violations": 0}
 
 
 def _router_outputs(tmp_path: Path, report_text: str, metric: int) -> Path:
-    run = block.Run(tmp_path)
+    run = block.Run(tmp_path, SPINE)
     run.reports.mkdir(parents=True)
     run.logs.mkdir(parents=True)
     (run.reports / "5_route_drc.rpt").write_text(report_text)
@@ -84,133 +129,238 @@ def _router_outputs(tmp_path: Path, report_text: str, metric: int) -> Path:
 
 def test_route_fails_when_router_report_lists_one_short(tmp_path):
     report = (CASES / "5_route_drc.one_short.rpt").read_text()
-    verdict = block.route_verdict(_router_outputs(tmp_path, report, 1))
+    verdict = block.route_verdict(SPINE, _router_outputs(tmp_path, report, 1))
     assert verdict.status == FAIL and verdict.counts["report_violations"] == 1
 
 
 def test_route_fails_when_report_and_metric_disagree(tmp_path):
     report = (CASES / "5_route_drc.one_short.rpt").read_text()
-    verdict = block.route_verdict(_router_outputs(tmp_path, report, 0))
-    assert verdict.status == FAIL
+    assert block.route_verdict(SPINE, _router_outputs(tmp_path, report, 0)).status == FAIL
 
 
 def test_route_unknown_when_router_wrote_no_report(tmp_path):
     run_dir = _router_outputs(tmp_path, "", 0)
-    (block.Run(run_dir).reports / "5_route_drc.rpt").unlink()
-    assert block.route_verdict(run_dir).status == UNKNOWN
+    (block.Run(run_dir, SPINE).reports / "5_route_drc.rpt").unlink()
+    assert block.route_verdict(SPINE, run_dir).status == UNKNOWN
 
 
 # ---- DRC of the merged GDS -----------------------------------------------------------------------
 
-def test_merged_gds_is_drc_clean_in_kit_decks(drc_verdict):
-    assert drc_verdict.status == PASS, str(drc_verdict)
-    assert not any(drc_verdict.counts.values())
+@pytest.mark.parametrize("tag", [d.tag for d in SIGNED])
+def test_merged_gds_is_drc_clean_in_kit_decks(drc_verdicts, tag):
+    assert drc_verdicts[tag].status == PASS, str(drc_verdicts[tag])
+    assert not any(drc_verdicts[tag].counts.values())
+
+
+def test_drc_fails_when_two_metal2_wires_of_the_routed_spine_come_5nm_under_the_space(designs, drc_verdicts):
+    squeezed = RUN_DIR / "spine_m2_squeezed" / "spine.gds"
+    where = damage.write_damaged(block.Run(RUN_DIR, SPINE).gds, "spine", squeezed, damage.squeeze_space,
+                                 "Metal2.drawing", "Mn_b")
+    verdict = drc_signoff.run_drc(squeezed, "spine", squeezed.parent / "drc", pool.cores())
+    assert verdict.status == FAIL, f"{verdict} (strip {where.strip})"
+    assert verdict.counts.get("M2.b", 0) >= 1
 
 
 def test_drc_unknown_when_kit_drc_writes_no_report(tmp_path):
-    verdict = block.drc(tmp_path, CORES)   # no merged GDS in this run folder: run_drc.py reports nothing
-    assert verdict.status == UNKNOWN, str(verdict)
+    assert block.drc(SPINE, tmp_path, 1).status == UNKNOWN   # no merged GDS in this run folder
 
 
-def test_drc_unknown_when_report_is_for_another_top_cell(drc_verdict, routed):
-    assert drc_verdict.report is not None
-    assert drc_signoff.judge_drc(routed / "drc", "spine_other").status == UNKNOWN
+def test_drc_unknown_when_report_is_for_another_top_cell(drc_verdicts):
+    assert drc_signoff.judge_drc(RUN_DIR / "drc_spine_base", "spine_other").status == UNKNOWN
 
 
 # ---- LVS of the merged GDS -----------------------------------------------------------------------
 
-def test_merged_gds_matches_routed_netlist_in_kit_lvs(lvs_verdict):
-    assert lvs_verdict.status == PASS, str(lvs_verdict)
+@pytest.mark.parametrize("tag", [d.tag for d in SIGNED])
+def test_merged_gds_matches_routed_netlist_in_kit_lvs(lvs_verdicts, tag):
+    assert lvs_verdicts[tag].status == PASS, str(lvs_verdicts[tag])
 
 
-def test_lvs_netlist_holds_fillers_and_masters(lvs_netlist):
-    text = lvs_netlist.read_text()
+@pytest.mark.parametrize("design", SIGNED, ids=lambda d: d.name)
+def test_lvs_netlist_holds_fillers_and_masters(lvs_netlists, design):
+    text = lvs_netlists[design.tag].read_text()
     assert re.search(r"^XFILLER\S* VDD VSS sg13g2_fill_", text, re.MULTILINE)
-    for cell in ("sg13g2_inv_1", "sg13g2_and2_1", *block.our_cells()):
+    for cell in block.routed_cells(design, RUN_DIR):
         assert f".SUBCKT {cell} " in text
 
 
-def swap_inverter_inputs(netlist: Path, out: Path, first: str = "inv1", second: str = "inv2") -> Path:
-    """The ring's two acknowledge inverters trade their input nets (Xinv Y A VDD VSS cell)."""
+def swap_instance_pins(netlist: Path, out: Path, first: str, second: str, index: int) -> Path:
+    """Two instances trade the net on their `index`-th connection (Xname net... cell)."""
     lines = netlist.read_text().splitlines()
-    index = {name: next(i for i, line in enumerate(lines) if line.split()[:1] == [f"X{name}"])
-             for name in (first, second)}
-    fields = {name: lines[i].split() for name, i in index.items()}
-    fields[first][2], fields[second][2] = fields[second][2], fields[first][2]
-    for name, i in index.items():
+    at = {name: next(i for i, line in enumerate(lines) if line.split()[:1] == [f"X{name}"]) for name in (first, second)}
+    fields = {name: lines[i].split() for name, i in at.items()}
+    fields[first][index], fields[second][index] = fields[second][index], fields[first][index]
+    for name, i in at.items():
         lines[i] = " ".join(fields[name])
     out.write_text("\n".join(lines) + "\n")
     return out
 
 
-def test_lvs_fails_when_two_ring_inverter_inputs_are_swapped(routed, lvs_netlist, lvs_verdict):
-    damaged = swap_inverter_inputs(lvs_netlist, routed / "lvs" / "spine.inv1_inv2_inputs_swapped.cdl")
-    verdict = block.lvs(routed, damaged, run_name="lvs_swapped")
+@pytest.mark.parametrize("design, first, second, index", [
+    (SPINE, "inv1", "inv2", 2),                  # the ring's two acknowledge inverters trade their inputs
+    (NCL, "fa0_s0_set", "fa0_s1_set", 2),        # two sum gates of bit 0 trade their A1 rails
+], ids=["spine", "ncl_add4"])
+def test_lvs_fails_when_two_instances_trade_an_input(lvs_netlists, lvs_verdicts, design, first, second, index):
+    damaged = swap_instance_pins(lvs_netlists[design.tag], RUN_DIR / f"{design.tag}.{first}_{second}.cdl",
+                                 first, second, index)
+    verdict = block.lvs(design, RUN_DIR, damaged, run_name=f"lvs_swapped_{design.tag}")
     assert verdict.status == FAIL, str(verdict)
-    assert verdict.counts["circuits"] == 1
     assert verdict.counts["subcircuits"] + verdict.counts["nets"] >= 2
 
 
-def test_lvs_unknown_when_kit_lvs_writes_no_report(tmp_path, lvs_netlist):
-    verdict = block.lvs(tmp_path, lvs_netlist)   # no merged GDS in this run folder
-    assert verdict.status == UNKNOWN, str(verdict)
+def test_lvs_unknown_when_kit_lvs_writes_no_report(tmp_path, lvs_netlists):
+    assert block.lvs(SPINE, tmp_path, lvs_netlists["spine_base"]).status == UNKNOWN
 
 
-def test_lvs_unknown_when_report_is_for_another_top_cell(routed, lvs_verdict):
-    assert lvs_signoff.judge_lvs(routed / "lvs_run", "spine_other").status == UNKNOWN
+def test_lvs_unknown_when_report_is_for_another_top_cell(lvs_verdicts):
+    assert lvs_signoff.judge_lvs(RUN_DIR / "lvs_run_spine_base", "spine_other").status == UNKNOWN
 
 
-# ---- OpenSTA on the routed ring ------------------------------------------------------------------
+# ---- OpenSTA on the loop-free view ---------------------------------------------------------------
 
-def test_opensta_cuts_loops_only_where_the_sdc_chose(sta_verdict):
-    assert sta_verdict.status == PASS, str(sta_verdict)
-    assert sta_verdict.counts["loop_cuts"] > 0
-    assert sta_verdict.counts["loop_cuts_not_chosen"] == 0
-    assert sta_verdict.counts["chosen_arcs_not_cut"] == 0
-
-
-def test_ring_path_runs_through_each_zith_th22_1(sta_verdict):
-    text = sta_verdict.report.read_text()
-    path = block.ring_path(block.sta_sections(text)["ring path"])
-    for member in block.RING:
-        points = [p for p in path if block.ring_member(p.pin) == member]
-        assert [p.cell for p in points] == [block.instance_cells()[member]] * 2, f"{member}: {points}"
-        assert [p.pin for p in points] == [f"{member}/A", f"{member}/Y"]
-        assert points[1].delay_ns > 0
-    assert 0 < block.ring_delay_ns(sta_verdict.report) < block.spec.sdc()["max_delay_ns"]
+@pytest.mark.parametrize("corner", CORNERS)
+@pytest.mark.parametrize("design", (SPINE, NCL), ids=lambda d: d.name)
+def test_loop_free_view_is_timed_whole_within_budgets(timing, design, corner):
+    result = timing[(design.tag, corner)]
+    assert result.verdict.status == PASS, str(result.verdict)
+    assert result.verdict.counts["loop_cuts"] == 0
+    handshakes = {loopfree.split_pin(p)[0] for k, p in block.read_loops(design).pins if k == "handshake"}
+    assert result.verdict.counts["handshake_cycles"] >= 1 and handshakes
 
 
-def netlist_with_instance_first(verilog: Path, instance: str, out: Path) -> Path:
-    """The same netlist with one instance statement moved in front of the other instances."""
-    statements = verilog.read_text().split(";")
-    is_instance = [bool(re.match(r"\s*(?!module\b|input\b|output\b|wire\b|inout\b)\w+\s+\S+\s*\(", s))
-                   for s in statements]
-    target = next(i for i, s in enumerate(statements)
-                  if is_instance[i] and re.match(rf"\s*\w+\s+\\?{re.escape(instance)}\s*\(", s))
-    first = is_instance.index(True)
-    statements.insert(first, statements.pop(target))
-    out.write_text(";".join(statements))
+@pytest.mark.parametrize("corner", CORNERS)
+def test_kit_built_view_is_timed_whole(timing, designs, corner):
+    result = timing[("ncl_add4_kit_built", corner)]
+    counts = result.verdict.counts
+    assert (counts["loop_cuts"], counts["untimed_loops"], counts["untimed_endpoints"]) == (0, 0, 0), str(result.verdict)
+
+
+def test_every_register_stage_and_port_of_ncl_add4_is_an_endpoint(timing):
+    result = timing[("ncl_add4_base", CORNERS[0])]
+    loops = block.read_loops(NCL)
+    outputs = [p for p in loopfree.read_netlist(NCL.verilog.read_text()).port_names("output") if p != "ko"]
+    assert set(loops.data_pins) | set(outputs) <= set(result.endpoints)
+
+
+def test_spine_ring_cycle_runs_through_each_c_element(timing):
+    """The loop closed at gate0/B is the token's turn: gate0 -> c0 -> c1 -> c2, each adding delay."""
+    result = timing[("spine_base", CORNERS[0])]
+    report = result.verdict.report.read_text()
+    ring = next(c for c in result.cycles.values() if c["pins"] == ["gate0/B"])
+    path = loopfree.path_points(loopfree.sections(report)[f"loop handshake {ring['net']} rise"])
+    members = [p.pin.split("/")[0] for p in path if p.pin.split("/")[0] in ("c0", "c1", "c2")]
+    assert list(dict.fromkeys(members)) == ["c0", "c1", "c2"]
+    for member in ("c0", "c1", "c2"):
+        assert sum(p.delay_ns for p in path if p.pin.startswith(member + "/")) > 0
+    assert 0 < ring["total"] < block.budgets(SPINE)["cycle_ns"]
+
+
+def shuffled(verilog: Path, out: Path, seed: int) -> Path:
+    netlist = loopfree.read_netlist(verilog.read_text())
+    random.Random(seed).shuffle(netlist.instances)
+    out.write_text(loopfree.write_netlist(netlist))
     return out
 
 
-def test_sta_fails_when_netlist_order_moves_opensta_cut(routed, sta_verdict):
-    moved = netlist_with_instance_first(block.Run(routed).results / "6_final.v", "inv2",
-                                        routed / "spine.inv2_first.v")
-    verdict = block.sta_ring(routed, netlist=moved, out_name="sta_inv2_first")
-    assert verdict.status == FAIL, str(verdict)
-    assert verdict.counts["loop_cuts_not_chosen"] > 0
+def test_shuffled_instance_order_gives_the_same_timing(designs, timing):
+    corner = CORNERS[0]
+    routed = block.Run(RUN_DIR, NCL).results / "6_final.v"
+    again = block.sta(NCL, RUN_DIR, corner, netlist=shuffled(routed, RUN_DIR / "ncl_add4.shuffled.v", SEED),
+                      out_name="sta_ncl_add4_shuffled")
+    before = timing[(NCL.tag, corner)]
+    assert again.verdict.status == PASS, str(again.verdict)
+    assert again.endpoints == before.endpoints
+    assert again.cycles == before.cycles
+    assert again.figures() == before.figures()
+
+
+@pytest.mark.parametrize("design, left_out", [
+    (NCL, "r1_s0_d0/B"),                 # one acknowledge input of register 1
+    (NCL, "fa2_s1_hold/B1"),             # the hold input of one sum gate
+    (SPINE, "c1/B"),                     # the c1-c2 handshake of the ring
+], ids=["ncl_ack", "ncl_hold", "spine"])
+def test_loop_list_missing_one_pin_is_caught_by_opensta_loop_cut(designs, design, left_out):
+    loops = block.read_loops(design)
+    assert left_out in [p for _, p in loops.pins]
+    result = block.sta(design, RUN_DIR, CORNERS[0], loops=loops.without(left_out),
+                       out_name=f"sta_{design.tag}_without_{left_out.replace('/', '_')}")
+    assert result.verdict.status == FAIL, str(result.verdict)
+    assert result.verdict.counts["loop_cuts"] >= 1
+
+
+def test_loop_list_naming_a_pin_not_in_the_netlist_is_refused(designs):
+    loops = block.read_loops(NCL)
+    wrong = loopfree.Loops(loops.pins + (("handshake", "r9_x_d0/B"),), loops.data_pins, loops.output_pins)
+    with pytest.raises(loopfree.LoopListError):
+        block.sta(NCL, RUN_DIR, CORNERS[0], loops=wrong, out_name="sta_wrong_pin")
+
+
+def test_handshake_cycle_over_budget_fails(timing):
+    result = timing[(NCL.tag, CORNERS[0])]
+    worst = result.worst_cycle()
+    tight = dict(block.budgets(NCL), cycle_ns=worst["total"] * 0.99)
+    report = result.verdict.report
+    again = loopfree.judge_view(report, report.parent / "wires.rpt", NCL.name, *_view_parts(), tight)
+    assert again.verdict.status == FAIL and again.verdict.counts["cycles_over_budget"] >= 1
+
+
+def _view_parts() -> tuple:
+    routed = loopfree.read_netlist((block.Run(RUN_DIR, NCL).results / "6_final.v").read_text())
+    loops = block.read_loops(NCL)
+    view, cuts = loopfree.loop_free_view(routed, loops)
+    return cuts, loops, view
 
 
 def test_sta_unknown_when_no_report_written(tmp_path):
-    assert block.judge_sta_ring(tmp_path / "ring.rpt", block.DESIGN).status == UNKNOWN
+    cuts, loops, view = [], loopfree.Loops((), (), ()), loopfree.Netlist("spine", [], [], [])
+    verdict = loopfree.judge_view(tmp_path / "view.rpt", tmp_path / "wires.rpt", "spine", cuts, loops, view,
+                                  block.budgets(SPINE)).verdict
+    assert verdict.status == UNKNOWN
 
 
 def test_sta_unknown_when_routed_netlist_is_missing(tmp_path):
-    verdict = block.sta_ring(tmp_path)
-    assert verdict.status == UNKNOWN, str(verdict)
+    assert block.sta(SPINE, tmp_path, CORNERS[0]).verdict.status == UNKNOWN
 
 
-def test_sta_unknown_when_report_is_for_another_design(sta_verdict, tmp_path):
-    other = tmp_path / "ring.rpt"
-    other.write_text(sta_verdict.report.read_text().replace("== design spine", "== design spine_other"))
-    assert block.judge_sta_ring(other, block.DESIGN).status == UNKNOWN
+def test_sta_unknown_when_report_is_for_another_design(timing, tmp_path):
+    report = timing[("spine_base", CORNERS[0])].verdict.report
+    other = tmp_path / "view.rpt"
+    other.write_text(report.read_text().replace("== design spine", "== design spine_other"))
+    cuts, loops, view = [], block.read_loops(SPINE), loopfree.Netlist("spine", [], [], [])
+    verdict = loopfree.judge_view(other, report.parent / "wires.rpt", "spine", cuts, loops, view,
+                                  block.budgets(SPINE)).verdict
+    assert verdict.status == UNKNOWN
+
+
+# ---- figures: ours beside the kit-built gates ----------------------------------------------------
+
+def test_figures_beside_kit_built(designs, timing):
+    """Cell area, routed wirelength, worst path and worst handshake cycle at each corner, written to
+    build/block/test/figures.json; our cells take less area than the kit-built gates."""
+    figures = {}
+    for tag in ("ncl_add4_base", "ncl_add4_kit_built"):
+        figures[tag] = block.block_figures(designs[tag], RUN_DIR)
+        for corner in CORNERS:
+            figures[tag][corner] = timing[(tag, corner)].figures()
+    (RUN_DIR / "figures.json").write_text(json.dumps(figures, indent=1))
+    ours, kits = figures["ncl_add4_base"], figures["ncl_add4_kit_built"]
+    assert ours["cell_area_um2"] < kits["cell_area_um2"]
+    assert ours["wirelength_um"] > 0 and kits["wirelength_um"] > 0
+    for corner in CORNERS:
+        assert ours[corner]["worst_cycle_ns"] > 0 and kits[corner]["worst_cycle_ns"] > 0
+
+
+# ---- real synthesis: zith_a32oi_1 offered to ABC on ORFS's gcd --------------------------------------
+
+def test_synthesis_maps_zith_a32oi_1_on_gcd_and_the_routed_block_keeps_it(designs):
+    """ABC (ORFS's default abc script) takes the cell; the same synthesis without our views is the
+    reference. Figures in build/block/test/synthesis.json."""
+    ours, kit_only = block.synth_figures(GCD, RUN_DIR), block.synth_figures(GCD_KIT_ONLY, RUN_DIR)
+    routed = block.routed_cells(GCD, RUN_DIR)
+    (RUN_DIR / "synthesis.json").write_text(json.dumps({"with_zith": ours, "kit_only": kit_only,
+                                                        "routed_zith_a32oi_1": routed.get("zith_a32oi_1", 0)},
+                                                       indent=1))
+    assert ours["by_cell"].get("zith_a32oi_1", 0) >= 1
+    assert routed.get("zith_a32oi_1", 0) == ours["by_cell"]["zith_a32oi_1"]
+    assert not any(c.startswith("zith_") for c in kit_only["by_cell"])
+    assert not any(c.startswith("zith_th") for c in routed)

@@ -3,6 +3,7 @@
 Each check is first shown to pass on a file of tests/cases/spec/ written to follow the spec, then to fail on
 a copy with one value off."""
 import json
+import re
 import shutil
 
 import pytest
@@ -11,7 +12,6 @@ from zith import catalogue, kit, spec
 from zith.views.liberty import read_liberty
 
 CASES = catalogue.ROOT / "tests" / "cases" / "spec"
-BLOCK = catalogue.ROOT / "block" / "spine"
 VIEWS = catalogue.ROOT / "views"
 
 
@@ -105,9 +105,8 @@ def test_sdc_check_passes_a_file_following_the_spec():
 
 
 @pytest.mark.parametrize("old, new, key", [
-    ("set ring_budget 2.0", "set ring_budget 2.1", "max_delay_ns"),
-    ("set ring_budget 2.0", "set ring_budget 1.9", "max_delay_ns"),
-    ("set_input_delay 0.2", "set_input_delay 0.3", "input_delay_ns"),
+    ("set io_delay 0.2", "set io_delay 0.3", "input_delay_ns"),
+    ("set io_delay 0.2", "set io_delay 0.1", "input_delay_ns"),
     ("set_output_delay 0.2", "set_output_delay 0.1", "output_delay_ns"),
     ("-lib_cell sg13g2_buf_1", "-lib_cell sg13g2_buf_4", "driving_cell"),
     ("set_load 0.006", "set_load 0.007", "load_pf"),
@@ -122,8 +121,26 @@ def test_sdc_check_catches_one_value_off(old, new, key):
     assert [p.split(":")[0] for p in problems] == [key]
 
 
-def test_block_sdc_follows_spec():
-    assert spec.sdc_differences((BLOCK / "constraint.sdc").read_text()) == []
+OWN_SDC = sorted(p.parent.name for p in (catalogue.ROOT / "block").glob("*/constraint.sdc"))
+
+
+@pytest.mark.parametrize("design", OWN_SDC)
+def test_block_sdc_follows_spec(design):
+    assert spec.sdc_differences((catalogue.ROOT / "block" / design / "constraint.sdc").read_text()) == []
+
+
+@pytest.mark.parametrize("design", sorted(p.parent.name for p in (catalogue.ROOT / "block").glob("*/loops.json")))
+def test_view_constraints_carry_the_block_budgets_of_spec(design):
+    """The budgets zith.loopfree puts on the view are spec/sdc.json's for the design, and nothing else."""
+    from zith import block, loopfree
+    d = block.Design(design)
+    want = {k: v["value"] for k, v in spec.load("sdc")["blocks"][design].items() if isinstance(v, dict)}
+    assert block.budgets(d) == want and set(want) == {"path_ns", "cycle_ns"}
+    netlist = loopfree.read_netlist(d.verilog.read_text())
+    view, cuts = loopfree.loop_free_view(netlist, block.read_loops(d))
+    text = loopfree.view_constraints(cuts, block.read_loops(d), view, block.budgets(d))
+    delays = {float(m) for m in re.findall(r"^set_max_delay (\S+)", text, re.M)}
+    assert delays == {want["path_ns"], want["cycle_ns"]}
 
 
 # ---- block config --------------------------------------------------------------------------------
@@ -145,8 +162,9 @@ def test_config_check_catches_one_value_off(old, new, word):
     assert len(problems) == 1 and problems[0].startswith(word), problems
 
 
-def test_block_config_follows_spec():
-    assert spec.config_differences((BLOCK / "config.mk").read_text()) == []
+@pytest.mark.parametrize("design", sorted(p.parent.name for p in (catalogue.ROOT / "block").glob("*/config.mk")))
+def test_block_config_follows_spec(design):
+    assert spec.config_differences((catalogue.ROOT / "block" / design / "config.mk").read_text()) == []
 
 
 # ---- Liberty -------------------------------------------------------------------------------------

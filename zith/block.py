@@ -1,13 +1,16 @@
-"""The routed block block/spine through ORFS (platform ihp-sg13g2) and its sign-off.
+"""The routed blocks under block/ through ORFS (platform ihp-sg13g2), and their sign-off.
 
-Each step runs in a run folder under build/block/ (ORFS's WORK_HOME) and is judged from its reports:
-  run_stage / run_flow   the ORFS make targets, timed
+A design is a folder block/<name>/ holding config.mk, constraint.sdc, <name>.v and, where the netlist
+has loops, loops.json (the loop-closing pins, zith.loopfree). Each step runs in a run folder under
+build/block/ (ORFS's WORK_HOME) and is judged from its reports:
+  run_flow               the ORFS make targets synth..finish, timed
   route_verdict          the detailed router's DRC report and metric
   write_lvs_netlist      write_cdl -include_fillers from 6_final.odb, with the masters prepended
   drc / lvs              the kit's decks on the merged GDS (zith.signoff.drc / .lvs)
-  sta_ring               OpenSTA on the routed netlist: where the loops are cut, and the ring path
+  sta                    OpenSTA on the loop-free view of the routed netlist at one corner
+  kit_built              the same netlist with each of our cells built from kit cells instead
 
-    python -m zith.block RUN_DIR [--cores N]
+    python -m zith.block DESIGN RUN_DIR [--cores N] [--variant kit_built]
 """
 import argparse
 import json
@@ -16,56 +19,108 @@ import re
 import subprocess
 import time
 from dataclasses import dataclass
-from functools import lru_cache
 from pathlib import Path
+from typing import Optional
 
-from zith import catalogue, kit, spec
+from zith import catalogue, kit, loopfree, spec
+from zith.char import kit_built as kit_equivalents
 from zith.signoff import drc as drc_signoff
 from zith.signoff import lvs as lvs_signoff
+from zith.signoff import pin_access
 from zith.signoff.verdict import FAIL, PASS, UNKNOWN, Verdict
 
-DESIGN = "spine"
 PLATFORM = "ihp-sg13g2"
-BLOCK = catalogue.ROOT / "block" / DESIGN
+BLOCKS = catalogue.ROOT / "block"
 STAGES = ("synth", "floorplan", "place", "cts", "route", "finish")
-
-# The ring as spine.v draws it: the C-element instances in ring order, and where the forward ring is
-# cut (gate0 B->X): the ring path runs from the cut arc's output pin back to its input pin.
-RING = ("c0", "c1", "c2")
-RING_FROM, RING_TO = "gate0/X", "gate0/B"
-TYP_CORNER = "typ_1p20V_25C"
+KIT_BUILT = "kit_built"
 
 
 class NoFlow(RuntimeError):
     """ORFS (FLOW_HOME) is missing, or a flow stage stopped."""
 
 
+@dataclass(frozen=True)
+class Design:
+    """An ORFS design folder block/<name>/, or a variant of it run with another netlist."""
+    name: str
+    variant: str = "base"
+    netlist: Optional[Path] = None      # replaces block/<name>/<name>.v (FLOW_VARIANT `variant`)
+    loops_file: Optional[Path] = None   # replaces block/<name>/loops.json
+
+    @property
+    def folder(self) -> Path:
+        return BLOCKS / self.name
+
+    @property
+    def variables(self) -> dict:
+        return spec.make_variables(self.config.read_text())
+
+    @property
+    def top(self) -> str:
+        """The top module (DESIGN_NAME), the top cell of the merged GDS."""
+        return self.variables["DESIGN_NAME"]
+
+    @property
+    def nickname(self) -> str:
+        """The name ORFS files the results under (DESIGN_NICKNAME, else DESIGN_NAME)."""
+        return self.variables.get("DESIGN_NICKNAME", self.top)
+
+    @property
+    def tag(self) -> str:
+        """name_variant: names this design's logs and sign-off folders inside a shared run folder."""
+        return f"{self.name}_{self.variant}"
+
+    @property
+    def verilog(self) -> Path:
+        return Path(self.netlist) if self.netlist else self.folder / f"{self.name}.v"
+
+    @property
+    def config(self) -> Path:
+        return self.folder / "config.mk"
+
+    @property
+    def sdc(self) -> Path:
+        return self.folder / "constraint.sdc"
+
+    @property
+    def loops(self) -> Path:
+        return Path(self.loops_file) if self.loops_file else self.folder / "loops.json"
+
+
+def design_names() -> list:
+    return sorted(p.parent.name for p in BLOCKS.glob("*/config.mk"))
+
+
 # ---- our cells and their views -------------------------------------------------------------------
 
-_INSTANCE = re.compile(r"^\s*(\w+)\s+(\w+)\s*\(", re.MULTILINE)
+def instance_cells(design: Design) -> dict:
+    """instance -> cell of every instance the design's Verilog makes: the design names its cells.
+    A design whose Verilog is not in its folder (RTL read from ORFS) names none."""
+    if not design.verilog.exists():
+        return {}
+    netlist = loopfree.read_netlist(design.verilog.read_text())
+    return {i.name: i.cell for i in netlist.instances}
 
 
-def instance_cells() -> dict:
-    """instance -> cell of every instance the block's Verilog makes: the design names its cells."""
-    text = (BLOCK / f"{DESIGN}.v").read_text()
-    return {inst: cell for cell, inst in _INSTANCE.findall(text) if cell != "module"}
-
-
-def our_cells() -> list:
-    """The catalogue cells the block instantiates, in catalogue order."""
-    used = set(instance_cells().values())
+def our_cells(design: Design) -> list:
+    """The catalogue cells the design instantiates, in catalogue order."""
+    used = set(instance_cells(design).values())
     return [name for name in catalogue.names() if name in used]
 
 
-def cell_views() -> dict:
-    """The views of our cells the block needs: name -> path (the same paths block/spine/config.mk uses)."""
-    return {**{f"gds {name}": catalogue.gds(name) for name in our_cells()},
+def our_liberty(corner: str) -> Path:
+    return catalogue.ROOT / "views" / f"zith_{corner}.lib"
+
+
+def cell_views(design: Design) -> dict:
+    """The views of our cells the design needs: name -> path (the paths the config.mk files use)."""
+    return {**{f"gds {name}": catalogue.gds(name) for name in our_cells(design)},
             "lef": catalogue.ROOT / "views" / "zith.lef",
-            "lib": catalogue.ROOT / "views" / "zith_tt_1p20V_27C.lib"}
+            "lib": our_liberty(spec.default_corners()[0])}
 
 
-def missing_views() -> list:
-    return [name for name, path in cell_views().items() if not path.exists()]
+def missing_views(design: Design) -> list:
+    return [name for name, path in cell_views(design).items() if not path.exists()]
 
 
 _CELL_HEAD = re.compile(r"^\s*cell\s*\(\s*\"?([^\")\s]+)\"?\s*\)", re.MULTILINE)
@@ -83,16 +138,73 @@ def cell_footprints(liberty_text: str) -> dict:
     return footprints
 
 
-def footprint_clashes(our_liberty: Path) -> list:
+def kit_liberty(corner: str) -> Path:
+    return kit.stdcell_lib(spec.corners()[corner]["kit_liberty"])
+
+
+def footprint_clashes(liberty: Path) -> list:
     """Our cells whose cell_footprint is missing or a kit cell's: the flow may swap those for a kit cell
     (MATCH_CELL_FOOTPRINT=1 on this platform)."""
-    kit_prints = set(cell_footprints(kit.stdcell_lib(TYP_CORNER).read_text()).values())
-    ours = cell_footprints(Path(our_liberty).read_text())
+    kit_prints = set(cell_footprints(kit_liberty(spec.default_corners()[0]).read_text()).values())
+    ours = cell_footprints(Path(liberty).read_text())
     return [(cell, fp) for cell, fp in ours.items() if fp is None or fp in kit_prints]
 
 
-def sdc_file() -> Path:
-    return BLOCK / "constraint.sdc"
+# ---- the kit-built variant -----------------------------------------------------------------------
+
+def kit_built(design: Design) -> tuple:
+    """(netlist, loops dict) of the design with each instance of our cells replaced by its kit-built
+    equivalent (cells/<cell>/cell.json "kit_equivalent"): instance u becomes u_<part> for each kit
+    cell, internal nets u_<net>. The loop list follows: a loop-closing pin or register pin of u becomes
+    every kit pin on that port, and each equivalent's own feedback pins close `hold` loops."""
+    netlist = loopfree.read_netlist(design.verilog.read_text())
+    data = json.loads(design.loops.read_text()) if design.loops.exists() else {"loops": []}
+    ours = set(catalogue.names())
+    instances, wires, parts = [], list(netlist.wires), {}
+    for inst in netlist.instances:
+        if inst.cell not in ours:
+            instances.append(inst)
+            continue
+        ports = set(inst.pins)
+        parts[inst.name] = inst.cell
+        for part in kit_equivalents.instances(inst.cell):
+            pins = {p: (inst.pins[n] if n in ports else f"{inst.name}_{n}") for p, n in part["pins"].items()}
+            instances.append(loopfree.Instance(part["cell"], f"{inst.name}_{part['name']}", pins))
+        wires += sorted({f"{inst.name}_{n}" for part in kit_equivalents.instances(inst.cell)
+                         for n in part["pins"].values() if n not in ports})
+
+    def mapped(pin: str, direction: str) -> list:
+        name, port = loopfree.split_pin(pin)
+        if name not in parts:
+            return [pin]
+        return [f"{name}_{part['name']}/{p}" for part in kit_equivalents.instances(parts[name])
+                for p, n in part["pins"].items()
+                if n == port and kit_equivalents.pin_direction(part["cell"], p) == direction]
+
+    loops = [{"kind": g["kind"], "why": g.get("why", ""),
+              "pins": [q for pin in g["pins"] for q in mapped(pin, "input")]} for g in data["loops"]]
+    holds = [f"{name}_{part}/{pin}" for name, cell in parts.items()
+             for part, pin in kit_equivalents.feedback_pins(cell)]
+    if holds:
+        loops.append({"kind": "hold", "why": "the kit-built threshold gates' own feedback", "pins": holds})
+    regs = data.get("registers")
+    out = {"why": f"{design.name} with kit-built threshold gates (zith.block.kit_built)", "loops": loops}
+    if regs:
+        out["register_pins"] = {
+            "data": [q for i in regs["instances"] for q in mapped(f"{i}/{regs['data_pin']}", "input")],
+            "output": [q for i in regs["instances"] for q in mapped(f"{i}/{regs['output_pin']}", "output")]}
+    return loopfree.Netlist(netlist.module, netlist.ports, wires, instances, netlist.assigns), out
+
+
+def write_kit_built(design: Design, folder: Path) -> Design:
+    """The kit-built variant's netlist and loop list written into `folder`; the Design that runs them."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    netlist, loops = kit_built(design)
+    verilog, loop_file = folder / f"{design.name}.{KIT_BUILT}.v", folder / f"{design.name}.{KIT_BUILT}.loops.json"
+    verilog.write_text(loopfree.write_netlist(netlist))
+    loop_file.write_text(json.dumps(loops, indent=1) + "\n")
+    return Design(design.name, KIT_BUILT, verilog, loop_file)
 
 
 # ---- the flow ------------------------------------------------------------------------------------
@@ -106,11 +218,12 @@ def flow_home() -> Path:
 
 @dataclass(frozen=True)
 class Run:
-    """ORFS's folders inside one run folder (WORK_HOME)."""
+    """ORFS's folders inside one run folder (WORK_HOME) for one design."""
     root: Path
+    design: Design
 
     def _part(self, kind: str) -> Path:
-        return Path(self.root) / kind / PLATFORM / DESIGN / "base"
+        return Path(self.root) / kind / PLATFORM / self.design.nickname / self.design.variant
 
     @property
     def results(self) -> Path:
@@ -129,43 +242,57 @@ class Run:
         return self.results / "6_final.gds"
 
 
-def make_args(run_dir: Path, target: str, cores: int) -> list:
-    return ["make", "-f", str(flow_home() / "Makefile"), f"DESIGN_CONFIG={BLOCK / 'config.mk'}",
+def make_args(design: Design, run_dir: Path, target: str, cores: int) -> list:
+    args = ["make", "-f", str(flow_home() / "Makefile"), f"DESIGN_CONFIG={design.config}",
             f"WORK_HOME={Path(run_dir).resolve()}", f"FLOW_HOME={flow_home()}",
-            f"NUM_CORES={int(cores)}", target]
+            f"NUM_CORES={int(cores)}", f"FLOW_VARIANT={design.variant}"]
+    if design.netlist:
+        args.append(f"VERILOG_FILES={Path(design.netlist).resolve()}")
+    return args + [target]
 
 
-def run_stage(run_dir: Path, stage: str, cores: int) -> float:
-    """One ORFS make target in run_dir; returns its wall time in seconds. Its log: run_dir/make_<stage>.log."""
-    if missing_views():
-        raise FileNotFoundError(f"views of {', '.join(our_cells())} missing: {', '.join(missing_views())} "
-                                f"({', '.join(str(p) for p in cell_views().values())})")
+def run_stage(design: Design, run_dir: Path, stage: str, cores: int) -> float:
+    """One ORFS make target; returns its wall time in seconds. Its log: run_dir/make_<tag>_<stage>.log."""
+    if missing_views(design):
+        raise FileNotFoundError(f"views of {', '.join(our_cells(design))} missing: "
+                                f"{', '.join(missing_views(design))}")
     run_dir = Path(run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
     env = dict(os.environ, TMPDIR="/tmp")   # yosys-abc hangs with a long TMPDIR
     start = time.monotonic()
-    with open(run_dir / f"make_{stage}.log", "w") as log:
-        done = subprocess.run(make_args(run_dir, stage, cores), cwd=run_dir, env=env,
+    log_path = run_dir / f"make_{design.tag}_{stage}.log"
+    with open(log_path, "w") as log:
+        done = subprocess.run(make_args(design, run_dir, stage, cores), cwd=run_dir, env=env,
                               stdout=log, stderr=subprocess.STDOUT, check=False)
     seconds = time.monotonic() - start
     if done.returncode != 0:
-        raise NoFlow(f"ORFS stage {stage} stopped (make exit {done.returncode}); see {log.name}")
+        raise NoFlow(f"ORFS stage {stage} of {design.name}/{design.variant} stopped "
+                     f"(make exit {done.returncode}); see {log_path}")
     return seconds
 
 
-def run_flow(run_dir: Path, cores: int) -> dict:
+def run_flow(design: Design, run_dir: Path, cores: int) -> dict:
     """All stages, synth to finish (the merged GDS); stage -> seconds."""
-    return {stage: run_stage(run_dir, stage, cores) for stage in STAGES}
+    return {stage: run_stage(design, run_dir, stage, cores) for stage in STAGES}
 
 
-def block_figures(run_dir: Path) -> dict:
-    """Area and cell counts from the flow's final metrics (6_report.json)."""
-    metrics = _metrics(Run(run_dir).logs / "6_report.json")
-    return {"die_area_um2": metrics.get("finish__design__die__area"),
-            "core_area_um2": metrics.get("finish__design__core__area"),
-            "cell_area_um2": metrics.get("finish__design__instance__area__stdcell"),
-            "cells": metrics.get("finish__design__instance__count__stdcell"),
-            "fill_cells": metrics.get("finish__design__instance__count__class:fill_cell")}
+def block_figures(design: Design, run_dir: Path) -> dict:
+    """Area, cell counts and routed wirelength from the flow's metrics."""
+    logs = Run(run_dir, design).logs
+    final, route = _metrics(logs / "6_report.json"), _metrics(logs / "5_2_route.json")
+    return {"die_area_um2": final.get("finish__design__die__area"),
+            "core_area_um2": final.get("finish__design__core__area"),
+            "cell_area_um2": final.get("finish__design__instance__area__stdcell"),
+            "cells": final.get("finish__design__instance__count__stdcell"),
+            "wirelength_um": route.get("detailedroute__route__wirelength")}
+
+
+def synth_figures(design: Design, run_dir: Path) -> dict:
+    """Cells, cell area and cell -> count of the synthesised netlist (yosys's synth_stat.txt)."""
+    text = (Run(run_dir, design).reports / "synth_stat.txt").read_text()
+    counts = {cell: int(n) for n, cell in re.findall(r"^\s+(\d+)\s+\S+\s+(sg13g2_\w+|zith_\w+)\s*$", text, re.M)}
+    area = re.findall(r"Chip area for (?:top )?module '\\?\S+': ([\d.]+)", text)
+    return {"cells": sum(counts.values()), "cell_area_um2": float(area[-1]) if area else None, "by_cell": counts}
 
 
 def _metrics(path: Path) -> dict:
@@ -177,21 +304,21 @@ def _metrics(path: Path) -> dict:
 ROUTE_DRC_METRIC = "detailedroute__route__drc_errors"
 
 
-def route_verdict(run_dir: Path) -> Verdict:
+def route_verdict(design: Design, run_dir: Path) -> Verdict:
     """The detailed router's own check: 5_route_drc.rpt (empty when clean) and its error metric agree on 0."""
-    run = Run(run_dir)
+    run = Run(run_dir, design)
     report, metric_file = run.reports / "5_route_drc.rpt", run.logs / "5_2_route.json"
     if not report.exists() or not metric_file.exists():
-        return Verdict(UNKNOWN, "detailed_route", openroad_version(), DESIGN, {}, report,
+        return Verdict(UNKNOWN, "detailed_route", pin_access.openroad_version(), design.top, {}, report,
                        f"missing {report.name if not report.exists() else metric_file.name}")
     listed = route_drc_violations(report.read_text(errors="replace"))
     metric = _metrics(metric_file).get(ROUTE_DRC_METRIC)
     counts = {"report_violations": listed, "metric_violations": metric if metric is not None else -1}
     if metric is None:
-        return Verdict(UNKNOWN, "detailed_route", openroad_version(), DESIGN, counts, report,
+        return Verdict(UNKNOWN, "detailed_route", pin_access.openroad_version(), design.top, counts, report,
                        f"no {ROUTE_DRC_METRIC} in {metric_file.name}")
     status = PASS if listed == 0 and metric == 0 else FAIL
-    return Verdict(status, "detailed_route", openroad_version(), DESIGN, counts, report)
+    return Verdict(status, "detailed_route", pin_access.openroad_version(), design.top, counts, report)
 
 
 def route_drc_violations(text: str) -> int:
@@ -199,247 +326,128 @@ def route_drc_violations(text: str) -> int:
     return len(re.findall(r"^\s*violation type:", text, re.MULTILINE))
 
 
-@lru_cache(maxsize=1)
-def openroad_version() -> str:
-    done = subprocess.run(["openroad", "-version"], capture_output=True, text=True, check=False)
-    return "OpenROAD " + (done.stdout.strip().splitlines() or ["(version unknown)"])[-1]
-
-
 # ---- sign-off of the merged GDS ------------------------------------------------------------------
 
-def cdl_masters() -> list:
-    """The subcircuits the routed netlist instantiates: the kit's CDL and ours."""
-    return [kit.stdcell_cdl()] + [catalogue.cdl(name) for name in our_cells()]
+def routed_cells(design: Design, run_dir: Path) -> dict:
+    """cell -> instances of it in the routed netlist (6_final.v)."""
+    netlist = loopfree.read_netlist((Run(run_dir, design).results / "6_final.v").read_text())
+    counts = {}
+    for inst in netlist.instances:
+        counts[inst.cell] = counts.get(inst.cell, 0) + 1
+    return counts
 
 
-def write_lvs_netlist(run_dir: Path) -> Path:
+def cdl_masters(design: Design, run_dir: Path) -> list:
+    """The subcircuits the routed netlist instantiates: the kit's CDL and those of our cells it uses."""
+    used = routed_cells(design, run_dir)
+    return [kit.stdcell_cdl()] + [catalogue.cdl(name) for name in catalogue.names() if name in used]
+
+
+def write_lvs_netlist(design: Design, run_dir: Path) -> Path:
     """write_cdl -include_fillers from 6_final.odb, then the masters' subcircuits put in front of it.
 
     The flow's `make lvs` does nothing on this platform; LVS needs fillers (their ties) and masters.
     """
     run_dir = Path(run_dir).resolve()
-    run, out_dir = Run(run_dir), run_dir / "lvs"
+    run, out_dir = Run(run_dir, design), run_dir / f"lvs_{design.tag}"
     out_dir.mkdir(parents=True, exist_ok=True)
-    routed, script = out_dir / f"{DESIGN}.routed.cdl", out_dir / "write_cdl.tcl"
-    masters = cdl_masters()
+    routed, script = out_dir / f"{design.name}.routed.cdl", out_dir / "write_cdl.tcl"
+    masters = cdl_masters(design, run_dir)
     script.write_text(f"read_db {run.results / '6_final.odb'}\n"
                       f"write_cdl -include_fillers -masters [list {' '.join(map(str, masters))}] {routed}\n")
     with open(out_dir / "write_cdl.log", "w") as log:
         subprocess.run(["openroad", "-no_init", "-no_splash", "-exit", str(script)], cwd=out_dir,
                        stdout=log, stderr=subprocess.STDOUT, check=False)
-    if not routed.exists() or f".SUBCKT {DESIGN} " not in routed.read_text():
-        raise NoFlow(f"write_cdl wrote no {DESIGN} subcircuit; see {out_dir / 'write_cdl.log'}")
-    netlist = out_dir / f"{DESIGN}.cdl"
+    if not routed.exists() or f".SUBCKT {design.top} " not in routed.read_text():
+        raise NoFlow(f"write_cdl wrote no {design.top} subcircuit; see {out_dir / 'write_cdl.log'}")
+    netlist = out_dir / f"{design.top}.cdl"
     netlist.write_text("".join(Path(m).read_text() + "\n" for m in masters) + routed.read_text())
     return netlist
 
 
-def drc(run_dir: Path, cores: int) -> Verdict:
+def drc(design: Design, run_dir: Path, cores: int) -> Verdict:
     """The kit's full DRC decks (no density) on the merged GDS."""
-    return drc_signoff.run_drc(Run(run_dir).gds, DESIGN, Path(run_dir) / "drc", cores)
+    return drc_signoff.run_drc(Run(run_dir, design).gds, design.top,
+                               Path(run_dir) / f"drc_{design.tag}", cores)
 
 
-def lvs(run_dir: Path, netlist: Path, run_name: str = "lvs_run") -> Verdict:
+def lvs(design: Design, run_dir: Path, netlist: Path, run_name: str = None) -> Verdict:
     """The kit's LVS, deep mode, of the merged GDS against `netlist` (from write_lvs_netlist)."""
-    return lvs_signoff.run_lvs(Run(run_dir).gds, DESIGN, netlist, Path(run_dir) / run_name, deep=True)
+    folder = Path(run_dir) / (run_name or f"lvs_run_{design.tag}")
+    return lvs_signoff.run_lvs(Run(run_dir, design).gds, design.top, netlist, folder, deep=True)
 
 
-# ---- OpenSTA on the routed ring ------------------------------------------------------------------
-# OpenSTA levelizes without looking at set_disable_timing: it cuts each loop at the edge into the first
-# vertex of the loop its depth-first search reaches (from the input ports, by name; a net's loads in
-# netlist order). The SDC disables the arcs we choose; this check passes only when every arc OpenSTA
-# cut for a loop is one of them, so the timed graph is the one we chose and no arc of the ring path
-# is silently dropped.
+# ---- OpenSTA on the loop-free view ---------------------------------------------------------------
 
-@dataclass(frozen=True)
-class DisabledEdge:
-    instance: str
-    from_pin: str
-    to_pin: str
-    reasons: tuple
-
-    def __str__(self) -> str:
-        return f"{self.instance} {self.from_pin}->{self.to_pin} ({', '.join(self.reasons)})"
+def budgets(design: Design) -> dict:
+    """The design's path and handshake-cycle budgets (spec/sdc.json "blocks")."""
+    return {k: v["value"] for k, v in spec.load("sdc")["blocks"][design.name].items() if isinstance(v, dict)}
 
 
-@dataclass(frozen=True)
-class PathPoint:
-    pin: str         # instance/pin
-    cell: str
-    delay_ns: float
-    time_ns: float
+def read_loops(design: Design) -> loopfree.Loops:
+    return loopfree.read_loops(design.loops)
 
 
-def sta_script(run_dir: Path, netlist: Path = None) -> str:
-    run = Run(Path(run_dir).resolve())
-    libs = [kit.stdcell_lib(TYP_CORNER), cell_views()["lib"]]
-    spef = run.results / "6_final.spef"
-    lines = [f"read_liberty {lib}" for lib in libs]
-    verilog = Path(netlist).resolve() if netlist else run.results / "6_final.v"
-    lines += [f"read_verilog {verilog}", f"link_design {DESIGN}",
-              f"puts \"== design [current_design]\""]
-    if spef.exists():
-        lines.append(f"read_spef {spef}")
-    lines += [f"read_sdc {sdc_file()}",
-              f"set_max_delay {spec.sdc()['max_delay_ns']} -from [get_pins {RING_FROM}] -to [get_pins {RING_TO}]",
-              "puts \"== disabled edges\"", "report_disabled_edges",
-              "puts \"== ring path\"",
-              f"report_checks -path_delay max -from [get_pins {RING_FROM}] -to [get_pins {RING_TO}] "
-              "-format full -fields {input_pin} -digits 4",
-              "puts \"== end\""]
-    return "\n".join(lines) + "\n"
-
-
-def run_sta_ring(run_dir: Path, netlist: Path = None, out_name: str = "sta") -> Path:
-    """Run OpenSTA on the routed netlist (with SPEF); returns the report it printed."""
-    run_dir = Path(run_dir).resolve()
-    out_dir = run_dir / out_name
+def sta(design: Design, run_dir: Path, corner: str, netlist: Path = None, loops: loopfree.Loops = None,
+        out_name: str = None) -> loopfree.ViewTiming:
+    """OpenSTA on the loop-free view of the routed netlist (or `netlist`) with the flow's SPEF, at one
+    of spec/corners.json's corners: the acknowledge wires first on the netlist itself, then the view."""
+    run = Run(Path(run_dir).resolve(), design)
+    source = Path(netlist).resolve() if netlist else run.results / "6_final.v"
+    out_dir = Path(run_dir).resolve() / (out_name or f"sta_{design.tag}_{corner}")
     out_dir.mkdir(parents=True, exist_ok=True)
-    report = out_dir / "ring.rpt"
-    if report.exists():
-        report.unlink()
-    script = out_dir / "ring.tcl"
-    script.write_text(sta_script(run_dir, netlist))
+    spef = run.results / "6_final.spef"
+    if not source.exists():
+        return loopfree.ViewTiming.unknown(design.top, out_dir / "view.rpt", f"no routed netlist {source}")
+    routed = loopfree.read_netlist(source.read_text())
+    loops = loops or read_loops(design)
+    view, cuts = loopfree.loop_free_view(routed, loops)
+    (out_dir / "view.v").write_text(loopfree.write_netlist(view))
+    (out_dir / "view.sdc").write_text(loopfree.own_ports_sdc(design.sdc.read_text(), routed))
+    head = loopfree.read_design([kit_liberty(corner), our_liberty(corner)], source, routed.module,
+                                spef if spef.exists() else None)
+    (out_dir / "wires.tcl").write_text(head + loopfree.wire_reports(cuts))
+    wires = _run_sta(out_dir, "wires.tcl", "wires.rpt")
+    view_head = loopfree.read_design([kit_liberty(corner), our_liberty(corner)], out_dir / "view.v",
+                                     routed.module, spef if spef.exists() else None)
+    (out_dir / "view.tcl").write_text(view_head + f"read_sdc {out_dir / 'view.sdc'}\n"
+                                      + loopfree.view_constraints(cuts, loops, view, budgets(design)))
+    report = _run_sta(out_dir, "view.tcl", "view.rpt")
+    return loopfree.judge_view(report, wires, design.top, cuts, loops, view, budgets(design))
+
+
+def _run_sta(out_dir: Path, script: str, report_name: str) -> Path:
+    report = out_dir / report_name
     with open(report, "w") as out:
-        subprocess.run(["sta", "-no_splash", "-exit", str(script)], cwd=out_dir,
+        subprocess.run(["sta", "-no_splash", "-exit", script], cwd=out_dir,
                        stdout=out, stderr=subprocess.STDOUT, check=False)
     return report
-
-
-def sta_ring(run_dir: Path, netlist: Path = None, out_name: str = "sta") -> Verdict:
-    report = run_sta_ring(run_dir, netlist, out_name)
-    return judge_sta_ring(report, DESIGN)
-
-
-def judge_sta_ring(report: Path, design: str) -> Verdict:
-    """PASS when the arcs OpenSTA cut for loops are exactly the arcs the SDC disabled, and the ring
-    path it reports runs through every C-element of RING in order, each adding delay."""
-    def verdict(status, counts=None, detail=""):
-        return Verdict(status, "OpenSTA", sta_version(), design, counts or {}, report, detail)
-
-    text = report.read_text(errors="replace") if Path(report).exists() else ""
-    sections = sta_sections(text)
-    if not text or "end" not in sections:
-        return verdict(UNKNOWN, detail=f"no complete STA report at {report}")
-    if sections.get("design") != design:
-        return verdict(UNKNOWN, detail=f"report is for design {sections.get('design')!r}, not {design!r}")
-    errors = [line for line in text.splitlines() if line.startswith("Error")]
-    if errors:
-        return verdict(UNKNOWN, detail="; ".join(errors[:3]))
-    edges = disabled_edges(sections["disabled edges"])
-    path = ring_path(sections["ring path"])
-    if not path:
-        return verdict(UNKNOWN, detail="no ring path in the report")
-    unchosen = [e for e in edges if "loop" in e.reasons and "constraint" not in e.reasons]
-    uncut = [e for e in edges if "constraint" in e.reasons and "loop" not in e.reasons]
-    cuts = [e for e in edges if "loop" in e.reasons]
-    missing = [c for c in RING if not _c2_delay(path, c) > 0]
-    out_of_order = _ring_order(path) != list(RING)
-    counts = {"loop_cuts_not_chosen": len(unchosen), "chosen_arcs_not_cut": len(uncut),
-              "ring_cells_without_delay": len(missing),
-              "ring_out_of_order": int(out_of_order), "loop_cuts": len(cuts)}
-    detail = (f"ring path {path[-1].time_ns:.4f} ns {RING_FROM} -> {RING_TO} through "
-              f"{' '.join(p.pin for p in path)}; loop cuts: {'; '.join(map(str, cuts))}")
-    failed = unchosen or uncut or missing or out_of_order
-    return verdict(FAIL if failed else PASS, counts, detail)
-
-
-def ring_delay_ns(report: Path) -> float:
-    path = ring_path(sta_sections(Path(report).read_text(errors="replace")).get("ring path", ""))
-    if not path:
-        raise ValueError(f"no ring path in {report}")
-    return path[-1].time_ns
-
-
-def sta_sections(text: str) -> dict:
-    """The report split at the `== name` markers the script prints; `== design X` gives design -> X."""
-    sections, name = {}, None
-    for line in text.splitlines():
-        if line.startswith("== design "):
-            sections["design"], name = line[len("== design "):].strip(), None
-        elif line.startswith("== "):
-            name = line[3:].strip()
-            sections[name] = ""
-        elif name:
-            sections[name] += line + "\n"
-    return sections
-
-
-def disabled_edges(text: str) -> list:
-    """report_disabled_edges lines: `inst from to [when: cond] reason[, reason]`."""
-    edges = []
-    for line in text.splitlines():
-        line = re.sub(r"\bwhen: \S+", "", line).strip()
-        parts = line.split(None, 3)
-        if len(parts) == 4:
-            reasons = tuple(r.strip() for r in parts[3].split(","))
-            edges.append(DisabledEdge(parts[0], parts[1], parts[2], reasons))
-    return edges
-
-
-_POINT = re.compile(r"^\s*(-?\d+\.\d+)\s+(-?\d+\.\d+)\s+[\^v]\s+(\S+)\s+\((\S+)\)")
-
-
-def ring_path(text: str) -> list:
-    """The points of the reported path, start to end (pins only, not the required-time lines)."""
-    points = []
-    for line in text.splitlines():
-        if "data arrival time" in line:
-            break
-        m = _POINT.match(line)
-        if m:
-            points.append(PathPoint(m.group(3), m.group(4), float(m.group(1)), float(m.group(2))))
-    return points
-
-
-def ring_member(pin: str) -> str:
-    """c0 for c0/Y."""
-    return pin.split("/", 1)[0]
-
-
-def _c2_delay(path: list, member: str) -> float:
-    return sum(p.delay_ns for p in path if ring_member(p.pin) == member)
-
-
-def _ring_order(path: list) -> list:
-    order = []
-    for point in path:
-        member = ring_member(point.pin)
-        if member in RING and (not order or order[-1] != member):
-            order.append(member)
-    return order
-
-
-@lru_cache(maxsize=1)
-def sta_version() -> str:
-    done = subprocess.run(["sta", "-version"], capture_output=True, text=True, check=False)
-    return "OpenSTA " + (done.stdout.strip() or "(version unknown)")
 
 
 # ---- the command line ----------------------------------------------------------------------------
 
 def main(argv=None) -> int:
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    parser.add_argument("design", choices=design_names())
     parser.add_argument("run_dir", type=Path)
     parser.add_argument("--cores", type=int, default=2)
+    parser.add_argument("--variant", choices=("base", KIT_BUILT), default="base")
     args = parser.parse_args(argv)
-    times = {}
-    for stage in STAGES:
-        times[stage] = run_stage(args.run_dir, stage, args.cores)
-        print(f"{stage:10s} {times[stage]:6.1f} s")
-    verdicts = [route_verdict(args.run_dir)]
-    start = time.monotonic()
-    verdicts.append(drc(args.run_dir, args.cores))
-    times["drc"] = time.monotonic() - start
-    start = time.monotonic()
-    verdicts.append(lvs(args.run_dir, write_lvs_netlist(args.run_dir)))
-    times["lvs"] = time.monotonic() - start
-    verdicts.append(sta_ring(args.run_dir))
-    for verdict in verdicts:
+    design = Design(args.design)
+    if args.variant == KIT_BUILT:
+        design = write_kit_built(design, args.run_dir)
+    times = run_flow(design, args.run_dir, args.cores)
+    for stage, seconds in times.items():
+        print(f"{stage:10s} {seconds:6.1f} s")
+    verdicts = [route_verdict(design, args.run_dir), drc(design, args.run_dir, args.cores),
+                lvs(design, args.run_dir, write_lvs_netlist(design, args.run_dir))]
+    timing = [sta(design, args.run_dir, corner) for corner in spec.default_corners()] if design.loops.exists() else []
+    for verdict in verdicts + [t.verdict for t in timing]:
         print(verdict)
-    print("figures:", block_figures(args.run_dir))
-    print("seconds:", {k: round(v, 1) for k, v in times.items()})
-    return 0 if all(v.ok for v in verdicts) else 1
+    for corner, t in zip(spec.default_corners(), timing):
+        print(corner, json.dumps(t.figures()))
+    print("figures:", block_figures(design, args.run_dir))
+    return 0 if all(v.ok for v in verdicts + [t.verdict for t in timing]) else 1
 
 
 if __name__ == "__main__":

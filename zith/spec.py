@@ -121,7 +121,7 @@ def width_goal_problem(cell: str, sites: int, goal: int, rows: list):
 
 def sdc(folder: Path = SPEC) -> dict:
     """SDC entry -> value (ns, pF, cell names), without the reasons."""
-    return {k: v["value"] for k, v in load("sdc", folder).items() if isinstance(v, dict)}
+    return {k: v["value"] for k, v in load("sdc", folder).items() if isinstance(v, dict) and "value" in v}
 
 
 @dataclass(frozen=True)
@@ -223,9 +223,9 @@ def sdc_differences(text: str, folder: Path = SPEC) -> list:
     want = sdc(folder)
     found = {}
     for command, words in sdc_commands(text):
-        if command in ("set_max_delay", "set_input_delay", "set_output_delay", "set_load"):
-            key = {"set_max_delay": "max_delay_ns", "set_input_delay": "input_delay_ns",
-                   "set_output_delay": "output_delay_ns", "set_load": "load_pf"}[command]
+        if command in ("set_input_delay", "set_output_delay", "set_load"):
+            key = {"set_input_delay": "input_delay_ns", "set_output_delay": "output_delay_ns",
+                   "set_load": "load_pf"}[command]
             found.setdefault(key, []).append(_number_argument(words))
         elif command == "set_driving_cell":
             found.setdefault("driving_cell", []).append(_option(words, "-lib_cell"))

@@ -1,7 +1,7 @@
-# Connect supplies first: an instance made dont_touch afterwards keeps its VDD/VSS unconnected
-# otherwise (KIT_NOTES §5). Then freeze the hand-made ring so the flow neither resizes it nor swaps
-# our C-element for a kit cell.
+# Connect the supplies of every instance, ours included, before the floorplan.
+# Nothing is made dont_touch: our cells have footprints no kit cell has, so the flow cannot swap them,
+# and it must be free to buffer the high-fanout acknowledge and reset nets (the kit's max fanout is 8;
+# a dont_touch load makes repair_design stop with RSZ-3006).
 add_global_connection -net {VDD} -pin_pattern {^VDD$} -power
 add_global_connection -net {VSS} -pin_pattern {^VSS$} -ground
 global_connect
-set_dont_touch [get_cells *]

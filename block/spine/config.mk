@@ -13,12 +13,12 @@ export ADDITIONAL_GDS      = $(ZITH_ROOT)/build/gds/zith_th22_1.gds
 export ADDITIONAL_TYP_LIBS = $(ZITH_ROOT)/views/zith_tt_1p20V_27C.lib
 
 # Supplies are connected before our instances are made dont_touch (KIT_NOTES §5).
-export PRE_FLOORPLAN_TCL = $(SPINE_DIR)/pre_floorplan.tcl
+export PRE_FLOORPLAN_TCL = $(SPINE_DIR)/../common/pre_floorplan.tcl
 
 # The kit's grid needs a core of about 54 um; this 24 um core takes the reduced grid of pdn.tcl.
 export DIE_AREA  = 0 0 59.04 59.22
 export CORE_AREA = 17.28 17.01 41.76 42.21
-export PDN_TCL   = $(SPINE_DIR)/pdn.tcl
+export PDN_TCL   = $(SPINE_DIR)/../common/pdn.tcl
 
 # Decap cells break M1.b in the kit's DRC: fill with fill cells only.
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2

@@ -62,6 +62,11 @@ def _directions(kit_cell: str) -> dict:
     return {p: d.get("direction") for p, d in pins.items() if d.get("direction") in ("input", "output")}
 
 
+def pin_direction(kit_cell: str, pin: str) -> str:
+    """'input' or 'output' for a signal pin of a kit cell (None for any other pin)."""
+    return _directions(kit_cell).get(pin)
+
+
 def our_ports(cell: str) -> list:
     """The port order of our cell's hand CDL (outputs, inputs, VDD VSS)."""
     return ngspice.subckt_ports(ngspice.cdl_to_spice(catalogue.cdl(cell)), cell)

@@ -248,19 +248,30 @@ def testbench_text(cell: dict, vectors: list, step_ns: float) -> str:
     return "\n".join(lines)
 
 
+def compile_and_run(sources: list, run_dir: Path, top: str = None) -> subprocess.CompletedProcess:
+    """Compile `sources` (`iverilog -gspecify`, top module `top` if given) into run_dir/tb.vvp and run
+    it with vvp; compiler and simulator output are kept in run_dir (iverilog.txt, vvp.txt). Raises when
+    the compiler fails; the simulation is returned whatever its exit code: judge its printed output."""
+    run_dir = Path(run_dir)
+    run_dir.mkdir(parents=True, exist_ok=True)
+    command = ["iverilog", "-gspecify", "-o", "tb.vvp"] + (["-s", top] if top else [])
+    compile_ = subprocess.run(command + [str(Path(s).resolve()) for s in sources],
+                              cwd=run_dir, capture_output=True, text=True)
+    (run_dir / "iverilog.txt").write_text(compile_.stdout + compile_.stderr)
+    if compile_.returncode != 0:
+        raise RuntimeError(f"iverilog failed on {[str(s) for s in sources]}: {compile_.stderr.strip()[:2000]}")
+    sim = subprocess.run(["vvp", "-n", "tb.vvp"], cwd=run_dir, capture_output=True, text=True)
+    (run_dir / "vvp.txt").write_text(sim.stdout + sim.stderr)
+    return sim
+
+
 def run_icarus(model: Path, testbench: str, run_dir: Path) -> list:
     """Compile `testbench` with the model (`iverilog -gspecify`), run it, and return the printed
     'step ...' lines; compiler and simulator output are kept in run_dir."""
     run_dir = Path(run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
     (run_dir / "tb.v").write_text(testbench)
-    compile_ = subprocess.run(["iverilog", "-gspecify", "-o", "tb.vvp", "tb.v", str(Path(model).resolve())],
-                              cwd=run_dir, capture_output=True, text=True)
-    (run_dir / "iverilog.txt").write_text(compile_.stdout + compile_.stderr)
-    if compile_.returncode != 0:
-        raise RuntimeError(f"iverilog failed on {model}: {compile_.stderr.strip()[:2000]}")
-    sim = subprocess.run(["vvp", "-n", "tb.vvp"], cwd=run_dir, capture_output=True, text=True)
-    (run_dir / "vvp.txt").write_text(sim.stdout + sim.stderr)
+    sim = compile_and_run([run_dir / "tb.v", model], run_dir)
     if sim.returncode != 0:
         raise RuntimeError(f"vvp failed: {sim.stderr.strip()[:2000]}")
     return [l for l in sim.stdout.splitlines() if l.startswith("step ")]

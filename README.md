@@ -83,7 +83,7 @@ an error that starts with `nokit`. ORFS is found through `FLOW_HOME`. Kit tools 
 (the Makefile and `.ci/run` export it).
 
 Other targets: `make gds` (layout only), `make views`, `make sweep` (all five process corners at −40, 27,
-125 and 150 °C), `make block` (the `spine` ring through ORFS), `make regen` (the only target that rewrites
+125 and 150 °C), `make block` (every design under `block/` through ORFS, signed off and timed), `make regen` (the only target that rewrites
 the committed views), `make clean`. CI runs `.ci/run`, which installs what is missing, prints `UNMET.md`
 and the core count, and runs `make test` with each stage's wall time.
 
@@ -96,8 +96,8 @@ and the core count, and runs `make test` with each stage's wall time.
 | characterisation | `zith/char/`: `characterise.py` (tables, Liberty assembly), `benches.py`, `ngspice.py` (the runner), `hold.py`, `kit_built.py` (kit-built equivalents and the comparison beside them), `compare.py` (re-run and monotony checks) |
 | independent bench | `zith/crosscheck/` (imports nothing from `zith.char` or `zith.views`) |
 | tool runs at once | `zith/pool.py`: independent ngspice and kit DRC runs, one per core |
-| layout generator | `zith/pcell/` (network strings → rows → exact router → polish → drawing); `python -m zith.pcell.generate <cell>` writes `build/gds/<cell>.gds` and `<cell>.search.json` (what was tried); in KLayout, `import zith.pcell.library as z; z.register()` gives the PCell `ZithGate` in library `zith` |
-| sign-off | `zith/signoff/`: `drc.py`, `lvs.py` (kit decks), `netgen_lvs.py` (Magic extraction with the kit's magicrc, netgen against the hand CDL), `xor.py`, `abut.py`; each returns a PASS/FAIL/UNKNOWN verdict |
+| layout generator | `zith/pcell/` (network strings → rows → exact router → polish → drawing; `access.py`: a pin the first route leaves out of a Metal2 track's reach gets a via landing and the row is routed again); `python -m zith.pcell.generate <cell>` writes `build/gds/<cell>.gds` and `<cell>.search.json` (what was tried); in KLayout, `import zith.pcell.library as z; z.register()` gives the PCell `ZithGate` in library `zith` |
+| sign-off | `zith/signoff/`: `drc.py`, `lvs.py` (kit decks), `pin_access.py` (OpenROAD's pin access at every Metal2 track offset), `netgen_lvs.py` (Magic extraction with the kit's magicrc, netgen against the hand CDL), `xor.py`, `abut.py`; each returns a PASS/FAIL/UNKNOWN verdict |
 | our choices, each with a reason | `spec/`: `template.json` (recorded from the kit GDS), `corners.json`, `rc.json` (RC set per corner), `sdc.json` (block constraints), `limits.json` (Liberty limits, tolerances of the gates), `hold.json` (disturbance, interval, temperature), `sim.json` (vector simulations), `generator.json` (search limits), `widths.json` (width goals per cell) |
 | LEF abstract (committed) | `views/zith.lef` (use with the kit's `sg13g2_tech.lef` and `sg13g2_stdcell.lef`, which defines `CoreSite`) |
 | Liberty (committed) | `views/zith_<corner>.lib`, e.g. `views/zith_tt_1p20V_27C.lib`, `views/zith_ss_1p08V_125C.lib` |
@@ -106,7 +106,8 @@ and the core count, and runs `make test` with each stage's wall time.
 | layout GDS (generated, never committed) | `build/gds/<cell>.gds` (`make gds`) |
 | freshly built views | `build/views/` (`make views`; `make regen` copies them to `views/`) |
 | corner sweep | `build/sweep/zith_<corner>.lib` |
-| ORFS design | `block/spine/` (config.mk, constraint.sdc, Verilog); results under `build/block/` |
+| ORFS designs | `block/spine/` (a Muller ring), `block/ncl_add4/` (a 4-bit NCL adder pipeline with all four cells; its README says what it computes), `block/common/` (the PDN and pre-floorplan scripts they share); each with config.mk, constraint.sdc, Verilog and loops.json; results under `build/block/` |
+| routed blocks | `zith/block.py` (ORFS runs, sign-off of the merged GDS, the kit-built variant, OpenSTA per corner), `zith/loopfree.py` (the loop-free timing view built from loops.json, and its verdict), `zith/block_sim.py` (a block's Icarus testbench, judged from its summary line) |
 | figures not yet met | `UNMET.md` |
 
 ## Packages

@@ -3,39 +3,31 @@
 Stage i is a C-element `c<i>` with s_i = C(s_{i-1}, not s_{i+1}); `gate0` (and2) lets the token from
 stage 2 into stage 0 while `go` is 1; `s0 s1 s2` are the observation ports. Run it with
 
-    python -m zith.block build/block/<run> --cores 2
+    python -m zith.block spine build/block/<run> --cores 2
 
 which runs the ORFS stages with WORK_HOME=build/block/<run>, then the kit's DRC and LVS on the merged
-GDS and OpenSTA on the routed netlist (zith/block.py; tests in tests/test_09_block.py).
+GDS and OpenSTA on the loop-free view at both default corners (zith/block.py, zith/loopfree.py; tests
+in tests/test_09_block.py).
 
-Flow choices:
+Flow choices (shared with block/ncl_add4 through block/common/):
 - our views come in through ADDITIONAL_LEFS / ADDITIONAL_GDS / ADDITIONAL_TYP_LIBS;
-- pre_floorplan.tcl connects VDD/VSS (add_global_connection + global_connect) and then makes every
-  ring instance dont_touch, so the flow neither resizes nor swaps them;
-- a 24 um core with pdn.tcl: the platform's TopMetal1/TopMetal2 ring and Metal1 followpins, no stripes;
+- common/pre_floorplan.tcl connects VDD/VSS (add_global_connection + global_connect);
+- a 24 um core with common/pdn.tcl: the platform's TopMetal1/TopMetal2 ring and Metal1 followpins,
+  no stripes;
 - FILL_CELLS are fill cells only (decaps break M1.b in the kit's DRC); no metal fill (DRC runs
   with --no_density);
 - LVS: write_cdl -include_fillers -masters {kit CDL, our CDL} from 6_final.odb, masters prepended,
   run_lvs.py --run_mode=deep (the flow's `make lvs` does nothing on this platform).
 
-## Where OpenSTA cuts the loops, and how we choose it
+## Timing: the loop-free view
 
-OpenSTA levelizes without looking at set_disable_timing or set_false_path (Levelize::searchThru
-looks only at timing checks, latch D->Q arcs and its own loop flags). Its depth-first search starts
-at the input ports in name order, follows a net's loads in netlist order, and cuts each loop at the
-arc into the first vertex of the loop it reaches. The ring is drawn so that this lands where we want:
-
-- the only input, `go`, enters the ring at gate0/X, so every loop through gate0/X is cut at
-  gate0 B->X (the forward ring, and the c2-c0 handshake);
-- from there the search reaches c0/Y next, so the loops through it are cut at c0 B->Y (the c0-c1
-  handshake and the backward ring);
-- the c1-c2 handshake is cut at c1 B->Y when net s0 lists c1/A before inv2/A. The routed netlist
-  (6_final.v) lists instances by name, and c1 < inv2.
-
-constraint.sdc disables exactly these three arcs. `zith.block.sta_ring` passes only when the arcs
-OpenSTA marks `loop` in report_disabled_edges are exactly the arcs the SDC marks `constraint`, and the
-ring path gate0/X -> c0 A->Y -> c1 A->Y -> c2 A->Y -> gate0/B (set_max_delay between internal pins)
-has delay in each C-element. A netlist that lists inv2 first moves OpenSTA's cut to c2 A->Y; the
-test test_sta_fails_when_netlist_order_moves_opensta_cut shows the check catches that.
-The SDC's other values (drive, load, input/output delay, derates, max_delay) are spec/sdc.json's;
-tests/test_10_spec.py compares them.
+OpenSTA levelizes without looking at set_disable_timing: it cuts each loop where its depth-first search
+closes it, which depends on the order of the netlist. So OpenSTA never sees the ring's loops:
+loops.json names the three pins that close them (gate0/B for the token's turn, c0/B and c1/B for the
+two handshakes that do not pass gate0), and zith.loopfree puts each on an input port of its own and
+makes the net it left an output port with the same load. On that view `report_disabled_edges` has no
+`loop` entry. Timed there, against spec/sdc.json's budgets for spine:
+- the data paths from `go` to s0..s2;
+- each loop's cycle: its forward segment rising and falling (cut port round to the net's port) plus
+  the net's wire back to the cut pin, measured on the routed netlist itself.
+A list with one pin left out is caught: OpenSTA cuts that loop itself and the check fails.
