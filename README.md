@@ -75,7 +75,7 @@ Icarus on `views/zith.v`, which must agree at every step.
 
 ```
 make        # install what is missing into .venv, build the layout and the views at tt 1.20 V 27 °C and ss 1.08 V 125 °C
-make test   # the tests, stage by stage: template, pcell, DRC, LVS, PEX/sim, routed block, Liberty/char, views, spec
+make test   # the tests, stage by stage: template, pcell, DRC, LVS, routed blocks, PEX/sim, Liberty/char, views, spec
 ```
 
 The kit is found through `PDK_ROOT` (`$PDK_ROOT/ihp-sg13g2`); without it every target and test stops with
