@@ -12,7 +12,7 @@ export ADDITIONAL_LEFS     = $(ZITH_ROOT)/views/zith.lef
 export ADDITIONAL_GDS      = $(ZITH_ROOT)/build/gds/zith_th22_1.gds
 export ADDITIONAL_TYP_LIBS = $(ZITH_ROOT)/views/zith_tt_1p20V_27C.lib
 
-# Supplies are connected before our instances are made dont_touch (KIT_NOTES §5).
+# Supplies are connected before the floorplan; nothing is dont_touch (common/pre_floorplan.tcl).
 export PRE_FLOORPLAN_TCL = $(SPINE_DIR)/../common/pre_floorplan.tcl
 
 # The kit's grid needs a core of about 54 um; this 24 um core takes the reduced grid of pdn.tcl.
