@@ -19,11 +19,13 @@ import re
 import subprocess
 import time
 from dataclasses import dataclass
+from functools import lru_cache
 from pathlib import Path
 from typing import Optional
 
 from zith import catalogue, kit, loopfree, spec
 from zith.char import kit_built as kit_equivalents
+from zith.char.characterise import kit_liberty_of
 from zith.signoff import drc as drc_signoff
 from zith.signoff import lvs as lvs_signoff
 from zith.signoff import pin_access
@@ -53,7 +55,7 @@ class Design:
 
     @property
     def variables(self) -> dict:
-        return spec.make_variables(self.config.read_text())
+        return _config_variables(self.config)
 
     @property
     def top(self) -> str:
@@ -85,6 +87,11 @@ class Design:
     @property
     def loops(self) -> Path:
         return Path(self.loops_file) if self.loops_file else self.folder / "loops.json"
+
+
+@lru_cache(maxsize=None)
+def _config_variables(config: Path) -> dict:
+    return spec.make_variables(config.read_text())
 
 
 def design_names() -> list:
@@ -139,7 +146,8 @@ def cell_footprints(liberty_text: str) -> dict:
 
 
 def kit_liberty(corner: str) -> Path:
-    return kit.stdcell_lib(spec.corners()[corner]["kit_liberty"])
+    """The kit Liberty that goes with one of our corners (named or sweep)."""
+    return kit.stdcell_lib(kit_liberty_of(spec.corner(corner)))
 
 
 def footprint_clashes(liberty: Path) -> list:

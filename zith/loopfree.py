@@ -21,6 +21,8 @@ from dataclasses import dataclass, field, replace
 from functools import lru_cache
 from pathlib import Path
 
+from zith.signoff.verdict import FAIL, PASS, UNKNOWN, Verdict
+
 # ---- the netlist ---------------------------------------------------------------------------------
 _IDENT = r"(?:\\\S+\s|[A-Za-z_][\w$]*)"
 _CONN = re.compile(r"\.(" + _IDENT + r")\s*\(\s*([^()]*?)\s*\)", re.S)
@@ -358,14 +360,13 @@ def endpoint_slacks(text: str) -> dict:
 
 @dataclass
 class ViewTiming:
-    verdict: object                 # zith.signoff.verdict.Verdict
+    verdict: Verdict
     cycles: dict                    # net -> {kind, forward_rise, forward_fall, wire_rise, wire_fall, total}
     endpoints: dict                 # endpoint -> slack (data paths)
     worst_path: list                # PathPoints of the worst data path
 
     @classmethod
     def unknown(cls, design: str, report: Path, detail: str) -> "ViewTiming":
-        from zith.signoff.verdict import UNKNOWN, Verdict
         return cls(Verdict(UNKNOWN, "OpenSTA", sta_version(), design, {}, report, detail), {}, {}, [])
 
     def worst_cycle(self, kind: str = "handshake"):
@@ -387,8 +388,6 @@ def judge_view(report: Path, wires: Path, design: str, cuts: list, loops: Loops,
     """PASS when OpenSTA cut no loop of the view, every loop's forward segment is timed both ways and
     every handshake cycle (forward rising + falling, plus the wire back both ways) fits the cycle
     budget, and every register data pin and block output has a data path within the path budget."""
-    from zith.signoff.verdict import FAIL, PASS, UNKNOWN, Verdict
-
     text = Path(report).read_text(errors="replace") if Path(report).exists() else ""
     wire_text = Path(wires).read_text(errors="replace") if Path(wires).exists() else ""
     found, wire_found = sections(text), sections(wire_text)

@@ -71,20 +71,20 @@ def missing_offsets(cell: db.Cell, layout: db.Layout) -> dict:
     nets = pin_regions(cell, layout)
     half = track_pitch_nm() // 2
     wanted = offsets_nm()
+    metal = db.Region(cell.begin_shapes_rec(layer_index(layout, "Metal1.drawing"))).merged()
+    named = db.Region()
+    for region in nets.values():
+        named += region
+    internal = metal - named
+    rails = nets.get("VDD", db.Region()) + nets.get("VSS", db.Region())
     missing = {}
     for pin, own in nets.items():
         if pin in RAILS:
             continue
-        others = db.Region()
+        others = internal.dup()
         for name, region in nets.items():
             if name not in RAILS and name != pin:
                 others += region
-        metal = db.Region(cell.begin_shapes_rec(layer_index(layout, "Metal1.drawing"))).merged()
-        named = db.Region()
-        for region in nets.values():
-            named += region
-        others += metal - named          # internal nets
-        rails = nets.get("VDD", db.Region()) + nets.get("VSS", db.Region())
         centres = legal_centres(own, others, rails)
         got = set()
         for box in centres.each():

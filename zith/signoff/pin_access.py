@@ -44,7 +44,7 @@ def placements(cells: dict) -> list:
     rows, found = 0, []
     for cell, (width, _) in cells.items():
         step = width + 2
-        while (step * site) % (pitch // 2) == 0 or len({(k * step * site) % (pitch // 2) for k in range(count)}) < count:
+        while len({(k * step * site) % (pitch // 2) for k in range(count)}) < count:
             step += 1
         for orient in ORIENTATIONS:
             for k in range(count):

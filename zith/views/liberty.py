@@ -18,7 +18,7 @@ import re
 from functools import lru_cache
 from pathlib import Path
 
-from zith import catalogue
+from zith import catalogue, spec
 
 # ------------------------------------------------------------------ parsing
 
@@ -285,7 +285,8 @@ class _Writer:
         self.close()
 
 
-DELAY_TEMPLATE, POWER_TEMPLATE, PASSIVE_TEMPLATE = "zith_delay_7x7", "zith_power_7x7", "zith_passive_7"
+_TEMPLATES = spec.value("limits", "table_templates")
+DELAY_TEMPLATE, POWER_TEMPLATE, PASSIVE_TEMPLATE = _TEMPLATES["delay"], _TEMPLATES["power"], _TEMPLATES["passive"]
 
 
 def _header(w: _Writer, lib: dict):
