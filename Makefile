@@ -3,6 +3,7 @@
 #                 corners (spec/corners.json "default": tt 1.20 V 27 C, ss 1.08 V 125 C) into build/
 #   make test     the tests, stage by stage in pipeline order (.ci/stages); stops at the first failing stage
 #   make regen    the only target that rewrites committed references (views/, cells/<cell>/datasheet.md)
+#   make cost     the cost ledger of the latest runs (build/cost.json) and the projection of the CI
 # Everything generated goes under build/; the kit is found through PDK_ROOT (checked first: `nokit`).
 
 SHELL := /bin/bash
@@ -13,15 +14,24 @@ VENV   ?= .venv
 PY     := $(VENV)/bin/python
 BUILD  := build
 VIEWS  := $(BUILD)/views
-# ngspice processes at once in characterisation (a count, not a time): one per core
-JOBS   ?= $(shell nproc)
+# ngspice processes at once in characterisation (a count, not a time): empty = one per core this
+# process may use (os.sched_getaffinity, so `taskset -c 0,1 make` runs two)
+JOBS   ?=
+PROCESSES = $(if $(JOBS),--processes $(JOBS),)
 export PDK := ihp-sg13g2
+# the cost ledger's keys (zith/cost.py): one run per make call, handed on to `make test`'s stages; a
+# stage per target that runs tools (for its own recipe only: `private`), else make-<goal>
+ifndef ZITH_RUN
+ZITH_RUN := $(shell date +%Y%m%dT%H%M%S)
+endif
+export ZITH_RUN
+export ZITH_STAGE ?= make-$(or $(firstword $(MAKECMDGOALS)),all)
 
 CELLS          = $(notdir $(patsubst %/,%,$(dir $(wildcard cells/*/cell.json))))
 CORNERS        = $(shell $(PY) -m zith.spec default-corners)
 SWEEP_CORNERS  = $(shell $(PY) -m zith.spec sweep-corners)
 
-.PHONY: all setup kitcheck gds bench views lef liberty verilog sweep test regen block clean
+.PHONY: all setup kitcheck gds bench bench-char views lef liberty verilog sweep test regen block clean
 
 all: gds views
 
@@ -50,6 +60,7 @@ kitcheck: setup
 	$(PY) -c 'import zith.kit as k; k.root(); print("kit", k.root(), k.version())'
 
 # ---- layout ------------------------------------------------------------------------------------
+gds: private ZITH_STAGE = make-gds
 gds: kitcheck
 	for cell in $(CELLS); do $(PY) -m zith.pcell.generate $$cell; done
 
@@ -57,32 +68,37 @@ gds: kitcheck
 bench: kitcheck
 	$(PY) -m zith.pcell.bench
 
+# the characteriser's core-seconds per cell and corner at the default corners against
+# spec/char.json's cost goal: a benchmark, not a test
+bench-char: gds
+	$(PY) -m zith.char.bench $(PROCESSES)
+
 # ---- views (into build/views; `make regen` copies them over the committed views/) ---------------
 views: lef liberty verilog
 
+lef: private ZITH_STAGE = make-lef
 lef: gds
 	$(PY) -m zith.views.lef --out $(VIEWS)/zith.lef
 
+# every cell at every default corner in one pool, one extraction per cell for all corners; a line
+# per deck done (phase, done/total, the slowest so far)
 liberty: gds
-	for corner in $(CORNERS); do \
-	  $(PY) -m zith.char.characterise --corner $$corner --processes $(JOBS) --worker views \
-	    --out $(VIEWS)/zith_$$corner.lib; \
-	done
+	$(PY) -m zith.char.characterise --corner $(CORNERS) $(PROCESSES) --worker views --out-dir $(VIEWS)
 
+verilog: private ZITH_STAGE = make-verilog
 verilog: liberty
 	$(PY) -m zith.views.verilog $(VIEWS)/zith.v $(VIEWS)/zith_$(firstword $(CORNERS)).lib
 
 # ---- all five processes at -40/27/125/150 C (build/sweep; never committed) ---------------------
 sweep: gds
-	for corner in $(SWEEP_CORNERS); do \
-	  $(PY) -m zith.char.characterise --corner $$corner --processes $(JOBS) --worker sweep \
-	    --out $(BUILD)/sweep/zith_$$corner.lib; \
-	done
+	$(PY) -m zith.char.characterise --corner $(SWEEP_CORNERS) $(PROCESSES) --worker sweep \
+	  --out-dir $(BUILD)/sweep
 
 # ---- the routed blocks (ORFS, block/<design>), signed off with the kit's DRC and LVS and timed by
 # OpenSTA on the loop-free view at the default corners ------------------------------------------
 BLOCK_CORES ?= 2
 BLOCKS       = $(notdir $(patsubst %/,%,$(dir $(wildcard block/*/config.mk))))
+block: private ZITH_STAGE = make-block
 block: gds
 	for design in $(BLOCKS); do $(PY) -m zith.block $$design $(BUILD)/block/make --cores $(BLOCK_CORES); done
 
@@ -97,6 +113,13 @@ regen: views
 	for corner in $(CORNERS); do cp $(VIEWS)/zith_$$corner.lib views/zith_$$corner.lib; done
 	cp $(VIEWS)/zith.v views/zith.v
 	$(PY) -m zith.views.datasheet
+
+# ---- the cost ledger: each stage's core-seconds and wall per cell and design (build/cost.json from
+# build/cost/entries, written by `make test` and the targets above), one more cell's cost per stage and
+# the projection of the whole CI for 10, 24 and 40 cells on 2 and 8 cores ---------------------------
+.PHONY: cost
+cost:
+	$(PY) -m zith.cost
 
 clean:
 	rm -rf $(BUILD)

@@ -3,10 +3,16 @@
 `cell_gds(name) -> Path` gives a catalogue cell's layout at zith.catalogue.gds(name) (build/gds/<cell>.gds),
 written by zith.pcell.generate.write_gds from source together with its search report. It is rebuilt
 once per session unless the file is newer than every source it comes from (zith/, the cell's folder,
-spec/), so the stages of `make test` (one pytest process each) share one build.
+spec/), so the stages of `make test` (one pytest process each) share one build; the generator's
+core-seconds go to the cell in the cost ledger (zith.cost).
+
+At the end of the session the stage's total (this process and every child it waited for) goes to
+the ledger: what no cell or design was charged with (pytest, Python between tool runs) shows there
+as the stage's rest.
 """
 import os
 import sys
+import time
 from pathlib import Path
 
 import pytest
@@ -15,6 +21,20 @@ ROOT = Path(__file__).resolve().parents[1]
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 os.environ.setdefault("PDK", "ihp-sg13g2")  # kit tools read $PDK_ROOT/$PDK; the environment says sky130A
+
+from zith import cost  # noqa: E402  (after ROOT is on the path)
+
+_SESSION = {}
+
+
+def pytest_sessionstart(session):
+    _SESSION["started"] = time.monotonic()
+    _SESSION["owns_total"] = cost.owns_stage_total()
+
+
+def pytest_sessionfinish(session, exitstatus):
+    if _SESSION.get("owns_total"):
+        cost.stage_total(time.monotonic() - _SESSION["started"])
 
 
 def _sources_of(name: str) -> list:
@@ -38,7 +58,8 @@ def cell_gds():
         if name not in built:
             path = catalogue.gds(name)
             if not _up_to_date(path, name) or not generate.report_path(path).exists():
-                generate.write_gds(name)
+                with cost.charged(name, "generate"):
+                    generate.write_gds(name)
             built[name] = path
         return built[name]
 

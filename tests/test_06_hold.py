@@ -10,7 +10,7 @@ import pytest
 
 from zith import catalogue, logic, pool, spec
 from zith.char import hold
-from zith.char import ngspice as ng
+from zith.char import deck, ngspice as ng
 from zith.signoff import pex
 
 TH_CELLS = hold.th_cells()
@@ -90,7 +90,7 @@ def test_state_node_of_the_hand_cdl_is_the_stage_node_cell_json_names(cell):
     """The one stage node that is not an output (th22n: Z, not RST, beside Z in the output NOR)."""
     data = catalogue.cell(cell)
     nodes = [s["node"] for s in data["stages"] if s["node"] not in data["outputs"]]
-    assert hold.state_node(ng.cdl_to_spice(catalogue.cdl(cell)), cell) == nodes[0] and len(nodes) == 1
+    assert hold.state_node(deck.cdl_to_spice(catalogue.cdl(cell)), cell) == nodes[0] and len(nodes) == 1
 
 
 # ---------------------------------------------------------------- the cut copies

@@ -25,7 +25,7 @@ import pytest
 
 from zith import catalogue, kit, logic, pool, spec
 from zith.char import kit_built
-from zith.char import ngspice as ng
+from zith.char import deck, ngspice as ng
 from zith.signoff import pex
 from zith.views import verilog
 
@@ -172,8 +172,8 @@ def extracted(cell_gds):
 
 @pytest.mark.parametrize("cell", CELLS)
 def test_extracted_netlist_has_the_cdl_pin_order_and_its_devices(cell, extracted):
-    spice = ng.cdl_to_spice(extracted(cell))
-    assert ng.subckt_ports(spice, cell) == cdl_ports(cell)
+    spice = deck.cdl_to_spice(extracted(cell))
+    assert deck.subckt_ports(spice, cell) == cdl_ports(cell)
     assert pex.device_models(extracted(cell), cell) == pex.device_models(catalogue.cdl(cell), cell)
     assert "kpex's own LVS matched" in extracted(cell).read_text().splitlines()[0]
 
@@ -230,7 +230,7 @@ def test_extraction_fails_when_the_schematic_names_another_pin(cell, cell_gds, t
 # ---------------------------------------------------------------- ngspice and Icarus
 
 def cdl_ports(cell: str) -> list:
-    return ng.subckt_ports(ng.cdl_to_spice(catalogue.cdl(cell)), cell)
+    return deck.subckt_ports(deck.cdl_to_spice(catalogue.cdl(cell)), cell)
 
 
 def _pwl(rows: list, pin: str, vdd: float) -> str:
@@ -259,25 +259,25 @@ def spice_outputs(netlist: Path, subckt: str, cell: str, corner_name: str, case:
     on subcircuit `subckt` of `netlist`, connected in the cell's declared pin order."""
     lg = logic.of(cell)
     _, rows = read_vectors(case)
-    corner = ng.corner(corner_name)
+    corner = deck.corner(corner_name)
     vdd = corner["voltage"]
-    spice = ng.cdl_to_spice(netlist)
-    deck = ng.header(f"{case.stem} on {subckt}", corner) + spice + f"VDD vdd 0 {vdd}\n"
+    spice = deck.cdl_to_spice(netlist)
+    text = deck.header(f"{case.stem} on {subckt}", corner) + spice + f"VDD vdd 0 {vdd}\n"
     for pin in lg.inputs:
-        deck += f"V{pin} in_{pin} 0 PWL({_pwl(rows, pin, vdd)})\n"
+        text += f"V{pin} in_{pin} 0 PWL({_pwl(rows, pin, vdd)})\n"
     nets = {**{p: f"in_{p}" for p in lg.inputs}, **{o: f"out_{o}" for o in lg.outputs},
             "VDD": "vdd", "VSS": "0"}
     # by position in the cell's declared pin order (its hand CDL), as a user's netlist wires it
-    deck += f"Xcell {' '.join(nets[p] for p in cdl_ports(cell))} {subckt}\n"
+    text += f"Xcell {' '.join(nets[p] for p in cdl_ports(cell))} {subckt}\n"
     for out in lg.outputs:
-        deck += f"CL{out} out_{out} 0 {LOAD_PF:g}p\n"
-    deck += f".tran {TRAN_STEP_NS:g}n {len(rows) * STEP_NS:g}n\n"
+        text += f"CL{out} out_{out} 0 {LOAD_PF:g}p\n"
+    text += f".tran {TRAN_STEP_NS:g}n {len(rows) * STEP_NS:g}n\n"
     names = []
     for k in range(len(rows)):
         for out in lg.outputs:
             names.append(f"zm_{out}_{k}".lower())
-            deck += f".meas tran {names[-1]} find v(out_{out}) at={(k + 1) * STEP_NS - SAMPLE_BEFORE_NS:g}n\n"
-    values = ng.run(deck, folder, name="vectors", expect=names)
+            text += f".meas tran {names[-1]} find v(out_{out}) at={(k + 1) * STEP_NS - SAMPLE_BEFORE_NS:g}n\n"
+    values = ng.run(text, folder, name="vectors", expect=names, subject=cell)
     return [tuple(level(values[f"zm_{o}_{k}".lower()], vdd) for o in lg.outputs)
             for k in range(len(rows))]
 
@@ -286,7 +286,8 @@ def spice_outputs(netlist: Path, subckt: str, cell: str, corner_name: str, case:
 def icarus_outputs(model: Path, cell: str, case: Path, folder: Path) -> list:
     _, rows = read_vectors(case)
     outs = logic.of(cell).outputs
-    lines = verilog.run_icarus(model, verilog.testbench_text(catalogue.cell(cell), rows, STEP_NS), folder)
+    lines = verilog.run_icarus(model, verilog.testbench_text(catalogue.cell(cell), rows, STEP_NS), folder,
+                               subject=cell)
     if len(lines) != len(rows):
         raise AssertionError(f"Icarus printed {len(lines)} steps for {len(rows)} rows; see {folder}")
     return [tuple(re.search(rf"\b{o}=(\S)", l).group(1).upper() for o in outs) for l in lines]
@@ -383,7 +384,7 @@ def _swapped_netlist(cell: str, netlist: Path, pins: tuple, folder: Path) -> Pat
     """The extracted netlist with the ports `pins` exchanged on its .subckt line: wired by the
     cell's pin order, as the bench does, it is the layout with the two pins' labels swapped."""
     text = netlist.read_text()
-    ports = ng.subckt_ports(ng.cdl_to_spice(netlist), cell)
+    ports = deck.subckt_ports(deck.cdl_to_spice(netlist), cell)
     i, j = ports.index(pins[0]), ports.index(pins[1])
     ports[i], ports[j] = ports[j], ports[i]
     folder.mkdir(parents=True, exist_ok=True)
@@ -420,7 +421,7 @@ def test_comparison_catches_the_extracted_netlist_with_two_inputs_swapped(cell, 
 @pytest.mark.parametrize("cell", CELLS)
 def test_kit_built_equivalent_wires_up_to_the_cell_ports_and_logic(cell):
     assert kit_built.wiring_problems(cell) == []
-    ports = ng.subckt_ports(kit_built.netlist_text(cell), kit_built.subckt_name(cell))
+    ports = deck.subckt_ports(kit_built.netlist_text(cell), kit_built.subckt_name(cell))
     assert ports == cdl_ports(cell)
     assert kit_built.logic_mismatches(cell) == []
 

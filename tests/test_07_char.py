@@ -1,13 +1,13 @@
-"""The ngspice runner, the characteriser's benches and the kit-built TH22 beside ours.
-
-Runs ngspice on 2 processes at most (about 40 s in all)."""
+"""The ngspice runner, the deck writer, the characteriser's plans and waveform measurement, its
+refusal of cells that are not their logic, and the accuracy of its method against a 16 times finer
+step (spec/char.json finer_step)."""
 import re
 from pathlib import Path
 
 import pytest
 
-from zith import catalogue, kit, logic
-from zith.char import benches, characterise, hold, kit_built, ngspice
+from zith import catalogue, kit, logic, pool, spec
+from zith.char import benches, characterise, compare, deck, hold, kit_built, ngspice, waveform
 
 CASES = Path(__file__).parent / "cases" / "char"
 CELL = "zith_th22_1"
@@ -16,8 +16,8 @@ MID = [(3, 3)]
 
 
 def _inverter_deck(extra_meas: str = "") -> str:
-    corner = ngspice.corner(TT)
-    return (ngspice.header("inverter", corner)
+    corner = deck.corner(TT)
+    return (deck.header("inverter", corner)
             + f"vdd vdd 0 {corner['voltage']}\nva a 0 pwl(0 0 1n 0 1.05n {corner['voltage']})\n"
             + "xp y a vdd vdd sg13_lv_pmos w=1.12u l=0.13u ng=1\n"
             + "xn y a 0 0 sg13_lv_nmos w=0.74u l=0.13u ng=1\ncl y 0 5f\n"
@@ -59,29 +59,29 @@ def test_runner_raises_on_unknown_device_model():
 
 
 def test_cdl_to_spice_turns_kit_m_lines_into_x_lines():
-    text = ngspice.cdl_to_spice(CASES / "kit_style.cdl")
+    text = deck.cdl_to_spice(CASES / "kit_style.cdl")
     lines = text.splitlines()
     assert "XMN0 Y A VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1" in lines
     assert "XMP0 Y A VDD VDD sg13_lv_pmos m=1 w=1.12u l=130.00n ng=1" in lines
     assert "C0 Y VSS 1.5f" in lines
     assert "X0 Y A VDD VSS pair" in lines
     assert not any(l.startswith(("M", "*", "+")) for l in lines)
-    assert ngspice.subckt_ports(text, "pair") == ["Y", "A", "VDD", "VSS"]
+    assert deck.subckt_ports(text, "pair") == ["Y", "A", "VDD", "VSS"]
 
 
 def test_cdl_to_spice_refuses_an_m_line_of_a_model_not_in_the_kit(tmp_path):
     path = tmp_path / "other_model.cdl"
     path.write_text(".SUBCKT x Y A VSS\nMN0 Y A VSS VSS nch w=1u l=0.13u\n.ENDS\n")
-    with pytest.raises(ValueError, match="nch"):
-        ngspice.cdl_to_spice(path)
+    with pytest.raises(deck.DeckError, match="nch"):
+        deck.cdl_to_spice(path)
 
 
 def test_instance_line_follows_the_subckt_port_order_and_refuses_a_missing_port():
     text = ".subckt c VSS Y A B VDD\n.ends\n"
-    line = ngspice.instance_line("d", "c", text, {"Y": "y", "A": "a", "B": "b", "VDD": "v", "VSS": "0"})
+    line = deck.instance_line("d", "c", text, {"Y": "y", "A": "a", "B": "b", "VDD": "v", "VSS": "0"})
     assert line.split() == ["Xd", "0", "y", "a", "b", "v", "c"]
-    with pytest.raises(ngspice.NgspiceError, match="VDD"):
-        ngspice.instance_line("d", "c", text, {"Y": "y", "A": "a", "B": "b", "VSS": "0"})
+    with pytest.raises(deck.DeckError, match="VDD"):
+        deck.instance_line("d", "c", text, {"Y": "y", "A": "a", "B": "b", "VSS": "0"})
 
 
 # ------------------------------------------------------------------ logic and bench sequences
@@ -90,33 +90,35 @@ CELLS = catalogue.names()
 
 
 @pytest.mark.parametrize("name", CELLS)
-def test_leakage_walk_visits_every_reachable_stable_state(name):
+def test_state_walk_visits_every_reachable_stable_state(name):
     cell = logic.of(name)
-    walk = benches.leakage_walk(cell)
-    visited = {cell.initial(), *cell.path_states(cell.initial(), walk)}
-    assert visited == set(cell.reachable_states())
+    walk = benches.state_walk(cell)
+    assert set(benches.walk_states(cell, walk)) == set(cell.reachable_states())
+    assert set(benches.first_visits(cell, walk)) == set(cell.reachable_states())
 
 
 @pytest.mark.parametrize("name", CELLS)
-def test_hidden_walk_takes_every_edge_that_moves_no_output_once(name):
+def test_hidden_edges_are_every_edge_that_moves_no_output_once(name):
     cell = logic.of(name)
-    seq = benches.hidden_sequence(cell)
-    states = seq.states()
-    taken = [(states[k], seq.pins[k]) for k in seq.hidden]
-    assert all(states[k][1] == states[k + 1][1] for k in seq.hidden)
-    want = {(s, p) for s in cell.reachable_states() for p in cell.inputs if cell.toggle(s, p)[1] == s[1]}
-    assert sorted(taken) == sorted(want) and len(taken) == len(set(taken))
+    edges = benches.hidden_edges(cell)
+    assert len(edges) == len(set(edges))
+    assert set(edges) == {(s, p) for s in cell.reachable_states() for p in cell.inputs
+                          if not benches.moved_outputs(cell, s, p)}
 
 
 @pytest.mark.parametrize("name", CELLS)
-def test_arc_sequences_time_each_edge_in_its_context(name):
-    cell = logic.of(name)
-    for pin, out in cell.arcs():
-        contexts = {e: cs[0] for e, cs in characterise.candidates(cell, pin, out).items() if cs}
-        seq = benches.arc_sequence(cell, pin, contexts)
-        states = seq.states()
-        timed = {states[k]: outs[out] for k, outs in seq.timed.items() if seq.pins[k] == pin}
-        assert timed == {c: e for e, c in contexts.items()}, (pin, out)
+def test_arc_runs_time_each_edge_in_its_chosen_context_at_every_point(name, tmp_path):
+    job = characterise.Job(name, catalogue.cdl(name), TT, tmp_path)
+    cell = job.logic
+    chosen = {(p, o): {e: (cs[-1] if cs else None, len(cs), None)
+                       for e, cs in characterise.candidates(cell, p, o).items()} for p, o in cell.arcs()}
+    runs = characterise.arc_runs(job, chosen)
+    for (pin, out), entry in chosen.items():
+        for edge, (context, _, _) in entry.items():
+            if context is None:
+                continue
+            assert benches.moved_outputs(cell, context, pin)[out] == edge
+            assert {(r.i, r.j) for r in runs if r.state == context and r.pin == pin} == set(job.points)
 
 
 def test_logic_of_a32oi_is_negative_unate_and_b1_has_seven_side_input_cases():
@@ -179,3 +181,171 @@ def test_characteriser_refuses_a_kit_built_th22_without_feedback(tmp_path):
     with pytest.raises(characterise.CharError, match="logic gives"):
         characterise.characterise(path, TT, CELL, worker="test/kit_no_feedback", points=MID,
                                   subckt=kit_built.subckt_name(CELL))
+
+
+# ------------------------------------------------------------------ the method against a finer step
+
+FINER_POINTS = [tuple(p) for p in spec.value("char", "finer_step_points")]
+FINER_TOL = spec.value("char", "finer_step_tolerance")
+LEAKAGE_CELL = CELL        # the one cell whose leakage walk is also refined (16 times its steps)
+
+
+@pytest.fixture(scope="module")
+def refined_pairs(cell_gds):
+    """{cell: (method result, refined result)} on the extracted netlists at tt, at the spec's points:
+    the refined run has every time-step bound and truncation-error tolerance 16 times tighter
+    (characterise.finer). Cells other than LEAKAGE_CELL reuse the method's leakage."""
+    for name in CELLS:
+        cell_gds(name)
+    netlists = {c: characterise.netlist_path("extracted", c, worker="test/finer") for c in CELLS}
+    folder = lambda kind, c: ngspice.run_folder("test", "finer", kind, c)
+    method = [characterise.Job(c, netlists[c], TT, folder("method", c), points=FINER_POINTS) for c in CELLS]
+    results = characterise.characterise_many(method, pool.cores())
+    refined = [characterise.Job(c, netlists[c], TT, folder("refined", c), points=FINER_POINTS, refined=True)
+               for c in CELLS]
+    for r, m in zip(refined, method):
+        if r.cell != LEAKAGE_CELL:
+            r.leak = dict(m.leak)
+    return {r["cell"]: (r, f) for r, f in zip(results, characterise.characterise_many(refined, pool.cores()))}
+
+
+@pytest.mark.parametrize("name", CELLS)
+def test_every_entry_type_agrees_with_a_16_times_finer_step(name, refined_pairs):
+    method, refined = refined_pairs[name]
+    assert compare.refinement_disagreements(method, refined, FINER_TOL, leakage=name == LEAKAGE_CELL) == []
+
+
+def test_refined_method_is_16_times_finer():
+    plain, fine = characterise.method(), characterise.finer(characterise.method())
+    factor = spec.value("char", "finer_step")
+    assert factor == 16
+    assert fine["steps_per_window"] == factor * plain["steps_per_window"]
+    for key in ("lte", "lte_hidden"):
+        assert fine[key]["trtol"] * factor == pytest.approx(plain[key]["trtol"])
+    assert fine["leakage"]["max_step_s"] * factor == pytest.approx(plain["leakage"]["max_step_s"])
+
+
+def _planted(result: dict, entry: str, value: float) -> dict:
+    """A deep copy of a result with one figure of entry type `entry` set to `value`."""
+    import copy
+    out = copy.deepcopy(result)
+    if entry in compare.TIMING_KINDS + compare.POWER_KINDS:
+        out["arcs"][0][entry][3][3] = value
+    elif entry == "hidden":
+        pin = next(iter(out["hidden_power"]))
+        out["hidden_power"][pin]["rise_power"][0] = value
+    elif entry == "cap":
+        out["pin_caps"][next(iter(out["pin_caps"]))]["rise"] = value
+    else:
+        out["leakage"][0]["value"] = value
+    return out
+
+
+def _figure(result: dict, entry: str) -> float:
+    if entry in compare.TIMING_KINDS + compare.POWER_KINDS:
+        return result["arcs"][0][entry][3][3]
+    if entry == "hidden":
+        return result["hidden_power"][next(iter(result["hidden_power"]))]["rise_power"][0]
+    if entry == "cap":
+        return result["pin_caps"][next(iter(result["pin_caps"]))]["rise"]
+    return result["leakage"][0]["value"]
+
+
+REFINED_ENTRIES = compare.TIMING_KINDS + compare.POWER_KINDS + ("hidden", "cap", "leakage")
+REFINED_CASES = [(e, k) for e in REFINED_ENTRIES for k in ("rel", "abs") if k == "rel" or compare.FIGURE_UNITS[e]]
+
+
+@pytest.mark.parametrize("entry, kind", REFINED_CASES, ids=[f"{e}-{k}" for e, k in REFINED_CASES])
+@pytest.mark.parametrize("side", [1, -1], ids=["above", "below"])
+def test_finer_step_gate_fails_just_past_its_limit_and_passes_just_inside(entry, kind, side, refined_pairs):
+    """On a refined result compared with itself, one figure moved 1 % of its band past the limit is
+    the one finding, 1 % inside none; the band is 0.5 % of the value, or the absolute part where
+    that binds (planted on a value a tenth of it)."""
+    _, refined = refined_pairs[CELL]
+    unit = compare.FIGURE_UNITS[entry]
+    edge = spec.value("limits", "tolerance_edge_fraction")
+    reference = _figure(refined, entry) if kind == "rel" else FINER_TOL[f"abs_{unit}"] / 10
+    band = FINER_TOL["rel"] * abs(reference) if kind == "rel" else FINER_TOL[f"abs_{unit}"]
+    base = _planted(refined, entry, reference)
+    assert compare.refinement_disagreements(base, base, FINER_TOL) == []
+    past = compare.refinement_disagreements(_planted(base, entry, reference + side * band * (1 + edge)),
+                                            base, FINER_TOL)
+    assert len(past) == 1, past
+    inside = _planted(base, entry, reference + side * band * (1 - edge))
+    assert compare.refinement_disagreements(inside, base, FINER_TOL) == []
+
+
+def test_leakage_of_the_finer_gate_has_no_absolute_part():
+    assert compare.FIGURE_UNITS["leakage"] is None and "abs_pw" not in FINER_TOL
+
+
+# ------------------------------------------------------------------ deck writer and waveforms
+
+def test_flatten_expands_a_kit_built_netlist_onto_bench_nets():
+    """The kit-built TH22 (three kit cells in a wrapper) becomes device lines on plain node names;
+    every port is on its bench net and no node is left hierarchical."""
+    text = kit_built.netlist_text(CELL)
+    nets = deck.bench_nets(["A", "B"], ["Y"])
+    flat = deck.flatten(text, kit_built.subckt_name(CELL), nets)
+    devices = [l for l in flat.lines if l.startswith("X")]
+    kit_devices = sum(len(deck.select_subckts(text, [c]).splitlines()) - 2 for c in
+                      [i["cell"] for i in kit_built.instances(CELL)])
+    assert len(devices) == kit_devices
+    used = {f for l in flat.lines for f in l.split()[1:5]}
+    assert {"y", "a", "b", "vdd", "0"} <= used
+    assert all(n.startswith("n") and n[1:].isdigit() for n in flat.nodes)
+
+
+def test_flatten_refuses_an_unknown_subcircuit_and_a_missing_port():
+    text = ".subckt top Y A VDD VSS\nX1 Y A VDD VSS nothere\n.ends\n"
+    with pytest.raises(deck.DeckError, match="nothere"):
+        deck.flatten(text, "top", deck.bench_nets(["A"], ["Y"]))
+    with pytest.raises(deck.DeckError, match="VDD"):
+        deck.flatten(".subckt top Y A VDD VSS\n.ends\n", "top", {"Y": "y", "A": "a", "VSS": "0"})
+
+
+def _dump(tmp_path, rows, names=("v(y)",)) -> Path:
+    path = tmp_path / "w.txt"
+    path.write_text(" ".join(["time", *names]) + "\n" + "\n".join(" ".join(f"{v:.12e}" for v in r)
+                                                                  for r in rows) + "\n")
+    return path
+
+
+def test_cubic_crossing_places_a_curved_edge_where_the_straight_line_does_not(tmp_path):
+    """On y = t^3 sampled every 0.2, the cubic finds y = 0.5 at 0.5^(1/3) to 1e-9; the straight
+    line between the samples is more than 0.1 % off."""
+    rows = [(k * 0.2, (k * 0.2) ** 3) for k in range(8)]
+    wave = waveform.read(_dump(tmp_path, rows), ["v(y)"])
+    exact = 0.5 ** (1 / 3)
+    assert waveform.crossing(wave["time"], wave["v(y)"], 0.5, True, 0.0) == pytest.approx(exact, abs=1e-9)
+    assert abs(waveform.linear_crossing(wave["time"], wave["v(y)"], 0.5, True, 0.0) - exact) > 1e-3 * exact
+
+
+def test_crossing_finds_the_first_edge_after_a_time_and_refuses_none(tmp_path):
+    rows = [(0, 0), (1, 1), (2, 0), (3, 1), (4, 0)]
+    wave = waveform.read(_dump(tmp_path, rows), ["v(y)"])
+    t, v = wave["time"], wave["v(y)"]
+    assert waveform.linear_crossing(t, v, 0.5, True, 1.5) == pytest.approx(2.5)
+    assert waveform.linear_crossing(t, v, 0.5, False, 0.0) == pytest.approx(1.5)
+    with pytest.raises(waveform.WaveformError, match="no rising"):
+        waveform.crossing(t, v, 2.0, True, 0.0)
+
+
+@pytest.mark.parametrize("damage", ["missing", "short", "garbled", "no_vector", "time_back"])
+def test_a_waveform_file_that_cannot_be_read_is_an_error(damage, tmp_path):
+    rows = [(k * 1e-12, 0.1 * k) for k in range(6)]
+    path = _dump(tmp_path, rows)
+    if damage == "missing":
+        path.unlink()
+    elif damage == "short":
+        path.write_text("\n".join(path.read_text().splitlines()[:3]) + "\n")
+    elif damage == "garbled":
+        path.write_text(path.read_text().replace("e-12", "x-12", 1))
+    elif damage == "no_vector":
+        path.write_text(path.read_text().replace("v(y)", "v(z)", 1))
+    else:
+        lines = path.read_text().splitlines()
+        lines[3], lines[4] = lines[4], lines[3]
+        path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(waveform.WaveformError):
+        waveform.read(path, ["v(y)"])

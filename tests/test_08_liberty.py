@@ -3,7 +3,7 @@ sta, openroad and yosys without a warning, reproduced by a fresh run of the char
 and every check fails on a copy damaged just past its limit. (The independent bench that checks each
 entry type against a simulation of its own is tests/test_08_liberty_independent.py.)
 
-About 3 minutes on 4 cores (a full 7x7 re-characterisation of every cell at both default corners)."""
+A full 7x7 re-characterisation of every cell at both default corners (about 400 core-seconds)."""
 import re
 from pathlib import Path
 
@@ -217,7 +217,14 @@ def test_yosys_check_fails_on_pin_group_without_brace(tmp_path):
     assert liberty.yosys_findings(write_copy(text, "no_brace.lib"), tmp_path)
 
 
-# ------------------------------------------------------------------ re-characterisation
+# ------------------------------------------------------------------ re-characterisation: every figure
+
+FRESH = catalogue.BUILD / "char" / "test" / "fresh_views"
+TOLERANCE = spec.tolerance("recharacterisation")            # rel, abs in ns
+TIME_ENTRIES = compare.TIME_TABLES
+ENTRY_TYPES = (TIME_ENTRIES + compare.POWER_TABLES + tuple(f"hidden {k}" for k in compare.POWER_TABLES)
+               + ("leakage_power",) + compare.FIGURE_ATTRIBUTES)
+
 
 @pytest.fixture(scope="module")
 def netlists(cell_gds):
@@ -233,69 +240,112 @@ def netlists(cell_gds):
 
 @pytest.fixture(scope="module")
 def fresh(netlists):
-    """Fresh characteriser results per default corner at the spec's re-characterisation points."""
-    points = [tuple(p) for p in spec.value("limits", "recharacterisation_points")]
-    return {c: characterise.recharacterise(committed(c), points, worker="test/recheck",
-                                           processes=PROCESSES, netlists=netlists)
-            for c in CORNERS}
+    """Every default corner's Liberty written afresh, by the writer `make liberty` and `make regen`
+    use, from a characterisation of every cell at every table point."""
+    results = characterise.recharacterise([committed(c) for c in CORNERS], worker="test/recheck",
+                                          processes=PROCESSES, netlists=netlists)
+    characterise.write_views(results, characterise.netlist_kind_of(committed(CORNERS[0])), FRESH)
+    return {c: characterise.liberty_file(FRESH, c) for c in CORNERS}
 
 
 @pytest.mark.parametrize("corner", CORNERS)
-def test_committed_liberty_is_reproduced_by_a_fresh_run(corner, fresh):
-    assert compare.result_disagreements(liberty.read_liberty(committed(corner)), fresh[corner]) == []
+def test_committed_liberty_is_the_fresh_one_figure_for_figure(corner, fresh):
+    """Every table point, transition, power, pin capacitance and leakage within 1 % or 0.5 ps,
+    every other line equal."""
+    assert compare.liberty_file_disagreements(committed(corner), fresh[corner]) == []
 
 
-def test_recharacterisation_points_hold_the_middle_of_the_table():
-    assert MID in [tuple(p) for p in spec.value("limits", "recharacterisation_points")]
+def figure_sites(text: str, entry: str) -> list:
+    """[(line index, number index, value, cell)] of every number of entry type `entry` in a Liberty
+    text of our writer, in file order."""
+    sites, stack, cell = [], [], None
+    for n, line in enumerate(text.splitlines()):
+        if compare.entry_type(stack, line, liberty.PASSIVE_TEMPLATE) == entry:
+            for k, value in enumerate(compare.NUMBER.findall(line)):
+                sites.append((n, k, float(value), cell))
+        if line.rstrip().endswith("{"):
+            stack.append(compare._head(line))
+            if stack[-1][0] == "cell":
+                cell = stack[-1][1]
+        elif line.strip() == "}" and stack:
+            stack.pop()
+    return sites
 
 
-@pytest.mark.parametrize("factor", [1.011, 0.989])
-def test_recharacterisation_fails_on_delay_1p1_percent_off(factor, fresh):
-    corner = CORNERS[0]
-    text = scale_entry(committed(corner).read_text(), "A", "cell_rise", MID, factor)
-    found = compare.result_disagreements(read_copy(text, f"cell_rise_x{factor}.lib"), fresh[corner])
-    assert len(found) == 1 and "cell_rise[3][3]" in found[0]
+def site_for(text: str, entry: str) -> tuple:
+    """The first figure of `entry` whose band is its relative part (for a time, at least 50 ps),
+    zith_th22_1's where it has one."""
+    found = [s for s in figure_sites(text, entry) if s[2] != 0 and band(entry, s[2])[0] == "rel"]
+    assert found, f"no {entry} figure in the file"
+    ours = [s for s in found if s[3] == CELL]
+    return (ours or found)[0]
 
 
-@pytest.mark.parametrize("factor", [1.011, 0.989])
-def test_recharacterisation_fails_on_leakage_1p1_percent_off(factor, fresh):
-    corner = CORNERS[-1]
-    text = committed(corner).read_text()
-    c0, _ = _cell_span(text, CELL)
-    m = re.compile(r'(leakage_power \(\) \{\s*value : )([0-9.e-]+)(;\s*when : "A&B&Y")').search(text, c0)
-    text = text[:m.start(2)] + f"{float(m.group(2)) * factor:.9g}" + text[m.end(2):]
-    found = compare.result_disagreements(read_copy(text, f"leak_x{factor}.lib"), fresh[corner])
-    assert len(found) == 1 and "leakage when A&B&Y" in found[0]
+def with_number(text: str, line: int, index: int, value: float) -> str:
+    lines = text.splitlines()
+    m = list(compare.NUMBER.finditer(lines[line]))[index]
+    lines[line] = lines[line][:m.start()] + f"{value:.9g}" + lines[line][m.end():]
+    return "\n".join(lines) + "\n"
 
 
-@pytest.mark.parametrize("factor", [1.011, 0.989])
-def test_recharacterisation_fails_on_hidden_power_1p1_percent_off(factor, fresh):
-    corner = CORNERS[0]
-    text = committed(corner).read_text()
-    c0, c1 = _cell_span(text, CELL)
-    p0 = text.index("pin (B)", c0)
-    t0 = text.index("rise_power (", p0)
-    row = re.compile(r'values \( \\\s*"([^"]*)"').search(text, t0)
-    values = [float(v) for v in row.group(1).split(",")]
-    values[0] *= factor
-    text = text[:row.start(1)] + ", ".join(f"{v:.9g}" for v in values) + text[row.end(1):]
-    found = compare.result_disagreements(read_copy(text, f"hidden_x{factor}.lib"), fresh[corner])
-    assert len(found) == 1 and "B hidden rise_power[0]" in found[0], found
+def band(entry: str, value: float) -> tuple:
+    """(kind, width) of a figure's tolerance band: 1 % of it, or for a time 0.5 ps where looser."""
+    if entry in TIME_ENTRIES and TOLERANCE.abs > TOLERANCE.rel * abs(value):
+        return "abs", TOLERANCE.abs
+    return "rel", TOLERANCE.rel * abs(value)
 
 
-def test_recharacterisation_fails_on_flipped_timing_sense(fresh):
-    corner = CORNERS[0]
-    text = committed(corner).read_text()
-    c0, c1 = _cell_span(text, CELL)
-    body = text[c0:c1].replace("timing_sense : positive_unate;", "timing_sense : negative_unate;", 1)
-    found = compare.result_disagreements(read_copy(text[:c0] + body + text[c1:], "flipped.lib"), fresh[corner])
-    assert len(found) == 1 and "timing_sense" in found[0]
+# a time whose band is the absolute part: half the time at which 1 % equals 0.5 ps
+ABS_BOUND_TIME = TOLERANCE.abs / TOLERANCE.rel / 2
+PLANTED = [(e, k) for e in ENTRY_TYPES for k in (("rel", "abs") if e in TIME_ENTRIES else ("rel",))]
 
 
-def test_recharacterisation_passes_a_copy_0p9_percent_off(fresh):
-    corner = CORNERS[0]
-    text = scale_entry(committed(corner).read_text(), "A", "cell_fall", MID, 1.009)
-    assert compare.result_disagreements(read_copy(text, "cell_fall_x1.009.lib"), fresh[corner]) == []
+@pytest.mark.parametrize("corner", CORNERS)
+@pytest.mark.parametrize("entry, kind", PLANTED, ids=[f"{e}-{k}" for e, k in PLANTED])
+@pytest.mark.parametrize("side", [1, -1], ids=["above", "below"])
+def test_one_figure_just_past_its_limit_fails_and_just_inside_passes(corner, entry, kind, side, fresh):
+    """The committed file with one figure set 1 % of its band past the fresh value's limit is the
+    one finding; set 1 % inside, it passes (every other figure as committed). For the absolute part
+    of a time's band, the figure is first set to ABS_BOUND_TIME in both files."""
+    fresh_text, text = fresh[corner].read_text(), committed(corner).read_text()
+    line, index, value, _ = site_for(fresh_text, entry)
+    if kind == "abs":
+        value = ABS_BOUND_TIME
+        fresh_text, text = (with_number(t, line, index, value) for t in (fresh_text, text))
+    found_kind, width = band(entry, value)
+    assert found_kind == kind
+    edge = spec.value("limits", "tolerance_edge_fraction")
+    past = with_number(text, line, index, value + side * width * (1 + edge))
+    found = compare.liberty_text_disagreements(past, fresh_text, TOLERANCE.rel, TOLERANCE.abs,
+                                               liberty.PASSIVE_TEMPLATE)
+    assert len(found) == 1 and f"line {line + 1}: {entry} " in found[0], found
+    inside = with_number(text, line, index, value + side * width * (1 - edge))
+    assert compare.liberty_text_disagreements(inside, fresh_text, TOLERANCE.rel, TOLERANCE.abs,
+                                              liberty.PASSIVE_TEMPLATE) == []
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_a_line_that_is_no_figure_must_be_equal(corner, fresh):
+    """A flipped timing_sense, a changed index value and a changed area are each found."""
+    fresh_text, text = fresh[corner].read_text(), committed(corner).read_text()
+    flipped = text.replace("timing_sense : positive_unate;", "timing_sense : negative_unate;", 1)
+    index = re.sub(r'index_1 \("0\.0186', 'index_1 ("0.0187', text, count=1)
+    area = re.sub(r"area : ([0-9.]+);", lambda m: f"area : {float(m.group(1)) * 1.001:.6g};", text, count=1)
+    for copy, what in ((flipped, "timing_sense"), (index, "index_1"), (area, "area")):
+        found = compare.liberty_text_disagreements(copy, fresh_text, TOLERANCE.rel, TOLERANCE.abs,
+                                                   liberty.PASSIVE_TEMPLATE)
+        assert len(found) == 1 and what in found[0], (what, found)
+
+
+def test_fresh_liberty_missing_or_cut_short_is_found(fresh, tmp_path):
+    """A fresh file that lost its last lines is a finding (the line count), not a pass."""
+    cut = tmp_path / "cut.lib"
+    cut.write_text("\n".join(fresh[CORNERS[0]].read_text().splitlines()[:-40]) + "\n")
+    found = compare.liberty_text_disagreements(committed(CORNERS[0]).read_text(), cut.read_text(),
+                                               TOLERANCE.rel, TOLERANCE.abs, liberty.PASSIVE_TEMPLATE)
+    assert any("line count" in f for f in found)
+    with pytest.raises(FileNotFoundError):
+        compare.liberty_file_disagreements(committed(CORNERS[0]), tmp_path / "none.lib")
 
 
 # ------------------------------------------------------------------ monotony

@@ -97,7 +97,7 @@ def test_kit_built_variant_has_none_of_our_cells_and_passes_the_same_testbench(t
     variant = block.write_kit_built(NCL, tmp_path)
     assert block.our_cells(variant) == []
     verdict = block_sim.simulate(NCL.folder / "ncl_add4_tb.v", [variant.netlist, *block_sim.cell_models()],
-                                 catalogue.BUILD / "block_sim" / "kit_built", "ncl_add4_tb")
+                                 catalogue.BUILD / "block_sim" / "kit_built", "ncl_add4_tb", subject=NCL.name)
     assert verdict.status == PASS, str(verdict)
 
 

@@ -20,7 +20,8 @@ CHECKS = ("value", "in_flight", "rails", "stable", "end")
 
 
 def run(netlist: Path, case: str):
-    return block_sim.simulate(TESTBENCH, [netlist, *block_sim.cell_models()], RUN_DIR / case, TOP)
+    return block_sim.simulate(TESTBENCH, [netlist, *block_sim.cell_models()], RUN_DIR / case, TOP,
+                              subject=BLOCK.name)
 
 
 def damaged(tmp_path: Path, case: str, edits: list) -> Path:

@@ -13,10 +13,10 @@ module zith_a32oi_1 (Y, A1, A2, A3, B1, B2);
 
 	// Timing: cell_rise/cell_fall of zith_tt_1p20V_27C.lib at index point (1, 1) (input slew 0.0966 ns, load 0.0234 pF)
 	specify
-		(A1 -=> Y) = (0.234, 0.244);
+		(A1 -=> Y) = (0.233, 0.244);
 		(A2 -=> Y) = (0.242, 0.250);
-		(A3 -=> Y) = (0.249, 0.253);
-		(B1 -=> Y) = (0.224, 0.163);
+		(A3 -=> Y) = (0.248, 0.254);
+		(B1 -=> Y) = (0.225, 0.163);
 		(B2 -=> Y) = (0.233, 0.166);
 	endspecify
 
@@ -59,7 +59,7 @@ module zith_th22_1 (Y, A, B);
 	// Timing: cell_rise/cell_fall of zith_tt_1p20V_27C.lib at index point (1, 1) (input slew 0.0966 ns, load 0.0234 pF)
 	specify
 		(A +=> Y) = (0.216, 0.228);
-		(B +=> Y) = (0.209, 0.224);
+		(B +=> Y) = (0.209, 0.223);
 	endspecify
 
 endmodule
@@ -173,7 +173,7 @@ module zith_th23_1 (Y, A, B, C);
 	// Timing: cell_rise/cell_fall of zith_tt_1p20V_27C.lib at index point (1, 1) (input slew 0.0966 ns, load 0.0234 pF)
 	specify
 		(A +=> Y) = (0.227, 0.286);
-		(B +=> Y) = (0.247, 0.301);
+		(B +=> Y) = (0.247, 0.300);
 		(C +=> Y) = (0.236, 0.296);
 	endspecify
 

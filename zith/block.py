@@ -23,7 +23,7 @@ from functools import lru_cache
 from pathlib import Path
 from typing import Optional
 
-from zith import catalogue, kit, loopfree, spec
+from zith import catalogue, cost, kit, loopfree, spec
 from zith.char import kit_built as kit_equivalents
 from zith.char.characterise import kit_liberty_of
 from zith.signoff import drc as drc_signoff
@@ -32,7 +32,7 @@ from zith.signoff import pin_access
 from zith.signoff.verdict import FAIL, PASS, UNKNOWN, Verdict
 
 PLATFORM = "ihp-sg13g2"
-BLOCKS = catalogue.ROOT / "block"
+BLOCKS = catalogue.BLOCKS
 STAGES = ("synth", "floorplan", "place", "cts", "route", "finish")
 KIT_BUILT = "kit_built"
 
@@ -95,7 +95,7 @@ def _config_variables(config: Path) -> dict:
 
 
 def design_names() -> list:
-    return sorted(p.parent.name for p in BLOCKS.glob("*/config.mk"))
+    return catalogue.designs()
 
 
 # ---- our cells and their views -------------------------------------------------------------------
@@ -270,8 +270,8 @@ def run_stage(design: Design, run_dir: Path, stage: str, cores: int) -> float:
     start = time.monotonic()
     log_path = run_dir / f"make_{design.tag}_{stage}.log"
     with open(log_path, "w") as log:
-        done = subprocess.run(make_args(design, run_dir, stage, cores), cwd=run_dir, env=env,
-                              stdout=log, stderr=subprocess.STDOUT, check=False)
+        done = cost.run(make_args(design, run_dir, stage, cores), design.name, cwd=run_dir, env=env,
+                        stdout=log, stderr=subprocess.STDOUT, check=False)
     seconds = time.monotonic() - start
     if done.returncode != 0:
         raise NoFlow(f"ORFS stage {stage} of {design.name}/{design.variant} stopped "
@@ -364,8 +364,8 @@ def write_lvs_netlist(design: Design, run_dir: Path) -> Path:
     script.write_text(f"read_db {run.results / '6_final.odb'}\n"
                       f"write_cdl -include_fillers -masters [list {' '.join(map(str, masters))}] {routed}\n")
     with open(out_dir / "write_cdl.log", "w") as log:
-        subprocess.run(["openroad", "-no_init", "-no_splash", "-exit", str(script)], cwd=out_dir,
-                       stdout=log, stderr=subprocess.STDOUT, check=False)
+        cost.run(["openroad", "-no_init", "-no_splash", "-exit", str(script)], design.name, cwd=out_dir,
+                 stdout=log, stderr=subprocess.STDOUT, check=False)
     if not routed.exists() or f".SUBCKT {design.top} " not in routed.read_text():
         raise NoFlow(f"write_cdl wrote no {design.top} subcircuit; see {out_dir / 'write_cdl.log'}")
     netlist = out_dir / f"{design.top}.cdl"
@@ -376,13 +376,14 @@ def write_lvs_netlist(design: Design, run_dir: Path) -> Path:
 def drc(design: Design, run_dir: Path, cores: int) -> Verdict:
     """The kit's full DRC decks (no density) on the merged GDS."""
     return drc_signoff.run_drc(Run(run_dir, design).gds, design.top,
-                               Path(run_dir) / f"drc_{design.tag}", cores)
+                               Path(run_dir) / f"drc_{design.tag}", cores, subject=design.name)
 
 
 def lvs(design: Design, run_dir: Path, netlist: Path, run_name: str = None) -> Verdict:
     """The kit's LVS, deep mode, of the merged GDS against `netlist` (from write_lvs_netlist)."""
     folder = Path(run_dir) / (run_name or f"lvs_run_{design.tag}")
-    return lvs_signoff.run_lvs(Run(run_dir, design).gds, design.top, netlist, folder, deep=True)
+    return lvs_signoff.run_lvs(Run(run_dir, design).gds, design.top, netlist, folder, deep=True,
+                               subject=design.name)
 
 
 # ---- OpenSTA on the loop-free view ---------------------------------------------------------------
@@ -415,20 +416,20 @@ def sta(design: Design, run_dir: Path, corner: str, netlist: Path = None, loops:
     head = loopfree.read_design([kit_liberty(corner), our_liberty(corner)], source, routed.module,
                                 spef if spef.exists() else None)
     (out_dir / "wires.tcl").write_text(head + loopfree.wire_reports(cuts))
-    wires = _run_sta(out_dir, "wires.tcl", "wires.rpt")
+    wires = _run_sta(out_dir, "wires.tcl", "wires.rpt", design.name)
     view_head = loopfree.read_design([kit_liberty(corner), our_liberty(corner)], out_dir / "view.v",
                                      routed.module, spef if spef.exists() else None)
     (out_dir / "view.tcl").write_text(view_head + f"read_sdc {out_dir / 'view.sdc'}\n"
                                       + loopfree.view_constraints(cuts, loops, view, budgets(design)))
-    report = _run_sta(out_dir, "view.tcl", "view.rpt")
+    report = _run_sta(out_dir, "view.tcl", "view.rpt", design.name)
     return loopfree.judge_view(report, wires, design.top, cuts, loops, view, budgets(design))
 
 
-def _run_sta(out_dir: Path, script: str, report_name: str) -> Path:
+def _run_sta(out_dir: Path, script: str, report_name: str, subject: str) -> Path:
     report = out_dir / report_name
     with open(report, "w") as out:
-        subprocess.run(["sta", "-no_splash", "-exit", script], cwd=out_dir,
-                       stdout=out, stderr=subprocess.STDOUT, check=False)
+        cost.run(["sta", "-no_splash", "-exit", script], subject, cwd=out_dir,
+                 stdout=out, stderr=subprocess.STDOUT, check=False)
     return report
 
 

@@ -13,12 +13,11 @@ and ours (views/zith.v).
 """
 import argparse
 import re
-import subprocess
 import sys
 from functools import lru_cache
 from pathlib import Path
 
-from zith import kit
+from zith import cost, kit
 from zith.signoff.verdict import FAIL, PASS, UNKNOWN, Verdict
 from zith.views import verilog
 
@@ -33,7 +32,7 @@ def cell_models() -> list:
 
 @lru_cache(maxsize=None)
 def icarus_version() -> str:
-    out = subprocess.run(["iverilog", "-V"], capture_output=True, text=True).stdout
+    out = cost.run(["iverilog", "-V"], cost.SHARED, capture_output=True, text=True).stdout
     return out.splitlines()[0].strip() if out else "unknown"
 
 
@@ -99,11 +98,13 @@ def judge(output: str, returncode: int, top: str, report: Path = None) -> Verdic
     return verdict(PASS, counts, lines[0])
 
 
-def simulate(testbench: Path, design: list, run_dir: Path, top: str = None) -> Verdict:
+def simulate(testbench: Path, design: list, run_dir: Path, top: str = None,
+             subject: str = cost.SHARED) -> Verdict:
     """Compile and run `testbench` with the design and model files `design` (paths; the design's cells
-    must be among them) in run_dir, and judge it. `top` defaults to the testbench file's stem."""
+    must be among them) in run_dir, and judge it. `top` defaults to the testbench file's stem; the
+    core-seconds go to `subject` (the design)."""
     top = top or Path(testbench).stem
-    sim = verilog.compile_and_run([testbench, *design], run_dir, top)
+    sim = verilog.compile_and_run([testbench, *design], run_dir, top, subject)
     return judge(sim.stdout, sim.returncode, top, Path(run_dir) / "vvp.txt")
 
 
@@ -116,7 +117,9 @@ def main(argv=None) -> int:
     parser.add_argument("--no-cell-models", action="store_true", help="do not add cell_models()")
     args = parser.parse_args(argv)
     files = args.design + ([] if args.no_cell_models else cell_models())
-    result = simulate(args.testbench, files, args.run_dir, args.top)
+    # a testbench of block/<design>/ is that design's
+    result = simulate(args.testbench, files, args.run_dir, args.top,
+                      cost.owner(args.testbench.resolve().parent.name))
     print(result)
     return 0 if result.ok else 1
 

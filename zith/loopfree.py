@@ -16,11 +16,11 @@ What is timed on the view (zith.block writes the script, `judge_view` reads the 
 """
 import json
 import re
-import subprocess
 from dataclasses import dataclass, field, replace
 from functools import lru_cache
 from pathlib import Path
 
+from zith import cost
 from zith.signoff.verdict import FAIL, PASS, UNKNOWN, Verdict
 
 # ---- the netlist ---------------------------------------------------------------------------------
@@ -282,7 +282,7 @@ def wire_reports(cuts: list) -> str:
 # ---- reading the reports -------------------------------------------------------------------------
 @lru_cache(maxsize=1)
 def sta_version() -> str:
-    done = subprocess.run(["sta", "-version"], capture_output=True, text=True, check=False)
+    done = cost.run(["sta", "-version"], cost.SHARED, capture_output=True, text=True, check=False)
     return "OpenSTA " + (done.stdout.strip() or "(version unknown)")
 
 @dataclass(frozen=True)

@@ -1,21 +1,35 @@
-"""Characterise the catalogue cells at one corner and write their Liberty view (one file, all cells).
+"""Characterise the catalogue cells at one or more corners and write their Liberty views (one file per
+corner, every cell in it).
 
-The logic of each cell comes from its cell.json (zith.logic); the benches are zith.char.benches.
+The logic of each cell comes from its cell.json (zith.logic, zith.char.benches); the decks from
+zith.char.deck; ngspice runs them (zith.char.ngspice) and zith.char.waveform measures the waveforms.
 Conventions (units, thresholds, slew and load indices, default_max_transition) are read from the
 kit's Liberty of the corner (`kit_liberty` in spec/corners.json) at run time, so that our tables
-line up with the kit's.
+line up with the kit's. The method's numbers are spec/char.json's.
 
-    python -m zith.char.characterise --corner tt_1p20V_27C --netlist extracted \
-        --out views/zith_tt_1p20V_27C.lib
+    python -m zith.char.characterise --corner tt_1p20V_27C ss_1p08V_125C --out-dir build/views
+
+Method:
+1. state walk (one run per cell): from all inputs 0, single-input steps through every reachable
+   stable state at the fastest table slew and the smallest table load; every node is read at the
+   end of each step. That is the cell's state in each context: reached by the walk from all inputs
+   0, as NCL changes one input at a time, with the charge that walk left on floating nodes;
+2. selection: an arc edge that several side-input cases (contexts, zith.logic) sensitise is run
+   from each case's state at spec/limits.json's side_input_selection_point; the slowest case is used
+   for the whole table and named in a comment of the timing group;
+3. tables: each arc edge from its case's state at every table point, each hidden edge (an input edge
+   that moves no output) from every reachable state at every slew and the smallest load. A run holds
+   every node at the state's voltage through the DC point, releases it, ramps the input linearly
+   after `lead_s` (slew_lower..slew_upper in the table slew) and lasts the window: the ramp, then
+   settle_s plus settle_s_per_pf x load; every output must be at its logic level at the window's
+   start and end (within settled_level_fraction of the supply);
+4. leakage: the leakage walk holds every reachable state (spec/char.json "leakage").
 
 Conventions of the figures:
 - delays at input/output_threshold_pct, transitions between the slew thresholds, linear input ramps,
   one input changing at a time;
-- an arc's edge that several side-input cases (contexts, zith.logic) sensitise is characterised in
-  the case with the largest delay at spec/limits.json's side_input_selection_point; the Liberty names
-  the case in a comment of the timing group;
-- rise_power/fall_power: energy drawn from VDD in the switching window, less the energy that charges
-  the load (V*C*dV on an output rise) and less the state leakage over the window, in the arc's case;
+- rise_power/fall_power: energy drawn from VDD in the window, less the energy that charges the load
+  (V*C*dV on an output rise) and less the state leakage over the window, in the arc's case;
 - pin internal_power (hidden power): the same energy for an edge of the pin that changes no output,
   the mean over every reachable stable state that allows such an edge, at the smallest table load;
   it may be negative (channel charge of PMOS devices returns to VDD when they turn off);
@@ -31,10 +45,12 @@ import math
 import re
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor, as_completed
+from dataclasses import dataclass, field
 from pathlib import Path
 
-from zith import catalogue, kit, logic, spec
-from zith.char import benches, ngspice
+from zith import catalogue, cost, kit, logic, pool, spec
+from zith.char import benches, deck, ngspice, waveform
 from zith.views import liberty
 
 DEFAULT_WORKER = "views"
@@ -68,7 +84,7 @@ def kit_liberty_of(corner: dict) -> str:
 
 def conventions(corner_name: str) -> dict:
     """The kit Liberty's units, thresholds, table indices and default_max_transition."""
-    corner = ngspice.corner(corner_name)
+    corner = deck.corner(corner_name)
     kit_lib = liberty.read_liberty(kit.stdcell_lib(kit_liberty_of(corner)))
     delay = [t for t in kit_lib["templates"].values()
              if t.get("variable_1") == "input_net_transition"
@@ -95,11 +111,17 @@ def selection_point() -> tuple:
     return tuple(spec.value("limits", "side_input_selection_point"))
 
 
+def method() -> dict:
+    """spec/char.json's values."""
+    return {k: v["value"] for k, v in spec.load("char").items() if isinstance(v, dict) and "value" in v}
+
+
 # ------------------------------------------------------------------ netlists
 
 def netlist_path(choice: str, cell: str, worker: str = DEFAULT_WORKER) -> Path:
     """'cdl' -> the hand CDL; 'extracted' -> zith.signoff.pex.extract of build/gds/<cell>.gds into
-    build/char/<worker>/pex/<cell>; anything else is a path."""
+    build/char/<worker>/pex/<cell> (once per call: every corner of a run shares it); anything else
+    is a path."""
     if choice == "cdl":
         return catalogue.cdl(cell)
     if choice == "extracted":
@@ -108,60 +130,284 @@ def netlist_path(choice: str, cell: str, worker: str = DEFAULT_WORKER) -> Path:
     return Path(choice)
 
 
-# ------------------------------------------------------------------ what a cell needs measured
+# ------------------------------------------------------------------ one cell at one corner
+
+def ramp_time(slew: float, thresholds: dict) -> float:
+    """Full 0-100 % ramp of a linear edge whose lower..upper threshold time is `slew`."""
+    span = (thresholds["slew_upper_threshold_pct_rise"] - thresholds["slew_lower_threshold_pct_rise"])
+    return slew / (span / 100.0)
+
+
+@dataclass(frozen=True)
+class Run:
+    """One edge run: `pin` toggled from stable `state` at table point (i, j)."""
+    state: tuple
+    pin: str
+    i: int
+    j: int
+
+
+def finer(values: dict) -> dict:
+    """The method with every time step bound and truncation-error tolerance spec/char.json
+    finer_step times tighter: the reference the method's accuracy is judged against."""
+    factor = values["finer_step"]
+    out = dict(values, steps_per_window=values["steps_per_window"] * factor)
+    for key in ("lte", "lte_hidden"):
+        out[key] = dict(values[key], trtol=values[key]["trtol"] / factor)
+    out["leakage"] = dict(values["leakage"], max_step_s=values["leakage"]["max_step_s"] / factor)
+    return out
+
 
 class Job:
-    """One cell at one corner: its logic, netlist and the decks it needs."""
+    """One cell at one corner: its logic, netlist, bench and what it measured. `refined` runs the
+    method with finer() steps."""
 
     def __init__(self, cell: str, netlist: Path, corner_name: str, folder: Path, subckt: str = None,
-                 points=None):
+                 points=None, refined: bool = False):
         self.cell, self.netlist, self.folder = cell, Path(netlist), Path(folder)
         self.logic = logic.of(cell)
-        self.corner = ngspice.corner(corner_name)
+        self.corner = deck.corner(corner_name)
         self.conv = conventions(corner_name)
-        self.spice = ngspice.cdl_to_spice(self.netlist)
+        self.method = finer(method()) if refined else method()
         self.dut = subckt or cell
+        spice = deck.cdl_to_spice(self.netlist)
+        nets = deck.bench_nets(list(self.logic.inputs), list(self.logic.outputs))
+        self.bench = deck.Bench(f"{self.cell} ({self.dut}), {self.corner['name']}",
+                                deck.flatten(spice, self.dut, nets), list(self.logic.inputs),
+                                list(self.logic.outputs), self.corner)
         self.slews_s = [s * self.conv["time_scale"] for s in self.conv["slews"]]
         self.loads_f = [c * self.conv["cap_scale"] for c in self.conv["loads"]]
-        self.points = points or [(i, j) for i in range(len(self.slews_s)) for j in range(len(self.loads_f))]
+        self.points = [tuple(p) for p in points] if points else [
+            (i, j) for i in range(len(self.slews_s)) for j in range(len(self.loads_f))]
         self.hidden_points = sorted({(i, 0) for i, _ in self.points})
+        self.walk = benches.state_walk(self.logic)
+        self.voltages = {}        # state -> node voltages (Bench.nodes() order), from the state walk
+        self.leak = {}            # state -> leakage (Liberty power unit)
+        self.figures = {}         # Run -> window figures
 
-    def deck(self, title: str, seq: benches.Sequence, points: list) -> str:
-        return benches.sequence_deck(f"{title} of {self.cell} ({self.dut})", seq, self.spice, self.dut,
-                                     self.corner, self.conv["thresholds"], self.slews_s, self.loads_f,
-                                     points)
+    def where(self) -> str:
+        return f"{self.cell} ({self.dut}) at {self.corner['name']}"
 
-    def run_spec(self, name: str, deck: str, expect: list, lenient: bool = True) -> tuple:
-        """zith.char.ngspice.run's arguments; lenient: failed measurements are judged here, after
-        the output levels (a cell that is not its logic shows there first)."""
-        return deck, self.folder / name, name, expect, lenient
+    def ramp(self, i: int) -> float:
+        return ramp_time(self.slews_s[i], self.conv["thresholds"])
+
+    def window(self, i: int, j: int) -> float:
+        return self.ramp(i) + self.method["settle_s"] + self.method["settle_s_per_pf"] * 1e12 * self.loads_f[j]
+
+    def max_step(self, i: int, j: int) -> float:
+        return self.window(i, j) / self.method["steps_per_window"]
+
+    def vdd(self) -> float:
+        return self.corner["voltage"]
 
 
 def candidates(cell_logic, pin: str, output: str) -> dict:
     return {edge: cell_logic.contexts(pin, output, edge) for edge in ("rise", "fall")}
 
 
-def selection_sequences(job: Job) -> dict:
-    """{pin: Sequence} for each pin with an output edge that more than one context sensitises."""
-    out = {}
-    for pin in job.logic.inputs:
-        many = [c for o in job.logic.outputs for cs in candidates(job.logic, pin, o).values()
-                if len(cs) > 1 for c in cs]
-        if many:
-            out[pin] = benches.selection_sequence(job.logic, pin, many)
-    return out
+# ------------------------------------------------------------------ decks (specs for the runner)
+
+@dataclass
+class Deck:
+    """One ngspice process: its text, folder, the measurements it must return, and what it is."""
+    job: Job
+    kind: str
+    label: str
+    text: str
+    folder: Path
+    expect: list = field(default_factory=list)
+    runs: dict = field(default_factory=dict)     # dump file name -> Run
+
+    def spec(self) -> tuple:
+        """zith.char.ngspice.run's arguments."""
+        return self.text, self.folder, self.kind, self.expect, False, self.job.cell
+
+    def work(self) -> int:
+        """A rough cost, for starting the longest first: runs x netlist elements, timed runs
+        (arcs, selection) twice a hidden one (they resolve an output edge)."""
+        timed = 1 if self.kind == "hidden" else 2
+        return max(len(self.runs), 1) * len(self.job.bench.flat.lines) * timed
 
 
-def _delay(values: dict, tag: str, output: str, k: int) -> float:
-    return values[f"zm_{tag}_d{benches.net(output)}{k}"]
+def state_walk_deck(job: Job) -> Deck:
+    m = job.method
+    start = dict(zip(job.logic.inputs, job.logic.initial()[0]))
+    ramp, load = job.ramp(0), job.loads_f[0]
+    # the first toggle one window after the DC point, as every later one after the one before
+    text = deck.state_walk_deck(job.bench, start, job.walk, ramp, load, job.window(0, 0),
+                                job.window(0, 0), m["lte"], job.max_step(0, 0))
+    return Deck(job, "walk", "state walk", text, job.folder / "walk",
+                deck.state_walk_measures(job.bench, len(job.walk)))
 
 
-def chosen_contexts(job: Job, selections: dict, raw: dict) -> dict:
+def leakage_deck(job: Job) -> Deck:
+    m = job.method["leakage"]
+    start = dict(zip(job.logic.inputs, job.logic.initial()[0]))
+    text = deck.leakage_deck(job.bench, start, job.walk, m["hold_s"], m["edge_s"], m["max_step_s"],
+                             m["guard_s"])
+    return Deck(job, "leakage", "leakage walk", text, job.folder / "leakage",
+                deck.leakage_measures(job.bench, len(job.walk)))
+
+
+def edge_decks(job: Job, kind: str, runs: list, lte: dict) -> list:
+    """`runs` grouped by start state (in the state walk's order) into decks of at most
+    runs_per_deck runs at truncation-error tolerance `lte`; each run's waveforms go to r<k>.txt of
+    its deck's folder."""
+    order = benches.first_visits(job.logic, job.walk)
+    by_state = {}
+    for run in runs:
+        by_state.setdefault(run.state, []).append(run)
+    pieces, per_deck = [], job.method["runs_per_deck"]
+    for state in sorted(by_state, key=lambda s: order[s]):
+        todo = by_state[state]
+        while todo:
+            if not pieces or sum(len(r) for _, r in pieces[-1]) >= per_deck:
+                pieces.append([])
+            room = per_deck - sum(len(r) for _, r in pieces[-1])
+            pieces[-1].append((state, todo[:room]))
+            todo = todo[room:]
+    decks = []
+    for n, piece in enumerate(pieces):
+        folder = job.folder / f"{kind}{n}"
+        names, groups = {}, []
+        for state, state_runs in piece:
+            edge_runs = []
+            for run in state_runs:
+                name = f"r{len(names)}.txt"
+                names[name] = run
+                edge_runs.append(deck.EdgeRun(name, run.pin, job.ramp(run.i), job.loads_f[run.j],
+                                              job.window(run.i, run.j), job.max_step(run.i, run.j)))
+            groups.append(deck.StartGroup(dict(zip(job.logic.inputs, state[0])), job.voltages[state],
+                                          edge_runs))
+        text = deck.edge_deck(job.bench, groups, job.method["lead_s"], lte)
+        pins = sorted({r.pin for r in names.values()})
+        label = f"{kind} {n + 1}/{len(pieces)}: {len(names)} runs of {','.join(pins)} from {len(piece)} state(s)"
+        decks.append(Deck(job, kind, label, text, folder, runs=names))
+    return decks
+
+
+def selection_runs(job: Job) -> list:
+    """From every case of every arc edge that has more than one, at the selection point."""
+    i, j = selection_point()
+    found = []
+    for pin, output in job.logic.arcs():
+        for contexts in candidates(job.logic, pin, output).values():
+            if len(contexts) > 1:
+                found += [Run(c, pin, i, j) for c in contexts]
+    return list(dict.fromkeys(found))
+
+
+def arc_runs(job: Job, chosen: dict) -> list:
+    """Every arc edge from its chosen case at every point."""
+    return list(dict.fromkeys(Run(context, pin, i, j) for (pin, _), entry in chosen.items()
+                              for context, _, _ in entry.values() if context is not None
+                              for i, j in job.points))
+
+
+def hidden_runs(job: Job) -> list:
+    """Every hidden edge at the hidden points (every slew, the smallest load)."""
+    return [Run(s, p, i, j) for s, p in benches.hidden_edges(job.logic) for i, j in job.hidden_points]
+
+
+# ------------------------------------------------------------------ judging and reading the runs
+
+def _off_level(job: Job, got: float, want: int) -> bool:
+    return abs(got / job.vdd() - want) > settled_level_fraction()
+
+
+def read_states(job: Job, values: dict):
+    """job.voltages from the state walk, after checking every output at every step."""
+    nodes = job.bench.nodes()
+    states = benches.walk_states(job.logic, job.walk)
+    for step, state in enumerate(states):
+        volts = [values[f"zm_v{k}_s{step}"] for k in range(len(nodes))]
+        for o_index, out in enumerate(job.logic.outputs):
+            got = volts[nodes.index(deck.net(out))]
+            if _off_level(job, got, state[1][o_index]):
+                where = "at the start" if step == 0 else f"after step {step} ({job.walk[step - 1]} toggled)"
+                raise CharError(f"{job.where()}, state walk: {out}={got / job.vdd():.3f}·VDD {where}, "
+                                f"the cell's logic gives {state[1][o_index]} in state {job.logic.when(state)} "
+                                f"(not this cell, or the window is too short)")
+        job.voltages.setdefault(state, volts)
+
+
+def read_leakage(job: Job, values: dict):
+    """job.leak: {state: power in Liberty units} from the leakage walk, checking the outputs."""
+    vdd = job.vdd()
+    found = {}
+    for step, state in enumerate(benches.walk_states(job.logic, job.walk)):
+        for o_index, out in enumerate(job.logic.outputs):
+            got = values[f"zm_{deck.net(out)}state{step}"]
+            if _off_level(job, got, state[1][o_index]):
+                raise CharError(f"{job.where()}, leakage walk: step {step} shows {out}={got / vdd:.3f}·VDD, "
+                                f"the logic gives {state[1][o_index]} in {job.logic.when(state)}")
+        found.setdefault(state, []).append(-vdd * values[f"zm_leak{step}"] / job.conv["power_scale"])
+    job.leak = {state: sum(p) / len(p) for state, p in found.items()}
+
+
+def _threshold(job: Job, kind: str, edge: str) -> float:
+    return job.vdd() * job.conv["thresholds"][f"{kind}_{edge}"] / 100
+
+
+def run_figures(job: Job, run: Run, path: Path, with_energy: bool = True) -> dict:
+    """{"delay": {output: time}, "transition": {output: time}, "energy", "cap"} of one run (Liberty
+    units), after checking every output at the window's start and end."""
+    lg, vdd, lead = job.logic, job.vdd(), job.method["lead_s"]
+    columns = deck.dump_columns(job.bench)
+    wave = waveform.read(path, columns)
+    t = wave["time"]
+    end = lead + job.window(run.i, run.j)
+    after = lg.toggle(run.state, run.pin)
+    for o_index, out in enumerate(lg.outputs):
+        v = wave[f"v({deck.net(out)})"]
+        for when, state, what in ((lead, run.state, "start"), (end, after, "end")):
+            got = waveform.value_at(t, v, when)
+            if _off_level(job, got, state[1][o_index]):
+                raise CharError(f"{job.where()}: {out}={got / vdd:.3f}·VDD at the window's {what} of "
+                                f"{run.pin} toggled from {lg.when(run.state)} at point ({run.i}, {run.j}); "
+                                f"the cell's logic gives {state[1][o_index]} (see {path})")
+    in_edge = benches.input_edge(lg, run.state, run.pin)
+    vin = wave[f"v({deck.net(run.pin)})"]
+    t_in = waveform.linear_crossing(t, vin, _threshold(job, "input_threshold_pct", in_edge),
+                                    in_edge == "rise", 0.0)
+    delay, transition = {}, {}
+    for out, out_edge in benches.moved_outputs(lg, run.state, run.pin).items():
+        v, rising = wave[f"v({deck.net(out)})"], out_edge == "rise"
+        lo, hi = (_threshold(job, f"slew_{b}_threshold_pct", out_edge) for b in ("lower", "upper"))
+        first, second = (lo, hi) if rising else (hi, lo)
+        t_out = waveform.crossing(t, v, _threshold(job, "output_threshold_pct", out_edge), rising, lead)
+        delay[out] = (t_out - t_in) / job.conv["time_scale"]
+        transition[out] = (waveform.crossing(t, v, second, rising, lead)
+                           - waveform.crossing(t, v, first, rising, lead)) / job.conv["time_scale"]
+    charge = lambda name: (waveform.value_at(t, wave[f"v({deck.charge_net(name)})"], end)
+                           - waveform.value_at(t, wave[f"v({deck.charge_net(name)})"], lead)) * deck.INTEGRATOR_F
+    conv, load = job.conv, job.loads_f[run.j]
+    energy = None
+    if with_energy:
+        static = (job.leak[run.state] + job.leak[after]) / 2 * conv["power_scale"] * (end - lead)
+        energy = -vdd * charge("VDD") - static
+        for out in lg.outputs:
+            v = wave[f"v({deck.net(out)})"]
+            rise = waveform.value_at(t, v, end) - waveform.value_at(t, v, lead)
+            if rise > 0:          # the load's charge came from VDD too
+                energy -= vdd * load * rise
+        energy /= conv["energy_scale"]
+    q = charge(run.pin) / vdd / conv["cap_scale"]
+    return {"energy": energy, "cap": -q if in_edge == "rise" else q,
+            "delay": delay, "transition": transition}
+
+
+def read_edges(d: Deck, with_energy: bool = True):
+    for name, run in d.runs.items():
+        d.job.figures[run] = run_figures(d.job, run, d.folder / name, with_energy)
+
+
+# ------------------------------------------------------------------ tables
+
+def chosen_contexts(job: Job) -> dict:
     """{(pin, output): {edge: (context, n_candidates, delay at the selection point or None)}}: the
     slowest context of each edge at the selection point, the only one where there is one."""
-    tag = benches.point_tag(*selection_point())
-    for pin, seq in selections.items():
-        _check_levels(job, seq, raw[pin], tag)
+    i, j = selection_point()
     chosen = {}
     for pin, output in job.logic.arcs():
         entry = {}
@@ -169,98 +415,20 @@ def chosen_contexts(job: Job, selections: dict, raw: dict) -> dict:
             if len(contexts) <= 1:
                 entry[edge] = (contexts[0] if contexts else None, len(contexts), None)
                 continue
-            seq, values = selections[pin], raw[pin]
-            states = seq.states()
-            timed = {states[k]: _delay(values, tag, output, k) for k, outs in seq.timed.items()
-                     if seq.pins[k] == pin and outs.get(output) == edge}
+            timed = {c: job.figures[Run(c, pin, i, j)]["delay"][output] for c in contexts}
             worst = max(contexts, key=lambda c: timed[c])
-            entry[edge] = (worst, len(contexts), timed[worst] / job.conv["time_scale"])
+            entry[edge] = (worst, len(contexts), timed[worst])
         chosen[(pin, output)] = entry
     return chosen
 
-
-# ------------------------------------------------------------------ judging and reading the runs
-
-def _check_levels(job: Job, seq: benches.Sequence, values: dict, tag: str):
-    """Every output at its logic level at the start and at the end of every window."""
-    vdd = job.corner["voltage"]
-    states = seq.states()
-    for o_index, out in enumerate(job.logic.outputs):
-        for k, state in enumerate(states):
-            key = f"zm_{tag}_{benches.net(out)}{'start' if k == 0 else k - 1}"
-            if key not in values:
-                raise CharError(f"{job.cell} ({job.dut}) at {job.corner['name']} point {tag}: "
-                                f"measurement {key} failed (see {job.folder})")
-            got, want = values[key] / vdd, state[1][o_index]
-            if abs(got - want) > settled_level_fraction():
-                where = "at the start" if k == 0 else f"after window {k - 1} ({seq.pins[k - 1]} toggled)"
-                raise CharError(f"{job.cell} ({job.dut}) at {job.corner['name']} point {tag}: {out}="
-                                f"{got:.3f}·VDD {where}, the cell's logic gives {want} in state "
-                                f"{job.logic.when(state)} (not this cell, or the window is too short)")
-    missing = [n for n in benches.measure_names(seq, [_indices(tag)]) if n not in values]
-    if missing:
-        raise CharError(f"{job.cell} at {job.corner['name']} point {tag}: measurements {missing[:4]} "
-                        f"failed (see {job.folder})")
-
-
-def _indices(tag: str) -> tuple:
-    m = re.fullmatch(r"s(\d+)l(\d+)", tag)
-    return int(m.group(1)), int(m.group(2))
-
-
-def leakage_by_state(job: Job, pins: list, values: dict) -> dict:
-    """{state: power in Liberty units} from the leakage walk, checking the outputs in every state."""
-    vdd = job.corner["voltage"]
-    states = [job.logic.initial()] + job.logic.path_states(job.logic.initial(), pins)
-    found = {}
-    for step, state in enumerate(states):
-        for o_index, out in enumerate(job.logic.outputs):
-            got = values[f"zm_{benches.net(out)}state{step}"] / vdd
-            if abs(got - state[1][o_index]) > settled_level_fraction():
-                raise CharError(f"{job.cell} leakage walk at {job.corner['name']}: step {step} shows "
-                                f"{out}={got:.3f}·VDD, the logic gives {state[1][o_index]} in "
-                                f"{job.logic.when(state)}")
-        found.setdefault(state, []).append(-vdd * values[f"zm_leak{step}"] / job.conv["power_scale"])
-    return {state: sum(p) / len(p) for state, p in found.items()}
-
-
-def window_figures(job: Job, seq: benches.Sequence, values: dict, i: int, j: int, leak: dict) -> list:
-    """Per window: {"energy" (Liberty energy unit), "cap" (input charge / VDD, Liberty cap unit),
-    "delay": {output: time}, "transition": {output: time}}."""
-    tag = benches.point_tag(i, j)
-    _check_levels(job, seq, values, tag)
-    conv, vdd = job.conv, job.corner["voltage"]
-    load = job.loads_f[j]
-    win = benches.window(benches.ramp_time(job.slews_s[i], conv["thresholds"]), load)
-    states = seq.states()
-    level = lambda out, k: values[f"zm_{tag}_{benches.net(out)}{'start' if k < 0 else k}"]
-    out = []
-    for k, in_edge in enumerate(seq.input_edges()):
-        static = (leak[states[k]] + leak[states[k + 1]]) / 2 * conv["power_scale"] * win
-        energy = -vdd * values[f"zm_{tag}_e{k}"] - static
-        for o in job.logic.outputs:
-            rise = level(o, k) - level(o, k - 1)
-            if rise > 0:          # the load's charge came from VDD too
-                energy -= vdd * load * rise
-        charge = values[f"zm_{tag}_q{k}"] / vdd / conv["cap_scale"]
-        out.append({"energy": energy / conv["energy_scale"],
-                    "cap": -charge if in_edge == "rise" else charge,
-                    "delay": {o: _delay(values, tag, o, k) / conv["time_scale"] for o in seq.timed.get(k, {})},
-                    "transition": {o: values[f"zm_{tag}_t{benches.net(o)}{k}"] / conv["time_scale"]
-                                   for o in seq.timed.get(k, {})}})
-    return out
-
-
-# ------------------------------------------------------------------ tables
 
 def _empty(job: Job) -> list:
     return [[None] * len(job.loads_f) for _ in job.slews_s]
 
 
-def arc_tables(job: Job, pin: str, output: str, contexts: dict, seq: benches.Sequence, values: dict,
-               leak: dict, caps: dict) -> dict:
-    """The timing and power tables of pin -> output from its arc bench; the pin's switching-edge
-    capacitance samples are added to caps[pin]."""
+def arc_tables(job: Job, pin: str, output: str, contexts: dict, caps: dict) -> dict:
+    """The timing and power tables of pin -> output; the pin's switching-edge capacitance samples
+    are added to caps[pin]."""
     arc = {"related_pin": pin, "output": output, "timing_sense": job.logic.sense(pin, output),
            **{k: _empty(job) for k in ("cell_rise", "rise_transition", "cell_fall", "fall_transition",
                                        "rise_power", "fall_power")},
@@ -268,33 +436,30 @@ def arc_tables(job: Job, pin: str, output: str, contexts: dict, seq: benches.Seq
                             "candidates": n,
                             "delay_at_selection": d}
                      for edge, (c, n, d) in contexts.items()}}
-    edges = seq.input_edges()
-    for i, j in job.points:
-        figures = window_figures(job, seq, values, i, j, leak)
-        for k, outs in seq.timed.items():
-            if seq.pins[k] != pin or output not in outs:
-                continue
-            edge, w = outs[output], figures[k]
+    for edge, (context, _, _) in contexts.items():
+        if context is None:
+            continue
+        in_edge = benches.input_edge(job.logic, context, pin)
+        for i, j in job.points:
+            w = job.figures[Run(context, pin, i, j)]
             arc[f"cell_{edge}"][i][j] = w["delay"][output]
             arc[f"{edge}_transition"][i][j] = w["transition"][output]
             arc[f"{edge}_power"][i][j] = w["energy"]
-            caps[pin][edges[k]].append(w["cap"])
+            caps[pin][in_edge].append(w["cap"])
     return arc
 
 
-def hidden_tables(job: Job, seq: benches.Sequence, values: dict, leak: dict, caps: dict) -> dict:
+def hidden_tables(job: Job, caps: dict) -> dict:
     """{pin: {"rise_power": [per slew], "fall_power": [...]}}: the mean energy of the pin's hidden
-    edges (one per (state, pin) of the walk); their capacitance samples are added to caps."""
-    edges = seq.input_edges()
+    edges over the states that allow them; their capacitance samples are added to caps."""
     power = {p: {"rise_power": [None] * len(job.slews_s), "fall_power": [None] * len(job.slews_s)}
              for p in job.logic.inputs}
     for i, j in job.hidden_points:
-        figures = window_figures(job, seq, values, i, j, leak)
         samples = {}
-        for k in seq.hidden:
-            pin, edge = seq.pins[k], edges[k]
-            samples.setdefault((pin, edge), []).append(figures[k]["energy"])
-            caps[pin][edge].append(figures[k]["cap"])
+        for state, pin in benches.hidden_edges(job.logic):
+            w, edge = job.figures[Run(state, pin, i, j)], benches.input_edge(job.logic, state, pin)
+            samples.setdefault((pin, edge), []).append(w["energy"])
+            caps[pin][edge].append(w["cap"])
         for (pin, edge), energies in samples.items():
             power[pin][f"{edge}_power"][i] = sum(energies) / len(energies)
     return power
@@ -308,98 +473,103 @@ def pin_caps(samples: dict) -> dict:
             "capacitance": (mean(rise) + mean(fall)) / 2}
 
 
-# ------------------------------------------------------------------ running
-
-def _selection_runs(job: Job) -> tuple:
-    seqs = selection_sequences(job)
-    point = [selection_point()]
-    runs = {pin: job.run_spec(f"select_{pin}", job.deck(f"selection bench {pin}", seq, point),
-                              benches.measure_names(seq, point))
-            for pin, seq in seqs.items()}
-    return seqs, runs
-
-
-def _table_runs(job: Job, chosen: dict) -> tuple:
-    arcs = {(pin, out): benches.arc_sequence(job.logic, pin, {e: c for e, (c, _, _) in entry.items()})
-            for (pin, out), entry in chosen.items()}
-    hidden = benches.hidden_sequence(job.logic)
-    walk = benches.leakage_walk(job.logic)
-    runs = {key: job.run_spec(f"arc_{key[0]}_{key[1]}", job.deck(f"arc bench {key[0]}->{key[1]}", seq,
-                                                                   job.points),
-                              benches.measure_names(seq, job.points))
-            for key, seq in arcs.items()}
-    runs["hidden"] = job.run_spec("hidden", job.deck("hidden-edge walk", hidden, job.hidden_points),
-                                  benches.measure_names(hidden, job.hidden_points))
-    runs["leakage"] = job.run_spec("leakage", benches.leakage_deck(
-        f"leakage walk of {job.cell} ({job.dut})", job.logic, walk, job.spice, job.dut, job.corner),
-        benches.leakage_measure_names(job.logic, walk), lenient=False)
-    return arcs, hidden, walk, runs
-
-
-def _run_all(runs: dict, processes: int) -> dict:
-    """{key: values} of every run of every job, `processes` ngspice at once, the longest decks
-    (most windows and points) first so that none is left running alone at the end."""
-    keys = sorted(runs, key=lambda k: -len(runs[k][0]))
-    results = ngspice.run_many([runs[k] for k in keys], processes)
-    return dict(zip(keys, results))
-
-
-def characterise_many(jobs: list, processes: int = 2) -> list:
-    """Tables of each Job (Liberty units): selection benches first, then every cell's arc benches,
-    hidden walk and leakage walk, all in one pool of `processes` ngspice."""
-    start = time.monotonic()
-    selections = {}
-    runs = {}
-    for n, job in enumerate(jobs):
-        seqs, job_runs = _selection_runs(job)
-        selections[n] = seqs
-        runs.update({(n, pin): r for pin, r in job_runs.items()})
-    raw = _run_all(runs, processes)
-    plans, runs = {}, {}
-    for n, job in enumerate(jobs):
-        chosen = chosen_contexts(job, selections[n], {pin: raw[(n, pin)] for pin in selections[n]})
-        arcs, hidden, walk, job_runs = _table_runs(job, chosen)
-        plans[n] = (chosen, arcs, hidden, walk)
-        runs.update({(n, key): r for key, r in job_runs.items()})
-    raw = _run_all(runs, processes)
-    wall = round(time.monotonic() - start, 1)
-    return [_result(job, *plans[n], {key: v for (m, key), v in raw.items() if m == n}, wall)
-            for n, job in enumerate(jobs)]
-
-
-def _result(job: Job, chosen: dict, arcs: dict, hidden, walk: list, raw: dict, wall: float) -> dict:
-    leak = leakage_by_state(job, walk, raw["leakage"])
+def result_of(job: Job, chosen: dict, wall: float) -> dict:
     caps = {p: {"rise": [], "fall": []} for p in job.logic.inputs}
-    tables = [arc_tables(job, pin, out, chosen[(pin, out)], arcs[(pin, out)], raw[(pin, out)], leak, caps)
-              for pin, out in arcs]
-    hidden_power = hidden_tables(job, hidden, raw["hidden"], leak, caps)
+    tables = [arc_tables(job, pin, out, chosen[(pin, out)], caps) for pin, out in job.logic.arcs()]
+    hidden_power = hidden_tables(job, caps)
+    order = job.logic.reachable_states()
     result = {
         "cell": job.cell, "subckt": job.dut, "corner": job.corner, "netlist": str(job.netlist),
         "conventions": job.conv, "slews": job.conv["slews"], "loads": job.conv["loads"],
         "points": job.points, "arcs": tables, "hidden_power": hidden_power,
         "pin_caps": {pin: pin_caps(s) for pin, s in caps.items()},
         "leakage": [{"state": [list(s[0]), list(s[1])], "when": job.logic.when(s), "value": v}
-                    for s, v in sorted(leak.items(), key=lambda kv: job.logic.reachable_states().index(kv[0]))],
-        "cell_leakage_power": sum(leak.values()) / len(leak),
+                    for s, v in sorted(job.leak.items(), key=lambda kv: order.index(kv[0]))],
+        "cell_leakage_power": sum(job.leak.values()) / len(job.leak),
         "wall_seconds": wall,
     }
     (job.folder / "result.json").write_text(json.dumps(result, indent=1))
     return result
 
 
+# ------------------------------------------------------------------ running
+
+class Progress:
+    """Prints decks done out of decks total per phase, with the slowest deck so far."""
+
+    def __init__(self, phase: str, total: int, report):
+        self.phase, self.total, self.report = phase, total, report
+        self.done, self.slowest = 0, (0.0, "")
+
+    def tick(self, d: Deck, seconds: float):
+        self.done += 1
+        if seconds > self.slowest[0]:
+            self.slowest = (seconds, f"{d.job.cell} {d.job.corner['name']} {d.label}")
+        if self.report:
+            self.report(f"[{self.phase} {self.done}/{self.total}] {d.job.cell} {d.job.corner['name']} "
+                        f"{d.label}: {seconds:.1f} s (slowest so far {self.slowest[0]:.1f} s: {self.slowest[1]})")
+
+
+def run_decks(decks: list, processes: int, phase: str, report=None) -> dict:
+    """{id(deck): values}, `processes` ngspice at once, the longest decks first."""
+    progress = Progress(phase, len(decks), report)
+    ordered = sorted(decks, key=lambda d: -d.work())
+
+    def one(d: Deck):
+        started = time.monotonic()
+        values = ngspice.run(*d.spec())
+        return d, values, time.monotonic() - started
+
+    out = {}
+    with ThreadPoolExecutor(max_workers=max(1, processes or pool.cores())) as workers:
+        futures = [workers.submit(one, d) for d in ordered]
+        for future in as_completed(futures):
+            d, values, seconds = future.result()
+            progress.tick(d, seconds)
+            out[id(d)] = values
+    return out
+
+
+def characterise_many(jobs: list, processes: int = None, report=None) -> list:
+    """Tables of each Job (Liberty units): the state walks and leakage walks of every job first, then
+    the selection runs, then the table runs, each phase in one pool of `processes` ngspice (default:
+    the cores this process may use). `report` (e.g. print) gets a line per deck done."""
+    started = time.monotonic()
+    # a job whose leakage is given (job.leak set) runs no leakage walk
+    first = [d for job in jobs for d in [state_walk_deck(job)] + ([] if job.leak else [leakage_deck(job)])]
+    values = run_decks(first, processes, "walks", report)
+    for d in first:
+        (read_states if d.kind == "walk" else read_leakage)(d.job, values[id(d)])
+    selections = [d for job in jobs if selection_runs(job)
+                  for d in edge_decks(job, "select", selection_runs(job), job.method["lte"])]
+    run_decks(selections, processes, "selection", report)
+    for d in selections:
+        read_edges(d, with_energy=False)
+    chosen = {id(job): chosen_contexts(job) for job in jobs}
+    tables = [d for job in jobs for d in (edge_decks(job, "arcs", arc_runs(job, chosen[id(job)]), job.method["lte"])
+                                          + edge_decks(job, "hidden", hidden_runs(job), job.method["lte_hidden"]))]
+    run_decks(tables, processes, "tables", report)
+    for d in tables:
+        read_edges(d)
+    wall = round(time.monotonic() - started, 1)
+    return [result_of(job, chosen[id(job)], wall) for job in jobs]
+
+
 def characterise(netlist, corner_name: str, cell: str, worker: str = DEFAULT_WORKER,
-                 processes: int = 2, points=None, subckt: str = None) -> dict:
+                 processes: int = None, points=None, subckt: str = None) -> dict:
     """Tables of one cell at one corner (Liberty units), from our ngspice benches on `netlist`
     (whose subcircuit `subckt`, default the cell's name, has the cell's ports)."""
     folder = ngspice.run_folder(worker, subckt or cell, corner_name)
     return characterise_many([Job(cell, netlist, corner_name, folder, subckt, points)], processes)[0]
 
 
-def characterise_cells(cells: list, netlists: dict, corner_name: str, worker: str = DEFAULT_WORKER,
-                       processes: int = 2) -> list:
-    """Tables of each cell at one corner, on netlists[cell]."""
-    jobs = [Job(c, netlists[c], corner_name, ngspice.run_folder(worker, c, corner_name)) for c in cells]
-    return characterise_many(jobs, processes)
+def characterise_cells(cells: list, netlists: dict, corners: list, worker: str = DEFAULT_WORKER,
+                       processes: int = None, report=None) -> dict:
+    """{corner: [result per cell]} of each cell on netlists[cell] at every corner, in one pool."""
+    jobs = [Job(c, netlists[c], corner, ngspice.run_folder(worker, c, corner))
+            for corner in corners for c in cells]
+    results = characterise_many(jobs, processes, report)
+    return {corner: [r for r in results if r["corner"]["name"] == corner] for corner in corners}
 
 
 # ------------------------------------------------------------------ library assembly
@@ -495,39 +665,66 @@ def netlist_kind_of(path) -> str:
     return m.group(1)
 
 
-def recharacterise(committed, points=None, worker: str = "recheck", processes: int = 2,
-                   netlists: dict = None) -> list:
-    """Fresh results of the benches, at table `points` (default every point), for the corner, cells
-    and netlist kind of the `committed` Liberty (zith.char.compare.result_disagreements compares
-    them). `netlists` ({cell: path}) saves making the netlists of that kind again."""
-    data = liberty.read_liberty(committed)
-    corner = data["name"].removeprefix("zith_")
-    kind = netlist_kind_of(committed)
-    cells = liberty.characterised(data)
+def recharacterise(committed: list, worker: str = "recheck", processes: int = None,
+                   netlists: dict = None, report=None) -> dict:
+    """{corner: fresh results} of every cell of each `committed` Liberty, at its corner, on the
+    netlist kind its comment names (zith.char.compare compares them). `netlists` ({cell: path})
+    saves making the netlists of that kind again."""
+    libs = {Path(p): liberty.read_liberty(p) for p in committed}
+    kinds = {netlist_kind_of(p) for p in libs}
+    if len(kinds) != 1:
+        raise CharError(f"the committed views come from different netlists: {sorted(kinds)}")
+    kind = kinds.pop()
+    cells = list(dict.fromkeys(c for data in libs.values() for c in liberty.characterised(data)))
     netlists = netlists or {c: netlist_path(kind, c, worker=worker) for c in cells}
-    jobs = [Job(c, netlists[c], corner, ngspice.run_folder(worker, c, corner), points=points) for c in cells]
-    return characterise_many(jobs, processes)
+    jobs = [Job(c, netlists[c], data["name"].removeprefix("zith_"),
+                ngspice.run_folder(worker, c, data["name"].removeprefix("zith_")))
+            for data in libs.values() for c in liberty.characterised(data)]
+    results = characterise_many(jobs, processes, report)
+    return {data["name"].removeprefix("zith_"): [r for r in results if r["corner"]["name"] ==
+                                                 data["name"].removeprefix("zith_")]
+            for data in libs.values()}
+
+
+def liberty_file(out_dir: Path, corner: str) -> Path:
+    return Path(out_dir) / f"zith_{corner}.lib"
+
+
+def write_views(results: dict, netlist_kind: str, out_dir: Path) -> list:
+    """One Liberty per corner of `results` ({corner: [result per cell]}) in out_dir, by the writer
+    `make regen` uses; returns the paths."""
+    written = []
+    for corner, found in results.items():
+        areas = {r["cell"]: layout_area(r["cell"]) for r in found}
+        written.append(liberty.write_liberty(liberty_file(out_dir, corner),
+                                             library(found, areas, netlist_kind)))
+    return written
 
 
 def main(argv=None) -> int:
     parser = argparse.ArgumentParser(prog="python -m zith.char.characterise",
                                      description=__doc__.split("\n")[0])
-    parser.add_argument("--corner", required=True, help="a corner of spec/corners.json")
+    parser.add_argument("--corner", nargs="+", required=True, help="corners of spec/corners.json")
     parser.add_argument("--netlist", default="extracted", choices=("extracted", "cdl"),
                         help="'extracted' (zith.signoff.pex of build/gds) or 'cdl' (the hand CDL)")
     parser.add_argument("--cells", nargs="*", default=None, help="default: every catalogue cell")
-    parser.add_argument("--out", required=True, help="Liberty file to write")
-    parser.add_argument("--processes", type=int, default=2, help="ngspice processes at once")
+    parser.add_argument("--out-dir", required=True, help="folder of the Liberty files zith_<corner>.lib")
+    parser.add_argument("--processes", type=int, default=None,
+                        help="ngspice processes at once (default: the cores this process may use)")
     parser.add_argument("--worker", default=DEFAULT_WORKER, help="run folder build/char/<worker>/")
+    parser.add_argument("--quiet", action="store_true", help="no line per deck done")
     args = parser.parse_args(argv)
     cells = args.cells or catalogue.names()
+    processes = args.processes or pool.cores()
     netlists = {c: netlist_path(args.netlist, c, worker=args.worker) for c in cells}
+    report = None if args.quiet else (lambda line: print(line, flush=True))
+    started = time.monotonic()
     results = characterise_cells(cells, netlists, args.corner, worker=args.worker,
-                                 processes=args.processes)
-    areas = {c: layout_area(c) for c in cells}
-    liberty.write_liberty(args.out, library(results, areas, args.netlist))
-    print(f"{args.corner}: {args.out} written ({', '.join(cells)}) in {results[0]['wall_seconds']} s "
-          f"on {args.processes} process(es)")
+                                 processes=processes, report=report)
+    for path in write_views(results, args.netlist, Path(args.out_dir)):
+        print(f"{path} written ({', '.join(cells)})")
+    print(f"{len(cells)} cell(s) x {len(args.corner)} corner(s) in {time.monotonic() - started:.1f} s "
+          f"on {processes} process(es)")
     return 0
 
 

@@ -1,5 +1,9 @@
-"""Comparisons of Liberty data: a committed library against fresh characteriser results, and the
-monotony of timing tables. Each returns a list of findings (empty when all agree)."""
+"""Comparisons of Liberty data: a committed Liberty file against one written afresh, line by line; a
+characteriser result against the same run with finer steps; the monotony of timing tables. Each
+returns a list of findings (empty when all agree)."""
+import re
+from pathlib import Path
+
 from zith import spec
 from zith.char.characterise import unit_scale
 
@@ -18,79 +22,119 @@ def in_time_unit(lib: dict, value: float, unit: str) -> float:
     return value * unit_scale(f"1{unit}") / unit_scale(lib["units"]["time"])
 
 
-def _lib_arc(cell: dict, output: str, related: str, group: str) -> dict:
-    found = [g for g in cell["pins"][output][group] if g.get("related_pin") == related]
-    return found[0] if len(found) == 1 else None
+# ------------------------------------------------------------------ committed against fresh, line by line
+
+ATTRIBUTE = re.compile(r"\s*(\w*)")
+NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
+TIME_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+POWER_TABLES = ("rise_power", "fall_power")
+FIGURE_ATTRIBUTES = ("capacitance", "rise_capacitance", "fall_capacitance", "rise_capacitance_range",
+                     "fall_capacitance_range", "cell_leakage_power", "max_capacitance",
+                     "default_input_pin_cap", "default_inout_pin_cap")
 
 
-def _hidden(cell: dict, pin: str) -> dict:
-    found = [g for g in cell["pins"][pin]["internal_power"] if not g.get("related_pin")]
-    return found[0]["tables"] if found else {}
+def _head(line: str) -> tuple:
+    """(kind, argument) of a group header line 'kind (arg) {'."""
+    m = re.match(r"\s*(\w+)\s*\(([^)]*)\)\s*\{", line)
+    return (m.group(1), m.group(2).strip()) if m else (line.strip().rstrip("{").strip(), "")
 
 
-def _points_disagree(where: str, table: dict, fresh: list, points: list, rel: float, abs_: float) -> list:
-    out = []
-    for i, j in points:
-        if fresh[i][j] is None:
+def entry_type(stack: list, line: str, passive_template: str) -> str:
+    """What the numbers of a Liberty line inside the groups `stack` ([(kind, argument)]) are: a
+    figure's entry type ('cell_rise', 'hidden rise_power' for a table of the passive template,
+    'capacitance', 'leakage_power', ...) or None for a line that must stay equal."""
+    attr = re.match(r"\s*(\w+)", line)
+    attr = attr.group(1) if attr else ""
+    kind, arg = stack[-1] if stack else ("", "")
+    if kind in TIME_TABLES + POWER_TABLES and (attr == "values" or line.strip().startswith('"')):
+        return f"hidden {kind}" if arg == passive_template else kind
+    if attr == "value" and kind == "leakage_power":
+        return "leakage_power"
+    return attr if attr in FIGURE_ATTRIBUTES else None
+
+
+def liberty_text_disagreements(committed: str, fresh: str, rel: float, abs_time: float,
+                               passive_template: str) -> list:
+    """Every difference between two Liberty texts of our writer: a line whose text (numbers masked)
+    differs, a different line count, a number that differs where the line holds no figure, and a
+    figure beyond its tolerance (time tables: rel or abs_time, whichever is looser; every other
+    figure: rel). Each finding names the line, the entry type, the group path and both values."""
+    a, b = committed.splitlines(), fresh.splitlines()
+    out = [] if len(a) == len(b) else [f"line count {len(a)} vs fresh {len(b)}"]
+    stack = []
+    for n, (x, y) in enumerate(zip(a, b), 1):
+        if NUMBER.sub("#", x) != NUMBER.sub("#", y):
+            out.append(f"line {n}: {x.strip()!r} vs fresh {y.strip()!r}")
             continue
-        value = table["values"][i][j]
-        if not within(value, fresh[i][j], rel, abs_):
-            out.append(f"{where}[{i}][{j}]: {value:g} vs fresh {fresh[i][j]:g}")
+        kind = entry_type(stack, x, passive_template)
+        xs, ys = [float(v) for v in NUMBER.findall(x)], [float(v) for v in NUMBER.findall(y)]
+        where = "/".join(f"{k}({v})" if v else k for k, v in stack)
+        for k, (u, v) in enumerate(zip(xs, ys)):
+            if kind is None:
+                ok = u == v
+            else:
+                ok = within(u, v, rel, abs_time if kind in TIME_TABLES else 0.0)
+            if not ok:
+                what = kind or "exact " + ATTRIBUTE.match(x).group(1)
+                out.append(f"line {n}: {what} {where} value {k}: {u:g} vs fresh {v:g}")
+        if x.rstrip().endswith("{"):
+            stack.append(_head(x))
+        elif x.strip() == "}" and stack:
+            stack.pop()
     return out
 
 
-def _arc_disagreements(name: str, cell: dict, arc: dict, points: list, rel: float, abs_time: float) -> list:
-    out, where = [], f"{name}/{arc['output']} from {arc['related_pin']}"
-    timing = _lib_arc(cell, arc["output"], arc["related_pin"], "timing")
-    power = _lib_arc(cell, arc["output"], arc["related_pin"], "internal_power")
-    if timing is None or power is None:
-        return [f"{where}: no single timing and internal_power group"]
-    if timing.get("timing_sense") != arc["timing_sense"]:
-        out.append(f"{where}: timing_sense {timing.get('timing_sense')} vs fresh {arc['timing_sense']}")
-    for kind in TIMING_KINDS:
-        out += _points_disagree(f"{where} {kind}", timing["tables"][kind], arc[kind], points, rel, abs_time)
-    for kind in POWER_KINDS:
-        out += _points_disagree(f"{where} {kind}", power["tables"][kind], arc[kind], points, rel, 0.0)
-    return out
-
-
-def _cell_disagreements(name: str, cell: dict, result: dict, rel: float, abs_time: float) -> list:
-    points = [tuple(p) for p in result["points"]]
-    out = []
-    for arc in result["arcs"]:
-        out += _arc_disagreements(name, cell, arc, points, rel, abs_time)
-    for pin, fresh in result["hidden_power"].items():
-        tables = _hidden(cell, pin)
-        for kind in POWER_KINDS:
-            for i, value in enumerate(fresh[kind]):
-                if value is not None and not within(tables[kind]["values"][0][i], value, rel):
-                    out.append(f"{name}/{pin} hidden {kind}[{i}]: {tables[kind]['values'][0][i]:g} "
-                               f"vs fresh {value:g}")
-    committed = {s["when"]: s["value"] for s in cell["leakage"]}
-    fresh = {s["when"]: s["value"] for s in result["leakage"]}
-    if set(committed) != set(fresh):
-        out.append(f"{name}: leakage states {sorted(committed)} vs fresh {sorted(fresh)}")
-    for when in sorted(set(committed) & set(fresh)):
-        if not within(committed[when], fresh[when], rel):
-            out.append(f"{name}: leakage when {when} {committed[when]:g} vs fresh {fresh[when]:g}")
-    if not within(cell["cell_leakage_power"], result["cell_leakage_power"], rel):
-        out.append(f"{name}: cell_leakage_power {cell['cell_leakage_power']:g} vs fresh "
-                   f"{result['cell_leakage_power']:g}")
-    return out
-
-
-def result_disagreements(committed: dict, results: list, tolerance: str = "recharacterisation") -> list:
-    """What in the `committed` Liberty (read_liberty data) differs from fresh characteriser results
-    (zith.char.characterise, at all or some table points) beyond the spec tolerance: every table
-    entry at the points the results measured, the hidden power at their slews, the unateness, the
-    leakage of every state, and every cell of either side."""
+def liberty_file_disagreements(committed, fresh, tolerance: str = "recharacterisation") -> list:
+    """liberty_text_disagreements of two Liberty files at the spec tolerance (spec/limits.json)."""
+    from zith.views import liberty
     entry = spec.load("limits")["tolerances"][tolerance]
-    rel, abs_time = float(entry["rel"]), in_time_unit(committed, float(entry["abs"]), entry["unit"])
-    names = {r["cell"] for r in results}
-    out = [f"cells {sorted(committed['cells'])} vs fresh {sorted(names)}"] if set(committed["cells"]) != names else []
-    for result in results:
-        if result["cell"] in committed["cells"]:
-            out += _cell_disagreements(result["cell"], committed["cells"][result["cell"]], result, rel, abs_time)
+    lib = liberty.read_liberty(fresh)
+    abs_time = in_time_unit(lib, float(entry["abs"]), entry["unit"])
+    return liberty_text_disagreements(Path(committed).read_text(), Path(fresh).read_text(),
+                                      float(entry["rel"]), abs_time, liberty.PASSIVE_TEMPLATE)
+
+
+# ------------------------------------------------------------------ the method against a finer step
+
+FIGURE_UNITS = {"cell_rise": "ns", "cell_fall": "ns", "rise_transition": "ns", "fall_transition": "ns",
+                "rise_power": "pj", "fall_power": "pj", "hidden": "pj", "cap": "pf", "leakage": None}
+
+
+def _refined_allows(kind: str, value: float, reference: float, tol: dict) -> bool:
+    unit = FIGURE_UNITS[kind]
+    return within(value, reference, tol["rel"], tol[f"abs_{unit}"] if unit else 0.0)
+
+
+def refinement_disagreements(method: dict, refined: dict, tol: dict, leakage: bool = True) -> list:
+    """Where a characteriser result differs from the same cell's result with finer steps beyond
+    spec/char.json finer_step_tolerance: every table entry both measured, hidden power, pin
+    capacitance (mean and range ends) and, if `leakage`, every state's leakage."""
+    out, name = [], method["cell"]
+    for a, b in zip(method["arcs"], refined["arcs"]):
+        for kind in TIMING_KINDS + POWER_KINDS:
+            for i, (ra, rb) in enumerate(zip(a[kind], b[kind])):
+                for j, (u, v) in enumerate(zip(ra, rb)):
+                    if u is not None and v is not None and not _refined_allows(kind, u, v, tol):
+                        out.append(f"{name} {a['related_pin']}->{a['output']} {kind}[{i}][{j}]: {u:g} vs finer {v:g}")
+    for pin in method["hidden_power"]:
+        for kind in POWER_KINDS:
+            for i, (u, v) in enumerate(zip(method["hidden_power"][pin][kind], refined["hidden_power"][pin][kind])):
+                if u is not None and v is not None and not _refined_allows("hidden", u, v, tol):
+                    out.append(f"{name} {pin} hidden {kind}[{i}]: {u:g} vs finer {v:g}")
+    for pin, caps in method["pin_caps"].items():
+        other = refined["pin_caps"][pin]
+        for key in ("rise", "fall", "capacitance"):
+            if not _refined_allows("cap", caps[key], other[key], tol):
+                out.append(f"{name} {pin} {key} capacitance: {caps[key]:g} vs finer {other[key]:g}")
+        for key in ("rise_range", "fall_range"):
+            for end, (u, v) in enumerate(zip(caps[key], other[key])):
+                if not _refined_allows("cap", u, v, tol):
+                    out.append(f"{name} {pin} {key}[{end}]: {u:g} vs finer {v:g}")
+    if leakage:
+        finer_leak = {s["when"]: s["value"] for s in refined["leakage"]}
+        for s in method["leakage"]:
+            if not _refined_allows("leakage", s["value"], finer_leak[s["when"]], tol):
+                out.append(f"{name} leakage when {s['when']}: {s['value']:g} vs finer {finer_leak[s['when']]:g}")
     return out
 
 

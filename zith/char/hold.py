@@ -29,7 +29,7 @@ import re
 from pathlib import Path
 
 from zith import catalogue, logic, pool, spec
-from zith.char import ngspice as ng
+from zith.char import deck, ngspice as ng
 from zith.signoff import pex
 
 DISTURBANCE = spec.value("hold", "disturbance_A")
@@ -178,7 +178,7 @@ def state_node(spice: str, cell: str) -> str:
 def probe_subckt(spice: str, cell: str) -> tuple:
     """(text, ports) of a copy of `cell` named <cell>_probe with its state node as a last port."""
     node = state_node(spice, cell)
-    ports = ng.subckt_ports(spice, cell) + [node]
+    ports = deck.subckt_ports(spice, cell) + [node]
     head = re.compile(rf"^\.subckt\s+{re.escape(cell)}\b.*$", re.I | re.M)
     text = head.sub(f".subckt {cell}_probe " + " ".join(ports), pex.subckt_body(spice, cell), count=1)
     return text + "\n", ports
@@ -202,7 +202,7 @@ def _dut(spice: str, cell: str) -> str:
         raise HoldError(f"{cell}: netlist ports {ports[:-1]} are not cell.json's pins and VDD VSS")
     wiring = {p: nets[p.upper()] for p in ports[:-1]}
     wiring[ports[-1]] = STATE_NET
-    return probe + ng.instance_line("cell", f"{cell}_probe", probe, wiring)
+    return probe + deck.instance_line("cell", f"{cell}_probe", probe, wiring)
 
 
 def _pwl(edges: list, pin: str, start: int, vdd: float) -> str:
@@ -249,7 +249,7 @@ def hold_deck(spice: str, cell: str, corner: dict, state: str, current: float, i
     step = interval / TRAN_POINTS
     # the run goes one step past the interval: ngspice may find a measurement AT its last time
     # point out of interval
-    return (ng.header(f"hold {state} of {cell}", corner) + _dut(spice, cell) +
+    return (deck.header(f"hold {state} of {cell}", corner) + _dut(spice, cell) +
             f"VDD vdd 0 {vdd}\n" + _inputs_stepped(cell, state, vdd) +
             f"Idist {_current_source(state, ramp)}\n"
             f".tran {step:g} {end + step:g}\n"
@@ -265,9 +265,9 @@ def hold_run(netlist: Path, cell: str, process: str, temperature: float, state: 
     """Hold `state` at the corner for `interval` with `current` against it. Returns
     {lost, t_lost (s after the disturbance starts, None if kept), y_min, y_max, z_drift (V)}."""
     corner = sweep_corner(process, temperature)
-    deck = hold_deck(ng.cdl_to_spice(netlist), cell, corner, state, current, interval)
+    text = hold_deck(deck.cdl_to_spice(netlist), cell, corner, state, current, interval)
     # lenient: zm_tlost fails when the state is kept; the other measurements must be there
-    values = ng.run(deck, folder, name=state, lenient=True)
+    values = ng.run(text, folder, name=state, lenient=True, subject=cell)
     missing = [k for k in ("zm_ymin", "zm_ymax", "zm_zstart", "zm_zend") if k not in values]
     if missing:
         raise HoldError(f"{cell}: hold run in {folder} gave no {missing}")
@@ -284,14 +284,14 @@ def hold_run(netlist: Path, cell: str, process: str, temperature: float, state: 
 
 def sweep_corner(process: str, temperature: float) -> dict:
     voltage = spec.load("corners")["sweep"]["processes"][process]["voltage"]
-    return ng.corner(spec.corner_name(process, voltage, temperature))
+    return deck.corner(spec.corner_name(process, voltage, temperature))
 
 
 def max_disturbance_deck(spice: str, cell: str, corner: dict, state: str) -> str:
     """Inputs at the held state's levels, the held state set by .nodeset, the current swept up."""
     vdd, y = corner["voltage"], _output(cell)
     held_y = HELD_Y[state] * vdd
-    return (ng.header(f"largest disturbance of held {state} of {cell}", corner) + _dut(spice, cell) +
+    return (deck.header(f"largest disturbance of held {state} of {cell}", corner) + _dut(spice, cell) +
             f"VDD vdd 0 {vdd}\n" + _inputs_held(cell, state, vdd) +
             f"Idist {_current_source(state, 'DC 0')}\n"
             f".nodeset v({y})={held_y:g} v({STATE_NET})={vdd - held_y:g}\n"
@@ -303,8 +303,8 @@ def max_disturbance(netlist: Path, cell: str, process: str, temperature: float, 
                     folder: Path) -> float:
     """The DC current (A) against held `state` at which the output crosses VDD/2 (to DC_STEP)."""
     corner = sweep_corner(process, temperature)
-    deck = max_disturbance_deck(ng.cdl_to_spice(netlist), cell, corner, state)
-    return ng.run(deck, folder, name=f"imax_{state}", expect=["zm_iflip"])["zm_iflip"]
+    text = max_disturbance_deck(deck.cdl_to_spice(netlist), cell, corner, state)
+    return ng.run(text, folder, name=f"imax_{state}", expect=["zm_iflip"], subject=cell)["zm_iflip"]
 
 
 # ---------------------------------------------------------------- matrices and figures

@@ -15,7 +15,7 @@ from functools import lru_cache
 from pathlib import Path
 
 from zith import catalogue, kit, logic, spec
-from zith.char import ngspice
+from zith.char import deck, ngspice
 from zith.views.liberty import read_liberty
 
 SUPPLIES = ("VDD", "VSS")
@@ -69,7 +69,7 @@ def pin_direction(kit_cell: str, pin: str) -> str:
 
 def our_ports(cell: str) -> list:
     """The port order of our cell's hand CDL (outputs, inputs, VDD VSS)."""
-    return ngspice.subckt_ports(ngspice.cdl_to_spice(catalogue.cdl(cell)), cell)
+    return deck.subckt_ports(deck.cdl_to_spice(catalogue.cdl(cell)), cell)
 
 
 def wiring_problems(cell: str, given: list = None) -> list:
@@ -126,14 +126,14 @@ def netlist_text(cell: str, given: list = None) -> str:
     problems = wiring_problems(cell, given)
     if problems:
         raise KitBuiltError(f"kit_equivalent of {cell}: " + "; ".join(problems))
-    kit_spice = ngspice.select_subckts(ngspice.cdl_to_spice(kit.stdcell_cdl()),
+    kit_spice = deck.select_subckts(deck.cdl_to_spice(kit.stdcell_cdl()),
                                        list(dict.fromkeys(i["cell"] for i in given)))
     lines = [f"* {subckt_name(cell)}: {cell} built from kit cells (cells/{cell}/cell.json "
              f"kit_equivalent, written by zith.char.kit_built)", kit_spice.rstrip(),
              f".subckt {subckt_name(cell)} {' '.join(our_ports(cell))}"]
     for inst in given:
         nets = {**{s: s for s in SUPPLIES}, **inst["pins"]}
-        lines.append(ngspice.instance_line(inst["name"], inst["cell"], kit_spice, nets).rstrip())
+        lines.append(deck.instance_line(inst["name"], inst["cell"], kit_spice, nets).rstrip())
     lines.append(".ends")
     return "\n".join(lines) + "\n"
 

@@ -423,9 +423,11 @@ def _decks(job: Job, probes: list, phase: str) -> list:
 
 
 def _run_all(tasks: list, processes: int) -> list:
-    """tasks: [(folder, deck, names, ...)]; at most `processes` ngspice at once; values in order."""
+    """tasks: [(job, (folder, deck, names, ...))]; at most `processes` ngspice at once, each charged
+    to its job's cell; values in order."""
     with ThreadPoolExecutor(max_workers=max(1, processes)) as pool:
-        return list(pool.map(lambda t: spice.run(t[1], t[0], t[2]), tasks))
+        return list(pool.map(lambda jt: spice.run(jt[1][1], jt[1][0], jt[1][2], subject=jt[0].bench.cell),
+                             tasks))
 
 
 def _record(job: Job, task: tuple, values: dict) -> None:
@@ -450,7 +452,7 @@ def measure(requests: list, processes: int = 3, worker: str = "bench") -> list:
         for i in HIDDEN_SLEWS:
             probes += quiet_probes(job.bench.logic, i)
         tasks += [(job, t) for t in _decks(job, probes, "choice")]
-    values = _run_all([t for _, t in leakage + tasks], processes)
+    values = _run_all(leakage + tasks, processes)
     for (job, task), v in zip(leakage, values):      # first: every window's energy needs them
         job.bench.leakage = _leakage(v, task[3], job.bench.vdd)
     for (job, task), v in zip(tasks, values[len(leakage):]):
@@ -462,7 +464,7 @@ def measure(requests: list, processes: int = 3, worker: str = "bench") -> list:
         probes = [p for point in POINTS if point != CHOICE
                   for p in switching_probes(job.bench.logic, point, chosen)]
         tasks += [(job, t) for t in _decks(job, probes, "points")]
-    for (job, task), v in zip(tasks, _run_all([t for _, t in tasks], processes)):
+    for (job, task), v in zip(tasks, _run_all(tasks, processes)):
         _record(job, task, v)
     for job in jobs:
         _summarise(job.bench)

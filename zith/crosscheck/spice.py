@@ -5,10 +5,9 @@ that parses the printed values itself. Nothing here is shared with zith.char.
     values = run(deck, folder, expect=["d1", "e1"])    # {"d1": 1.2e-10, "e1": -3e-15}
 """
 import re
-import subprocess
 from pathlib import Path
 
-from zith import kit
+from zith import cost, kit
 
 # the kit's lv MOS models are subcircuits: an M-line naming one must become an X-line
 KIT_MOS = ("sg13_lv_nmos", "sg13_lv_pmos")
@@ -84,8 +83,9 @@ def printed_values(log: str) -> dict:
     return {m.group(1).lower(): float(m.group(2)) for m in _VALUE.finditer(log)}
 
 
-def run(deck: str, folder: Path, expect: list, name: str = "bench") -> dict:
-    """Run `deck` with `ngspice -b` in its own folder; return the values named in `expect`.
+def run(deck: str, folder: Path, expect: list, name: str = "bench", subject: str = cost.SHARED) -> dict:
+    """Run `deck` with `ngspice -b` in its own folder, its core-seconds charged to `subject` (the
+    cell); return the values named in `expect`.
 
     A non-zero exit, an error line, a measurement ngspice reports failed or a name of `expect`
     that was not printed raises BenchError with the log tail."""
@@ -93,8 +93,8 @@ def run(deck: str, folder: Path, expect: list, name: str = "bench") -> dict:
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(spiceinit())
     (folder / f"{name}.cir").write_text(deck)
-    proc = subprocess.run(["ngspice", "-b", f"{name}.cir"], cwd=folder, capture_output=True,
-                          text=True)
+    proc = cost.run(["ngspice", "-b", f"{name}.cir"], subject, cwd=folder, capture_output=True,
+                    text=True)
     log = proc.stdout + "\n--- stderr ---\n" + proc.stderr
     (folder / f"{name}.log").write_text(log)
     errors = [l for l in log.splitlines() if re.match(r"\s*error\b", l, re.I)

@@ -9,13 +9,12 @@ pinned to one core, so that cells do not share caches and the figure is one core
 import argparse
 import json
 import os
-import subprocess
 import sys
 import tempfile
 import time
 from pathlib import Path
 
-from zith import catalogue, spec
+from zith import catalogue, cost, spec
 from zith.pcell import generate
 
 
@@ -23,8 +22,8 @@ def measure(name: str, out_dir: Path) -> dict:
     gds = out_dir / f"{name}.gds"
     core = str(min(os.sched_getaffinity(0)))
     start = time.perf_counter()
-    subprocess.run(["taskset", "-c", core, sys.executable, "-m", "zith.pcell.generate", name, "--out", str(gds)],
-                   cwd=catalogue.ROOT, check=True, capture_output=True)
+    cost.run(["taskset", "-c", core, sys.executable, "-m", "zith.pcell.generate", name, "--out", str(gds)],
+             name, cwd=catalogue.ROOT, check=True, capture_output=True)
     seconds = time.perf_counter() - start
     found = json.loads(generate.report_path(gds).read_text())
     return {"cell": name, "seconds": round(seconds, 1), "conflicts": found["conflicts"], "sites": found["sites"],

@@ -15,7 +15,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from zith import catalogue, rules, spec
+from zith import catalogue, cost, rules, spec
 from zith.files import write_aside
 from zith.pcell import network, placement
 from zith.pcell.access import missing_offsets
@@ -255,7 +255,8 @@ def main(argv=None):
     args = ap.parse_args(argv)
     names = args.cells or catalogue.names()
     for name in names:
-        path = write_gds(name, args.out if len(names) == 1 else None)
+        with cost.charged(name, "generate"):
+            path = write_gds(name, args.out if len(names) == 1 else None)
         print(f"wrote {path}")
     return 0
 

@@ -11,7 +11,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from zith import catalogue, kit
+from zith import catalogue, cost, kit
 from zith.files import write_aside
 
 
@@ -23,15 +23,17 @@ def kit_env() -> dict:
     return env
 
 
-def run_kit_script(script: Path, args: list, run_dir: Path, log_name: str) -> int:
-    """Run a kit Python script with an argument list; its output goes to run_dir/log_name.
+def run_kit_script(script: Path, args: list, run_dir: Path, log_name: str,
+                   subject: str = cost.SHARED) -> int:
+    """Run a kit Python script with an argument list; its output goes to run_dir/log_name, its
+    core-seconds to `subject` (a cell or design) in the cost ledger.
 
     The exit code is returned for the record only: the kit's scripts are judged by their reports.
     """
     run_dir.mkdir(parents=True, exist_ok=True)
     with open(run_dir / log_name, "w") as log:
-        done = subprocess.run([sys.executable, str(script), *args], cwd=run_dir, env=kit_env(),
-                              stdout=log, stderr=subprocess.STDOUT, check=False)
+        done = cost.run([sys.executable, str(script), *args], subject, cwd=run_dir, env=kit_env(),
+                        stdout=log, stderr=subprocess.STDOUT, check=False)
     return done.returncode
 
 
@@ -44,7 +46,7 @@ def remove_stale(run_dir: Path, *patterns: str) -> None:
 
 @lru_cache(maxsize=1)
 def klayout_version() -> str:
-    out = subprocess.run(["klayout", "-b", "-v"], capture_output=True, text=True, check=False)
+    out = cost.run(["klayout", "-b", "-v"], cost.SHARED, capture_output=True, text=True, check=False)
     return out.stdout.strip() or "klayout (version unknown)"
 
 

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from zith import catalogue, kit
+from zith import catalogue, cost, kit
 from zith.signoff import boundary_box, cli, copy_cell, read_layout, run_folder
 from zith.signoff.drc import run_drc
 from zith.signoff.verdict import Verdict
@@ -43,7 +43,7 @@ def check_abutment(cell_gds: Path, cell_name: str, run_dir: Path, cores: int = 1
     run_dir.mkdir(parents=True, exist_ok=True)
     gds = run_dir / f"{top}.gds"
     layout.write(str(gds))
-    return run_drc(gds, top, run_dir / "drc", cores=cores)
+    return run_drc(gds, top, run_dir / "drc", cores=cores, subject=cost.owner(cell_name))
 
 
 def neighbour_sequence(ours: str, neighbours: tuple) -> list:

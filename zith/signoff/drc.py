@@ -7,7 +7,7 @@ from pathlib import Path
 
 import klayout.rdb as rdb
 
-from zith import catalogue, kit
+from zith import catalogue, cost, kit
 from zith.signoff import cli, klayout_version, remove_stale, run_folder, run_kit_script
 from zith.signoff.verdict import FAIL, PASS, UNKNOWN, Verdict
 
@@ -15,14 +15,16 @@ TOOL = "DRC"
 DECKS = ("main", "sg13g2_maximal")   # what run_drc.py runs by default besides density
 
 
-def run_drc(gds: Path, topcell: str, run_dir: Path, cores: int = 1) -> Verdict:
+def run_drc(gds: Path, topcell: str, run_dir: Path, cores: int = 1, subject: str = None) -> Verdict:
+    """The kit's DRC of `topcell`; its core-seconds go to `subject` (default: the top cell when it is
+    a catalogue cell or a design, else shared)."""
     script = kit.run_drc_py()
     gds, run_dir = Path(gds).resolve(), Path(run_dir).resolve()
     run_dir.mkdir(parents=True, exist_ok=True)
     remove_stale(run_dir, "*.lyrdb", "*.log")
     args = [f"--path={gds}", f"--topcell={topcell}", f"--run_dir={run_dir}",
             "--no_density", "--mp=1", f"--density_thr={int(cores)}"]
-    code = run_kit_script(script, args, run_dir, "run_drc.out")
+    code = run_kit_script(script, args, run_dir, "run_drc.out", subject or cost.owner(topcell))
     return judge_drc(run_dir, topcell, note=f"run_drc.py exit code {code} (not trusted)")
 
 

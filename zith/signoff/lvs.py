@@ -8,7 +8,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from zith import catalogue, kit
+from zith import catalogue, cost, kit
 from zith.signoff import cli, klayout_version, remove_stale, run_folder, run_kit_script
 from zith.signoff.verdict import FAIL, PASS, UNKNOWN, Verdict
 
@@ -21,7 +21,10 @@ _LOG_ENTRY = re.compile(r"(?:\bM|\bentry)\(\s*(E|W|I|error|warning|info)\b[^(]*\
 _XREF_START = re.compile(r"^(?:Z|xref)\(", re.MULTILINE)
 
 
-def run_lvs(gds: Path, topcell: str, netlist: Path, run_dir: Path, deep: bool = False) -> Verdict:
+def run_lvs(gds: Path, topcell: str, netlist: Path, run_dir: Path, deep: bool = False,
+            subject: str = None) -> Verdict:
+    """The kit's LVS of `topcell` against `netlist`; its core-seconds go to `subject` (default: the
+    top cell when it is a catalogue cell or a design, else shared)."""
     script = kit.run_lvs_py()
     gds, netlist, run_dir = Path(gds).resolve(), Path(netlist).resolve(), Path(run_dir).resolve()
     run_dir.mkdir(parents=True, exist_ok=True)
@@ -29,7 +32,7 @@ def run_lvs(gds: Path, topcell: str, netlist: Path, run_dir: Path, deep: bool = 
     args = [f"--layout={gds}", f"--topcell={topcell}", f"--netlist={netlist}", f"--run_dir={run_dir}"]
     if deep:
         args.append("--run_mode=deep")
-    code = run_kit_script(script, args, run_dir, "run_lvs.out")
+    code = run_kit_script(script, args, run_dir, "run_lvs.out", subject or cost.owner(topcell))
     return judge_lvs(run_dir, topcell, note=f"run_lvs.py exit code {code} (not trusted)")
 
 

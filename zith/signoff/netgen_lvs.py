@@ -11,8 +11,8 @@ import re
 import subprocess
 from pathlib import Path
 
-from zith import catalogue, kit
-from zith.char.ngspice import NgspiceError, cdl_to_spice, subckt_ports
+from zith import catalogue, cost, kit
+from zith.char.deck import DeckError, cdl_to_spice, subckt_ports
 from zith.signoff import cli, kit_env, remove_stale, run_folder
 from zith.signoff.verdict import FAIL, PASS, UNKNOWN, Verdict
 
@@ -34,30 +34,33 @@ def extract_script(gds: Path, topcell: str) -> str:
                       "extract all", "ext2spice lvs", f"ext2spice -o {topcell}.spice", "quit -noprompt", ""])
 
 
-def run_netgen_lvs(gds: Path, topcell: str, netlist: Path, run_dir: Path) -> Verdict:
-    """Extract `topcell` of `gds` with Magic and compare it with `netlist` (a CDL) in netgen."""
+def run_netgen_lvs(gds: Path, topcell: str, netlist: Path, run_dir: Path, subject: str = None) -> Verdict:
+    """Extract `topcell` of `gds` with Magic and compare it with `netlist` (a CDL) in netgen; the
+    core-seconds go to `subject` (default: the top cell when it is a catalogue cell or a design, else
+    shared)."""
     rc, setup = magicrc(), netgen_setup()
+    subject = subject or cost.owner(topcell)
     gds, netlist, run_dir = Path(gds).resolve(), Path(netlist).resolve(), Path(run_dir).resolve()
     run_dir.mkdir(parents=True, exist_ok=True)
     remove_stale(run_dir, "*.spice", "*.ext", "comp.out", "*.log")
     (run_dir / "extract.tcl").write_text(extract_script(gds, topcell))
     schematic = run_dir / f"{topcell}.schematic.spice"
     schematic.write_text(cdl_to_spice(netlist))
-    _run(["magic", "-dnull", "-noconsole", "-rcfile", str(rc), "extract.tcl"], run_dir, "magic.log")
+    _run(["magic", "-dnull", "-noconsole", "-rcfile", str(rc), "extract.tcl"], run_dir, "magic.log", subject)
     extracted = run_dir / f"{topcell}.spice"
     if extracted.exists():
         _run(["netgen", "-batch", "lvs", f"{extracted.name} {topcell}", f"{schematic.name} {topcell}",
-              str(setup), "comp.out"], run_dir, "netgen.log")
+              str(setup), "comp.out"], run_dir, "netgen.log", subject)
     try:
         pins = subckt_ports(schematic.read_text(), topcell)
-    except NgspiceError:
+    except DeckError:
         pins = None
     return judge_netgen_lvs(run_dir, topcell, pins)
 
 
-def _run(args, run_dir, log_name):
+def _run(args, run_dir, log_name, subject):
     with open(run_dir / log_name, "w") as log:
-        subprocess.run(args, cwd=run_dir, env=kit_env(), stdout=log, stderr=subprocess.STDOUT, check=False)
+        cost.run(args, subject, cwd=run_dir, env=kit_env(), stdout=log, stderr=subprocess.STDOUT, check=False)
 
 
 def tool_versions(run_dir: Path) -> str:
@@ -83,7 +86,7 @@ def judge_netgen_lvs(run_dir: Path, topcell: str, cdl_pins) -> Verdict:
         return unknown(f"Magic wrote no netlist {extracted.name} (see magic.log)")
     try:
         ports = subckt_ports(extracted.read_text(), topcell)
-    except NgspiceError as err:
+    except DeckError as err:
         return unknown(f"no subcircuit {topcell} in Magic's netlist: {err}", extracted)
     if cdl_pins is None:
         return unknown(f"the schematic has no subcircuit {topcell}")

@@ -24,8 +24,8 @@ import subprocess
 from collections import Counter
 from pathlib import Path
 
-from zith import catalogue
-from zith.char.ngspice import cdl_to_spice, subckt_ports
+from zith import catalogue, cost
+from zith.char.deck import cdl_to_spice, subckt_ports
 from zith.signoff import kit_env
 
 KPEX_VENV = catalogue.ROOT / ".venv-kpex"
@@ -50,7 +50,7 @@ def kpex_exe() -> Path:
 
 
 def kpex_version() -> str:
-    out = subprocess.run([str(kpex_exe()), "--version"], capture_output=True, text=True)
+    out = cost.run([str(kpex_exe()), "--version"], cost.SHARED, capture_output=True, text=True)
     return out.stdout.strip() or "kpex (version unknown)"
 
 
@@ -66,17 +66,18 @@ def kpex_command(name: str, gds: Path, schematic: Path, out_dir: Path, mode: str
             "--threads", "1", "--cache-lvs", "False", "--out-dir", str(out_dir)]
 
 
-def run_kpex(name: str, gds: Path, schematic: Path, run_dir: Path, mode: str) -> Path:
-    """Run kpex into run_dir/kpex (emptied first); return the folder kpex wrote the cell into."""
+def run_kpex(name: str, gds: Path, schematic: Path, run_dir: Path, mode: str,
+             subject: str = cost.SHARED) -> Path:
+    """Run kpex into run_dir/kpex (emptied first), its core-seconds charged to `subject`; return
+    the folder kpex wrote the cell into."""
     out_dir = run_dir.resolve() / "kpex"
     if out_dir.exists():
         shutil.rmtree(out_dir)
     out_dir.mkdir(parents=True)
     with open(run_dir / "kpex.log", "w") as log:
-        done = subprocess.run(kpex_command(name, Path(gds).resolve(), Path(schematic).resolve(),
-                                           out_dir, mode),
-                              stdout=log, stderr=subprocess.STDOUT, env=kit_env(), check=False,
-                              cwd=run_dir)
+        done = cost.run(kpex_command(name, Path(gds).resolve(), Path(schematic).resolve(), out_dir, mode),
+                        subject, stdout=log, stderr=subprocess.STDOUT, env=kit_env(), check=False,
+                        cwd=run_dir)
     # exit 0 proves nothing (kpex exits 0 when its LVS fails), but a non-zero exit is a failure,
     # e.g. the RC netlist check (a device terminal off its net's resistor network)
     if done.returncode != 0:
@@ -166,10 +167,11 @@ def kpex_lvs_matched(cell_dir: Path, name: str) -> bool:
 
 
 def extract(name: str, run_dir: Path = None, gds: Path = None, schematic: Path = None,
-            mode: str = MODE) -> Path:
+            mode: str = MODE, subject: str = None) -> Path:
     """Extract cell `name` of `gds` (default: the catalogue's build/gds/<name>.gds) against
     `schematic` (default: its hand CDL). Writes run_dir/<name>.pex.spice with `.SUBCKT <name>` in
     the schematic's pin order, and run_dir/<name>.caps.json (total fF per net); returns the netlist.
+    kpex's core-seconds go to `subject` (default: `name` when it is a catalogue cell, else shared).
     """
     gds = Path(gds or catalogue.gds(name))
     schematic = Path(schematic or catalogue.cdl(name))
@@ -178,7 +180,7 @@ def extract(name: str, run_dir: Path = None, gds: Path = None, schematic: Path =
                        f"(zith.pcell.generate.write_gds)")
     run_dir = Path(run_dir or catalogue.BUILD / "pex" / name)
     run_dir.mkdir(parents=True, exist_ok=True)
-    cell_dir = run_kpex(name, gds, schematic, run_dir, mode)
+    cell_dir = run_kpex(name, gds, schematic, run_dir, mode, subject or cost.owner(name))
     raw = cell_dir / f"{name}_k25d_pex_netlist.spice"
     text = raw.read_text()
     ports = subckt_ports(cdl_to_spice(schematic), name)  # raises if the schematic lacks the cell

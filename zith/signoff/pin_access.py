@@ -15,7 +15,7 @@ import subprocess
 from functools import lru_cache
 from pathlib import Path
 
-from zith import kit
+from zith import cost, kit
 from zith.pcell.access import offsets_nm, track_pitch_nm
 from zith.signoff.verdict import FAIL, PASS, UNKNOWN, Verdict
 from zith.template import load
@@ -90,24 +90,28 @@ def script(lef: Path, design: Path, threads: int) -> str:
                       "pin_access", ""])
 
 
-def run_pin_access(lef: Path, run_dir: Path, cells: list = None, threads: int = 1) -> Verdict:
+def run_pin_access(lef: Path, run_dir: Path, cells: list = None, threads: int = 1,
+                   subject: str = None) -> Verdict:
+    """OpenROAD's pin access of `cells` (default: every macro) of `lef`; its core-seconds go to
+    `subject` (default: the cell when one catalogue cell is checked, else shared)."""
     lef_text = Path(lef).read_text()
     found = macros(lef_text)
     chosen = {c: found[c] for c in (cells or found)}
+    subject = subject or (cost.owner(next(iter(chosen))) if len(chosen) == 1 else cost.SHARED)
     run_dir = Path(run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
     (run_dir / "pin_access.def").write_text(def_text(chosen, placements(chosen)))
     (run_dir / "pin_access.tcl").write_text(script(lef, (run_dir / "pin_access.def").resolve(), threads))
     report = run_dir / "pin_access.txt"
     with open(report, "w") as out:
-        subprocess.run(["openroad", "-no_init", "-no_splash", "-exit", "pin_access.tcl"], cwd=run_dir,
-                       stdout=out, stderr=subprocess.STDOUT, check=False)
+        cost.run(["openroad", "-no_init", "-no_splash", "-exit", "pin_access.tcl"], subject, cwd=run_dir,
+                 stdout=out, stderr=subprocess.STDOUT, check=False)
     return judge(report, ", ".join(chosen))
 
 
 @lru_cache(maxsize=1)
 def openroad_version() -> str:
-    done = subprocess.run(["openroad", "-version"], capture_output=True, text=True, check=False)
+    done = cost.run(["openroad", "-version"], cost.SHARED, capture_output=True, text=True, check=False)
     return "OpenROAD " + (done.stdout.strip().splitlines() or ["(version unknown)"])[-1]
 
 

@@ -11,14 +11,13 @@ from zith.catalogue.gds(name), i.e. what `make gds` wrote)
 """
 import argparse
 import re
-import subprocess
 import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
 import klayout.db as db
 
-from zith import catalogue, kit
+from zith import catalogue, cost, kit
 from zith.signoff.verdict import FAIL, PASS, UNKNOWN, Verdict
 
 SITE = "CoreSite"
@@ -356,14 +355,14 @@ def openroad_load(lef_path: Path, run_dir: Path) -> Verdict:
     run_dir.mkdir(parents=True, exist_ok=True)
     script = run_dir / "read_lef.tcl"
     script.write_text("".join(f"read_lef {p}\n" for p in (kit.tech_lef(), kit.stdcell_lef(), lef_path)) + "exit\n")
-    run = subprocess.run(["openroad", "-no_init", "-no_splash", "-exit", str(script)],
-                         cwd=run_dir, capture_output=True, text=True)
+    run = cost.run(["openroad", "-no_init", "-no_splash", "-exit", str(script)], cost.SHARED,
+                   cwd=run_dir, capture_output=True, text=True)
     log = run_dir / "openroad.out"
     log.write_text(run.stdout + run.stderr)
     ours = re.search(rf"LEF file: {re.escape(str(lef_path))}, created (\d+) library cells", log.read_text())
     complaints = [line for line in log.read_text().splitlines() if "WARNING" in line or "ERROR" in line]
     wanted = len(read_lef(lef_path.read_text()))
-    version = subprocess.run(["openroad", "-version"], capture_output=True, text=True).stdout.strip()
+    version = cost.run(["openroad", "-version"], cost.SHARED, capture_output=True, text=True).stdout.strip()
     if ours is None:
         status = UNKNOWN
     elif complaints or int(ours.group(1)) != wanted:

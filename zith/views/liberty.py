@@ -18,7 +18,7 @@ import re
 from functools import lru_cache
 from pathlib import Path
 
-from zith import catalogue, spec
+from zith import catalogue, cost, spec
 
 # ------------------------------------------------------------------ parsing
 
@@ -474,10 +474,9 @@ def write_liberty(path, lib: dict) -> Path:
 
 # ------------------------------------------------------------------ tool checks
 
-def _run_tool(args: list, folder: Path, log_name: str) -> str:
-    import subprocess
+def _run_tool(args: list, folder: Path, log_name: str, subject: str = cost.SHARED) -> str:
     folder.mkdir(parents=True, exist_ok=True)
-    proc = subprocess.run(args, cwd=folder, capture_output=True, text=True)
+    proc = cost.run(args, subject, cwd=folder, capture_output=True, text=True)
     text = proc.stdout + proc.stderr
     (folder / log_name).write_text(f"$ {' '.join(map(str, args))}\nrc={proc.returncode}\n{text}")
     return text if proc.returncode == 0 else text + f"\nError: exit code {proc.returncode}"
@@ -560,7 +559,8 @@ def reset_arc_findings(path, folder) -> list:
             lines.append(f"report_checks -unconstrained -from [get_ports {pin.lower()}] "
                          f"-to [get_ports {out.lower()}] -format full")
         (run / "reset.tcl").write_text("\n".join(lines + ["exit"]) + "\n")
-        text = _run_tool(["sta", "-no_init", "-no_splash", "-exit", "reset.tcl"], run, "reset.log")
+        text = _run_tool(["sta", "-no_init", "-no_splash", "-exit", "reset.tcl"], run, "reset.log",
+                         cost.owner(name))
         for out in data["outputs"]:
             if not re.search(rf"dut/{out}\s+\(\s*{name}\s*\)", text):
                 found.append(f"{name}: OpenSTA times no path {pin} -> {out} (see {run / 'reset.log'})")

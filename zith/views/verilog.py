@@ -21,7 +21,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from zith import catalogue, logic
+from zith import catalogue, cost, logic
 from zith.views.liberty import characterised, read_liberty
 
 VERILOG = catalogue.ROOT / "views" / "zith.v"
@@ -248,30 +248,33 @@ def testbench_text(cell: dict, vectors: list, step_ns: float) -> str:
     return "\n".join(lines)
 
 
-def compile_and_run(sources: list, run_dir: Path, top: str = None) -> subprocess.CompletedProcess:
+def compile_and_run(sources: list, run_dir: Path, top: str = None,
+                    subject: str = cost.SHARED) -> subprocess.CompletedProcess:
     """Compile `sources` (`iverilog -gspecify`, top module `top` if given) into run_dir/tb.vvp and run
-    it with vvp; compiler and simulator output are kept in run_dir (iverilog.txt, vvp.txt). Raises when
-    the compiler fails; the simulation is returned whatever its exit code: judge its printed output."""
+    it with vvp; compiler and simulator output are kept in run_dir (iverilog.txt, vvp.txt), their
+    core-seconds go to `subject` (a cell or design). Raises when the compiler fails; the simulation is
+    returned whatever its exit code: judge its printed output."""
     run_dir = Path(run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
     command = ["iverilog", "-gspecify", "-o", "tb.vvp"] + (["-s", top] if top else [])
-    compile_ = subprocess.run(command + [str(Path(s).resolve()) for s in sources],
-                              cwd=run_dir, capture_output=True, text=True)
+    compile_ = cost.run(command + [str(Path(s).resolve()) for s in sources], subject,
+                        cwd=run_dir, capture_output=True, text=True)
     (run_dir / "iverilog.txt").write_text(compile_.stdout + compile_.stderr)
     if compile_.returncode != 0:
         raise RuntimeError(f"iverilog failed on {[str(s) for s in sources]}: {compile_.stderr.strip()[:2000]}")
-    sim = subprocess.run(["vvp", "-n", "tb.vvp"], cwd=run_dir, capture_output=True, text=True)
+    sim = cost.run(["vvp", "-n", "tb.vvp"], subject, cwd=run_dir, capture_output=True, text=True)
     (run_dir / "vvp.txt").write_text(sim.stdout + sim.stderr)
     return sim
 
 
-def run_icarus(model: Path, testbench: str, run_dir: Path) -> list:
+def run_icarus(model: Path, testbench: str, run_dir: Path, subject: str = cost.SHARED) -> list:
     """Compile `testbench` with the model (`iverilog -gspecify`), run it, and return the printed
-    'step ...' lines; compiler and simulator output are kept in run_dir."""
+    'step ...' lines; compiler and simulator output are kept in run_dir, the core-seconds charged to
+    `subject` (the cell the testbench drives)."""
     run_dir = Path(run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
     (run_dir / "tb.v").write_text(testbench)
-    sim = compile_and_run([run_dir / "tb.v", model], run_dir)
+    sim = compile_and_run([run_dir / "tb.v", model], run_dir, subject=subject)
     if sim.returncode != 0:
         raise RuntimeError(f"vvp failed: {sim.stderr.strip()[:2000]}")
     return [l for l in sim.stdout.splitlines() if l.startswith("step ")]

@@ -1,0 +1,92 @@
+"""Benchmark of the characteriser: core-seconds per cell and corner at the default corners, against
+spec/char.json's cost goal.
+
+    python -m zith.char.bench [--processes N] [CELL ...]          (make bench-char)
+
+A benchmark, not a test: seconds depend on the machine and on what else runs on it. Every catalogue
+cell is extracted once (zith.signoff.pex, shared by the corners as `make liberty` shares it) and
+characterised at each default corner in its own pool, in a fresh run folder (build/char/bench). A
+cell's cost at a corner is the core-seconds (user + system) of its ngspice processes there, from the
+cost ledger (zith.cost), plus its extraction divided over the corners, plus an equal share of this
+process's own time at that corner (reading waveforms, building tables). Written to
+build/char/bench/bench.json.
+"""
+import argparse
+import json
+import os
+import resource
+import shutil
+import sys
+import time
+
+from zith import catalogue, cost, pool, spec
+from zith.char import characterise, ngspice
+
+WORKER = "bench"
+
+
+def _own_seconds() -> float:
+    used = resource.getrusage(resource.RUSAGE_SELF)
+    return used.ru_utime + used.ru_stime
+
+
+def _ledger_lines() -> list:
+    path = cost.ENTRIES / f"{os.getpid()}.jsonl"
+    return path.read_text().splitlines() if path.exists() else []
+
+
+def _charged(lines: list) -> dict:
+    """{subject: core-seconds} of ledger lines."""
+    found = {}
+    for line in lines:
+        entry = json.loads(line)
+        found[entry["subject"]] = found.get(entry["subject"], 0.0) + entry["core_s"]
+    return found
+
+
+def measure(cells: list, corners: list, processes: int) -> dict:
+    shutil.rmtree(ngspice.run_folder(WORKER), ignore_errors=True)
+    mark = len(_ledger_lines())
+    netlists = {c: characterise.netlist_path("extracted", c, worker=WORKER) for c in cells}
+    extraction = _charged(_ledger_lines()[mark:])
+    table = {}
+    for corner in corners:
+        mark, own, started = len(_ledger_lines()), _own_seconds(), time.monotonic()
+        characterise.characterise_cells(cells, netlists, [corner], worker=WORKER, processes=processes)
+        wall = time.monotonic() - started
+        ngspice_s = _charged(_ledger_lines()[mark:])
+        python_share = (_own_seconds() - own) / len(cells)
+        for cell in cells:
+            parts = {"ngspice": ngspice_s.get(cell, 0.0),
+                     "extraction": extraction.get(cell, 0.0) / len(corners),
+                     "python": python_share}
+            table.setdefault(cell, {})[corner] = {**{k: round(v, 1) for k, v in parts.items()},
+                                                  "core_s": round(sum(parts.values()), 1)}
+        table.setdefault("_wall_s", {})[corner] = round(wall, 1)
+    return table
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    ap.add_argument("cells", nargs="*", help="catalogue cell names (default: all)")
+    ap.add_argument("--processes", type=int, default=None, help="ngspice at once (default: one per core)")
+    args = ap.parse_args(argv)
+    cells, corners = args.cells or catalogue.names(), spec.default_corners()
+    processes = args.processes or pool.cores()
+    table = measure(cells, corners, processes)
+    goal = spec.value("char", "cost_goal_core_s")
+    print(f"{'cell':<16}" + "".join(f"{c:>16}" for c in corners) + "   (core-s: ngspice + extraction share + Python share)")
+    for cell in cells:
+        print(f"{cell:<16}" + "".join(f"{table[cell][c]['core_s']:>16.1f}" for c in corners))
+    mean = sum(table[c][k]["core_s"] for c in cells for k in corners) / (len(cells) * len(corners))
+    walls = ", ".join(f"{c} {table['_wall_s'][c]:.0f} s" for c in corners)
+    print(f"mean {mean:.1f} core-s per cell and corner (goal {goal}: {'met' if mean <= goal else 'NOT met'}); "
+          f"wall {walls} on {processes} process(es)")
+    out = ngspice.run_folder(WORKER) / "bench.json"
+    out.write_text(json.dumps({"processes": processes, "cores": pool.cores(), "goal_core_s": goal,
+                               "mean_core_s": round(mean, 1), "cells": table}, indent=1) + "\n")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

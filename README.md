@@ -47,21 +47,42 @@ the order by hand; no cell uses it.
 
 ## How a cell is characterised
 
-`python -m zith.char.characterise --corner <corner> --out <file>` (`make liberty` for the default corners)
-writes one Liberty per corner holding every cell, from ngspice runs on the extracted netlists:
+`python -m zith.char.characterise --corner <corner> [<corner> ...] --out-dir <folder>` (`make liberty`
+for the default corners) writes one Liberty per corner, `zith_<corner>.lib`, holding every cell, from
+ngspice runs on the extracted netlists (one extraction per cell, shared by the corners). It prints a
+line per ngspice process done (phase, done out of total, the slowest so far). The method's numbers are
+`spec/char.json`'s, each with the measurement behind it:
 
-1. **Logic** (`zith/logic.py`): from cell.json alone, the next output of every input state (statetable or
-   `function`), the stable states, and walks that change one input at a time from all inputs at 0.
-2. **Benches** (`zith/char/benches.py`): every bench is such a walk, one window per step. For each arc
-   the input edge that moves the output is timed in its context; where several side-input cases sensitise
-   an edge (a32oi's B1 has 7), each is timed at table point (3, 3) first and the slowest is used for the
-   whole table and named in a comment of the timing group. A hidden-edge walk takes every input edge that
-   moves no output from every reachable state (input-pin power and capacitance); a leakage walk holds
-   every reachable state.
-3. **Liberty** (`zith/views/liberty.py`): TH cells as `statetable` + internal node + `state_function`;
+1. **Logic** (`zith/logic.py`, `zith/char/benches.py`): from cell.json alone, the next output of every
+   input state (statetable or `function`), the reachable stable states, the walk from all inputs at 0
+   that visits them one input change at a time, the arc edges in each side-input case and the hidden
+   edges (an input edge that moves no output).
+2. **State walk**: one run per cell and corner takes that walk (fastest table slew, smallest load) and
+   reads every node of the expanded netlist at the end of each step: the cell's state in each context,
+   with the charge a short walk from all inputs 0 leaves on floating nodes.
+3. **Edge runs**: every arc edge at every table point and every hidden edge at every slew (smallest
+   load) is one run that starts from its state (every node held at the walk's voltage through the DC
+   point, released at t = 0), ramps one input and lasts until the outputs have settled; where several
+   side-input cases sensitise an edge (a32oi's B1 has 7), each is run at table point (3, 3) first and
+   the slowest is used for the whole table and named in a comment of the timing group. ngspice's
+   truncation-error control places the time steps (reltol × trtol 1e-5 for timed runs, 1e-4 for hidden
+   ones, the KLU solver); energies and input charges come from integrators in the circuit, whose charge
+   does not depend on the steps; crossings are placed on the cubic through the four time points around
+   them (`zith/char/waveform.py`). A leakage walk holds every reachable state 100 µs.
+4. **Decks** (`zith/char/deck.py`, the one writer of the characteriser's decks): a deck holds up to 150
+   runs from one or more states (`alter` and `alterparam` between runs); `zith/char/ngspice.py` only runs
+   decks, one ngspice thread each, as many at once as this process may use cores
+   (`os.sched_getaffinity`: `taskset -c 0,1` makes a 2-core run).
+5. **Liberty** (`zith/views/liberty.py`): TH cells as `statetable` + internal node + `state_function`;
    combinational cells with `function`; every arc `combinational` with the logic's unateness (the reset
    arc of th22n too: OpenSTA disables `clear`/`preset` arcs by default); `max_capacitance` 0.3 pF or less
    where the output transition would pass `default_max_transition`.
+
+Every figure agrees with a run whose time-step bounds and truncation-error tolerance are 16 times tighter
+within 0.5 % (tests/test_07_char.py, at four table points of every cell at tt). CI writes both default
+corners' Liberty afresh with the writer `make regen` uses and compares every figure of every cell with
+the committed files (within 1 % or 0.5 ps; every other line equal; tests/test_08_liberty.py).
+`make bench-char` prints the core-seconds per cell and corner against the goal of `spec/char.json`.
 
 An independent bench (`zith/crosscheck/`) shares no code with the characteriser: it has its own deck
 writer, measurement, logic reader and Liberty reader (liberty-parser), and checks every entry type at
@@ -83,7 +104,8 @@ an error that starts with `nokit`. ORFS is found through `FLOW_HOME`. Kit tools 
 (the Makefile and `.ci/run` export it).
 
 Other targets: `make gds` (layout only), `make views`, `make sweep` (all five process corners at −40, 27,
-125 and 150 °C), `make block` (every design under `block/` through ORFS, signed off and timed), `make regen` (the only target that rewrites
+125 and 150 °C), `make bench` and `make bench-char` (the generator's and the characteriser's costs),
+`make cost` (the cost ledger of the last runs), `make block` (every design under `block/` through ORFS, signed off and timed), `make regen` (the only target that rewrites
 the committed views), `make clean`. CI runs `.ci/run`, which installs what is missing, prints `UNMET.md`
 and the core count, and runs `make test` with each stage's wall time.
 
@@ -93,7 +115,7 @@ and the core count, and runs `make test` with each stage's wall time.
 |---|---|
 | cell data, hand netlists | `cells/<cell>/cell.json`, `cells/<cell>/<cell>.cdl`, `cells/<cell>/datasheet.md`; hold-cut copies `cells/<cell>/<cell>.hold{0,1}_cut.cdl` |
 | cell logic | `zith/logic.py` (statetable or function, stable states, single-input walks, side-input cases) |
-| characterisation | `zith/char/`: `characterise.py` (tables, Liberty assembly), `benches.py`, `ngspice.py` (the runner), `hold.py`, `kit_built.py` (kit-built equivalents and the comparison beside them), `compare.py` (re-run and monotony checks) |
+| characterisation | `zith/char/`: `characterise.py` (runs, tables, Liberty assembly), `benches.py` (what to simulate, from the logic), `deck.py` (every deck of the characteriser, netlist expansion), `ngspice.py` (the runner), `waveform.py` (crossings and readings), `hold.py`, `kit_built.py` (kit-built equivalents and the comparison beside them), `compare.py` (committed against fresh Liberty, the finer-step check, monotony), `bench.py` (`make bench-char`) |
 | independent bench | `zith/crosscheck/` (imports nothing from `zith.char` or `zith.views`) |
 | tool runs at once | `zith/pool.py`: independent ngspice and kit DRC runs, one per core |
 | layout generator | `zith/pcell/` (network strings → rows → exact router → polish → drawing; `access.py`: a pin the first route leaves out of a Metal2 track's reach gets a via landing and the row is routed again); `python -m zith.pcell.generate <cell>` writes `build/gds/<cell>.gds` and `<cell>.search.json` (what was tried); in KLayout, `import zith.pcell.library as z; z.register()` gives the PCell `ZithGate` in library `zith` |

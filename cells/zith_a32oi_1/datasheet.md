@@ -12,11 +12,11 @@ Written by zith.views.datasheet from cell.json, the Liberty views, the hold benc
 
 | pin | tt_1p20V_27C | ss_1p08V_125C |
 |---|---|---|
-| A1 | 3.30 | 3.15 |
-| A2 | 3.20 | 3.05 |
+| A1 | 3.29 | 3.14 |
+| A2 | 3.23 | 3.07 |
 | A3 | 3.46 | 3.28 |
-| B1 | 3.31 | 3.17 |
-| B2 | 3.50 | 3.33 |
+| B1 | 3.33 | 3.18 |
+| B2 | 3.47 | 3.30 |
 
 ## Delays (ns) at input slew 0.0966 ns, load 0.0234 pF
 
@@ -24,10 +24,10 @@ Liberty cell_rise / cell_fall at table point (1, 1), the point the Verilog model
 
 | arc | tt_1p20V_27C rise | tt_1p20V_27C fall | ss_1p08V_125C rise | ss_1p08V_125C fall |
 |---|---|---|---|---|
-| A1->Y | 0.234 | 0.244 | 0.350 | 0.381 |
-| A2->Y | 0.242 | 0.250 | 0.362 | 0.394 |
-| A3->Y | 0.249 | 0.253 | 0.372 | 0.399 |
-| B1->Y | 0.224 | 0.163 | 0.333 | 0.245 |
+| A1->Y | 0.233 | 0.244 | 0.349 | 0.381 |
+| A2->Y | 0.242 | 0.250 | 0.361 | 0.393 |
+| A3->Y | 0.248 | 0.254 | 0.371 | 0.401 |
+| B1->Y | 0.225 | 0.163 | 0.333 | 0.245 |
 | B2->Y | 0.233 | 0.166 | 0.346 | 0.253 |
 
 ## Side-input cases
@@ -53,7 +53,7 @@ Kit-built: sg13g2_and3_1 + sg13g2_a21oi_1, wired as cell.json's kit_equivalent s
 
 | | area (um2) | tt_1p20V_27C (1, 1) (ns) | tt_1p20V_27C (3, 3) (ns) | ss_1p08V_125C (1, 1) (ns) | ss_1p08V_125C (3, 3) (ns) |
 |---|---|---|---|---|---|
-| zith_a32oi_1 | 14.52 | 0.249 | 0.574 | 0.394 | 0.884 |
+| zith_a32oi_1 | 14.52 | 0.248 | 0.574 | 0.393 | 0.883 |
 | kit-built | 21.77 | 0.287 | 0.600 | 0.429 | 0.901 |
 
 Table points are (slew index, load index) of the kit's 7x7 template.

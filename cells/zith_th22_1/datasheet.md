@@ -19,8 +19,8 @@ Change one input at a time, as NCL does; '-' is either level.
 
 | pin | tt_1p20V_27C | ss_1p08V_125C |
 |---|---|---|
-| A | 7.55 | 7.22 |
-| B | 6.51 | 6.17 |
+| A | 7.56 | 7.23 |
+| B | 6.50 | 6.16 |
 
 ## Delays (ns) at input slew 0.0966 ns, load 0.0234 pF
 
@@ -29,7 +29,7 @@ Liberty cell_rise / cell_fall at table point (1, 1), the point the Verilog model
 | arc | tt_1p20V_27C rise | tt_1p20V_27C fall | ss_1p08V_125C rise | ss_1p08V_125C fall |
 |---|---|---|---|---|
 | A->Y | 0.216 | 0.228 | 0.324 | 0.344 |
-| B->Y | 0.209 | 0.224 | 0.315 | 0.340 |
+| B->Y | 0.209 | 0.223 | 0.315 | 0.340 |
 
 ## Hold
 
@@ -70,12 +70,12 @@ Kit-built: 2 x sg13g2_nand2_1 + sg13g2_o21ai_1, wired as cell.json's kit_equival
 
 | | area (um2) | tt_1p20V_27C (1, 1) (ns) | tt_1p20V_27C (3, 3) (ns) | ss_1p08V_125C (1, 1) (ns) | ss_1p08V_125C (3, 3) (ns) |
 |---|---|---|---|---|---|
-| zith_th22_1 | 16.33 | 0.209 | 0.390 | 0.319 | 0.568 |
-| kit-built | 23.59 | 0.286 | 0.524 | 0.439 | 0.799 |
+| zith_th22_1 | 16.33 | 0.209 | 0.390 | 0.318 | 0.568 |
+| kit-built | 23.59 | 0.285 | 0.524 | 0.439 | 0.798 |
 
 Table points are (slew index, load index) of the kit's 7x7 template.
 
 | | mean pin cap tt_1p20V_27C (fF) | leakage tt_1p20V_27C (pW) | mean pin cap ss_1p08V_125C (fF) | leakage ss_1p08V_125C (pW) |
 |---|---|---|---|---|
-| zith_th22_1 | 5.71 | 187.9 | 5.38 | 845.5 |
-| kit-built | 6.27 | 254.8 | 5.92 | 1307.7 |
+| zith_th22_1 | 5.70 | 187.9 | 5.38 | 845.5 |
+| kit-built | 6.27 | 254.8 | 5.93 | 1307.7 |

@@ -22,8 +22,8 @@ RST is active high: it forces Y = 0. Its arc to the output is typed `combination
 
 | pin | tt_1p20V_27C | ss_1p08V_125C |
 |---|---|---|
-| A | 7.39 | 7.06 |
-| B | 6.47 | 6.13 |
+| A | 7.41 | 7.07 |
+| B | 6.46 | 6.12 |
 | RST | 3.62 | 3.45 |
 
 ## Delays (ns) at input slew 0.0966 ns, load 0.0234 pF
@@ -32,8 +32,8 @@ Liberty cell_rise / cell_fall at table point (1, 1), the point the Verilog model
 
 | arc | tt_1p20V_27C rise | tt_1p20V_27C fall | ss_1p08V_125C rise | ss_1p08V_125C fall |
 |---|---|---|---|---|
-| A->Y | 0.314 | 0.232 | 0.478 | 0.351 |
-| B->Y | 0.308 | 0.229 | 0.470 | 0.349 |
+| A->Y | 0.314 | 0.232 | 0.477 | 0.351 |
+| B->Y | 0.308 | 0.229 | 0.470 | 0.348 |
 | RST->Y | 0.220 | 0.117 | 0.330 | 0.165 |
 
 ## Side-input cases
@@ -84,11 +84,11 @@ Kit-built: 2 x sg13g2_nand2_1 + sg13g2_o21ai_1 + sg13g2_nor2b_1, wired as cell.j
 | | area (um2) | tt_1p20V_27C (1, 1) (ns) | tt_1p20V_27C (3, 3) (ns) | ss_1p08V_125C (1, 1) (ns) | ss_1p08V_125C (3, 3) (ns) |
 |---|---|---|---|---|---|
 | zith_th22n_1 | 18.14 | 0.293 | 0.604 | 0.444 | 0.908 |
-| kit-built | 32.66 | 0.330 | 0.627 | 0.505 | 0.960 |
+| kit-built | 32.66 | 0.330 | 0.626 | 0.505 | 0.959 |
 
 Table points are (slew index, load index) of the kit's 7x7 template.
 
 | | mean pin cap tt_1p20V_27C (fF) | leakage tt_1p20V_27C (pW) | mean pin cap ss_1p08V_125C (fF) | leakage ss_1p08V_125C (pW) |
 |---|---|---|---|---|
-| zith_th22n_1 | 4.89 | 193.7 | 4.61 | 873.9 |
-| kit-built | 5.01 | 377.2 | 4.74 | 1874.3 |
+| zith_th22n_1 | 4.90 | 193.7 | 4.62 | 873.9 |
+| kit-built | 5.02 | 377.2 | 4.74 | 1874.3 |

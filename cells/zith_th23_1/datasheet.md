@@ -22,9 +22,9 @@ Change one input at a time, as NCL does; '-' is either level.
 
 | pin | tt_1p20V_27C | ss_1p08V_125C |
 |---|---|---|
-| A | 7.55 | 7.21 |
-| B | 10.70 | 10.19 |
-| C | 10.28 | 9.77 |
+| A | 7.59 | 7.24 |
+| B | 10.67 | 10.17 |
+| C | 10.29 | 9.76 |
 
 ## Delays (ns) at input slew 0.0966 ns, load 0.0234 pF
 
@@ -33,7 +33,7 @@ Liberty cell_rise / cell_fall at table point (1, 1), the point the Verilog model
 | arc | tt_1p20V_27C rise | tt_1p20V_27C fall | ss_1p08V_125C rise | ss_1p08V_125C fall |
 |---|---|---|---|---|
 | A->Y | 0.227 | 0.286 | 0.343 | 0.437 |
-| B->Y | 0.247 | 0.301 | 0.374 | 0.462 |
+| B->Y | 0.247 | 0.300 | 0.374 | 0.461 |
 | C->Y | 0.236 | 0.296 | 0.358 | 0.455 |
 
 ## Side-input cases
@@ -85,12 +85,12 @@ Kit-built: sg13g2_a22oi_1 + sg13g2_or2_1 + sg13g2_o21ai_1 + sg13g2_nand2_1, wire
 
 | | area (um2) | tt_1p20V_27C (1, 1) (ns) | tt_1p20V_27C (3, 3) (ns) | ss_1p08V_125C (1, 1) (ns) | ss_1p08V_125C (3, 3) (ns) |
 |---|---|---|---|---|---|
-| zith_th23_1 | 29.03 | 0.290 | 0.454 | 0.448 | 0.682 |
-| kit-built | 36.25 | 0.286 | 0.525 | 0.439 | 0.799 |
+| zith_th23_1 | 29.03 | 0.289 | 0.453 | 0.447 | 0.681 |
+| kit-built | 36.25 | 0.286 | 0.524 | 0.439 | 0.798 |
 
 Table points are (slew index, load index) of the kit's 7x7 template.
 
 | | mean pin cap tt_1p20V_27C (fF) | leakage tt_1p20V_27C (pW) | mean pin cap ss_1p08V_125C (fF) | leakage ss_1p08V_125C (pW) |
 |---|---|---|---|---|
-| zith_th23_1 | 7.35 | 227.6 | 6.93 | 912.9 |
-| kit-built | 5.92 | 410.0 | 5.59 | 2001.3 |
+| zith_th23_1 | 7.36 | 227.6 | 6.94 | 912.9 |
+| kit-built | 5.90 | 410.0 | 5.57 | 2001.3 |
