@@ -349,3 +349,58 @@ def test_a_waveform_file_that_cannot_be_read_is_an_error(damage, tmp_path):
         path.write_text("\n".join(lines) + "\n")
     with pytest.raises(waveform.WaveformError):
         waveform.read(path, ["v(y)"])
+
+
+# ------------------------------------------------------------------ worst and least values, both orders
+
+@pytest.mark.parametrize("order", [1, -1], ids=["ascending", "descending"])
+def test_pin_capacitance_range_is_least_to_greatest_and_the_mean_between(order):
+    samples = {"rise": [0.002, 0.004, 0.003][::order], "fall": [0.005, 0.001][::order]}
+    caps = characterise.pin_caps(samples)
+    assert caps["rise_range"] == (0.002, 0.004) and caps["fall_range"] == (0.001, 0.005)
+    assert caps["rise"] == pytest.approx(0.003) and caps["capacitance"] == pytest.approx(0.003)
+
+
+@pytest.mark.parametrize("order", [1, -1], ids=["ascending", "descending"])
+def test_the_slowest_side_input_case_is_chosen(order, tmp_path):
+    """Planted delays at the selection point for a32oi's B1 cases, rising one way then the other:
+    the chosen case is the one with the largest delay, and its delay is the one named."""
+    job = characterise.Job("zith_a32oi_1", catalogue.cdl("zith_a32oi_1"), TT, tmp_path)
+    i, j = characterise.selection_point()
+    cases = characterise.candidates(job.logic, "B1", "Y")["fall"]
+    delays = [0.1 + 0.01 * k for k in range(len(cases))][::order]
+    for case, delay in zip(cases, delays):
+        job.figures[characterise.Run(case, "B1", i, j)] = {"delay": {"Y": delay}}
+    for pin, out in job.logic.arcs():
+        for edge, contexts in characterise.candidates(job.logic, pin, out).items():
+            if (pin, edge) != ("B1", "fall") and len(contexts) > 1:
+                for c in contexts:
+                    job.figures[characterise.Run(c, pin, i, j)] = {"delay": {out: 0.1}}
+    chosen = characterise.chosen_contexts(job)[("B1", "Y")]["fall"]
+    assert chosen[0] == cases[delays.index(max(delays))] and chosen[2] == max(delays)
+
+
+@pytest.mark.parametrize("order", [1, -1], ids=["first_arc_slow", "second_arc_slow"])
+def test_max_capacitance_follows_the_slowest_output_transition(order):
+    """Two arcs whose transitions differ, in both orders: the limit comes from the one that passes
+    default_max_transition (were the faster one taken, max_capacitance would stay 0.3 pF)."""
+    loads = spec.value("limits", "index_load_pf")
+    limit = 2.25
+    slow = [[0.5 * (j + 1) for j in range(len(loads))]]          # passes 2.25 between loads 3 and 4
+    fast = [[0.1 * (j + 1) for j in range(len(loads))]]
+    arcs = [{"rise_transition": slow, "fall_transition": fast},
+            {"rise_transition": fast, "fall_transition": fast}][::order]
+    result = {"cell": "x", "loads": loads, "arcs": arcs,
+              "conventions": {"default_max_transition": limit}}
+    got = characterise.max_capacitance(result)
+    assert loads[3] < got < loads[4]
+    assert got == pytest.approx(loads[3] + (loads[4] - loads[3]) * (limit - 2.0) / 0.5, abs=1e-4)
+
+
+@pytest.mark.parametrize("order", [1, -1], ids=["small_first", "large_first"])
+def test_default_input_pin_cap_is_the_greatest_pin_capacitance(order, monkeypatch):
+    monkeypatch.setattr(characterise, "liberty_cell", lambda result, area: {"name": result["cell"]})
+    results = [{"cell": c, "corner": {"name": TT}, "conventions": {}, "slews": [], "loads": [],
+                "pin_caps": {"A": {"capacitance": cap}}} for c, cap in (("a", 0.002), ("b", 0.007))][::order]
+    lib = characterise.library(results, {"a": 1.0, "b": 1.0}, "extracted")
+    assert lib["default_input_pin_cap"] == 0.007

@@ -1,7 +1,9 @@
 """Benchmark of the characteriser: core-seconds per cell and corner at the default corners, against
-spec/char.json's cost goal.
+spec/char.json's cost goal; with --finer, the method's largest deviation per entry type from a run
+with 16 times finer steps (spec/char.json finer_step) at the finer_step_points of the first default
+corner, leakage included (the test of that check refines the leakage walk of one cell only).
 
-    python -m zith.char.bench [--processes N] [CELL ...]          (make bench-char)
+    python -m zith.char.bench [--processes N] [--finer] [CELL ...]          (make bench-char)
 
 A benchmark, not a test: seconds depend on the machine and on what else runs on it. Every catalogue
 cell is extracted once (zith.signoff.pex, shared by the corners as `make liberty` shares it) and
@@ -20,7 +22,7 @@ import sys
 import time
 
 from zith import catalogue, cost, pool, spec
-from zith.char import characterise, ngspice
+from zith.char import characterise, compare, ngspice
 
 WORKER = "bench"
 
@@ -66,13 +68,36 @@ def measure(cells: list, corners: list, processes: int) -> dict:
     return table
 
 
+def finer_deviations(cells: list, processes: int) -> dict:
+    """{entry type: (largest |relative deviation|, where, method value, refined value)} of the
+    method against characterise.finer at the finer_step_points of the first default corner."""
+    corner, points = spec.default_corners()[0], [tuple(p) for p in spec.value("char", "finer_step_points")]
+    netlists = {c: characterise.netlist_path("extracted", c, worker=WORKER) for c in cells}
+    jobs = [characterise.Job(c, netlists[c], corner, ngspice.run_folder(WORKER, kind, c, corner),
+                             points=points, refined=kind == "refined")
+            for kind in ("method", "refined") for c in cells]
+    results = characterise.characterise_many(jobs, processes)
+    worst = {}
+    for method, refined in zip(results[:len(cells)], results[len(cells):]):
+        for kind, where, u, v in compare.refinement_pairs(method, refined):
+            deviation = abs(u - v) / abs(v) if v else float("inf") if u else 0.0
+            if deviation >= worst.get(kind, (-1,))[0]:
+                worst[kind] = (deviation, where, u, v)
+    return worst
+
+
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     ap.add_argument("cells", nargs="*", help="catalogue cell names (default: all)")
     ap.add_argument("--processes", type=int, default=None, help="ngspice at once (default: one per core)")
+    ap.add_argument("--finer", action="store_true", help="the finer-step deviations instead of the cost")
     args = ap.parse_args(argv)
     cells, corners = args.cells or catalogue.names(), spec.default_corners()
     processes = args.processes or pool.cores()
+    if args.finer:
+        for kind, (deviation, where, u, v) in sorted(finer_deviations(cells, processes).items()):
+            print(f"{kind:<16}{100 * deviation:8.3f} %  {where}: {u:.6g} vs finer {v:.6g}")
+        return 0
     table = measure(cells, corners, processes)
     goal = spec.value("char", "cost_goal_core_s")
     print(f"{'cell':<16}" + "".join(f"{c:>16}" for c in corners) + "   (core-s: ngspice + extraction share + Python share)")

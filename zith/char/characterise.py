@@ -517,6 +517,8 @@ def run_decks(decks: list, processes: int, phase: str, report=None) -> dict:
 
     def one(d: Deck):
         started = time.monotonic()
+        for name in d.runs:          # a waveform left by an earlier run must never be read as this one's
+            (d.folder / name).unlink(missing_ok=True)
         values = ngspice.run(*d.spec())
         return d, values, time.monotonic() - started
 

@@ -105,58 +105,36 @@ def _refined_allows(kind: str, value: float, reference: float, tol: dict) -> boo
     return within(value, reference, tol["rel"], tol[f"abs_{unit}"] if unit else 0.0)
 
 
-def refinement_disagreements(method: dict, refined: dict, tol: dict, leakage: bool = True) -> list:
-    """Where a characteriser result differs from the same cell's result with finer steps beyond
-    spec/char.json finer_step_tolerance: every table entry both measured, hidden power, pin
-    capacitance (mean and range ends) and, if `leakage`, every state's leakage."""
-    out, name = [], method["cell"]
+def refinement_pairs(method: dict, refined: dict, leakage: bool = True):
+    """(entry type, where, method value, refined value) of every figure both results hold: table
+    entries, hidden power, pin capacitance (mean and range ends) and, if `leakage`, each state's."""
+    name = method["cell"]
     for a, b in zip(method["arcs"], refined["arcs"]):
         for kind in TIMING_KINDS + POWER_KINDS:
             for i, (ra, rb) in enumerate(zip(a[kind], b[kind])):
                 for j, (u, v) in enumerate(zip(ra, rb)):
-                    if u is not None and v is not None and not _refined_allows(kind, u, v, tol):
-                        out.append(f"{name} {a['related_pin']}->{a['output']} {kind}[{i}][{j}]: {u:g} vs finer {v:g}")
+                    if u is not None and v is not None:
+                        yield kind, f"{name} {a['related_pin']}->{a['output']} {kind}[{i}][{j}]", u, v
     for pin in method["hidden_power"]:
         for kind in POWER_KINDS:
             for i, (u, v) in enumerate(zip(method["hidden_power"][pin][kind], refined["hidden_power"][pin][kind])):
-                if u is not None and v is not None and not _refined_allows("hidden", u, v, tol):
-                    out.append(f"{name} {pin} hidden {kind}[{i}]: {u:g} vs finer {v:g}")
+                if u is not None and v is not None:
+                    yield "hidden", f"{name} {pin} hidden {kind}[{i}]", u, v
     for pin, caps in method["pin_caps"].items():
         other = refined["pin_caps"][pin]
         for key in ("rise", "fall", "capacitance"):
-            if not _refined_allows("cap", caps[key], other[key], tol):
-                out.append(f"{name} {pin} {key} capacitance: {caps[key]:g} vs finer {other[key]:g}")
+            yield "cap", f"{name} {pin} {key} capacitance", caps[key], other[key]
         for key in ("rise_range", "fall_range"):
             for end, (u, v) in enumerate(zip(caps[key], other[key])):
-                if not _refined_allows("cap", u, v, tol):
-                    out.append(f"{name} {pin} {key}[{end}]: {u:g} vs finer {v:g}")
+                yield "cap", f"{name} {pin} {key}[{end}]", u, v
     if leakage:
         finer_leak = {s["when"]: s["value"] for s in refined["leakage"]}
         for s in method["leakage"]:
-            if not _refined_allows("leakage", s["value"], finer_leak[s["when"]], tol):
-                out.append(f"{name} leakage when {s['when']}: {s['value']:g} vs finer {finer_leak[s['when']]:g}")
-    return out
+            yield "leakage", f"{name} leakage when {s['when']}", s["value"], finer_leak[s["when"]]
 
 
-def monotony_violations(lib: dict) -> list:
-    """Delays must grow with load and with input slew, transitions with load; a value that falls
-    along a row or column is reported."""
-    out = []
-    for name, cell in lib["cells"].items():
-        for pin, data in cell["pins"].items():
-            for arc in data["timing"]:
-                for kind, table in arc["tables"].items():
-                    rows = table["values"]
-                    where = f"{name}/{pin} from {arc.get('related_pin')} {kind}"
-                    for i, row in enumerate(rows):
-                        for j in range(1, len(row)):
-                            if row[j] <= row[j - 1]:
-                                out.append(f"{where}[{i}][{j}] {row[j]:g} not above {row[j - 1]:g}"
-                                           " (load)")
-                    if kind in ("cell_rise", "cell_fall"):
-                        for j in range(len(rows[0])):
-                            for i in range(1, len(rows)):
-                                if rows[i][j] <= rows[i - 1][j]:
-                                    out.append(f"{where}[{i}][{j}] {rows[i][j]:g} not above "
-                                               f"{rows[i - 1][j]:g} (slew)")
-    return out
+def refinement_disagreements(method: dict, refined: dict, tol: dict, leakage: bool = True) -> list:
+    """Where a characteriser result differs from the same cell's result with finer steps beyond
+    spec/char.json finer_step_tolerance (refinement_pairs' figures)."""
+    return [f"{where}: {u:g} vs finer {v:g}" for kind, where, u, v in refinement_pairs(method, refined, leakage)
+            if not _refined_allows(kind, u, v, tol)]

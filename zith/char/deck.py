@@ -190,7 +190,7 @@ def flatten(spice_text: str, cell: str, nets: dict) -> Flat:
             return mapping[name.lower()]
         if name == GROUND:
             return GROUND
-        key = (scope, name)
+        key = (scope, name.lower())          # ngspice's node names know no case
         if key not in names:
             names[key] = f"n{len(names)}"
             flat.nodes.append(names[key])
