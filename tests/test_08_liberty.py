@@ -221,8 +221,8 @@ def test_yosys_check_fails_on_pin_group_without_brace(tmp_path):
 
 FRESH = catalogue.BUILD / "char" / "test" / "fresh_views"
 TOLERANCE = spec.tolerance("recharacterisation")            # rel, abs in ns
-TIME_ENTRIES = compare.TIME_TABLES
-ENTRY_TYPES = (TIME_ENTRIES + compare.POWER_TABLES + tuple(f"hidden {k}" for k in compare.POWER_TABLES)
+TIME_ENTRIES = compare.TIMING_KINDS
+ENTRY_TYPES = (TIME_ENTRIES + compare.POWER_KINDS + tuple(f"hidden {k}" for k in compare.POWER_KINDS)
                + ("leakage_power",) + compare.FIGURE_ATTRIBUTES)
 
 
@@ -264,7 +264,7 @@ def figure_sites(text: str, entry: str) -> list:
             for k, value in enumerate(compare.NUMBER.findall(line)):
                 sites.append((n, k, float(value), cell))
         if line.rstrip().endswith("{"):
-            stack.append(compare._head(line))
+            stack.append(compare.group_head(line))
             if stack[-1][0] == "cell":
                 cell = stack[-1][1]
         elif line.strip() == "}" and stack:

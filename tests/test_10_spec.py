@@ -200,3 +200,19 @@ def test_committed_liberty_follows_spec(corner_name):
     path = VIEWS / f"zith_{corner_name}.lib"
     assert path.exists(), f"{path} is missing: `make regen` writes it"
     assert spec.liberty_differences(read_liberty(path), corner_name) == []
+
+
+# ---- the characteriser's method ------------------------------------------------------------------
+def test_every_number_of_the_characterisers_method_carries_its_reason():
+    data = spec.load("char")
+    assert data["why"].strip()
+    for key, entry in data.items():
+        if key != "why":
+            assert set(entry) == {"value", "why"} and entry["why"].strip(), key
+
+
+def test_finer_step_check_is_as_briefed():
+    """16 times finer steps, 0.5 % (issue 14); the cost goal 30 core-seconds per cell and corner."""
+    assert spec.value("char", "finer_step") == 16
+    assert spec.value("char", "finer_step_tolerance")["rel"] == 0.005
+    assert spec.value("char", "cost_goal_core_s") == 30

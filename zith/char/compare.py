@@ -26,14 +26,12 @@ def in_time_unit(lib: dict, value: float, unit: str) -> float:
 
 ATTRIBUTE = re.compile(r"\s*(\w*)")
 NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
-TIME_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
-POWER_TABLES = ("rise_power", "fall_power")
 FIGURE_ATTRIBUTES = ("capacitance", "rise_capacitance", "fall_capacitance", "rise_capacitance_range",
                      "fall_capacitance_range", "cell_leakage_power", "max_capacitance",
                      "default_input_pin_cap", "default_inout_pin_cap")
 
 
-def _head(line: str) -> tuple:
+def group_head(line: str) -> tuple:
     """(kind, argument) of a group header line 'kind (arg) {'."""
     m = re.match(r"\s*(\w+)\s*\(([^)]*)\)\s*\{", line)
     return (m.group(1), m.group(2).strip()) if m else (line.strip().rstrip("{").strip(), "")
@@ -43,10 +41,9 @@ def entry_type(stack: list, line: str, passive_template: str) -> str:
     """What the numbers of a Liberty line inside the groups `stack` ([(kind, argument)]) are: a
     figure's entry type ('cell_rise', 'hidden rise_power' for a table of the passive template,
     'capacitance', 'leakage_power', ...) or None for a line that must stay equal."""
-    attr = re.match(r"\s*(\w+)", line)
-    attr = attr.group(1) if attr else ""
+    attr = ATTRIBUTE.match(line).group(1)
     kind, arg = stack[-1] if stack else ("", "")
-    if kind in TIME_TABLES + POWER_TABLES and (attr == "values" or line.strip().startswith('"')):
+    if kind in TIMING_KINDS + POWER_KINDS and (attr == "values" or line.strip().startswith('"')):
         return f"hidden {kind}" if arg == passive_template else kind
     if attr == "value" and kind == "leakage_power":
         return "leakage_power"
@@ -73,12 +70,12 @@ def liberty_text_disagreements(committed: str, fresh: str, rel: float, abs_time:
             if kind is None:
                 ok = u == v
             else:
-                ok = within(u, v, rel, abs_time if kind in TIME_TABLES else 0.0)
+                ok = within(u, v, rel, abs_time if kind in TIMING_KINDS else 0.0)
             if not ok:
                 what = kind or "exact " + ATTRIBUTE.match(x).group(1)
                 out.append(f"line {n}: {what} {where} value {k}: {u:g} vs fresh {v:g}")
         if x.rstrip().endswith("{"):
-            stack.append(_head(x))
+            stack.append(group_head(x))
         elif x.strip() == "}" and stack:
             stack.pop()
     return out
@@ -138,3 +135,27 @@ def refinement_disagreements(method: dict, refined: dict, tol: dict, leakage: bo
     spec/char.json finer_step_tolerance (refinement_pairs' figures)."""
     return [f"{where}: {u:g} vs finer {v:g}" for kind, where, u, v in refinement_pairs(method, refined, leakage)
             if not _refined_allows(kind, u, v, tol)]
+
+
+def monotony_violations(lib: dict) -> list:
+    """Delays must grow with load and with input slew, transitions with load; a value that falls
+    along a row or column is reported."""
+    out = []
+    for name, cell in lib["cells"].items():
+        for pin, data in cell["pins"].items():
+            for arc in data["timing"]:
+                for kind, table in arc["tables"].items():
+                    rows = table["values"]
+                    where = f"{name}/{pin} from {arc.get('related_pin')} {kind}"
+                    for i, row in enumerate(rows):
+                        for j in range(1, len(row)):
+                            if row[j] <= row[j - 1]:
+                                out.append(f"{where}[{i}][{j}] {row[j]:g} not above {row[j - 1]:g}"
+                                           " (load)")
+                    if kind in ("cell_rise", "cell_fall"):
+                        for j in range(len(rows[0])):
+                            for i in range(1, len(rows)):
+                                if rows[i][j] <= rows[i - 1][j]:
+                                    out.append(f"{where}[{i}][{j}] {rows[i][j]:g} not above "
+                                               f"{rows[i - 1][j]:g} (slew)")
+    return out

@@ -291,8 +291,8 @@ def _options(lte: dict) -> str:
 def state_walk_deck(bench: Bench, start: dict, pins: list, ramp: float, load: float, window: float,
                     lead: float, lte: dict, max_step: float) -> str:
     """From the input levels `start` ({pin: 0/1}), toggle `pins` one at a time, one every `window`
-    after `lead`; read every node at the DC point (zm_v<k>_s0) and at the end of each window
-    (zm_v<k>_s<step>, node k of bench.nodes())."""
+    from `lead` on; read every node just before the first toggle (zm_v<k>_s0) and at the end of each
+    window (zm_v<k>_s<step>, node k of bench.nodes())."""
     vdd, nodes = bench.vdd, bench.nodes()
     lines = [header(bench.title, bench.corner), bench.flat.text(), f"vdd {SUPPLY_NET} {GROUND} {vdd:g}\n"]
     for pin in bench.inputs:

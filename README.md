@@ -82,7 +82,14 @@ Every figure agrees with a run whose time-step bounds and truncation-error toler
 within 0.5 % (tests/test_07_char.py, at four table points of every cell at tt). CI writes both default
 corners' Liberty afresh with the writer `make regen` uses and compares every figure of every cell with
 the committed files (within 1 % or 0.5 ps; every other line equal; tests/test_08_liberty.py).
-`make bench-char` prints the core-seconds per cell and corner against the goal of `spec/char.json`.
+`make bench-char` prints the core-seconds per cell and corner against the goal of `spec/char.json`:
+43.8 on average (zith_th22_1 22, zith_th22n_1 36, zith_a32oi_1 57, zith_th23_1 59; ngspice, the
+extraction's share and the characteriser's own Python) by `python -m zith.char.bench --processes 4` at
+commit 47a0995 on an 8-core machine, against about 250 before (`UNMET.md` holds the goal of 30).
+`python -m zith.char.bench --finer` prints each entry type's largest deviation from the 16 times finer
+run at tt; at commit 47a0995 (`--processes 2`): delays 0.16 %, transitions 0.22 %, switching power
+0.14 % (3.8 % on a32oi's B1 fall_power at (0, 0), −5e-5 pJ, 2e-6 pJ from the finer run: within the
+absolute part of the tolerance), hidden power 0.37 %, pin capacitance 0.05 %, leakage 0.03 %.
 
 An independent bench (`zith/crosscheck/`) shares no code with the characteriser: it has its own deck
 writer, measurement, logic reader and Liberty reader (liberty-parser), and checks every entry type at
