@@ -172,7 +172,13 @@ def test_ledger_gives_totals_shares_rest_and_cores_of_the_latest_run():
     book = cost.ledger(HAND_MADE, CELLS)
     assert book["drc"] == {"run": "r2", "cores": 2, "wall_s": 40.0, "core_s": 100.0,
                            "cells": {"zith_a": 40.0, "zith_b": 20.0}, "designs": {"spine": 15.0},
-                           "rest_s": 25.0}
+                           "rest_s": 25.0, "wall_s_of": {"zith_a": 42.0, "zith_b": 21.0, "spine": 16.0}}
+
+
+def test_a_subjects_wall_is_the_span_of_its_own_runs():
+    """zith_a ran 3 s ending at 1003, zith_b 4 s ending at 1002: each its own span, not the stage's."""
+    gds = cost.ledger(HAND_MADE, CELLS)["make-gds"]
+    assert gds["wall_s_of"] == {"zith_a": 3.0, "zith_b": 4.0}
 
 
 def test_a_stage_without_a_total_is_the_sum_of_its_entries_over_their_span():

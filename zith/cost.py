@@ -212,8 +212,9 @@ def span(parts: list) -> float:
 
 def ledger(found: list, cells: list) -> dict:
     """{stage: {"run", "cores", "wall_s", "core_s", "cells": {cell: core_s}, "designs": {...},
-    "rest_s"}} of each stage's latest run. A stage's total is its `total` entry where it has one,
-    else its entries' core-seconds and span; the rest is what no cell or design took."""
+    "rest_s", "wall_s_of": {cell or design: wall seconds}}} of each stage's latest run. A stage's
+    total is its `total` entry where it has one, else its entries' core-seconds and span; the rest
+    is what no cell or design took; a subject's wall is the span of its own entries."""
     latest = {}
     for e in found:
         latest[e["stage"]] = max(latest.get(e["stage"], ""), e["run"])
@@ -231,7 +232,9 @@ def ledger(found: list, cells: list) -> dict:
         design_part = {s: round(v, 2) for s, v in sorted(per.items()) if s not in cells and s != SHARED}
         out[name] = {"run": run_, "cores": max(e["cores"] for e in mine), "wall_s": round(wall, 1),
                      "core_s": round(core, 1), "cells": cell_part, "designs": design_part,
-                     "rest_s": round(core - sum(cell_part.values()) - sum(design_part.values()), 1)}
+                     "rest_s": round(core - sum(cell_part.values()) - sum(design_part.values()), 1),
+                     "wall_s_of": {s: round(span([e for e in parts if e["subject"] == s]), 1)
+                                   for s in list(cell_part) + list(design_part)}}
     return out
 
 
