@@ -19,8 +19,9 @@ The characteriser's benches (zith.char.characterise) are three kinds of deck:
 Charges are read from integrators in the circuit: a current-controlled current source copies a
 source's current into a capacitor, whose voltage is the charge so far. The simulator integrates that
 capacitor with the same formula as every other charge, so the charge of a window does not depend on
-the time steps (a post-processed integral of the current does, by up to 0.5 % when a step follows a
-breakpoint).
+the time steps. A post-processed integral of the current does: ngspice's `meas integ` read the input
+charge of zith_th22_1 0.5 % off with 2 ps steps and up to 9 % off where the steps grow, because the
+first step after a breakpoint is integrated by another formula than the trapezoids `meas` assumes.
 """
 import re
 from dataclasses import dataclass, field

@@ -1,4 +1,5 @@
-"""The one ngspice runner of the project: it runs decks that zith.char.deck writes, and writes none.
+"""The one ngspice runner of the project: it runs the decks it is given (zith.char.deck writes the
+characteriser's) and composes none.
 
 Each run gets its own folder holding a `.spiceinit` (absolute OSDI paths, one thread), the deck and
 ngspice's log. Results are the `.meas`/`meas` values whose names start with `zm_`, parsed from the log;

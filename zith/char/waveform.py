@@ -3,9 +3,10 @@ and measuring them: threshold crossings and values at a time.
 
 Crossings of an output are found between the two time points that bracket the level and placed by the
 cubic through the four points around them: ngspice's own `meas` places them on the straight line
-between the two, which reads a 20-80 % transition up to 0.8 % long where the truncation-error control
-lets the steps grow on the slow start of a steep edge; the cubic agrees with a 100 times finer run
-within 0.1 % there. An input is a piecewise-linear source whose vertices are time points, so its
+between the two, which read a 20-80 % transition 0.8 % long where the truncation-error control lets
+the steps grow on the slow start of a steep edge (zith_th22_1 A->Y rise at slew 6, load 0, tt); the
+cubic agreed there within 0.1 % with a run at a tenth of the tolerance and a 40 times smaller step
+bound. An input is a piecewise-linear source whose vertices are time points, so its
 crossing is placed on the straight line.
 """
 from pathlib import Path

@@ -62,7 +62,8 @@ line per ngspice process done (phase, done out of total, the slowest so far). Th
    with the charge a short walk from all inputs 0 leaves on floating nodes.
 3. **Edge runs**: every arc edge at every table point and every hidden edge at every slew (smallest
    load) is one run that starts from its state (every node held at the walk's voltage through the DC
-   point, released at t = 0), ramps one input and lasts until the outputs have settled; where several
+   point, released at t = 0), ramps one input and lasts the ramp plus a settling time that grows with
+   the load (every output must be at its level at the end); where several
    side-input cases sensitise an edge (a32oi's B1 has 7), each is run at table point (3, 3) first and
    the slowest is used for the whole table and named in a comment of the timing group. ngspice's
    truncation-error control places the time steps (reltol × trtol 1e-5 for timed runs, 1e-4 for hidden
@@ -78,14 +79,16 @@ line per ngspice process done (phase, done out of total, the slowest so far). Th
    arc of th22n too: OpenSTA disables `clear`/`preset` arcs by default); `max_capacitance` 0.3 pF or less
    where the output transition would pass `default_max_transition`.
 
-Every figure agrees with a run whose time-step bounds and truncation-error tolerance are 16 times tighter
-within 0.5 % (tests/test_07_char.py, at four table points of every cell at tt). CI writes both default
+At four table points of every cell at tt, every figure agrees within 0.5 % (or a small absolute part,
+for figures near zero) with a run whose time-step bounds and truncation-error tolerance are 16 times
+tighter (tests/test_07_char.py; the leakage walk refined for zith_th22_1 only). CI writes both default
 corners' Liberty afresh with the writer `make regen` uses and compares every figure of every cell with
 the committed files (within 1 % or 0.5 ps; every other line equal; tests/test_08_liberty.py).
 `make bench-char` prints the core-seconds per cell and corner against the goal of `spec/char.json`:
 43.8 on average (zith_th22_1 22, zith_th22n_1 36, zith_a32oi_1 57, zith_th23_1 59; ngspice, the
 extraction's share and the characteriser's own Python) by `python -m zith.char.bench --processes 4` at
-commit 47a0995 on an 8-core machine, against about 250 before (`UNMET.md` holds the goal of 30).
+commit 47a0995 on an 8-core machine, against about 250 before (issue 14's measurement; `UNMET.md`
+holds the goal of 30).
 `python -m zith.char.bench --finer` prints each entry type's largest deviation from the 16 times finer
 run at tt; at commit 47a0995 (`--processes 2`): delays 0.16 %, transitions 0.22 %, switching power
 0.14 % (3.8 % on a32oi's B1 fall_power at (0, 0), −5e-5 pJ, 2e-6 pJ from the finer run: within the
