@@ -258,18 +258,9 @@ def test_committed_liberty_is_the_fresh_one_figure_for_figure(corner, fresh):
 def figure_sites(text: str, entry: str) -> list:
     """[(line index, number index, value, cell)] of every number of entry type `entry` in a Liberty
     text of our writer, in file order."""
-    sites, stack, cell = [], [], None
-    for n, line in enumerate(text.splitlines()):
-        if compare.entry_type(stack, line, liberty.PASSIVE_TEMPLATE) == entry:
-            for k, value in enumerate(compare.NUMBER.findall(line)):
-                sites.append((n, k, float(value), cell))
-        if line.rstrip().endswith("{"):
-            stack.append(compare.group_head(line))
-            if stack[-1][0] == "cell":
-                cell = stack[-1][1]
-        elif line.strip() == "}" and stack:
-            stack.pop()
-    return sites
+    return [(n, k, float(value), next((arg for kind, arg in stack if kind == "cell"), None))
+            for n, stack, kind, line in compare.liberty_lines(text, liberty.PASSIVE_TEMPLATE) if kind == entry
+            for k, value in enumerate(compare.NUMBER.findall(line))]
 
 
 def site_for(text: str, entry: str) -> tuple:

@@ -1,8 +1,8 @@
 """The cost ledger: core-seconds (user + system) and wall seconds of the work each stage spends, per
 cell and per design, in build/cost.json.
 
-    done = cost.run(["ngspice", "-b", "x.cir"], "zith_th22_1", cwd=folder, capture_output=True, text=True)
-    with cost.charged("zith_th22_1", "generate"):      # in-process work of the calling thread
+    done = cost.run(["ngspice", "-b", "x.cir"], cell, cwd=folder, capture_output=True, text=True)
+    with cost.charged(cell, "generate"):      # in-process work of the calling thread (cell: a catalogue name)
         ...
 
 Every entry names its stage ($ZITH_STAGE, set per test stage by .ci/stages and per target by the

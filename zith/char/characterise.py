@@ -54,6 +54,7 @@ from zith.char import benches, deck, ngspice, waveform
 from zith.views import liberty
 
 DEFAULT_WORKER = "views"
+LIBRARY_PREFIX = "zith_"    # a corner's library is zith_<corner>, in zith_<corner>.lib
 MAX_CAP_STEP = 1e-4         # pF: a max_capacitance below the spec's is rounded down to 0.1 fF
 
 
@@ -298,10 +299,12 @@ def selection_runs(job: Job) -> list:
 
 
 def arc_runs(job: Job, chosen: dict) -> list:
-    """Every arc edge from its chosen case at every point."""
-    return list(dict.fromkeys(Run(context, pin, i, j) for (pin, _), entry in chosen.items()
-                              for context, _, _ in entry.values() if context is not None
-                              for i, j in job.points))
+    """Every arc edge from its chosen case at every point, but for the runs the selection made
+    already (the same deck settings, so the same figures)."""
+    return [run for run in dict.fromkeys(Run(context, pin, i, j) for (pin, _), entry in chosen.items()
+                                         for context, _, _ in entry.values() if context is not None
+                                         for i, j in job.points)
+            if run not in job.figures]
 
 
 def hidden_runs(job: Job) -> list:
@@ -349,7 +352,7 @@ def _threshold(job: Job, kind: str, edge: str) -> float:
     return job.vdd() * job.conv["thresholds"][f"{kind}_{edge}"] / 100
 
 
-def run_figures(job: Job, run: Run, path: Path, with_energy: bool = True) -> dict:
+def run_figures(job: Job, run: Run, path: Path) -> dict:
     """{"delay": {output: time}, "transition": {output: time}, "energy", "cap"} of one run (Liberty
     units), after checking every output at the window's start and end."""
     lg, vdd, lead = job.logic, job.vdd(), job.method["lead_s"]
@@ -382,24 +385,22 @@ def run_figures(job: Job, run: Run, path: Path, with_energy: bool = True) -> dic
     charge = lambda name: (waveform.value_at(t, wave[f"v({deck.charge_net(name)})"], end)
                            - waveform.value_at(t, wave[f"v({deck.charge_net(name)})"], lead)) * deck.INTEGRATOR_F
     conv, load = job.conv, job.loads_f[run.j]
-    energy = None
-    if with_energy:
-        static = (job.leak[run.state] + job.leak[after]) / 2 * conv["power_scale"] * (end - lead)
-        energy = -vdd * charge("VDD") - static
-        for out in lg.outputs:
-            v = wave[f"v({deck.net(out)})"]
-            rise = waveform.value_at(t, v, end) - waveform.value_at(t, v, lead)
-            if rise > 0:          # the load's charge came from VDD too
-                energy -= vdd * load * rise
-        energy /= conv["energy_scale"]
+    static = (job.leak[run.state] + job.leak[after]) / 2 * conv["power_scale"] * (end - lead)
+    energy = -vdd * charge("VDD") - static
+    for out in lg.outputs:
+        v = wave[f"v({deck.net(out)})"]
+        rise = waveform.value_at(t, v, end) - waveform.value_at(t, v, lead)
+        if rise > 0:          # the load's charge came from VDD too
+            energy -= vdd * load * rise
+    energy /= conv["energy_scale"]
     q = charge(run.pin) / vdd / conv["cap_scale"]
     return {"energy": energy, "cap": -q if in_edge == "rise" else q,
             "delay": delay, "transition": transition}
 
 
-def read_edges(d: Deck, with_energy: bool = True):
+def read_edges(d: Deck):
     for name, run in d.runs.items():
-        d.job.figures[run] = run_figures(d.job, run, d.folder / name, with_energy)
+        d.job.figures[run] = run_figures(d.job, run, d.folder / name)
 
 
 # ------------------------------------------------------------------ tables
@@ -542,11 +543,11 @@ def characterise_many(jobs: list, processes: int = None, report=None) -> list:
     values = run_decks(first, processes, "walks", report)
     for d in first:
         (read_states if d.kind == "walk" else read_leakage)(d.job, values[id(d)])
-    selections = [d for job in jobs if selection_runs(job)
-                  for d in edge_decks(job, "select", selection_runs(job), job.method["lte"])]
+    selections = [d for job in jobs for runs in [selection_runs(job)] if runs
+                  for d in edge_decks(job, "select", runs, job.method["lte"])]
     run_decks(selections, processes, "selection", report)
     for d in selections:
-        read_edges(d, with_energy=False)
+        read_edges(d)
     chosen = {id(job): chosen_contexts(job) for job in jobs}
     tables = [d for job in jobs for d in (edge_decks(job, "arcs", arc_runs(job, chosen[id(job)]), job.method["lte"])
                                           + edge_decks(job, "hidden", hidden_runs(job), job.method["lte_hidden"]))]
@@ -642,7 +643,7 @@ def liberty_cell(result: dict, area: float) -> dict:
 def library(results: list, areas: dict, netlist_kind: str) -> dict:
     """The description zith.views.liberty.liberty_text writes: every result at one corner."""
     first = results[0]
-    return {"name": f"zith_{first['corner']['name']}", "corner": first["corner"],
+    return {"name": f"{LIBRARY_PREFIX}{first['corner']['name']}", "corner": first["corner"],
             "conventions": first["conventions"], "netlist_kind": netlist_kind,
             "slews": first["slews"], "loads": first["loads"],
             "default_input_pin_cap": max(p["capacitance"] for r in results for p in r["pin_caps"].values()),
@@ -672,24 +673,19 @@ def recharacterise(committed: list, worker: str = "recheck", processes: int = No
     """{corner: fresh results} of every cell of each `committed` Liberty, at its corner, on the
     netlist kind its comment names (zith.char.compare compares them). `netlists` ({cell: path})
     saves making the netlists of that kind again."""
-    libs = {Path(p): liberty.read_liberty(p) for p in committed}
-    kinds = {netlist_kind_of(p) for p in libs}
+    libs = [liberty.read_liberty(p) for p in committed]
+    kinds = {netlist_kind_of(p) for p in committed}
     if len(kinds) != 1:
         raise CharError(f"the committed views come from different netlists: {sorted(kinds)}")
     kind = kinds.pop()
-    cells = list(dict.fromkeys(c for data in libs.values() for c in liberty.characterised(data)))
+    cells = list(dict.fromkeys(c for data in libs for c in liberty.characterised(data)))
     netlists = netlists or {c: netlist_path(kind, c, worker=worker) for c in cells}
-    jobs = [Job(c, netlists[c], data["name"].removeprefix("zith_"),
-                ngspice.run_folder(worker, c, data["name"].removeprefix("zith_")))
-            for data in libs.values() for c in liberty.characterised(data)]
-    results = characterise_many(jobs, processes, report)
-    return {data["name"].removeprefix("zith_"): [r for r in results if r["corner"]["name"] ==
-                                                 data["name"].removeprefix("zith_")]
-            for data in libs.values()}
+    corners = [data["name"].removeprefix(LIBRARY_PREFIX) for data in libs]
+    return characterise_cells(cells, netlists, corners, worker, processes, report)
 
 
 def liberty_file(out_dir: Path, corner: str) -> Path:
-    return Path(out_dir) / f"zith_{corner}.lib"
+    return Path(out_dir) / f"{LIBRARY_PREFIX}{corner}.lib"
 
 
 def write_views(results: dict, netlist_kind: str, out_dir: Path) -> list:

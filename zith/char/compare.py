@@ -50,6 +50,18 @@ def entry_type(stack: list, line: str, passive_template: str) -> str:
     return attr if attr in FIGURE_ATTRIBUTES else None
 
 
+def liberty_lines(text: str, passive_template: str):
+    """(line index, the groups it is in [(kind, argument)], its entry type or None, line) of every
+    line of a Liberty text of our writer."""
+    stack = []
+    for n, line in enumerate(text.splitlines()):
+        yield n, list(stack), entry_type(stack, line, passive_template), line
+        if line.rstrip().endswith("{"):
+            stack.append(group_head(line))
+        elif line.strip() == "}" and stack:
+            stack.pop()
+
+
 def liberty_text_disagreements(committed: str, fresh: str, rel: float, abs_time: float,
                                passive_template: str) -> list:
     """Every difference between two Liberty texts of our writer: a line whose text (numbers masked)
@@ -58,12 +70,10 @@ def liberty_text_disagreements(committed: str, fresh: str, rel: float, abs_time:
     figure: rel). Each finding names the line, the entry type, the group path and both values."""
     a, b = committed.splitlines(), fresh.splitlines()
     out = [] if len(a) == len(b) else [f"line count {len(a)} vs fresh {len(b)}"]
-    stack = []
-    for n, (x, y) in enumerate(zip(a, b), 1):
+    for (n, stack, kind, x), y in zip(liberty_lines(committed, passive_template), b):
         if NUMBER.sub("#", x) != NUMBER.sub("#", y):
-            out.append(f"line {n}: {x.strip()!r} vs fresh {y.strip()!r}")
+            out.append(f"line {n + 1}: {x.strip()!r} vs fresh {y.strip()!r}")
             continue
-        kind = entry_type(stack, x, passive_template)
         xs, ys = [float(v) for v in NUMBER.findall(x)], [float(v) for v in NUMBER.findall(y)]
         where = "/".join(f"{k}({v})" if v else k for k, v in stack)
         for k, (u, v) in enumerate(zip(xs, ys)):
@@ -73,11 +83,7 @@ def liberty_text_disagreements(committed: str, fresh: str, rel: float, abs_time:
                 ok = within(u, v, rel, abs_time if kind in TIMING_KINDS else 0.0)
             if not ok:
                 what = kind or "exact " + ATTRIBUTE.match(x).group(1)
-                out.append(f"line {n}: {what} {where} value {k}: {u:g} vs fresh {v:g}")
-        if x.rstrip().endswith("{"):
-            stack.append(group_head(x))
-        elif x.strip() == "}" and stack:
-            stack.pop()
+                out.append(f"line {n + 1}: {what} {where} value {k}: {u:g} vs fresh {v:g}")
     return out
 
 
