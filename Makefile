@@ -2,7 +2,9 @@
 #   make          install what is missing into .venv, then build the GDS and the views at the default
 #                 corners (spec/corners.json "default": tt 1.20 V 27 C, ss 1.08 V 125 C) into build/
 #   make test     the tests, stage by stage in pipeline order (.ci/stages); stops at the first failing stage
-#   make regen    the only target that rewrites committed references (views/, cells/<cell>/datasheet.md)
+#   make sweep    every cell at every process and temperature of spec/corners.json's sweep (build/sweep)
+#   make regen    the only target that rewrites committed references (views/, cells/<cell>/datasheet.md,
+#                 cells/<cell>/sweep.json and the datasheet's images)
 #   make cost     the cost ledger of the latest runs (build/cost.json) and the projection of the CI
 # Everything generated goes under build/; the kit is found through PDK_ROOT (checked first: `nokit`).
 
@@ -29,7 +31,6 @@ export ZITH_STAGE ?= make-$(or $(firstword $(MAKECMDGOALS)),all)
 
 CELLS          = $(notdir $(patsubst %/,%,$(dir $(wildcard cells/*/cell.json))))
 CORNERS        = $(shell $(PY) -m zith.spec default-corners)
-SWEEP_CORNERS  = $(shell $(PY) -m zith.spec sweep-corners)
 
 .PHONY: all setup kitcheck gds bench bench-char views lef liberty verilog sweep test regen block clean
 
@@ -89,10 +90,15 @@ verilog: private ZITH_STAGE = make-verilog
 verilog: liberty
 	$(PY) -m zith.views.verilog $(VIEWS)/zith.v $(VIEWS)/zith_$(firstword $(CORNERS)).lib
 
-# ---- all five processes at -40/27/125/150 C (build/sweep; never committed) ---------------------
+# ---- every cell at all five processes and -40/27/125/150 C (build/sweep; results per cell committed
+# by `make regen`): Liberty per corner, hold table, state after the return to NULL, lowest holding
+# supply (ours and the kit-built equivalent's), delay against load beside the kit-built equivalent.
+# Jobs (cell x corner x bench) run JOBS at once (empty: one per core this process may use), one
+# ngspice each; a rerun skips every job whose inputs have not changed (zith/char/sweep.py)
+WORKERS = $(if $(JOBS),--workers $(JOBS),)
+sweep: private ZITH_STAGE = make-sweep
 sweep: gds
-	$(PY) -m zith.char.characterise --corner $(SWEEP_CORNERS) $(PROCESSES) --worker sweep \
-	  --out-dir $(BUILD)/sweep
+	$(PY) -m zith.char.sweep $(WORKERS)
 
 # ---- the routed blocks (ORFS, block/<design>), signed off with the kit's DRC and LVS and timed by
 # OpenSTA on the loop-free view at the default corners ------------------------------------------
@@ -107,12 +113,12 @@ test: kitcheck
 	PY=$(PY) .ci/stages
 
 # ---- committed references ----------------------------------------------------------------------
-regen: views
+regen: views sweep
 	mkdir -p views
 	cp $(VIEWS)/zith.lef views/zith.lef
 	for corner in $(CORNERS); do cp $(VIEWS)/zith_$$corner.lib views/zith_$$corner.lib; done
 	cp $(VIEWS)/zith.v views/zith.v
-	$(PY) -m zith.views.datasheet
+	$(PY) -m zith.views.datasheet --sweep $(BUILD)/sweep/cells
 
 # ---- the cost ledger: each stage's core-seconds and wall per cell and design (build/cost.json from
 # build/cost/entries, written by `make test` and the targets above), one more cell's cost per stage and

@@ -58,6 +58,11 @@ def klayout_tech(*parts: str) -> Path:
     return _require(root() / "libs.tech" / "klayout" / "tech" / Path(*parts))
 
 
+def layer_properties() -> Path:
+    """The kit's KLayout layer properties (colours, stipples, names of every layer)."""
+    return klayout_tech("sg13g2.lyp")
+
+
 def drc_rules_json() -> Path:
     return klayout_tech("drc", "rule_decks", "sg13g2_tech_default.json")
 
@@ -85,7 +90,7 @@ def osdi_dir() -> Path:
 @lru_cache(maxsize=1)
 def layer_map() -> dict:
     """'Metal1.drawing' -> (8, 0), read from the kit's KLayout layer properties."""
-    tree = ET.parse(klayout_tech("sg13g2.lyp"))
+    tree = ET.parse(layer_properties())
     layers = {}
     for props in tree.getroot().iter("properties"):
         name, source = props.findtext("name"), props.findtext("source")

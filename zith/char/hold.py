@@ -15,16 +15,18 @@ names it for the datasheet.
 
 The state node is the gate of the output stage's nMOS: the device between the output and VSS gated
 by neither the output nor an input pin (th22n's NOR also has RST there). Current pushed into it
-pulls Y low (against held DATA); current drawn out of it lets Y rise (against held NULL).
+pulls Y low (against held DATA); current drawn out of it lets Y rise (against held NULL). The deck
+pieces take the subcircuit and its state net too, so that the same benches run on another netlist of
+the cell (the kit-built equivalent kit_<cell>, zith.char.kit_built, whose state net cell.json names),
+and a tag, so that one deck holds several instances, each on nets of its own (zith.char.hysteresis).
 
 `max_disturbance` finds the largest DC current a held state survives (a DC sweep that follows the
-held branch up to its fold), a datasheet figure per temperature.
+held branch up to its fold), a figure of the sweep (zith.char.sweep) at every corner.
 
 `cut_hold(text, cell, "hold0"|"hold1")` removes the device of one hold chain that the output gates,
 so that chain never conducts: hold0 = set' (pMOS, keeps NULL), hold1 = reset' (nMOS, keeps DATA),
 the paper's naming. These are the damaged copies the benches must catch.
 """
-import json
 import re
 from pathlib import Path
 
@@ -163,53 +165,89 @@ def cut_copy(netlist: Path, cell: str, cut: str, folder: Path) -> Path:
     return path
 
 
-def state_node(spice: str, cell: str) -> str:
+def state_node(spice: str, cell: str, subckt: str = None) -> str:
     """The node at the gate of the output stage's nMOS (between the output and VSS, gated by
-    neither the output nor an input pin): the node a disturbance acts on."""
+    neither the output nor an input pin) of subcircuit `subckt` (default: the cell's own): the
+    node a disturbance acts on."""
     out_net = output_net(cell)
     pins = {p.upper() for p in catalogue.cell(cell)["inputs"]} | {out_net}
-    gates = [g for _, (d, g, s, _), model in pex.devices(pex.subckt_body(spice, cell))
+    gates = [g for _, (d, g, s, _), model in pex.devices(pex.subckt_body(spice, subckt or cell))
              if model == NMOS and {_net(d), _net(s)} == {out_net, "VSS"} and _net(g) not in pins]
     if len(gates) != 1:
         raise HoldError(f"{cell}: expected one output-stage nMOS, found {len(gates)}")
     return gates[0]
 
 
-def probe_subckt(spice: str, cell: str) -> tuple:
-    """(text, ports) of a copy of `cell` named <cell>_probe with its state node as a last port."""
-    node = state_node(spice, cell)
-    ports = deck.subckt_ports(spice, cell) + [node]
-    head = re.compile(rf"^\.subckt\s+{re.escape(cell)}\b.*$", re.I | re.M)
-    text = head.sub(f".subckt {cell}_probe " + " ".join(ports), pex.subckt_body(spice, cell), count=1)
-    return text + "\n", ports
+def _inner_nets(body: str) -> set:
+    """The nets (lower case) the elements of a subcircuit body connect, its ports included."""
+    nets = set()
+    for line in body.splitlines()[1:-1]:
+        fields = [f for f in line.split() if "=" not in f]
+        if fields and fields[0][0] in "XxRrCc":
+            nets.update(f.lower() for f in (fields[1:-1] if fields[0][0] in "Xx" else fields[1:3]))
+    return nets
+
+
+def probe_subckt(spice: str, cell: str, subckt: str = None, state_net: str = None) -> tuple:
+    """(text, ports) of a copy of subcircuit `subckt` (default: the cell's own) named
+    <subckt>_probe with its state node as a last port: `state_net` (an internal net of that
+    subcircuit, as cell.json names the kit-built equivalent's), or where it is None the node
+    state_node finds. Every other subcircuit of the text (the kit cells a kit-built equivalent
+    instantiates) follows unchanged."""
+    name = subckt or cell
+    body = pex.subckt_body(spice, name)
+    ports = deck.subckt_ports(spice, name)
+    if state_net is None:
+        node = state_node(spice, cell, name)
+    elif state_net.lower() in {p.lower() for p in ports} or state_net.lower() not in _inner_nets(body):
+        raise HoldError(f"{cell}: state net {state_net!r} is not an internal net of {name}")
+    else:
+        node = state_net
+    head = re.compile(rf"^\.subckt\s+{re.escape(name)}\b.*$", re.I | re.M)
+    text = head.sub(f".subckt {name}_probe " + " ".join(ports + [node]), body, count=1) + "\n"
+    heads = [l.split() for l in spice.splitlines() if l.split()[:1] and l.split()[0].lower() == ".subckt"]
+    others = [h[1] for h in heads if len(h) > 1 and h[1].lower() != name.lower()]
+    return (text + deck.select_subckts(spice, others) if others else text), ports + [node]
 
 
 # ---------------------------------------------------------------- benches
 
-def bench_nets(cell: str) -> dict:
-    """Port (upper case) -> bench net: each pin its own name in lower case, VSS ground."""
+def bench_nets(cell: str, tag: str = "") -> dict:
+    """Port (upper case) -> bench net: each pin its own name in lower case (with the instance's
+    `tag` after it), VDD the one supply, VSS ground."""
     data = catalogue.cell(cell)
-    nets = {p.upper(): p.lower() for p in data["outputs"] + data["inputs"]}
+    nets = {p.upper(): p.lower() + tag for p in data["outputs"] + data["inputs"]}
     nets.update(VDD="vdd", VSS="0")
     return nets
 
 
-def _dut(spice: str, cell: str) -> str:
-    """The probe copy of the cell and its instance on the bench nets."""
-    probe, ports = probe_subckt(spice, cell)
-    nets = bench_nets(cell)
-    if sorted(p.upper() for p in ports[:-1]) != sorted(nets):
+def state_bench_net(tag: str = "") -> str:
+    """The bench net on the state node of the instance with `tag`."""
+    return STATE_NET + tag
+
+
+def _dut(spice: str, cell: str, subckt: str = None, state_net: str = None, tags=("",)) -> str:
+    """The probe copy of the cell (probe_subckt) and one instance of it per tag, `cell<tag>`, on
+    the bench nets of that tag."""
+    probe, ports = probe_subckt(spice, cell, subckt, state_net)
+    if sorted(p.upper() for p in ports[:-1]) != sorted(bench_nets(cell)):
         raise HoldError(f"{cell}: netlist ports {ports[:-1]} are not cell.json's pins and VDD VSS")
-    wiring = {p: nets[p.upper()] for p in ports[:-1]}
-    wiring[ports[-1]] = STATE_NET
-    return probe + deck.instance_line("cell", f"{cell}_probe", probe, wiring)
+    lines = [probe]
+    for tag in tags:
+        nets = bench_nets(cell, tag)
+        wiring = {p: nets[p.upper()] for p in ports[:-1]}
+        wiring[ports[-1]] = state_bench_net(tag)
+        lines.append(deck.instance_line(f"cell{tag}", f"{subckt or cell}_probe", probe, wiring))
+    return "".join(lines)
 
 
 def _pwl(edges: list, pin: str, start: int, vdd: float) -> str:
+    """PWL points of `pin`: from level `start`, an EDGE-long ramp at each of its (pin, time, level
+    after) edges."""
     points, level = [f"0 {start * vdd:g}"], start
     for p, t, to in edges:
         if p == pin:
-            points += [f"{t:g} {level * vdd:g}", f"{t + EDGE:g} {to * vdd:g}"]
+            points += [f"{t:.12g} {level * vdd:g}", f"{t + EDGE:.12g} {to * vdd:g}"]
             level = to
     return " ".join(points)
 
@@ -224,21 +262,23 @@ def _inputs_stepped(cell: str, state: str, vdd: float) -> str:
                    for pin, level in zip(cl.inputs, cl.initial()[0]))
 
 
-def _inputs_held(cell: str, state: str, vdd: float) -> str:
-    """A DC source on every input at its level in the held state."""
-    return "".join(f"V{pin} {pin.lower()} 0 {level * vdd:g}\n"
+def _inputs_held(cell: str, state: str, vdd: float, tag: str = "") -> str:
+    """A DC source on every input (of the instance with `tag`) at its level in the held state."""
+    nets = bench_nets(cell, tag)
+    return "".join(f"V{pin}{tag} {nets[pin.upper()]} 0 {level * vdd:g}\n"
                    for pin, level in context(cell, state)["inputs"].items())
 
 
-def _current_source(state: str, amps: str) -> str:
+def _current_source(state: str, amps: str, tag: str = "") -> str:
     """'<from> <to> <value>': SPICE pushes the current from the first node through the source to
     the second, so 'zstate 0' draws it out of the state node (against held NULL) and '0 zstate'
-    pushes it in (against held DATA)."""
-    return f"0 {STATE_NET} {amps}" if HELD_Y[state] else f"{STATE_NET} 0 {amps}"
+    pushes it in (against held DATA); a negative value acts the other way."""
+    node = state_bench_net(tag)
+    return f"0 {node} {amps}" if HELD_Y[state] else f"{node} 0 {amps}"
 
 
-def _output(cell: str) -> str:
-    return bench_nets(cell)[output_net(cell)]
+def _output(cell: str, tag: str = "") -> str:
+    return bench_nets(cell, tag)[output_net(cell)]
 
 
 def hold_deck(spice: str, cell: str, corner: dict, state: str, current: float, interval: float) -> str:
@@ -287,11 +327,13 @@ def sweep_corner(process: str, temperature: float) -> dict:
     return deck.corner(spec.corner_name(process, voltage, temperature))
 
 
-def max_disturbance_deck(spice: str, cell: str, corner: dict, state: str) -> str:
+def max_disturbance_deck(spice: str, cell: str, corner: dict, state: str, subckt: str = None,
+                         state_net: str = None) -> str:
     """Inputs at the held state's levels, the held state set by .nodeset, the current swept up."""
     vdd, y = corner["voltage"], _output(cell)
     held_y = HELD_Y[state] * vdd
-    return (deck.header(f"largest disturbance of held {state} of {cell}", corner) + _dut(spice, cell) +
+    return (deck.header(f"largest disturbance of held {state} of {subckt or cell}", corner) +
+            _dut(spice, cell, subckt, state_net) +
             f"VDD vdd 0 {vdd}\n" + _inputs_held(cell, state, vdd) +
             f"Idist {_current_source(state, 'DC 0')}\n"
             f".nodeset v({y})={held_y:g} v({STATE_NET})={vdd - held_y:g}\n"
@@ -300,10 +342,11 @@ def max_disturbance_deck(spice: str, cell: str, corner: dict, state: str) -> str
 
 
 def max_disturbance(netlist: Path, cell: str, process: str, temperature: float, state: str,
-                    folder: Path) -> float:
-    """The DC current (A) against held `state` at which the output crosses VDD/2 (to DC_STEP)."""
+                    folder: Path, subckt: str = None, state_net: str = None) -> float:
+    """The DC current (A) against held `state` at which the output crosses VDD/2 (to DC_STEP), of
+    subcircuit `subckt` (default: the cell's own) with its state net (probe_subckt)."""
     corner = sweep_corner(process, temperature)
-    text = max_disturbance_deck(deck.cdl_to_spice(netlist), cell, corner, state)
+    text = max_disturbance_deck(deck.cdl_to_spice(netlist), cell, corner, state, subckt, state_net)
     return ng.run(text, folder, name=f"imax_{state}", expect=["zm_iflip"], subject=cell)["zm_iflip"]
 
 
@@ -311,10 +354,6 @@ def max_disturbance(netlist: Path, cell: str, process: str, temperature: float, 
 
 def processes() -> list:
     return list(spec.load("corners")["sweep"]["processes"])
-
-
-def temperatures() -> list:
-    return list(spec.load("corners")["sweep"]["temperatures"])
 
 
 def hold_matrices(netlists: dict, cell: str, run_dir: Path, temps: list, workers: int = 1) -> dict:
@@ -347,19 +386,6 @@ def cut_summary(matrix: dict) -> dict:
             "per_process": per}
 
 
-def max_disturbance_table(netlist: Path, cell: str, run_dir: Path, workers: int = 1) -> dict:
-    """{temperature: {state: {"amps": worst over the processes, "process": where}}}."""
-    jobs = [(netlist, cell, p, t, s, Path(run_dir) / f"imax_{p}_{t:g}C_{s}")
-            for t in temperatures() for p in processes() for s in STATES]
-    results = pool.in_parallel(max_disturbance, jobs, workers)
-    table = {}
-    for (_, _, p, t, s, _), amps in zip(jobs, results):
-        entry = table.setdefault(t, {}).setdefault(s, {"amps": amps, "process": p})
-        if amps < entry["amps"]:
-            entry.update(amps=amps, process=p)
-    return table
-
-
 def bench_statement(cell: str) -> dict:
     """The stated bench: current, interval, temperature of the gates, and the held contexts
     ("contexts": {state: "A=1 B=0"}; "setup": {state: context()} with the steps that reach it)."""
@@ -367,30 +393,3 @@ def bench_statement(cell: str) -> dict:
             "temperature_C": HOLD_TEMPERATURE,
             "contexts": {s: context(cell, s)["text"] for s in STATES},
             "setup": {s: context(cell, s) for s in STATES}}
-
-
-_FIGURES = {}
-
-
-def hold_figures(netlist: Path, cell: str, run_dir: Path, workers: int = 1) -> dict:
-    """The datasheet's hold figures of `netlist` (computed once per netlist text and process):
-      - the stated bench (bench_statement's keys);
-      - "kept": {temperature: {process: {state: kept?}}} at every sweep temperature;
-      - "max_disturbance": max_disturbance_table;
-      - "cuts": {"hold0"|"hold1": cut_summary} of the netlist's cut copies at HOLD_TEMPERATURE.
-    Runs under run_dir (the cell's own); also written to run_dir/hold_figures.json."""
-    key = (cell, Path(netlist).read_text())
-    if key not in _FIGURES:
-        here = Path(run_dir)
-        copies = {cut: cut_copy(netlist, cell, cut, here / "netlists") for cut in HOLD_CUTS}
-        kept = hold_matrices({"intact": netlist}, cell, here / "hold", temperatures(), workers)["intact"]
-        cut = hold_matrices(copies, cell, here / "hold", [HOLD_TEMPERATURE], workers)
-        figures = {"cell": cell, **bench_statement(cell),
-                   "kept": {t: {p: {s: not r["lost"] for s, r in states.items()}
-                                for p, states in matrix.items()} for t, matrix in kept.items()},
-                   "max_disturbance": max_disturbance_table(netlist, cell, here / "imax", workers),
-                   "cuts": {c: cut_summary(cut[c][HOLD_TEMPERATURE]) for c in HOLD_CUTS}}
-        here.mkdir(parents=True, exist_ok=True)
-        (here / "hold_figures.json").write_text(json.dumps(figures, indent=1) + "\n")
-        _FIGURES[key] = figures
-    return _FIGURES[key]

@@ -3,23 +3,38 @@
 - function: cell.json (statetable, function, reset);
 - pin capacitance, delays, side-input cases, area: the Liberty views of the default corners
   (views/zith_<corner>.lib), delays at the Verilog model's table point (zith.views.verilog.SPECIFY_POINT);
-- hold (state-holding cells): zith.char.hold benches on the extracted netlist (zith.signoff.pex);
+- across temperature (every sweep corner): the sweep's results, cells/<cell>/sweep.json (written by
+  `make sweep` into build/sweep/cells, committed by `make regen`), with the run that made them, and the
+  images zith.views.plots draws from them beside the datasheet;
+- hold-cut copies (state-holding cells): zith.char.hold benches on the extracted netlist
+  (zith.signoff.pex) at the hold temperature;
 - the kit-built equivalent beside ours: cell.json's kit_equivalent, the kit Liberty's areas, and the
   same benches on both schematic netlists in one run (zith.char.kit_built.compare).
 
-    python -m zith.views.datasheet [cell ...]       # rewrites cells/<cell>/datasheet.md
+    python -m zith.views.datasheet [--sweep build/sweep/cells] [cell ...]
+        rewrites cells/<cell>/datasheet.md and its images; with --sweep, first copies the sweep's
+        results of each cell over cells/<cell>/sweep.json
 """
+import argparse
+import json
 import re
-import sys
+import shutil
 from pathlib import Path
 
 from zith import catalogue, pool, spec
 from zith.char import hold, kit_built
-from zith.views import verilog
+from zith.char.sweep import highest_supply
+from zith.views import plots, verilog
 from zith.views.liberty import characterised, read_liberty
 
 LEVEL = {"L": "0", "H": "1"}
 STATE_NAMES = {"null": "held NULL (Y=0)", "data": "held DATA (Y=1)"}
+
+
+class DatasheetError(RuntimeError):
+    """A source of the datasheet is missing or is not what it should be."""
+
+
 CASE = re.compile(r"(\w+) (rise|fall): side inputs ([^,]*), the slowest of (\d+) cases")
 
 
@@ -62,17 +77,45 @@ def side_input_cases(cell: str) -> list:
     return found
 
 
-def hold_figures(cell: str, workers: int) -> dict:
+def sweep_path(cell: str) -> Path:
+    return catalogue.CELLS / cell / "sweep.json"
+
+
+SWEEP_KEYS = ("cell", "run", "processes", "temperatures", "delay_point", "corners", "loads")
+
+
+def sweep_results(cell: str) -> dict:
+    """cells/<cell>/sweep.json, checked for the keys the datasheet reads (one error naming the file)."""
+    path = sweep_path(cell)
+    if not path.exists():
+        raise DatasheetError(f"{path} is missing: `make sweep` then `make regen` write it")
+    try:
+        data = json.loads(path.read_text())
+    except json.JSONDecodeError as e:
+        raise DatasheetError(f"{path} is not JSON ({e}): `make regen` writes it again") from e
+    missing = [k for k in SWEEP_KEYS if k not in data] if isinstance(data, dict) else list(SWEEP_KEYS)
+    if missing or data.get("cell") != cell:
+        raise DatasheetError(f"{path} is not the sweep results of {cell} (missing {missing})")
+    return data
+
+
+def cut_figures(cell: str, workers: int) -> dict:
+    """The stated hold bench and what each hold-cut copy of the extracted netlist loses at the hold
+    temperature in every process ({"cuts": {cut: hold.cut_summary}} and hold.bench_statement's keys)."""
     from zith.signoff import pex
     netlist = pex.extract(cell, run_dir=catalogue.BUILD / "pex" / cell)
-    return hold.hold_figures(netlist, cell, catalogue.BUILD / "sim" / "datasheet" / cell, workers)
+    here = catalogue.BUILD / "sim" / "datasheet" / cell
+    copies = {cut: hold.cut_copy(netlist, cell, cut, here / "netlists") for cut in hold.HOLD_CUTS}
+    found = hold.hold_matrices(copies, cell, here / "hold", [hold.HOLD_TEMPERATURE], workers)
+    return {**hold.bench_statement(cell),
+            "cuts": {c: hold.cut_summary(found[c][hold.HOLD_TEMPERATURE]) for c in hold.HOLD_CUTS}}
 
 
 def figures(cell: str, workers: int = 1) -> dict:
     data = catalogue.cell(cell)
     return {"cell": cell, "data": data, "liberty": liberty_figures(cell),
-            "cases": side_input_cases(cell),
-            "hold": hold_figures(cell, workers) if "statetable" in data else None,
+            "cases": side_input_cases(cell), "sweep": sweep_results(cell),
+            "hold": cut_figures(cell, workers) if "statetable" in data else None,
             "kit": kit_built.compare(cell, processes=workers)}
 
 
@@ -132,30 +175,97 @@ def _cases(cases: list) -> list:
     return lines + [""]
 
 
+def _entry(sweep: dict, process: str, temperature) -> dict:
+    found = [e for e in sweep["corners"].values()
+             if e["process"] == process and e["temperature"] == temperature]
+    if len(found) != 1:
+        raise DatasheetError(f"{sweep['cell']}: sweep.json has {len(found)} corners of {process} at "
+                             f"{temperature} C")
+    return found[0]
+
+
+def _temperature_table(sweep: dict, cell_text) -> list:
+    """Rows of temperature x process, each cell cell_text(entry)."""
+    processes = sweep["processes"]
+    lines = ["| temperature (C) | " + " | ".join(processes) + " |", "|---|" + "---|" * len(processes)]
+    for t in sweep["temperatures"]:
+        lines.append(f"| {t} | " + " | ".join(cell_text(_entry(sweep, p, t)) for p in processes) + " |")
+    return lines + [""]
+
+
+def _image(name: str, what: str) -> list:
+    return [f"![{what}]({name})", ""]
+
+
+def _supply(entry: dict) -> str:
+    if entry["vdd_min_V"] is None:
+        return "none"
+    return f"≤ {entry['vdd_min_V']:.3f}" if entry["holds_at_floor"] else f"{entry['vdd_min_V']:.3f}"
+
+
+def _worst_supply(sweep: dict, temperature, who: str) -> str:
+    entries = {n: e["vmin"][who] for n, e in sweep["corners"].items() if e["temperature"] == temperature}
+    corner, worst = highest_supply(entries)
+    return f"{_supply(worst)} ({sweep['corners'][corner]['process']})"
+
+
+def _across_temperature(sweep: dict, holds: bool) -> list:
+    run, point = sweep["run"], sweep["delay_point"]
+    lines = ["## Across temperature", "",
+             f"Every process at {', '.join(str(t) for t in sweep['temperatures'])} C on the extracted "
+             f"netlist, from the sweep (zith.char.sweep): made by `{run['command']}` at commit "
+             f"{run['commit']}; its results are cells/{sweep['cell']}/sweep.json.", "",
+             f"Worst-edge delay (ns): the slowest arc edge at table point {tuple(point['index'])} "
+             f"(input slew {point['slew_ns']:g} ns, load {point['load_pf']:g} pF).", ""]
+    lines += _temperature_table(sweep, lambda e: f"{e['worst_delay_ns']:.3f}")
+    lines += _image("delay_vs_temperature.png", "worst-edge delay against temperature")
+    if not holds:
+        return lines
+    lines += ["Held states kept (held NULL / held DATA) with the stated disturbance current over the "
+              "stated interval (see Hold-cut copies for the bench):", ""]
+    lines += _temperature_table(sweep, lambda e: " / ".join(
+        "kept" if e["hold"]["kept"][s] else "LOST" for s in STATE_NAMES))
+    lines += ["Largest DC disturbance current each held state withstands (uA, held NULL / held DATA):", ""]
+    lines += _temperature_table(sweep, lambda e: " / ".join(
+        f"{e['hold']['max_disturbance_A'][s] * 1e6:.1f}" for s in STATE_NAMES))
+    lines += _image("disturbance_vs_temperature.png", "largest withstood disturbance current against temperature")
+    lines += ["State after the return to NULL: after each DATA wave (every set of inputs that sets "
+              "Y = 1), the inputs return to NULL one at a time in every order; Y must stay DATA "
+              "after each partial return and reach NULL only when the last input leaves, each state "
+              "held for the stated interval against the stated disturbance (zith.char.hysteresis). "
+              "Cases passed:", ""]
+    lines += _temperature_table(sweep, lambda e: f"{e['return_to_null']['cases'] - len(e['return_to_null']['failures'])}"
+                                                 f" of {e['return_to_null']['cases']}")
+    failures = [f"- {n}: {f}" for n, e in sweep["corners"].items() for f in e["return_to_null"]["failures"]]
+    lines += (failures + [""]) if failures else []
+    lines += ["Lowest supply at which hysteresis still holds (V): both held states distinct and stable "
+              "over the stated interval against the stated disturbance current, by bisection on VDD "
+              "(spec/sweep.json's resolution; 'none': not even at the corner's own supply). Compared, "
+              "never a pass mark. Worst = the highest over the processes; the kit-built equivalent "
+              "from the same bench:", ""]
+    processes = sweep["processes"]
+    lines += ["| temperature (C) | " + " | ".join(processes) + " | worst | kit-built worst |",
+              "|---|" + "---|" * (len(processes) + 2)]
+    for t in sweep["temperatures"]:
+        row = [_supply(_entry(sweep, p, t)["vmin"]["ours"]) for p in processes]
+        lines.append(f"| {t} | " + " | ".join(row) + f" | {_worst_supply(sweep, t, 'ours')} | "
+                     f"{_worst_supply(sweep, t, 'kit')} |")
+    lines += [""] + _image("vmin_vs_temperature.png", "lowest holding supply against temperature")
+    return lines
+
+
 def _hold(h: dict) -> list:
     if h is None:
         return []
-    processes = list(next(iter(h["kept"].values())))
-    lines = ["## Hold", "",
-             f"Extracted netlist; a current of {h['disturbance_A'] * 1e9:g} nA drawn from the state "
-             f"node against the held state for {h['interval_s'] * 1e6:g} us; "
+    lines = ["## Hold-cut copies", "",
+             f"The hold benches: extracted netlist; a current of {h['disturbance_A'] * 1e9:g} nA drawn "
+             f"from the state node against the held state for {h['interval_s'] * 1e6:g} us; "
              "kept = the output stays on its side of VDD/2.", ""]
     contexts = h.get("contexts", {})
     if contexts:
         lines += ["Held states: " + "; ".join(f"{STATE_NAMES[s]} with {c}" for s, c in contexts.items())
                   + ".", ""]
-    lines += ["| held state | temperature (C) | " + " | ".join(processes) + " |",
-              "|---|---|" + "---|" * len(processes)]
-    for state, label in STATE_NAMES.items():
-        for temp, kept in h["kept"].items():
-            lines.append(f"| {label} | {temp} | " + " | ".join("kept" if kept[p][state] else "LOST"
-                                                               for p in processes) + " |")
-    lines += ["", "Largest DC disturbance current the held state withstands (uA), worst process:", "",
-              "| temperature (C) | " + " | ".join(STATE_NAMES) + " |", "|---|" + "---|" * len(STATE_NAMES)]
-    for temp, states in h["max_disturbance"].items():
-        lines.append(f"| {temp} | " + " | ".join(
-            f"{states[s]['amps'] * 1e6:.1f} ({states[s]['process']})" for s in STATE_NAMES) + " |")
-    return lines + [""] + _cuts(h)
+    return lines + _cuts(h)
 
 
 def _cuts(h: dict) -> list:
@@ -197,6 +307,22 @@ def _kit(k: dict, cell: str) -> list:
     return lines + [""]
 
 
+def _loads(sweep: dict, cell: str) -> list:
+    row = sweep["loads"]
+    lines = [f"Worst-edge delay (ns) against load at {row['corner']}, input slew {row['slew_ns']:g} ns, "
+             f"beside the kit-built equivalent ({row['kit']}), from the sweep:", "",
+             "| load (pF) | " + " | ".join(f"{c:g}" for c in row["loads_pf"]) + " |",
+             "|---|" + "---|" * len(row["loads_pf"])]
+    for who, label in (("ours_ns", cell), ("kit_ns", "kit-built")):
+        lines.append(f"| {label} | " + " | ".join(f"{v:.3f}" for v in row[who]) + " |")
+    return lines + [""] + _image("delay_vs_load.png", "worst-edge delay against load beside the kit-built equivalent")
+
+
+def _layout(cell: str) -> list:
+    return ["## Layout", "", f"build/gds/{cell}.gds drawn with the kit's layer properties (zith.views.plots).", ""] + \
+        _image("layout.png", f"layout of {cell}")
+
+
 def datasheet_text(f: dict) -> str:
     data = f["data"]
     lines = [f"# {f['cell']}", "", data["description"] + ".", "",
@@ -205,8 +331,11 @@ def datasheet_text(f: dict) -> str:
     lines += _function(data)
     lines += _pins_and_delays(f["liberty"])
     lines += _cases(f["cases"])
+    lines += _across_temperature(f["sweep"], f["hold"] is not None)
     lines += _hold(f["hold"])
     lines += _kit(f["kit"], f["cell"])
+    lines += _loads(f["sweep"], f["cell"])
+    lines += _layout(f["cell"])
     return "\n".join(lines)
 
 
@@ -220,11 +349,36 @@ def differences(written: str, fresh: str) -> list:
 
 
 def write_datasheet(cell: str, workers: int = 1) -> Path:
+    """cells/<cell>/datasheet.md and its images (zith.views.plots, from cells/<cell>/sweep.json and
+    the cell's GDS)."""
     path = datasheet_path(cell)
+    plots.write_images(sweep_results(cell), catalogue.gds(cell), path.parent)
     path.write_text(datasheet_text(figures(cell, workers)))
     return path
 
 
-if __name__ == "__main__":
-    for name in sys.argv[1:] or characterised(read_liberty(liberty_path(spec.default_corners()[0]))):
+def take_sweep(cell: str, folder: Path) -> Path:
+    """Copy the sweep's results of `cell` (folder/<cell>.json) over cells/<cell>/sweep.json."""
+    source = Path(folder) / f"{cell}.json"
+    if not source.exists():
+        raise DatasheetError(f"{source} is missing: `make sweep` writes it")
+    shutil.copyfile(source, sweep_path(cell))
+    sweep_results(cell)
+    return sweep_path(cell)
+
+
+def main(argv=None) -> int:
+    parser = argparse.ArgumentParser(prog="python -m zith.views.datasheet", description=__doc__.split("\n")[0])
+    parser.add_argument("--sweep", help="folder of the sweep's results per cell (build/sweep/cells) to commit first")
+    parser.add_argument("cells", nargs="*", help="default: every cell of the first default corner's Liberty")
+    args = parser.parse_args(argv)
+    names = args.cells or characterised(read_liberty(liberty_path(spec.default_corners()[0])))
+    for name in names:
+        if args.sweep:
+            print(take_sweep(name, Path(args.sweep)))
         print(write_datasheet(name, workers=pool.cores()))
+    return 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())
