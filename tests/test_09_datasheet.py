@@ -1,12 +1,15 @@
-"""Each cell's datasheet holds the figures of its sources (cell.json, Liberty views, hold benches on
-the extracted netlist, the kit-built equivalent measured beside it): a fresh datasheet equals the
-committed one, line for line."""
+"""Each cell's datasheet holds the figures of its sources (cell.json, Liberty views, the sweep's
+committed results cells/<cell>/sweep.json, hold benches of the hold-cut copies on the extracted
+netlist, the kit-built equivalent measured beside it): a fresh datasheet equals the committed one, line
+for line, and its images were drawn from the committed results and today's layout. The sweep's
+results themselves are checked against a fresh run at one corner by tests/test_07_char_sweep.py."""
+import json
 import re
 
 import pytest
 
 from zith import catalogue, pool
-from zith.views import datasheet
+from zith.views import datasheet, plots
 
 CELLS = catalogue.names()
 
@@ -55,3 +58,32 @@ def test_reset_cell_datasheet_says_why_its_reset_arc_is_combinational():
         if "reset" in catalogue.cell(name):
             text = datasheet.datasheet_path(name).read_text()
             assert "not `clear`" in text and "disables clear and preset arcs by default" in text
+
+
+@pytest.mark.parametrize("name", CELLS)
+def test_datasheet_images_were_drawn_from_the_committed_results_and_todays_layout(name, cell_gds):
+    results = datasheet.sweep_results(name)
+    assert plots.image_problems(results, cell_gds(name), catalogue.CELLS / name) == []
+
+
+@pytest.mark.parametrize("name", CELLS)
+def test_datasheet_shows_every_image_it_owes(name):
+    text = datasheet.datasheet_path(name).read_text()
+    for image in plots.images_for(datasheet.sweep_results(name)):
+        assert f"]({image})" in text, image
+
+
+@pytest.mark.parametrize("damage", ["missing", "not json", "another cell", "no corners"])
+def test_a_missing_or_garbled_sweep_result_is_one_clear_error(damage, tmp_path, monkeypatch):
+    name = CELLS[0]
+    path = tmp_path / "sweep.json"
+    data = json.loads(datasheet.sweep_path(name).read_text())
+    if damage == "not json":
+        path.write_text(datasheet.sweep_path(name).read_text()[:-30])
+    elif damage == "another cell":
+        path.write_text(json.dumps(dict(data, cell=CELLS[1])))
+    elif damage == "no corners":
+        path.write_text(json.dumps({k: v for k, v in data.items() if k != "corners"}))
+    monkeypatch.setattr(datasheet, "sweep_path", lambda cell: path)
+    with pytest.raises(datasheet.DatasheetError, match=str(path)):
+        datasheet.sweep_results(name)

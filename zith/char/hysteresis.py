@@ -15,7 +15,8 @@ hold0 (set') keeps NULL while DATA arrives, which no return to NULL visits: its 
 hold benches and in the lowest holding supply, not here.
 
 lowest_holding_supply(netlist, cell, corner, folder): the lowest supply at which both held states
-(zith.char.hold.context) stay distinct and stable for the hold interval against the disturbance, by
+(zith.char.hold.context) stay distinct and stable for the hold interval against the disturbance (the
+output and the state node each on its side of VDD/2 throughout), by
 bisection between spec/sweep.json's floor and the corner's own supply. A figure to compare, never a
 pass mark. Each probe is one deck with both held states, set by `.ic` on the output and the state
 node (a low supply makes the cell too slow for the 1 ns set-up steps of the hold bench).
@@ -275,20 +276,29 @@ def supply_probe_deck(spice: str, cell: str, corner: dict, supply: float, subckt
     lines += [".ic " + " ".join(ics) + "\n",
               f".tran {step:g} {hold.HOLD_INTERVAL + step:g}\n",
               f".meas tran zm_null_ymax max v({hold._output(cell, '_null')}) from=0 to={hold.HOLD_INTERVAL:g}\n",
-              f".meas tran zm_data_ymin min v({hold._output(cell, '_data')}) from=0 to={hold.HOLD_INTERVAL:g}\n"]
+              f".meas tran zm_data_ymin min v({hold._output(cell, '_data')}) from=0 to={hold.HOLD_INTERVAL:g}\n",
+              f".meas tran zm_null_zmin min v({hold.state_bench_net('_null')}) from=0 to={hold.HOLD_INTERVAL:g}\n",
+              f".meas tran zm_data_zmax max v({hold.state_bench_net('_data')}) from=0 to={hold.HOLD_INTERVAL:g}\n"]
     return "".join(lines)
 
 
 def probe_supply(spice: str, cell: str, corner: dict, supply: float, folder: Path, name: str,
                  subckt: str = None, state_net: str = None) -> dict:
-    """{"V", "holds", "null_y_max_V", "data_y_min_V"} of one probe: holds when the held NULL stays
-    below supply/2 and the held DATA above it over the whole interval."""
+    """{"V", "holds", "null_y_max_V", "data_y_min_V", "null_z_min_V", "data_z_max_V"} of one probe:
+    holds when, over the whole interval, the held NULL's output stays below supply/2 and its state
+    node above it, and the held DATA's the other way. The state node counts too: where the output
+    is several slow stages from it (a kit-built loop at a low supply and a cold corner), the output
+    may not have moved within the interval although the state is lost."""
     text = supply_probe_deck(spice, cell, corner, supply, subckt, state_net)
     values = ng.run(text, folder, name=name, subject=cell)
-    null_max = _value(values, "zm_null_ymax", folder)
-    data_min = _value(values, "zm_data_ymin", folder)
-    return {"V": supply, "holds": null_max < supply / 2 < data_min,
-            "null_y_max_V": null_max, "data_y_min_V": data_min}
+    found = {"null_y_max_V": _value(values, "zm_null_ymax", folder),
+             "data_y_min_V": _value(values, "zm_data_ymin", folder),
+             "null_z_min_V": _value(values, "zm_null_zmin", folder),
+             "data_z_max_V": _value(values, "zm_data_zmax", folder)}
+    half = supply / 2
+    holds = (found["null_y_max_V"] < half < found["data_y_min_V"]
+             and found["data_z_max_V"] < half < found["null_z_min_V"])
+    return {"V": supply, "holds": holds, **found}
 
 
 def lowest_holding_supply(netlist: Path, cell: str, corner_name: str, folder: Path,

@@ -47,13 +47,17 @@ from zith.views import liberty
 OUT = BUILD / "sweep"
 KINDS = ("liberty", "hold", "null", "vmin", "vmin_kit", "loads_kit")
 STATE_KINDS = ("hold", "null", "vmin", "vmin_kit")      # only cells that hold state
-# the code a job's figures come from (with the source of the job's own bench function, BENCHES): a
-# change there makes every job run again; this module's assembly and reports make none
-CODE = ("zith/char", "zith/logic.py", "zith/spec.py", "zith/catalogue.py", "zith/kit.py",
-        "zith/signoff/pex.py")
-ENGINE = Path(__file__).resolve()
-
-
+# the code each kind of job's figures come from (with the source of its bench function in this module,
+# bench_source): a change there makes the jobs of those kinds run again; the assembly and the reports
+# of this module make none
+COMMON_CODE = ("zith/logic.py", "zith/spec.py", "zith/catalogue.py", "zith/kit.py", "zith/signoff/pex.py",
+               "zith/char/deck.py", "zith/char/ngspice.py")
+CHARACTERISER = ("zith/char/characterise.py", "zith/char/benches.py", "zith/char/waveform.py",
+                 "zith/views/liberty.py")
+HYSTERESIS = ("zith/char/hysteresis.py", "zith/char/hold.py")
+CODE = {"liberty": CHARACTERISER, "loads_kit": CHARACTERISER + ("zith/char/kit_built.py",),
+        "hold": ("zith/char/hold.py",), "null": HYSTERESIS, "vmin": HYSTERESIS,
+        "vmin_kit": HYSTERESIS + ("zith/char/kit_built.py",)}
 class SweepError(RuntimeError):
     """A job or its assembly cannot give its figures (a missing netlist or result, a failed run)."""
 
@@ -131,12 +135,8 @@ def _files_digest(paths) -> str:
     return h.hexdigest()
 
 
-def code_digest() -> str:
-    files = []
-    for name in CODE:
-        path = ROOT / name
-        files += sorted(path.rglob("*.py")) if path.is_dir() else [path]
-    return _files_digest(f for f in files if f.resolve() != ENGINE)
+def code_digest(kind: str) -> str:
+    return _files_digest(ROOT / name for name in COMMON_CODE + CODE[kind])
 
 
 def without_reasons(data):
@@ -163,7 +163,7 @@ def inputs_digest(job: SweepJob, out: Path) -> str:
     folder = catalogue.CELLS / job.cell
     parts = [job.id, json.dumps(spec.corner(job.corner), sort_keys=True), _sha(netlist.read_bytes()),
              _json_digest([folder / "cell.json"]), _files_digest(folder.glob("*.cdl")),
-             _json_digest((ROOT / "spec").glob("*.json")), code_digest(),
+             _json_digest((ROOT / "spec").glob("*.json")), code_digest(job.kind),
              bench_source(job.kind)]
     return _sha("\n".join(parts).encode())
 
@@ -515,7 +515,9 @@ def summary_text(cells: dict, run: dict) -> str:
              "for spec/hold.json's interval under its disturbance current; zith.char.hysteresis) is "
              "compared here, never used as a pass mark: per temperature its worst (highest) value "
              "over the processes, with that process, for our cell and for the kit-built equivalent "
-             "from the same bench.", "",
+             "from the same bench. The stated current sets it more than the loop does: it is the supply "
+             "at which the hold chains still carry that current, so it is highest where the devices "
+             "are weakest (the cold corners), not where leakage is largest.", "",
              "## Lowest holding supply (V), worst process", "",
              "| cell | " + " | ".join(f"{t} C" for t in temps) + " |", "|---|" + "---|" * len(temps)]
     state_cells = [c for c in cells if "vmin" in next(iter(cells[c]["corners"].values()))]

@@ -241,8 +241,9 @@ def _across_temperature(sweep: dict, holds: bool) -> list:
     lines += ["Lowest supply at which hysteresis still holds (V): both held states distinct and stable "
               "over the stated interval against the stated disturbance current, by bisection on VDD "
               "(spec/sweep.json's resolution; 'none': not even at the corner's own supply). Compared, "
-              "never a pass mark. Worst = the highest over the processes; the kit-built equivalent "
-              "from the same bench:", ""]
+              "never a pass mark. The stated current sets it more than the loop does: it is the supply "
+              "at which the hold chains still carry that current. Worst = the highest over the "
+              "processes; the kit-built equivalent from the same bench:", ""]
     processes = sweep["processes"]
     lines += ["| temperature (C) | " + " | ".join(processes) + " | worst | kit-built worst |",
               "|---|" + "---|" * (len(processes) + 2)]
