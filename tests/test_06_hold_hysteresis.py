@@ -333,3 +333,24 @@ def test_a_fall_the_levels_show_but_no_crossing_was_measured_is_an_error():
                                     {"zm_c0_tnull": None, "zm_c0_ylast": 0.3, "zm_c0_min1": 0.3}])
 def test_a_case_fails_on_each_figure_past_its_limit(broken):
     assert not hysteresis._judge(_case_values(**broken), 0, ("A", "B"), ("A", "B"), 1.08, RUNS)["ok"]
+
+
+# ---------------------------------------------------------------- the verdict of one supply probe
+
+HELD = {"null_y_max_V": 0.01, "data_y_min_V": 0.39, "null_z_min_V": 0.39, "data_z_max_V": 0.01}
+
+
+def test_a_probe_whose_outputs_and_state_nodes_keep_their_sides_holds():
+    assert hysteresis.both_held(HELD, 0.4)
+
+
+@pytest.mark.parametrize("term,value", [("null_y_max_V", 0.2001), ("data_y_min_V", 0.1999),
+                                        ("null_z_min_V", 0.1999), ("data_z_max_V", 0.2001)])
+def test_a_probe_fails_when_one_output_or_state_node_crosses_half_the_supply(term, value):
+    assert not hysteresis.both_held(dict(HELD, **{term: value}), 0.4)
+
+
+@pytest.mark.parametrize("term,value", [("null_y_max_V", 0.1999), ("data_y_min_V", 0.2001),
+                                        ("null_z_min_V", 0.2001), ("data_z_max_V", 0.1999)])
+def test_a_probe_holds_when_each_stays_just_on_its_side(term, value):
+    assert hysteresis.both_held(dict(HELD, **{term: value}), 0.4)

@@ -233,3 +233,49 @@ def test_summary_sets_each_state_holding_cell_beside_its_kit_built_equivalent_at
         for label in (cell, f"kit-built {cell}"):
             row = next(l for l in text.splitlines() if l.startswith(f"| {label} |"))
             assert row.count("|") == len(temps) + 2, row
+
+
+# ---------------------------------------------------------------- what a job's digest covers
+
+# modules that change no figure: the cost ledger, the pool, file writing, the extractor's environment
+# (the extraction is covered by the netlist's own digest)
+NO_FIGURES = {"zith/cost.py", "zith/pool.py", "zith/files.py", "zith/signoff/kit_env.py",
+              "zith/__init__.py", "zith/char/__init__.py", "zith/views/__init__.py", "zith/signoff/__init__.py"}
+
+
+def _zith_imports(path) -> set:
+    """The project modules a source file imports (as paths relative to the checkout)."""
+    import ast
+    found = set()
+    for node in ast.walk(ast.parse((catalogue.ROOT / path).read_text())):
+        names = []
+        if isinstance(node, ast.ImportFrom) and node.module and node.module.startswith("zith"):
+            names = [f"{node.module}.{a.name}" for a in node.names] + [node.module]
+        elif isinstance(node, ast.Import):
+            names = [a.name for a in node.names if a.name.startswith("zith")]
+        for name in names:
+            base = catalogue.ROOT / name.replace(".", "/")
+            for candidate in (base.with_suffix(".py"), base / "__init__.py"):
+                if candidate.exists():
+                    found.add(str(candidate.relative_to(catalogue.ROOT)))
+    return found
+
+
+@pytest.mark.parametrize("kind", sweep.KINDS)
+def test_each_kind_of_job_is_digested_with_every_module_its_figures_come_from(kind):
+    listed = set(sweep.COMMON_CODE + sweep.CODE[kind])
+    todo, seen = sorted(listed), set()
+    while todo:
+        path = todo.pop()
+        if path in seen:
+            continue
+        seen.add(path)
+        todo += sorted(_zith_imports(path) - seen)
+    assert seen - listed - NO_FIGURES == set()
+
+
+def test_a_changed_reason_runs_no_job_again_and_a_changed_value_does():
+    data = {"x": {"value": 1, "why": "a"}, "y_why": "b", "z": [{"why": "c", "value": 2}]}
+    same = {"x": {"value": 1, "why": "another"}, "y_why": "d", "z": [{"why": "e", "value": 2}]}
+    assert sweep.without_reasons(data) == sweep.without_reasons(same) == {"x": {"value": 1}, "z": [{"value": 2}]}
+    assert sweep.without_reasons(dict(data, x={"value": 3, "why": "a"})) != sweep.without_reasons(data)

@@ -295,10 +295,14 @@ def probe_supply(spice: str, cell: str, corner: dict, supply: float, folder: Pat
              "data_y_min_V": _value(values, "zm_data_ymin", folder),
              "null_z_min_V": _value(values, "zm_null_zmin", folder),
              "data_z_max_V": _value(values, "zm_data_zmax", folder)}
+    return {"V": supply, "holds": both_held(found, supply), **found}
+
+
+def both_held(found: dict, supply: float) -> bool:
+    """Held NULL's output below supply/2 and its state node above it, held DATA's the other way."""
     half = supply / 2
-    holds = (found["null_y_max_V"] < half < found["data_y_min_V"]
-             and found["data_z_max_V"] < half < found["null_z_min_V"])
-    return {"V": supply, "holds": holds, **found}
+    return (found["null_y_max_V"] < half < found["data_y_min_V"]
+            and found["data_z_max_V"] < half < found["null_z_min_V"])
 
 
 def lowest_holding_supply(netlist: Path, cell: str, corner_name: str, folder: Path,

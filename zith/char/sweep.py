@@ -57,7 +57,7 @@ CHARACTERISER = ("zith/char/characterise.py", "zith/char/benches.py", "zith/char
 HYSTERESIS = ("zith/char/hysteresis.py", "zith/char/hold.py")
 CODE = {"liberty": CHARACTERISER, "loads_kit": CHARACTERISER + ("zith/char/kit_built.py",),
         "hold": ("zith/char/hold.py",), "null": HYSTERESIS, "vmin": HYSTERESIS,
-        "vmin_kit": HYSTERESIS + ("zith/char/kit_built.py",)}
+        "vmin_kit": HYSTERESIS + CHARACTERISER + ("zith/char/kit_built.py",)}
 class SweepError(RuntimeError):
     """A job or its assembly cannot give its figures (a missing netlist or result, a failed run)."""
 

@@ -102,6 +102,57 @@ process corner, and copies with one hold chain cut lose theirs. The vector files
 `tests/cases/sim/<cell>/` drive ngspice on the extracted netlist, ngspice on the kit-built equivalent and
 Icarus on `views/zith.v`, which must agree at every step.
 
+## Across temperature: `make sweep`
+
+`make sweep` (`python -m zith.char.sweep`) takes every catalogue cell through the five processes at
+−40, 27, 125 and 150 °C of `spec/corners.json`'s sweep, as independent jobs of one cell, one corner and
+one bench each (`zith/char/sweep.py`):
+
+| job | what it measures | cells |
+|---|---|---|
+| `liberty` | the cell characterised on its extracted netlist, as `make liberty` does | all |
+| `hold` | both held states against the stated disturbance current over the stated interval (`spec/hold.json`), and the largest DC current each withstands | state-holding |
+| `null` | the state after the return to NULL: after every DATA wave (every set of inputs that sets Y = 1), the inputs return to NULL one at a time in every order; Y must stay DATA after each partial return and reach NULL only when the last input leaves, each state held for the stated interval against the stated current (`zith/char/hysteresis.py`) | state-holding |
+| `vmin` | the lowest supply at which hysteresis still holds: both held states (output and state node) distinct and stable over the interval against the stated current, by bisection on VDD from `spec/sweep.json`'s floor to the corner's supply, to its resolution (5 mV) in a stated count of runs (10); compared, never a pass mark | state-holding |
+| `vmin_kit` | the same bench on the kit-built equivalent (its state net named in cell.json) | state-holding |
+| `loads_kit` | the kit-built equivalent's delays against load at tt 27 °C, beside ours | all |
+
+Jobs run `JOBS` at once (`make sweep JOBS=2`; default: one per core this process may use), each in a
+worker process with a run folder of its own (`build/sweep/runs/<kind>/<cell>/<corner>`) and one ngspice
+thread. A line per job done says how many are done out of how many, and the slowest so far. Each result
+(`build/sweep/jobs/<kind>/<cell>/<corner>.json`) records the digest of what it was made from: the
+extracted netlist, cell.json and the CDL, `spec/` (reasons left out), the code its kind of bench runs,
+the corner. A rerun skips every job whose digest is unchanged; a failed job does not stop the others,
+and a rerun retries only what is missing. Then the sweep writes a Liberty per corner
+(`build/sweep/zith_<corner>.lib`), the results of each cell (`build/sweep/cells/<cell>.json`) and the
+cross-cell table `build/sweep/summary.md` (the lowest holding supply per temperature, worst process
+named, ours beside the kit-built equivalent's). `make regen` commits each cell's results as
+`cells/<cell>/sweep.json` and draws the datasheet's images from them (`zith/views/plots.py`: delay,
+withstood current and lowest holding supply against temperature, delay against load beside the
+kit-built equivalent, the layout with the kit's layer properties); every datasheet carries the
+per-temperature tables and names the sweep run that made them. CI cannot run the whole sweep in its
+hour: it runs every bench of one corner (`spec/sweep.json` ci_corner, ss 1.08 V 150 °C) for zith_th22_1
+and compares the figures with the committed ones (`tests/test_07_char_sweep.py`); it checks that each
+image was drawn from the committed results and today's layout (`tests/test_09_datasheet.py`).
+
+SWEEP_COST_TABLE
+
+### On a cluster
+
+The jobs are independent, so an existing engine runs the same ones. On a shared filesystem:
+
+```
+python -m zith.char.sweep --prepare                   # the extractions, once (a minute on one core)
+python -m zith.char.sweep --list > jobs.txt           # one job id a line
+# SLURM: one array task per job, one core each
+sbatch --array=1-$(wc -l < jobs.txt) --cpus-per-task=1 \
+  --wrap 'python -m zith.char.sweep --job "$(sed -n ${SLURM_ARRAY_TASK_ID}p jobs.txt)"'
+python -m zith.char.sweep --assemble                  # after the array: Liberty, results, summary.md
+```
+
+With Dask, `client.map` over the ids, each task calling `zith.char.sweep.run_job(parse_job(id))`
+(or the `--job` command), then `--assemble`. SWEEP_CLUSTER_PAYS
+
 ## Two commands
 
 ```
@@ -113,8 +164,8 @@ The kit is found through `PDK_ROOT` (`$PDK_ROOT/ihp-sg13g2`); without it every t
 an error that starts with `nokit`. ORFS is found through `FLOW_HOME`. Kit tools need `PDK=ihp-sg13g2`
 (the Makefile and `.ci/run` export it).
 
-Other targets: `make gds` (layout only), `make views`, `make sweep` (all five process corners at −40, 27,
-125 and 150 °C), `make bench` and `make bench-char` (the generator's and the characteriser's costs),
+Other targets: `make gds` (layout only), `make views`, `make sweep` (every cell at all five processes at
+−40, 27, 125 and 150 °C, see above), `make bench` and `make bench-char` (the generator's and the characteriser's costs),
 `make cost` (the cost ledger of the last runs), `make block` (every design under `block/` through ORFS, signed off and timed), `make regen` (the only target that rewrites
 the committed views), `make clean`. CI runs `.ci/run`, which installs what is missing, prints `UNMET.md`
 and the core count, and runs `make test` with each stage's wall time.
@@ -137,7 +188,7 @@ and the core count, and runs `make test` with each stage's wall time.
 | vector files | `tests/cases/sim/<cell>/*.vec` |
 | layout GDS (generated, never committed) | `build/gds/<cell>.gds` (`make gds`) |
 | freshly built views | `build/views/` (`make views`; `make regen` copies them to `views/`) |
-| corner sweep | `build/sweep/zith_<corner>.lib` |
+| corner sweep | `zith/char/sweep.py` (the jobs, their pool and digests, the assembly), `zith/char/hysteresis.py` (return to NULL, lowest holding supply); `build/sweep/zith_<corner>.lib`, `build/sweep/cells/<cell>.json`, `build/sweep/summary.md`; committed per cell as `cells/<cell>/sweep.json` with the datasheet's images (`zith/views/plots.py`) |
 | ORFS designs | `block/spine/` (a Muller ring), `block/ncl_add4/` (a 4-bit NCL adder pipeline with all four cells; its README says what it computes), `block/common/` (the PDN and pre-floorplan scripts they share); each with config.mk, constraint.sdc, Verilog and loops.json; results under `build/block/` |
 | routed blocks | `zith/block.py` (ORFS runs, sign-off of the merged GDS, the kit-built variant, OpenSTA per corner), `zith/loopfree.py` (the loop-free timing view built from loops.json, and its verdict), `zith/block_sim.py` (a block's Icarus testbench, judged from its summary line) |
 | figures not yet met | `UNMET.md` |
@@ -145,7 +196,7 @@ and the core count, and runs `make test` with each stage's wall time.
 ## Packages
 
 Python packages the project imports are listed once, in `requirements.txt` (pytest, klayout, numpy, pyyaml,
-pandas, docopt, python-sat, liberty-parser), installed into `.venv`. klayout-pex (`kpex`, the cell extractor) needs Python 3.12 and
+pandas, docopt, python-sat, liberty-parser, matplotlib), installed into `.venv`. klayout-pex (`kpex`, the cell extractor) needs Python 3.12 and
 runs as a tool from its own venv `.venv-kpex` (`requirements-kpex.txt`); `make` installs both.
 The Liberty characteriser is our own (ngspice benches in `zith/char/`): LibreCell's `lctime` was not
 available from the package registry, and CharLib does not run as shipped and cannot handle a
