@@ -74,7 +74,7 @@ def test_datasheet_shows_every_image_it_owes(name):
 
 
 @pytest.mark.parametrize("damage", ["missing", "not json", "another cell", "no corners"])
-def test_a_missing_or_garbled_sweep_result_is_one_clear_error(damage, tmp_path, monkeypatch):
+def test_a_missing_or_garbled_sweep_result_is_one_clear_error(damage, tmp_path):
     name = CELLS[0]
     path = tmp_path / "sweep.json"
     data = json.loads(datasheet.sweep_path(name).read_text())
@@ -84,6 +84,14 @@ def test_a_missing_or_garbled_sweep_result_is_one_clear_error(damage, tmp_path, 
         path.write_text(json.dumps(dict(data, cell=CELLS[1])))
     elif damage == "no corners":
         path.write_text(json.dumps({k: v for k, v in data.items() if k != "corners"}))
-    monkeypatch.setattr(datasheet, "sweep_path", lambda cell: path)
     with pytest.raises(datasheet.DatasheetError, match=str(path)):
-        datasheet.sweep_results(name)
+        datasheet.sweep_results(name, path)
+
+
+def test_a_garbled_sweep_result_is_refused_before_the_committed_one_is_replaced(tmp_path):
+    name = CELLS[0]
+    before = datasheet.sweep_path(name).read_bytes()
+    (tmp_path / f"{name}.json").write_text(before.decode()[:-30])
+    with pytest.raises(datasheet.DatasheetError, match="not JSON"):
+        datasheet.take_sweep(name, tmp_path)
+    assert datasheet.sweep_path(name).read_bytes() == before

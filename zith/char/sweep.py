@@ -601,6 +601,7 @@ def main(argv=None) -> int:
     workers = args.workers or pool.cores()
     started = time.monotonic()
     prepare(cells, out, workers)
+    print(f"sweep: {len(cells)} extracted netlist(s) ready in {time.monotonic() - started:.1f} s", flush=True)
     if args.prepare:
         return 0
     done = run_all(todo, out, workers, report=lambda line: print(line, flush=True))

@@ -84,9 +84,10 @@ def sweep_path(cell: str) -> Path:
 SWEEP_KEYS = ("cell", "run", "processes", "temperatures", "delay_point", "corners", "loads")
 
 
-def sweep_results(cell: str) -> dict:
-    """cells/<cell>/sweep.json, checked for the keys the datasheet reads (one error naming the file)."""
-    path = sweep_path(cell)
+def sweep_results(cell: str, path: Path = None) -> dict:
+    """cells/<cell>/sweep.json (or `path`), checked for the keys the datasheet reads (one error
+    naming the file)."""
+    path = Path(path or sweep_path(cell))
     if not path.exists():
         raise DatasheetError(f"{path} is missing: `make sweep` then `make regen` write it")
     try:
@@ -361,10 +362,8 @@ def write_datasheet(cell: str, workers: int = 1) -> Path:
 def take_sweep(cell: str, folder: Path) -> Path:
     """Copy the sweep's results of `cell` (folder/<cell>.json) over cells/<cell>/sweep.json."""
     source = Path(folder) / f"{cell}.json"
-    if not source.exists():
-        raise DatasheetError(f"{source} is missing: `make sweep` writes it")
+    sweep_results(cell, source)      # checked before the committed file is replaced
     shutil.copyfile(source, sweep_path(cell))
-    sweep_results(cell)
     return sweep_path(cell)
 
 
