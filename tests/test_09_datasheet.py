@@ -48,7 +48,7 @@ def test_datasheet_check_fails_when_one_delay_is_off_by_1ps(fresh):
 def test_datasheet_check_fails_when_a_hold_verdict_is_changed(fresh):
     name = next(n for n in CELLS if "statetable" in catalogue.cell(n))
     written = datasheet.datasheet_path(name).read_text()
-    damaged = written.replace("| kept |", "| LOST |", 1)
+    damaged = written.replace("| kept / kept |", "| LOST / kept |", 1)
     assert damaged != written
     assert len(datasheet.differences(damaged, fresh[name])) == 1
 

@@ -216,3 +216,29 @@ def test_finer_step_check_is_as_briefed():
     assert spec.value("char", "finer_step") == 16
     assert spec.value("char", "finer_step_tolerance")["rel"] == 0.005
     assert spec.value("char", "cost_goal_core_s") == 30
+
+
+# ---- the sweep ---------------------------------------------------------------------------------
+def test_every_number_of_the_sweep_carries_its_reason():
+    data = spec.load("sweep")
+    assert data["why"].strip()
+    for key, entry in data.items():
+        if key != "why":
+            assert set(entry) == {"value", "why"} and entry["why"].strip(), key
+
+
+def test_sweep_step_count_is_what_the_widest_bracket_needs():
+    """One run at the corner's supply, one at the floor, then halvings down to the resolution for
+    the highest supply of the sweep's processes."""
+    import math
+    top = max(p["voltage"] for p in spec.load("corners")["sweep"]["processes"].values())
+    halvings = math.ceil(math.log2((top - spec.value("sweep", "vmin_floor_V")) / spec.value("sweep", "vmin_resolution_V")))
+    assert spec.value("sweep", "vmin_max_steps") == 2 + halvings
+
+
+def test_sweep_plot_points_and_corners_are_of_the_table_and_the_spec():
+    assert spec.value("sweep", "load_plot_corner") in spec.default_corners()
+    assert spec.value("sweep", "ci_corner") in spec.sweep_corners()
+    i, j = spec.value("sweep", "delay_point")
+    assert 0 <= i < len(spec.value("limits", "index_slew_ns")) and 0 <= j < len(spec.value("limits", "index_load_pf"))
+    assert spec.value("sweep", "load_plot_slew_index") == i

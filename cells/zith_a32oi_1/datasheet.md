@@ -47,6 +47,21 @@ Where several states of the other inputs let an input move the output, each edge
 | B2->Y | rise | A1=1 A2=1 A3=0 B1=1 | 7 |
 | B2->Y | fall | A1=1 A2=0 A3=1 B1=1 | 7 |
 
+## Across temperature
+
+Every process at -40, 27, 125, 150 C on the extracted netlist, from the sweep (zith.char.sweep): made by `python -m zith.char.sweep --workers 8` at commit 683715c; its results are cells/zith_a32oi_1/sweep.json.
+
+Worst-edge delay (ns): the slowest arc edge at table point (3, 3) (input slew 0.3294 ns, load 0.0648 pF).
+
+| temperature (C) | tt | ss | ff | sf | fs |
+|---|---|---|---|---|---|
+| -40 | 0.583 | 0.896 | 0.429 | 0.628 | 0.608 |
+| 27 | 0.579 | 0.873 | 0.436 | 0.627 | 0.625 |
+| 125 | 0.608 | 0.890 | 0.470 | 0.659 | 0.619 |
+| 150 | 0.619 | 0.899 | 0.482 | 0.670 | 0.614 |
+
+![worst-edge delay against temperature](delay_vs_temperature.png)
+
 ## Beside the kit-built equivalent
 
 Kit-built: sg13g2_and3_1 + sg13g2_a21oi_1, wired as cell.json's kit_equivalent says; areas from the kit's typ_1p20V_25C Liberty. Both measured by the same ngspice benches on their schematic netlists in one run (zith.char.kit_built); worst edge over every arc at each table point.
@@ -62,3 +77,18 @@ Table points are (slew index, load index) of the kit's 7x7 template.
 |---|---|---|---|---|
 | zith_a32oi_1 | 2.67 | 108.4 | 2.53 | 491.9 |
 | kit-built | 2.40 | 219.0 | 2.27 | 1047.1 |
+
+Worst-edge delay (ns) against load at tt_1p20V_27C, input slew 0.3294 ns, beside the kit-built equivalent (sg13g2_and3_1 + sg13g2_a21oi_1), from the sweep:
+
+| load (pF) | 0.001 | 0.0234 | 0.039 | 0.0648 | 0.108 | 0.18 | 0.3 |
+|---|---|---|---|---|---|---|---|
+| zith_a32oi_1 | 0.177 | 0.329 | 0.424 | 0.579 | 0.838 | 1.269 | 1.987 |
+| kit-built | 0.228 | 0.361 | 0.451 | 0.600 | 0.848 | 1.262 | 1.950 |
+
+![worst-edge delay against load beside the kit-built equivalent](delay_vs_load.png)
+
+## Layout
+
+build/gds/zith_a32oi_1.gds drawn with the kit's layer properties (zith.views.plots).
+
+![layout of zith_a32oi_1](layout.png)

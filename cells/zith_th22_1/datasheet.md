@@ -31,31 +31,66 @@ Liberty cell_rise / cell_fall at table point (1, 1), the point the Verilog model
 | A->Y | 0.216 | 0.228 | 0.324 | 0.344 |
 | B->Y | 0.209 | 0.223 | 0.315 | 0.340 |
 
-## Hold
+## Across temperature
 
-Extracted netlist; a current of 10 nA drawn from the state node against the held state for 10 us; kept = the output stays on its side of VDD/2.
+Every process at -40, 27, 125, 150 C on the extracted netlist, from the sweep (zith.char.sweep): made by `python -m zith.char.sweep --workers 8` at commit 683715c; its results are cells/zith_th22_1/sweep.json.
+
+Worst-edge delay (ns): the slowest arc edge at table point (3, 3) (input slew 0.3294 ns, load 0.0648 pF).
+
+| temperature (C) | tt | ss | ff | sf | fs |
+|---|---|---|---|---|---|
+| -40 | 0.407 | 0.602 | 0.288 | 0.399 | 0.413 |
+| 27 | 0.410 | 0.605 | 0.293 | 0.401 | 0.418 |
+| 125 | 0.413 | 0.596 | 0.304 | 0.405 | 0.422 |
+| 150 | 0.414 | 0.592 | 0.308 | 0.406 | 0.423 |
+
+![worst-edge delay against temperature](delay_vs_temperature.png)
+
+Held states kept (held NULL / held DATA) with the stated disturbance current over the stated interval (see Hold-cut copies for the bench):
+
+| temperature (C) | tt | ss | ff | sf | fs |
+|---|---|---|---|---|---|
+| -40 | kept / kept | kept / kept | kept / kept | kept / kept | kept / kept |
+| 27 | kept / kept | kept / kept | kept / kept | kept / kept | kept / kept |
+| 125 | kept / kept | kept / kept | kept / kept | kept / kept | kept / kept |
+| 150 | kept / kept | kept / kept | kept / kept | kept / kept | kept / kept |
+
+Largest DC disturbance current each held state withstands (uA, held NULL / held DATA):
+
+| temperature (C) | tt | ss | ff | sf | fs |
+|---|---|---|---|---|---|
+| -40 | 92.2 / 131.7 | 53.7 / 75.7 | 146.2 / 195.2 | 101.2 / 123.2 | 85.2 / 140.2 |
+| 27 | 86.2 / 126.2 | 51.2 / 75.7 | 136.2 / 180.7 | 94.7 / 118.2 | 79.7 / 132.7 |
+| 125 | 81.2 / 110.2 | 50.2 / 69.7 | 125.7 / 152.2 | 88.7 / 104.2 | 75.2 / 113.7 |
+| 150 | 80.2 / 105.7 | 50.2 / 67.7 | 123.7 / 145.2 | 87.7 / 100.7 | 74.7 / 109.2 |
+
+![largest withstood disturbance current against temperature](disturbance_vs_temperature.png)
+
+State after the return to NULL: after each DATA wave (every set of inputs that sets Y = 1), the inputs return to NULL one at a time in every order; Y must stay DATA after each partial return and reach NULL only when the last input leaves, each state held for the stated interval against the stated disturbance (zith.char.hysteresis). Cases passed:
+
+| temperature (C) | tt | ss | ff | sf | fs |
+|---|---|---|---|---|---|
+| -40 | 2 of 2 | 2 of 2 | 2 of 2 | 2 of 2 | 2 of 2 |
+| 27 | 2 of 2 | 2 of 2 | 2 of 2 | 2 of 2 | 2 of 2 |
+| 125 | 2 of 2 | 2 of 2 | 2 of 2 | 2 of 2 | 2 of 2 |
+| 150 | 2 of 2 | 2 of 2 | 2 of 2 | 2 of 2 | 2 of 2 |
+
+Lowest supply at which hysteresis still holds (V): both held states distinct and stable over the stated interval against the stated disturbance current, by bisection on VDD (spec/sweep.json's resolution; 'none': not even at the corner's own supply). Compared, never a pass mark. The stated current sets it more than the loop does: it is the supply at which the hold chains still carry that current. Worst = the highest over the processes; the kit-built equivalent from the same bench:
+
+| temperature (C) | tt | ss | ff | sf | fs | worst | kit-built worst |
+|---|---|---|---|---|---|---|---|
+| -40 | 0.379 | 0.445 | 0.319 | 0.414 | 0.396 | 0.445 (ss) | 0.422 (ss) |
+| 27 | 0.315 | 0.387 | 0.253 | 0.354 | 0.319 | 0.387 (ss) | 0.364 (ss) |
+| 125 | 0.220 | 0.288 | 0.181 | 0.268 | 0.207 | 0.288 (ss) | 0.261 (ss) |
+| 150 | 0.203 | 0.265 | 0.181 | 0.255 | 0.182 | 0.265 (ss) | 0.237 (sf) |
+
+![lowest holding supply against temperature](vmin_vs_temperature.png)
+
+## Hold-cut copies
+
+The hold benches: extracted netlist; a current of 10 nA drawn from the state node against the held state for 10 us; kept = the output stays on its side of VDD/2.
 
 Held states: held NULL (Y=0) with A=1 B=0; held DATA (Y=1) with A=0 B=1.
-
-| held state | temperature (C) | tt | ss | ff | sf | fs |
-|---|---|---|---|---|---|---|
-| held NULL (Y=0) | -40 | kept | kept | kept | kept | kept |
-| held NULL (Y=0) | 27 | kept | kept | kept | kept | kept |
-| held NULL (Y=0) | 125 | kept | kept | kept | kept | kept |
-| held NULL (Y=0) | 150 | kept | kept | kept | kept | kept |
-| held DATA (Y=1) | -40 | kept | kept | kept | kept | kept |
-| held DATA (Y=1) | 27 | kept | kept | kept | kept | kept |
-| held DATA (Y=1) | 125 | kept | kept | kept | kept | kept |
-| held DATA (Y=1) | 150 | kept | kept | kept | kept | kept |
-
-Largest DC disturbance current the held state withstands (uA), worst process:
-
-| temperature (C) | null | data |
-|---|---|---|
-| -40 | 53.7 (ss) | 75.7 (ss) |
-| 27 | 51.2 (ss) | 75.7 (ss) |
-| 125 | 50.2 (ss) | 69.7 (ss) |
-| 150 | 50.2 (ss) | 67.7 (ss) |
 
 Damaged copies at 125 C (the extracted netlist with one hold chain's output-gated device removed): which held state each loses, and after how long (us). In the naming of Zhou and Smith (Static Implementation of Quasi-Delay-Insensitive Pre-Charge Half-Buffers, Fig. 2) hold0 = set' keeps NULL and hold1 = reset' keeps DATA, so the hold0-cut copy loses held NULL and the hold1-cut copy held DATA.
 
@@ -79,3 +114,18 @@ Table points are (slew index, load index) of the kit's 7x7 template.
 |---|---|---|---|---|
 | zith_th22_1 | 5.70 | 187.9 | 5.38 | 845.5 |
 | kit-built | 6.27 | 254.8 | 5.93 | 1307.7 |
+
+Worst-edge delay (ns) against load at tt_1p20V_27C, input slew 0.3294 ns, beside the kit-built equivalent (2 x sg13g2_nand2_1 + sg13g2_o21ai_1), from the sweep:
+
+| load (pF) | 0.001 | 0.0234 | 0.039 | 0.0648 | 0.108 | 0.18 | 0.3 |
+|---|---|---|---|---|---|---|---|
+| zith_th22_1 | 0.237 | 0.303 | 0.341 | 0.410 | 0.531 | 0.731 | 1.065 |
+| kit-built | 0.249 | 0.352 | 0.417 | 0.524 | 0.700 | 0.994 | 1.483 |
+
+![worst-edge delay against load beside the kit-built equivalent](delay_vs_load.png)
+
+## Layout
+
+build/gds/zith_th22_1.gds drawn with the kit's layer properties (zith.views.plots).
+
+![layout of zith_th22_1](layout.png)

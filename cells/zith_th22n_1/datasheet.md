@@ -44,31 +44,66 @@ Where several states of the other inputs let an input move the output, each edge
 |---|---|---|---|
 | RST->Y | fall | A=0 B=1 | 3 |
 
-## Hold
+## Across temperature
 
-Extracted netlist; a current of 10 nA drawn from the state node against the held state for 10 us; kept = the output stays on its side of VDD/2.
+Every process at -40, 27, 125, 150 C on the extracted netlist, from the sweep (zith.char.sweep): made by `python -m zith.char.sweep --workers 8` at commit 683715c; its results are cells/zith_th22n_1/sweep.json.
+
+Worst-edge delay (ns): the slowest arc edge at table point (3, 3) (input slew 0.3294 ns, load 0.0648 pF).
+
+| temperature (C) | tt | ss | ff | sf | fs |
+|---|---|---|---|---|---|
+| -40 | 0.619 | 0.958 | 0.423 | 0.584 | 0.650 |
+| 27 | 0.629 | 0.967 | 0.434 | 0.592 | 0.664 |
+| 125 | 0.633 | 0.944 | 0.448 | 0.596 | 0.669 |
+| 150 | 0.632 | 0.933 | 0.452 | 0.596 | 0.668 |
+
+![worst-edge delay against temperature](delay_vs_temperature.png)
+
+Held states kept (held NULL / held DATA) with the stated disturbance current over the stated interval (see Hold-cut copies for the bench):
+
+| temperature (C) | tt | ss | ff | sf | fs |
+|---|---|---|---|---|---|
+| -40 | kept / kept | kept / kept | kept / kept | kept / kept | kept / kept |
+| 27 | kept / kept | kept / kept | kept / kept | kept / kept | kept / kept |
+| 125 | kept / kept | kept / kept | kept / kept | kept / kept | kept / kept |
+| 150 | kept / kept | kept / kept | kept / kept | kept / kept | kept / kept |
+
+Largest DC disturbance current each held state withstands (uA, held NULL / held DATA):
+
+| temperature (C) | tt | ss | ff | sf | fs |
+|---|---|---|---|---|---|
+| -40 | 92.2 / 130.7 | 53.7 / 75.7 | 147.7 / 192.2 | 101.7 / 122.7 | 85.2 / 138.7 |
+| 27 | 86.7 / 124.7 | 51.2 / 75.2 | 138.2 / 176.2 | 95.7 / 117.2 | 80.2 / 130.7 |
+| 125 | 82.2 / 107.7 | 50.2 / 68.7 | 129.2 / 146.7 | 90.2 / 102.7 | 76.2 / 110.7 |
+| 150 | 81.7 / 102.7 | 50.7 / 66.7 | 127.2 / 139.2 | 89.2 / 98.2 | 75.7 / 105.7 |
+
+![largest withstood disturbance current against temperature](disturbance_vs_temperature.png)
+
+State after the return to NULL: after each DATA wave (every set of inputs that sets Y = 1), the inputs return to NULL one at a time in every order; Y must stay DATA after each partial return and reach NULL only when the last input leaves, each state held for the stated interval against the stated disturbance (zith.char.hysteresis). Cases passed:
+
+| temperature (C) | tt | ss | ff | sf | fs |
+|---|---|---|---|---|---|
+| -40 | 2 of 2 | 2 of 2 | 2 of 2 | 2 of 2 | 2 of 2 |
+| 27 | 2 of 2 | 2 of 2 | 2 of 2 | 2 of 2 | 2 of 2 |
+| 125 | 2 of 2 | 2 of 2 | 2 of 2 | 2 of 2 | 2 of 2 |
+| 150 | 2 of 2 | 2 of 2 | 2 of 2 | 2 of 2 | 2 of 2 |
+
+Lowest supply at which hysteresis still holds (V): both held states distinct and stable over the stated interval against the stated disturbance current, by bisection on VDD (spec/sweep.json's resolution; 'none': not even at the corner's own supply). Compared, never a pass mark. The stated current sets it more than the loop does: it is the supply at which the hold chains still carry that current. Worst = the highest over the processes; the kit-built equivalent from the same bench:
+
+| temperature (C) | tt | ss | ff | sf | fs | worst | kit-built worst |
+|---|---|---|---|---|---|---|---|
+| -40 | 0.379 | 0.445 | 0.319 | 0.414 | 0.396 | 0.445 (ss) | 0.425 (ss) |
+| 27 | 0.315 | 0.387 | 0.253 | 0.354 | 0.319 | 0.387 (ss) | 0.364 (ss) |
+| 125 | 0.220 | 0.288 | 0.186 | 0.268 | 0.207 | 0.288 (ss) | 0.257 (ss) |
+| 150 | 0.207 | 0.265 | 0.186 | 0.255 | 0.186 | 0.265 (ss) | 0.230 (ss) |
+
+![lowest holding supply against temperature](vmin_vs_temperature.png)
+
+## Hold-cut copies
+
+The hold benches: extracted netlist; a current of 10 nA drawn from the state node against the held state for 10 us; kept = the output stays on its side of VDD/2.
 
 Held states: held NULL (Y=0) with A=1 B=0 RST=0; held DATA (Y=1) with A=0 B=1 RST=0.
-
-| held state | temperature (C) | tt | ss | ff | sf | fs |
-|---|---|---|---|---|---|---|
-| held NULL (Y=0) | -40 | kept | kept | kept | kept | kept |
-| held NULL (Y=0) | 27 | kept | kept | kept | kept | kept |
-| held NULL (Y=0) | 125 | kept | kept | kept | kept | kept |
-| held NULL (Y=0) | 150 | kept | kept | kept | kept | kept |
-| held DATA (Y=1) | -40 | kept | kept | kept | kept | kept |
-| held DATA (Y=1) | 27 | kept | kept | kept | kept | kept |
-| held DATA (Y=1) | 125 | kept | kept | kept | kept | kept |
-| held DATA (Y=1) | 150 | kept | kept | kept | kept | kept |
-
-Largest DC disturbance current the held state withstands (uA), worst process:
-
-| temperature (C) | null | data |
-|---|---|---|
-| -40 | 53.7 (ss) | 75.7 (ss) |
-| 27 | 51.2 (ss) | 75.2 (ss) |
-| 125 | 50.2 (ss) | 68.7 (ss) |
-| 150 | 50.7 (ss) | 66.7 (ss) |
 
 Damaged copies at 125 C (the extracted netlist with one hold chain's output-gated device removed): which held state each loses, and after how long (us). In the naming of Zhou and Smith (Static Implementation of Quasi-Delay-Insensitive Pre-Charge Half-Buffers, Fig. 2) hold0 = set' keeps NULL and hold1 = reset' keeps DATA, so the hold0-cut copy loses held NULL and the hold1-cut copy held DATA.
 
@@ -92,3 +127,18 @@ Table points are (slew index, load index) of the kit's 7x7 template.
 |---|---|---|---|---|
 | zith_th22n_1 | 4.90 | 193.7 | 4.62 | 873.9 |
 | kit-built | 5.02 | 377.2 | 4.74 | 1874.3 |
+
+Worst-edge delay (ns) against load at tt_1p20V_27C, input slew 0.3294 ns, beside the kit-built equivalent (2 x sg13g2_nand2_1 + sg13g2_o21ai_1 + sg13g2_nor2b_1), from the sweep:
+
+| load (pF) | 0.001 | 0.0234 | 0.039 | 0.0648 | 0.108 | 0.18 | 0.3 |
+|---|---|---|---|---|---|---|---|
+| zith_th22n_1 | 0.248 | 0.386 | 0.478 | 0.629 | 0.880 | 1.296 | 1.987 |
+| kit-built | 0.311 | 0.388 | 0.478 | 0.626 | 0.875 | 1.288 | 1.977 |
+
+![worst-edge delay against load beside the kit-built equivalent](delay_vs_load.png)
+
+## Layout
+
+build/gds/zith_th22n_1.gds drawn with the kit's layer properties (zith.views.plots).
+
+![layout of zith_th22n_1](layout.png)

@@ -46,31 +46,66 @@ Where several states of the other inputs let an input move the output, each edge
 | B->Y | rise | A=0 C=1 | 2 |
 | C->Y | rise | A=0 B=1 | 2 |
 
-## Hold
+## Across temperature
 
-Extracted netlist; a current of 10 nA drawn from the state node against the held state for 10 us; kept = the output stays on its side of VDD/2.
+Every process at -40, 27, 125, 150 C on the extracted netlist, from the sweep (zith.char.sweep): made by `python -m zith.char.sweep --workers 8` at commit 683715c; its results are cells/zith_th23_1/sweep.json.
+
+Worst-edge delay (ns): the slowest arc edge at table point (3, 3) (input slew 0.3294 ns, load 0.0648 pF).
+
+| temperature (C) | tt | ss | ff | sf | fs |
+|---|---|---|---|---|---|
+| -40 | 0.464 | 0.714 | 0.326 | 0.455 | 0.473 |
+| 27 | 0.465 | 0.710 | 0.333 | 0.456 | 0.476 |
+| 125 | 0.469 | 0.695 | 0.347 | 0.461 | 0.479 |
+| 150 | 0.471 | 0.690 | 0.351 | 0.463 | 0.480 |
+
+![worst-edge delay against temperature](delay_vs_temperature.png)
+
+Held states kept (held NULL / held DATA) with the stated disturbance current over the stated interval (see Hold-cut copies for the bench):
+
+| temperature (C) | tt | ss | ff | sf | fs |
+|---|---|---|---|---|---|
+| -40 | kept / kept | kept / kept | kept / kept | kept / kept | kept / kept |
+| 27 | kept / kept | kept / kept | kept / kept | kept / kept | kept / kept |
+| 125 | kept / kept | kept / kept | kept / kept | kept / kept | kept / kept |
+| 150 | kept / kept | kept / kept | kept / kept | kept / kept | kept / kept |
+
+Largest DC disturbance current each held state withstands (uA, held NULL / held DATA):
+
+| temperature (C) | tt | ss | ff | sf | fs |
+|---|---|---|---|---|---|
+| -40 | 62.2 / 131.2 | 35.7 / 75.7 | 99.7 / 195.2 | 68.7 / 122.7 | 57.2 / 139.7 |
+| 27 | 58.7 / 125.7 | 34.2 / 75.2 | 93.7 / 180.2 | 64.7 / 118.2 | 53.7 / 132.2 |
+| 125 | 55.7 / 109.7 | 34.2 / 69.2 | 86.7 / 152.2 | 60.7 / 104.2 | 51.2 / 113.7 |
+| 150 | 55.2 / 105.7 | 34.2 / 67.7 | 85.2 / 145.2 | 60.2 / 100.2 | 51.2 / 108.7 |
+
+![largest withstood disturbance current against temperature](disturbance_vs_temperature.png)
+
+State after the return to NULL: after each DATA wave (every set of inputs that sets Y = 1), the inputs return to NULL one at a time in every order; Y must stay DATA after each partial return and reach NULL only when the last input leaves, each state held for the stated interval against the stated disturbance (zith.char.hysteresis). Cases passed:
+
+| temperature (C) | tt | ss | ff | sf | fs |
+|---|---|---|---|---|---|
+| -40 | 12 of 12 | 12 of 12 | 12 of 12 | 12 of 12 | 12 of 12 |
+| 27 | 12 of 12 | 12 of 12 | 12 of 12 | 12 of 12 | 12 of 12 |
+| 125 | 12 of 12 | 12 of 12 | 12 of 12 | 12 of 12 | 12 of 12 |
+| 150 | 12 of 12 | 12 of 12 | 12 of 12 | 12 of 12 | 12 of 12 |
+
+Lowest supply at which hysteresis still holds (V): both held states distinct and stable over the stated interval against the stated disturbance current, by bisection on VDD (spec/sweep.json's resolution; 'none': not even at the corner's own supply). Compared, never a pass mark. The stated current sets it more than the loop does: it is the supply at which the hold chains still carry that current. Worst = the highest over the processes; the kit-built equivalent from the same bench:
+
+| temperature (C) | tt | ss | ff | sf | fs | worst | kit-built worst |
+|---|---|---|---|---|---|---|---|
+| -40 | 0.379 | 0.445 | 0.319 | 0.414 | 0.409 | 0.445 (ss) | 0.425 (ss) |
+| 27 | 0.315 | 0.387 | 0.253 | 0.354 | 0.336 | 0.387 (ss) | 0.364 (ss) |
+| 125 | 0.220 | 0.288 | 0.176 | 0.263 | 0.229 | 0.288 (ss) | 0.257 (ss) |
+| 150 | 0.199 | 0.265 | 0.171 | 0.255 | 0.207 | 0.265 (ss) | 0.230 (ss) |
+
+![lowest holding supply against temperature](vmin_vs_temperature.png)
+
+## Hold-cut copies
+
+The hold benches: extracted netlist; a current of 10 nA drawn from the state node against the held state for 10 us; kept = the output stays on its side of VDD/2.
 
 Held states: held NULL (Y=0) with A=1 B=0 C=0; held DATA (Y=1) with A=0 B=1 C=0.
-
-| held state | temperature (C) | tt | ss | ff | sf | fs |
-|---|---|---|---|---|---|---|
-| held NULL (Y=0) | -40 | kept | kept | kept | kept | kept |
-| held NULL (Y=0) | 27 | kept | kept | kept | kept | kept |
-| held NULL (Y=0) | 125 | kept | kept | kept | kept | kept |
-| held NULL (Y=0) | 150 | kept | kept | kept | kept | kept |
-| held DATA (Y=1) | -40 | kept | kept | kept | kept | kept |
-| held DATA (Y=1) | 27 | kept | kept | kept | kept | kept |
-| held DATA (Y=1) | 125 | kept | kept | kept | kept | kept |
-| held DATA (Y=1) | 150 | kept | kept | kept | kept | kept |
-
-Largest DC disturbance current the held state withstands (uA), worst process:
-
-| temperature (C) | null | data |
-|---|---|---|
-| -40 | 35.7 (ss) | 75.7 (ss) |
-| 27 | 34.2 (ss) | 75.2 (ss) |
-| 125 | 34.2 (ss) | 69.2 (ss) |
-| 150 | 34.2 (ss) | 67.7 (ss) |
 
 Damaged copies at 125 C (the extracted netlist with one hold chain's output-gated device removed): which held state each loses, and after how long (us). In the naming of Zhou and Smith (Static Implementation of Quasi-Delay-Insensitive Pre-Charge Half-Buffers, Fig. 2) hold0 = set' keeps NULL and hold1 = reset' keeps DATA, so the hold0-cut copy loses held NULL and the hold1-cut copy held DATA.
 
@@ -94,3 +129,18 @@ Table points are (slew index, load index) of the kit's 7x7 template.
 |---|---|---|---|---|
 | zith_th23_1 | 7.36 | 227.6 | 6.94 | 912.9 |
 | kit-built | 5.90 | 410.0 | 5.57 | 2001.3 |
+
+Worst-edge delay (ns) against load at tt_1p20V_27C, input slew 0.3294 ns, beside the kit-built equivalent (sg13g2_a22oi_1 + sg13g2_or2_1 + sg13g2_o21ai_1 + sg13g2_nand2_1), from the sweep:
+
+| load (pF) | 0.001 | 0.0234 | 0.039 | 0.0648 | 0.108 | 0.18 | 0.3 |
+|---|---|---|---|---|---|---|---|
+| zith_th23_1 | 0.289 | 0.364 | 0.404 | 0.465 | 0.572 | 0.773 | 1.107 |
+| kit-built | 0.265 | 0.353 | 0.418 | 0.524 | 0.701 | 0.994 | 1.482 |
+
+![worst-edge delay against load beside the kit-built equivalent](delay_vs_load.png)
+
+## Layout
+
+build/gds/zith_th23_1.gds drawn with the kit's layer properties (zith.views.plots).
+
+![layout of zith_th23_1](layout.png)
