@@ -203,6 +203,19 @@ def test_worst_edge_is_the_slowest_in_either_order():
     assert sweep.worst_edge(_result(0.3, 0.2), (1, 1)) == (0.3, "A->Y rise")
 
 
+def test_a_job_the_sweep_does_not_run_is_refused_by_its_id():
+    other = next(c for c in catalogue.names() if not sweep.holds_state(c))
+    for text in (f"vmin/{other}/{CORNER}", f"loads_kit/{CELL}/{CORNER}"):
+        with pytest.raises(sweep.SweepError, match="no job of the sweep"):
+            sweep.parse_job(text)
+
+
+def test_progress_says_a_failed_job_failed():
+    lines = []
+    sweep.Progress(2, lines.append).tick("a", 0.0, False, "NgspiceError: no zm_x")
+    assert lines == ["[sweep 1/2] a: FAILED: NgspiceError: no zm_x (slowest so far 0.0 s: none yet)"]
+
+
 def test_progress_names_the_slowest_job_not_the_last():
     lines = []
     progress = sweep.Progress(3, lines.append)

@@ -58,6 +58,8 @@ HYSTERESIS = ("zith/char/hysteresis.py", "zith/char/hold.py")
 CODE = {"liberty": CHARACTERISER, "loads_kit": CHARACTERISER + ("zith/char/kit_built.py",),
         "hold": ("zith/char/hold.py",), "null": HYSTERESIS, "vmin": HYSTERESIS,
         "vmin_kit": HYSTERESIS + CHARACTERISER + ("zith/char/kit_built.py",)}
+
+
 class SweepError(RuntimeError):
     """A job or its assembly cannot give its figures (a missing netlist or result, a failed run)."""
 
@@ -82,7 +84,10 @@ def parse_job(text: str) -> SweepJob:
         raise SweepError(f"job id {text!r}: no cell {cell!r} in {catalogue.CELLS}")
     if corner not in spec.sweep_corners():
         raise SweepError(f"job id {text!r}: {corner!r} is not a sweep corner of spec/corners.json")
-    return SweepJob(kind, cell, corner)
+    job = SweepJob(kind, cell, corner)
+    if job not in jobs([cell], [corner]):
+        raise SweepError(f"job id {text!r} is no job of the sweep (`--list` gives them)")
+    return job
 
 
 # ------------------------------------------------------------------ the jobs
@@ -300,18 +305,19 @@ def prepare(cells: list, out: Path = OUT, workers: int = None) -> dict:
 
 
 class Progress:
-    """A line per job done: done out of total, the job's seconds, the slowest so far."""
+    """A line per job done: done out of total, the job's seconds (or that it was up to date, or
+    failed), the slowest so far."""
 
     def __init__(self, total: int, report):
         self.total, self.report = total, report
         self.done, self.ran, self.slowest = 0, 0, (0.0, "none yet")
 
-    def tick(self, job_id: str, seconds: float, ran: bool):
+    def tick(self, job_id: str, seconds: float, ran: bool, failed: str = None):
         self.done += 1
         self.ran += ran
         if seconds > self.slowest[0]:
             self.slowest = (seconds, job_id)
-        what = f"{seconds:.1f} s" if ran else "up to date"
+        what = f"FAILED: {failed}" if failed else f"{seconds:.1f} s" if ran else "up to date"
         self.report(f"[sweep {self.done}/{self.total}] {job_id}: {what} "
                     f"(slowest so far {self.slowest[0]:.1f} s: {self.slowest[1]})")
 
@@ -339,8 +345,7 @@ def run_all(todo: list, out: Path = OUT, workers: int = None, report=print) -> d
                 job_id, seconds, ran = future.result()
             except Exception as e:          # a failed job is reported with the others at the end
                 failed[job.id] = f"{type(e).__name__}: {e}".splitlines()[0]
-                report(f"[sweep] {job.id} FAILED: {failed[job.id]}")
-                progress.tick(job.id, 0.0, False)
+                progress.tick(job.id, 0.0, False, failed[job.id])
                 continue
             progress.tick(job_id, seconds, ran)
     return {"ran": progress.ran, "skipped": len(todo) - progress.ran - len(failed), "failed": failed,
@@ -621,4 +626,7 @@ def main(argv=None) -> int:
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    try:
+        sys.exit(main())
+    except SweepError as e:
+        sys.exit(f"sweep: {e}")

@@ -127,15 +127,15 @@ def _per_process(results: dict, *keys) -> dict:
             for p in results["processes"]}
 
 
-def _highest_over_processes(results: dict, *keys) -> list:
-    """Per temperature the highest value over the processes; a gap in any process is a gap, since
-    not holding at all is worse than any supply."""
-    by_process = _per_process(results, *keys)
-    columns = zip(*by_process.values())
-    return [math.nan if any(math.isnan(v) for v in col) else max(col) for col in columns]
+def _highest_over_processes(results: dict, who: str) -> list:
+    """Per temperature the worst lowest holding supply of `who` ('ours' or 'kit') over the processes
+    (zith.char.sweep.highest_supply: one that holds nowhere is worse than any, a gap here)."""
+    from zith.char.sweep import highest_supply
+    names = _corner_names(results)
+    worst = [highest_supply({p: _need(results, "corners", names[(p, t)], "vmin", who)
+                             for p in results["processes"]})[1]["vdd_min_V"] for t in results["temperatures"]]
+    return [_number(v) for v in worst]
 
-
-# ---------------------------------------------------------------- the plots
 
 def _new_figure(ncols: int = 1):
     fig = Figure(figsize=SIZE_IN, dpi=spec.value("sweep", "image_dpi"), layout="constrained")
@@ -178,7 +178,7 @@ def _disturbance_vs_temperature(results: dict) -> Figure:
 
 def _vmin_vs_temperature(results: dict) -> Figure:
     ours = _per_process(results, "vmin", "ours", "vdd_min_V")
-    kit_worst = _highest_over_processes(results, "vmin", "kit", "vdd_min_V")
+    kit_worst = _highest_over_processes(results, "kit")
     fig, (ax,) = _new_figure()
     _process_lines(ax, results, ours)
     ax.plot(results["temperatures"], kit_worst, color="black", linestyle="--", marker="x",
