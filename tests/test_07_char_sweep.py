@@ -205,7 +205,7 @@ def test_worst_edge_is_the_slowest_in_either_order():
 
 def test_a_job_the_sweep_does_not_run_is_refused_by_its_id():
     other = next(c for c in catalogue.names() if not sweep.holds_state(c))
-    for text in (f"vmin/{other}/{CORNER}", f"loads_kit/{CELL}/{CORNER}"):
+    for text in (f"vmin/{other}/{CORNER}", f"loads/{CELL}/{CORNER}"):
         with pytest.raises(sweep.SweepError, match="no job of the sweep"):
             sweep.parse_job(text)
 
@@ -292,3 +292,11 @@ def test_a_changed_reason_runs_no_job_again_and_a_changed_value_does():
     same = {"x": {"value": 1, "why": "another"}, "y_why": "d", "z": [{"why": "e", "value": 2}]}
     assert sweep.without_reasons(data) == sweep.without_reasons(same) == {"x": {"value": 1}, "z": [{"value": 2}]}
     assert sweep.without_reasons(dict(data, x={"value": 3, "why": "a"})) != sweep.without_reasons(data)
+
+
+def test_the_run_named_says_how_many_jobs_it_took_up_to_date():
+    run = {"command": "python -m zith.char.sweep --workers 8", "commit": "abc1234", "workers": 8,
+           "jobs_run": 4, "jobs_up_to_date": 320}
+    assert sweep.run_text(run) == ("`python -m zith.char.sweep --workers 8` at commit abc1234 (8 workers, 4 jobs "
+                                   "run, 320 taken up to date from an earlier run with the same inputs)")
+    assert sweep.run_text(dict(run, jobs_run=324, jobs_up_to_date=0)).endswith("(8 workers, 324 jobs run)")

@@ -60,7 +60,7 @@ def sweep_results(cell: str, holds: bool) -> dict:
             "loads": {"corner": spec.value("sweep", "load_plot_corner"), "slew_index": si, "slew_ns": slews[si],
                       "loads_pf": loads, "ours_ns": [round(0.12 + 3.6 * c, 4) for c in loads],
                       "kit_ns": [round(0.2 + 5.1 * c, 4) for c in loads],
-                      "kit": "2 x sg13g2_nand2_1 + sg13g2_o21ai_1"}}
+                      "kit": "2 x sg13g2_nand2_1 + sg13g2_o21ai_1", "netlists": "schematic"}}
 
 
 def _corner_of(results: dict, process: str, temp: int) -> dict:

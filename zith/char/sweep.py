@@ -9,8 +9,8 @@
     vmin       (state-holding cells) the lowest supply at which hysteresis still holds, by bisection
                (zith.char.hysteresis.lowest_holding_supply); compared, never a pass mark;
     vmin_kit   the same bench on the kit-built equivalent (cell.json kit_equivalent);
-    loads_kit  the kit-built equivalent's delays against load at spec/sweep.json's load_plot_corner,
-               beside ours in the datasheet.
+    loads      delays against load at spec/sweep.json's load_plot_corner, ours and the kit-built
+               equivalent's, both on their schematic netlists (as the datasheet's kit comparison).
 
 Each job has a run folder of its own (build/sweep/runs/<kind>/<cell>/<corner>) and runs one ngspice
 at a time; a pool of worker processes runs as many jobs at once. A job's result
@@ -45,7 +45,7 @@ from zith.char import characterise, hold, hysteresis, kit_built
 from zith.views import liberty
 
 OUT = BUILD / "sweep"
-KINDS = ("liberty", "hold", "null", "vmin", "vmin_kit", "loads_kit")
+KINDS = ("liberty", "hold", "null", "vmin", "vmin_kit", "loads")
 STATE_KINDS = ("hold", "null", "vmin", "vmin_kit")      # only cells that hold state
 # the code each kind of job's figures come from (with the source of its bench function in this module,
 # bench_source): a change there makes the jobs of those kinds run again; the assembly and the reports
@@ -55,7 +55,7 @@ COMMON_CODE = ("zith/logic.py", "zith/spec.py", "zith/catalogue.py", "zith/kit.p
 CHARACTERISER = ("zith/char/characterise.py", "zith/char/benches.py", "zith/char/waveform.py",
                  "zith/views/liberty.py")
 HYSTERESIS = ("zith/char/hysteresis.py", "zith/char/hold.py")
-CODE = {"liberty": CHARACTERISER, "loads_kit": CHARACTERISER + ("zith/char/kit_built.py",),
+CODE = {"liberty": CHARACTERISER, "loads": CHARACTERISER + ("zith/char/kit_built.py",),
         "hold": ("zith/char/hold.py",), "null": HYSTERESIS, "vmin": HYSTERESIS,
         "vmin_kit": HYSTERESIS + CHARACTERISER + ("zith/char/kit_built.py",)}
 
@@ -111,7 +111,7 @@ def jobs(cells: list = None, corners: list = None, kinds: list = None) -> list:
             for kind in kinds:
                 if kind in STATE_KINDS and not holds_state(cell):
                     continue
-                if kind == "loads_kit" and corner != load_plot_corner():
+                if kind == "loads" and corner != load_plot_corner():
                     continue
                 found.append(SweepJob(kind, cell, corner))
     return found
@@ -225,16 +225,20 @@ def load_row(corner: str) -> list:
     return [(slew, j) for j in range(len(characterise.conventions(corner)["loads"]))]
 
 
-def _loads_kit(job: SweepJob, netlist: Path, folder: Path) -> dict:
+def _loads(job: SweepJob, netlist: Path, folder: Path) -> dict:
+    """Ours and the kit-built equivalent on their schematic netlists (the kit has none extracted of
+    the equivalent), so that the two stand on the same footing."""
     kit_netlist = kit_built.write_netlist(job.cell, folder / "netlist")
-    task = characterise.Job(job.cell, kit_netlist, job.corner, folder / "kit",
-                            subckt=kit_built.subckt_name(job.cell), points=load_row(job.corner))
-    found = characterise.characterise_many([task], processes=1)[0]
-    return {"description": kit_built.description(job.cell), "result": found}
+    points = load_row(job.corner)
+    ours = characterise.Job(job.cell, catalogue.cdl(job.cell), job.corner, folder / "ours", points=points)
+    kit = characterise.Job(job.cell, kit_netlist, job.corner, folder / "kit",
+                           subckt=kit_built.subckt_name(job.cell), points=points)
+    found_ours, found_kit = characterise.characterise_many([ours, kit], processes=1)
+    return {"description": kit_built.description(job.cell), "ours": found_ours, "kit": found_kit}
 
 
 BENCHES = {"liberty": _liberty, "hold": _hold, "null": _null, "vmin": _vmin,
-           "vmin_kit": _vmin_kit, "loads_kit": _loads_kit}
+           "vmin_kit": _vmin_kit, "loads": _loads}
 BENCH_HELPERS = (_process_and_temperature, kit_state_net, load_row)
 
 
@@ -324,7 +328,7 @@ class Progress:
 
 def _work(job: SweepJob) -> int:
     """A rough cost, to start the longest first: a Liberty before the short benches."""
-    return {"liberty": 0, "loads_kit": 1, "vmin": 2, "vmin_kit": 2, "null": 3, "hold": 4}[job.kind]
+    return {"liberty": 0, "loads": 1, "vmin": 2, "vmin_kit": 2, "null": 3, "hold": 4}[job.kind]
 
 
 def run_all(todo: list, out: Path = OUT, workers: int = None, report=print) -> dict:
@@ -432,12 +436,12 @@ def cell_results(cell: str, found: dict, run: dict) -> dict:
                            "load_pf": conv["loads"][point[1]]},
            "corners": {name: corner_figures(cell, name, by_corner[name]) for name in spec.sweep_corners()}}
     corner = load_plot_corner()
-    kit, ours, row = by_corner[corner]["loads_kit"], by_corner[corner]["liberty"], load_row(corner)
+    loads, row = by_corner[corner]["loads"], load_row(corner)
     out["loads"] = {"corner": corner, "slew_index": row[0][0], "slew_ns": conv["slews"][row[0][0]],
-                    "loads_pf": list(conv["loads"]),
-                    "ours_ns": [worst_edge(ours, p)[0] for p in row],
-                    "kit_ns": [worst_edge(kit["result"], p)[0] for p in row],
-                    "kit": kit["description"]}
+                    "netlists": "schematic", "loads_pf": list(conv["loads"]),
+                    "ours_ns": [worst_edge(loads["ours"], p)[0] for p in row],
+                    "kit_ns": [worst_edge(loads["kit"], p)[0] for p in row],
+                    "kit": loads["description"]}
     return out
 
 
@@ -508,13 +512,24 @@ def _volts(entry: dict) -> str:
     return f"≤ {v:.3f}" if entry["holds_at_floor"] else f"{v:.3f}"
 
 
+def run_text(run: dict) -> str:
+    """'`python -m zith.char.sweep --workers 8` at commit abc1234 (8 workers, 324 jobs run)': the run
+    that made the figures, and how many of its jobs it took up to date from an earlier run."""
+    jobs = ""
+    if "jobs_run" in run:
+        jobs = f", {run['jobs_run']} jobs run"
+        if run["jobs_up_to_date"]:
+            jobs += f", {run['jobs_up_to_date']} taken up to date from an earlier run with the same inputs"
+    return f"`{run['command']}` at commit {run['commit']} ({run['workers']} workers{jobs})"
+
+
 def summary_text(cells: dict, run: dict) -> str:
     """build/sweep/summary.md: the lowest holding supply of every state-holding cell and its
     kit-built equivalent per temperature, the worst process named; the hold and return-to-NULL
     verdicts counted. Compared, never a pass mark."""
     temps = spec.load("corners")["sweep"]["temperatures"]
     lines = ["# Sweep summary", "",
-             f"Made by `{run['command']}` at commit {run['commit']} ({run['workers']} workers). "
+             f"Made by {run_text(run)}. "
              "Every cell at five processes x four temperatures (spec/corners.json sweep). "
              "The lowest supply at which hysteresis still holds (both held states distinct and stable "
              "for spec/hold.json's interval under its disturbance current; zith.char.hysteresis) is "
@@ -617,7 +632,7 @@ def main(argv=None) -> int:
             print(f"  {job_id}: {error}", file=sys.stderr)
         return 1
     run = {"command": " ".join(["python -m zith.char.sweep"] + (argv if argv is not None else sys.argv[1:])),
-           "commit": git_commit(), "workers": workers}
+           "commit": git_commit(), "workers": workers, "jobs_run": done["ran"], "jobs_up_to_date": done["skipped"]}
     assemble(cells, out, run)
     print(f"sweep: {len(todo)} jobs ({done['ran']} run, {done['skipped']} up to date) in "
           f"{time.monotonic() - started:.1f} s on {workers} worker(s); slowest job "

@@ -23,7 +23,7 @@ from pathlib import Path
 
 from zith import catalogue, pool, spec
 from zith.char import hold, kit_built
-from zith.char.sweep import highest_supply
+from zith.char.sweep import highest_supply, run_text
 from zith.views import plots, verilog
 from zith.views.liberty import characterised, read_liberty
 
@@ -214,8 +214,8 @@ def _across_temperature(sweep: dict, holds: bool) -> list:
     run, point = sweep["run"], sweep["delay_point"]
     lines = ["## Across temperature", "",
              f"Every process at {', '.join(str(t) for t in sweep['temperatures'])} C on the extracted "
-             f"netlist, from the sweep (zith.char.sweep): made by `{run['command']}` at commit "
-             f"{run['commit']}; its results are cells/{sweep['cell']}/sweep.json.", "",
+             f"netlist, from the sweep (zith.char.sweep): made by {run_text(run)}; its results are "
+             f"cells/{sweep['cell']}/sweep.json.", "",
              f"Worst-edge delay (ns): the slowest arc edge at table point {tuple(point['index'])} "
              f"(input slew {point['slew_ns']:g} ns, load {point['load_pf']:g} pF).", ""]
     lines += _temperature_table(sweep, lambda e: f"{e['worst_delay_ns']:.3f}")
@@ -312,7 +312,8 @@ def _kit(k: dict, cell: str) -> list:
 def _loads(sweep: dict, cell: str) -> list:
     row = sweep["loads"]
     lines = [f"Worst-edge delay (ns) against load at {row['corner']}, input slew {row['slew_ns']:g} ns, "
-             f"beside the kit-built equivalent ({row['kit']}), from the sweep:", "",
+             f"beside the kit-built equivalent ({row['kit']}), both on their {row['netlists']} netlists "
+             "by the same benches, from the sweep:", "",
              "| load (pF) | " + " | ".join(f"{c:g}" for c in row["loads_pf"]) + " |",
              "|---|" + "---|" * len(row["loads_pf"])]
     for who, label in (("ours_ns", cell), ("kit_ns", "kit-built")):

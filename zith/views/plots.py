@@ -201,7 +201,8 @@ def _delay_vs_load(results: dict) -> Figure:
             label=f"kit-built: {loads['kit']}")
     ax.set_xlabel("load (pF)")
     ax.set_ylabel("worst-edge delay (ns)")
-    ax.set_title(f"{_cell(results)}: worst-edge delay at {loads['corner']}, input slew {loads['slew_ns']:g} ns")
+    ax.set_title(f"{_cell(results)}: worst-edge delay at {loads['corner']}, input slew {loads['slew_ns']:g} ns\n"
+                 f"both on {_need(results, 'loads', 'netlists')} netlists")
     ax.legend(loc="upper left")
     return fig
 

@@ -115,7 +115,7 @@ one bench each (`zith/char/sweep.py`):
 | `null` | the state after the return to NULL: after every DATA wave (every set of inputs that sets Y = 1), the inputs return to NULL one at a time in every order; Y must stay DATA after each partial return and reach NULL only when the last input leaves, each state held for the stated interval against the stated current (`zith/char/hysteresis.py`) | state-holding |
 | `vmin` | the lowest supply at which hysteresis still holds: both held states (output and state node) distinct and stable over the interval against the stated current, by bisection on VDD from `spec/sweep.json`'s floor to the corner's supply, to its resolution (5 mV) in a stated count of runs (10); compared, never a pass mark | state-holding |
 | `vmin_kit` | the same bench on the kit-built equivalent (its state net named in cell.json) | state-holding |
-| `loads_kit` | the kit-built equivalent's delays against load at tt 27 °C, beside ours | all |
+| `loads` | delays against load at tt 27 °C, ours and the kit-built equivalent's, both on their schematic netlists (as the datasheet's kit comparison: the kit-built equivalent has no extracted netlist) | all |
 
 Jobs run `JOBS` at once (`make sweep JOBS=2`; default: one per core this process may use), each in a
 worker process with a run folder of its own (`build/sweep/runs/<kind>/<cell>/<corner>`) and one ngspice
@@ -143,8 +143,9 @@ What it costs (the whole sweep of the four cells: 324 jobs, 20 Liberty files):
 | `taskset -c 0,1 make sweep JOBS=2` on a clean clone of commit 44370f5, empty HOME, while another run used the other six cores | 2 | 1908 s (31.8 min); the whole `make sweep` with its setup and GDS 36.0 min | 21 s | 51 s (null, zith_th23_1, fs 27 °C) | 4040 for the whole `make` |
 
 The jobs' own seconds at commit 683715c, by kind (jobs, seconds in all, the longest): liberty 80, 1573 s,
-28 s; null 60, 671 s, 32 s; vmin 60, 607 s, 15 s; vmin_kit 60, 472 s, 10 s; hold 60, 169 s, 4 s; loads_kit
-4, 21 s, 8 s; 3513 s in all, about 880 core-seconds per cell. The two runs above gave the same figures
+28 s; null 60, 671 s, 32 s; vmin 60, 607 s, 15 s; vmin_kit 60, 472 s, 10 s; hold 60, 169 s, 4 s; the kit-built
+equivalent against load 4, 21 s, 8 s (since then the `loads` job runs ours on the hand CDL beside it,
+about as much again); 3513 s in all, about 880 core-seconds per cell. The two runs above gave the same figures
 (every corner of every cell within the comparison of `tests/test_07_char_sweep.py`, and the same
 summary.md).
 
