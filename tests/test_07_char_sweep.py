@@ -300,3 +300,5 @@ def test_the_run_named_says_how_many_jobs_it_took_up_to_date():
     assert sweep.run_text(run) == ("`python -m zith.char.sweep --workers 8` at commit abc1234 (8 workers, 4 jobs "
                                    "run, 320 taken up to date from an earlier run with the same inputs)")
     assert sweep.run_text(dict(run, jobs_run=324, jobs_up_to_date=0)).endswith("(8 workers, 324 jobs run)")
+    assembled = {"command": "python -m zith.char.sweep --assemble", "commit": "abc1234", "workers": None}
+    assert sweep.run_text(assembled) == "`python -m zith.char.sweep --assemble` at commit abc1234 (jobs run by `--job`)"

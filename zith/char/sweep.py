@@ -520,7 +520,8 @@ def run_text(run: dict) -> str:
         jobs = f", {run['jobs_run']} jobs run"
         if run["jobs_up_to_date"]:
             jobs += f", {run['jobs_up_to_date']} taken up to date from an earlier run with the same inputs"
-    return f"`{run['command']}` at commit {run['commit']} ({run['workers']} workers{jobs})"
+    workers = "jobs run by `--job`" if run["workers"] is None else f"{run['workers']} workers"
+    return f"`{run['command']}` at commit {run['commit']} ({workers}{jobs})"
 
 
 def summary_text(cells: dict, run: dict) -> str:
@@ -576,7 +577,8 @@ def assemble(cells: list, out: Path = OUT, run: dict = None) -> dict:
     out = Path(out)
     todo = jobs(cells)
     found = results_of(todo, out)
-    run = run or {"command": "python -m zith.char.sweep --assemble", "commit": git_commit(), "workers": 0}
+    # jobs run by --job elsewhere (a cluster's array): their results carry no workers count
+    run = run or {"command": "python -m zith.char.sweep --assemble", "commit": git_commit(), "workers": None}
     write_libraries(found, out)
     per_cell = {cell: cell_results(cell, found, run) for cell in cells}
     folder = out / "cells"

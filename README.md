@@ -139,15 +139,17 @@ What it costs (the whole sweep of the four cells: 324 jobs, 20 Liberty files):
 
 | run | workers | sweep wall | extractions | slowest job | core-seconds |
 |---|---|---|---|---|---|
-| `python -m zith.char.sweep --workers 8`, commit 683715c, this 8-core machine alone | 8 | 466 s (7.8 min) | 23 s | 32 s (null, zith_th23_1, ff −40 °C) | 3533 (user + system) |
+| `python -m zith.char.sweep --workers 8`, commit d976c6f, this 8-core machine alone (the run of the committed results) | 8 | 531 s (8.9 min) | 28 s | 43 s (liberty, zith_th23_1, fs −40 °C) | 4018 (user + system) |
+| the same at commit 683715c, before the `loads` job also ran ours on the hand CDL | 8 | 466 s (7.8 min) | 23 s | 32 s | 3533 |
 | `taskset -c 0,1 make sweep JOBS=2` on a clean clone of commit 44370f5, empty HOME, while another run used the other six cores | 2 | 1908 s (31.8 min); the whole `make sweep` with its setup and GDS 36.0 min | 21 s | 51 s (null, zith_th23_1, fs 27 °C) | 4040 for the whole `make` |
 
-The jobs' own seconds at commit 683715c, by kind (jobs, seconds in all, the longest): liberty 80, 1573 s,
-28 s; null 60, 671 s, 32 s; vmin 60, 607 s, 15 s; vmin_kit 60, 472 s, 10 s; hold 60, 169 s, 4 s; the kit-built
-equivalent against load 4, 21 s, 8 s (since then the `loads` job runs ours on the hand CDL beside it,
-about as much again); 3513 s in all, about 880 core-seconds per cell. The two runs above gave the same figures
-(every corner of every cell within the comparison of `tests/test_07_char_sweep.py`, and the same
-summary.md).
+The jobs' own seconds at commit d976c6f, by kind (jobs, seconds in all, the longest): liberty 80, 1858 s,
+43 s; null 60, 744 s, 37 s; vmin 60, 650 s, 18 s; vmin_kit 60, 514 s, 14 s; hold 60, 181 s, 5 s; loads 4,
+45 s, 16 s; 3992 s in all, about 1000 core-seconds per cell (the same machine gives 10-15 % more or less
+from one run to the next). The runs at 683715c (8 workers) and 44370f5 (2 workers, clean clone) gave
+the same figures (every corner of every cell within the comparison of `tests/test_07_char_sweep.py`,
+and the same summary.md); the run at d976c6f gave them again, but for the delays against load, which
+now come from the hand CDL.
 
 ### On a cluster
 
@@ -163,13 +165,13 @@ python -m zith.char.sweep --assemble                  # after the array: Liberty
 ```
 
 With Dask, `client.map` over the ids, each task calling `zith.char.sweep.run_job(parse_job(id))`
-(or the `--job` command), then `--assemble`. When it pays: the jobs add up to about 3500 core-seconds for the four cells (about 880
+(or the `--job` command), then `--assemble`. When it pays: the jobs add up to about 4000 core-seconds for the four cells (about 1000
 per cell), the longest takes 30-50 s and a job's start 0.4 s; on N cluster cores the sweep takes about
-the extractions (20 s) + max(3500 s / N, the longest job) + the assembly (1.5 s) + the queue's wait. For
-the four cells that is 7.8 minutes on 8 local cores against 1.5 minutes and the wait on 64 cluster
-cores; for the 24 cells the library owes (about 21 000 core-seconds), 45 minutes on 8 local cores
-against 6 minutes and the wait on 64. So the cluster pays when its queue waits less than a few minutes
-today, and less than about 40 minutes once the library stands.
+the extractions (20-30 s) + max(4000 s / N, the longest job) + the assembly (1.5 s) + the queue's wait.
+For the four cells that is 9 minutes on 8 local cores against 1.7 minutes and the wait on 64 cluster
+cores; for the 24 cells the library owes (about 24 000 core-seconds), 50 minutes on 8 local cores
+against 7 minutes and the wait on 64. So the cluster pays when its queue waits less than about 7
+minutes today, and less than about 40 minutes once the library stands.
 
 ## Two commands
 

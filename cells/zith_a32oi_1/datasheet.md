@@ -49,7 +49,7 @@ Where several states of the other inputs let an input move the output, each edge
 
 ## Across temperature
 
-Every process at -40, 27, 125, 150 C on the extracted netlist, from the sweep (zith.char.sweep): made by `python -m zith.char.sweep --workers 8` at commit 683715c; its results are cells/zith_a32oi_1/sweep.json.
+Every process at -40, 27, 125, 150 C on the extracted netlist, from the sweep (zith.char.sweep): made by `python -m zith.char.sweep --workers 8` at commit d976c6f (8 workers, 324 jobs run); its results are cells/zith_a32oi_1/sweep.json.
 
 Worst-edge delay (ns): the slowest arc edge at table point (3, 3) (input slew 0.3294 ns, load 0.0648 pF).
 
@@ -78,11 +78,11 @@ Table points are (slew index, load index) of the kit's 7x7 template.
 | zith_a32oi_1 | 2.67 | 108.4 | 2.53 | 491.9 |
 | kit-built | 2.40 | 219.0 | 2.27 | 1047.1 |
 
-Worst-edge delay (ns) against load at tt_1p20V_27C, input slew 0.3294 ns, beside the kit-built equivalent (sg13g2_and3_1 + sg13g2_a21oi_1), from the sweep:
+Worst-edge delay (ns) against load at tt_1p20V_27C, input slew 0.3294 ns, beside the kit-built equivalent (sg13g2_and3_1 + sg13g2_a21oi_1), both on their schematic netlists by the same benches, from the sweep:
 
 | load (pF) | 0.001 | 0.0234 | 0.039 | 0.0648 | 0.108 | 0.18 | 0.3 |
 |---|---|---|---|---|---|---|---|
-| zith_a32oi_1 | 0.177 | 0.329 | 0.424 | 0.579 | 0.838 | 1.269 | 1.987 |
+| zith_a32oi_1 | 0.172 | 0.325 | 0.419 | 0.574 | 0.831 | 1.260 | 1.974 |
 | kit-built | 0.228 | 0.361 | 0.451 | 0.600 | 0.848 | 1.262 | 1.950 |
 
 ![worst-edge delay against load beside the kit-built equivalent](delay_vs_load.png)

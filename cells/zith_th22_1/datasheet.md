@@ -33,7 +33,7 @@ Liberty cell_rise / cell_fall at table point (1, 1), the point the Verilog model
 
 ## Across temperature
 
-Every process at -40, 27, 125, 150 C on the extracted netlist, from the sweep (zith.char.sweep): made by `python -m zith.char.sweep --workers 8` at commit 683715c; its results are cells/zith_th22_1/sweep.json.
+Every process at -40, 27, 125, 150 C on the extracted netlist, from the sweep (zith.char.sweep): made by `python -m zith.char.sweep --workers 8` at commit d976c6f (8 workers, 324 jobs run); its results are cells/zith_th22_1/sweep.json.
 
 Worst-edge delay (ns): the slowest arc edge at table point (3, 3) (input slew 0.3294 ns, load 0.0648 pF).
 
@@ -115,11 +115,11 @@ Table points are (slew index, load index) of the kit's 7x7 template.
 | zith_th22_1 | 5.70 | 187.9 | 5.38 | 845.5 |
 | kit-built | 6.27 | 254.8 | 5.93 | 1307.7 |
 
-Worst-edge delay (ns) against load at tt_1p20V_27C, input slew 0.3294 ns, beside the kit-built equivalent (2 x sg13g2_nand2_1 + sg13g2_o21ai_1), from the sweep:
+Worst-edge delay (ns) against load at tt_1p20V_27C, input slew 0.3294 ns, beside the kit-built equivalent (2 x sg13g2_nand2_1 + sg13g2_o21ai_1), both on their schematic netlists by the same benches, from the sweep:
 
 | load (pF) | 0.001 | 0.0234 | 0.039 | 0.0648 | 0.108 | 0.18 | 0.3 |
 |---|---|---|---|---|---|---|---|
-| zith_th22_1 | 0.237 | 0.303 | 0.341 | 0.410 | 0.531 | 0.731 | 1.065 |
+| zith_th22_1 | 0.217 | 0.282 | 0.319 | 0.390 | 0.510 | 0.709 | 1.040 |
 | kit-built | 0.249 | 0.352 | 0.417 | 0.524 | 0.700 | 0.994 | 1.483 |
 
 ![worst-edge delay against load beside the kit-built equivalent](delay_vs_load.png)

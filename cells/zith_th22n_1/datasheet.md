@@ -46,7 +46,7 @@ Where several states of the other inputs let an input move the output, each edge
 
 ## Across temperature
 
-Every process at -40, 27, 125, 150 C on the extracted netlist, from the sweep (zith.char.sweep): made by `python -m zith.char.sweep --workers 8` at commit 683715c; its results are cells/zith_th22n_1/sweep.json.
+Every process at -40, 27, 125, 150 C on the extracted netlist, from the sweep (zith.char.sweep): made by `python -m zith.char.sweep --workers 8` at commit d976c6f (8 workers, 324 jobs run); its results are cells/zith_th22n_1/sweep.json.
 
 Worst-edge delay (ns): the slowest arc edge at table point (3, 3) (input slew 0.3294 ns, load 0.0648 pF).
 
@@ -128,11 +128,11 @@ Table points are (slew index, load index) of the kit's 7x7 template.
 | zith_th22n_1 | 4.90 | 193.7 | 4.62 | 873.9 |
 | kit-built | 5.02 | 377.2 | 4.74 | 1874.3 |
 
-Worst-edge delay (ns) against load at tt_1p20V_27C, input slew 0.3294 ns, beside the kit-built equivalent (2 x sg13g2_nand2_1 + sg13g2_o21ai_1 + sg13g2_nor2b_1), from the sweep:
+Worst-edge delay (ns) against load at tt_1p20V_27C, input slew 0.3294 ns, beside the kit-built equivalent (2 x sg13g2_nand2_1 + sg13g2_o21ai_1 + sg13g2_nor2b_1), both on their schematic netlists by the same benches, from the sweep:
 
 | load (pF) | 0.001 | 0.0234 | 0.039 | 0.0648 | 0.108 | 0.18 | 0.3 |
 |---|---|---|---|---|---|---|---|
-| zith_th22n_1 | 0.248 | 0.386 | 0.478 | 0.629 | 0.880 | 1.296 | 1.987 |
+| zith_th22n_1 | 0.225 | 0.362 | 0.453 | 0.604 | 0.853 | 1.268 | 1.958 |
 | kit-built | 0.311 | 0.388 | 0.478 | 0.626 | 0.875 | 1.288 | 1.977 |
 
 ![worst-edge delay against load beside the kit-built equivalent](delay_vs_load.png)

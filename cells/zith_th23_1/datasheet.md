@@ -48,7 +48,7 @@ Where several states of the other inputs let an input move the output, each edge
 
 ## Across temperature
 
-Every process at -40, 27, 125, 150 C on the extracted netlist, from the sweep (zith.char.sweep): made by `python -m zith.char.sweep --workers 8` at commit 683715c; its results are cells/zith_th23_1/sweep.json.
+Every process at -40, 27, 125, 150 C on the extracted netlist, from the sweep (zith.char.sweep): made by `python -m zith.char.sweep --workers 8` at commit d976c6f (8 workers, 324 jobs run); its results are cells/zith_th23_1/sweep.json.
 
 Worst-edge delay (ns): the slowest arc edge at table point (3, 3) (input slew 0.3294 ns, load 0.0648 pF).
 
@@ -130,11 +130,11 @@ Table points are (slew index, load index) of the kit's 7x7 template.
 | zith_th23_1 | 7.36 | 227.6 | 6.94 | 912.9 |
 | kit-built | 5.90 | 410.0 | 5.57 | 2001.3 |
 
-Worst-edge delay (ns) against load at tt_1p20V_27C, input slew 0.3294 ns, beside the kit-built equivalent (sg13g2_a22oi_1 + sg13g2_or2_1 + sg13g2_o21ai_1 + sg13g2_nand2_1), from the sweep:
+Worst-edge delay (ns) against load at tt_1p20V_27C, input slew 0.3294 ns, beside the kit-built equivalent (sg13g2_a22oi_1 + sg13g2_or2_1 + sg13g2_o21ai_1 + sg13g2_nand2_1), both on their schematic netlists by the same benches, from the sweep:
 
 | load (pF) | 0.001 | 0.0234 | 0.039 | 0.0648 | 0.108 | 0.18 | 0.3 |
 |---|---|---|---|---|---|---|---|
-| zith_th23_1 | 0.289 | 0.364 | 0.404 | 0.465 | 0.572 | 0.773 | 1.107 |
+| zith_th23_1 | 0.277 | 0.353 | 0.393 | 0.453 | 0.556 | 0.756 | 1.088 |
 | kit-built | 0.265 | 0.353 | 0.418 | 0.524 | 0.701 | 0.994 | 1.482 |
 
 ![worst-edge delay against load beside the kit-built equivalent](delay_vs_load.png)
