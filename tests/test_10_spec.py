@@ -203,8 +203,10 @@ def test_committed_liberty_follows_spec(corner_name):
 
 
 # ---- the characteriser's method ------------------------------------------------------------------
-def test_every_number_of_the_characterisers_method_carries_its_reason():
-    data = spec.load("char")
+@pytest.mark.parametrize("name", ["char", "sweep"])
+def test_every_number_of_the_method_carries_its_reason(name):
+    """spec/char.json (the characteriser's method) and spec/sweep.json (the sweep's benches)."""
+    data = spec.load(name)
     assert data["why"].strip()
     for key, entry in data.items():
         if key != "why":
@@ -219,14 +221,6 @@ def test_finer_step_check_is_as_briefed():
 
 
 # ---- the sweep ---------------------------------------------------------------------------------
-def test_every_number_of_the_sweep_carries_its_reason():
-    data = spec.load("sweep")
-    assert data["why"].strip()
-    for key, entry in data.items():
-        if key != "why":
-            assert set(entry) == {"value", "why"} and entry["why"].strip(), key
-
-
 def test_sweep_step_count_is_what_the_widest_bracket_needs():
     """One run at the corner's supply, one at the floor, then halvings down to the resolution for
     the highest supply of the sweep's processes."""

@@ -329,9 +329,9 @@ def liberty_differences(lib: dict, corner_name: str, folder: Path = SPEC) -> lis
 
 
 def main(argv=None) -> int:
-    """`python -m zith.spec default-corners|sweep-corners` prints corner names, one a line (for make)."""
+    """`python -m zith.spec default-corners` prints the default corners' names, one a line (for make)."""
     args = sys.argv[1:] if argv is None else argv
-    lists = {"default-corners": default_corners, "sweep-corners": lambda: list(sweep_corners())}
+    lists = {"default-corners": default_corners}
     if len(args) != 1 or args[0] not in lists:
         print(f"usage: python -m zith.spec {{{'|'.join(lists)}}}", file=sys.stderr)
         return 2

@@ -261,16 +261,17 @@ def read_result(job: SweepJob, out: Path) -> dict:
     return stored
 
 
-def up_to_date(job: SweepJob, out: Path) -> bool:
+def up_to_date(job: SweepJob, out: Path, digest: str = None) -> bool:
+    """The job's stored result was made from today's inputs (`digest`: inputs_digest, if known)."""
     stored = read_result(job, out)
-    return stored is not None and stored.get("inputs") == inputs_digest(job, out)
+    return stored is not None and stored.get("inputs") == (digest or inputs_digest(job, out))
 
 
 def run_job(job: SweepJob, out: Path = OUT) -> tuple:
     """(job id, seconds, ran?): the job's bench unless its stored result has today's digest."""
-    if up_to_date(job, out):
-        return job.id, 0.0, False
     digest = inputs_digest(job, out)
+    if up_to_date(job, out, digest):
+        return job.id, 0.0, False
     started = time.monotonic()
     folder = run_dir(job, out)
     folder.mkdir(parents=True, exist_ok=True)

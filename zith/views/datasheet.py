@@ -177,12 +177,7 @@ def _cases(cases: list) -> list:
 
 
 def _entry(sweep: dict, process: str, temperature) -> dict:
-    found = [e for e in sweep["corners"].values()
-             if e["process"] == process and e["temperature"] == temperature]
-    if len(found) != 1:
-        raise DatasheetError(f"{sweep['cell']}: sweep.json has {len(found)} corners of {process} at "
-                             f"{temperature} C")
-    return found[0]
+    return sweep["corners"][plots.corner_names(sweep)[(process, temperature)]]
 
 
 def _temperature_table(sweep: dict, cell_text) -> list:

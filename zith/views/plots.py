@@ -21,14 +21,13 @@ import hashlib
 import io
 import json
 import math
-import struct
-import zlib
 from pathlib import Path
 
 import matplotlib.style
 from matplotlib.backends.backend_agg import FigureCanvasAgg
 from matplotlib.figure import Figure
 from matplotlib.lines import Line2D
+from PIL import Image, PngImagePlugin
 
 from zith import catalogue, kit, spec
 
@@ -61,9 +60,6 @@ STYLE = {
     "lines.markersize": 3.5,
     "svg.hashsalt": "zith",
 }
-
-PNG_SIGNATURE = b"\x89PNG\r\n\x1a\n"
-
 
 class ResultsError(ValueError):
     """The sweep results lack a value a plot needs."""
@@ -107,7 +103,7 @@ def _number(value) -> float:
     return math.nan if value is None else float(value)
 
 
-def _corner_names(results: dict) -> dict:
+def corner_names(results: dict) -> dict:
     """(process, temperature) -> corner name, for every process and temperature the results list."""
     found = {}
     for name in _need(results, "corners"):
@@ -122,7 +118,7 @@ def _corner_names(results: dict) -> dict:
 
 def _per_process(results: dict, *keys) -> dict:
     """process -> [the corner's value at keys, per temperature] (NaN where the value is None)."""
-    names = _corner_names(results)
+    names = corner_names(results)
     return {p: [_number(_need(results, "corners", names[(p, t)], *keys)) for t in results["temperatures"]]
             for p in results["processes"]}
 
@@ -131,7 +127,7 @@ def _highest_over_processes(results: dict, who: str) -> list:
     """Per temperature the worst lowest holding supply of `who` ('ours' or 'kit') over the processes
     (zith.char.sweep.highest_supply: one that holds nowhere is worse than any, a gap here)."""
     from zith.char.sweep import highest_supply
-    names = _corner_names(results)
+    names = corner_names(results)
     worst = [highest_supply({p: _need(results, "corners", names[(p, t)], "vmin", who)
                              for p in results["processes"]})[1]["vdd_min_V"] for t in results["temperatures"]]
     return [_number(v) for v in worst]
@@ -255,49 +251,29 @@ def _file_digest(path: Path) -> str:
     return hashlib.sha256(Path(path).read_bytes()).hexdigest()
 
 
-def _chunk(kind: bytes, body: bytes) -> bytes:
-    return struct.pack(">I", len(body)) + kind + body + struct.pack(">I", zlib.crc32(kind + body))
-
-
 def _with_source(png: bytes, digest: str) -> bytes:
-    """The PNG with a tEXt chunk zith-source = digest right after its header."""
-    after_header = len(PNG_SIGNATURE) + 8 + struct.unpack(">I", png[8:12])[0] + 4
-    text = _chunk(b"tEXt", SOURCE_KEY.encode("latin-1") + b"\0" + digest.encode("latin-1"))
-    return png[:after_header] + text + png[after_header:]
-
-
-def _chunks(data: bytes, where) -> list:
-    """(kind, body) of every chunk up to IEND, each CRC checked and the pixel data inflated."""
-    if not data.startswith(PNG_SIGNATURE):
-        raise ImageError(f"{where} is not a PNG (no PNG signature)")
-    found, pos = [], len(PNG_SIGNATURE)
-    while True:
-        if pos + 12 > len(data):
-            raise ImageError(f"{where} is cut short: no IEND chunk")
-        length, kind = struct.unpack(">I4s", data[pos:pos + 8])
-        body, crc = data[pos + 8:pos + 8 + length], data[pos + 8 + length:pos + 12 + length]
-        if len(crc) < 4 or zlib.crc32(kind + body) != struct.unpack(">I", crc)[0]:
-            raise ImageError(f"{where}: chunk {kind!r} at byte {pos} is damaged (length or CRC)")
-        found.append((kind, body))
-        pos += 12 + length
-        if kind == b"IEND":
-            break
-    if not found or found[0][0] != b"IHDR":
-        raise ImageError(f"{where}: the first chunk is not IHDR")
-    try:
-        zlib.decompress(b"".join(body for kind, body in found if kind == b"IDAT"))
-    except zlib.error as err:
-        raise ImageError(f"{where}: its pixel data does not inflate ({err})") from None
-    return found
+    """The PNG again (Pillow, fixed settings) with a text chunk zith-source = digest."""
+    info = PngImagePlugin.PngInfo()
+    info.add_text(SOURCE_KEY, digest)
+    buffer = io.BytesIO()
+    Image.open(io.BytesIO(png)).save(buffer, format="PNG", pnginfo=info)
+    return buffer.getvalue()
 
 
 def source_digest(path: Path) -> str:
-    """The zith-source digest a PNG carries; ImageError when it is unreadable or carries none."""
-    for kind, body in _chunks(Path(path).read_bytes(), path):
-        key, _, value = body.partition(b"\0")
-        if kind == b"tEXt" and key == SOURCE_KEY.encode("latin-1"):
-            return value.decode("latin-1")
-    raise ImageError(f"{path} carries no {SOURCE_KEY!r} text chunk: it was not written by zith.views.plots")
+    """The zith-source digest a PNG carries; ImageError when it is unreadable (every chunk's CRC and
+    the pixel data checked) or carries none."""
+    try:
+        with Image.open(path) as image:
+            image.verify()
+        with Image.open(path) as image:
+            image.load()
+            text = dict(image.text)
+    except Exception as err:        # Pillow raises several kinds for a damaged or foreign file
+        raise ImageError(f"{path} is not a readable PNG: {err}") from None
+    if SOURCE_KEY not in text:
+        raise ImageError(f"{path} carries no {SOURCE_KEY!r} text chunk: it was not written by zith.views.plots")
+    return text[SOURCE_KEY]
 
 
 # ---------------------------------------------------------------- writing and checking

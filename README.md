@@ -216,7 +216,7 @@ and the core count, and runs `make test` with each stage's wall time.
 ## Packages
 
 Python packages the project imports are listed once, in `requirements.txt` (pytest, klayout, numpy, pyyaml,
-pandas, docopt, python-sat, liberty-parser, matplotlib), installed into `.venv`. klayout-pex (`kpex`, the cell extractor) needs Python 3.12 and
+pandas, docopt, python-sat, liberty-parser, matplotlib, pillow), installed into `.venv`. klayout-pex (`kpex`, the cell extractor) needs Python 3.12 and
 runs as a tool from its own venv `.venv-kpex` (`requirements-kpex.txt`); `make` installs both.
 The Liberty characteriser is our own (ngspice benches in `zith/char/`): LibreCell's `lctime` was not
 available from the package registry, and CharLib does not run as shipped and cannot handle a
