@@ -1,16 +1,16 @@
 """Shared fixtures. Registers nothing that skips or deselects tests.
 
-`cell_gds(name) -> Path` gives a catalogue cell's layout at zith.catalogue.gds(name) (build/gds/<cell>.gds),
-written by zith.pcell.generate.write_gds from source together with its search report. It is rebuilt
-once per session unless the file is newer than every source it comes from (zith/, the cell's folder,
-spec/), so the stages of `make test` (one pytest process each) share one build; the generator's
-core-seconds go to the cell in the cost ledger (zith.cost).
+`cell_gds(name) -> Path` gives a catalogue cell's layout at zith.catalogue.gds(name) (build/gds/<cell>.gds)
+with its search report, made by the Makefile's own rule (`make build/gds/<cell>.gds`): rebuilt only
+when a file it is made from changed, so the stages of `make test` (one pytest process each) share one
+build; the generator's core-seconds go to the cell in the cost ledger (zith.cost), under the stage.
 
 At the end of the session the stage's total (this process and every child it waited for) goes to
 the ledger: what no cell or design was charged with (pytest, Python between tool runs) shows there
 as the stage's rest.
 """
 import os
+import subprocess
 import sys
 import time
 from pathlib import Path
@@ -37,29 +37,27 @@ def pytest_sessionfinish(session, exitstatus):
         cost.stage_total(time.monotonic() - _SESSION["started"])
 
 
-def _sources_of(name: str) -> list:
-    return [p for folder in (ROOT / "zith", ROOT / "cells" / name, ROOT / "spec")
-            for p in folder.rglob("*") if p.is_file() and p.suffix in (".py", ".json", ".cdl")]
-
-
-def _up_to_date(path: Path, name: str) -> bool:
-    return path.exists() and path.stat().st_mtime > max(p.stat().st_mtime for p in _sources_of(name))
+def make_env() -> dict:
+    """The environment for a `make` of our own inside a test: without the calling make's flags, whose
+    jobserver belongs to that make."""
+    return {k: v for k, v in os.environ.items() if k not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL")}
 
 
 @pytest.fixture(scope="session")
 def cell_gds():
-    """Factory: cell_gds('zith_th22_1') -> build/gds/zith_th22_1.gds, current with the sources."""
+    """Factory: cell_gds('zith_th22_1') -> build/gds/zith_th22_1.gds, current with the files it is made from."""
     from zith import catalogue
-    from zith.pcell import generate  # an ImportError here is a real failure: the generator is missing
 
     built = {}
 
     def build(name: str) -> Path:
         if name not in built:
             path = catalogue.gds(name)
-            if not _up_to_date(path, name) or not generate.report_path(path).exists():
-                with cost.charged(name, "generate"):
-                    generate.write_gds(name)
+            done = subprocess.run(["make", "--no-print-directory", str(path.relative_to(ROOT))], cwd=ROOT,
+                                  env=make_env(), capture_output=True, text=True)
+            if done.returncode != 0:
+                pytest.fail(f"make {path.relative_to(ROOT)} failed (exit {done.returncode}):\n"
+                            f"{(done.stdout + done.stderr)[-3000:]}", pytrace=False)
             built[name] = path
         return built[name]
 

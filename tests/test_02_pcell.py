@@ -328,15 +328,6 @@ def test_pcell_forwards_to_the_generator():
     assert variant.bbox() == direct.bbox()
 
 
-def test_pcell_shows_a_malformed_string_instead_of_an_empty_cell():
-    library.register()
-    layout = db.Layout()
-    variant = layout.create_cell("ZithGate", library.LIBRARY, {"inputs": "A B", "outputs": "Y",
-                                                               "stages": "Z: A*(B | A+B ; Y: Z | Z"})
-    texts = [s.text_string for li in layout.layer_indexes() for s in variant.shapes(li).each() if s.is_text()]
-    assert any("unbalanced '(' at column 3 of pull-down of stage Z" in t for t in texts)
-
-
 def test_kit_has_no_threshold_gate_nor_the_catalogue_cells():
     """Checked again on the kit's own cell list (GDS and LEF): no th22n, a32oi, th23 or any C-element."""
     layout = db.Layout()

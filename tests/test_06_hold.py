@@ -33,7 +33,7 @@ def extracted(cell_gds):
 
     def get(cell: str) -> Path:
         if cell not in done:
-            done[cell] = pex.extract(cell, run_dir=catalogue.BUILD / "pex" / cell, gds=cell_gds(cell))
+            done[cell] = pex.extract(cell, run_dir=catalogue.BUILD / "hold" / cell / "pex", gds=cell_gds(cell))
         return done[cell]
 
     return get

@@ -45,7 +45,7 @@ IDS = [f"{cell}-{corner}" for cell, corner in CASES]
 def netlists(cell_gds):
     """The extracted netlist of every cell the views hold, from the layout built from source."""
     cells = sorted({cell for cell, _ in CASES})
-    return {cell: pex.extract(cell, run_dir=catalogue.BUILD / "pex" / cell / "crosscheck",
+    return {cell: pex.extract(cell, run_dir=catalogue.BUILD / "crosscheck" / cell / "pex",
                               gds=cell_gds(cell)) for cell in cells}
 
 

@@ -3,12 +3,15 @@ committed results cells/<cell>/sweep.json, hold benches of the hold-cut copies o
 netlist, the kit-built equivalent measured beside it): a fresh datasheet equals the committed one, line
 for line, and its images were drawn from the committed results and today's layout. The sweep's
 results themselves are checked against a fresh run at one corner by tests/test_07_char_sweep.py."""
+import functools
 import json
 import re
 
 import pytest
+from liberty.parser import parse_liberty
 
-from zith import catalogue, pool
+from zith import catalogue, kit, pool
+from zith.crosscheck import library
 from zith.views import datasheet, plots
 
 CELLS = catalogue.names()
@@ -95,3 +98,155 @@ def test_a_garbled_sweep_result_is_refused_before_the_committed_one_is_replaced(
     with pytest.raises(datasheet.DatasheetError, match="not JSON"):
         datasheet.take_sweep(name, tmp_path)
     assert datasheet.sweep_path(name).read_bytes() == before
+
+
+# ---------------------------------------------------------------- the head
+
+def _lef_macro_read_here(cell: str) -> dict:
+    """The macro of the committed LEF read by its own regular expressions (not zith.views.lef):
+    {"size": (w, h) um, "site", "pins": {name: (direction, use, [(x1, y1, x2, y2) um])}}."""
+    text = datasheet.lef_path().read_text()
+    body = re.search(rf"^MACRO {cell}\n(.*?)^END {cell}$", text, re.S | re.M).group(1)
+    pins = {}
+    for name, pin in re.findall(r"^  PIN (\w+)\n(.*?)^  END \1$", body, re.S | re.M):
+        rects = [tuple(float(v) for v in r) for r in re.findall(r"RECT (\S+) (\S+) (\S+) (\S+) ;", pin)]
+        pins[name] = (re.search(r"DIRECTION (\w+)", pin).group(1), re.search(r"USE (\w+)", pin).group(1), rects)
+    size = re.search(r"SIZE (\S+) BY (\S+) ;", body)
+    return {"size": (float(size.group(1)), float(size.group(2))),
+            "site": re.search(r"SITE (\S+) ;", body).group(1), "pins": pins}
+
+
+def _um(nm) -> float:
+    return round(nm / 1000, 3)
+
+
+@pytest.mark.parametrize("name", CELLS)
+def test_head_size_and_pins_are_the_committed_lefs(name):
+    head = datasheet.size_and_pins(name)
+    mine = _lef_macro_read_here(name)
+    kit_lef = kit.stdcell_lef().read_text()
+    site_w, site_h = (float(v) for v in re.search(
+        rf"^SITE\s+{mine['site']}\s*$.*?SIZE\s+(\S+)\s+BY\s+(\S+)", kit_lef, re.S | re.M).groups())
+    assert (_um(head["width"]), _um(head["height"])) == mine["size"]
+    assert head["site"] == mine["site"] and (_um(head["site_size"][0]), _um(head["site_size"][1])) == (site_w, site_h)
+    assert head["sites"] == round(mine["size"][0] / site_w) and abs(head["sites"] * site_w - mine["size"][0]) < 1e-9
+    data = catalogue.cell(name)
+    assert list(head["pins"]) == data["outputs"] + data["inputs"] + ["VDD", "VSS"]
+    for pin, entry in head["pins"].items():
+        direction, use, rects = mine["pins"][pin]
+        assert (entry["direction"], entry["use"]) == (direction, use)
+        assert [(_um(b.left), _um(b.bottom), _um(b.right), _um(b.top)) for b in entry["rects"]] == rects
+
+
+def test_a_pin_missing_from_the_lef_is_an_error_naming_the_cell_and_the_pin(tmp_path):
+    name = CELLS[0]
+    pin = catalogue.cell(name)["inputs"][-1]
+    text = datasheet.lef_path().read_text()
+    body = re.search(rf"^MACRO {name}\n.*?^END {name}$", text, re.S | re.M).group(0)
+    damaged = re.sub(rf"^  PIN {pin}\n.*?^  END {pin}\n", "", body, flags=re.S | re.M)
+    assert damaged != body
+    path = tmp_path / "zith.lef"
+    path.write_text(text.replace(body, damaged))
+    with pytest.raises(datasheet.DatasheetError, match=rf"{name} has no pin {pin}\b"):
+        datasheet.size_and_pins(name, path)
+
+
+@functools.lru_cache(maxsize=None)
+def _liberty_read_here(corner: str) -> tuple:
+    """The committed Liberty of `corner` through liberty-parser (zith.crosscheck.library, not
+    zith.views.liberty) and its nominal supply."""
+    path = datasheet.liberty_path(corner)
+    return library.read(path), float(parse_liberty(path.read_text())["nom_voltage"])
+
+
+def _largest(arcs: list, kinds, max_load: float) -> tuple:
+    """(value, arc, kind, slew, load) of the greatest entry of `kinds` over the arcs at loads up to max_load."""
+    return max(((t.values[key], name, kind) + key for name, arc in arcs for kind in kinds
+                for t in [arc.tables[kind]] for key in t.values if key[1] <= max_load), key=lambda c: c[0])
+
+
+@pytest.mark.parametrize("corner", datasheet.committed_corners())
+@pytest.mark.parametrize("name", CELLS)
+def test_head_corner_figures_match_the_liberty_read_by_liberty_parser(name, corner):
+    lib, vdd = _liberty_read_here(corner)
+    cell = lib.cells[name]
+    outputs = [p for p in cell.pins.values() if p.direction == "output"]
+    timing = [(f"{arc.related_pin}->{p.name}", arc) for p in outputs for arc in p.timing]
+    head = datasheet.corner_summary(name, corner)
+    max_load = min(p.attributes["max_capacitance"] for p in outputs)
+    assert head["max_capacitance"] == max_load
+    for key, kinds in (("delay", ("cell_rise", "cell_fall")), ("transition", ("rise_transition", "fall_transition"))):
+        value, arc, kind, slew, load = _largest(timing, kinds, max_load)
+        found = head[key]
+        assert found["value"] == pytest.approx(value, rel=1e-12)
+        assert (found["arc"], found["edge"]) == (arc, "rise" if "rise" in kind else "fall")
+        assert (found["slew"], found["load"]) == pytest.approx((slew, load))
+    energies = []
+    for p in outputs:
+        for arc in p.power:
+            rise, fall = arc.tables["rise_power"], arc.tables["fall_power"]
+            slew, load = rise.slews[len(rise.slews) // 2], rise.loads[len(rise.loads) // 2]
+            energies.append(((rise.at(slew, load) + fall.at(slew, load)) / 2 + load * vdd ** 2 / 2,
+                             f"{arc.related_pin}->{p.name}"))
+    value, arc = max(energies)
+    assert head["energy"]["value"] == pytest.approx(value, rel=1e-12) and head["energy"]["arc"] == arc
+    assert head["leakage"] == cell.cell_leakage_power
+    assert head["states"] == len(cell.leakage)
+    # the datasheet calls cell_leakage_power the mean over the states: so the writer made it
+    mean = sum(v for _, v in cell.leakage) / len(cell.leakage)
+    assert cell.cell_leakage_power == pytest.approx(mean, rel=1e-5)
+
+
+def _table(values, slews=(0.1, 0.2, 0.4), loads=(0.01, 0.05, 0.2)) -> dict:
+    return {"index_1": list(slews), "index_2": list(loads), "values": values}
+
+
+LOW = [[0.10, 0.20, 0.30], [0.15, 0.25, 0.35], [0.20, 0.30, 0.40]]
+# the greatest entry neither first nor last nor in the middle, so a pick by position fails too
+WORST = [[0.11, 0.21, 0.31], [0.16, 0.26, 0.36], [0.21, 0.95, 0.05]]
+# the greatest entry in the middle, the switching energy's point
+HIGH = [[0.11, 0.21, 0.31], [0.16, 0.90, 0.36], [0.21, 0.31, 0.05]]
+
+
+@pytest.mark.parametrize("kinds", [("cell_rise", "cell_fall"), ("rise_transition", "fall_transition")])
+@pytest.mark.parametrize("high_first", [True, False])
+def test_worst_table_point_is_the_greatest_entry_in_either_order(kinds, high_first):
+    """WORST on the fall table of one arc, LOW everywhere else; then the arcs and the edges swap places."""
+    rise, fall = kinds
+    high = ("A->Y", {"tables": {rise: _table(LOW), fall: _table(WORST)}})
+    low = ("B->Y", {"tables": {rise: _table(LOW), fall: _table(LOW)}})
+    found = datasheet.worst_table_point([high, low] if high_first else [low, high], kinds)
+    assert found == {"value": 0.95, "arc": "A->Y", "edge": "fall", "point": (2, 1), "slew": 0.4, "load": 0.05}
+    high = ("A->Y", {"tables": {rise: _table(WORST), fall: _table(LOW)}})
+    found = datasheet.worst_table_point([low, high] if high_first else [high, low], kinds)
+    assert found == {"value": 0.95, "arc": "A->Y", "edge": "rise", "point": (2, 1), "slew": 0.4, "load": 0.05}
+
+
+@pytest.mark.parametrize("kinds", [("cell_rise", "cell_fall"), ("rise_transition", "fall_transition")])
+def test_worst_table_point_leaves_out_loads_past_max_capacitance(kinds):
+    """WORST's 0.95 sits at load 0.05 pF; with the limit at 0.04 pF the greatest entry within it is
+    WORST's 0.21 at load 0.01 (the limit taken for a floor would pick the 0.2 pF column instead)."""
+    rise, fall = kinds
+    arcs = [("A->Y", {"tables": {rise: _table(LOW), fall: _table(WORST)}})]
+    found = datasheet.worst_table_point(arcs, kinds, max_load=0.04)
+    assert found == {"value": 0.21, "arc": "A->Y", "edge": "fall", "point": (2, 0), "slew": 0.4, "load": 0.01}
+    assert datasheet.worst_table_point(arcs, kinds, max_load=0.05)["value"] == 0.95
+
+
+def _power(pin: str, rise, fall) -> dict:
+    return {"related_pin": pin, "tables": {"rise_power": _table(rise), "fall_power": _table(fall)}}
+
+
+@pytest.mark.parametrize("high_first", [True, False])
+def test_largest_switching_energy_is_the_arc_that_draws_most_in_either_order(high_first):
+    """At the middle point (1, 1), load 0.05 pF, VDD 1.2 V: the load's share is 0.5 * 0.05 * 1.44 = 0.036 pJ;
+    A's mean internal energy (0.90 + 0.25) / 2, B's (0.25 + 0.25) / 2; the corners of the tables
+    (0.05 to 0.40) must not count."""
+    a, b = _power("A", HIGH, LOW), _power("B", LOW, LOW)
+    hidden = {"related_pin": None, "tables": {"rise_power": {"values": [5.0]}, "fall_power": {"values": [5.0]}}}
+    cell = {"pins": {"Y": {"direction": "output", "internal_power": [a, b] if high_first else [b, a]},
+                     "A": {"direction": "input", "internal_power": [hidden]}}}
+    found = datasheet.largest_switching_energy(cell, 1.2)
+    assert found["arc"] == "A->Y" and found["point"] == (1, 1) and (found["slew"], found["load"]) == (0.2, 0.05)
+    assert found["value"] == pytest.approx((0.90 + 0.25) / 2 + 0.036, rel=1e-12)
+    assert datasheet.energy_per_output_edge(b, 1.2)["value"] == pytest.approx(0.25 + 0.036, rel=1e-12)

@@ -12,7 +12,6 @@ build/block/ (ORFS's WORK_HOME) and is judged from its reports:
 
     python -m zith.block DESIGN RUN_DIR [--cores N] [--variant kit_built]
 """
-import argparse
 import json
 import os
 import re
@@ -23,7 +22,7 @@ from functools import lru_cache
 from pathlib import Path
 from typing import Optional
 
-from zith import catalogue, cost, kit, loopfree, spec
+from zith import catalogue, cli, cost, kit, loopfree, spec, ZithError
 from zith.char import kit_built as kit_equivalents
 from zith.char.characterise import kit_liberty_of
 from zith.signoff import drc as drc_signoff
@@ -37,7 +36,7 @@ STAGES = ("synth", "floorplan", "place", "cts", "route", "finish")
 KIT_BUILT = "kit_built"
 
 
-class NoFlow(RuntimeError):
+class NoFlow(ZithError, RuntimeError):
     """ORFS (FLOW_HOME) is missing, or a flow stage stopped."""
 
 
@@ -436,7 +435,7 @@ def _run_sta(out_dir: Path, script: str, report_name: str, subject: str) -> Path
 # ---- the command line ----------------------------------------------------------------------------
 
 def main(argv=None) -> int:
-    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    parser = cli.ArgumentParser(description=__doc__.split("\n")[0])
     parser.add_argument("design", choices=design_names())
     parser.add_argument("run_dir", type=Path)
     parser.add_argument("--cores", type=int, default=2)
@@ -460,4 +459,4 @@ def main(argv=None) -> int:
 
 
 if __name__ == "__main__":
-    raise SystemExit(main())
+    raise SystemExit(cli.run(main))

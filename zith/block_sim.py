@@ -11,13 +11,11 @@ and ours (views/zith.v).
 
     python -m zith.block_sim TESTBENCH RUN_DIR DESIGN.v [MODEL.v ...] [--top TOP]
 """
-import argparse
 import re
-import sys
 from functools import lru_cache
 from pathlib import Path
 
-from zith import cost, kit
+from zith import cli, cost, kit
 from zith.signoff.verdict import FAIL, PASS, UNKNOWN, Verdict
 from zith.views import verilog
 
@@ -109,7 +107,7 @@ def simulate(testbench: Path, design: list, run_dir: Path, top: str = None,
 
 
 def main(argv=None) -> int:
-    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser = cli.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("testbench", type=Path)
     parser.add_argument("run_dir", type=Path)
     parser.add_argument("design", type=Path, nargs="+", help="the block's Verilog, then any models")
@@ -125,4 +123,4 @@ def main(argv=None) -> int:
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    raise SystemExit(cli.run(main))

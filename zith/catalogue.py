@@ -3,10 +3,20 @@ names of the routed designs, one folder each under block/."""
 import json
 from pathlib import Path
 
+from zith import NotFound, ZithError
+
 ROOT = Path(__file__).resolve().parents[1]
 CELLS = ROOT / "cells"
 BLOCKS = ROOT / "block"
 BUILD = ROOT / "build"
+
+
+class UnknownCell(NotFound):
+    """A cell name with no folder under cells/."""
+
+
+class CellDataError(ZithError, ValueError):
+    """A cell.json that cannot be read."""
 
 
 def names() -> list:
@@ -18,11 +28,20 @@ def designs() -> list:
     return sorted(p.parent.name for p in BLOCKS.glob("*/config.mk"))
 
 
-def cell(name: str) -> dict:
+def cell_json(name: str) -> Path:
+    """cells/<name>/cell.json, or UnknownCell naming the known cells."""
     path = CELLS / name / "cell.json"
     if not path.exists():
-        raise KeyError(f"no cell {name!r} in {CELLS}")
-    return json.loads(path.read_text())
+        raise UnknownCell(f"no cell {name!r} in {CELLS.relative_to(ROOT)}/ (known: {', '.join(names()) or 'none'})")
+    return path
+
+
+def cell(name: str) -> dict:
+    path = cell_json(name)
+    try:
+        return json.loads(path.read_text())
+    except json.JSONDecodeError as err:
+        raise CellDataError(f"{path.relative_to(ROOT)}: not JSON: {err}") from None
 
 
 def cdl(name: str) -> Path:

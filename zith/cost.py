@@ -32,7 +32,7 @@ import time
 from contextlib import contextmanager
 from pathlib import Path
 
-from zith import catalogue
+from zith import catalogue, cli
 from zith.catalogue import BUILD
 
 SHARED = "shared"
@@ -329,4 +329,4 @@ def main(argv=None) -> int:
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    raise SystemExit(cli.run(main))

@@ -8,10 +8,12 @@ import xml.etree.ElementTree as ET
 from functools import lru_cache
 from pathlib import Path
 
+from zith import ZithError
+
 KIT_NAME = "ihp-sg13g2"
 
 
-class NoKit(RuntimeError):
+class NoKit(ZithError, RuntimeError):
     """The kit (or a file of it) is not where PDK_ROOT says."""
 
 
@@ -131,3 +133,20 @@ def orfs_platform(*parts: str) -> Path:
     if not flow_home:
         raise NoKit("nokit: FLOW_HOME is not set (ORFS's flow folder holding platforms/ihp-sg13g2)")
     return _require(Path(flow_home) / "platforms" / KIT_NAME / Path(*parts))
+
+
+def main(argv=None) -> int:
+    """`python -m zith.kit [file ...]`: the kit's root and stdcell revision, after checking that each
+    named kit file exists (the Makefile names the kit files its rules read)."""
+    import sys
+    paths = sys.argv[1:] if argv is None else argv
+    found = root()
+    for path in paths:
+        _require(Path(path))
+    print(f"kit {found} {version()}")
+    return 0
+
+
+if __name__ == "__main__":
+    from zith import cli      # zith.cli imports nothing of the kit; here only to end the command
+    raise SystemExit(cli.run(main))

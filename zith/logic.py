@@ -15,11 +15,13 @@ import re
 from collections import deque
 from functools import lru_cache
 
+from zith import ZithError
+
 _LEVEL = {"L": 0, "H": 1}
 EDGE = {"rise": 1, "fall": 0}          # output edge -> level after it
 
 
-class LogicError(ValueError):
+class LogicError(ZithError, ValueError):
     """cell.json describes no logic these functions understand (or an unreachable state)."""
 
 

@@ -20,7 +20,7 @@ from dataclasses import dataclass, field, replace
 from functools import lru_cache
 from pathlib import Path
 
-from zith import cost
+from zith import cost, ZithError
 from zith.signoff.verdict import FAIL, PASS, UNKNOWN, Verdict
 
 # ---- the netlist ---------------------------------------------------------------------------------
@@ -152,7 +152,7 @@ class Cut:
     cell: str                 # the master of its instance (for the pin's capacitance)
 
 
-class LoopListError(ValueError):
+class LoopListError(ZithError, ValueError):
     """A loop-closing pin that is not in the netlist, or not on a net that the block drives."""
 
 

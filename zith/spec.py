@@ -9,7 +9,7 @@ from dataclasses import dataclass
 from functools import lru_cache
 from pathlib import Path
 
-from zith import kit
+from zith import cli, kit, NotFound
 
 SPEC = Path(__file__).resolve().parents[1] / "spec"
 
@@ -57,7 +57,8 @@ def corner(name: str, folder: Path = SPEC) -> dict:
     """A named corner (corners.json) or a sweep corner such as 'fs_1p20V_150C'."""
     known = {**sweep_corners(folder), **corners(folder)}
     if name not in known:
-        raise KeyError(f"no corner {name!r} in {folder}/corners.json (named or sweep)")
+        raise NotFound(f"no corner {name!r} in {folder}/corners.json (named: {', '.join(corners(folder))}; "
+                       f"sweep: {', '.join(sweep_corners(folder))})")
     return known[name]
 
 
@@ -65,7 +66,7 @@ def rc_set_of(corner_or_process: str, folder: Path = SPEC) -> str:
     """The RC set ('typ') a corner or sweep process is extracted with."""
     pairing = load("rc", folder)["pairing"]
     if corner_or_process not in pairing:
-        raise KeyError(f"no RC pairing for {corner_or_process!r} in {folder}/rc.json")
+        raise NotFound(f"no RC pairing for {corner_or_process!r} in {folder}/rc.json")
     return pairing[corner_or_process]["rc"]
 
 
@@ -73,7 +74,7 @@ def rc_files(rc_set: str, folder: Path = SPEC) -> dict:
     """Paths of an RC set: itf and openrcx_rules in the kit, orfs_* in the ORFS platform (NoKit if missing)."""
     sets = load("rc", folder)["sets"]
     if rc_set not in sets:
-        raise KeyError(f"RC set {rc_set!r} is not in {folder}/rc.json (has {sorted(sets)})")
+        raise NotFound(f"RC set {rc_set!r} is not in {folder}/rc.json (has {sorted(sets)})")
     entry = sets[rc_set]
     return {"itf": kit.in_kit(entry["itf"]),
             "openrcx_rules": kit.in_kit(entry["openrcx_rules"]),
@@ -340,4 +341,4 @@ def main(argv=None) -> int:
 
 
 if __name__ == "__main__":
-    raise SystemExit(main())
+    raise SystemExit(cli.run(main))

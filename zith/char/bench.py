@@ -13,15 +13,13 @@ cost ledger (zith.cost), plus its extraction divided over the corners, plus an e
 process's own time at that corner (reading waveforms, building tables). Written to
 build/char/bench/bench.json.
 """
-import argparse
 import json
 import os
 import resource
 import shutil
-import sys
 import time
 
-from zith import catalogue, cost, pool, spec
+from zith import catalogue, cli, cost, pool, spec
 from zith.char import characterise, compare, ngspice
 
 WORKER = "bench"
@@ -87,7 +85,7 @@ def finer_deviations(cells: list, processes: int) -> dict:
 
 
 def main(argv=None) -> int:
-    ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    ap = cli.ArgumentParser(description=__doc__.split("\n")[0])
     ap.add_argument("cells", nargs="*", help="catalogue cell names (default: all)")
     ap.add_argument("--processes", type=int, default=None, help="ngspice at once (default: one per core)")
     ap.add_argument("--finer", action="store_true", help="the finer-step deviations instead of the cost")
@@ -114,4 +112,4 @@ def main(argv=None) -> int:
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    raise SystemExit(cli.run(main))

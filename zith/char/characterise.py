@@ -9,6 +9,12 @@ line up with the kit's. The method's numbers are spec/char.json's.
 
     python -m zith.char.characterise --corner tt_1p20V_27C ss_1p08V_125C --out-dir build/views
 
+`make liberty` runs it per cell and corner instead, each into a part (the cell's tables as JSON), and
+assembles the Liberty of a corner from its parts:
+
+    python -m zith.char.characterise --part P.json --corner C --cells CELL --netlist CELL.pex.spice
+    python -m zith.char.characterise --assemble zith_C.lib P1.json P2.json ...
+
 Method:
 1. state walk (one run per cell): from all inputs 0, single-input steps through every reachable
    stable state at the fastest table slew and the smallest table load; every node is read at the
@@ -39,7 +45,6 @@ Conventions of the figures:
 - leakage: VDD power in each reachable stable state (inputs and outputs in its `when`);
   cell_leakage_power is their mean.
 """
-import argparse
 import json
 import math
 import re
@@ -49,8 +54,9 @@ from concurrent.futures import ThreadPoolExecutor, as_completed
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from zith import catalogue, cost, kit, logic, pool, spec
+from zith import catalogue, cli, cost, kit, logic, pool, spec, ZithError
 from zith.char import benches, deck, ngspice, waveform
+from zith.files import write_aside
 from zith.views import liberty
 
 DEFAULT_WORKER = "views"
@@ -58,7 +64,7 @@ LIBRARY_PREFIX = "zith_"    # a corner's library is zith_<corner>, in zith_<corn
 MAX_CAP_STEP = 1e-4         # pF: a max_capacitance below the spec's is rounded down to 0.1 fF
 
 
-class CharError(RuntimeError):
+class CharError(ZithError, RuntimeError):
     """A bench ran but its waveforms are not the cell's logic (or did not settle)."""
 
 
@@ -584,14 +590,14 @@ def cell_area(gds_path, cell: str) -> float:
     layout.read(str(gds_path))
     top = layout.cell(cell)
     if top is None:
-        raise ValueError(f"no cell {cell!r} in {gds_path}")
+        raise CharError(f"no cell {cell!r} in {gds_path}")
     layer, datatype = kit.layer("prBoundary.boundary")
     index = layout.find_layer(layer, datatype)
     if index is None:
-        raise ValueError(f"{gds_path}: no prBoundary.boundary ({layer}/{datatype}) layer")
+        raise CharError(f"{gds_path}: no prBoundary.boundary ({layer}/{datatype}) layer")
     box = top.dbbox_per_layer(index)
     if box.empty():
-        raise ValueError(f"{gds_path}: cell {cell} has no boundary box")
+        raise CharError(f"{gds_path}: cell {cell} has no boundary box")
     return round(box.width() * box.height(), 6)
 
 
@@ -653,7 +659,7 @@ def library(results: list, areas: dict, netlist_kind: str) -> dict:
 def layout_area(cell: str) -> float:
     gds = catalogue.gds(cell)
     if not gds.exists():
-        raise FileNotFoundError(f"{gds} is missing: run `make gds`")
+        raise CharError(f"{gds} is missing: run `make gds`")
     return cell_area(gds, cell)
 
 
@@ -699,32 +705,112 @@ def write_views(results: dict, netlist_kind: str, out_dir: Path) -> list:
     return written
 
 
+PART_KEYS = ("cell", "corner", "netlist_kind", "result")
+
+
+def netlist_kind_of_file(path: Path, cell: str) -> str:
+    """The kind a Liberty comment names for a netlist given as a file: an extraction (*.pex.spice,
+    zith.signoff.pex) or the cell's hand CDL; any other file is not reproducible from the project."""
+    from zith.signoff.pex import NETLIST_SUFFIX
+    if path.name.endswith(NETLIST_SUFFIX):
+        return "extracted"
+    if path.resolve() == catalogue.cdl(cell).resolve():
+        return "cdl"
+    raise CharError(f"{cell}: netlist {path} is neither an extraction (*{NETLIST_SUFFIX}) nor {catalogue.cdl(cell)}")
+
+
+def write_part(path: Path, result: dict, netlist_kind: str) -> Path:
+    """One cell's tables at one corner, as `--assemble` reads them."""
+    part = {"cell": result["cell"], "corner": result["corner"]["name"], "netlist_kind": netlist_kind,
+            "result": result}
+    Path(path).parent.mkdir(parents=True, exist_ok=True)
+    write_aside(Path(path), lambda tmp: tmp.write_text(json.dumps(part, indent=1) + "\n"))
+    return Path(path)
+
+
+def read_part(path: Path) -> dict:
+    try:
+        part = json.loads(Path(path).read_text())
+    except (OSError, json.JSONDecodeError) as err:
+        raise CharError(f"{path}: not a Liberty part ({err})") from None
+    if not isinstance(part, dict) or set(part) != set(PART_KEYS):
+        raise CharError(f"{path}: not a Liberty part (keys {', '.join(PART_KEYS)})")
+    return part
+
+
+def assemble(lib: Path, part_paths: list) -> Path:
+    """The Liberty `lib` of one corner from parts of that corner, cells in catalogue order."""
+    parts = [read_part(p) for p in part_paths]
+    if not parts:
+        raise CharError(f"{lib}: no parts to assemble")
+    for key in ("corner", "netlist_kind"):
+        seen = sorted({p[key] for p in parts})
+        if len(seen) != 1:
+            raise CharError(f"{lib}: the parts differ in {key}: {', '.join(seen)}")
+    cells = [p["cell"] for p in parts]
+    for cell in cells:
+        catalogue.cell_json(cell)
+    if len(set(cells)) != len(cells):
+        raise CharError(f"{lib}: a cell has two parts: {', '.join(sorted(cells))}")
+    order = catalogue.names()
+    results = [p["result"] for p in sorted(parts, key=lambda p: order.index(p["cell"]))]
+    areas = {r["cell"]: layout_area(r["cell"]) for r in results}
+    return liberty.write_liberty(Path(lib), library(results, areas, parts[0]["netlist_kind"]))
+
+
 def main(argv=None) -> int:
-    parser = argparse.ArgumentParser(prog="python -m zith.char.characterise",
+    parser = cli.ArgumentParser(prog="python -m zith.char.characterise",
                                      description=__doc__.split("\n")[0])
-    parser.add_argument("--corner", nargs="+", required=True, help="corners of spec/corners.json")
-    parser.add_argument("--netlist", default="extracted", choices=("extracted", "cdl"),
-                        help="'extracted' (zith.signoff.pex of build/gds) or 'cdl' (the hand CDL)")
+    parser.add_argument("--corner", nargs="+", help="corners of spec/corners.json")
+    parser.add_argument("--netlist", default="extracted",
+                        help="'extracted' (zith.signoff.pex of build/gds), 'cdl' (the hand CDL), or, with "
+                             "--part, the netlist file (an extraction *.pex.spice or the cell's CDL)")
     parser.add_argument("--cells", nargs="*", default=None, help="default: every catalogue cell")
-    parser.add_argument("--out-dir", required=True, help="folder of the Liberty files zith_<corner>.lib")
+    parser.add_argument("--out-dir", help="folder of the Liberty files zith_<corner>.lib")
+    parser.add_argument("--part", type=Path, help="one cell at one corner: its tables as JSON, to assemble")
+    parser.add_argument("--assemble", type=Path, metavar="LIB", help="write LIB from the PARTs of one corner")
+    parser.add_argument("parts", nargs="*", metavar="PART", help="with --assemble: the parts")
     parser.add_argument("--processes", type=int, default=None,
                         help="ngspice processes at once (default: the cores this process may use)")
     parser.add_argument("--worker", default=DEFAULT_WORKER, help="run folder build/char/<worker>/")
     parser.add_argument("--quiet", action="store_true", help="no line per deck done")
     args = parser.parse_args(argv)
+    if args.assemble:
+        print(f"{assemble(args.assemble, args.parts)} written ({len(args.parts)} part(s))")
+        return 0
+    if not args.corner or bool(args.part) == bool(args.out_dir):
+        parser.error("give --corner and one of --out-dir, --part (or --assemble LIB PART ...)")
     cells = args.cells or catalogue.names()
+    for cell in cells:
+        catalogue.cell_json(cell)
+    for corner in args.corner:
+        spec.corner(corner)
     processes = args.processes or pool.cores()
-    netlists = {c: netlist_path(args.netlist, c, worker=args.worker) for c in cells}
     report = None if args.quiet else (lambda line: print(line, flush=True))
     started = time.monotonic()
-    results = characterise_cells(cells, netlists, args.corner, worker=args.worker,
-                                 processes=processes, report=report)
-    for path in write_views(results, args.netlist, Path(args.out_dir)):
-        print(f"{path} written ({', '.join(cells)})")
+    if args.part:
+        if len(cells) != 1 or len(args.corner) != 1:
+            parser.error("--part takes one cell (--cells) at one corner")
+        if args.netlist in ("extracted", "cdl"):
+            netlist, kind = netlist_path(args.netlist, cells[0], worker=args.worker), args.netlist
+        else:
+            netlist = Path(args.netlist)
+            kind = netlist_kind_of_file(netlist, cells[0])
+        results = characterise_cells(cells, {cells[0]: netlist}, args.corner, worker=args.worker,
+                                     processes=processes, report=report)
+        print(f"{write_part(args.part, results[args.corner[0]][0], kind)} written")
+    else:
+        if args.netlist not in ("extracted", "cdl"):
+            parser.error("--out-dir characterises on 'extracted' or 'cdl' netlists")
+        netlists = {c: netlist_path(args.netlist, c, worker=args.worker) for c in cells}
+        results = characterise_cells(cells, netlists, args.corner, worker=args.worker,
+                                     processes=processes, report=report)
+        for path in write_views(results, args.netlist, Path(args.out_dir)):
+            print(f"{path} written ({', '.join(cells)})")
     print(f"{len(cells)} cell(s) x {len(args.corner)} corner(s) in {time.monotonic() - started:.1f} s "
           f"on {processes} process(es)")
     return 0
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(cli.run(main))

@@ -27,7 +27,7 @@ import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from zith import kit, spec
+from zith import kit, spec, ZithError
 
 # the kit's lv MOS models are subcircuits; a CDL/extracted M-line naming one must become an X-line
 KIT_SUBCKT_DEVICES = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
@@ -37,7 +37,7 @@ INTEGRATOR_F = 1e-12        # an integrator's capacitor: 1 V is 1 pC
 STOP_MARGIN = 1e-12         # a run goes this far past its last reading, so readings stay inside it
 
 
-class DeckError(ValueError):
+class DeckError(ZithError, ValueError):
     """A netlist this writer cannot turn into a bench (a missing subcircuit or port, an unknown
     device model, an instance with parameters it cannot expand)."""
 

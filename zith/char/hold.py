@@ -30,7 +30,7 @@ the paper's naming. These are the damaged copies the benches must catch.
 import re
 from pathlib import Path
 
-from zith import catalogue, logic, pool, spec
+from zith import catalogue, logic, pool, spec, ZithError
 from zith.char import deck, ngspice as ng
 from zith.signoff import pex
 
@@ -51,7 +51,7 @@ LOSES = {"hold0": "null", "hold1": "data"}      # the held state each cut's chai
 STATE_NET = "zstate"                            # the bench's net on the state node
 
 
-class HoldError(RuntimeError):
+class HoldError(ZithError, RuntimeError):
     """The cell or netlist is not one these benches understand (no held state, no single state
     node or output-gated hold device)."""
 

@@ -14,14 +14,14 @@ import json
 from functools import lru_cache
 from pathlib import Path
 
-from zith import catalogue, kit, logic, spec
+from zith import catalogue, kit, logic, spec, ZithError
 from zith.char import deck, ngspice
 from zith.views.liberty import read_liberty
 
 SUPPLIES = ("VDD", "VSS")
 
 
-class KitBuiltError(ValueError):
+class KitBuiltError(ZithError, ValueError):
     """A cell's kit_equivalent is missing or does not wire up to the cell's ports."""
 
 

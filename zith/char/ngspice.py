@@ -11,7 +11,7 @@ cost ledger (zith.cost) under the subject the caller names.
 import re
 from pathlib import Path
 
-from zith import cost, kit, pool
+from zith import cost, kit, pool, ZithError
 from zith.catalogue import BUILD
 from zith.files import write_aside
 
@@ -20,7 +20,7 @@ OSDI_FILES = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 LOG_TAIL_LINES = 40
 
 
-class NgspiceError(RuntimeError):
+class NgspiceError(ZithError, RuntimeError):
     """ngspice failed, or a measurement asked for did not come back."""
 
 

@@ -27,7 +27,6 @@ cross-cell table build/sweep/summary.md.
     python -m zith.char.sweep --job hold/zith_th22_1/ss_1p08V_150C
     python -m zith.char.sweep --assemble            # from the job results present; names what is missing
 """
-import argparse
 import hashlib
 import inspect
 import json
@@ -39,7 +38,7 @@ from concurrent.futures import ProcessPoolExecutor, as_completed
 from dataclasses import dataclass
 from pathlib import Path
 
-from zith import catalogue, pool, spec
+from zith import catalogue, cli, pool, spec, ZithError
 from zith.catalogue import BUILD, ROOT
 from zith.char import characterise, hold, hysteresis, kit_built
 from zith.views import liberty
@@ -60,7 +59,7 @@ CODE = {"liberty": CHARACTERISER, "loads": CHARACTERISER + ("zith/char/kit_built
         "vmin_kit": HYSTERESIS + CHARACTERISER + ("zith/char/kit_built.py",)}
 
 
-class SweepError(RuntimeError):
+class SweepError(ZithError, RuntimeError):
     """A job or its assembly cannot give its figures (a missing netlist or result, a failed run)."""
 
 
@@ -593,7 +592,7 @@ def assemble(cells: list, out: Path = OUT, run: dict = None) -> dict:
 # ------------------------------------------------------------------ command line
 
 def main(argv=None) -> int:
-    parser = argparse.ArgumentParser(prog="python -m zith.char.sweep", description=__doc__.split("\n")[0])
+    parser = cli.ArgumentParser(prog="python -m zith.char.sweep", description=__doc__.split("\n")[0])
     parser.add_argument("--workers", type=int, default=None,
                         help="jobs at once, one ngspice each (default: the cores this process may use)")
     parser.add_argument("--cells", nargs="+", default=None, help="default: every catalogue cell")
@@ -644,7 +643,4 @@ def main(argv=None) -> int:
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except SweepError as e:
-        sys.exit(f"sweep: {e}")
+    raise SystemExit(cli.run(main))

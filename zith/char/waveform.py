@@ -13,10 +13,12 @@ from pathlib import Path
 
 import numpy as np
 
+from zith import ZithError
+
 MIN_ROWS = 4
 
 
-class WaveformError(ValueError):
+class WaveformError(ZithError, ValueError):
     """A waveform file is missing, garbled or lacks a vector, or a crossing asked for is not there."""
 
 

@@ -11,11 +11,13 @@ import itertools
 import re
 from collections import deque
 
+from zith import ZithError
+
 _LEVELS = {"L": 0, "H": 1}
 _WORDS = re.compile(r"\s*([A-Za-z_]\w*|[!&|*+()])")
 
 
-class LogicError(ValueError):
+class LogicError(ZithError, ValueError):
     """cell.json holds no logic this reader understands."""
 
 

@@ -13,6 +13,8 @@ from pathlib import Path
 from liberty.parser import parse_liberty
 from liberty.types import EscapedString
 
+from zith import ZithError
+
 SLEW_VARIABLES = ("input_net_transition", "input_transition_time")
 LOAD_VARIABLES = ("total_output_net_capacitance",)
 _PREFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0, "k": 1e3}
@@ -20,7 +22,7 @@ TIMING_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 POWER_TABLES = ("rise_power", "fall_power")
 
 
-class LibertyError(ValueError):
+class LibertyError(ZithError, ValueError):
     """The Liberty lacks something the bench compares, or holds it in a form it cannot read."""
 
 
@@ -162,7 +164,7 @@ def _arc(group, templates: dict, kinds) -> Arc:
 
 def _pin(group, templates: dict) -> Pin:
     pin = Pin(text(group.args[0]), text(group["direction"]))
-    for key in ("capacitance", "rise_capacitance", "fall_capacitance"):
+    for key in ("capacitance", "rise_capacitance", "fall_capacitance", "max_capacitance"):
         if group[key] is not None:
             pin.attributes[key] = float(group[key])
     for key in ("rise_capacitance_range", "fall_capacitance_range"):

@@ -7,14 +7,14 @@ that parses the printed values itself. Nothing here is shared with zith.char.
 import re
 from pathlib import Path
 
-from zith import cost, kit
+from zith import cost, kit, ZithError
 
 # the kit's lv MOS models are subcircuits: an M-line naming one must become an X-line
 KIT_MOS = ("sg13_lv_nmos", "sg13_lv_pmos")
 LOG_TAIL = 30
 
 
-class BenchError(RuntimeError):
+class BenchError(ZithError, RuntimeError):
     """ngspice failed, or a value the bench asked for did not come back."""
 
 

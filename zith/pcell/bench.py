@@ -6,7 +6,6 @@ conflicts and the width it reaches.
 A benchmark, not a test: seconds depend on the machine.  Each cell is generated in a fresh process
 pinned to one core, so that cells do not share caches and the figure is one core's.
 """
-import argparse
 import json
 import os
 import sys
@@ -14,7 +13,7 @@ import tempfile
 import time
 from pathlib import Path
 
-from zith import catalogue, cost, spec
+from zith import catalogue, cli, cost, spec
 from zith.pcell import generate
 
 
@@ -32,7 +31,7 @@ def measure(name: str, out_dir: Path) -> dict:
 
 
 def main(argv=None) -> int:
-    ap = argparse.ArgumentParser(description=__doc__)
+    ap = cli.ArgumentParser(description=__doc__)
     ap.add_argument("cells", nargs="*", help="catalogue cell names (default: all)")
     args = ap.parse_args(argv)
     print(f"{'cell':<16}{'seconds':>9}{'conflicts':>11}{'sites':>7}{'goal':>6}  narrower widths")
@@ -46,4 +45,4 @@ def main(argv=None) -> int:
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    raise SystemExit(cli.run(main))

@@ -7,7 +7,6 @@ narrowest width the gate columns allow, let the most promising rows race at each
 router (zith.pcell.route) and widen by one site when none routes.  The first route found is polished,
 checked and drawn.  A cell may name its order (`gate_order`), which then fixes the rows tried.
 """
-import argparse
 import json
 import sys
 from dataclasses import asdict, dataclass, field
@@ -15,7 +14,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from zith import catalogue, cost, rules, spec
+from zith import catalogue, cli, cost, rules, spec, ZithError
 from zith.files import write_aside
 from zith.pcell import network, placement
 from zith.pcell.access import missing_offsets
@@ -26,7 +25,7 @@ from zith.pcell.route import RowModel, net_rows, plan_row
 from zith.template import load
 
 
-class LayoutError(RuntimeError):
+class LayoutError(ZithError, RuntimeError):
     pass
 
 
@@ -234,11 +233,14 @@ def report_path(gds: Path) -> Path:
 
 def write_gds(name: str, path: Path = None) -> Path:
     """Write the cell's GDS (default build/gds/<cell>.gds) and its search report beside it."""
+    params = catalogue.cell(name)
+    try:
+        found = search_reachable(params)
+    except (network.NetworkError, placement.OrderError, LayoutError) as err:  # named with the file to fix
+        raise type(err)(f"{catalogue.cell_json(name).relative_to(catalogue.ROOT)}: {err}") from None
     path = Path(path or catalogue.gds(name))
     path.parent.mkdir(parents=True, exist_ok=True)
-    params = catalogue.cell(name)
     layout = db.Layout()
-    found = search_reachable(params)
     draw(params, found, layout)
     options = db.SaveLayoutOptions()
     options.gds2_write_timestamps = False      # the same cell data gives the same file, byte for byte
@@ -249,11 +251,13 @@ def write_gds(name: str, path: Path = None) -> Path:
 
 
 def main(argv=None):
-    ap = argparse.ArgumentParser(description=__doc__)
+    ap = cli.ArgumentParser(description=__doc__)
     ap.add_argument("cells", nargs="*", help="catalogue cell names (default: all)")
     ap.add_argument("--out", type=Path, help="output GDS (one cell only)")
     args = ap.parse_args(argv)
     names = args.cells or catalogue.names()
+    for name in names:
+        catalogue.cell_json(name)           # every name known before the first cell is generated
     for name in names:
         with cost.charged(name, "generate"):
             path = write_gds(name, args.out if len(names) == 1 else None)
@@ -262,4 +266,4 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(cli.run(main))

@@ -9,11 +9,13 @@ import itertools
 import re
 from dataclasses import dataclass
 
+from zith import ZithError
+
 SIGNAL = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
 RAILS = ("VSS", "VDD")      # the rails the pull-down and pull-up networks end on
 
 
-class NetworkError(ValueError):
+class NetworkError(ZithError, ValueError):
     """A pull-network string that cannot be built; the message names the position."""
 
 

@@ -12,6 +12,8 @@ break and `=` for a widened diffusion (its gates kept at least one Metal1 pitch 
 from collections import Counter
 from dataclasses import dataclass
 
+from zith import ZithError
+
 BREAK = None
 JOIN = "="
 
@@ -36,7 +38,7 @@ def is_gate(slot) -> bool:
     return slot is not BREAK and slot != JOIN
 
 
-class OrderError(ValueError):
+class OrderError(ZithError, ValueError):
     """A gate order that no assignment of the cell's devices follows, or a cell no row can hold."""
 
 

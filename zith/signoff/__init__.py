@@ -2,7 +2,6 @@
 
 This module holds what the wrappers share: how a kit tool is run and logged, and small layout helpers.
 """
-import argparse
 import os
 import subprocess
 import sys
@@ -11,7 +10,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from zith import catalogue, cost, kit
+from zith import catalogue, cli, cost, kit
 from zith.files import write_aside
 
 
@@ -125,10 +124,10 @@ def subckt_text(cdl_text: str, name: str) -> str:
     raise KeyError(f"no complete .SUBCKT {name} in the CDL")
 
 
-def cli(check, argv=None, doc: str = "") -> int:
+def verdict_main(check, argv=None, doc: str = "") -> int:
     """`python -m zith.signoff.<gate> CELL [--cores N]` for a catalogue cell: prints the verdict;
     exit code 0 only on PASS. check(name, cores) -> Verdict."""
-    parser = argparse.ArgumentParser(description=doc)
+    parser = cli.ArgumentParser(description=doc)
     parser.add_argument("cell", help="a catalogue cell (cells/<cell>/cell.json; layout from build/gds/)")
     parser.add_argument("--cores", type=int, default=1)
     args = parser.parse_args(argv)

@@ -8,8 +8,8 @@ from pathlib import Path
 
 import klayout.db as db
 
-from zith import catalogue, cost, kit
-from zith.signoff import boundary_box, cli, copy_cell, read_layout, run_folder
+from zith import catalogue, cli, cost, kit
+from zith.signoff import boundary_box, copy_cell, read_layout, run_folder, verdict_main
 from zith.signoff.drc import run_drc
 from zith.signoff.verdict import Verdict
 from zith.template import load as load_template
@@ -81,9 +81,9 @@ def _check_on_site_grid(layout: db.Layout, names: tuple, site: int) -> None:
 
 
 def main(argv=None) -> int:
-    return cli(lambda name, cores: check_abutment(catalogue.gds(name), name, run_folder("abut", name), cores),
+    return verdict_main(lambda name, cores: check_abutment(catalogue.gds(name), name, run_folder("abut", name), cores),
                argv, __doc__)
 
 
 if __name__ == "__main__":
-    raise SystemExit(main())
+    raise SystemExit(cli.run(main))

@@ -7,8 +7,8 @@ from pathlib import Path
 
 import klayout.rdb as rdb
 
-from zith import catalogue, cost, kit
-from zith.signoff import cli, klayout_version, remove_stale, run_folder, run_kit_script
+from zith import catalogue, cli, cost, kit
+from zith.signoff import klayout_version, remove_stale, run_folder, run_kit_script, verdict_main
 from zith.signoff.verdict import FAIL, PASS, UNKNOWN, Verdict
 
 TOOL = "DRC"
@@ -88,9 +88,9 @@ def _deck_finished(run_dir: Path, deck: str) -> bool:
 
 
 def main(argv=None) -> int:
-    return cli(lambda name, cores: run_drc(catalogue.gds(name), name, run_folder("drc", name), cores),
+    return verdict_main(lambda name, cores: run_drc(catalogue.gds(name), name, run_folder("drc", name), cores),
                argv, __doc__)
 
 
 if __name__ == "__main__":
-    raise SystemExit(main())
+    raise SystemExit(cli.run(main))

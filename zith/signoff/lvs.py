@@ -8,8 +8,8 @@ from pathlib import Path
 
 import klayout.db as db
 
-from zith import catalogue, cost, kit
-from zith.signoff import cli, klayout_version, remove_stale, run_folder, run_kit_script
+from zith import catalogue, cli, cost, kit
+from zith.signoff import klayout_version, remove_stale, run_folder, run_kit_script, verdict_main
 from zith.signoff.verdict import FAIL, PASS, UNKNOWN, Verdict
 
 TOOL = "LVS"
@@ -110,9 +110,9 @@ def compare_log(lvsdb_text: str) -> list:
 
 
 def main(argv=None) -> int:
-    return cli(lambda name, _: run_lvs(catalogue.gds(name), name, catalogue.cdl(name), run_folder("lvs", name)),
+    return verdict_main(lambda name, _: run_lvs(catalogue.gds(name), name, catalogue.cdl(name), run_folder("lvs", name)),
                argv, __doc__)
 
 
 if __name__ == "__main__":
-    raise SystemExit(main())
+    raise SystemExit(cli.run(main))

@@ -11,9 +11,9 @@ import re
 import subprocess
 from pathlib import Path
 
-from zith import catalogue, cost, kit
+from zith import catalogue, cli, cost, kit
 from zith.char.deck import DeckError, cdl_to_spice, subckt_ports
-from zith.signoff import cli, kit_env, remove_stale, run_folder
+from zith.signoff import kit_env, remove_stale, run_folder, verdict_main
 from zith.signoff.verdict import FAIL, PASS, UNKNOWN, Verdict
 
 TOOL = "Magic+netgen LVS"
@@ -120,9 +120,9 @@ def _pin_mismatches(text: str, topcell: str) -> int:
 
 
 def main(argv=None) -> int:
-    return cli(lambda name, _: run_netgen_lvs(catalogue.gds(name), name, catalogue.cdl(name),
+    return verdict_main(lambda name, _: run_netgen_lvs(catalogue.gds(name), name, catalogue.cdl(name),
                                               run_folder("netgen_lvs", name)), argv, __doc__)
 
 
 if __name__ == "__main__":
-    raise SystemExit(main())
+    raise SystemExit(cli.run(main))

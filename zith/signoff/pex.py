@@ -24,7 +24,7 @@ import subprocess
 from collections import Counter
 from pathlib import Path
 
-from zith import catalogue, cost
+from zith import catalogue, cli, cost, ZithError
 from zith.char.deck import cdl_to_spice, subckt_ports
 from zith.signoff import kit_env
 
@@ -36,7 +36,7 @@ NETLIST_SUFFIX = ".pex.spice"
 KPEX_LVS_MATCH = "Congratulations! Netlists match."
 
 
-class PexError(RuntimeError):
+class PexError(ZithError, RuntimeError):
     """kpex gave no usable netlist for the cell (missing, wrong cell, devices or ports off)."""
 
 
@@ -192,3 +192,18 @@ def extract(name: str, run_dir: Path = None, gds: Path = None, schematic: Path =
     caps = {"cell": name, "unit": "fF", "mode": mode, "total_per_net": net_capacitance(out)}
     (run_dir / f"{name}.caps.json").write_text(json.dumps(caps, indent=1) + "\n")
     return out
+
+
+def main(argv=None) -> int:
+    parser = cli.ArgumentParser(prog="python -m zith.signoff.pex",
+                                     description="Extract a catalogue cell's layout (build/gds/<cell>.gds) with klayout-pex.")
+    parser.add_argument("cell")
+    parser.add_argument("--run-dir", type=Path, help="default build/pex/<cell>")
+    args = parser.parse_args(argv)
+    catalogue.cell_json(args.cell)
+    print(f"wrote {extract(args.cell, run_dir=args.run_dir)}")
+    return 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(cli.run(main))

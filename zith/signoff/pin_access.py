@@ -9,13 +9,12 @@ left without an access point.
 
     python -m zith.signoff.pin_access views/zith.lef [cell ...]
 """
-import argparse
 import re
 import subprocess
 from functools import lru_cache
 from pathlib import Path
 
-from zith import cost, kit
+from zith import cli, cost, kit
 from zith.pcell.access import offsets_nm, track_pitch_nm
 from zith.signoff.verdict import FAIL, PASS, UNKNOWN, Verdict
 from zith.template import load
@@ -129,7 +128,7 @@ def judge(report: Path, topcell: str) -> Verdict:
 
 
 def main(argv=None) -> int:
-    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    parser = cli.ArgumentParser(description=__doc__.split("\n")[0])
     parser.add_argument("lef", type=Path)
     parser.add_argument("cells", nargs="*")
     parser.add_argument("--run-dir", type=Path, default=Path("build/pin_access"))
@@ -141,4 +140,4 @@ def main(argv=None) -> int:
 
 
 if __name__ == "__main__":
-    raise SystemExit(main())
+    raise SystemExit(cli.run(main))

@@ -8,8 +8,8 @@ from pathlib import Path
 import klayout
 import klayout.db as db
 
-from zith import catalogue, kit
-from zith.signoff import boundary_box, cli, read_layout
+from zith import catalogue, cli, kit
+from zith.signoff import boundary_box, read_layout, verdict_main
 from zith.signoff.verdict import FAIL, PASS, UNKNOWN, Verdict
 
 TOOL = "XOR"
@@ -52,8 +52,8 @@ def _equal(a: dict, b: dict) -> bool:
 
 
 def main(argv=None) -> int:
-    return cli(lambda name, _: find_equal_kit_cell(catalogue.gds(name), name), argv, __doc__)
+    return verdict_main(lambda name, _: find_equal_kit_cell(catalogue.gds(name), name), argv, __doc__)
 
 
 if __name__ == "__main__":
-    raise SystemExit(main())
+    raise SystemExit(cli.run(main))

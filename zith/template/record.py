@@ -3,17 +3,15 @@
 Run `python -m zith.template.record` to write, `--check` to compare the kit with the recorded file.
 Each value is the one most kit cells share; the count of cells that agree is recorded beside it.
 """
-import argparse
 import json
 import math
 import re
-import sys
 from collections import Counter
 from functools import reduce
 
 import klayout.db as db
 
-from zith import kit
+from zith import cli, kit
 from zith.template import SPEC
 
 
@@ -115,7 +113,7 @@ def measure_kit() -> dict:
 
 
 def main(argv=None):
-    ap = argparse.ArgumentParser(description=__doc__)
+    ap = cli.ArgumentParser(description=__doc__)
     ap.add_argument("--check", action="store_true", help="compare the kit with spec/template.json")
     args = ap.parse_args(argv)
     measured = measure_kit()
@@ -133,4 +131,4 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    raise SystemExit(cli.run(main))

@@ -1,5 +1,8 @@
 """A cell's datasheet, cells/<cell>/datasheet.md, written from its sources only:
 
+- head: size and pins from the committed LEF (views/zith.lef; the site's size from the kit's cell LEF),
+  one line per committed Liberty view (views/zith_<corner>.lib): worst delay, worst output transition,
+  switching energy at the table's middle point, mean leakage;
 - function: cell.json (statetable, function, reset);
 - pin capacitance, delays, side-input cases, area: the Liberty views of the default corners
   (views/zith_<corner>.lib), delays at the Verilog model's table point (zith.views.verilog.SPECIFY_POINT);
@@ -15,23 +18,23 @@
         rewrites cells/<cell>/datasheet.md and its images; with --sweep, first copies the sweep's
         results of each cell over cells/<cell>/sweep.json
 """
-import argparse
 import json
+import math
 import re
 import shutil
 from pathlib import Path
 
-from zith import catalogue, pool, spec
+from zith import catalogue, cli, kit, pool, spec, ZithError
 from zith.char import hold, kit_built
 from zith.char.sweep import highest_supply, run_text
-from zith.views import plots, verilog
+from zith.views import lef, plots, verilog
 from zith.views.liberty import characterised, read_liberty
 
 LEVEL = {"L": "0", "H": "1"}
 STATE_NAMES = {"null": "held NULL (Y=0)", "data": "held DATA (Y=1)"}
 
 
-class DatasheetError(RuntimeError):
+class DatasheetError(ZithError, RuntimeError):
     """A source of the datasheet is missing or is not what it should be."""
 
 
@@ -77,6 +80,128 @@ def side_input_cases(cell: str) -> list:
     return found
 
 
+# ---------------------------------------------------------------- the head: size, pins, one line per corner
+
+def lef_path() -> Path:
+    return catalogue.ROOT / "views" / "zith.lef"
+
+
+def site_size_nm(site: str) -> tuple:
+    """(width, height) of `site` as the kit's cell LEF defines it (our LEF names the site only)."""
+    text = kit.stdcell_lef().read_text()
+    found = re.search(rf"^SITE\s+{re.escape(site)}\s*$(.*?)^END\s+{re.escape(site)}\b", text, re.S | re.M)
+    size = found and re.search(r"SIZE\s+(\S+)\s+BY\s+(\S+)\s*;", found.group(1))
+    if not size:
+        raise DatasheetError(f"{kit.stdcell_lef()} defines no size of site {site}")
+    return lef._to_nm(size.group(1)), lef._to_nm(size.group(2))
+
+
+def size_and_pins(cell: str, path: Path = None) -> dict:
+    """The cell's macro in the committed LEF (or `path`): size (nm), site and its size, width in sites,
+    and cell.json's outputs, inputs and the supplies in that order, each with its LEF direction, use and
+    Metal1 port rectangles (nm)."""
+    path = Path(path or lef_path())
+    text = path.read_text()
+    macro = lef.read_lef(text).get(cell)
+    if macro is None:
+        raise DatasheetError(f"{path} holds no macro {cell}")
+    body = re.search(rf"^MACRO {re.escape(cell)}\n(.*?)^END {re.escape(cell)}\b", text, re.S | re.M).group(1)
+    site = re.search(r"^\s*SITE\s+(\S+)\s*;", body, re.M)
+    if site is None:
+        raise DatasheetError(f"{path}: macro {cell} names no SITE")
+    data = catalogue.cell(cell)
+    names = list(data["outputs"]) + list(data["inputs"]) + list(lef.POWER)
+    missing = [p for p in names if p not in macro["pins"]]
+    if missing:
+        raise DatasheetError(f"{path}: macro {cell} has no pin {', '.join(missing)}")
+    width, height = macro["size"]
+    site_w, site_h = site_size_nm(site.group(1))
+    if width % site_w:
+        raise DatasheetError(f"{path}: {cell} is {width} nm wide, not a whole number of {site.group(1)} sites")
+    return {"width": width, "height": height, "site": site.group(1), "site_size": (site_w, site_h),
+            "sites": width // site_w, "pins": {p: macro["pins"][p] for p in names}}
+
+
+def committed_corners() -> list:
+    """The corner of every committed views/zith_<corner>.lib, the default corners first."""
+    found = [p.name[len("zith_"):-len(".lib")] for p in (catalogue.ROOT / "views").glob("zith_*.lib")]
+    first = spec.default_corners()
+    return sorted(found, key=lambda c: (first.index(c) if c in first else len(first), c))
+
+
+UNITS = {"time": "1ns", "capacitance": "1pf", "voltage": "1V", "leakage_power": "1pW"}
+
+
+def timing_arcs(lib_cell: dict) -> list:
+    """('<pin>-><output>', timing group) of every timing group of the cell's outputs."""
+    return [(f"{t['related_pin']}->{out}", t) for out, p in lib_cell["pins"].items()
+            if p.get("direction") == "output" for t in p["timing"]]
+
+
+def worst_table_point(arcs: list, kinds: tuple, max_load: float = math.inf) -> dict:
+    """The greatest value over every arc's tables of `kinds` (e.g. cell_rise, cell_fall) at every table
+    point whose load is at most `max_load` (the output's max_capacitance: a design stays within it):
+    {"value", "arc", "edge": 'rise' or 'fall', "point": (slew index, load index), "slew", "load"}; arcs
+    as timing_arcs gives them."""
+    value, arc, kind, i, j, table = max(
+        ((v, arc, kind, i, j, group["tables"][kind]) for arc, group in arcs for kind in kinds
+         for i, row in enumerate(group["tables"][kind]["values"]) for j, v in enumerate(row)
+         if group["tables"][kind]["index_2"][j] <= max_load),
+        key=lambda c: c[0])
+    edge = "rise" if "rise" in kind else "fall"
+    return {"value": value, "arc": arc, "edge": edge, "point": (i, j),
+            "slew": table["index_1"][i], "load": table["index_2"][j]}
+
+
+def middle_point(table: dict) -> tuple:
+    """(slew index, load index) of the middle of a table."""
+    return len(table["index_1"]) // 2, len(table["index_2"]) // 2
+
+
+def energy_per_output_edge(power: dict, vdd: float) -> dict:
+    """Energy drawn from VDD per output edge at the middle point of one arc's internal_power tables,
+    averaged over a rise and a fall: the mean of rise_power and fall_power (internal energy, the load's
+    charge excluded) plus ½·C·VDD² for the load C. A rise draws C·VDD² for the load and a fall none."""
+    rise, fall = power["tables"]["rise_power"], power["tables"]["fall_power"]
+    i, j = middle_point(rise)
+    load = rise["index_2"][j]
+    value = (rise["values"][i][j] + fall["values"][i][j]) / 2 + load * vdd ** 2 / 2
+    return {"value": value, "point": (i, j), "slew": rise["index_1"][i], "load": load}
+
+
+def largest_switching_energy(lib_cell: dict, vdd: float) -> dict:
+    """energy_per_output_edge of the arc that draws the most, with that arc named ('<pin>-><output>')."""
+    energies = [dict(energy_per_output_edge(power, vdd), arc=f"{power['related_pin']}->{out}")
+                for out, p in lib_cell["pins"].items() if p.get("direction") == "output"
+                for power in p["internal_power"] if power.get("related_pin")]
+    return max(energies, key=lambda e: e["value"])
+
+
+def corner_summary(cell: str, corner: str) -> dict:
+    """One corner's line of the head from views/zith_<corner>.lib: worst delay, worst output transition,
+    largest switching energy, mean leakage (cell_leakage_power) and the number of states it is the mean
+    of."""
+    path = liberty_path(corner)
+    lib = read_liberty(path)
+    wrong = {k: lib["units"][k] for k, v in UNITS.items() if lib["units"][k] != v}
+    if wrong:
+        raise DatasheetError(f"{path}: units {wrong}, the datasheet states {UNITS}")
+    if cell not in lib["cells"]:
+        raise DatasheetError(f"{path} holds no cell {cell}")
+    data = lib["cells"][cell]
+    arcs = timing_arcs(data)
+    max_load = min(p["max_capacitance"] for p in data["pins"].values() if p.get("direction") == "output")
+    return {"delay": worst_table_point(arcs, ("cell_rise", "cell_fall"), max_load),
+            "transition": worst_table_point(arcs, ("rise_transition", "fall_transition"), max_load),
+            "max_capacitance": max_load,
+            "energy": largest_switching_energy(data, lib["voltage_map"]["VDD"]),
+            "leakage": data["cell_leakage_power"], "states": len(data["leakage"])}
+
+
+def head_figures(cell: str) -> dict:
+    return {"layout": size_and_pins(cell), "corners": {c: corner_summary(cell, c) for c in committed_corners()}}
+
+
 def sweep_path(cell: str) -> Path:
     return catalogue.CELLS / cell / "sweep.json"
 
@@ -104,8 +229,8 @@ def cut_figures(cell: str, workers: int) -> dict:
     """The stated hold bench and what each hold-cut copy of the extracted netlist loses at the hold
     temperature in every process ({"cuts": {cut: hold.cut_summary}} and hold.bench_statement's keys)."""
     from zith.signoff import pex
-    netlist = pex.extract(cell, run_dir=catalogue.BUILD / "pex" / cell)
     here = catalogue.BUILD / "sim" / "datasheet" / cell
+    netlist = pex.extract(cell, run_dir=here / "pex")     # build/pex/<cell> is make's target
     copies = {cut: hold.cut_copy(netlist, cell, cut, here / "netlists") for cut in hold.HOLD_CUTS}
     found = hold.hold_matrices(copies, cell, here / "hold", [hold.HOLD_TEMPERATURE], workers)
     return {**hold.bench_statement(cell),
@@ -114,13 +239,67 @@ def cut_figures(cell: str, workers: int) -> dict:
 
 def figures(cell: str, workers: int = 1) -> dict:
     data = catalogue.cell(cell)
-    return {"cell": cell, "data": data, "liberty": liberty_figures(cell),
+    return {"cell": cell, "data": data, "head": head_figures(cell), "liberty": liberty_figures(cell),
             "cases": side_input_cases(cell), "sweep": sweep_results(cell),
             "hold": cut_figures(cell, workers) if "statetable" in data else None,
             "kit": kit_built.compare(cell, processes=workers)}
 
 
 # ---------------------------------------------------------------- text
+
+def _rect(box) -> str:
+    return f"({lef._um(box.left)}, {lef._um(box.bottom)})–({lef._um(box.right)}, {lef._um(box.top)})"
+
+
+def _size_and_pins(layout: dict) -> list:
+    w, h = layout["width"], layout["height"]
+    site_w, site_h = layout["site_size"]
+    lines = ["## Size and pins", "",
+             "From the committed views/zith.lef (`python -m zith.views.lef`, `make lef`, copied over by "
+             "`make regen`); the site's size from the kit's sg13g2_stdcell.lef.", "",
+             f"{lef._um(w)} × {lef._um(h)} µm ({w * h * lef.UM_PER_DBU ** 2:.2f} µm²), {layout['sites']} "
+             f"sites of {layout['site']} ({lef._um(site_w)} × {lef._um(site_h)} µm).", "",
+             "| pin | direction | use | Metal1 rectangles of the port (µm, lower left–upper right) |",
+             "|---|---|---|---|"]
+    for name, pin in layout["pins"].items():
+        lines.append(f"| {name} | {pin['direction']} | {pin['use']} | "
+                     + "; ".join(_rect(b) for b in pin["rects"]) + " |")
+    return lines + [""]
+
+
+def _at_point(worst: dict) -> str:
+    return (f"{worst['value']:.3f} ({worst['arc']} {worst['edge']} at {worst['point']}: slew "
+            f"{worst['slew']:g} ns, load {worst['load']:g} pF)")
+
+
+def _corner_lines(corners: dict) -> list:
+    middles = sorted({(e["energy"]["point"], e["energy"]["slew"], e["energy"]["load"])
+                      for e in corners.values()})
+    states = sorted({e["states"] for e in corners.values()})
+    lines = ["## Per corner", "",
+             "From the committed Liberty views views/zith_<corner>.lib (`python -m zith.char.characterise`, "
+             "`make liberty`, copied over by `make regen`). Worst delay and worst output transition: the "
+             "greatest cell_rise/cell_fall and rise_transition/fall_transition over every arc and every "
+             "table point whose load is within the output's max_capacitance (the table's loads past it are "
+             "outside what a design may drive), with the arc, the output edge and the point (slew index, "
+             "load index).", "",
+             "| corner | max_capacitance (pF) | worst delay (ns) | worst output transition (ns) | "
+             "switching energy (pJ) | mean leakage (pW) |", "|---|---|---|---|---|---|"]
+    for corner, e in corners.items():
+        lines.append(f"| {corner} | {e['max_capacitance']:g} | {_at_point(e['delay'])} | "
+                     f"{_at_point(e['transition'])} | "
+                     f"{e['energy']['value']:.4f} ({e['energy']['arc']}) | {e['leakage']:.1f} |")
+    points = " or ".join(f"{p} (input slew {s:g} ns, load {c:g} pF)" for p, s, c in middles)
+    return lines + [
+        "",
+        f"Switching energy: the energy drawn from VDD per output edge, averaged over a rise and a fall, at "
+        f"the table's middle point {points}: (rise_power + fall_power) / 2 + ½·C·VDD² with C that load "
+        "(Liberty's internal power leaves the load's charge out); the largest over the arcs, named.",
+        "",
+        f"Mean leakage: Liberty's cell_leakage_power, the unweighted mean of the leakage_power of the "
+        f"cell's {' or '.join(str(n) for n in states)} reachable stable states.",
+        ""]
+
 
 def _function(data: dict) -> list:
     lines = ["## Function", ""]
@@ -324,8 +503,10 @@ def _layout(cell: str) -> list:
 def datasheet_text(f: dict) -> str:
     data = f["data"]
     lines = [f"# {f['cell']}", "", data["description"] + ".", "",
-             "Written by zith.views.datasheet from cell.json, the Liberty views, the hold benches "
+             "Written by zith.views.datasheet from cell.json, the LEF and Liberty views, the hold benches "
              "and the kit comparison; do not edit.", ""]
+    lines += _size_and_pins(f["head"]["layout"])
+    lines += _corner_lines(f["head"]["corners"])
     lines += _function(data)
     lines += _pins_and_delays(f["liberty"])
     lines += _cases(f["cases"])
@@ -364,11 +545,13 @@ def take_sweep(cell: str, folder: Path) -> Path:
 
 
 def main(argv=None) -> int:
-    parser = argparse.ArgumentParser(prog="python -m zith.views.datasheet", description=__doc__.split("\n")[0])
+    parser = cli.ArgumentParser(prog="python -m zith.views.datasheet", description=__doc__.split("\n")[0])
     parser.add_argument("--sweep", help="folder of the sweep's results per cell (build/sweep/cells) to commit first")
     parser.add_argument("cells", nargs="*", help="default: every cell of the first default corner's Liberty")
     args = parser.parse_args(argv)
     names = args.cells or characterised(read_liberty(liberty_path(spec.default_corners()[0])))
+    for name in names:
+        catalogue.cell_json(name)
     for name in names:
         if args.sweep:
             print(take_sweep(name, Path(args.sweep)))
@@ -377,4 +560,4 @@ def main(argv=None) -> int:
 
 
 if __name__ == "__main__":
-    raise SystemExit(main())
+    raise SystemExit(cli.run(main))

@@ -9,20 +9,22 @@ contacts land on.
 CLI: python -m zith.views.lef --out PATH [CELL ...]   (cells default to the whole catalogue, layout
 from zith.catalogue.gds(name), i.e. what `make gds` wrote)
 """
-import argparse
 import re
-import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
 import klayout.db as db
 
-from zith import catalogue, cost, kit
+from zith import catalogue, cli, cost, kit, ZithError
 from zith.signoff.verdict import FAIL, PASS, UNKNOWN, Verdict
 
 SITE = "CoreSite"
 POWER = {"VDD": "POWER", "VSS": "GROUND"}
 UM_PER_DBU = 0.001
+
+
+class LefError(ZithError, ValueError):
+    """A layout that gives no abstract (its boundary, pins or labels), or a tech LEF without a pitch."""
 
 
 @dataclass
@@ -62,10 +64,10 @@ def _labels(layout, cell):
 def boundary(layout, cell):
     boxes = list(_region(layout, cell, "prBoundary.boundary").each())
     if len(boxes) != 1 or not boxes[0].is_box():
-        raise ValueError(f"{cell.name}: expected one prBoundary box, found {len(boxes)} shapes")
+        raise LefError(f"{cell.name}: expected one prBoundary box, found {len(boxes)} shapes")
     box = boxes[0].bbox()
     if (box.left, box.bottom) != (0, 0):
-        raise ValueError(f"{cell.name}: prBoundary starts at ({box.left}, {box.bottom}), not at the origin")
+        raise LefError(f"{cell.name}: prBoundary starts at ({box.left}, {box.bottom}), not at the origin")
     return box
 
 
@@ -75,25 +77,25 @@ def port_regions(layout, cell) -> dict:
     pin_shapes = _region(layout, cell, "Metal1.pin")
     stray = pin_shapes - metal
     if not stray.is_empty():
-        raise ValueError(f"{cell.name}: Metal1 pin shapes not on Metal1 at {stray.bbox()}")
+        raise LefError(f"{cell.name}: Metal1 pin shapes not on Metal1 at {stray.bbox()}")
     ports = {}
     for text, point in _labels(layout, cell):
         probe = db.Region(db.Box(point, point).enlarged(1, 1))
         carrying = pin_shapes.interacting(probe)
         if carrying.is_empty():
-            raise ValueError(f"{cell.name}: label {text!r} at {point} sits on no Metal1 pin shape")
+            raise LefError(f"{cell.name}: label {text!r} at {point} sits on no Metal1 pin shape")
         ports[text] = ports.get(text, db.Region()) + metal.interacting(carrying)
     names = sorted(ports)
     for i, a in enumerate(names):
         for b in names[i + 1:]:
             if not (ports[a] & ports[b]).is_empty():
-                raise ValueError(f"{cell.name}: pins {a} and {b} share Metal1 at {(ports[a] & ports[b]).bbox()}")
+                raise LefError(f"{cell.name}: pins {a} and {b} share Metal1 at {(ports[a] & ports[b]).bbox()}")
     labelled = db.Region()
     for region in ports.values():
         labelled += region
     unlabelled = pin_shapes.not_interacting(labelled)
     if not unlabelled.is_empty():
-        raise ValueError(f"{cell.name}: Metal1 pin shape without a label at {unlabelled.bbox()}")
+        raise LefError(f"{cell.name}: Metal1 pin shape without a label at {unlabelled.bbox()}")
     return {name: region.merged() for name, region in ports.items()}
 
 
@@ -180,7 +182,7 @@ def macro_from_layout(layout, cell, name: str, inputs, outputs) -> Macro:
     missing = [p for p in wanted if p not in ports]
     extra = [p for p in ports if p not in wanted]
     if missing or extra:
-        raise ValueError(f"{name}: layout pins {sorted(ports)} differ from the cell's: missing {missing}, extra {extra}")
+        raise LefError(f"{name}: layout pins {sorted(ports)} differ from the cell's: missing {missing}, extra {extra}")
     macro = Macro(name, box.width(), box.height())
     layers = _net_layers(layout, cell)
     for pin in wanted:
@@ -201,11 +203,11 @@ def catalogue_macro(name: str, gds: Path = None) -> Macro:
     """A catalogue cell's abstract from its layout (default zith.catalogue.gds(name))."""
     gds = Path(gds or catalogue.gds(name))
     if not gds.exists():
-        raise FileNotFoundError(f"{gds} is missing: run `make gds` (python -m zith.pcell.generate {name})")
+        raise LefError(f"{gds} is missing: run `make gds` (python -m zith.pcell.generate {name})")
     layout = db.Layout()
     layout.read(str(gds))
     if not layout.has_cell(name):
-        raise ValueError(f"{gds} holds no cell {name!r}")
+        raise LefError(f"{gds} holds no cell {name!r}")
     spec = catalogue.cell(name)
     return macro_from_layout(layout, layout.cell(name), name, spec["inputs"], spec["outputs"])
 
@@ -343,7 +345,7 @@ def tech_pitch(layer: str, tech_lef_text: str) -> int:
     m = re.search(rf"^LAYER {re.escape(layer)}\s*$(.*?)^END {re.escape(layer)}", tech_lef_text, re.S | re.M)
     pitch = re.search(r"^\s*PITCH\s+(\S+)\s*;", m.group(1), re.M) if m else None
     if not pitch:
-        raise ValueError(f"no PITCH for layer {layer!r} in the tech LEF")
+        raise LefError(f"no PITCH for layer {layer!r} in the tech LEF")
     return _to_nm(pitch.group(1))
 
 
@@ -376,15 +378,16 @@ def openroad_load(lef_path: Path, run_dir: Path) -> Verdict:
 
 
 def main(argv=None) -> int:
-    ap = argparse.ArgumentParser(description="Write the LEF of catalogue cells from their layout GDS.")
+    ap = cli.ArgumentParser(description="Write the LEF of catalogue cells from their layout GDS.")
     ap.add_argument("--out", type=Path, required=True)
     ap.add_argument("cells", nargs="*", help="catalogue cells (default: all)")
     args = ap.parse_args(argv)
+    text = catalogue_lef(args.cells or None)
     args.out.parent.mkdir(parents=True, exist_ok=True)
-    args.out.write_text(catalogue_lef(args.cells or None))
+    args.out.write_text(text)
     print(f"wrote {args.out}")
     return 0
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    raise SystemExit(cli.run(main))

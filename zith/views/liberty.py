@@ -18,7 +18,7 @@ import re
 from functools import lru_cache
 from pathlib import Path
 
-from zith import catalogue, cost, spec
+from zith import catalogue, cost, spec, ZithError
 
 # ------------------------------------------------------------------ parsing
 
@@ -32,15 +32,31 @@ _TOKEN = re.compile(r'''
 ''', re.S | re.X)
 
 
-class LibertyError(ValueError):
-    """The text is not Liberty this reader understands."""
+class LibertyError(ZithError, ValueError):
+    """The text is not Liberty this reader understands; `line` is where (None: no one line)."""
+
+    def __init__(self, message: str, line: int = None):
+        super().__init__(message if line is None else f"line {line}: {message}")
+        self.line = line
+
+
+class _Text(str):
+    """An attribute's text and the line it is on: a number that does not read names its line."""
+
+    def __new__(cls, text: str, line: int):
+        value = super().__new__(cls, text)
+        value.line = line
+        return value
+
+    def __getnewargs__(self):  # pickle and copy build it again with its line
+        return str(self), self.line
 
 
 class Group:
-    """One Liberty group: `kind (args) { attributes; groups }`."""
+    """One Liberty group: `kind (args) { attributes; groups }`, opened on `line`."""
 
-    def __init__(self, kind: str, args: list):
-        self.kind, self.args = kind, args
+    def __init__(self, kind: str, args: list, line: int = None):
+        self.kind, self.args, self.line = kind, args, line
         self.attrs = {}          # simple attributes: name -> value text
         self.complex = {}        # complex attributes: name -> list of arg lists (they may repeat)
         self.groups = []
@@ -53,10 +69,12 @@ class Group:
         return found[0] if found else None
 
 
-def _tokens(text: str) -> list:
-    out = []
+def _tokens(text: str) -> tuple:
+    """The tokens and, beside them, the line each begins on."""
+    out, lines, line = [], [], 1
     for m in _TOKEN.finditer(text):
         kind = m.lastgroup
+        begins, line = line, line + m.group().count("\n")
         if kind in ("comment", "space", "cont"):
             continue
         value = m.group()
@@ -65,7 +83,8 @@ def _tokens(text: str) -> list:
         else:
             value = ("sym" if kind == "punct" else "word", value)
         out.append(value)
-    return out
+        lines.append(begins)
+    return out, lines
 
 
 def _unquote_value(tokens: list) -> str:
@@ -74,7 +93,7 @@ def _unquote_value(tokens: list) -> str:
 
 def parse(text: str) -> Group:
     """The top group (the library) of a Liberty text."""
-    toks = _tokens(text)
+    toks, lines = _tokens(text)
     root = Group("<root>", [])
     stack = [root]
     i = 0
@@ -82,7 +101,7 @@ def parse(text: str) -> Group:
         kind, value = toks[i]
         if kind == "sym" and value == "}":
             if len(stack) == 1:
-                raise LibertyError("unbalanced '}'")
+                raise LibertyError("unbalanced '}'", lines[i])
             stack.pop()
             i += 1
             if i < len(toks) and toks[i] == ("sym", ";"):
@@ -93,7 +112,7 @@ def parse(text: str) -> Group:
             continue
         name = value
         if i + 1 >= len(toks):
-            raise LibertyError(f"text ends after {name!r}")
+            raise LibertyError(f"text ends after {name!r}", lines[i])
         nxt = toks[i + 1]
         if nxt == ("sym", ":"):
             j = i + 2
@@ -101,7 +120,7 @@ def parse(text: str) -> Group:
             while j < len(toks) and toks[j] not in (("sym", ";"), ("sym", "}")):
                 parts.append(toks[j])
                 j += 1
-            stack[-1].attrs[name] = _unquote_value(parts)
+            stack[-1].attrs[name] = _Text(_unquote_value(parts), lines[i])
             i = j + 1 if j < len(toks) and toks[j] == ("sym", ";") else j
         elif nxt == ("sym", "("):
             j = i + 2
@@ -114,11 +133,11 @@ def parse(text: str) -> Group:
                     if depth == 0:
                         break
                 if toks[j] != ("sym", ","):
-                    args.append(toks[j][1])
+                    args.append(_Text(toks[j][1], lines[j]))
                 j += 1
             j += 1
             if j < len(toks) and toks[j] == ("sym", "{"):
-                group = Group(name, args)
+                group = Group(name, args, lines[i])
                 stack[-1].groups.append(group)
                 stack.append(group)
                 i = j + 1
@@ -126,23 +145,34 @@ def parse(text: str) -> Group:
                 stack[-1].complex.setdefault(name, []).append(args)
                 i = j + 1 if j < len(toks) and toks[j] == ("sym", ";") else j
         else:
-            raise LibertyError(f"unexpected {nxt[1]!r} after {name!r}")
+            raise LibertyError(f"unexpected {nxt[1]!r} after {name!r}", lines[i + 1])
     if len(stack) != 1:
-        raise LibertyError(f"{len(stack) - 1} group(s) not closed")
+        raise LibertyError(f"{len(stack) - 1} group(s) not closed where the text ends, the innermost "
+                           f"{stack[-1].kind} ({', '.join(stack[-1].args)}) of line {stack[-1].line}",
+                           text.count("\n") + 1)
     libs = root.find("library")
     if len(libs) != 1:
-        raise LibertyError(f"expected one library group, found {len(libs)}")
+        raise LibertyError(f"expected one library group, found {len(libs)}",
+                           libs[1].line if len(libs) > 1 else None)
     return libs[0]
 
 
 # ------------------------------------------------------------------ reading
 
 def _num(text):
-    return None if text is None else float(text)
+    if text is None:
+        return None
+    try:
+        return float(text)
+    except ValueError:
+        raise LibertyError(f"{str(text)!r} is not a number", getattr(text, "line", None)) from None
 
 
 def _numbers(text: str) -> list:
-    return [float(v) for v in re.split(r"[\s,]+", text.strip()) if v]
+    try:
+        return [float(v) for v in re.split(r"[\s,]+", text.strip()) if v]
+    except ValueError as err:
+        raise LibertyError(f"{str(text)!r}: {err}", getattr(text, "line", None)) from None
 
 
 def _table(group: Group) -> dict:
@@ -169,10 +199,10 @@ def _pin(group: Group) -> dict:
     for key in ("capacitance", "rise_capacitance", "fall_capacitance", "max_capacitance",
                 "min_capacitance", "max_transition"):
         if key in pin:
-            pin[key] = float(pin[key])
+            pin[key] = _num(pin[key])
     for key in ("rise_capacitance_range", "fall_capacitance_range"):
         if key in group.complex:
-            pin[key] = tuple(float(v) for v in group.complex[key][0])
+            pin[key] = tuple(_num(v) for v in group.complex[key][0])
     pin["timing"] = [dict(g.attrs, tables=_tables(g)) for g in group.find("timing")]
     pin["internal_power"] = [dict(g.attrs, tables=_tables(g)) for g in group.find("internal_power")]
     return pin
@@ -182,8 +212,8 @@ def _cell(group: Group) -> dict:
     cell = {k: v for k, v in group.attrs.items()}
     for key in ("area", "cell_leakage_power"):
         if key in cell:
-            cell[key] = float(cell[key])
-    cell["leakage"] = [{"when": g.attrs.get("when"), "value": float(g.attrs["value"])}
+            cell[key] = _num(cell[key])
+    cell["leakage"] = [{"when": g.attrs.get("when"), "value": _num(g.attrs["value"])}
                        for g in group.find("leakage_power")]
     st = group.first("statetable")
     cell["statetable"] = None if st is None else {
@@ -213,14 +243,14 @@ def library_data(lib: Group) -> dict:
         "thresholds": {k: _num(a.get(k)) for k in THRESHOLDS},
         "slew_derate_from_library": _num(a.get("slew_derate_from_library")),
         "nom": {k: _num(a.get(f"nom_{k}")) for k in ("process", "temperature", "voltage")},
-        "operating_conditions": {g.args[0]: {k: float(v) for k, v in g.attrs.items()}
+        "operating_conditions": {g.args[0]: {k: _num(v) for k, v in g.attrs.items()}
                                  for g in lib.find("operating_conditions")},
         "default_max_transition": _num(a.get("default_max_transition")),
         "default_operating_conditions": a.get("default_operating_conditions"),
         "templates": {g.args[0]: dict(g.attrs, **{k: _numbers(v[0][0]) for k, v in g.complex.items()
                                                    if k.startswith("index_")})
                       for g in lib.groups if g.kind in ("lu_table_template", "power_lut_template")},
-        "voltage_map": {args[0]: float(args[1]) for args in lib.complex.get("voltage_map", [])},
+        "voltage_map": {args[0]: _num(args[1]) for args in lib.complex.get("voltage_map", [])},
         "cells": {g.args[0]: _cell(g) for g in lib.find("cell")},
     }
 
@@ -233,6 +263,8 @@ def _read_cached(path: str, mtime: float) -> dict:
 def read_liberty(path) -> dict:
     """The library at `path` as plain data (see the module text)."""
     path = Path(path)
+    if not path.is_file():
+        raise LibertyError(f"{path}: no such Liberty file")
     return _read_cached(str(path.resolve()), path.stat().st_mtime)
 
 

@@ -29,7 +29,7 @@ from matplotlib.figure import Figure
 from matplotlib.lines import Line2D
 from PIL import Image, PngImagePlugin
 
-from zith import catalogue, kit, spec
+from zith import catalogue, kit, spec, ZithError
 
 DELAY_VS_TEMPERATURE = "delay_vs_temperature.png"
 DISTURBANCE_VS_TEMPERATURE = "disturbance_vs_temperature.png"
@@ -61,11 +61,11 @@ STYLE = {
     "svg.hashsalt": "zith",
 }
 
-class ResultsError(ValueError):
+class ResultsError(ZithError, ValueError):
     """The sweep results lack a value a plot needs."""
 
 
-class ImageError(ValueError):
+class ImageError(ZithError, ValueError):
     """A file that should be one of our PNGs is not readable as one, or carries no zith-source."""
 
 

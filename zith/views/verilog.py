@@ -18,10 +18,9 @@ Yosys cannot read UDPs: synthesis and the flow read the Liberty instead (KIT_NOT
 import itertools
 import re
 import subprocess
-import sys
 from pathlib import Path
 
-from zith import catalogue, cost, logic
+from zith import catalogue, cli, cost, logic
 from zith.views.liberty import characterised, read_liberty
 
 VERILOG = catalogue.ROOT / "views" / "zith.v"
@@ -227,10 +226,10 @@ def specify_paths(verilog: str) -> dict:
 
 def write_verilog(path: Path = VERILOG, liberty_path: Path = TT_LIBERTY) -> Path:
     path = Path(path)
+    text = verilog_text(liberty_path)      # before any folder is made: a failed run leaves none
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(verilog_text(liberty_path))
+    path.write_text(text)
     return path
-
 
 
 def testbench_text(cell: dict, vectors: list, step_ns: float) -> str:
@@ -303,5 +302,15 @@ def specify_mismatches(verilog: str, liberty: dict, point: tuple = SPECIFY_POINT
     return problems
 
 
+def main(argv=None) -> int:
+    parser = cli.ArgumentParser(prog="python -m zith.views.verilog",
+                                     description="Write the Verilog models of the catalogue cells.")
+    parser.add_argument("out", type=Path, help="the Verilog file to write")
+    parser.add_argument("liberty", type=Path, help="the Liberty whose delays go into the specify blocks")
+    args = parser.parse_args(argv)
+    print(f"wrote {write_verilog(args.out, args.liberty)}")
+    return 0
+
+
 if __name__ == "__main__":
-    print(write_verilog(*[Path(a) for a in sys.argv[1:3]]))
+    raise SystemExit(cli.run(main))

@@ -15,8 +15,10 @@ Each cell is data (`cells/<cell>/cell.json`: pull networks, pins, widths, state 
 kit-built equivalent) plus a hand-written netlist (`cells/<cell>/<cell>.cdl`). The layout is generated from
 the pull networks alone; every view is derived from the layout or from simulation of its extracted netlist,
 and checked against the kit's own sign-off decks and a second LVS (Magic and netgen). Each cell has a
-datasheet (`cells/<cell>/datasheet.md`) that sets it beside its kit-built equivalent, measured by the same
-benches in the same run.
+datasheet (`cells/<cell>/datasheet.md`) that opens with its size and pins (from the LEF) and a line per
+corner (worst delay and output transition within its max_capacitance, switching energy, mean leakage,
+from the Liberty), and sets it beside its kit-built equivalent, measured by the same benches in the same
+run.
 
 ## How a layout is made
 
@@ -47,11 +49,14 @@ the order by hand; no cell uses it.
 
 ## How a cell is characterised
 
-`python -m zith.char.characterise --corner <corner> [<corner> ...] --out-dir <folder>` (`make liberty`
-for the default corners) writes one Liberty per corner, `zith_<corner>.lib`, holding every cell, from
-ngspice runs on the extracted netlists (one extraction per cell, shared by the corners). It prints a
-line per ngspice process done (phase, done out of total, the slowest so far). The method's numbers are
-`spec/char.json`'s, each with the measurement behind it:
+`python -m zith.char.characterise --corner <corner> [<corner> ...] --out-dir <folder>` writes one Liberty
+per corner, `zith_<corner>.lib`, holding every cell, from ngspice runs on the extracted netlists (one
+extraction per cell, shared by the corners). `make liberty` takes the same method a cell and a corner at
+a time: `--part` characterises one cell at one corner on its extraction (`build/pex/<cell>/`, made by
+`python -m zith.signoff.pex <cell>`) into a part (`build/views/parts/<corner>/<cell>.json`), and
+`--assemble` writes a corner's Liberty from its parts, so a changed cell is characterised again alone.
+Both print a line per ngspice process done (phase, done out of total, the slowest so far). The method's
+numbers are `spec/char.json`'s, each with the measurement behind it:
 
 1. **Logic** (`zith/logic.py`, `zith/char/benches.py`): from cell.json alone, the next output of every
    input state (statetable or `function`), the reachable stable states, the walk from all inputs at 0
@@ -173,22 +178,78 @@ cores; for the 24 cells the library owes (about 24 000 core-seconds), 50 minutes
 against 7 minutes and the wait on 64. So the cluster pays when its queue waits less than about 7
 minutes today, and less than about 40 minutes once the library stands.
 
-## Two commands
+## The front door: make
 
 ```
 make        # install what is missing into .venv, build the layout and the views at tt 1.20 V 27 °C and ss 1.08 V 125 °C
-make test   # the tests, stage by stage: template, pcell, DRC, LVS, routed blocks, PEX/sim, Liberty/char, views, spec
+make test   # the tests, stage by stage: views read, front door, template, pcell, DRC, LVS, routed blocks, PEX/sim, Liberty/char, views, spec
 ```
 
 The kit is found through `PDK_ROOT` (`$PDK_ROOT/ihp-sg13g2`); without it every target and test stops with
-an error that starts with `nokit`. ORFS is found through `FLOW_HOME`. Kit tools need `PDK=ihp-sg13g2`
-(the Makefile and `.ci/run` export it).
+a line that starts with `nokit:`. ORFS is found through `FLOW_HOME`. Kit tools need `PDK=ihp-sg13g2`
+(the Makefile exports it).
 
-Other targets: `make gds` (layout only), `make views`, `make sweep` (every cell at all five processes at
-−40, 27, 125 and 150 °C, see above), `make bench` and `make bench-char` (the generator's and the characteriser's costs),
-`make cost` (the cost ledger of the last runs), `make block` (every design under `block/` through ORFS, signed off and timed), `make regen` (the only target that rewrites
-the committed views), `make clean`. CI runs `.ci/run`, which installs what is missing, prints `UNMET.md`
-and the core count, and runs `make test` with each stage's wall time.
+Every file `make` builds is a target whose prerequisites are the files it is made from: a cell's GDS
+(`build/gds/<cell>.gds`) its cell.json, the generator's modules, `spec/generator.json`, `limits.json`
+and `template.json`, and the kit's rule deck and layer table; its extraction (`build/pex/<cell>/`) the
+GDS, the hand CDL and klayout-pex; a Liberty part (one cell at one corner) the extraction, the
+characteriser's modules, its spec files and the kit's models and Liberty; the Liberty of a corner its
+parts and the cells' areas; the LEF every GDS; the Verilog the tt Liberty. So a second `make` with
+nothing changed says "Nothing to be done", a changed cell.json rebuilds that cell's GDS, extraction and
+parts and the files assembled from every cell, and a changed module rebuilds only what runs it.
+`tests/test_00_front_door.py` checks both with `make -q` and `make -n -W`, and
+`tests/test_08_views_make_reads.py` checks each rule against the files its recipe opens (under a Python
+audit hook) and the modules it imports. `make -j N` is safe (a run folder per recipe); `JOBS` sets the
+ngspice processes of one Liberty part (default: one per core this process may use), so `make -j 4 JOBS=2`
+shares 8 cores. Measured on this 8-core machine at commit COMMIT_NOOP: a second `make` 0.2 s; one
+touched cells/zith_a32oi_1/cell.json, `make` 43 s (its GDS, extraction, two parts, both Liberty files,
+the LEF and the Verilog).
+
+`make` writes nothing outside the checkout: pip's, KLayout's and matplotlib's caches, the XDG folders
+and Python's scratch files (`TMPDIR`) go under `build/`; pip shows its progress on a terminal.
+
+Other targets: `make gds` (layout only), `make pex` (the extractions), `make views` (`lef`, `liberty`,
+`verilog`), `make sweep` (every cell at all five processes at −40, 27, 125 and 150 °C, see above),
+`make bench` and `make bench-char` (the generator's and the characteriser's costs), `make cost` (the
+cost ledger of the last runs), `make block` (every design under `block/` through ORFS, signed off and
+timed), `make regen` (the only target that rewrites the committed views), `make clean`. CI runs
+`.ci/run`, which installs what is missing, prints `UNMET.md` and the core count, and runs `make test`
+with each stage's wall time. Its first stages take seconds: `parse` reads every committed view with the
+tools that read it (`python -m zith.views.readable`: each Liberty with the project's reader and `sta`,
+the LEF with klayout.db and a check that every MACRO has its END, the Verilog with `iverilog`) and says
+the file, the line and the tool's message (the tt Liberty cut after line 1104:
+`views/zith_tt_1p20V_27C.lib:1105: sta: Error 164: syntax error`, and the project's reader's line), before any flow runs; `front` checks the Makefile's graph and the errors below.
+
+**Errors.** Every command (`python -m zith.pcell.generate`, `zith.char.characterise`, `zith.views.*`,
+`zith.block`, `zith.signoff.*`, `zith.kit`, …) ends a bad input with one line on stderr and exit 2: the
+project's own errors (a missing kit: `nokit: PDK_ROOT is not set`; an unknown cell, naming the known
+ones; a malformed network string: `error: cells/<cell>/cell.json: unbalanced '(' at column 3 of
+pull-down of stage Z`; a bad option) print their message, and a traceback only with `ZITH_DEBUG=1`. A
+run that fails leaves no empty folder behind.
+
+## The PCell in KLayout
+
+`ZithGate` (library `zith`, `zith/pcell/library.py`) draws a cell from its pull-network strings with
+the same generator as `make gds`. The KLayout application runs it in a Python of its own (3.13 in
+KLayout 0.30.8), not in `.venv`: `make setup` fills `.klayout-python/` (git-ignored) with what the
+generator imports that the application lacks (`requirements-klayout.txt`: python-sat, at
+requirements.txt's pin, built for Python 3.13). KLayout finds the checkout and that folder through
+`KLAYOUT_PYTHONPATH`:
+
+    export KLAYOUT_PYTHONPATH=$PWD:$PWD/.klayout-python     # from the checkout
+    export PDK_ROOT=/path/to/pdks PDK=ihp-sg13g2            # the generator reads the kit
+    klayout -e
+
+Then, in the Macro IDE (or a script): `import zith.pcell.library as z; z.register()`, and place
+`ZithGate` from library `zith` (Insert ▸ Instance, or `layout.create_cell("ZithGate", "zith", params)`).
+A script places a catalogue cell with `z.place(layout, z.pcell_parameters(catalogue.cell("zith_th22_1")))`
+(`from zith import catalogue`). KLayout catches what a PCell raises: with a main window, a malformed
+network string is drawn as a text on the boundary layer (`zith error: unbalanced '(' at column 3 of
+pull-down of stage Z`); in a batch run (`klayout -b -r`) `z.place` raises, so the run exits non-zero
+with one line naming the column. KLayout 0.30.8 writes a layout whose only cell is a PCell variant as a
+file with no cell: instantiate the variant in a cell of yours, or make it a plain cell
+(`layout.convert_cell_to_static`), before writing. `tests/test_02_pcell_klayout_app.py` places
+zith_th22_1 in the application on PATH and compares it, layer by layer, with `make gds`'s.
 
 ## Where things lie
 
@@ -206,8 +267,8 @@ and the core count, and runs `make test` with each stage's wall time.
 | Liberty (committed) | `views/zith_<corner>.lib`, e.g. `views/zith_tt_1p20V_27C.lib`, `views/zith_ss_1p08V_125C.lib` |
 | Verilog model (committed) | `views/zith.v` (UDP with hysteresis and reset for TH cells, `assign` for combinational cells; specify delays from the tt Liberty) |
 | vector files | `tests/cases/sim/<cell>/*.vec` |
-| layout GDS (generated, never committed) | `build/gds/<cell>.gds` (`make gds`) |
-| freshly built views | `build/views/` (`make views`; `make regen` copies them to `views/`) |
+| layout GDS (generated, never committed) | `build/gds/<cell>.gds` (`make gds`); extraction `build/pex/<cell>/` (`make pex`) |
+| freshly built views | `build/views/` (`make views`; Liberty parts in `build/views/parts/<corner>/`; `make regen` copies the views to `views/`) |
 | corner sweep | `zith/char/sweep.py` (the jobs, their pool and digests, the assembly), `zith/char/hysteresis.py` (return to NULL, lowest holding supply); `build/sweep/zith_<corner>.lib`, `build/sweep/cells/<cell>.json`, `build/sweep/summary.md`; committed per cell as `cells/<cell>/sweep.json` with the datasheet's images (`zith/views/plots.py`) |
 | ORFS designs | `block/spine/` (a Muller ring), `block/ncl_add4/` (a 4-bit NCL adder pipeline with all four cells; its README says what it computes), `block/common/` (the PDN and pre-floorplan scripts they share); each with config.mk, constraint.sdc, Verilog and loops.json; results under `build/block/` |
 | routed blocks | `zith/block.py` (ORFS runs, sign-off of the merged GDS, the kit-built variant, OpenSTA per corner), `zith/loopfree.py` (the loop-free timing view built from loops.json, and its verdict), `zith/block_sim.py` (a block's Icarus testbench, judged from its summary line) |
@@ -217,7 +278,9 @@ and the core count, and runs `make test` with each stage's wall time.
 
 Python packages the project imports are listed once, in `requirements.txt` (pytest, klayout, numpy, pyyaml,
 pandas, docopt, python-sat, liberty-parser, matplotlib, pillow), installed into `.venv`. klayout-pex (`kpex`, the cell extractor) needs Python 3.12 and
-runs as a tool from its own venv `.venv-kpex` (`requirements-kpex.txt`); `make` installs both.
+runs as a tool from its own venv `.venv-kpex` (`requirements-kpex.txt`); python-sat is installed once
+more, built for the KLayout application's Python, into `.klayout-python` (`requirements-klayout.txt`, see
+"The PCell in KLayout"); `make` installs all three.
 The Liberty characteriser is our own (ngspice benches in `zith/char/`): LibreCell's `lctime` was not
 available from the package registry, and CharLib does not run as shipped and cannot handle a
 C-element, so neither is used. The independent bench reads Liberty through liberty-parser.

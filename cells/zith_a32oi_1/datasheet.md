@@ -2,7 +2,37 @@
 
 A32OI: 3-input AND and 2-input AND into a 2-input NOR, Y = !((A1&A2&A3)|(B1&B2)); pin names as the kit's a21oi and a221oi.
 
-Written by zith.views.datasheet from cell.json, the Liberty views, the hold benches and the kit comparison; do not edit.
+Written by zith.views.datasheet from cell.json, the LEF and Liberty views, the hold benches and the kit comparison; do not edit.
+
+## Size and pins
+
+From the committed views/zith.lef (`python -m zith.views.lef`, `make lef`, copied over by `make regen`); the site's size from the kit's sg13g2_stdcell.lef.
+
+3.84 × 3.78 µm (14.52 µm²), 8 sites of CoreSite (0.48 × 3.78 µm).
+
+| pin | direction | use | Metal1 rectangles of the port (µm, lower left–upper right) |
+|---|---|---|---|
+| Y | OUTPUT | SIGNAL | (0.09, 0.95)–(0.25, 2.47); (0.09, 0.95)–(0.42, 1.16); (0.09, 2.31)–(2.97, 2.47); (0.26, 0.56)–(0.42, 1.16); (2.64, 0.95)–(2.8, 2.47); (2.64, 0.95)–(3.48, 1.11); (2.76, 2.82)–(3.02, 2.98); (2.81, 2.31)–(2.97, 2.98); (3.32, 0.56)–(3.48, 1.16) |
+| A1 | INPUT | SIGNAL | (0.43, 1.97)–(0.93, 2.13); (0.55, 1.63)–(0.93, 2.13) |
+| A2 | INPUT | SIGNAL | (0.94, 1.12)–(1.27, 1.28); (1.11, 1.12)–(1.27, 1.67) |
+| A3 | INPUT | SIGNAL | (1.45, 1.63)–(1.78, 2.13); (1.45, 1.97)–(1.95, 2.13); (1.62, 1.58)–(1.78, 2.13) |
+| B1 | INPUT | SIGNAL | (2.98, 1.63)–(3.36, 2.13); (2.98, 1.97)–(3.48, 2.13) |
+| B2 | INPUT | SIGNAL | (1.96, 1.12)–(2.34, 1.62); (1.96, 1.12)–(2.46, 1.28) |
+| VDD | INOUT | POWER | (0, 3.56)–(3.84, 4); (0.21, 2.65)–(0.47, 2.81); (0.26, 2.65)–(0.42, 4); (1.23, 2.99)–(1.49, 3.15); (1.28, 2.99)–(1.44, 4) |
+| VSS | INOUT | GROUND | (0, -0.22)–(3.84, 0.22); (1.74, 0.61)–(2, 0.77); (1.79, -0.22)–(1.95, 0.77) |
+
+## Per corner
+
+From the committed Liberty views views/zith_<corner>.lib (`python -m zith.char.characterise`, `make liberty`, copied over by `make regen`). Worst delay and worst output transition: the greatest cell_rise/cell_fall and rise_transition/fall_transition over every arc and every table point whose load is within the output's max_capacitance (the table's loads past it are outside what a design may drive), with the arc, the output edge and the point (slew index, load index).
+
+| corner | max_capacitance (pF) | worst delay (ns) | worst output transition (ns) | switching energy (pJ) | mean leakage (pW) |
+|---|---|---|---|---|---|
+| tt_1p20V_27C | 0.2941 | 2.078 (A1->Y fall at (6, 5): slew 2.5074 ns, load 0.18 pF) | 1.705 (B2->Y rise at (6, 5): slew 2.5074 ns, load 0.18 pF) | 0.0551 (A3->Y) | 108.5 |
+| ss_1p08V_125C | 0.1817 | 2.843 (A1->Y fall at (6, 5): slew 2.5074 ns, load 0.18 pF) | 2.485 (A1->Y fall at (6, 5): slew 2.5074 ns, load 0.18 pF) | 0.0446 (A3->Y) | 491.8 |
+
+Switching energy: the energy drawn from VDD per output edge, averaged over a rise and a fall, at the table's middle point (3, 3) (input slew 0.3294 ns, load 0.0648 pF): (rise_power + fall_power) / 2 + ½·C·VDD² with C that load (Liberty's internal power leaves the load's charge out); the largest over the arcs, named.
+
+Mean leakage: Liberty's cell_leakage_power, the unweighted mean of the leakage_power of the cell's 32 reachable stable states.
 
 ## Function
 

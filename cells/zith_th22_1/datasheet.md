@@ -2,7 +2,34 @@
 
 TH22: 2-input NCL threshold gate with hysteresis (Muller C-element), static form.
 
-Written by zith.views.datasheet from cell.json, the Liberty views, the hold benches and the kit comparison; do not edit.
+Written by zith.views.datasheet from cell.json, the LEF and Liberty views, the hold benches and the kit comparison; do not edit.
+
+## Size and pins
+
+From the committed views/zith.lef (`python -m zith.views.lef`, `make lef`, copied over by `make regen`); the site's size from the kit's sg13g2_stdcell.lef.
+
+4.32 × 3.78 µm (16.33 µm²), 9 sites of CoreSite (0.48 × 3.78 µm).
+
+| pin | direction | use | Metal1 rectangles of the port (µm, lower left–upper right) |
+|---|---|---|---|
+| Y | OUTPUT | SIGNAL | (2.3, 1.12)–(2.46, 1.67); (2.3, 1.12)–(2.8, 1.28); (2.64, 0.95)–(2.8, 1.28); (2.64, 0.95)–(4.16, 1.11); (3.83, 0.56)–(3.99, 1.11); (3.83, 1.97)–(3.99, 3.2); (3.83, 1.97)–(4.16, 2.13); (4, 0.95)–(4.16, 2.13) |
+| A | INPUT | SIGNAL | (1.62, 1.75)–(1.78, 2.47); (1.62, 2.31)–(1.95, 2.47); (1.79, 2.31)–(1.95, 2.98); (1.79, 2.82)–(2.63, 2.98); (2.47, 2.48)–(2.63, 2.98); (2.47, 2.48)–(3.14, 2.64); (2.98, 2.14)–(3.14, 2.64); (2.98, 2.14)–(3.31, 2.3); (3.1, 1.8)–(3.14, 2.64); (3.1, 1.8)–(3.31, 2.3); (3.1, 1.8)–(3.36, 1.96) |
+| B | INPUT | SIGNAL | (0.94, 1.97)–(1.27, 2.13); (1.06, 1.63)–(1.27, 2.13); (1.06, 1.63)–(1.32, 1.79) |
+| VDD | INOUT | POWER | (0, 3.56)–(4.32, 4); (0.89, 2.99)–(1.15, 3.15); (0.94, 2.99)–(1.1, 4); (3.32, 2.6)–(3.48, 4) |
+| VSS | INOUT | GROUND | (0, -0.22)–(4.32, 0.22); (0.89, 0.61)–(1.15, 0.77); (0.94, -0.22)–(1.1, 0.77); (3.27, 0.61)–(3.53, 0.77); (3.32, -0.22)–(3.48, 0.77) |
+
+## Per corner
+
+From the committed Liberty views views/zith_<corner>.lib (`python -m zith.char.characterise`, `make liberty`, copied over by `make regen`). Worst delay and worst output transition: the greatest cell_rise/cell_fall and rise_transition/fall_transition over every arc and every table point whose load is within the output's max_capacitance (the table's loads past it are outside what a design may drive), with the arc, the output edge and the point (slew index, load index).
+
+| corner | max_capacitance (pF) | worst delay (ns) | worst output transition (ns) | switching energy (pJ) | mean leakage (pW) |
+|---|---|---|---|---|---|
+| tt_1p20V_27C | 0.3 | 1.360 (A->Y rise at (6, 6): slew 2.5074 ns, load 0.3 pF) | 1.237 (A->Y rise at (6, 6): slew 2.5074 ns, load 0.3 pF) | 0.0620 (A->Y) | 187.7 |
+| ss_1p08V_125C | 0.3 | 2.041 (A->Y rise at (6, 6): slew 2.5074 ns, load 0.3 pF) | 1.905 (A->Y rise at (6, 6): slew 2.5074 ns, load 0.3 pF) | 0.0500 (A->Y) | 845.4 |
+
+Switching energy: the energy drawn from VDD per output edge, averaged over a rise and a fall, at the table's middle point (3, 3) (input slew 0.3294 ns, load 0.0648 pF): (rise_power + fall_power) / 2 + ½·C·VDD² with C that load (Liberty's internal power leaves the load's charge out); the largest over the arcs, named.
+
+Mean leakage: Liberty's cell_leakage_power, the unweighted mean of the leakage_power of the cell's 6 reachable stable states.
 
 ## Function
 

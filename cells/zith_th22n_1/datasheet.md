@@ -2,7 +2,35 @@
 
 TH22n: TH22 with a reset input that forces Y to 0 (NULL), static form.
 
-Written by zith.views.datasheet from cell.json, the Liberty views, the hold benches and the kit comparison; do not edit.
+Written by zith.views.datasheet from cell.json, the LEF and Liberty views, the hold benches and the kit comparison; do not edit.
+
+## Size and pins
+
+From the committed views/zith.lef (`python -m zith.views.lef`, `make lef`, copied over by `make regen`); the site's size from the kit's sg13g2_stdcell.lef.
+
+4.8 × 3.78 µm (18.14 µm²), 10 sites of CoreSite (0.48 × 3.78 µm).
+
+| pin | direction | use | Metal1 rectangles of the port (µm, lower left–upper right) |
+|---|---|---|---|
+| Y | OUTPUT | SIGNAL | (2.3, 1.12)–(2.46, 1.67); (2.3, 1.12)–(3.99, 1.28); (3.83, 0.56)–(3.99, 1.28); (3.83, 0.95)–(4.67, 1.11); (4.34, 2.26)–(4.5, 3.2); (4.34, 2.26)–(4.67, 2.47); (4.51, 0.95)–(4.67, 2.47) |
+| A | INPUT | SIGNAL | (1.62, 1.75)–(1.78, 2.81); (1.62, 2.65)–(2.97, 2.81); (1.79, 2.65)–(1.95, 2.98); (2.81, 2.31)–(2.97, 2.81); (2.81, 2.31)–(3.31, 2.47); (3.1, 1.8)–(3.36, 1.96); (3.15, 1.8)–(3.31, 2.47) |
+| B | INPUT | SIGNAL | (0.89, 1.46)–(1.15, 1.62); (0.94, 1.46)–(1.1, 2.13) |
+| RST | INPUT | SIGNAL | (3.61, 1.8)–(3.99, 1.96); (3.66, 1.8)–(3.99, 2.13) |
+| VDD | INOUT | POWER | (0, 3.56)–(4.8, 4); (0.72, 2.99)–(0.98, 3.15); (0.77, 2.99)–(0.93, 4); (3.27, 2.65)–(3.53, 2.81); (3.32, 2.65)–(3.48, 4) |
+| VSS | INOUT | GROUND | (0, -0.22)–(4.8, 0.22); (0.72, 0.61)–(0.98, 0.77); (0.77, -0.22)–(0.93, 0.77); (3.27, 0.61)–(3.53, 0.77); (3.32, -0.22)–(3.48, 0.77); (4.29, 0.61)–(4.55, 0.77); (4.34, -0.22)–(4.5, 0.77) |
+
+## Per corner
+
+From the committed Liberty views views/zith_<corner>.lib (`python -m zith.char.characterise`, `make liberty`, copied over by `make regen`). Worst delay and worst output transition: the greatest cell_rise/cell_fall and rise_transition/fall_transition over every arc and every table point whose load is within the output's max_capacitance (the table's loads past it are outside what a design may drive), with the arc, the output edge and the point (slew index, load index).
+
+| corner | max_capacitance (pF) | worst delay (ns) | worst output transition (ns) | switching energy (pJ) | mean leakage (pW) |
+|---|---|---|---|---|---|
+| tt_1p20V_27C | 0.2983 | 1.877 (RST->Y rise at (6, 5): slew 2.5074 ns, load 0.18 pF) | 1.645 (RST->Y rise at (6, 5): slew 2.5074 ns, load 0.18 pF) | 0.0628 (A->Y) | 194.0 |
+| ss_1p08V_125C | 0.1913 | 2.579 (RST->Y rise at (6, 5): slew 2.5074 ns, load 0.18 pF) | 2.372 (RST->Y rise at (6, 5): slew 2.5074 ns, load 0.18 pF) | 0.0507 (A->Y) | 873.7 |
+
+Switching energy: the energy drawn from VDD per output edge, averaged over a rise and a fall, at the table's middle point (3, 3) (input slew 0.3294 ns, load 0.0648 pF): (rise_power + fall_power) / 2 + ½·C·VDD² with C that load (Liberty's internal power leaves the load's charge out); the largest over the arcs, named.
+
+Mean leakage: Liberty's cell_leakage_power, the unweighted mean of the leakage_power of the cell's 10 reachable stable states.
 
 ## Function
 

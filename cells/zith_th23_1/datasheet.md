@@ -2,7 +2,35 @@
 
 TH23: 3-input NCL threshold gate with hysteresis (2 of 3), static form.
 
-Written by zith.views.datasheet from cell.json, the Liberty views, the hold benches and the kit comparison; do not edit.
+Written by zith.views.datasheet from cell.json, the LEF and Liberty views, the hold benches and the kit comparison; do not edit.
+
+## Size and pins
+
+From the committed views/zith.lef (`python -m zith.views.lef`, `make lef`, copied over by `make regen`); the site's size from the kit's sg13g2_stdcell.lef.
+
+7.68 × 3.78 µm (29.03 µm²), 16 sites of CoreSite (0.48 × 3.78 µm).
+
+| pin | direction | use | Metal1 rectangles of the port (µm, lower left–upper right) |
+|---|---|---|---|
+| Y | OUTPUT | SIGNAL | (6.04, 1.75)–(6.2, 2.01); (6.04, 1.8)–(6.37, 2.01); (6.04, 1.8)–(7.56, 1.96); (6.21, 1.8)–(6.37, 2.13); (7.23, 0.56)–(7.39, 1.16); (7.23, 0.61)–(7.56, 1.16); (7.23, 1.8)–(7.39, 3.2); (7.4, 0.61)–(7.56, 1.96) |
+| A | INPUT | SIGNAL | (2.13, 1.75)–(2.29, 2.47); (2.13, 1.97)–(2.46, 2.47); (2.13, 2.31)–(5.52, 2.47); (5.36, 1.75)–(5.52, 2.47) |
+| B | INPUT | SIGNAL | (0.38, 1.46)–(0.64, 1.62); (0.43, 1.46)–(0.59, 2.13); (0.43, 1.97)–(1.95, 2.13); (1.79, 1.29)–(1.95, 2.13); (1.79, 1.29)–(2.8, 1.45); (2.64, 1.29)–(2.8, 2.13); (2.64, 1.97)–(5.01, 2.13); (4.85, 1.75)–(5.01, 2.13) |
+| C | INPUT | SIGNAL | (0.89, 1.46)–(1.61, 1.62); (0.94, 1.46)–(1.1, 1.79); (1.45, 0.95)–(1.61, 1.62); (1.45, 0.95)–(3.31, 1.11); (3.15, 0.95)–(3.31, 1.67) |
+| VDD | INOUT | POWER | (0, 3.56)–(7.68, 4); (0.72, 2.99)–(0.98, 3.15); (0.77, 2.99)–(0.93, 4); (4.12, 2.99)–(4.38, 3.15); (4.17, 2.99)–(4.33, 4); (6.72, 2.26)–(6.88, 4) |
+| VSS | INOUT | GROUND | (0, -0.22)–(7.68, 0.22); (0.77, -0.22)–(0.93, 0.82); (4.17, -0.22)–(4.33, 0.82); (5.14, 0.61)–(5.4, 0.77); (5.19, -0.22)–(5.35, 0.77); (6.67, 0.95)–(6.93, 1.11); (6.72, -0.22)–(6.88, 1.11) |
+
+## Per corner
+
+From the committed Liberty views views/zith_<corner>.lib (`python -m zith.char.characterise`, `make liberty`, copied over by `make regen`). Worst delay and worst output transition: the greatest cell_rise/cell_fall and rise_transition/fall_transition over every arc and every table point whose load is within the output's max_capacitance (the table's loads past it are outside what a design may drive), with the arc, the output edge and the point (slew index, load index).
+
+| corner | max_capacitance (pF) | worst delay (ns) | worst output transition (ns) | switching energy (pJ) | mean leakage (pW) |
+|---|---|---|---|---|---|
+| tt_1p20V_27C | 0.3 | 1.466 (B->Y rise at (6, 6): slew 2.5074 ns, load 0.3 pF) | 1.235 (B->Y rise at (6, 6): slew 2.5074 ns, load 0.3 pF) | 0.0644 (B->Y) | 228.0 |
+| ss_1p08V_125C | 0.3 | 2.184 (B->Y rise at (6, 6): slew 2.5074 ns, load 0.3 pF) | 1.902 (B->Y rise at (6, 6): slew 2.5074 ns, load 0.3 pF) | 0.0520 (B->Y) | 912.7 |
+
+Switching energy: the energy drawn from VDD per output edge, averaged over a rise and a fall, at the table's middle point (3, 3) (input slew 0.3294 ns, load 0.0648 pF): (rise_power + fall_power) / 2 + ½·C·VDD² with C that load (Liberty's internal power leaves the load's charge out); the largest over the arcs, named.
+
+Mean leakage: Liberty's cell_leakage_power, the unweighted mean of the leakage_power of the cell's 11 reachable stable states.
 
 ## Function
 
