@@ -335,7 +335,7 @@ def test_fresh_liberty_missing_or_cut_short_is_found(fresh, tmp_path):
     found = compare.liberty_text_disagreements(committed(CORNERS[0]).read_text(), cut.read_text(),
                                                TOLERANCE.rel, TOLERANCE.abs, liberty.PASSIVE_TEMPLATE)
     assert any("line count" in f for f in found)
-    with pytest.raises(FileNotFoundError):
+    with pytest.raises(liberty.LibertyError, match="none.lib: no such Liberty file"):
         compare.liberty_file_disagreements(committed(CORNERS[0]), tmp_path / "none.lib")
 
 

@@ -49,8 +49,8 @@ STATE_KINDS = ("hold", "null", "vmin", "vmin_kit")      # only cells that hold s
 # the code each kind of job's figures come from (with the source of its bench function in this module,
 # bench_source): a change there makes the jobs of those kinds run again; the assembly and the reports
 # of this module make none
-COMMON_CODE = ("zith/logic.py", "zith/spec.py", "zith/catalogue.py", "zith/kit.py", "zith/signoff/pex.py",
-               "zith/char/deck.py", "zith/char/ngspice.py")
+COMMON_CODE = ("zith/logic.py", "zith/spec.py", "zith/catalogue.py", "zith/cli.py", "zith/kit.py",
+               "zith/signoff/pex.py", "zith/char/deck.py", "zith/char/ngspice.py")
 CHARACTERISER = ("zith/char/characterise.py", "zith/char/benches.py", "zith/char/waveform.py",
                  "zith/views/liberty.py")
 HYSTERESIS = ("zith/char/hysteresis.py", "zith/char/hold.py")
