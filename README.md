@@ -201,9 +201,12 @@ parts and the files assembled from every cell, and a changed module rebuilds onl
 `tests/test_08_views_make_reads.py` checks each rule against the files its recipe opens (under a Python
 audit hook) and the modules it imports. `make -j N` is safe (a run folder per recipe); `JOBS` sets the
 ngspice processes of one Liberty part (default: one per core this process may use), so `make -j 4 JOBS=2`
-shares 8 cores. Measured on this 8-core machine at commit COMMIT_NOOP: a second `make` 0.2 s; one
-touched cells/zith_a32oi_1/cell.json, `make` 43 s (its GDS, extraction, two parts, both Liberty files,
-the LEF and the Verilog).
+shares 8 cores. Measured on this 8-core machine, otherwise idle, at commit d6cabae after a full `make`:
+a second `make` 0.12 s ("Nothing to be done for 'all'"); after `touch cells/zith_a32oi_1/cell.json`,
+`make` 33 s wall (74 core-s: its GDS, extraction, two parts, both Liberty files, the LEF and the
+Verilog) and `make -j 2 JOBS=4` 25 s; after `touch cells/zith_th23_1/cell.json`, `make` 276 s, nearly
+all of it the generator's search for zith_th23_1 (see `UNMET.md`). The rebuilt views were byte for byte
+the committed ones.
 
 `make` writes nothing outside the checkout: pip's, KLayout's and matplotlib's caches, the XDG folders
 and Python's scratch files (`TMPDIR`) go under `build/`; pip shows its progress on a terminal.
