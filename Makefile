@@ -11,7 +11,8 @@
 # Every file is a target with the files it is made from as prerequisites, so a second `make` with
 # nothing changed does nothing, and a changed cell.json rebuilds that cell's GDS, its extraction, its
 # Liberty parts and the files assembled from every cell (the Liberty of each corner, the LEF, the
-# Verilog). tests/test_00_make.py checks each rule's prerequisites against the files its recipe reads.
+# Verilog). tests/test_00_front_door.py checks what a change remakes, tests/test_08_views_make_reads.py
+# each rule's prerequisites against the files its recipe reads.
 # `make -j N` is safe (each recipe has a run folder of its own); JOBS sets the ngspice processes of
 # one Liberty part (`make -j 4 JOBS=2` on 8 cores).
 
@@ -64,7 +65,8 @@ endif
 GDS_FILES = $(CELLS:%=$(GDS)/%.gds)
 LIBERTY   = $(CORNERS:%=$(VIEWS)/zith_%.lib)
 
-.PHONY: all setup kitcheck gds pex bench bench-char views lef liberty verilog sweep test regen block cost clean
+.PHONY: all setup kitcheck gds pex bench bench-char views lef liberty verilog sweep test regen block cost \
+        clean
 
 all: gds views
 
@@ -76,26 +78,30 @@ KIT_MODELS  := $(KIT)/libs.tech/ngspice/models/cornerMOSlv.lib \
                $(wildcard $(KIT)/libs.tech/ngspice/models/sg13g2_moslv_*.lib) \
                $(wildcard $(KIT)/libs.tech/ngspice/osdi/*.osdi)
 KIT_LIBERTY := $(wildcard $(KIT)/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_*.lib)
-KIT_LEF     := $(KIT)/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef
 # a kit file that is missing stops make with the `nokit` line (it is never made here)
-$(sort $(KIT_LAYOUT) $(KIT_MODELS) $(KIT_LEF)):
+$(sort $(KIT_LAYOUT) $(KIT_MODELS)):
 	@python3 -m zith.kit $@
 
-# ---- what each step's Python reads (tests/test_00_make.py compares these with the import closure
-# of each entry module and with the files a run opens) ---------------------------------------------
+# ---- what each step's Python reads (tests/test_08_views_make_reads.py compares these with the files
+# a run of each recipe opens) ----------------------------------------------------------------------
 BASE_PY    := $(addprefix zith/,__init__.py catalogue.py cli.py cost.py kit.py)
-GEN_PY     := $(BASE_PY) zith/files.py zith/rules.py zith/spec.py zith/template/__init__.py zith/template/draw.py \
+GEN_PY     := $(BASE_PY) zith/files.py zith/rules.py zith/spec.py \
+              zith/template/__init__.py zith/template/draw.py \
               $(addprefix zith/pcell/,__init__.py access.py draw.py generate.py grid.py network.py \
                                       placement.py polish.py route.py)
 GEN_SPEC   := spec/generator.json spec/limits.json spec/template.json
-PEX_PY     := $(BASE_PY) zith/files.py zith/spec.py zith/char/__init__.py zith/char/deck.py zith/signoff/__init__.py zith/signoff/pex.py
-CHAR_PY    := $(BASE_PY) zith/files.py zith/spec.py zith/logic.py zith/pool.py zith/views/__init__.py zith/views/liberty.py \
+PEX_PY     := $(BASE_PY) zith/files.py zith/spec.py zith/char/__init__.py zith/char/deck.py \
+              zith/signoff/__init__.py zith/signoff/pex.py
+CHAR_PY    := $(BASE_PY) zith/files.py zith/spec.py zith/logic.py zith/pool.py \
+              zith/views/__init__.py zith/views/liberty.py \
               $(addprefix zith/char/,__init__.py benches.py characterise.py deck.py ngspice.py waveform.py)
 # a part is characterised on a netlist file, whose kind (an extraction) zith.signoff.pex names
 PART_PY    := $(CHAR_PY) zith/signoff/__init__.py zith/signoff/pex.py
 CHAR_SPEC  := spec/char.json spec/corners.json spec/limits.json spec/rc.json
-LEF_PY     := $(BASE_PY) zith/files.py zith/signoff/__init__.py zith/signoff/verdict.py zith/views/__init__.py zith/views/lef.py
-VERILOG_PY := $(BASE_PY) zith/spec.py zith/logic.py zith/views/__init__.py zith/views/liberty.py zith/views/verilog.py
+LEF_PY     := $(BASE_PY) zith/files.py zith/signoff/__init__.py zith/signoff/verdict.py \
+              zith/views/__init__.py zith/views/lef.py
+VERILOG_PY := $(BASE_PY) zith/spec.py zith/logic.py zith/views/__init__.py zith/views/liberty.py \
+              zith/views/verilog.py
 
 # ---- environment -------------------------------------------------------------------------------
 # .venv holds what the project imports (requirements.txt); klayout-pex needs Python 3.12 and gets a venv
@@ -163,7 +169,7 @@ bench-char: gds
 views: lef liberty verilog
 
 lef: $(VIEWS)/zith.lef
-$(VIEWS)/zith.lef: $(GDS_FILES) $(CELLS:%=cells/%/cell.json) $(LEF_PY) $(KIT_LAYOUT)
+$(VIEWS)/zith.lef: $(GDS_FILES) $(CELLS:%=cells/%/cell.json) $(LEF_PY) $(KIT_LAYERS)
 	$(PY) -m zith.views.lef --out $@
 
 # One part per cell and corner: the cell's tables characterised on its extracted netlist (a line per
