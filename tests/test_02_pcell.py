@@ -322,7 +322,7 @@ def test_same_cell_data_gives_the_same_gds_byte_for_byte(tmp_path):
 def test_pcell_forwards_to_the_generator():
     library.register()
     layout = db.Layout()
-    variant = layout.create_cell("ZithGate", library.LIBRARY, {})
+    variant = layout.create_cell(library.PCELL, library.LIBRARY, {})
     scratch = db.Layout()
     direct = generate.build(library.default_cell(), scratch)
     assert variant.bbox() == direct.bbox()

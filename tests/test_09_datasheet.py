@@ -105,7 +105,7 @@ def test_a_garbled_sweep_result_is_refused_before_the_committed_one_is_replaced(
 def _lef_macro_read_here(cell: str) -> dict:
     """The macro of the committed LEF read by its own regular expressions (not zith.views.lef):
     {"size": (w, h) um, "site", "pins": {name: (direction, use, [(x1, y1, x2, y2) um])}}."""
-    text = datasheet.lef_path().read_text()
+    text = catalogue.committed_lef().read_text()
     body = re.search(rf"^MACRO {cell}\n(.*?)^END {cell}$", text, re.S | re.M).group(1)
     pins = {}
     for name, pin in re.findall(r"^  PIN (\w+)\n(.*?)^  END \1$", body, re.S | re.M):
@@ -141,7 +141,7 @@ def test_head_size_and_pins_are_the_committed_lefs(name):
 def test_a_pin_missing_from_the_lef_is_an_error_naming_the_cell_and_the_pin(tmp_path):
     name = CELLS[0]
     pin = catalogue.cell(name)["inputs"][-1]
-    text = datasheet.lef_path().read_text()
+    text = catalogue.committed_lef().read_text()
     body = re.search(rf"^MACRO {name}\n.*?^END {name}$", text, re.S | re.M).group(0)
     damaged = re.sub(rf"^  PIN {pin}\n.*?^  END {pin}\n", "", body, flags=re.S | re.M)
     assert damaged != body
@@ -155,7 +155,7 @@ def test_a_pin_missing_from_the_lef_is_an_error_naming_the_cell_and_the_pin(tmp_
 def _liberty_read_here(corner: str) -> tuple:
     """The committed Liberty of `corner` through liberty-parser (zith.crosscheck.library, not
     zith.views.liberty) and its nominal supply."""
-    path = datasheet.liberty_path(corner)
+    path = catalogue.committed_liberty(corner)
     return library.read(path), float(parse_liberty(path.read_text())["nom_voltage"])
 
 

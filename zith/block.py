@@ -114,15 +114,11 @@ def our_cells(design: Design) -> list:
     return [name for name in catalogue.names() if name in used]
 
 
-def our_liberty(corner: str) -> Path:
-    return catalogue.ROOT / "views" / f"zith_{corner}.lib"
-
-
 def cell_views(design: Design) -> dict:
     """The views of our cells the design needs: name -> path (the paths the config.mk files use)."""
     return {**{f"gds {name}": catalogue.gds(name) for name in our_cells(design)},
-            "lef": catalogue.ROOT / "views" / "zith.lef",
-            "lib": our_liberty(spec.default_corners()[0])}
+            "lef": catalogue.committed_lef(),
+            "lib": catalogue.committed_liberty(spec.default_corners()[0])}
 
 
 def missing_views(design: Design) -> list:
@@ -412,11 +408,11 @@ def sta(design: Design, run_dir: Path, corner: str, netlist: Path = None, loops:
     view, cuts = loopfree.loop_free_view(routed, loops)
     (out_dir / "view.v").write_text(loopfree.write_netlist(view))
     (out_dir / "view.sdc").write_text(loopfree.own_ports_sdc(design.sdc.read_text(), routed))
-    head = loopfree.read_design([kit_liberty(corner), our_liberty(corner)], source, routed.module,
+    head = loopfree.read_design([kit_liberty(corner), catalogue.committed_liberty(corner)], source, routed.module,
                                 spef if spef.exists() else None)
     (out_dir / "wires.tcl").write_text(head + loopfree.wire_reports(cuts))
     wires = _run_sta(out_dir, "wires.tcl", "wires.rpt", design.name)
-    view_head = loopfree.read_design([kit_liberty(corner), our_liberty(corner)], out_dir / "view.v",
+    view_head = loopfree.read_design([kit_liberty(corner), catalogue.committed_liberty(corner)], out_dir / "view.v",
                                      routed.module, spef if spef.exists() else None)
     (out_dir / "view.tcl").write_text(view_head + f"read_sdc {out_dir / 'view.sdc'}\n"
                                       + loopfree.view_constraints(cuts, loops, view, budgets(design)))

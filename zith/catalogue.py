@@ -9,6 +9,7 @@ ROOT = Path(__file__).resolve().parents[1]
 CELLS = ROOT / "cells"
 BLOCKS = ROOT / "block"
 BUILD = ROOT / "build"
+VIEWS = ROOT / "views"
 
 
 class UnknownCell(NotFound):
@@ -46,6 +47,24 @@ def cell(name: str) -> dict:
 
 def cdl(name: str) -> Path:
     return CELLS / name / f"{name}.cdl"
+
+
+def committed_liberty(corner: str) -> Path:
+    """views/zith_<corner>.lib, as `make regen` commits it."""
+    return VIEWS / f"zith_{corner}.lib"
+
+
+def committed_libraries() -> list:
+    """Every committed Liberty, views/zith_<corner>.lib."""
+    return sorted(VIEWS.glob("zith_*.lib"))
+
+
+def committed_lef() -> Path:
+    return VIEWS / "zith.lef"
+
+
+def committed_verilog() -> Path:
+    return VIEWS / "zith.v"
 
 
 def gds(name: str) -> Path:

@@ -697,12 +697,13 @@ def liberty_file(out_dir: Path, corner: str) -> Path:
 def write_views(results: dict, netlist_kind: str, out_dir: Path) -> list:
     """One Liberty per corner of `results` ({corner: [result per cell]}) in out_dir, by the writer
     `make regen` uses; returns the paths."""
-    written = []
-    for corner, found in results.items():
-        areas = {r["cell"]: layout_area(r["cell"]) for r in found}
-        written.append(liberty.write_liberty(liberty_file(out_dir, corner),
-                                             library(found, areas, netlist_kind)))
-    return written
+    return [write_library(liberty_file(out_dir, corner), found, netlist_kind) for corner, found in results.items()]
+
+
+def write_library(path: Path, results: list, netlist_kind: str) -> Path:
+    """The Liberty of one corner's results (one per cell), with the areas of the cells' layouts."""
+    areas = {r["cell"]: layout_area(r["cell"]) for r in results}
+    return liberty.write_liberty(Path(path), library(results, areas, netlist_kind))
 
 
 PART_KEYS = ("cell", "corner", "netlist_kind", "result")
@@ -754,8 +755,7 @@ def assemble(lib: Path, part_paths: list) -> Path:
         raise CharError(f"{lib}: a cell has two parts: {', '.join(sorted(cells))}")
     order = catalogue.names()
     results = [p["result"] for p in sorted(parts, key=lambda p: order.index(p["cell"]))]
-    areas = {r["cell"]: layout_area(r["cell"]) for r in results}
-    return liberty.write_liberty(Path(lib), library(results, areas, parts[0]["netlist_kind"]))
+    return write_library(lib, results, parts[0]["netlist_kind"])
 
 
 def main(argv=None) -> int:

@@ -31,7 +31,6 @@ from zith import ZithError, catalogue, kit
 from zith.pcell import generate, network
 
 LIBRARY = "zith"
-PCELL = "ZithGate"
 
 
 class ZithGate(db.PCellDeclarationHelper):
@@ -65,6 +64,9 @@ class ZithGate(db.PCellDeclarationHelper):
             self.cell.shapes(boundary).insert(db.Text(f"zith error: {err}", db.Trans()))
             return
         self.cell.copy_shapes(built)
+
+
+PCELL = ZithGate.__name__      # the PCell is registered under its class's name
 
 
 class PCellError(ZithError, ValueError):

@@ -45,10 +45,6 @@ def datasheet_path(cell: str) -> Path:
     return catalogue.CELLS / cell / "datasheet.md"
 
 
-def liberty_path(corner: str) -> Path:
-    return catalogue.ROOT / "views" / f"zith_{corner}.lib"
-
-
 # ---------------------------------------------------------------- figures from the sources
 
 def liberty_figures(cell: str) -> dict:
@@ -56,7 +52,7 @@ def liberty_figures(cell: str) -> dict:
     area (um2)."""
     out = {}
     for corner in spec.default_corners():
-        lib = read_liberty(liberty_path(corner))
+        lib = read_liberty(catalogue.committed_liberty(corner))
         data = lib["cells"][cell]
         caps = {pin: p["capacitance"] for pin, p in data["pins"].items()
                 if p.get("direction") == "input"}
@@ -69,7 +65,7 @@ def liberty_figures(cell: str) -> dict:
 def side_input_cases(cell: str) -> list:
     """(related pin, output, edge, side inputs, number of cases) of every arc edge the Liberty of the
     first default corner names a side-input case for."""
-    text = liberty_path(spec.default_corners()[0]).read_text()
+    text = catalogue.committed_liberty(spec.default_corners()[0]).read_text()
     start = text.index(f"cell ({cell})")
     end = text.find("\n  cell (", start + 1)
     body = text[start:end if end > 0 else len(text)]
@@ -81,10 +77,6 @@ def side_input_cases(cell: str) -> list:
 
 
 # ---------------------------------------------------------------- the head: size, pins, one line per corner
-
-def lef_path() -> Path:
-    return catalogue.ROOT / "views" / "zith.lef"
-
 
 def site_size_nm(site: str) -> tuple:
     """(width, height) of `site` as the kit's cell LEF defines it (our LEF names the site only)."""
@@ -100,7 +92,7 @@ def size_and_pins(cell: str, path: Path = None) -> dict:
     """The cell's macro in the committed LEF (or `path`): size (nm), site and its size, width in sites,
     and cell.json's outputs, inputs and the supplies in that order, each with its LEF direction, use and
     Metal1 port rectangles (nm)."""
-    path = Path(path or lef_path())
+    path = Path(path or catalogue.committed_lef())
     text = path.read_text()
     macro = lef.read_lef(text).get(cell)
     if macro is None:
@@ -124,7 +116,7 @@ def size_and_pins(cell: str, path: Path = None) -> dict:
 
 def committed_corners() -> list:
     """The corner of every committed views/zith_<corner>.lib, the default corners first."""
-    found = [p.name[len("zith_"):-len(".lib")] for p in (catalogue.ROOT / "views").glob("zith_*.lib")]
+    found = [p.name[len("zith_"):-len(".lib")] for p in catalogue.committed_libraries()]
     first = spec.default_corners()
     return sorted(found, key=lambda c: (first.index(c) if c in first else len(first), c))
 
@@ -181,7 +173,7 @@ def corner_summary(cell: str, corner: str) -> dict:
     """One corner's line of the head from views/zith_<corner>.lib: worst delay, worst output transition,
     largest switching energy, mean leakage (cell_leakage_power) and the number of states it is the mean
     of."""
-    path = liberty_path(corner)
+    path = catalogue.committed_liberty(corner)
     lib = read_liberty(path)
     wrong = {k: lib["units"][k] for k, v in UNITS.items() if lib["units"][k] != v}
     if wrong:
@@ -549,7 +541,7 @@ def main(argv=None) -> int:
     parser.add_argument("--sweep", help="folder of the sweep's results per cell (build/sweep/cells) to commit first")
     parser.add_argument("cells", nargs="*", help="default: every cell of the first default corner's Liberty")
     args = parser.parse_args(argv)
-    names = args.cells or characterised(read_liberty(liberty_path(spec.default_corners()[0])))
+    names = args.cells or characterised(read_liberty(catalogue.committed_liberty(spec.default_corners()[0])))
     for name in names:
         catalogue.cell_json(name)
     for name in names:

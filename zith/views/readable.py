@@ -22,11 +22,10 @@ import sys
 import tempfile
 from pathlib import Path
 
-from zith import cli, cost, kit
+from zith import catalogue, cli, cost, kit
 from zith.catalogue import BUILD, ROOT
 from zith.views import liberty
 
-VIEWS = ROOT / "views"
 TIMEOUT_S = 60
 READER = "zith.views.liberty"
 OURS = "zith.views.readable"
@@ -62,7 +61,7 @@ print("macros:", " ".join(sorted(c.name for c in layout.each_cell())))
 
 
 def default_views() -> list:
-    return sorted(VIEWS.glob("zith_*.lib")) + [VIEWS / "zith.lef", VIEWS / "zith.v"]
+    return catalogue.committed_libraries() + [catalogue.committed_lef(), catalogue.committed_verilog()]
 
 
 class _Report:

@@ -23,8 +23,8 @@ from pathlib import Path
 from zith import catalogue, cli, cost, logic
 from zith.views.liberty import characterised, read_liberty
 
-VERILOG = catalogue.ROOT / "views" / "zith.v"
-TT_LIBERTY = catalogue.ROOT / "views" / "zith_tt_1p20V_27C.lib"
+VERILOG = catalogue.committed_verilog()
+TT_LIBERTY = catalogue.committed_liberty("tt_1p20V_27C")
 # (index_1 position, index_2 position) of the Liberty delay tables: the second input slew
 # (0.0966 ns in the kit's template, the edge of a _1 driver) and the second load (0.0234 pF, a
 # few fanouts with their wire); the first load (1 fF) is below any real net.

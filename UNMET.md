@@ -8,3 +8,15 @@ One list for the whole project; `.ci/run` prints it. A figure leaves this table 
 | zith_th23_1 generation time on one core (`make bench`) | < 60 s | 455 s wall, 1.87 M solver conflicts (428 s in the solver): the first route leaves pin A out of some Metal2 tracks' reach, so the search runs again at its width (16 sites) with a via landing on A (zith.pcell.access) | 5 |
 | characterisation cost per cell and corner (mean of the four cells at tt 27 °C and ss 125 °C: ngspice, the extraction's share and the characteriser's own Python; `python -m zith.char.bench --processes 4`, commit 47a0995, 8-core machine) | ≤ 30 core-s (spec/char.json cost_goal_core_s) | 43.8 core-s (zith_th22_1 22, zith_th22n_1 36, zith_a32oi_1 57, zith_th23_1 59; about 250 before): every time step costs about 3 Newton iterations of 10-20 PSP devices, an edge 60-110 steps at the accuracy the finer-step check asks, and zith_a32oi_1 has 114 hidden edges at 7 slews | 14 |
 | whole CI for 24 cells on 2 cores (`make cost`'s projection from `.ci/run` on 8 cores at commit e06eaff) | ≤ 60 min | 234 min: per cell the layout generator (mean 102 core-s, zith_th23_1 349), DRC (153), the Liberty stage (255: both default corners afresh, the finer-step check, the independent bench), views (146), extraction and vectors (130) and hold (100) | 14 |
+| zith_th33_1 (TH33: 3 of 3 with hysteresis) | in the library: cell.json, CDL, layout, every gate, views, hold benches, datasheet, a routed block | not built (a trial generated at 11 sites, DRC 0, LVS match; not in the catalogue) | 21 |
+| zith_th22d_1 (TH22 with reset to DATA) | the same | not built (the trial's RST reached no Metal2 offset with its pMOS next to VDD) | 21 |
+| zith_a31oi_1 | the same (the kit has no a31oi) | not built | 20 |
+| zith_a33oi_1 | the same (the kit has no a33oi) | not built | 20 |
+| zith_o31ai_1 | the same (the kit has no o31ai) | not built | 20 |
+| zith_o32ai_1 | the same (the kit has no o32ai) | not built (a trial: OpenROAD found no access to B1 at one Metal2 offset) | 20 |
+| zith_nand5_1 | the same (the kit has no nand5) | not built | 20 |
+| zith_nor5_1 | the same (the kit has no nor5) | not built | 20 |
+| zith_th22_2, zith_th22n_2, zith_th23_2, zith_a32oi_2 (_2 drives) | the same, with per-stage widths and fingers in cell.json | not built: cell.json has one width per device type | 22 |
+| zith_th33_2, zith_th22d_2, zith_a31oi_2, zith_a33oi_2, zith_o31ai_2, zith_o32ai_2, zith_nand5_2, zith_nor5_2 | the same | not built: their _1 cells and per-stage widths come first | 20, 21, 22 |
+| static PCHB full-adder sum and carry cells; weighted threshold gates up to four inputs; _4 drives; a semi-static keeper variant for the static-against-semi-static comparison across temperature | the later releases | not built | not yet filed |
+| the run (command and commit) behind the datasheets' head and Liberty-derived tables | every figure in the docs names the run that made it | the datasheets name the command that made the committed views (`make regen`), but no commit: the LEF and Liberty record none | 17 |
