@@ -118,7 +118,7 @@ def test_width_goal_is_met_or_stands_in_unmet(cell_gds, name):
     (9, None, False), (10, None, True), (10, "10 sites", False), (10, "11 sites", True), (9, "9 sites", True)])
 def test_width_goal_check_at_its_edges(sites, measured, wrong):
     """Goal 9: one site past it without a row fails, a row whose figure is off fails, a stale row fails."""
-    rows = [{"figure": "zith_x_1 width", "measured": measured}] if measured else []
+    rows = [{"item": "zith_x_1 width", "measured": measured}] if measured else []
     assert (spec.width_goal_problem("zith_x_1", sites, 9, rows) is not None) == wrong
 
 
@@ -310,7 +310,7 @@ def test_cells_left_out_of_the_one_at_a_time_comparison_stand_in_unmet():
     """Generating a slow cell a second time would cost CI its whole search again; its UNMET.md row says
     so, and it is compared again once its generation is under the goal."""
     for name in spec.slow_to_generate(CELLS, spec.unmet()):
-        row = next(r for r in spec.unmet() if name in r["figure"] and "generation time" in r["figure"])
+        row = next(r for r in spec.unmet() if name in r["item"] and "generation time" in r["item"])
         assert "byte for byte" in row["measured"], row
 
 

@@ -287,12 +287,13 @@ def test_each_kind_of_job_is_digested_with_every_module_its_figures_come_from(ki
     assert seen - listed - NO_FIGURES == set()
 
 
-def test_the_ci_budgets_are_in_no_digest_and_every_other_spec_file_is(tmp_path):
+def test_the_ci_budgets_and_the_plan_are_in_no_digest_and_every_other_spec_file_is(tmp_path):
     import shutil
     shutil.copytree(catalogue.ROOT / "spec", tmp_path / "spec")
     names = sorted(p.name for p in sweep.figure_specs(tmp_path / "spec"))
-    assert "ci.json" not in names
-    assert names == sorted(p.name for p in (catalogue.ROOT / "spec").glob("*.json") if p.name != "ci.json")
+    assert "ci.json" not in names and "plan.json" not in names
+    assert names == sorted(p.name for p in (catalogue.ROOT / "spec").glob("*.json")
+                           if p.name not in ("ci.json", "plan.json"))
 
 
 def test_a_changed_reason_runs_no_job_again_and_a_changed_value_does():

@@ -30,7 +30,7 @@ def test_catalogue_cells_without_liberty_stand_in_unmet():
     """The views that come from characterisation cover the characterised cells; every other catalogue
     cell has its row in UNMET.md, the one list of what is not yet met."""
     waiting = [n for n in catalogue.names() if n not in CELLS]
-    figures = " ".join(r.get("figure", "") for r in spec.unmet())
+    figures = " ".join(r.get("item", "") for r in spec.unmet())
     assert [n for n in waiting if n not in figures] == []
 
 

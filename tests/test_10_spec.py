@@ -149,7 +149,7 @@ def test_config_check_passes_a_file_following_the_spec():
 
 
 @pytest.mark.parametrize("old, new, word", [
-    ("PLATFORM    = ihp-sg13g2", "PLATFORM    = sky130hd", "PLATFORM"),
+    ("PLATFORM    = ihp-sg13g2", "PLATFORM    = nokit", "PLATFORM"),
     ("zith_tt_1p20V_27C.lib", "zith_tt_1p20V_125C.lib", "ADDITIONAL_TYP_LIBS"),
     ("zith_ss_1p08V_125C.lib", "zith_ss_1p08V_150C.lib", "ADDITIONAL_SLOW_LIBS"),
     ("export ADDITIONAL_TYP_LIBS", "export ADDITIONAL_LIBS", "ADDITIONAL_LIBS"),

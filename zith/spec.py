@@ -90,10 +90,13 @@ def rc_files(rc_set: str, folder: Path = SPEC) -> dict:
 
 
 UNMET = SPEC.parent / "UNMET.md"
+# the kinds of debt UNMET.md holds, in its order
+UNMET_KINDS = ("cell", "figure", "view", "fault", "later")
+UNMET_COLUMNS = ("kind", "item", "wanted", "measured", "source", "reason", "issue")
 
 
 def unmet(path: Path = UNMET) -> list:
-    """The rows of UNMET.md (the one list of figures not yet met) as {column heading: cell text}."""
+    """The rows of UNMET.md (the one list of what the library owes) as {column heading: cell text}."""
     lines = [l.strip() for l in Path(path).read_text().splitlines() if l.strip().startswith("|")]
     if not lines:
         return []
@@ -107,10 +110,54 @@ def unmet(path: Path = UNMET) -> list:
     return rows
 
 
+def owed_cells(folder: Path = SPEC) -> list:
+    """Every cell the library plan (spec/plan.json) owes: each type in each drive, `zith_<type>_<drive>`."""
+    plan = load("plan", folder)
+    return [f"zith_{t}_{d}" for t in plan["types"]["value"] for d in plan["drives"]["value"]]
+
+
+def later_items(folder: Path = SPEC) -> list:
+    """The later releases' items of the library plan."""
+    return list(load("plan", folder)["later"]["value"])
+
+
+def cells_named(text: str) -> set:
+    """The cell names `zith_<type>_<drive>` a piece of UNMET.md text names."""
+    return set(re.findall(r"\bzith_[a-z0-9]+_[0-9]+\b", text))
+
+
+def unmet_problems(rows: list, catalogue_cells: list, folder: Path = SPEC) -> list:
+    """Why UNMET.md (rows: `unmet()`) is not the library's whole debt, one line each: a row of an
+    unknown kind or with an empty column; an owed cell with neither a catalogue entry nor a cell row; a
+    catalogue cell (one that got here has passed every stage) that still has a cell row; a cell row for
+    a cell the plan does not owe; a later item with no row."""
+    found = []
+    for n, row in enumerate(rows, 1):
+        if tuple(row) != UNMET_COLUMNS:
+            found.append(f"row {n}: columns {list(row)}, not {list(UNMET_COLUMNS)}")
+            continue
+        if row["kind"] not in UNMET_KINDS:
+            found.append(f"row {n} ({row['item']}): kind {row['kind']!r}, not one of {', '.join(UNMET_KINDS)}")
+        found += [f"row {n} ({row['item']}): no {col}" for col in UNMET_COLUMNS if not row[col]]
+    cell_rows = [r for r in rows if r.get("kind") == "cell"]
+    listed = set().union(*(cells_named(r["item"]) for r in cell_rows)) if cell_rows else set()
+    owed = owed_cells(folder)
+    found += [f"{c} is owed (spec/plan.json) but has neither a folder in cells/ nor a cell row"
+              for c in owed if c not in catalogue_cells and c not in listed]
+    found += [f"{c} is in the catalogue and has passed every stage, but still has a cell row"
+              for c in sorted(listed) if c in catalogue_cells]
+    found += [f"{c} has a cell row but the plan (spec/plan.json) does not owe it"
+              for c in sorted(listed) if c not in owed]
+    later = [r["item"] for r in rows if r.get("kind") == "later"]
+    found += [f"the later item {item!r} (spec/plan.json) has no later row"
+              for item in later_items(folder) if item not in later]
+    return found
+
+
 def slow_to_generate(cells: list, rows: list) -> set:
     """The cells UNMET.md (rows: `unmet()`) lists as slower to generate than their goal."""
     return {name for name in cells for r in rows
-            if name in r.get("figure", "") and "generation time" in r.get("figure", "")}
+            if name in r.get("item", "") and "generation time" in r.get("item", "")}
 
 
 def width_goal(cell: str, folder: Path = SPEC):
@@ -122,7 +169,7 @@ def width_goal(cell: str, folder: Path = SPEC):
 def width_goal_problem(cell: str, sites: int, goal: int, rows: list):
     """Why a cell's drawn width and UNMET.md disagree, or None: a width within its goal has no row
     there; a wider one has exactly one, whose measured figure is the width drawn."""
-    mine = [r for r in rows if cell in r.get("figure", "") and "width" in r.get("figure", "")]
+    mine = [r for r in rows if cell in r.get("item", "") and "width" in r.get("item", "")]
     if sites <= goal:
         return f"{cell} meets its goal ({sites} <= {goal} sites) but UNMET.md still lists it" if mine else None
     if len(mine) != 1:

@@ -14,8 +14,7 @@ export ADDITIONAL_GDS      = $(ZITH_ROOT)/build/gds/zith_a32oi_1.gds $(ZITH_ROOT
                              $(ZITH_ROOT)/build/gds/zith_th22n_1.gds $(ZITH_ROOT)/build/gds/zith_th23_1.gds
 export ADDITIONAL_TYP_LIBS = $(ZITH_ROOT)/views/zith_tt_1p20V_27C.lib
 
-# Supplies are connected before every instance is made dont_touch (KIT_NOTES §5): the netlist is the
-# design; the flow neither resizes nor swaps a cell, nor buffers an acknowledge net.
+# Supplies are connected before the floorplan; nothing is dont_touch (common/pre_floorplan.tcl says why).
 export PRE_FLOORPLAN_TCL = $(BLOCK_DIR)/../common/pre_floorplan.tcl
 
 # Core sized by utilisation, so the kit-built variant gets the room it needs; 20.16 um from core to

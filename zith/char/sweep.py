@@ -153,7 +153,8 @@ def without_reasons(data):
 
 
 # spec files no figure comes from: the CI's own choices (its budgets, how sign-off runs are batched)
-NO_FIGURE_SPECS = ("ci.json",)
+# and the library plan (what is owed)
+NO_FIGURE_SPECS = ("ci.json", "plan.json")
 
 
 def figure_specs(folder: Path = ROOT / "spec") -> list:

@@ -1,26 +1,73 @@
-# Figures not yet met
+# What the library owes
 
-One list for the whole project; `.ci/run` prints it. A figure leaves this table when it is met and tested.
+One list for the whole project; `.ci/run` prints it. It holds every cell the library plan
+(`spec/plan.json`) owes that is not in `cells/` with every stage green, every figure not met, every view,
+bench or target not built, every fault found and not fixed (a failing test case kept as a listed miss
+among them), and every item of the later releases. A row leaves when what it wants is built, met and
+tested; no release is tagged while a row stands. `tests/test_10_spec_unmet.py` holds this list to the
+plan and the catalogue, and each measured figure that names a committed result to that result.
 
-| figure | wanted | measured | issue |
-|---|---|---|---|
-| zith_th23_1 width | ≤ 13 sites | 16 sites (rows tried and proved unroutable: 12 of 12 at 13 sites, 8 of 12 at 14, 2 of 4 at 15) | 5 |
-| zith_th23_1 generation time on one core (`make bench`) | < 60 s | 455 s wall, 1.87 M solver conflicts (428 s in the solver): the first route leaves pin A out of some Metal2 tracks' reach, so the search runs again at its width (16 sites) with a via landing on A (zith.pcell.access). Until it is under the goal, CI does not generate it a second time to compare a one-at-a-time run byte for byte with `make gds`'s side-by-side one (tests/test_02_pcell.py does so for the other cells) | 5, 17 |
-| characterisation cost per cell and corner (mean of the four cells at tt 27 °C and ss 125 °C: ngspice, the extraction's share and the characteriser's own Python; `python -m zith.char.bench --processes 4`, commit 47a0995, 8-core machine) | ≤ 30 core-s (spec/char.json cost_goal_core_s) | 43.8 core-s (zith_th22_1 22, zith_th22n_1 36, zith_a32oi_1 57, zith_th23_1 59; about 250 before): every time step costs about 3 Newton iterations of 10-20 PSP devices, an edge 60-110 steps at the accuracy the finer-step check asks, and zith_a32oi_1 has 114 hidden edges at 7 slews. Not measured again since issue 15, which runs every side-input case at every point (zith_a32oi_1: 23 cases for each edge where 5 were run at every point before), so the figure is higher now | 14 |
-| the whole CI on 2 cores (`taskset -c 0,1 .ci/run` on a clean clone with an empty HOME, GNU `time`; `make cost`'s ledger and projection from that run) | at most 800 core-s and 200 per catalogue cell (spec/ci.json ci_core_s: 1600 for the four cells, plus the 191 s zith_th23_1's generation took beyond 60 s), and for 24 cells 5600 core-s within 60 min | at commit 3d28ac8: 2688 core-s in 30.3 min (test stages 2625 core-s by the ledger; 3221 core-s in 36.5 min at b333fe6 before issue 16); the ledger projects 11494 core-s and 130 min for 24 cells. What holds it up: the Liberty stage, 803 core-s (170 per cell: both default corners characterised afresh at every point and every side-input case, the independent bench, the finer-step check; zith_a32oi_1 alone 333, its 23 side-input cases per edge), whose cost per cell and corner is the row above; and the routed blocks, 690 core-s whatever the cell count (ORFS's pin access, run in both global and detailed routing, is about a third of the flows) | 14, 16 |
-| each routed design's core-seconds in the block stage (`make cost` after `taskset -c 0,1 .ci/run` at commit 3d28ac8) | spec/ci.json design_budget_core_s: gcd_zith 250, ncl_add4 230, spine 60 | gcd_zith 306, ncl_add4 307 (with its kit-built variant), spine 74 | 16 |
-| worst timing point of the characteriser against the kit's Liberty (`make calibrate`: sg13g2_inv_1, sg13g2_nand2_1, sg13g2_a21oi_1 at typ 25 °C and slow 125 °C) | closer than the linear ramp gives | delay +15.2 % (typ, nand2 A->Y cell_rise at slew 2.51 ns, load 1 fF), transition −23.9 % (slow, inv fall_transition at slew 1.26 ns, load 0.108 pF). A standalone ngspice bench on inv_1 and nand2_1 at typ (kept outside the repository, run for this issue) tried other inputs of the same 20–80 % time: a tanh edge or the normalised output of a chain of kit inverters takes the medians from about 5 % to 1.5–4 % and the mid-table transitions from −22 % to within −7 %, but leaves +10…+15 % at the 1 fF load, which moves to within ±2.4 % only when the extraction's wiring capacitance (0.33 fF on inv_1 Y) is left out: the kit's Liberty looks characterised without it (an inference from two cells). Not adopted yet: the shape changes every figure and the independent bench must follow it | 15 |
-| hidden power (input pins' internal_power) against the independent bench (`zith.crosscheck`) | within 20 % or a tolerance that still sees a factor of 2 on every entry (0.2 fJ before issue 15) | up to 0.87 fJ apart (zith_th23_1 A hidden fall_power at tt: Liberty 0.62 fJ, bench 1.49 fJ), so the tolerance is 1 fJ and a factor of 2 on entries below 2 fJ goes unseen: with the VSS charge counted, a hidden edge's energy depends on what earlier edges left on floating stack nodes, and the two benches reach a state by different walks | 15 |
-| hidden rise_power and fall_power swapped on one input pin, caught by the independent bench (tests/test_08_liberty_independent.py) | caught on every pin | missed where the pin's hidden rise and fall differ by less than the 1 fJ hidden-power tolerance (the row above): zith_th22n_1 B (tt_1p20V_27C), zith_th22n_1 RST (tt_1p20V_27C), zith_th23_1 A (tt_1p20V_27C), zith_a32oi_1 A3 (tt_1p20V_27C), zith_a32oi_1 B2 (tt_1p20V_27C), zith_th22_1 B (ss_1p08V_125C), zith_th22n_1 B (ss_1p08V_125C), zith_th22n_1 RST (ss_1p08V_125C), zith_th23_1 A (ss_1p08V_125C), zith_a32oi_1 A3 (ss_1p08V_125C), zith_a32oi_1 B1 (ss_1p08V_125C), zith_a32oi_1 B2 (ss_1p08V_125C) (12 of 26 pin-corners; every cell is caught on another pin) | 15 |
-| zith_th33_1 (TH33: 3 of 3 with hysteresis) | in the library: cell.json, CDL, layout, every gate, views, hold benches, datasheet, a routed block | not built (a trial generated at 11 sites, DRC 0, LVS match; not in the catalogue) | 21 |
-| zith_th22d_1 (TH22 with reset to DATA) | the same | not built (the trial's RST reached no Metal2 offset with its pMOS next to VDD) | 21 |
-| zith_a31oi_1 | the same (the kit has no a31oi) | not built | 20 |
-| zith_a33oi_1 | the same (the kit has no a33oi) | not built | 20 |
-| zith_o31ai_1 | the same (the kit has no o31ai) | not built | 20 |
-| zith_o32ai_1 | the same (the kit has no o32ai) | not built (a trial: OpenROAD found no access to B1 at one Metal2 offset) | 20 |
-| zith_nand5_1 | the same (the kit has no nand5) | not built | 20 |
-| zith_nor5_1 | the same (the kit has no nor5) | not built | 20 |
-| zith_th22_2, zith_th22n_2, zith_th23_2, zith_a32oi_2 (_2 drives) | the same, with per-stage widths and fingers in cell.json | not built: cell.json has one width per device type | 22 |
-| zith_th33_2, zith_th22d_2, zith_a31oi_2, zith_a33oi_2, zith_o31ai_2, zith_o32ai_2, zith_nand5_2, zith_nor5_2 | the same | not built: their _1 cells and per-stage widths come first | 20, 21, 22 |
-| static PCHB full-adder sum and carry cells; weighted threshold gates up to four inputs; _4 drives; a semi-static keeper variant for the static-against-semi-static comparison across temperature | the later releases | not built | not yet filed |
-| the run (command and commit) behind the datasheets' head and Liberty-derived tables | every figure in the docs names the run that made it | the datasheets name the command that made the committed views (`make regen`), but no commit: the LEF and Liberty record none | 17 |
+Kinds: `cell` (a cell owed, not built), `figure` (a figure not met, or not measured yet), `view` (a
+view, bench or target not built), `fault` (found and not fixed), `later` (the later releases).
+Source: the run or committed file a measured figure comes from; "issue N's trial" is a measurement
+written in that issue's text, on the commit it names, not repeated here.
+
+| kind | item | wanted | measured | source | reason | issue |
+|---|---|---|---|---|---|---|
+| cell | zith_th22d_1 (TH22 with an active-high RST to DATA) | in the library: cell.json, hand CDL, layout, every CI stage green, LEF, Liberty at both default corners, Verilog, hold benches, datasheet, a routed block | not built | issue 21's trial on a clone of 2dae72b: with the RST pMOS next to VDD a first route at 12 sites, RST in reach of none of the seven Metal2 offsets, and no route with landings at 12–18 sites | the reset network is not chosen (issue 21 lists the networks to try) and the generator's landing repair makes one pass | 21 |
+| cell | zith_th33_1 (TH33, 3 of 3 with hysteresis) | the same | not built (a trial generated at 11 sites, kit DRC 0, kit LVS match) | issue 21's trial on a clone of 2dae72b | not taken into the catalogue: its statetable, hold benches, Verilog UDP and Liberty statetable are not written | 21 |
+| cell | zith_a31oi_1 | the same (the kit has no a31oi) | not built (a trial at 7 sites, kit DRC 0, kit LVS match) | issue 20's trial on a clone of 2dae72b | not taken into the catalogue yet | 20 |
+| cell | zith_a33oi_1 | the same (the kit has no a33oi) | not built (a trial stopped with "pins out of the tracks' reach with landings") | issue 20's trial on a clone of 2dae72b | the landing repair makes one pass; the pins it moves lose access (A1, B1, B3) | 20 |
+| cell | zith_o31ai_1 | the same (the kit has no o31ai) | not built (a trial stopped with "pins out of the tracks' reach with landings") | issue 20's trial on a clone of 2dae72b | as zith_a33oi_1 (A1 lost its access) | 20 |
+| cell | zith_o32ai_1 | the same (the kit has no o32ai) | not built (a trial at 8 sites, kit DRC 0, kit LVS match; OpenROAD found no access to B1 at the 120 nm Metal2 offset) | issue 20's trial on a clone of 2dae72b | the generator's pin model accepts a pin OpenROAD cannot reach (the fault row below) | 20 |
+| cell | zith_nand5_1 | the same (the kit has no nand5) | not built (a trial at 7 sites, kit DRC 0, kit LVS match) | issue 20's trial on a clone of 2dae72b | not taken into the catalogue yet | 20 |
+| cell | zith_nor5_1 | the same (the kit has no nor5) | not built (a trial stopped with "pins out of the tracks' reach with landings") | issue 20's trial on a clone of 2dae72b | as zith_a33oi_1 (A lost its access) | 20 |
+| cell | zith_th22_2 | the same, with a stronger output stage | not built | cells/ holds no folder for it | cell.json has one w_nmos and one w_pmos for every device: per-stage widths and fingers (the kit's `ng=2` devices) come first | 22 |
+| cell | zith_th22n_2 | the same | not built | cells/ holds no folder for it | as zith_th22_2 | 22 |
+| cell | zith_th23_2 | the same | not built | cells/ holds no folder for it | as zith_th22_2 | 22 |
+| cell | zith_a32oi_2 | the same, every device doubled | not built | cells/ holds no folder for it | as zith_th22_2 | 22 |
+| cell | zith_th22d_2 | the same | not built | cells/ holds no folder for it | its _1 and the per-stage widths come first | 21, 22 |
+| cell | zith_th33_2 | the same | not built | cells/ holds no folder for it | its _1 and the per-stage widths come first | 21, 22 |
+| cell | zith_a31oi_2 | the same | not built | cells/ holds no folder for it | its _1 and the per-stage widths come first | 20, 22 |
+| cell | zith_a33oi_2 | the same | not built | cells/ holds no folder for it | its _1 and the per-stage widths come first | 20, 22 |
+| cell | zith_o31ai_2 | the same | not built | cells/ holds no folder for it | its _1 and the per-stage widths come first | 20, 22 |
+| cell | zith_o32ai_2 | the same | not built | cells/ holds no folder for it | its _1 and the per-stage widths come first | 20, 22 |
+| cell | zith_nand5_2 | the same | not built | cells/ holds no folder for it | its _1 and the per-stage widths come first | 20, 22 |
+| cell | zith_nor5_2 | the same | not built | cells/ holds no folder for it | its _1 and the per-stage widths come first | 20, 22 |
+| figure | zith_th23_1 width | ≤ 13 sites (spec/widths.json) | 16 sites (rows tried and proved unroutable: 12 of 12 at 13 sites, 8 of 12 at 14, 2 of 4 at 15) | `views/zith.lef` (SIZE of zith_th23_1) | the narrower widths' other rows end UNKNOWN (the search's budget spent): neither a route nor a proof | 5, 21 |
+| figure | zith_th23_1 generation time on one core (`make bench`) | < 60 s | 455 s wall, 1.87 M solver conflicts (428 s in the solver). Until it is under the goal, CI does not generate it a second time to compare a one-at-a-time run byte for byte with `make gds`'s side-by-side one (tests/test_02_pcell.py does so for the other cells) | `make bench` at commit 7425127, one core | the first route leaves pin A out of some Metal2 tracks' reach, so the search runs again at its width (16 sites) with a via landing on A (zith.pcell.access) | 5, 21 |
+| figure | characterisation cost per cell and corner (mean of the four cells at tt 27 °C and ss 125 °C: ngspice, the extraction's share and the characteriser's own Python) | ≤ 30 core-s (spec/char.json cost_goal_core_s) | 43.8 core-s (zith_th22_1 22, zith_th22n_1 36, zith_a32oi_1 57, zith_th23_1 59; about 250 before). Not measured again since issue 15, which runs every side-input case at every point (zith_a32oi_1: 23 cases for each edge where 5 were run at every point before), so the figure is higher now | `python -m zith.char.bench --processes 4` at commit 47a0995, 8-core machine | every time step costs about 3 Newton iterations of 10–20 PSP devices, an edge 60–110 steps at the accuracy the finer-step check asks, and zith_a32oi_1 has 114 hidden edges at 7 slews | 14 |
+| figure | the whole CI on 2 cores (GNU `time` around `.ci/run` on a clean clone with an empty HOME; `make cost`'s ledger and projection from that run) | at most 800 core-s and 200 per catalogue cell (spec/ci.json ci_core_s: 1600 for the four cells, plus zith_th23_1's generation beyond 60 s), and for 24 cells 5600 core-s within 60 min | 2490 core-s in 28.0 min at commit e178a18 (2688 core-s in 30.3 min at 3d28ac8; 3221 core-s in 36.5 min at b333fe6 before issue 16); the ledger of the 3d28ac8 run projects 11494 core-s and 130 min for 24 cells | `taskset -c 0,1 .ci/run` at commit e178a18 (and 3d28ac8, b333fe6), the other six cores idle | the Liberty stage, 767 core-s at e178a18 (both default corners characterised afresh at every point and every side-input case, the independent bench, the finer-step check; zith_a32oi_1 alone 322), whose cost per cell and corner is the row above; and the routed blocks, 622 core-s whatever the cell count (ORFS's pin access, run in both global and detailed routing, is about a third of the flows) | 14, 16 |
+| figure | each routed design's core-seconds in the block stage | spec/ci.json design_budget_core_s: gcd_zith 250, ncl_add4 230, spine 60 | gcd_zith 306, ncl_add4 307 (with its kit-built variant), spine 74 | `make cost` after `taskset -c 0,1 .ci/run` at commit 3d28ac8 | ORFS's pin access runs in both global and detailed routing; gcd_zith's route is the long pole | 16 |
+| figure | worst timing point of the characteriser against the kit's Liberty (sg13g2_inv_1, sg13g2_nand2_1, sg13g2_a21oi_1 at typ 25 °C and slow 125 °C) | closer than the linear ramp gives | delay +15.2 % (typ, nand2 A->Y cell_rise at slew 2.51 ns, load 1 fF), transition −23.9 % (slow, inv fall_transition at slew 1.26 ns, load 0.108 pF) | `make calibrate` (README, calibration section, names its commit) | a standalone ngspice bench on inv_1 and nand2_1 at typ (kept outside the repository, run for issue 15) tried other inputs of the same 20–80 % time: a tanh edge or the normalised output of a chain of kit inverters takes the medians from about 5 % to 1.5–4 % and the mid-table transitions from −22 % to within −7 %, but leaves +10…+15 % at the 1 fF load, which moves to within ±2.4 % only when the extraction's wiring capacitance (0.33 fF on inv_1 Y) is left out: the kit's Liberty looks characterised without it (an inference from two cells). Not adopted yet: the shape changes every figure and the independent bench must follow it | 15 |
+| figure | hidden power (input pins' internal_power) against the independent bench (`zith.crosscheck`) | within 20 % or a tolerance that still sees a factor of 2 on every entry (0.2 fJ before issue 15) | up to 0.87 fJ apart (zith_th23_1 A hidden fall_power at tt: Liberty 0.62 fJ, bench 1.49 fJ), so the tolerance is 1 fJ and a factor of 2 on entries below 2 fJ goes unseen | tests/test_08_liberty_independent.py's bench on the committed views, issue 15's run | with the VSS charge counted, a hidden edge's energy depends on what earlier edges left on floating stack nodes, and the two benches reach a state by different walks | 15 |
+| figure | each LVS setup's W/L compare tolerance (netgen's from the kit's setup file; the kit KLayout deck's, measured on copies in the KLayout on PATH and in pip's) | stated in spec/ with its reason, a copy just past it failing and one just inside passing, both sides of W and L, for every cell and both tools | not stated; the only size case is the kit LVS with one device 5 nm narrower (−0.68 %) | tests/test_04_lvs.py as it stands | not measured yet | 18 |
+| figure | bistable supply: the lowest VDD at which both held states exist as DC solutions with no current, per TH cell, its kit-built equivalent and sweep corner | measured by continuation from the corner's supply | not built | the sweep's benches (zith/char/hysteresis.py) | the sweep's `vmin` bisects on a held state against the stated current instead (the fault row below) | 27 |
+| figure | functional supply: the lowest VDD at which every DATA / partial NULL / NULL / partial DATA sequence settles and holds with no current, time points along every ramp at a density in spec/ | measured per TH cell, its kit-built equivalent and sweep corner | not built | issue 27's second bench (outside the repository): zith_th22_1 0.425 V at −40 °C and 0.223 V at 150 °C, the kit-built 0.419 V and 0.266 V | no bench of ours runs the sequences with ramps | 27 |
+| view | `make install PREFIX=<folder>`: every cell's GDS in one file, the LEF, the Liberty of each built corner, the Verilog, one CDL with every hand netlist and the datasheets, laid out as the kit's libs.ref/sg13g2_stdcell, with a manifest (commit, sha256) and `zith.mk`, an ORFS fragment (TH gates dont_use for synthesis) that the blocks include too | built and used by block/*/config.mk | not built: views/ has neither GDS nor CDL; ADDITIONAL_LEFS, ADDITIONAL_GDS and the Liberty per corner are set only in block/*/config.mk; README has no "Use Zith in your own flow" | issue 28's trial on a clean clone | not built | 28 |
+| view | Liberty at the sweep's extreme corners as committed views (fast 1.32 V −40 °C; slow 1.08 V 150 °C, where the kit's models are used past their 125 °C range) | views/zith_<corner>.lib beside the two default corners, for timing a pipeline from −40 °C to 150 °C | not built: the sweep characterises all 20 corners under build/sweep, but only spec/corners.json's default corners (tt 27 °C, ss 125 °C) are views | spec/corners.json `default` | the views follow the default corners only | not yet filed |
+| view | `python -m zith.signoff.lvs CELL --cdl FILE` and the same for netgen: a user's own netlist against a catalogue cell's layout, port order included, non-zero exit on FAIL or UNKNOWN | built and tested | not built | zith/signoff/lvs.py, zith/signoff/netgen_lvs.py | not built | 18 |
+| view | one test that the views agree on each cell's pin names, order and directions (cell.json, the CDL header and `*.PININFO`, the LEF, both Liberty files, the Verilog), failing on a copy of any view with two pins swapped | built and tested | not built | tests/ as they stand | not built | 18 |
+| fault | port order of the `.SUBCKT` line | a swap of two ports in a hand CDL's `.SUBCKT` line fails LVS | zith_a32oi_1 with A1 and B1 swapped there: PASS from the kit LVS and netgen; PEX rewrites the extracted netlist to the CDL's order and the vector simulations wire by it, so every check is green while a flow that instantiates the cell by position wires it wrong | issue 18's trial on a clone of 2dae72b | both tools match pins by name; nothing compares the order with cell.json's | 18 |
+| fault | netgen's property errors | a device size error fails `zith.signoff.netgen_lvs` | W 740 → 755 nm (+2.0 %), L 130 → 135 nm (+3.8 %), W and L both doubled on one nMOS of zith_a32oi_1's CDL: netgen reports each ("Property errors were found"), the verdict is PASS for all three (the kit LVS fails all three) | issue 18's trial on a clone of 2dae72b | the verdict reads only "Circuits match uniquely" | 18 |
+| fault | a half-written sign-off report | refused with one line naming the cell | kpex's own LVS mismatch becomes only a header line in the extracted netlist, which the characteriser and the datasheet go on using; a DRC run whose log says it completed but which wrote no `.lyrdb` is not noticed | issue 18's reading of zith/signoff | not checked | 18 |
+| fault | checks that cannot run and pass | a check that cannot run fails | a missing SPEF gives STA without parasitics (zith/block.py); a design without loops.json is never timed, so gcd_zith's clock is never checked; the ngspice runner accepts `nan`; the re-characterisation skips a point whose fresh value is missing; the loop-free verdict counts only lines that start with "Error"; the CI's 3600 s limit is printed, never enforced | issue 19's reading of the code at 2dae72b | not checked | 19 |
+| fault | chosen worst, least and greatest values | each tested on unequal inputs in both orders | tested one way for two values only; untested: the slowest side-input case that sets a timing table, the output transition that cuts max_capacitance, default_input_pin_cap, the Verilog delay over timing groups, the kit comparison's worst edge, the largest withstood current and the state a cut copy loses, the worst cycle, slack and wire, the independent bench's slowest context and best tie | issue 19's reading of tests/ at 2dae72b | not tested | 19 |
+| fault | checks over several items without a case where one item fails alone | one item just past its limit fails while the rest pass, each side and term | hold over five processes, STA at two corners (must-fail runs at the first corner only), the path budget (no must-fail case), the re-characterisation per corner (delay at tt only, leakage at ss only), the cycle budget (failing side only) | issue 19's reading of tests/ at 2dae72b | not tested | 19 |
+| fault | four survivors of a seeded mutation draw | each killed by a test | zith/loopfree.py `or` → `and` (a loop pin on an input-driven net accepted), zith/views/lef.py `or` → `and` (a prBoundary that is not one rectangle accepted), zith/views/liberty.py `> 1` → `> 2` (the "slowest of N cases" comments drop out; no test runs the Liberty writer), zith/signoff/lvs.py `and` → `or` (a block's verdict moves between UNKNOWN and FAIL) | issue 19's draw (24 mutants over 16 modules) | no test reaches them | 19 |
+| fault | the sweep's `vmin` and its name | "the lowest supply at which hysteresis still holds" names the bistable supply | the figure is the supply at which the hold chain still carries the stated 10 nA (zith_th22_1, ss −40 °C: 0.378 / 0.444 / 0.510 V at 1 / 10 / 100 nA; both held states exist as DC solutions down to 0.10–0.15 V); at 0 A the probe "holds" at 0.02 V, so it cannot tell held from lost | issue 27's second bench (outside the repository) against the committed sweep results | the bench judges a held state over a fixed interval against a current | 27 |
+| fault | where the hold comparison disturbs the kit-built loop | each loop disturbed at its weakest node, named | ours at Z, the kit-built at n_hold, not its weakest: at its output Y the same 10 nA gives 0.445 / 0.3875 / 0.263 V (ss −40 / 27 / 150 °C) against 0.422 / 0.362 / 0.233 V; disturbed each at its weakest node the two tie within 2 mV, while the datasheets show the kit-built loop holding 22–29 mV lower | issue 27's second bench (outside the repository) | the current is applied at the state net cell.json names | 27 |
+| fault | 150 °C in the sweep and the datasheets | wherever 150 °C appears, it says that the kit's models are used past their 125 °C range | the datasheets' sweep tables and README's sweep section give 150 °C without saying so | cells/*/datasheet.md, README.md | not written | 27 |
+| fault | one sweep job failed once under load | every job passes, or the cause is known | `make sweep JOBS=4` on a clone of 464402b (other runs sharing the cores) failed 1 of 324 jobs: FileNotFoundError on build/sweep/runs/liberty/zith_th22n_1/ff_1p32V_150C/arcs1/arcs.log, the folder arcs1 missing; alone it passed, and all 80 liberty jobs passed when run again under the same load | issue 27's run | cause unknown | 27 |
+| fault | the generator's pin model against OpenROAD's pin access | the generator accepts a cell only where OpenROAD reaches every pin at every Metal2 offset | zith_o32ai_1's B1: accepted by the generator's model, no access by OpenROAD at the 120 nm offset | issue 20's trial on a clone of 2dae72b | the generator asks its own model, not OpenROAD | 20 |
+| fault | the landing repair of zith.pcell.access | repeats until no pin is missing (the set only grows) | one pass: the gates it moves take access from pins that had it (o31ai A1, nor5 A, a33oi A1/B1/B3); repeated until none was missing, o31ai_1 routed at 7 sites, nor5_1 at 8, a33oi_1 at 9, no cell that passes today changed | issue 20's trial on a clone of 2dae72b | `search_reachable` makes one repair pass | 20 |
+| fault | the front door's promise on the sign-off entries | an unknown cell, a missing GDS or a missing report gives one line and exit 2 and leaves no folder | `zith.signoff.drc` and `zith.signoff.lvs` run the kit's scripts on a missing GDS, report UNKNOWN and leave folders in build/signoff; `zith.signoff.xor`, `abut`, `netgen_lvs` and `pin_access` print 24–31-line tracebacks | issue 28's trial on a clean clone | not checked at the entries | 28 |
+| fault | long silences and buried failures | no phase of `make` silent for more than about 30 s; a failing `make test` stage ends with its first failure | the first `make` prints nothing for 253 s while zith_th23_1 is generated and ends with no summary; a Liberty cut at line 1500 fails the parse stage with the line buried under 9 knock-on failures and 298 lines | issue 28's trial on a clean clone | not built | 28 |
+| fault | the PCell's placed cell name | the catalogue cell's name, as the LEF's | `ZithGate` when the KLayout application places zith_th22_1 | issue 28's trial | the PCell names the cell after its declaration | 28 |
+| fault | the datasheets' spelling and pictures | one spelling per unit; a scale bar and pin names on the layout picture; the netlist named beside every figure that exists for two netlists | µm² and um2, °C and C; no scale, no pin names; a pin capacitance and a delay appear twice with two values (extracted and schematic) and the reader is not told which is which | issue 28's reading of cells/*/datasheet.md | not written | 28 |
+| fault | two survivors of a seeded mutation draw | each killed by a test | the variant test in `zith/block.py`'s entry swapped (the kit-built netlist routed when the base design is asked for); a Liberty output pin declared `direction : input` passes the independent bench with no finding (a missing output pin crashes it) | issue 28's draw | no test calls the entry with a valid design; the bench does not check directions | 28 |
+| fault | hidden rise_power and fall_power swapped on one input pin, caught by the independent bench (a failing test case kept as a listed miss) | caught on every pin | missed where the pin's hidden rise and fall differ by less than the 1 fJ hidden-power tolerance (the figure row above): zith_th22n_1 B (tt_1p20V_27C), zith_th22n_1 RST (tt_1p20V_27C), zith_th23_1 A (tt_1p20V_27C), zith_a32oi_1 A3 (tt_1p20V_27C), zith_a32oi_1 B2 (tt_1p20V_27C), zith_th22_1 B (ss_1p08V_125C), zith_th22n_1 B (ss_1p08V_125C), zith_th22n_1 RST (ss_1p08V_125C), zith_th23_1 A (ss_1p08V_125C), zith_a32oi_1 A3 (ss_1p08V_125C), zith_a32oi_1 B1 (ss_1p08V_125C), zith_a32oi_1 B2 (ss_1p08V_125C) (12 of 26 pin-corners; every cell is caught on another pin) | tests/test_08_liberty_independent.py on the committed views (it checks this list each run) | the hidden-power tolerance | 15 |
+| later | static PCHB full-adder sum and carry cells | in the library, as the cells above | not built | spec/plan.json | a later release | not yet filed |
+| later | weighted threshold gates up to four inputs | in the library | not built (block/ncl_add4 builds its TH34w2 from zith_a32oi_1 and kit gates) | spec/plan.json | a later release | not yet filed |
+| later | _4 drives | in the library | not built | spec/plan.json | a later release, after the _2 drives | not yet filed |
+| later | a semi-static keeper variant for the static-against-semi-static comparison across temperature | laid out beside the static cells and compared from −40 °C to 150 °C (the kit's models used past their 125 °C range there) | not built | spec/plan.json | a later release | not yet filed |
