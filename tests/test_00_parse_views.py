@@ -9,6 +9,7 @@ from pathlib import Path
 
 import pytest
 
+from zith import spec
 from zith.catalogue import ROOT
 from zith.views import readable
 
@@ -57,7 +58,7 @@ def test_committed_views_read_in_seconds():
     for view in LIBS + [LEF, VERILOG]:
         assert str(view.relative_to(ROOT)) in out[0]
     assert "?" not in out[0], out[0]
-    assert took < 20, f"{took:.1f} s"
+    assert took < spec.value("ci", "views_read_s"), f"{took:.1f} s"
 
 
 @pytest.mark.parametrize("lib", LIBS, ids=lambda p: p.stem)

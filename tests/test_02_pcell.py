@@ -312,6 +312,7 @@ def test_cells_left_out_of_the_one_at_a_time_comparison_stand_in_unmet():
     for name in spec.slow_to_generate(CELLS, spec.unmet()):
         row = next(r for r in spec.unmet() if name in r["figure"] and "generation time" in r["figure"])
         assert "byte for byte" in row["measured"], row
+        assert f"{spec.value('generator', 'generation_goal_s'):g} s" in row["wanted"], row
 
 
 @pytest.mark.parametrize("name", sorted(set(CELLS) - spec.slow_to_generate(CELLS, spec.unmet())))

@@ -5,6 +5,8 @@ a copy with one value off."""
 import json
 import re
 import shutil
+import subprocess
+import sys
 
 import pytest
 
@@ -143,6 +145,19 @@ def test_view_constraints_carry_the_block_budgets_of_spec(design):
     assert delays == {want["path_ns"], want["cycle_ns"]}
 
 
+@pytest.mark.parametrize("design", sorted(p.parent.name for p in (catalogue.ROOT / "block").glob("*/loops.json")))
+def test_wire_reports_carry_the_spec_s_wire_constraint_above_every_cycle_budget(design):
+    """Each acknowledge wire's report is constrained by spec/sdc.json's wire_max_delay_ns, which lies
+    above every block's cycle budget (so a wire never reads as a violation)."""
+    from zith import block, loopfree
+    d = block.Design(design)
+    wire = spec.load("sdc")["loop_free_view"]["wire_max_delay_ns"]["value"]
+    assert wire > max(b["cycle_ns"]["value"] for b in spec.load("sdc")["blocks"].values())
+    _, cuts = loopfree.loop_free_view(loopfree.read_netlist(d.verilog.read_text()), block.read_loops(d))
+    text = loopfree.wire_reports(cuts)
+    assert cuts and {float(m) for m in re.findall(r"^set_max_delay (\S+)", text, re.M)} == {wire}
+
+
 # ---- block config --------------------------------------------------------------------------------
 def test_config_check_passes_a_file_following_the_spec():
     assert spec.config_differences((CASES / "config.mk").read_text()) == []
@@ -203,10 +218,11 @@ def test_committed_liberty_follows_spec(corner_name):
 
 
 # ---- the characteriser's method ------------------------------------------------------------------
-@pytest.mark.parametrize("name", ["char", "sweep", "ci"])
+@pytest.mark.parametrize("name", ["char", "sweep", "ci", "generator", "hold", "sim"])
 def test_every_number_of_the_method_carries_its_reason(name):
-    """spec/char.json (the characteriser's method), spec/sweep.json (the sweep's benches) and
-    spec/ci.json (the CI's budgets and batches)."""
+    """spec/char.json (the characteriser's method), spec/sweep.json (the sweep's benches),
+    spec/ci.json (the CI's budgets and batches), spec/generator.json (the search's limits and the
+    generator's goal), spec/hold.json and spec/sim.json (their benches)."""
     data = spec.load(name)
     assert data["why"].strip()
     for key, entry in data.items():
@@ -237,3 +253,72 @@ def test_sweep_plot_points_and_corners_are_of_the_table_and_the_spec():
     i, j = spec.value("sweep", "delay_point")
     assert 0 <= i < len(spec.value("limits", "index_slew_ns")) and 0 <= j < len(spec.value("limits", "index_load_pf"))
     assert spec.value("sweep", "load_plot_slew_index") == i
+
+
+# ---- table points, rounding and the CI's times: the spec's values where they are used -----------
+TABLE_POINTS = [("limits", "resimulation_points"), ("limits", "verilog_specify_point"),
+                ("sweep", "kit_compare_points"), ("char", "finer_step_points"), ("sweep", "delay_point")]
+
+
+@pytest.mark.parametrize("name, key", TABLE_POINTS)
+def test_every_table_point_of_the_spec_lies_on_the_table(name, key):
+    found = spec.value(name, key)
+    points = [found] if isinstance(found[0], int) else found
+    slews, loads = spec.value("limits", "index_slew_ns"), spec.value("limits", "index_load_pf")
+    assert points and all(0 <= i < len(slews) and 0 <= j < len(loads) for i, j in points), points
+    assert len(set(map(tuple, points))) == len(points)
+
+
+def test_table_points_are_read_where_they_are_used():
+    from zith.char import kit_built
+    from zith.crosscheck import bench
+    from zith.views import verilog
+    assert bench.POINTS == tuple(map(tuple, spec.value("limits", "resimulation_points")))
+    slews = spec.value("limits", "resimulation_hidden_slews")
+    assert bench.HIDDEN_SLEWS == tuple(slews) and all(0 <= i < len(spec.value("limits", "index_slew_ns")) for i in slews)
+    assert kit_built.COMPARE_POINTS == tuple(map(tuple, spec.value("sweep", "kit_compare_points")))
+    assert verilog.SPECIFY_POINT == tuple(spec.value("limits", "verilog_specify_point"))
+    # the datasheet's kit comparison holds the Verilog point and the sweep's delay point
+    assert {verilog.SPECIFY_POINT, tuple(spec.value("sweep", "delay_point"))} <= set(kit_built.COMPARE_POINTS)
+
+
+def test_committed_verilog_is_written_at_the_spec_s_point_and_precision():
+    from zith.views import verilog
+    text = (VIEWS / "zith.v").read_text()
+    assert verilog.TIMESCALE == "`timescale 1ns/{:g}ps".format(spec.value("limits", "verilog_precision_ns") * 1000)
+    scales = re.findall(r"^`timescale.*$", text, re.M)
+    assert scales and set(scales) == {verilog.TIMESCALE}
+    delays = re.findall(r"[=(,]\s*(-?\d+\.\d+)\s*[,);]", "\n".join(
+        l for l in text.splitlines() if verilog._PATH.match(l)))
+    assert delays and all(len(d.split(".")[1]) == verilog.DELAY_DIGITS for d in delays)
+    assert verilog.ROUNDING_NS == spec.value("limits", "verilog_precision_ns") / 2
+    assert f"at index point {verilog.SPECIFY_POINT}" in text
+
+
+@pytest.mark.parametrize("corner_name", spec.default_corners())
+def test_committed_max_capacitance_is_on_the_spec_s_step(corner_name):
+    """Every output's max_capacitance is the spec's ceiling or below it on max_capacitance_step_pf."""
+    step, ceiling = spec.value("limits", "max_capacitance_step_pf"), spec.value("limits", "max_capacitance_pf")
+    lib = read_liberty(VIEWS / f"zith_{corner_name}.lib")
+    caps = [d["max_capacitance"] for c in lib["cells"].values() for d in c["pins"].values()
+            if d.get("direction") == "output"]
+    assert caps and all(c <= ceiling for c in caps)
+    assert all(c == ceiling or abs(c / step - round(c / step)) < 1e-6 for c in caps), caps
+
+
+def test_ci_run_prints_the_spec_s_wall_limit():
+    """.ci/run reads spec/ci.json's ci_wall_s through `python -m zith.spec value` and types no limit."""
+    done = subprocess.run([sys.executable, "-m", "zith.spec", "value", "ci", "ci_wall_s"], cwd=catalogue.ROOT,
+                          capture_output=True, text=True)
+    assert done.returncode == 0 and done.stdout.strip() == str(spec.value("ci", "ci_wall_s")), done
+    run = (catalogue.ROOT / ".ci" / "run").read_text()
+    assert "python3 -m zith.spec value ci ci_wall_s" in run and "limit ${wall_limit_s} s" in run
+    assert str(spec.value("ci", "ci_wall_s")) not in run
+    missing = subprocess.run([sys.executable, "-m", "zith.spec", "value", "ci", "no_such_entry"], cwd=catalogue.ROOT,
+                             capture_output=True, text=True)
+    assert missing.returncode != 0 and missing.stdout == "" and "no_such_entry" in missing.stderr
+
+
+def test_view_reader_stops_a_tool_at_the_spec_s_timeout():
+    from zith.views import readable
+    assert readable.TIMEOUT_S == spec.value("ci", "view_tool_timeout_s") > spec.value("ci", "views_read_s")

@@ -370,22 +370,25 @@ def test_every_design_under_block_has_a_budget_in_spec():
 
 def test_the_whole_ci_allowance_is_the_spec_s():
     budget = spec.value("ci", "ci_core_s")
-    assert budget == {"fixed": 800, "per_cell": 200, "generation_beyond_s": 60}
+    assert budget == {"fixed": 800, "per_cell": 200}
     assert cost.allowance(4) == 1600 and cost.allowance(24, 250.0) == 5850
 
 
 @pytest.mark.parametrize("order", [(300.0, 50.0), (50.0, 300.0)])
 def test_generation_beyond_counts_each_slow_cells_seconds_past_the_goal_once(order):
     """Two entries of one slow cell in either order, a fast cell past the goal too, and an entry of
-    an older run: only the slow cell's latest-run seconds past 60 count."""
+    an older run: only the slow cell's latest-run seconds past spec/generator.json's goal count."""
+    goal = spec.value("generator", "generation_goal_s")
     book = {"pcell": {"run": "r2"}}
     found = [{"stage": "pcell", "run": "r2", "subject": "zith_th23_1", "tool": "generate", "core_s": order[0]},
              {"stage": "pcell", "run": "r2", "subject": "zith_th23_1", "tool": "generate", "core_s": order[1]},
              {"stage": "pcell", "run": "r2", "subject": "zith_th22_1", "tool": "generate", "core_s": 90.0},
              {"stage": "pcell", "run": "r1", "subject": "zith_th23_1", "tool": "generate", "core_s": 500.0},
              {"stage": "pcell", "run": "r2", "subject": "zith_th23_1", "tool": "kpex", "core_s": 500.0}]
-    assert cost.generation_beyond(found, book, {"zith_th23_1"}) == pytest.approx(290.0)
-    assert cost.generation_beyond(found, book, {"zith_th23_1", "zith_th22_1"}) == pytest.approx(320.0)
+    slow = max(0.0, sum(order) - goal)
+    assert cost.generation_beyond(found, book, {"zith_th23_1"}) == pytest.approx(slow)
+    assert cost.generation_beyond(found, book, {"zith_th23_1", "zith_th22_1"}) == pytest.approx(
+        slow + max(0.0, 90.0 - goal))
 
 
 def test_allowance_text_says_over_just_past_the_allowance():

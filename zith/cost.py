@@ -322,24 +322,24 @@ def stage_order(book: dict) -> list:
     return [s for s in listed if s in book] + sorted(s for s in book if s not in listed)
 
 
-def _ci_spec(key: str):
-    """spec/ci.json's value: read only by the ledger's report, so that a tool run that charges the
+def _spec_value(name: str, key: str):
+    """spec/<name>.json's value: read only by the ledger's report, so that a tool run that charges the
     ledger (every rule of the Makefile) does not read spec/."""
     from zith import spec
-    return spec.value("ci", key)
+    return spec.value(name, key)
 
 
 def allowance(n_cells: int, beyond_s: float = 0.0) -> float:
     """Core-seconds the whole CI may cost with n_cells cells (spec/ci.json ci_core_s), beyond_s being
     the generator's seconds past the goal of the cells UNMET.md lists as slow to generate."""
-    budget = _ci_spec("ci_core_s")
+    budget = _spec_value("ci", "ci_core_s")
     return budget["fixed"] + budget["per_cell"] * n_cells + beyond_s
 
 
 def generation_beyond(found: list, book: dict, slow: set) -> float:
-    """The generator's core-seconds past spec/ci.json's goal for each slow cell, in the latest run
-    of the stages the book holds (the generator's own entries, "generate")."""
-    goal = _ci_spec("ci_core_s")["generation_beyond_s"]
+    """The generator's core-seconds past spec/generator.json's goal for each slow cell, in the latest
+    run of the stages the book holds (the generator's own entries, "generate")."""
+    goal = _spec_value("generator", "generation_goal_s")
     spent = {}
     for e in found:
         if e["subject"] in slow and e["tool"] == "generate" and book.get(e["stage"], {}).get("run") == e["run"]:
@@ -362,7 +362,7 @@ def allowance_text(book: dict, stages: list, n_cells: int, beyond_s: float) -> s
 
 def design_budgets() -> dict:
     """{design: core-seconds its flows and sign-off may spend in one stage} (spec/ci.json)."""
-    return _ci_spec("design_budget_core_s")
+    return _spec_value("ci", "design_budget_core_s")
 
 
 def budget_rows(book: dict, budgets: dict, designs: list) -> list:

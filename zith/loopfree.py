@@ -20,7 +20,7 @@ from dataclasses import dataclass, field, replace
 from functools import lru_cache
 from pathlib import Path
 
-from zith import cost, ZithError
+from zith import cost, spec, ZithError
 from zith.signoff.verdict import FAIL, PASS, UNKNOWN, Verdict
 
 # ---- the netlist ---------------------------------------------------------------------------------
@@ -262,13 +262,18 @@ def read_design(libs: list, verilog: Path, module: str, spef: Path = None) -> st
     return "\n".join(lines) + "\n"
 
 
+def wire_max_delay_ns() -> float:
+    """The constraint that makes OpenSTA report each acknowledge wire (spec/sdc.json)."""
+    return spec.load("sdc")["loop_free_view"]["wire_max_delay_ns"]["value"]
+
+
 def wire_reports(cuts: list) -> str:
     """Tcl for the routed netlist itself: the wire of each cut net from its driver to each cut pin,
     rising and falling (a wire has no loop to cut)."""
     lines = []
     for c in cuts:
         driver = f"[get_pins -of_objects [get_nets {{{c.net}}}] -filter \"direction == output\"]"
-        lines.append(f"set_max_delay 100 -from {driver} -to [get_pins {{{c.pin}}}]")
+        lines.append(f"set_max_delay {wire_max_delay_ns()} -from {driver} -to [get_pins {{{c.pin}}}]")
     for c in cuts:
         driver = f"[get_pins -of_objects [get_nets {{{c.net}}}] -filter \"direction == output\"]"
         for edge in ("rise", "fall"):

@@ -143,9 +143,13 @@ class Tolerance:
     rel: float
     abs: float
 
+    def band(self, reference: float) -> float:
+        """The largest difference from `reference` allowed: rel of it, or abs where that is larger."""
+        return max(self.rel * abs(reference), self.abs)
+
     def allows(self, measured: float, reference: float) -> bool:
         # 1e-9 of slack so that a value exactly at the limit is not lost to binary rounding
-        return abs(measured - reference) <= max(self.rel * abs(reference), self.abs) * (1 + 1e-9)
+        return abs(measured - reference) <= self.band(reference) * (1 + 1e-9)
 
 
 def tolerance(name: str, folder: Path = SPEC) -> Tolerance:
@@ -343,11 +347,18 @@ def liberty_differences(lib: dict, corner_name: str, folder: Path = SPEC) -> lis
 
 
 def main(argv=None) -> int:
-    """`python -m zith.spec default-corners` prints the default corners' names, one a line (for make)."""
+    """`python -m zith.spec default-corners` prints the default corners' names, one a line (for make);
+    `python -m zith.spec value ci ci_wall_s` prints one entry's value (for .ci/run)."""
     args = sys.argv[1:] if argv is None else argv
     lists = {"default-corners": default_corners}
+    if len(args) == 3 and args[0] == "value":
+        try:
+            print(value(args[1], args[2]))
+        except (OSError, KeyError, TypeError):
+            raise NotFound(f"spec/{args[1]}.json has no entry {args[2]!r} with a value") from None
+        return 0
     if len(args) != 1 or args[0] not in lists:
-        print(f"usage: python -m zith.spec {{{'|'.join(lists)}}}", file=sys.stderr)
+        print(f"usage: python -m zith.spec {{{'|'.join(lists)}}} | value NAME KEY", file=sys.stderr)
         return 2
     print("\n".join(lists[args[0]]()))
     return 0

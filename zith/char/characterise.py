@@ -76,7 +76,6 @@ from zith.views import liberty
 
 DEFAULT_WORKER = "views"
 LIBRARY_PREFIX = "zith_"    # a corner's library is zith_<corner>, in zith_<corner>.lib
-MAX_CAP_STEP = 1e-4         # pF: a max_capacitance below the spec's is rounded down to 0.1 fF
 
 
 class CharError(ZithError, RuntimeError):
@@ -666,9 +665,9 @@ def _worst_transition(result: dict, j: int) -> float:
 def max_capacitance(result: dict) -> float:
     """spec/limits.json's max_capacitance_pf, which must be a load of the table (no extrapolation),
     or less where the cell's output transition there would pass default_max_transition: then the
-    load (interpolated between table loads, rounded down to MAX_CAP_STEP) at which the worst output
-    transition reaches it."""
-    value = spec.value("limits", "max_capacitance_pf")
+    load (interpolated between table loads, rounded down to a multiple of max_capacitance_step_pf)
+    at which the worst output transition reaches it."""
+    value, step = spec.value("limits", "max_capacitance_pf"), spec.value("limits", "max_capacitance_step_pf")
     loads = result["loads"]
     if value not in loads:
         raise CharError(f"max_capacitance {value} pF is not a load of the table {loads}")
@@ -680,7 +679,7 @@ def max_capacitance(result: dict) -> float:
         below, above = _worst_transition(result, j - 1), _worst_transition(result, j)
         if below <= limit:
             load = loads[j - 1] + (loads[j] - loads[j - 1]) * (limit - below) / (above - below)
-            return round(math.floor(load / MAX_CAP_STEP) * MAX_CAP_STEP, 9)
+            return round(math.floor(load / step) * step, 9)
     raise CharError(f"{result['cell']}: even at {loads[0]} pF the output transition "
                     f"{_worst_transition(result, 0):g} exceeds default_max_transition {limit:g}")
 

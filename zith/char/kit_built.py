@@ -215,7 +215,7 @@ def logic_mismatches(cell: str, given: list = None) -> list:
 
 # ---------------------------------------------------------------- ours beside it, same benches
 
-COMPARE_POINTS = ((1, 1), (3, 3))   # (slew, load) index points the datasheet sets side by side
+COMPARE_POINTS = tuple(map(tuple, spec.value("sweep", "kit_compare_points")))   # (slew, load) indices
 
 
 def description(cell: str) -> str:

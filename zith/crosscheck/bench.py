@@ -42,10 +42,8 @@ from zith.crosscheck import spice
 from zith.crosscheck.cell_logic import Logic
 from zith.crosscheck.library import unit
 
-POINTS = ((0, 6), (6, 0), (3, 3), (0, 0))   # (slew index, load index) compared; at (0, 0) the
-#                                            abs part of the time tolerance binds
-HIDDEN_SLEWS = (0, 6)               # slew indices of the quiet edges: their figures change little
-#                                     and smoothly with the slew, and most at its ends
+POINTS = tuple(map(tuple, spec.value("limits", "resimulation_points")))    # (slew, load) index
+HIDDEN_SLEWS = tuple(spec.value("limits", "resimulation_hidden_slews"))   # slew indices, quiet edges
 EDGE_AT = 0.2e-9                    # the first edge of a probe (it starts from a DC point)
 SETTLE = 3e-9                       # window: the ramp, then SETTLE plus SETTLE_PER_FARAD of the
 SETTLE_PER_FARAD = 60e-9 / 1e-12    # load (outputs within 0.1 % of the rail up to 0.3 pF at ss)

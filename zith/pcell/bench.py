@@ -1,5 +1,5 @@
-"""Benchmark of the layout generator: per cell, the seconds it takes on one core, the solver's
-conflicts and the width it reaches.
+"""Benchmark of the layout generator: per cell, the seconds it takes on one core against the goal
+(spec/generator.json generation_goal_s), the solver's conflicts and the width it reaches.
 
     python -m zith.pcell.bench [CELL ...]          (make bench)
 
@@ -34,13 +34,17 @@ def main(argv=None) -> int:
     ap = cli.ArgumentParser(description=__doc__)
     ap.add_argument("cells", nargs="*", help="catalogue cell names (default: all)")
     args = ap.parse_args(argv)
+    goal_s = spec.value("generator", "generation_goal_s")
+    print(f"time goal {goal_s:g} s a cell on one core (spec/generator.json generation_goal_s); "
+          "goal: the width goal in sites (spec/widths.json)")
     print(f"{'cell':<16}{'seconds':>9}{'conflicts':>11}{'sites':>7}{'goal':>6}  narrower widths")
     with tempfile.TemporaryDirectory() as tmp:
         for name in args.cells or catalogue.names():
             m = measure(name, Path(tmp))
             proved = "proved unroutable" if m["proved_narrower"] else "not all proved"
+            over = f"; {m['seconds'] - goal_s:.1f} s over the time goal" if m["seconds"] > goal_s else ""
             print(f"{m['cell']:<16}{m['seconds']:>9.1f}{m['conflicts']:>11}{m['sites']:>7}{m['goal_sites'] or '-':>6}"
-                  f"  {proved} ({m['attempts']} rows tried; order {m['order']})", flush=True)
+                  f"  {proved} ({m['attempts']} rows tried; order {m['order']}){over}", flush=True)
     return 0
 
 

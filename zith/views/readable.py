@@ -22,11 +22,11 @@ import sys
 import tempfile
 from pathlib import Path
 
-from zith import catalogue, cli, cost, kit
+from zith import catalogue, cli, cost, kit, spec
 from zith.catalogue import BUILD, ROOT
 from zith.views import liberty
 
-TIMEOUT_S = 60
+TIMEOUT_S = spec.value("ci", "view_tool_timeout_s")
 READER = "zith.views.liberty"
 OURS = "zith.views.readable"
 STA_MARK = "zith.views.readable: read"

@@ -8,7 +8,8 @@ through a buf, as the kit's latches are; a combinational cell (`function`) is on
 assignment per output, the Liberty expression written with Verilog's operators.
 
 The kit's own models carry zero delays, so there is no kit index point to follow. Ours take each
-arc's delay from the tt Liberty at one stated table point, SPECIFY_POINT, for every timing group the
+arc's delay from the tt Liberty at one stated table point, SPECIFY_POINT (spec/limits.json
+verilog_specify_point), written to the models' precision (verilog_precision_ns), for every timing group the
 Liberty holds, with the arc's timing_sense as the path's polarity (`+=>`, `-=>`). A pin with
 side-input cases (timing groups with `sdf_cond`, as the kit writes sg13g2_a21oi_1's B1) gets one
 `if (<sdf_cond>)` path per case and an `ifnone` path from the default group (the one without `when`,
@@ -19,21 +20,22 @@ the slowest case at every point); any other pin one unconditional path from its 
 Yosys cannot read UDPs: synthesis and the flow read the Liberty instead (KIT_NOTES §4).
 """
 import itertools
+import math
 import re
 import subprocess
 from pathlib import Path
 
-from zith import catalogue, cli, cost, logic
+from zith import catalogue, cli, cost, logic, spec
 from zith.views.liberty import characterised, read_liberty
 
 VERILOG = catalogue.committed_verilog()
 TT_LIBERTY = catalogue.committed_liberty("tt_1p20V_27C")
-# (index_1 position, index_2 position) of the Liberty delay tables: the second input slew
-# (0.0966 ns in the kit's template, the edge of a _1 driver) and the second load (0.0234 pF, a
-# few fanouts with their wire); the first load (1 fF) is below any real net.
-SPECIFY_POINT = (1, 1)
-TIMESCALE = "`timescale 1ns/1ps"
-DELAY_DIGITS = 3            # ns to 1 ps, the timescale's precision
+# (index_1 position, index_2 position) of the Liberty delay tables
+SPECIFY_POINT = tuple(spec.value("limits", "verilog_specify_point"))
+PRECISION_NS = spec.value("limits", "verilog_precision_ns")
+TIMESCALE = f"`timescale 1ns/{PRECISION_NS * 1000:g}ps"
+DELAY_DIGITS = round(-math.log10(PRECISION_NS))     # decimals of a delay in ns
+ROUNDING_NS = PRECISION_NS / 2                      # the most the writer's rounding moves a delay
 
 def udp_name(cell: str) -> str:
     return f"{cell}_udp"
@@ -400,8 +402,8 @@ def specify_mismatches(verilog: str, liberty: dict, point: tuple = SPECIFY_POINT
     """Differences between a model's specify paths and the Liberty's timing groups at `point`
     (expected_paths): one text per path that is missing on either side (a changed condition is
     both), whose polarity is not the Liberty's timing_sense, or whose delay differs by more than
-    the model's rounding (half a ps) on an edge it has."""
-    tolerance = 0.5 * 10 ** -DELAY_DIGITS + 1e-9
+    the model's rounding (ROUNDING_NS) on an edge it has."""
+    tolerance = ROUNDING_NS + 1e-9
     written = specify_paths(verilog)
     problems = []
     for name in characterised(liberty):

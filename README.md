@@ -266,9 +266,10 @@ run that fails leaves no empty folder behind.
 
 ## CI on 2 cores
 
-CI must end within 60 minutes on a 2-core machine (`taskset -c 0,1 .ci/run`), and `spec/ci.json`
-allows the whole run 800 core-seconds plus 200 per catalogue cell (a cell whose generation stands in
-`UNMET.md` as slower than 60 s adds its seconds beyond 60). Most of a lone cell's sign-off cost was the
+CI must end within 60 minutes on a 2-core machine (`taskset -c 0,1 .ci/run`; `spec/ci.json` ci_wall_s),
+and `spec/ci.json` allows the whole run 800 core-seconds plus 200 per catalogue cell (a cell whose
+generation stands in `UNMET.md` as slower than the generator's goal, 60 s in `spec/generator.json`
+generation_goal_s, adds its seconds beyond it). Most of a lone cell's sign-off cost was the
 kit tools' start-up, so the stages start them far fewer times:
 
 - **One kit DRC run for many copies** (`zith.signoff.drc.run_drc_batch`). Stage `drc` places the copies
