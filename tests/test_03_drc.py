@@ -153,7 +153,7 @@ def test_batch_copies_stand_the_specs_gap_apart_and_their_boxes_never_meet(copie
     layout, boxes = batch_layout([copy for _, copy in copies.values()])
     extents = [inst.dbbox() for inst in layout.cell(BATCH_TOP).each_inst()]
     gap = spec.value("ci", "signoff_batch_gap_um")
-    assert gap > 20.0     # the farthest reach of a rule on a cell's layers (LU.a, LU.b)
+    assert gap > max(rules.um("LU_a"), rules.um("LU_b"))     # the farthest reach of a rule on a cell's layers
     for n, a in enumerate(extents):
         for b in extents[n + 1:]:
             apart = max(b.left - a.right, a.left - b.right, b.bottom - a.top, a.bottom - b.top)

@@ -300,6 +300,16 @@ def test_a_garbled_netlist_makes_the_bench_raise_never_pass(kind, bench):
         getattr(hysteresis, bench)(_garbled(kind), CELL, CORNER, RUNS / "refused" / f"{bench}_{kind}")
 
 
+EDGE = spec.value("limits", "tolerance_edge_fraction")
+
+
+def beside_half(supply: float, side: int) -> float:
+    """Just above (side 1) or just below (-1) half the supply, where the judges read DATA or NULL:
+    the spec's tolerance_edge_fraction of it away."""
+    return supply / 2 * (1 + side * EDGE)
+
+
+
 def _case_values(**changes) -> dict:
     values = {"zm_c0_pre": 1.08, "zm_c0_min1": 1.07, "zm_c0_ylast": 1.08, "zm_c0_tnull": 2e-10,
               "zm_c0_max": 1e-3}
@@ -328,11 +338,18 @@ def test_a_fall_the_levels_show_but_no_crossing_was_measured_is_an_error():
         hysteresis._judge(_case_values(zm_c0_tnull=None), 0, ("A", "B"), ("A", "B"), 1.08, RUNS)
 
 
-@pytest.mark.parametrize("broken", [{"zm_c0_pre": 0.5}, {"zm_c0_min1": 0.53}, {"zm_c0_max": 0.55},
-                                    {"zm_c0_tnull": hold.SETUP_STEP * 1.01},
+@pytest.mark.parametrize("broken", [{"zm_c0_pre": beside_half(1.08, -1)}, {"zm_c0_min1": beside_half(1.08, -1)},
+                                    {"zm_c0_max": beside_half(1.08, 1)},
+                                    {"zm_c0_tnull": hold.SETUP_STEP * (1 + EDGE)},
                                     {"zm_c0_tnull": None, "zm_c0_ylast": 0.3, "zm_c0_min1": 0.3}])
 def test_a_case_fails_on_each_figure_past_its_limit(broken):
     assert not hysteresis._judge(_case_values(**broken), 0, ("A", "B"), ("A", "B"), 1.08, RUNS)["ok"]
+
+
+def test_a_case_passes_with_every_figure_just_inside_its_limit():
+    inside = _case_values(zm_c0_pre=beside_half(1.08, 1), zm_c0_min1=beside_half(1.08, 1), zm_c0_max=beside_half(1.08, -1),
+                          zm_c0_tnull=hold.SETUP_STEP * (1 - EDGE))
+    assert hysteresis._judge(inside, 0, ("A", "B"), ("A", "B"), 1.08, RUNS)["ok"]
 
 
 # ---------------------------------------------------------------- the verdict of one supply probe
@@ -344,13 +361,13 @@ def test_a_probe_whose_outputs_and_state_nodes_keep_their_sides_holds():
     assert hysteresis.both_held(HELD, 0.4)
 
 
-@pytest.mark.parametrize("term,value", [("null_y_max_V", 0.2001), ("data_y_min_V", 0.1999),
-                                        ("null_z_min_V", 0.1999), ("data_z_max_V", 0.2001)])
-def test_a_probe_fails_when_one_output_or_state_node_crosses_half_the_supply(term, value):
-    assert not hysteresis.both_held(dict(HELD, **{term: value}), 0.4)
+@pytest.mark.parametrize("term,side", [("null_y_max_V", 1), ("data_y_min_V", -1), ("null_z_min_V", -1),
+                                       ("data_z_max_V", 1)])
+def test_a_probe_fails_when_one_output_or_state_node_crosses_half_the_supply(term, side):
+    assert not hysteresis.both_held(dict(HELD, **{term: beside_half(0.4, side)}), 0.4)
 
 
-@pytest.mark.parametrize("term,value", [("null_y_max_V", 0.1999), ("data_y_min_V", 0.2001),
-                                        ("null_z_min_V", 0.2001), ("data_z_max_V", 0.1999)])
-def test_a_probe_holds_when_each_stays_just_on_its_side(term, value):
-    assert hysteresis.both_held(dict(HELD, **{term: value}), 0.4)
+@pytest.mark.parametrize("term,side", [("null_y_max_V", -1), ("data_y_min_V", 1), ("null_z_min_V", 1),
+                                       ("data_z_max_V", -1)])
+def test_a_probe_holds_when_each_stays_just_on_its_side(term, side):
+    assert hysteresis.both_held(dict(HELD, **{term: beside_half(0.4, side)}), 0.4)

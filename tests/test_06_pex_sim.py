@@ -317,8 +317,11 @@ def test_extracted_netlist_and_verilog_agree_at_every_step(cell, case, corner_na
 
 
 def test_level_reading_is_x_just_inside_the_band_and_a_level_just_outside():
-    vdd, edge = 1.2, LEVEL_FRACTION * 1.2
-    assert [level(v, vdd) for v in (edge * 0.99, edge * 1.01, vdd - edge * 1.01, vdd - edge * 0.99)] \
+    """A sample 1 - f of the level band from a rail is that level, 1 + f of it is X (f: the spec's
+    tolerance_edge_fraction), at the first default corner's supply."""
+    vdd = spec.corner(CORNERS[0])["voltage"]
+    edge, f = LEVEL_FRACTION * vdd, spec.value("limits", "tolerance_edge_fraction")
+    assert [level(v, vdd) for v in (edge * (1 - f), edge * (1 + f), vdd - edge * (1 + f), vdd - edge * (1 - f))] \
         == ["0", "X", "X", "1"]
 
 

@@ -18,6 +18,8 @@ CORNER = spec.value("sweep", "ci_corner")
 OUT = catalogue.BUILD / "sweep_ci"
 RESOLUTION = spec.value("sweep", "vmin_resolution_V")
 DC_STEP = spec.value("hold", "dc_step_A")
+DELAY = spec.tolerance("recharacterisation")
+EDGE = spec.value("limits", "tolerance_edge_fraction")     # just past: 1 + EDGE of a band; just inside: 1 - EDGE
 
 
 def committed(cell: str) -> dict:
@@ -122,34 +124,46 @@ def _changed(change) -> list:
     return sweep.corner_differences(_entry(), entry)
 
 
-@pytest.mark.parametrize("factor", [1.011, 0.989])
-def test_comparison_fails_a_delay_just_past_the_tolerance_either_side(factor):
+def _delay_moved(sign: int, past: bool):
+    """A change that moves the worst-edge delay 1 + EDGE (past) or 1 - EDGE (inside) of the
+    recharacterisation tolerance's band away from the committed value."""
     def change(e):
-        e["worst_delay_ns"] *= factor
-    assert len(_changed(change)) == 1
+        e["worst_delay_ns"] += sign * DELAY.band(e["worst_delay_ns"]) * (1 + EDGE if past else 1 - EDGE)
+    return change
 
 
-@pytest.mark.parametrize("factor", [1.009, 0.991])
-def test_comparison_passes_a_delay_just_inside_the_tolerance(factor):
-    def change(e):
-        e["worst_delay_ns"] *= factor
-    assert _changed(change) == []
+@pytest.mark.parametrize("sign", [1, -1])
+def test_comparison_fails_a_delay_just_past_the_tolerance_either_side(sign):
+    assert len(_changed(_delay_moved(sign, past=True))) == 1
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_comparison_passes_a_delay_just_inside_the_tolerance(sign):
+    assert _changed(_delay_moved(sign, past=False)) == []
 
 
 @pytest.mark.parametrize("state", hold.STATES)
 @pytest.mark.parametrize("sign", [1, -1])
 def test_comparison_fails_one_withstood_current_just_past_one_dc_step(state, sign):
     def change(e):
-        e["hold"]["max_disturbance_A"][state] += sign * DC_STEP * 1.01
+        e["hold"]["max_disturbance_A"][state] += sign * DC_STEP * (1 + EDGE)
     found = _changed(change)
     assert len(found) == 1 and f"held {state}" in found[0]
+
+
+@pytest.mark.parametrize("state", hold.STATES)
+@pytest.mark.parametrize("sign", [1, -1])
+def test_comparison_passes_one_withstood_current_just_inside_one_dc_step(state, sign):
+    def change(e):
+        e["hold"]["max_disturbance_A"][state] += sign * DC_STEP * (1 - EDGE)
+    assert _changed(change) == []
 
 
 @pytest.mark.parametrize("who", ["ours", "kit"])
 @pytest.mark.parametrize("sign", [1, -1])
 def test_comparison_fails_one_lowest_supply_just_past_the_resolution(who, sign):
     def change(e):
-        e["vmin"][who]["vdd_min_V"] += sign * RESOLUTION * 1.01
+        e["vmin"][who]["vdd_min_V"] += sign * RESOLUTION * (1 + EDGE)
     found = _changed(change)
     assert len(found) == 1 and f"({who})" in found[0]
 

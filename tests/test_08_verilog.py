@@ -2,6 +2,7 @@
 polarity from the tt Liberty."""
 import copy
 import itertools
+import math
 import re
 
 import pytest
@@ -13,7 +14,7 @@ from zith.views.liberty import characterised, read_liberty
 CELLS = characterised(read_liberty(verilog.TT_LIBERTY))
 # the UDP comes from cell.json alone: its tests cover every state-holding cell of the catalogue
 STATE_HOLDING = [n for n in catalogue.names() if "statetable" in catalogue.cell(n)]
-ONE_PS_PAST = 2e-3   # ns: past the model's rounding to 1 ps
+EDGE = spec.value("limits", "tolerance_edge_fraction")
 
 
 @pytest.fixture(scope="module")
@@ -147,7 +148,7 @@ def test_ifnone_path_is_the_default_group_the_slowest_case(model_text, liberty):
             default = paths[None][k]
             if default is None:
                 continue
-            assert ifnone[k] == pytest.approx(default, abs=0.5e-3 + 1e-9), (name, pin, out, edge)
+            assert ifnone[k] == pytest.approx(default, abs=verilog.ROUNDING_NS + 1e-9), (name, pin, out, edge)
             cases = [v[k] for c, v in paths.items() if c is not None and v[k] is not None]
             if cases:
                 assert default == max(cases), (name, pin, out, edge)
@@ -175,6 +176,42 @@ def _first_if_line(model_text: str) -> str:
     return line
 
 
+def _first_path(model_text: str, wanted) -> tuple:
+    """(line, (module, input, output, condition)) of the model's first specify path whose line
+    `wanted` accepts."""
+    module = None
+    for line in model_text.splitlines():
+        m = re.match(r"\s*module\s+(\w+)", line)
+        module = m.group(1) if m else module
+        m = verilog._PATH.match(line)
+        if m and wanted(line):
+            return line, (module, m.group("pin"), m.group("out"), verilog.path_condition(m))
+    pytest.fail("the model has no such specify path")
+
+
+def _written_just_past(liberty_ns: float) -> str:
+    """The first delay on the models' precision past the check's band above a Liberty delay:
+    ROUNDING_NS x (1 + EDGE) above it, rounded up to the precision, as the writer writes it."""
+    step = verilog.PRECISION_NS
+    return verilog.ns(math.ceil((liberty_ns + verilog.ROUNDING_NS * (1 + EDGE)) / step) * step)
+
+
+def _liberty_beside(liberty_ns: float, past: bool) -> float:
+    """A Liberty delay ROUNDING_NS x (1 + EDGE) (past) or x (1 - EDGE) (inside) above the delay the
+    model writes for `liberty_ns`."""
+    return float(verilog.ns(liberty_ns)) + verilog.ROUNDING_NS * (1 + EDGE if past else 1 - EDGE)
+
+
+def _rise_just_past(model_text: str, liberty: dict, wanted) -> str:
+    """The model with the rise delay of its first path that `wanted` accepts written just past the
+    Liberty's."""
+    line, key = _first_path(model_text, wanted)
+    m = re.search(r"= \(([-0-9.]+),", line)
+    assert m, line
+    changed = line[:m.start(1)] + _written_just_past(verilog.expected_paths(liberty, key[0])[key][0]) + line[m.end(1):]
+    return model_text.replace(line, changed, 1)
+
+
 def test_specify_check_fails_when_a_case_condition_changes(model_text, liberty):
     _cased_pairs(liberty)
     line = _first_if_line(model_text)
@@ -184,12 +221,10 @@ def test_specify_check_fails_when_a_case_condition_changes(model_text, liberty):
     assert any("Verilog only" in p for p in problems) and any("Liberty only" in p for p in problems)
 
 
-def test_specify_check_fails_when_a_case_delay_changes_by_2ps(model_text, liberty):
+def test_specify_check_fails_when_a_case_delay_is_written_just_past_the_rounding(model_text, liberty):
     _cased_pairs(liberty)
-    line = _first_if_line(model_text)
-    m = re.search(r"= \(([-0-9.]+),", line)
-    changed = line[:m.start(1)] + verilog.ns(float(m.group(1)) + ONE_PS_PAST) + line[m.end(1):]
-    problems = verilog.specify_mismatches(model_text.replace(line, changed, 1), liberty)
+    damaged = _rise_just_past(model_text, liberty, lambda l: l.strip().startswith("if ("))
+    problems = verilog.specify_mismatches(damaged, liberty)
     assert len(problems) == 1 and "rise" in problems[0] and "1'b" in problems[0]
 
 
@@ -197,7 +232,7 @@ def test_specify_check_fails_when_ifnone_takes_a_faster_case(model_text, liberty
     """An ifnone path with a case's delays where that case is not the slowest is caught."""
     for name, (pin, out), paths in _cased_pairs(liberty):
         faster = [v for c, v in paths.items() if c is not None and None not in v
-                  and max(abs(a - b) for a, b in zip(v, paths[None])) > ONE_PS_PAST]
+                  and max(abs(a - b) for a, b in zip(v, paths[None])) > verilog.PRECISION_NS * (1 + EDGE)]
         if faster:
             break
     else:
@@ -211,14 +246,20 @@ def test_specify_check_fails_when_ifnone_takes_a_faster_case(model_text, liberty
     assert problems and all(verilog.IFNONE in p for p in problems)
 
 
-def test_specify_check_fails_when_a_default_group_delay_changes_by_2ps(model_text, liberty):
-    """The ifnone path follows the default group: a changed default group is caught there."""
+@pytest.mark.parametrize("past", [True, False], ids=["just_past", "just_inside"])
+def test_specify_check_follows_the_default_group_to_the_edge_of_the_rounding(model_text, liberty, past):
+    """The ifnone path follows the default group: a default group delay just past the model's
+    rounding of it is caught there, one just inside is not."""
     name, pair, paths = next(c for c in _cased_pairs(liberty) if c[2][None][0] is not None)
     damaged = copy.deepcopy(liberty)
     i, j = verilog.SPECIFY_POINT
-    _default_group(damaged, name, pair)["tables"]["cell_rise"]["values"][i][j] += ONE_PS_PAST
+    values = _default_group(damaged, name, pair)["tables"]["cell_rise"]["values"]
+    values[i][j] = _liberty_beside(values[i][j], past)
     problems = verilog.specify_mismatches(model_text, damaged)
-    assert len(problems) == 1 and verilog.IFNONE in problems[0] and "rise" in problems[0]
+    if past:
+        assert len(problems) == 1 and verilog.IFNONE in problems[0] and "rise" in problems[0]
+    else:
+        assert problems == []
 
 
 def _case_levels(condition: str) -> dict:
@@ -291,20 +332,24 @@ def _first_arc(liberty: dict):
     return cell, liberty["cells"][cell]["pins"][out]["timing"][0]
 
 
-def test_specify_check_fails_when_a_liberty_delay_changes_by_2ps(model_text, liberty):
+@pytest.mark.parametrize("past", [True, False], ids=["just_past", "just_inside"])
+def test_specify_check_of_a_liberty_delay_at_the_edge_of_the_rounding(model_text, liberty, past):
+    """A Liberty delay ROUNDING_NS x (1 + EDGE) from the model's is caught, x (1 - EDGE) is not."""
     damaged = copy.deepcopy(liberty)
     i, j = verilog.SPECIFY_POINT
     _, arc = _first_arc(damaged)
-    arc["tables"]["cell_fall"]["values"][i][j] += ONE_PS_PAST
+    values = arc["tables"]["cell_fall"]["values"]
+    values[i][j] = _liberty_beside(values[i][j], past)
     problems = verilog.specify_mismatches(model_text, damaged)
-    assert len(problems) == 1 and "fall" in problems[0]
+    if past:
+        assert len(problems) == 1 and "fall" in problems[0]
+    else:
+        assert problems == []
 
 
-def test_specify_check_fails_when_a_verilog_delay_changes_by_2ps(model_text, liberty):
-    line = next(l for l in model_text.splitlines() if verilog._PATH.match(l) and "= (" in l)
-    m = re.search(r"= \(([-0-9.]+),", line)
-    changed = line[:m.start(1)] + verilog.ns(float(m.group(1)) + ONE_PS_PAST) + line[m.end(1):]
-    problems = verilog.specify_mismatches(model_text.replace(line, changed, 1), liberty)
+def test_specify_check_fails_when_a_verilog_delay_is_written_just_past_the_rounding(model_text, liberty):
+    damaged = _rise_just_past(model_text, liberty, lambda l: "= (" in l)
+    problems = verilog.specify_mismatches(damaged, liberty)
     assert len(problems) == 1 and "rise" in problems[0]
 
 

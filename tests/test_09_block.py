@@ -311,12 +311,18 @@ def test_loop_list_naming_a_pin_not_in_the_netlist_is_refused(designs):
 
 
 def test_handshake_cycle_over_budget_fails(timing):
+    """A cycle budget the spec's tolerance_edge_fraction under the worst cycle fails; one equal to it
+    leaves no cycle over budget."""
     result = timing[(NCL.tag, CORNERS[0])]
     worst = result.worst_cycle()
-    tight = dict(block.budgets(NCL), cycle_ns=worst["total"] * 0.99)
+    edge = spec.value("limits", "tolerance_edge_fraction")
     report = result.verdict.report
+    tight = dict(block.budgets(NCL), cycle_ns=worst["total"] * (1 - edge))
     again = loopfree.judge_view(report, report.parent / "wires.rpt", NCL.name, *_view_parts(), tight)
     assert again.verdict.status == FAIL and again.verdict.counts["cycles_over_budget"] >= 1
+    exact = dict(block.budgets(NCL), cycle_ns=worst["total"])
+    again = loopfree.judge_view(report, report.parent / "wires.rpt", NCL.name, *_view_parts(), exact)
+    assert again.verdict.counts["cycles_over_budget"] == 0
 
 
 def _view_parts() -> tuple:
