@@ -2,7 +2,8 @@
 committed results cells/<cell>/sweep.json, hold benches of the hold-cut copies on the extracted
 netlist, the kit-built equivalent measured beside it): a fresh datasheet equals the committed one, line
 for line, and its images were drawn from the committed results and today's layout. The sweep's
-results themselves are checked against a fresh run at one corner by tests/test_07_char_sweep.py."""
+results themselves are checked against a fresh run at one corner by tests/test_07_char_sweep.py, the
+runs a datasheet states by tests/test_09_datasheet_runs.py."""
 import functools
 import json
 import math
@@ -18,9 +19,17 @@ from zith.views import datasheet, plots
 CELLS = catalogue.names()
 
 
+# the run a datasheet states is checked by tests/test_09_datasheet_runs.py; a fresh one here states
+# the written one's (none stated: a run no datasheet names, so the head line differs)
+NO_RUN = {"command": "no run stated", "commit": None}
+
+
 @pytest.fixture(scope="module")
 def fresh(cell_pex):
-    return {name: datasheet.datasheet_text(datasheet.figures(name, pool.cores(), cell_pex(name))) for name in CELLS}
+    def text(name):
+        run = datasheet.stated_run(datasheet.datasheet_path(name).read_text()) or NO_RUN
+        return datasheet.datasheet_text(dict(datasheet.figures(name, pool.cores(), cell_pex(name)), run=run))
+    return {name: text(name) for name in CELLS}
 
 
 @pytest.mark.parametrize("name", CELLS)

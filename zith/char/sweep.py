@@ -31,14 +31,13 @@ import hashlib
 import inspect
 import json
 import multiprocessing
-import subprocess
 import sys
 import time
 from concurrent.futures import ProcessPoolExecutor, as_completed
 from dataclasses import dataclass
 from pathlib import Path
 
-from zith import catalogue, cli, pool, spec, ZithError
+from zith import catalogue, cli, pool, provenance, spec, ZithError
 from zith.catalogue import BUILD, ROOT
 from zith.char import characterise, hold, hysteresis, kit_built
 from zith.views import liberty
@@ -408,10 +407,19 @@ def lowest_current(entries: dict) -> tuple:
     return min(entries.items(), key=lambda item: item[1])
 
 
-def git_commit() -> str:
-    done = subprocess.run(["git", "describe", "--always", "--dirty", "--abbrev=7"], cwd=ROOT,
-                          capture_output=True, text=True)
-    return done.stdout.strip() if done.returncode == 0 else "unknown (not a git checkout)"
+def sources(cells: list = None) -> list:
+    """The files the sweep's figures of `cells` (default: every catalogue cell) come from
+    (zith.provenance): what make's database reaches from the layouts and the extractions (the
+    sweep's own extraction is `make pex`'s), the zith modules this module imports, and the spec files
+    a figure may come from."""
+    return provenance.sources(("sweep", "pex"), ["zith.char.sweep"],
+                              [str(p.relative_to(ROOT)) for p in figure_specs()], cells or catalogue.names())
+
+
+def run_commit(cells: list) -> str:
+    """The commit a sweep run states (zith.provenance.commit_of): HEAD when it holds every source of
+    the cells' figures, else HEAD and '-dirty'; None without git."""
+    return provenance.commit_of(sources(cells))
 
 
 def corner_figures(cell: str, corner: str, by_kind: dict) -> dict:
@@ -530,7 +538,7 @@ def run_text(run: dict) -> str:
         if run["jobs_up_to_date"]:
             jobs += f", {run['jobs_up_to_date']} taken up to date from an earlier run with the same inputs"
     workers = "jobs run by `--job`" if run["workers"] is None else f"{run['workers']} workers"
-    return f"`{run['command']}` at commit {run['commit']} ({workers}{jobs})"
+    return f"{provenance.run_phrase(run['command'], run['commit'])} ({workers}{jobs})"
 
 
 def summary_text(cells: dict, run: dict) -> str:
@@ -587,7 +595,7 @@ def assemble(cells: list, out: Path = OUT, run: dict = None) -> dict:
     todo = jobs(cells)
     found = results_of(todo, out)
     # jobs run by --job elsewhere (a cluster's array): their results carry no workers count
-    run = run or {"command": "python -m zith.char.sweep --assemble", "commit": git_commit(), "workers": None}
+    run = run or {"command": "python -m zith.char.sweep --assemble", "commit": run_commit(cells), "workers": None}
     write_libraries(found, out)
     per_cell = {cell: cell_results(cell, found, run) for cell in cells}
     folder = out / "cells"
@@ -643,7 +651,7 @@ def main(argv=None) -> int:
             print(f"  {job_id}: {error}", file=sys.stderr)
         return 1
     run = {"command": " ".join(["python -m zith.char.sweep"] + (argv if argv is not None else sys.argv[1:])),
-           "commit": git_commit(), "workers": workers, "jobs_run": done["ran"], "jobs_up_to_date": done["skipped"]}
+           "commit": run_commit(cells), "workers": workers, "jobs_run": done["ran"], "jobs_up_to_date": done["skipped"]}
     assemble(cells, out, run)
     print(f"sweep: {len(todo)} jobs ({done['ran']} run, {done['skipped']} up to date) in "
           f"{time.monotonic() - started:.1f} s on {workers} worker(s); slowest job "

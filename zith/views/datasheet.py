@@ -15,6 +15,14 @@
 - the kit-built equivalent beside ours: cell.json's kit_equivalent, the kit Liberty's areas, and the
   same benches on both schematic netlists in one run (zith.char.kit_built.compare).
 
+Its head names the run that wrote it: the command and the commit (git's HEAD), which must hold every
+file its figures come from (sources(): what make's database reaches from the layouts, extractions and
+views, the zith modules this writer imports, the spec files a figure may come from); the sweep's tables
+name the sweep's run, whose commit must hold the sweep's sources (zith.char.sweep.sources). When a
+source differs from its commit in the working tree (or git does not track it), no commit holds it: the
+writer refuses with one error and writes nothing. So: commit the sources, run `make regen`, commit what
+it wrote. Without git (a tarball) the head says so instead of a commit.
+
     python -m zith.views.datasheet [--sweep build/sweep/cells] [cell ...]
         rewrites cells/<cell>/datasheet.md and its images; with --sweep, first copies the sweep's
         results of each cell over cells/<cell>/sweep.json
@@ -23,11 +31,13 @@ import json
 import math
 import re
 import shutil
+import sys
 from pathlib import Path
 
-from zith import catalogue, cli, kit, pool, spec, ZithError
+from zith import catalogue, cli, kit, pool, provenance, spec, ZithError
 from zith.char import hold, kit_built
-from zith.char.sweep import highest_supply, run_text
+from zith.char.sweep import figure_specs, highest_supply, run_text
+from zith.char.sweep import sources as sweep_sources
 from zith.views import lef, plots, verilog
 from zith.views.liberty import characterised, read_liberty
 
@@ -41,6 +51,76 @@ class DatasheetError(ZithError, RuntimeError):
 
 def datasheet_path(cell: str) -> Path:
     return catalogue.CELLS / cell / "datasheet.md"
+
+
+# ---------------------------------------------------------------- the run that wrote it
+
+COMMAND = "python -m zith.views.datasheet"
+SWEEP_COMMAND = "python -m zith.char.sweep"
+# the make goals the figures are built by: the layouts and the sweep's extractions (`sweep`, `pex`)
+# and the views the head and the Liberty tables read (`lef`, `liberty`)
+GOALS = ("sweep", "pex", "lef", "liberty")
+# the paragraph that states the writer's run, and those over a table from the sweep, which state its
+HEAD_OPENER = "Written by "
+SWEEP_OPENERS = ("Every process at ", "Worst-edge delay (ns) against load ")
+
+
+def sources(cell: str) -> list:
+    """Every file the cell's datasheet's figures come from (zith.provenance.sources): what make's
+    database reaches from GOALS, the zith modules this writer imports (the sweep's, the hold benches'
+    and the kit comparison's among them) and the spec files a figure may come from; the sweep's
+    sources (zith.char.sweep.sources) are among them."""
+    return provenance.sources(GOALS, ["zith.views.datasheet"],
+                              [str(p.relative_to(catalogue.ROOT)) for p in figure_specs()], [cell])
+
+
+def run_now(cells: list, command: str, results: dict) -> dict:
+    """The run datasheets written now state: {"command", "commit": HEAD, or None without git}.
+    DatasheetError when the working tree's sources of a cell's datasheet are not HEAD's, or when the
+    sweep's results (results: {cell: path}) name a run whose commit does not hold the sweep's sources:
+    then no commit holds what the datasheet would be made from."""
+    head = provenance.head_commit()
+    if head is None:
+        return {"command": command, "commit": None}
+    for cell in cells:
+        changed = provenance.differing(sources(cell), head)
+        if changed:
+            raise DatasheetError(f"{cell}: no commit holds the sources of its datasheet: {', '.join(changed)} "
+                                 f"differ from HEAD ({head[:12]}) in the working tree; commit them, then "
+                                 "run `make regen`")
+        run = sweep_results(cell, results[cell])["run"]
+        problems = provenance.commit_problems(run.get("commit"), sweep_sources([cell]))
+        if problems:
+            raise DatasheetError(f"{results[cell]}: the sweep's run, {run_text(run)}: {'; '.join(problems)}; "
+                                 "run `make sweep` on committed sources")
+    return {"command": command, "commit": head}
+
+
+def stated_run(text: str):
+    """The writer's run the head of a datasheet's text states, {"command", "commit"}, or None."""
+    head = [p for p in text.split("\n\n") if p.startswith(HEAD_OPENER)]
+    runs = [r for p in head[:1] for r in provenance.stated_runs(p) if r[0].startswith(COMMAND)]
+    return {"command": runs[0][0], "commit": runs[0][1]} if runs else None
+
+
+def run_problems(cell: str, text: str) -> list:
+    """What is wrong with the runs a datasheet's text states: its head must state the run that wrote
+    it and each paragraph over a table from the sweep the sweep's run, each naming a commit that
+    exists and holds the sources of those figures (sources(), zith.char.sweep.sources)."""
+    paragraphs = text.split("\n\n")
+    problems = []
+    for opener, command, files in [(HEAD_OPENER, COMMAND, lambda: sources(cell))] + \
+            [(o, SWEEP_COMMAND, lambda: sweep_sources([cell])) for o in SWEEP_OPENERS]:
+        where = f"the paragraph opening {opener.strip()!r}"
+        found = [p for p in paragraphs if p.startswith(opener)]
+        if len(found) != 1:
+            problems.append(f"{cell}: {len(found)} paragraphs open with {opener.strip()!r}, one states a run")
+            continue
+        runs = [r for r in provenance.stated_runs(found[0]) if r[0].startswith(command)]
+        if not runs:
+            problems.append(f"{cell}: {where} states no run of `{command}` (its command and commit)")
+        problems += [f"{cell}: {where}: {p}" for _, commit in runs for p in provenance.commit_problems(commit, files())]
+    return problems
 
 
 # ---------------------------------------------------------------- figures from the sources
@@ -539,7 +619,7 @@ def _loads(sweep: dict, cell: str) -> list:
     row = sweep["loads"]
     lines = [f"Worst-edge delay (ns) against load at {row['corner']}, input slew {row['slew_ns']:g} ns, "
              f"beside the kit-built equivalent ({row['kit']}), both on their {row['netlists']} netlists "
-             "by the same benches, from the sweep:", "",
+             f"by the same benches, from the sweep made by {run_text(sweep['run'])}:", "",
              "| load (pF) | " + " | ".join(f"{c:g}" for c in row["loads_pf"]) + " |",
              "|---|" + "---|" * len(row["loads_pf"])]
     for who, label in (("ours_ns", cell), ("kit_ns", "kit-built")):
@@ -552,11 +632,22 @@ def _layout(cell: str) -> list:
         _image("layout.png", f"layout of {cell}")
 
 
+def _head(run: dict) -> str:
+    text = (f"{HEAD_OPENER}{provenance.run_phrase(run['command'], run['commit'])} from cell.json, the LEF "
+            "and Liberty views, the hold benches and the kit comparison; do not edit.")
+    if run["commit"] is None:
+        return text
+    return text + (" That commit holds every file these figures are made from (zith.views.datasheet.sources: "
+                   "cell.json and the hand CDL, spec/, the package pins, the zith code of the layout, the "
+                   "extraction, the views, the sweep and this writer); the LEF and Liberty views it reads are "
+                   "the committed views/, which `make regen` makes from those files before it runs this "
+                   "writer. The tables from the sweep name the sweep's run.")
+
+
 def datasheet_text(f: dict) -> str:
+    """The datasheet from its figures and the run that writes it (f["run"], as run_now gives it)."""
     data = f["data"]
-    lines = [f"# {f['cell']}", "", data["description"] + ".", "",
-             "Written by zith.views.datasheet from cell.json, the LEF and Liberty views, the hold benches "
-             "and the kit comparison; do not edit.", ""]
+    lines = [f"# {f['cell']}", "", data["description"] + ".", "", _head(f["run"]), ""]
     lines += _size_and_pins(f["head"]["layout"])
     lines += _corner_lines(f["head"]["corners"])
     lines += _function(data)
@@ -579,12 +670,12 @@ def differences(written: str, fresh: str) -> list:
     return found
 
 
-def write_datasheet(cell: str, workers: int = 1) -> Path:
+def write_datasheet(cell: str, run: dict, workers: int = 1) -> Path:
     """cells/<cell>/datasheet.md and its images (zith.views.plots, from cells/<cell>/sweep.json and
-    the cell's GDS)."""
+    the cell's GDS); `run` as run_now gives it."""
     path = datasheet_path(cell)
     plots.write_images(sweep_results(cell), catalogue.gds(cell), path.parent)
-    path.write_text(datasheet_text(figures(cell, workers)))
+    path.write_text(datasheet_text(dict(figures(cell, workers), run=run)))
     return path
 
 
@@ -604,10 +695,13 @@ def main(argv=None) -> int:
     names = args.cells or characterised(read_liberty(catalogue.committed_liberty(spec.default_corners()[0])))
     for name in names:
         catalogue.cell_json(name)
+    command = " ".join([COMMAND] + (sys.argv[1:] if argv is None else list(argv)))
+    results = {name: Path(args.sweep) / f"{name}.json" if args.sweep else sweep_path(name) for name in names}
+    run = run_now(names, command, results)      # before anything is written
     for name in names:
         if args.sweep:
             print(take_sweep(name, Path(args.sweep)))
-        print(write_datasheet(name, workers=pool.cores()))
+        print(write_datasheet(name, run, workers=pool.cores()))
     return 0
 
 
