@@ -186,5 +186,4 @@ def test_writer_refuses_and_writes_nothing_when_a_source_differs_from_head(tmp_p
     lines = done.stderr.strip().splitlines()
     assert len(lines) == 1 and lines[0].startswith(f"error: {NAME}: no commit holds the sources of its datasheet: "
                                                    f"cells/{NAME}/cell.json differ from HEAD"), lines
-    assert _git("status", "--porcelain", "--untracked-files=all", cwd=clone).splitlines() == \
-        [f" M cells/{NAME}/cell.json"]
+    assert _git("status", "--porcelain", "--untracked-files=all", cwd=clone) == f"M cells/{NAME}/cell.json"
