@@ -2,14 +2,18 @@
 
 Zith is a standard-cell library for the IHP SG13G2 open PDK: NULL Convention Logic threshold gates with
 hysteresis, drawn on the kit's own cell template so that they abut the kit's cells and run through
-OpenROAD-flow-scripts (platform `ihp-sg13g2`) beside them. The cells so far:
+OpenROAD-flow-scripts (platform `ihp-sg13g2`) beside them. The cells so far; each area is the committed
+LEF's (views/zith.lef, which `make regen` writes, unchanged since commit 7425127), each device count the
+hand CDL's, each kit-built area the kit's typ_1p20V_25C Liberty areas of its cells (as
+`python -m zith.views.datasheet` sets them beside ours); tests/test_09_views_docs_runs.py compares each
+with those files:
 
 | cell | what | devices | area | kit-built equivalent (area) |
 |---|---|---|---|---|
 | `zith_th22_1` | TH22, a 2-input Muller C-element, static | 12 | 16.33 µm² | 2 × nand2 + o21ai, fed back (23.59 µm²) |
 | `zith_th22n_1` | TH22 with an active-high `RST` that forces Y = 0 (NULL) | 14 | 18.14 µm² | that loop + nor2b (32.66 µm²) |
 | `zith_th23_1` | TH23 (2 of 3) with hysteresis, static | 20 | 29.03 µm² | a22oi + or2 + o21ai + nand2, fed back (36.25 µm²) |
-| `zith_a32oi_1` | Y = !((A1&A2&A3) \| (B1&B2)), the kit's pin names | 10 | 12.70 µm² | and3 + a21oi (21.77 µm²) |
+| `zith_a32oi_1` | Y = !((A1&A2&A3) \| (B1&B2)), the kit's pin names | 10 | 14.52 µm² | and3 + a21oi (21.77 µm²) |
 
 Each cell is data (`cells/<cell>/cell.json`: pull networks, pins, widths, state table or function, reset,
 kit-built equivalent) plus a hand-written netlist (`cells/<cell>/<cell>.cdl`). The layout is generated from
@@ -257,6 +261,20 @@ the LEF with klayout.db and a check that every MACRO has its END, the Verilog wi
 the file, the line and the tool's message (the tt Liberty cut after line 1104:
 `views/zith_tt_1p20V_27C.lib:1105: sta: Error 164: syntax error`, and the project's reader's line), before any flow runs; `front` checks the Makefile's graph and the errors below.
 
+**Regenerating the committed documents.** `make regen` rewrites views/ and each cell's sweep.json,
+datasheet and images. A datasheet names the run that wrote it, the command and the commit (git's HEAD),
+and that commit must hold every file its figures are made from (`zith.views.datasheet.sources`: what
+make's database reaches from the layouts, the extractions, the views and the sweep, the zith modules the
+writer imports and the spec files a figure may come from); each table from the sweep names the sweep's
+run the same way. A commit cannot name itself, so: commit the sources, run `make regen`, commit what it
+wrote. The writer refuses, with one line and nothing written, when a source differs from HEAD in the
+working tree or git does not track it (no commit holds it), or when the sweep's results name a run made
+on changed sources (`<hash>-dirty`); without git (a tarball) the head says so instead of a commit.
+`tests/test_09_datasheet_runs.py` fails when a datasheet names no run, or a commit that does not exist or
+does not hold its sources as they are now (a source changed since: run `make regen` again);
+`tests/test_09_views_docs_runs.py` fails when a table of this README or of a block's README that holds
+figures names no command and existing commit.
+
 **Errors.** Every command (`python -m zith.pcell.generate`, `zith.char.characterise`, `zith.views.*`,
 `zith.block`, `zith.signoff.*`, `zith.kit`, …) ends a bad input with one line on stderr and exit 2: the
 project's own errors (a missing kit: `nokit: PDK_ROOT is not set`; an unknown cell, naming the known
@@ -355,6 +373,7 @@ zith_th22_1 in the application on PATH and compares it, layer by layer, with `ma
 | corner sweep | `zith/char/sweep.py` (the jobs, their pool and digests, the assembly), `zith/char/hysteresis.py` (return to NULL, lowest holding supply); `build/sweep/zith_<corner>.lib`, `build/sweep/cells/<cell>.json`, `build/sweep/summary.md`; committed per cell as `cells/<cell>/sweep.json` with the datasheet's images (`zith/views/plots.py`) |
 | ORFS designs | `block/spine/` (a Muller ring), `block/ncl_add4/` (a 4-bit NCL adder pipeline with all four cells; its README says what it computes), `block/common/` (the PDN and pre-floorplan scripts they share); each with config.mk, constraint.sdc, Verilog and loops.json; results under `build/block/` |
 | routed blocks | `zith/block.py` (ORFS runs, sign-off of the merged GDS, the kit-built variant, OpenSTA per corner), `zith/loopfree.py` (the loop-free timing view built from loops.json, and its verdict), `zith/block_sim.py` (a block's Icarus testbench, judged from its summary line) |
+| the run behind a generated document | `zith/provenance.py` (a document's sources from make's database and the writer's imports; whether a commit holds them) |
 | figures not yet met | `UNMET.md` |
 
 ## Packages

@@ -5,6 +5,9 @@ It computes `{co, s3 s2 s1 s0} = a3..a0 + b3..b0 + ci`. Every bit is dual-rail: 
 next: 1 asks for DATA, 0 asks for NULL. `ki` is the consumer's answer in the same sense. `rst` (high)
 resets every register to NULL.
 
+The instance counts are those of `ncl_add4.v` at commit d25f02c, the last that changed it
+(`grep -c 'zith_th22n_1 r0_' ncl_add4.v` gives register 0's 18):
+
 | part | cells | what it does |
 |---|---|---|
 | register 0 `r0_*` | 18 zith_th22n_1 | a, b, ci; A = data rail, B = ko1, RST = rst |
