@@ -10,7 +10,7 @@ import shutil
 
 import pytest
 
-from zith import catalogue, pool, spec
+from zith import catalogue, pool, provenance, spec
 from zith.char import hold, sweep
 
 CELL = hold.th_cells()[0]
@@ -256,35 +256,11 @@ NO_FIGURES = {"zith/cost.py", "zith/pool.py", "zith/files.py", "zith/signoff/kit
               "zith/__init__.py", "zith/char/__init__.py", "zith/views/__init__.py", "zith/signoff/__init__.py"}
 
 
-def _zith_imports(path) -> set:
-    """The project modules a source file imports (as paths relative to the checkout)."""
-    import ast
-    found = set()
-    for node in ast.walk(ast.parse((catalogue.ROOT / path).read_text())):
-        names = []
-        if isinstance(node, ast.ImportFrom) and node.module and node.module.startswith("zith"):
-            names = [f"{node.module}.{a.name}" for a in node.names] + [node.module]
-        elif isinstance(node, ast.Import):
-            names = [a.name for a in node.names if a.name.startswith("zith")]
-        for name in names:
-            base = catalogue.ROOT / name.replace(".", "/")
-            for candidate in (base.with_suffix(".py"), base / "__init__.py"):
-                if candidate.exists():
-                    found.add(str(candidate.relative_to(catalogue.ROOT)))
-    return found
-
-
 @pytest.mark.parametrize("kind", sweep.KINDS)
 def test_each_kind_of_job_is_digested_with_every_module_its_figures_come_from(kind):
     listed = set(sweep.COMMON_CODE + sweep.CODE[kind])
-    todo, seen = sorted(listed), set()
-    while todo:
-        path = todo.pop()
-        if path in seen:
-            continue
-        seen.add(path)
-        todo += sorted(_zith_imports(path) - seen)
-    assert seen - listed - NO_FIGURES == set()
+    seen = provenance.imported_files([path[:-len(".py")].replace("/", ".") for path in listed])
+    assert listed <= seen and seen - listed - NO_FIGURES == set()
 
 
 def test_the_ci_budgets_are_in_no_digest_and_every_other_spec_file_is(tmp_path):
