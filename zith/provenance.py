@@ -130,13 +130,15 @@ def commit_of(sources: list, root: Path = ROOT):
 # ------------------------------------------------------------------ what a document is made from
 
 def _make_database(root: Path, goals: tuple) -> str:
+    """make's database after a dry run of `goals` (-n walks every prerequisite; what the dry run
+    prints comes before the database)."""
     env = {k: v for k, v in os.environ.items() if k not in MAKE_OWN}
     done = subprocess.run(["make", "--no-print-directory", "-pn", *goals], cwd=root, env=env,
                           capture_output=True, text=True)
     if done.returncode != 0:
         raise ProvenanceError(f"`make -pn {' '.join(goals)}` in {root} failed: "
                               f"{(done.stderr.strip().splitlines() or ['no message'])[-1]}")
-    head, found, base = done.stdout.partition("\n# Make data base")
+    _, found, base = done.stdout.partition("\n# Make data base")
     if not found:
         raise ProvenanceError(f"`make -pn {' '.join(goals)}` printed no database")
     return base
