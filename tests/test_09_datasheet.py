@@ -62,6 +62,15 @@ def test_datasheet_check_fails_when_a_hold_verdict_is_changed(fresh):
     assert len(datasheet.differences(damaged, fresh[name])) == 1
 
 
+@pytest.mark.parametrize("name", CELLS)
+def test_datasheet_says_where_the_kit_models_are_used_past_their_range(name):
+    """Every temperature of the sweep tables outside the kit's range is named as such, once."""
+    text = (catalogue.CELLS / name / "datasheet.md").read_text()
+    past = spec.past_kit_range(json.loads((catalogue.CELLS / name / "sweep.json").read_text())["temperatures"])
+    told = re.findall(r"at ([-0-9, ]+) C its models are used past that range", text)
+    assert [[int(t) for t in m.split(",")] for m in told] == ([past] if past else [])
+
+
 def test_reset_cell_datasheet_says_why_its_reset_arc_is_combinational():
     for name in CELLS:
         if "reset" in catalogue.cell(name):

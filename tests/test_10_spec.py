@@ -322,3 +322,10 @@ def test_ci_run_prints_the_spec_s_wall_limit():
 def test_view_reader_stops_a_tool_at_the_spec_s_timeout():
     from zith.views import readable
     assert readable.TIMEOUT_S == spec.value("ci", "view_tool_timeout_s") > spec.value("ci", "views_read_s")
+
+
+def test_temperatures_past_the_kit_range_are_told_on_both_sides():
+    low, high = spec.load("corners")["kit_range_c"]["value"]
+    assert spec.past_kit_range([low, high]) == []
+    assert spec.past_kit_range([low - 1, 27, high + 1]) == [low - 1, high + 1]
+    assert spec.past_kit_range(spec.load("corners")["sweep"]["temperatures"]) == [150]

@@ -34,6 +34,13 @@ def default_corners(folder: Path = SPEC) -> list:
     return list(load("corners", folder)["default"])
 
 
+def past_kit_range(temperatures, folder: Path = SPEC) -> list:
+    """The temperatures (C) outside the range the kit characterises (corners.json kit_range_c), where
+    its models are used past that range."""
+    low, high = load("corners", folder)["kit_range_c"]["value"]
+    return [t for t in temperatures if not low <= t <= high]
+
+
 def corner_name(process: str, voltage: float, temperature: int) -> str:
     """'ss', 1.08, -40 -> 'ss_1p08V_m40C' (the form of corners.json's names)."""
     temp = f"m{-temperature}" if temperature < 0 else f"{temperature}"

@@ -516,12 +516,22 @@ def _worst_supply(sweep: dict, temperature, who: str) -> str:
     return f"{_supply(worst)} ({sweep['corners'][corner]['process']})"
 
 
+def _past_kit_range(temperatures) -> str:
+    """The sentence that says which temperatures use the kit's models past their range, or ''."""
+    past = spec.past_kit_range(temperatures)
+    if not past:
+        return ""
+    low, high = spec.load("corners")["kit_range_c"]["value"]
+    return (f" The kit's corners span {low} to {high} C: at {', '.join(str(t) for t in past)} C its models "
+            f"are used past that range.")
+
+
 def _across_temperature(sweep: dict, holds: bool) -> list:
     run, point = sweep["run"], sweep["delay_point"]
     lines = ["## Across temperature", "",
              f"Every process at {', '.join(str(t) for t in sweep['temperatures'])} C on the extracted "
              f"netlist, from the sweep (zith.char.sweep): made by {run_text(run)}; its results are "
-             f"cells/{sweep['cell']}/sweep.json.", "",
+             f"cells/{sweep['cell']}/sweep.json.{_past_kit_range(sweep['temperatures'])}", "",
              f"Worst-edge delay (ns): the slowest arc edge at table point {tuple(point['index'])} "
              f"(input slew {point['slew_ns']:g} ns, load {point['load_pf']:g} pF).", ""]
     lines += _temperature_table(sweep, lambda e: f"{e['worst_delay_ns']:.3f}")

@@ -147,7 +147,8 @@ Icarus on `views/zith.v`, which must agree at every step.
 
 `make sweep` (`python -m zith.char.sweep`) takes every catalogue cell through the five processes at
 −40, 27, 125 and 150 °C of `spec/corners.json`'s sweep, as independent jobs of one cell, one corner and
-one bench each (`zith/char/sweep.py`):
+one bench each (`zith/char/sweep.py`). The kit's corners stop at 125 °C: at 150 °C its models are used
+past that range.
 
 | job | what it measures | cells |
 |---|---|---|
@@ -172,7 +173,7 @@ named, ours beside the kit-built equivalent's). `make regen` commits each cell's
 withstood current and lowest holding supply against temperature, delay against load beside the
 kit-built equivalent, the layout with the kit's layer properties); every datasheet carries the
 per-temperature tables and names the sweep run that made them. CI cannot run the whole sweep in its
-hour: it runs every bench of one corner (`spec/sweep.json` ci_corner, ss 1.08 V 150 °C) for zith_th22_1
+hour: it runs every bench of one corner (`spec/sweep.json` ci_corner, ss 1.08 V 150 °C, the kit's models past their 125 °C range) for zith_th22_1
 and compares the figures with the committed ones (`tests/test_07_char_sweep.py`); it checks that each
 image was drawn from the committed results and today's layout (`tests/test_09_datasheet.py`).
 
@@ -250,7 +251,7 @@ and Python's scratch files (`TMPDIR`) go under `build/`; pip shows its progress 
 Other targets: `make gds` (layout only) and `make pex` (the extractions), each asked alone running one
 generator or extraction per core this make may use (`nproc`, so `taskset -c 0,1 make gds` runs two;
 a `-j N` of the caller's own wins), `make views` (`lef`, `liberty`,
-`verilog`), `make sweep` (every cell at all five processes at −40, 27, 125 and 150 °C, see above),
+`verilog`), `make sweep` (every cell at all five processes at −40, 27, 125 and 150 °C, the last past the kit's 125 °C range, see above),
 `make bench` and `make bench-char` (the generator's and the characteriser's costs), `make cost` (the
 cost ledger of the last runs), `make block` (every design under `block/` through ORFS, signed off and
 timed), `make regen` (the only target that rewrites the committed views), `make clean`. CI runs

@@ -57,7 +57,6 @@ written in that issue's text, on the commit it names, not repeated here.
 | fault | four survivors of a seeded mutation draw | each killed by a test | zith/loopfree.py `or` → `and` (a loop pin on an input-driven net accepted), zith/views/lef.py `or` → `and` (a prBoundary that is not one rectangle accepted), zith/views/liberty.py `> 1` → `> 2` (the "slowest of N cases" comments drop out; no test runs the Liberty writer), zith/signoff/lvs.py `and` → `or` (a block's verdict moves between UNKNOWN and FAIL) | issue 19's draw (24 mutants over 16 modules) | no test reaches them | 19 |
 | fault | the sweep's `vmin` and its name | "the lowest supply at which hysteresis still holds" names the bistable supply | the figure is the supply at which the hold chain still carries the stated 10 nA (zith_th22_1, ss −40 °C: 0.378 / 0.444 / 0.510 V at 1 / 10 / 100 nA; both held states exist as DC solutions down to 0.10–0.15 V); at 0 A the probe "holds" at 0.02 V, so it cannot tell held from lost | issue 27's second bench (outside the repository) against the committed sweep results | the bench judges a held state over a fixed interval against a current | 27 |
 | fault | where the hold comparison disturbs the kit-built loop | each loop disturbed at its weakest node, named | ours at Z, the kit-built at n_hold, not its weakest: at its output Y the same 10 nA gives 0.445 / 0.3875 / 0.263 V (ss −40 / 27 / 150 °C) against 0.422 / 0.362 / 0.233 V; disturbed each at its weakest node the two tie within 2 mV, while the datasheets show the kit-built loop holding 22–29 mV lower | issue 27's second bench (outside the repository) | the current is applied at the state net cell.json names | 27 |
-| fault | 150 °C in the sweep and the datasheets | wherever 150 °C appears, it says that the kit's models are used past their 125 °C range | the datasheets' sweep tables and README's sweep section give 150 °C without saying so | cells/*/datasheet.md, README.md | not written | 27 |
 | fault | one sweep job failed once under load | every job passes, or the cause is known | `make sweep JOBS=4` on a clone of 464402b (other runs sharing the cores) failed 1 of 324 jobs: FileNotFoundError on build/sweep/runs/liberty/zith_th22n_1/ff_1p32V_150C/arcs1/arcs.log, the folder arcs1 missing; alone it passed, and all 80 liberty jobs passed when run again under the same load | issue 27's run | cause unknown | 27 |
 | fault | the generator's pin model against OpenROAD's pin access | the generator accepts a cell only where OpenROAD reaches every pin at every Metal2 offset | zith_o32ai_1's B1: accepted by the generator's model, no access by OpenROAD at the 120 nm offset | issue 20's trial on a clone of 2dae72b | the generator asks its own model, not OpenROAD | 20 |
 | fault | the landing repair of zith.pcell.access | repeats until no pin is missing (the set only grows) | one pass: the gates it moves take access from pins that had it (o31ai A1, nor5 A, a33oi A1/B1/B3); repeated until none was missing, o31ai_1 routed at 7 sites, nor5_1 at 8, a33oi_1 at 9, no cell that passes today changed | issue 20's trial on a clone of 2dae72b | `search_reachable` makes one repair pass | 20 |
