@@ -99,13 +99,11 @@ GEN_PY     := $(BASE_PY) zith/files.py zith/rules.py zith/spec.py \
               $(addprefix zith/pcell/,__init__.py access.py draw.py generate.py grid.py network.py \
                                       placement.py polish.py route.py)
 GEN_SPEC   := spec/generator.json spec/limits.json spec/template.json
-PEX_PY     := $(BASE_PY) zith/files.py zith/spec.py zith/char/__init__.py zith/char/deck.py \
-              zith/signoff/__init__.py zith/signoff/pex.py
-CHAR_PY    := $(BASE_PY) zith/files.py zith/spec.py zith/logic.py zith/pool.py \
+PEX_PY     := $(BASE_PY) zith/files.py zith/netlist.py zith/signoff/__init__.py zith/signoff/pex.py
+CHAR_PY    := $(BASE_PY) zith/files.py zith/spec.py zith/logic.py zith/pool.py zith/netlist.py \
               zith/views/__init__.py zith/views/liberty.py \
               $(addprefix zith/char/,__init__.py benches.py characterise.py deck.py ngspice.py waveform.py)
-# a part is characterised on a netlist file, whose kind (an extraction) zith.signoff.pex names
-PART_PY    := $(CHAR_PY) zith/signoff/__init__.py zith/signoff/pex.py
+PART_PY    := $(CHAR_PY)
 CHAR_SPEC  := spec/char.json spec/corners.json spec/limits.json spec/rc.json
 LEF_PY     := $(BASE_PY) zith/files.py zith/signoff/__init__.py zith/signoff/verdict.py \
               zith/views/__init__.py zith/views/lef.py

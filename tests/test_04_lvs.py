@@ -16,7 +16,7 @@ import klayout.db as db
 import pytest
 
 from zith import catalogue, kit
-from zith.char.deck import subckt_ports
+from zith.netlist import subckt_ports
 from zith.signoff import damage, kit_cell_cdl, kit_cell_gds, remove_stale, run_folder
 from zith.signoff.lvs import KINDS, compare_log, judge_lvs, run_lvs
 from zith.signoff.lvs_batch import BATCH_TOP, Copy, cell_name, cell_sections, run_lvs_batch, run_netgen_lvs_batch

@@ -10,8 +10,8 @@ import pytest
 
 from zith import catalogue, logic, pool, spec
 from zith.char import hold
-from zith.char import deck, ngspice as ng
-from zith.signoff import pex
+from zith.char import ngspice as ng
+from zith.netlist import cdl_to_spice, device_models
 
 TH_CELLS = hold.th_cells()
 OTHER_CELLS = [n for n in catalogue.names() if n not in TH_CELLS]
@@ -83,7 +83,7 @@ def test_state_node_of_the_hand_cdl_is_the_stage_node_cell_json_names(cell):
     """The one stage node that is not an output (th22n: Z, not RST, beside Z in the output NOR)."""
     data = catalogue.cell(cell)
     nodes = [s["node"] for s in data["stages"] if s["node"] not in data["outputs"]]
-    assert hold.state_node(deck.cdl_to_spice(catalogue.cdl(cell)), cell) == nodes[0] and len(nodes) == 1
+    assert hold.state_node(cdl_to_spice(catalogue.cdl(cell)), cell) == nodes[0] and len(nodes) == 1
 
 
 # ---------------------------------------------------------------- the cut copies
@@ -93,7 +93,7 @@ def test_state_node_of_the_hand_cdl_is_the_stage_node_cell_json_names(cell):
 def test_committed_cut_copies_are_the_hand_cdl_with_that_hold_device_removed(cell, cut):
     hand = catalogue.cdl(cell)
     assert committed_cut(cell, cut).read_text() == hold.cut_hold(hand.read_text(), cell, cut)
-    lost = pex.device_models(hand, cell) - pex.device_models(committed_cut(cell, cut), cell)
+    lost = device_models(hand, cell) - device_models(committed_cut(cell, cut), cell)
     assert dict(lost) == {hold.HOLD_CUTS[cut]: 1}
 
 

@@ -175,8 +175,8 @@ def _kit_netlist(cell: str):
 
 
 def test_probe_refuses_a_state_net_the_kit_built_equivalent_does_not_have():
-    from zith.char import deck
-    spice = deck.cdl_to_spice(_kit_netlist(CELL))
+    from zith.netlist import cdl_to_spice
+    spice = cdl_to_spice(_kit_netlist(CELL))
     for wrong in ("n_nowhere", "Y"):
         with pytest.raises(hold.HoldError):
             hold.probe_subckt(spice, CELL, kit_built.subckt_name(CELL), wrong)

@@ -26,6 +26,7 @@ import pytest
 from zith import catalogue, kit, logic, pool, spec
 from zith.char import kit_built
 from zith.char import deck, ngspice as ng
+from zith.netlist import cdl_to_spice, device_models, subckt_ports, with_port_order
 from zith.signoff import pex
 from zith.views import verilog
 
@@ -164,9 +165,9 @@ def extracted(cell_pex):
 
 @pytest.mark.parametrize("cell", CELLS)
 def test_extracted_netlist_has_the_cdl_pin_order_and_its_devices(cell, extracted):
-    spice = deck.cdl_to_spice(extracted(cell))
-    assert deck.subckt_ports(spice, cell) == cdl_ports(cell)
-    assert pex.device_models(extracted(cell), cell) == pex.device_models(catalogue.cdl(cell), cell)
+    spice = cdl_to_spice(extracted(cell))
+    assert subckt_ports(spice, cell) == cdl_ports(cell)
+    assert device_models(extracted(cell), cell) == device_models(catalogue.cdl(cell), cell)
     assert "kpex's own LVS matched" in extracted(cell).read_text().splitlines()[0]
 
 
@@ -222,7 +223,7 @@ def test_extraction_fails_when_the_schematic_names_another_pin(cell, cell_gds, t
 # ---------------------------------------------------------------- ngspice and Icarus
 
 def cdl_ports(cell: str) -> list:
-    return deck.subckt_ports(deck.cdl_to_spice(catalogue.cdl(cell)), cell)
+    return subckt_ports(cdl_to_spice(catalogue.cdl(cell)), cell)
 
 
 def _pwl(rows: list, pin: str, vdd: float) -> str:
@@ -253,7 +254,7 @@ def spice_outputs(netlist: Path, subckt: str, cell: str, corner_name: str, case:
     _, rows = read_vectors(case)
     corner = deck.corner(corner_name)
     vdd = corner["voltage"]
-    spice = deck.cdl_to_spice(netlist)
+    spice = cdl_to_spice(netlist)
     text = deck.header(f"{case.stem} on {subckt}", corner) + spice + f"VDD vdd 0 {vdd}\n"
     for pin in lg.inputs:
         text += f"V{pin} in_{pin} 0 PWL({_pwl(rows, pin, vdd)})\n"
@@ -376,12 +377,12 @@ def _swapped_netlist(cell: str, netlist: Path, pins: tuple, folder: Path) -> Pat
     """The extracted netlist with the ports `pins` exchanged on its .subckt line: wired by the
     cell's pin order, as the bench does, it is the layout with the two pins' labels swapped."""
     text = netlist.read_text()
-    ports = deck.subckt_ports(deck.cdl_to_spice(netlist), cell)
+    ports = subckt_ports(cdl_to_spice(netlist), cell)
     i, j = ports.index(pins[0]), ports.index(pins[1])
     ports[i], ports[j] = ports[j], ports[i]
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / f"{cell}.{pins[0]}_{pins[1]}_swapped.pex.spice"
-    path.write_text(pex.with_port_order(text, cell, ports))
+    path.write_text(with_port_order(text, cell, ports))
     return path
 
 
@@ -413,7 +414,7 @@ def test_comparison_catches_the_extracted_netlist_with_two_inputs_swapped(cell, 
 @pytest.mark.parametrize("cell", CELLS)
 def test_kit_built_equivalent_wires_up_to_the_cell_ports_and_logic(cell):
     assert kit_built.wiring_problems(cell) == []
-    ports = deck.subckt_ports(kit_built.netlist_text(cell), kit_built.subckt_name(cell))
+    ports = subckt_ports(kit_built.netlist_text(cell), kit_built.subckt_name(cell))
     assert ports == cdl_ports(cell)
     assert kit_built.logic_mismatches(cell) == []
 

@@ -8,6 +8,7 @@ import pytest
 
 from zith import catalogue, kit, logic, pool, spec
 from zith.char import benches, characterise, compare, deck, hold, kit_built, ngspice, waveform
+from zith.netlist import NetlistError, cdl_to_spice, select_subckts, subckt_ports
 from zith.views import liberty
 
 CASES = Path(__file__).parent / "cases" / "char"
@@ -60,21 +61,21 @@ def test_runner_raises_on_unknown_device_model():
 
 
 def test_cdl_to_spice_turns_kit_m_lines_into_x_lines():
-    text = deck.cdl_to_spice(CASES / "kit_style.cdl")
+    text = cdl_to_spice(CASES / "kit_style.cdl")
     lines = text.splitlines()
     assert "XMN0 Y A VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1" in lines
     assert "XMP0 Y A VDD VDD sg13_lv_pmos m=1 w=1.12u l=130.00n ng=1" in lines
     assert "C0 Y VSS 1.5f" in lines
     assert "X0 Y A VDD VSS pair" in lines
     assert not any(l.startswith(("M", "*", "+")) for l in lines)
-    assert deck.subckt_ports(text, "pair") == ["Y", "A", "VDD", "VSS"]
+    assert subckt_ports(text, "pair") == ["Y", "A", "VDD", "VSS"]
 
 
 def test_cdl_to_spice_refuses_an_m_line_of_a_model_not_in_the_kit(tmp_path):
     path = tmp_path / "other_model.cdl"
     path.write_text(".SUBCKT x Y A VSS\nMN0 Y A VSS VSS nch w=1u l=0.13u\n.ENDS\n")
-    with pytest.raises(deck.DeckError, match="nch"):
-        deck.cdl_to_spice(path)
+    with pytest.raises(NetlistError, match="nch"):
+        cdl_to_spice(path)
 
 
 def test_instance_line_follows_the_subckt_port_order_and_refuses_a_missing_port():
@@ -288,7 +289,7 @@ def test_flatten_expands_a_kit_built_netlist_onto_bench_nets():
     nets = deck.bench_nets(["A", "B"], ["Y"])
     flat = deck.flatten(text, kit_built.subckt_name(CELL), nets)
     devices = [l for l in flat.lines if l.startswith("X")]
-    kit_devices = sum(len(deck.select_subckts(text, [c]).splitlines()) - 2 for c in
+    kit_devices = sum(len(select_subckts(text, [c]).splitlines()) - 2 for c in
                       [i["cell"] for i in kit_built.instances(CELL)])
     assert len(devices) == kit_devices
     used = {f for l in flat.lines for f in l.split()[1:5]}

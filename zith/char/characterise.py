@@ -71,6 +71,7 @@ from pathlib import Path
 
 from zith import catalogue, cli, cost, kit, logic, pool, spec, ZithError
 from zith.char import benches, deck, ngspice, waveform
+from zith.netlist import NETLIST_SUFFIX, SI_PREFIX, cdl_to_spice
 from zith.files import write_aside
 from zith.views import liberty
 
@@ -85,15 +86,13 @@ class CharError(ZithError, RuntimeError):
 
 # ------------------------------------------------------------------ conventions from the kit
 
-_SI = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0, "k": 1e3}
-
-
 def unit_scale(text: str) -> float:
-    """'1ns' -> 1e-9, '1pf' -> 1e-12, '1pW' -> 1e-12, '1kohm' -> 1e3."""
+    """'1ns' -> 1e-9, '1pf' -> 1e-12, '1pW' -> 1e-12, '1kohm' -> 1e3 (a Liberty unit, SI prefixes as
+    zith.netlist reads them)."""
     m = re.fullmatch(r"\s*([0-9.]+)\s*([fpnumk]?)(s|f|F|W|w|A|a|V|v|ohm)\s*", text)
     if not m:
         raise ValueError(f"unit {text!r} is not understood")
-    return float(m.group(1)) * _SI[m.group(2)]
+    return float(m.group(1)) * (SI_PREFIX[m.group(2)] if m.group(2) else 1.0)
 
 
 def kit_liberty_of(corner: dict) -> str:
@@ -203,7 +202,7 @@ class Job:
         self.conv = conventions(corner_name)
         self.method = finer(method()) if refined else method()
         self.dut = subckt or cell
-        spice = deck.cdl_to_spice(self.netlist)
+        spice = cdl_to_spice(self.netlist)
         nets = deck.bench_nets(list(self.logic.inputs), list(self.logic.outputs))
         self.bench = deck.Bench(f"{self.cell} ({self.dut}), {self.corner['name']}",
                                 deck.flatten(spice, self.dut, nets), list(self.logic.inputs),
@@ -770,7 +769,6 @@ PART_KEYS = ("cell", "corner", "netlist_kind", "result")
 def netlist_kind_of_file(path: Path, cell: str) -> str:
     """The kind a Liberty comment names for a netlist given as a file: an extraction (*.pex.spice,
     zith.signoff.pex) or the cell's hand CDL; any other file is not reproducible from the project."""
-    from zith.signoff.pex import NETLIST_SUFFIX
     if path.name.endswith(NETLIST_SUFFIX):
         return "extracted"
     if path.resolve() == catalogue.cdl(cell).resolve():

@@ -2,8 +2,8 @@
 its decks (the head, the netlist text); zith.char.ngspice runs decks and writes nothing of one. (The
 hold benches, zith.char.hold, put their bodies together from these pieces.)
 
-Netlist text: `cdl_to_spice` turns kit-style CDL M-lines (and those of an extracted netlist) into the
-X-instances the kit's ngspice models need; `flatten` expands a cell's subcircuit (and any subcircuit it
+Netlist text is read by zith.netlist (`cdl_to_spice` turns kit-style CDL M-lines, and those of an
+extracted netlist, into the X-instances the kit's ngspice models need); `flatten` expands a cell's subcircuit (and any subcircuit it
 instantiates, as in a kit-built equivalent) onto bench nets with plain node names n0, n1, ..., so that
 a bench can read and set every node.
 
@@ -23,14 +23,11 @@ the time steps. A post-processed integral of the current does: ngspice's `meas i
 charge of zith_th22_1 0.5 % off with 2 ps steps and up to 9 % off where the steps grow, because the
 first step after a breakpoint is integrated by another formula than the trapezoids `meas` assumes.
 """
-import re
 from dataclasses import dataclass, field
-from pathlib import Path
 
-from zith import kit, spec, ZithError
+from zith import kit, spec
+from zith.netlist import KIT_SUBCKT_DEVICES, NetlistError, subckt_ports, subckts
 
-# the kit's lv MOS models are subcircuits; a CDL/extracted M-line naming one must become an X-line
-KIT_SUBCKT_DEVICES = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
 GROUND = "0"
 SUPPLY_NET = "vdd"
 GROUND_NET = "vss"          # the cell's VSS: a 0 V source, so that its current can be integrated
@@ -38,7 +35,7 @@ INTEGRATOR_F = 1e-12        # an integrator's capacitor: 1 V is 1 pC
 STOP_MARGIN = 1e-12         # a run goes this far past its last reading, so readings stay inside it
 
 
-class DeckError(ZithError, ValueError):
+class DeckError(NetlistError):
     """A netlist this writer cannot turn into a bench (a missing subcircuit or port, an unknown
     device model, an instance with parameters it cannot expand)."""
 
@@ -61,94 +58,7 @@ def header(title: str, corner_: dict) -> str:
             f".temp {corner_['temperature']}\n")
 
 
-# ---------------------------------------------------------------- netlist text
-
-def _logical_lines(text: str) -> list:
-    """Join '+' continuation lines onto the line they continue."""
-    out = []
-    for raw in text.splitlines():
-        line = raw.rstrip()
-        if line.lstrip().startswith("+") and out:
-            out[-1] += " " + line.lstrip()[1:].strip()
-        else:
-            out.append(line)
-    return out
-
-
-def _m_to_x(line: str) -> str:
-    fields = line.split()
-    # M<name> d g s b <model> params...
-    if len(fields) >= 6 and fields[5].lower() in KIT_SUBCKT_DEVICES:
-        return " ".join(["X" + fields[0]] + fields[1:])
-    raise DeckError(f"M-line whose model is not one of the kit's {KIT_SUBCKT_DEVICES}: {line!r}")
-
-
-def cdl_to_spice(path) -> str:
-    """The subcircuits of a CDL or SPICE file as ngspice text for the kit's models.
-
-    M-lines of the kit's MOS devices become X-lines; CDL's '/' before a subckt name in X-lines and
-    '*.PININFO'-style comments are dropped; '$' end-of-line comments are cut; R, C and X lines and
-    the '.subckt'/'.ends' lines are kept."""
-    out = []
-    for line in _logical_lines(Path(path).read_text()):
-        stripped = line.strip()
-        if not stripped or stripped.startswith("*"):
-            continue
-        stripped = re.sub(r"\s\$.*$", "", stripped)
-        first = stripped[0].upper()
-        if first == "M":
-            stripped = _m_to_x(stripped)
-        elif first == "X":
-            stripped = " ".join(f for f in stripped.split() if f != "/")
-        out.append(stripped)
-    return "\n".join(out) + "\n"
-
-
-def _subckts(spice_text: str) -> dict:
-    """{name (lower case): (ports, [body lines])} of every .subckt block."""
-    found, name = {}, None
-    for line in _logical_lines(spice_text):
-        fields = line.split()
-        if not fields:
-            continue
-        head = fields[0].lower()
-        if head == ".subckt":
-            name = fields[1].lower()
-            found[name] = ([f for f in fields[2:] if "=" not in f], [])
-        elif head == ".ends":
-            name = None
-        elif name is not None and not fields[0].startswith("*"):
-            found[name][1].append(fields)
-    return found
-
-
-def select_subckts(spice_text: str, names) -> str:
-    """Only the .subckt ... .ends blocks of `names` from a SPICE text (e.g. cdl_to_spice of the kit's
-    whole CDL)."""
-    wanted = {n.lower() for n in names}
-    out, keep = [], False
-    for line in spice_text.splitlines():
-        fields = line.split()
-        if fields and fields[0].lower() == ".subckt":
-            keep = len(fields) > 1 and fields[1].lower() in wanted
-        if keep:
-            out.append(line)
-        if fields and fields[0].lower() == ".ends":
-            keep = False
-    found = {l.split()[1].lower() for l in out if l.split()[0].lower() == ".subckt"}
-    if found != wanted:
-        raise DeckError(f"subcircuits {sorted(wanted - found)} not found")
-    return "\n".join(out) + "\n"
-
-
-def subckt_ports(spice_text: str, name: str) -> list:
-    """The port names of subcircuit `name` in the order its .subckt line gives them."""
-    for line in _logical_lines(spice_text):
-        fields = line.split()
-        if len(fields) >= 2 and fields[0].lower() == ".subckt" and fields[1].lower() == name.lower():
-            return [f for f in fields[2:] if "=" not in f]
-    raise DeckError(f"no '.subckt {name}' in the netlist given")
-
+# ---------------------------------------------------------------- a cell on bench nets
 
 def instance_line(instance: str, cell: str, spice_text: str, nets: dict) -> str:
     """'X<instance> <nets in the subckt's own port order> <cell>'; nets maps port name -> net."""
@@ -176,10 +86,10 @@ def flatten(spice_text: str, cell: str, nets: dict) -> Flat:
     case) and every subcircuit it instantiates expanded; the kit's MOS models stay instances. Node
     names become n0, n1, ... in order of first use, element names keep their kind letter and a
     running number."""
-    subckts = _subckts(spice_text)
-    if cell.lower() not in subckts:
+    blocks = subckts(spice_text)
+    if cell.lower() not in blocks:
         raise DeckError(f"no '.subckt {cell}' in the netlist given")
-    ports = subckts[cell.lower()][0]
+    ports = blocks[cell.lower()][0]
     lowered = {k.lower(): v for k, v in nets.items()}
     missing = [p for p in ports if p.lower() not in lowered]
     if missing:
@@ -205,7 +115,7 @@ def flatten(spice_text: str, cell: str, nets: dict) -> Flat:
     def expand(name: str, scope: str, mapping: dict, depth: int):
         if depth > 20:
             raise DeckError(f"subcircuit {cell} nests deeper than 20 levels")
-        for fields in subckts[name][1]:
+        for fields in blocks[name][1]:
             kind = fields[0][0].upper()
             if kind in "RC":
                 a, b = (node(scope, f, mapping) for f in fields[1:3])
@@ -217,10 +127,10 @@ def flatten(spice_text: str, cell: str, nets: dict) -> Flat:
                 if model.lower() in KIT_SUBCKT_DEVICES:
                     wired = [node(scope, t, mapping) for t in terminals]
                     flat.lines.append(" ".join([element("X")] + wired + [model] + params))
-                elif model.lower() in subckts:
+                elif model.lower() in blocks:
                     if params:
                         raise DeckError(f"instance {fields[0]} of {model} passes parameters {params}")
-                    inner_ports = subckts[model.lower()][0]
+                    inner_ports = blocks[model.lower()][0]
                     if len(inner_ports) != len(terminals):
                         raise DeckError(f"instance {fields[0]} gives {len(terminals)} nets to "
                                         f"{model}'s {len(inner_ports)} ports")

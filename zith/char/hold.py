@@ -27,12 +27,12 @@ held branch up to its fold), a figure of the sweep (zith.char.sweep) at every co
 so that chain never conducts: hold0 = set' (pMOS, keeps NULL), hold1 = reset' (nMOS, keeps DATA),
 the paper's naming. These are the damaged copies the benches must catch.
 """
-import re
 from pathlib import Path
 
 from zith import catalogue, logic, pool, spec, ZithError
 from zith.char import deck, ngspice as ng
-from zith.signoff import pex
+from zith.netlist import (cdl_to_spice, devices, joined, line_groups, net_of, select_subckts, subckt_body,
+                          subckt_ports, with_subckt_line)
 
 DISTURBANCE = spec.value("hold", "disturbance_A")
 HOLD_INTERVAL = spec.value("hold", "interval_s")
@@ -114,23 +114,12 @@ def disturbance_start(cell: str, state: str) -> float:
 
 # ---------------------------------------------------------------- netlist surgery
 
-def _groups(text: str) -> list:
-    """The text's lines grouped as logical lines (a line and its '+' continuations)."""
-    groups = []
-    for line in text.splitlines(keepends=True):
-        if line.lstrip().startswith("+") and groups:
-            groups[-1].append(line)
-        else:
-            groups.append([line])
-    return groups
-
-
 def _fields(group: list) -> list:
-    return " ".join(l.strip().lstrip("+") for l in group).split()
+    return joined(group).split()
 
 
 def _net(node: str) -> str:
-    return pex.net_of(node).upper()
+    return net_of(node).upper()
 
 
 def _is_mos(fields: list) -> bool:
@@ -146,7 +135,7 @@ def cut_hold(text: str, cell: str, cut: str) -> str:
     """The CDL/SPICE text with the output-gated device of hold chain `cut` removed: the one device
     of the cut's model whose gate is on the output net. A comment line stands where it was."""
     out_net = output_net(cell)
-    groups = _groups(text)
+    groups = line_groups(text)
     feet = [k for k, g in enumerate(groups) if _is_mos(_fields(g))
             and _fields(g)[5] == HOLD_CUTS[cut] and _net(_fields(g)[2]) == out_net]
     if len(feet) != 1:
@@ -171,7 +160,7 @@ def state_node(spice: str, cell: str, subckt: str = None) -> str:
     node a disturbance acts on."""
     out_net = output_net(cell)
     pins = {p.upper() for p in catalogue.cell(cell)["inputs"]} | {out_net}
-    gates = [g for _, (d, g, s, _), model in pex.devices(pex.subckt_body(spice, subckt or cell))
+    gates = [g for _, (d, g, s, _), model in devices(subckt_body(spice, subckt or cell))
              if model == NMOS and {_net(d), _net(s)} == {out_net, "VSS"} and _net(g) not in pins]
     if len(gates) != 1:
         raise HoldError(f"{cell}: expected one output-stage nMOS, found {len(gates)}")
@@ -195,19 +184,18 @@ def probe_subckt(spice: str, cell: str, subckt: str = None, state_net: str = Non
     state_node finds. Every other subcircuit of the text (the kit cells a kit-built equivalent
     instantiates) follows unchanged."""
     name = subckt or cell
-    body = pex.subckt_body(spice, name)
-    ports = deck.subckt_ports(spice, name)
+    body = subckt_body(spice, name)
+    ports = subckt_ports(spice, name)
     if state_net is None:
         node = state_node(spice, cell, name)
     elif state_net.lower() in {p.lower() for p in ports} or state_net.lower() not in _inner_nets(body):
         raise HoldError(f"{cell}: state net {state_net!r} is not an internal net of {name}")
     else:
         node = state_net
-    head = re.compile(rf"^\.subckt\s+{re.escape(name)}\b.*$", re.I | re.M)
-    text = head.sub(f".subckt {name}_probe " + " ".join(ports + [node]), body, count=1) + "\n"
+    text = with_subckt_line(body, name, f".subckt {name}_probe " + " ".join(ports + [node]))
     heads = [l.split() for l in spice.splitlines() if l.split()[:1] and l.split()[0].lower() == ".subckt"]
     others = [h[1] for h in heads if len(h) > 1 and h[1].lower() != name.lower()]
-    return (text + deck.select_subckts(spice, others) if others else text), ports + [node]
+    return (text + select_subckts(spice, others) if others else text), ports + [node]
 
 
 # ---------------------------------------------------------------- benches
@@ -305,7 +293,7 @@ def hold_run(netlist: Path, cell: str, process: str, temperature: float, state: 
     """Hold `state` at the corner for `interval` with `current` against it. Returns
     {lost, t_lost (s after the disturbance starts, None if kept), y_min, y_max, z_drift (V)}."""
     corner = sweep_corner(process, temperature)
-    text = hold_deck(deck.cdl_to_spice(netlist), cell, corner, state, current, interval)
+    text = hold_deck(cdl_to_spice(netlist), cell, corner, state, current, interval)
     # lenient: zm_tlost fails when the state is kept; the other measurements must be there
     values = ng.run(text, folder, name=state, lenient=True, subject=cell)
     missing = [k for k in ("zm_ymin", "zm_ymax", "zm_zstart", "zm_zend") if k not in values]
@@ -346,7 +334,7 @@ def max_disturbance(netlist: Path, cell: str, process: str, temperature: float, 
     """The DC current (A) against held `state` at which the output crosses VDD/2 (to DC_STEP), of
     subcircuit `subckt` (default: the cell's own) with its state net (probe_subckt)."""
     corner = sweep_corner(process, temperature)
-    text = max_disturbance_deck(deck.cdl_to_spice(netlist), cell, corner, state, subckt, state_net)
+    text = max_disturbance_deck(cdl_to_spice(netlist), cell, corner, state, subckt, state_net)
     return ng.run(text, folder, name=f"imax_{state}", expect=["zm_iflip"], subject=cell)["zm_iflip"]
 
 

@@ -32,7 +32,7 @@ from pathlib import Path
 
 from zith import logic, spec
 from zith.char import deck, hold, ngspice as ng
-from zith.signoff import pex
+from zith.netlist import NetlistError, cdl_to_spice
 
 RESOLUTION = spec.value("sweep", "vmin_resolution_V")
 FLOOR = spec.value("sweep", "vmin_floor_V")
@@ -46,7 +46,7 @@ class HysteresisError(hold.HoldError):
 
 # what the benches raise instead of returning a result: a netlist they cannot read or run, a run
 # they cannot judge
-ERRORS = (hold.HoldError, deck.DeckError, pex.PexError, ng.NgspiceError)
+ERRORS = (hold.HoldError, NetlistError, ng.NgspiceError)      # NetlistError: deck.DeckError too
 
 
 # ---------------------------------------------------------------- the cases (zith.logic)
@@ -222,7 +222,7 @@ def return_to_null(netlist: Path, cell: str, corner_name: str, folder: Path, sub
         raise hold.HoldError(f"{cell}: the bench measures NCL's return to NULL, zith.logic differs: "
                              + "; ".join(wrong))
     corner, found = deck.corner(corner_name), cases(cell)
-    text = return_to_null_deck(deck.cdl_to_spice(netlist), cell, corner, found, subckt, state_net)
+    text = return_to_null_deck(cdl_to_spice(netlist), cell, corner, found, subckt, state_net)
     # lenient: the fall is not found where the output never falls; _judge requires the others
     values = ng.run(text, folder, name="return_to_null", lenient=True, subject=cell)
     judged = [_judge(values, k, w, o, corner["voltage"], folder) for k, (w, o) in enumerate(found)]
@@ -314,7 +314,7 @@ def lowest_holding_supply(netlist: Path, cell: str, corner_name: str, folder: Pa
     "resolution_V", "holds_at_supply", "holds_at_floor" (then vdd_min_V is the floor: the supply
     that holds is at or below it), "supply_V", "floor_V", "note", "probes": [probe_supply per step]}."""
     corner = deck.corner(corner_name)
-    spice, probes = deck.cdl_to_spice(netlist), []
+    spice, probes = cdl_to_spice(netlist), []
 
     def holds(supply: float) -> bool:
         name = f"probe{len(probes) + 1:02d}_{supply:.6f}V".replace(".", "p")

@@ -16,6 +16,7 @@ from pathlib import Path
 
 from zith import catalogue, kit, logic, spec, ZithError
 from zith.char import deck, ngspice
+from zith.netlist import cdl_to_spice, select_subckts, subckt_ports
 from zith.views.liberty import read_liberty
 
 SUPPLIES = ("VDD", "VSS")
@@ -69,7 +70,7 @@ def pin_direction(kit_cell: str, pin: str) -> str:
 
 def our_ports(cell: str) -> list:
     """The port order of our cell's hand CDL (outputs, inputs, VDD VSS)."""
-    return deck.subckt_ports(deck.cdl_to_spice(catalogue.cdl(cell)), cell)
+    return subckt_ports(cdl_to_spice(catalogue.cdl(cell)), cell)
 
 
 def wiring_problems(cell: str, given: list = None) -> list:
@@ -126,7 +127,7 @@ def netlist_text(cell: str, given: list = None) -> str:
     problems = wiring_problems(cell, given)
     if problems:
         raise KitBuiltError(f"kit_equivalent of {cell}: " + "; ".join(problems))
-    kit_spice = deck.select_subckts(deck.cdl_to_spice(kit.stdcell_cdl()),
+    kit_spice = select_subckts(cdl_to_spice(kit.stdcell_cdl()),
                                        list(dict.fromkeys(i["cell"] for i in given)))
     lines = [f"* {subckt_name(cell)}: {cell} built from kit cells (cells/{cell}/cell.json "
              f"kit_equivalent, written by zith.char.kit_built)", kit_spice.rstrip(),

@@ -50,7 +50,7 @@ STATE_KINDS = ("hold", "null", "vmin", "vmin_kit")      # only cells that hold s
 # bench_source): a change there makes the jobs of those kinds run again; the assembly and the reports
 # of this module make none
 COMMON_CODE = ("zith/logic.py", "zith/spec.py", "zith/catalogue.py", "zith/cli.py", "zith/kit.py",
-               "zith/signoff/pex.py", "zith/char/deck.py", "zith/char/ngspice.py")
+               "zith/netlist.py", "zith/char/deck.py", "zith/char/ngspice.py")
 CHARACTERISER = ("zith/char/characterise.py", "zith/char/benches.py", "zith/char/waveform.py",
                  "zith/views/liberty.py")
 HYSTERESIS = ("zith/char/hysteresis.py", "zith/char/hold.py")

@@ -138,23 +138,10 @@ def kit_cell_gds(name: str) -> Path:
 
 def kit_cell_cdl(name: str) -> Path:
     """The kit CDL's subcircuit of one cell in build/signoff/kit/<name>.cdl."""
+    from zith.netlist import select_subckts   # here, not above: the LEF writer imports this module
     out = run_folder("kit") / f"{name}.cdl"
-    text = subckt_text(kit.stdcell_cdl().read_text(), name)
+    text = select_subckts(kit.stdcell_cdl().read_text(), [name])
     return write_aside(out, lambda part: part.write_text(text))
-
-
-def subckt_text(cdl_text: str, name: str) -> str:
-    """The .SUBCKT name … .ENDS block of a CDL text."""
-    lines, inside = [], False
-    for line in cdl_text.splitlines():
-        words = line.split()
-        if words[:1] and words[0].upper() == ".SUBCKT":
-            inside = len(words) > 1 and words[1] == name
-        if inside:
-            lines.append(line)
-            if words[:1] and words[0].upper() == ".ENDS":
-                return "\n".join(lines) + "\n"
-    raise KeyError(f"no complete .SUBCKT {name} in the CDL")
 
 
 def verdict_main(check, argv=None, doc: str = "") -> int:

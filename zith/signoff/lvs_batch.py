@@ -22,7 +22,7 @@ from typing import NamedTuple
 import klayout.db as db
 
 from zith import cost, kit
-from zith.char.deck import DeckError, _logical_lines, cdl_to_spice, subckt_ports
+from zith.netlist import NetlistError, cdl_to_spice, logical_lines, subckt_ports
 from zith.signoff import batch_gap_um, klayout_version, place_side_by_side, remove_stale, run_kit_script
 from zith.signoff import lvs, netgen_lvs
 from zith.signoff.verdict import UNKNOWN, Verdict
@@ -114,7 +114,7 @@ def write_batch_gds(copies: list, out: Path, labelled: bool = True) -> Path:
 def renamed_cdl(cdl_text: str, copy: Copy) -> str:
     """The CDL with every subcircuit it defines renamed `<name>__<tag>`, in its own lines and in the
     X-lines that call it."""
-    lines = _logical_lines(cdl_text)
+    lines = logical_lines(cdl_text)
     defined = {line.split()[1] for line in lines if line.split()[:1] and line.split()[0].upper() == ".SUBCKT"}
     if copy.topcell not in defined:
         raise KeyError(f"no .SUBCKT {copy.topcell} in {copy.cdl}")
@@ -384,11 +384,11 @@ def _netgen_copy_verdict(copy: Copy, magic: tuple, netgen: tuple, version: str) 
     name = cell_name(copy)
     try:
         cdl_pins = subckt_ports(cdl_to_spice(copy.cdl), copy.topcell)
-    except DeckError:
+    except NetlistError:
         raise _Unjudged(f"the schematic {copy.cdl} has no subcircuit {copy.topcell}", None) from None
     try:
         ports = subckt_ports(netlist, name)
-    except DeckError as err:
+    except NetlistError as err:
         raise _Unjudged(f"no subcircuit {name} in Magic's netlist: {err}", extracted) from None
     section = sections.get(name)
     if section is None:

@@ -12,7 +12,7 @@ import subprocess
 from pathlib import Path
 
 from zith import catalogue, cli, cost, kit
-from zith.char.deck import DeckError, cdl_to_spice, subckt_ports
+from zith.netlist import NetlistError, cdl_to_spice, subckt_ports
 from zith.signoff import kit_env, remove_stale, run_folder, verdict_main
 from zith.signoff.verdict import FAIL, PASS, UNKNOWN, Verdict
 
@@ -53,7 +53,7 @@ def run_netgen_lvs(gds: Path, topcell: str, netlist: Path, run_dir: Path, subjec
                     str(setup), "comp.out"], run_dir, "netgen.log", subject)
     try:
         pins = subckt_ports(schematic.read_text(), topcell)
-    except DeckError:
+    except NetlistError:
         pins = None
     return judge_netgen_lvs(run_dir, topcell, pins)
 
@@ -87,7 +87,7 @@ def judge_netgen_lvs(run_dir: Path, topcell: str, cdl_pins) -> Verdict:
         return unknown(f"Magic wrote no netlist {extracted.name} (see magic.log)")
     try:
         ports = subckt_ports(extracted.read_text(), topcell)
-    except DeckError as err:
+    except NetlistError as err:
         return unknown(f"no subcircuit {topcell} in Magic's netlist: {err}", extracted)
     if cdl_pins is None:
         return unknown(f"the schematic has no subcircuit {topcell}")

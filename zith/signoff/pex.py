@@ -1,6 +1,6 @@
 """Parasitic extraction of a cell's layout with klayout-pex (kpex, 2.5D engine).
 
-    netlist = extract(cell)          # build/pex/<cell>/<cell>.pex.spice
+    netlist = extract(cell)          # build/pex/<cell>/<cell>.pex.spice (zith.netlist.extracted)
 
 Why kpex and not Magic: kpex extracts devices with KLayout's SG13G2 LVS deck, the same device
 recognition as the kit's sign-off LVS, and its 2.5D engine gives both coupling capacitance and wire
@@ -18,21 +18,19 @@ ZITH_KPEX may name another kpex executable.
 """
 import json
 import os
-import re
 import shutil
 import subprocess
-from collections import Counter
 from pathlib import Path
 
 from zith import catalogue, cli, cost, ZithError
-from zith.char.deck import cdl_to_spice, subckt_ports
+from zith.netlist import (NETLIST_SUFFIX, NetlistError, cdl_to_spice, device_models, extracted, net_capacitance,
+                          subckt_ports, with_port_order)
 from zith.signoff import kit_env
 
 KPEX_VENV = catalogue.ROOT / ".venv-kpex"
 # RC: the 2.5D engine adds the wire and contact resistances (tens of ohms in a cell) to the
 # coupling capacitances; they cost a few nodes in simulation and leave nothing out.
 MODE = "RC"
-NETLIST_SUFFIX = ".pex.spice"
 KPEX_LVS_MATCH = "Congratulations! Netlists match."
 
 
@@ -89,76 +87,11 @@ def run_kpex(name: str, gds: Path, schematic: Path, run_dir: Path, mode: str,
     return cell_dirs[0]
 
 
-def devices(spice_text: str) -> list:
-    """[(instance, [d, g, s, b], model)] of the MOS devices in ngspice text from cdl_to_spice."""
-    found = []
-    for line in spice_text.splitlines():
-        fields = line.split()
-        if len(fields) >= 6 and fields[0][0] in "Xx" and fields[5].startswith("sg13_"):
-            found.append((fields[0], fields[1:5], fields[5]))
-    return found
-
-
-def subckt_body(spice_text: str, name: str) -> str:
-    """The lines of subcircuit `name` (from its .subckt line to its .ends) in ngspice text."""
-    m = re.search(rf"^\.subckt\s+{re.escape(name)}\b.*?^\.ends\b[^\n]*", spice_text,
-                  re.I | re.M | re.S)
-    if not m:
-        raise PexError(f"no subcircuit {name} in the netlist")
-    return m.group(0)
-
-
-def device_models(path: Path, name: str) -> Counter:
-    """Count of MOS devices per model in subcircuit `name` of a CDL or SPICE file."""
-    return Counter(model for _, _, model in devices(subckt_body(cdl_to_spice(path), name)))
-
-
-def net_of(node: str) -> str:
-    """The net a kpex node belongs to: 'Y.P0.GatPoly' and 'Y.$1.Metal1' are on net 'Y'."""
-    return node.lstrip("\\").split(".")[0]
-
-
-def net_capacitance(path: Path) -> dict:
-    """Total extracted capacitance per net in fF: every capacitor with one end on the net and the
-    other on another net (capacitance between two nodes of one net charges nothing)."""
-    totals = Counter()
-    for line in cdl_to_spice(path).splitlines():
-        fields = line.split()
-        if not fields or fields[0][0] not in "Cc":
-            continue
-        a, b = net_of(fields[1]), net_of(fields[2])
-        if a == b:
-            continue
-        farads = spice_number(fields[3])
-        totals[a] += farads * 1e15
-        totals[b] += farads * 1e15
-    return {net: round(c, 4) for net, c in sorted(totals.items())}
-
-
-_SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
-
-
-def spice_number(text: str) -> float:
-    m = re.fullmatch(r"([-+0-9.eE]+)(meg|[fpnumkg])?\w*", text.strip().lower())
-    if not m:
-        raise ValueError(f"not a SPICE number: {text!r}")
-    return float(m.group(1)) * _SCALE.get(m.group(2) or "", 1.0)
-
-
-def with_port_order(spice_text: str, name: str, ports: list) -> str:
-    """The text with the .SUBCKT line of `name` rewritten to list `ports` in that order."""
-    found = subckt_ports(spice_text, name)
-    if sorted(p.upper() for p in found) != sorted(p.upper() for p in ports):
-        raise PexError(f"extracted ports {found} of {name} are not the schematic's {ports}")
-    pattern = re.compile(rf"^\.subckt\s+{re.escape(name)}\b.*$", re.I | re.M)
-    return pattern.sub(f".SUBCKT {name} " + " ".join(ports), spice_text, count=1)
-
-
-def check_devices(extracted: Path, schematic: Path, name: str) -> None:
-    got, want = device_models(extracted, name), device_models(schematic, name)
+def check_devices(found: Path, schematic: Path, name: str) -> None:
+    got, want = device_models(found, name), device_models(schematic, name)
     if got != want:
         raise PexError(f"kpex netlist of {name} has devices {dict(got)}, the schematic "
-                       f"{dict(want)}: {extracted}")
+                       f"{dict(want)}: {found}")
 
 
 def kpex_lvs_matched(cell_dir: Path, name: str) -> bool:
@@ -178,17 +111,21 @@ def extract(name: str, run_dir: Path = None, gds: Path = None, schematic: Path =
     if not gds.exists():
         raise PexError(f"no layout of {name} at {gds}: write it first "
                        f"(zith.pcell.generate.write_gds)")
-    run_dir = Path(run_dir or catalogue.BUILD / "pex" / name)
+    run_dir = Path(run_dir or extracted(name).parent)
     run_dir.mkdir(parents=True, exist_ok=True)
     cell_dir = run_kpex(name, gds, schematic, run_dir, mode, subject or cost.owner(name))
     raw = cell_dir / f"{name}_k25d_pex_netlist.spice"
     text = raw.read_text()
     ports = subckt_ports(cdl_to_spice(schematic), name)  # raises if the schematic lacks the cell
-    check_devices(raw, schematic, name)
+    try:
+        check_devices(raw, schematic, name)
+        ordered = with_port_order(text, name, ports)
+    except NetlistError as err:       # the netlist kpex wrote does not read as the cell's
+        raise PexError(f"kpex netlist of {name}: {err}: {raw}") from None
     out = run_dir / f"{name}{NETLIST_SUFFIX}"
     out.write_text(f"* {name}: extracted by {kpex_version()} (2.5D, mode {mode}) from {gds.name}; "
                    f"kpex's own LVS {'matched' if kpex_lvs_matched(cell_dir, name) else 'DID NOT match'}\n"
-                   + with_port_order(text, name, ports))
+                   + ordered)
     caps = {"cell": name, "unit": "fF", "mode": mode, "total_per_net": net_capacitance(out)}
     (run_dir / f"{name}.caps.json").write_text(json.dumps(caps, indent=1) + "\n")
     return out
