@@ -6,7 +6,7 @@
 #   make sweep    every cell at every process and temperature of spec/corners.json's sweep (build/sweep)
 #   make regen    the only target that rewrites committed references (views/, cells/<cell>/datasheet.md,
 #                 cells/<cell>/sweep.json and the datasheet's images)
-#   make calibrate  the characteriser on kit cells against the kit's Liberty (zith.char.calibrate)
+#   make calibrate  the characteriser on kit cells against the kit's Liberty (zith.views.calibrate)
 #   make cost     the cost ledger of the latest runs (build/cost.json) and the projection of the CI
 # Everything generated goes under build/; the kit is found through PDK_ROOT (checked first: `nokit`).
 #
@@ -101,14 +101,15 @@ GEN_PY     := $(BASE_PY) zith/files.py zith/rules.py zith/spec.py \
 GEN_SPEC   := spec/generator.json spec/limits.json spec/template.json
 PEX_PY     := $(BASE_PY) zith/files.py zith/netlist.py zith/signoff/__init__.py zith/signoff/pex.py
 CHAR_PY    := $(BASE_PY) zith/files.py zith/spec.py zith/logic.py zith/pool.py zith/netlist.py \
-              zith/views/__init__.py zith/views/liberty.py \
+              zith/libertyfile.py \
               $(addprefix zith/char/,__init__.py benches.py characterise.py deck.py ngspice.py waveform.py)
-PART_PY    := $(CHAR_PY)
+# the Liberty of a corner: the views' writer, assembling the characteriser's parts
+LIB_PY     := $(CHAR_PY) zith/views/__init__.py zith/views/liberty.py
 CHAR_SPEC  := spec/char.json spec/corners.json spec/limits.json spec/rc.json
 LEF_PY     := $(BASE_PY) zith/files.py zith/signoff/__init__.py zith/signoff/verdict.py \
               zith/views/__init__.py zith/views/lef.py
-VERILOG_PY := $(BASE_PY) zith/spec.py zith/logic.py zith/views/__init__.py zith/views/liberty.py \
-              zith/views/verilog.py
+VERILOG_PY := $(addprefix zith/,__init__.py catalogue.py cli.py cost.py logic.py libertyfile.py) \
+              zith/views/__init__.py zith/views/verilog.py
 
 # ---- environment -------------------------------------------------------------------------------
 # .venv holds what the project imports (requirements.txt); klayout-pex needs Python 3.12 and gets a venv
@@ -168,16 +169,20 @@ bench: $(VENV)/.installed
 	$(PY) -m zith.pcell.bench
 
 # the characteriser's core-seconds per cell and corner at the default corners against
-# spec/char.json's cost goal: a benchmark, not a test
-bench-char: gds
-	$(PY) -m zith.char.bench $(PROCESSES)
+# spec/char.json's cost goal, its extraction's share included (each cell extracted afresh, one after
+# another, its kpex core-seconds read back from this run's cost ledger): a benchmark, not a test
+BENCH_PEX := $(BUILD)/char/bench_pex
+bench-char: gds $(KPEX_VENV)/.installed
+	rm -rf $(BENCH_PEX)
+	for cell in $(CELLS); do $(PY) -m zith.signoff.pex $$cell --run-dir $(BENCH_PEX)/$$cell; done
+	$(PY) -m zith.char.bench --netlists $(BENCH_PEX) $(PROCESSES)
 
 # the characteriser, unchanged, on kit cells against the kit's own Liberty at its typ and slow corners
-# (zith.char.calibrate; limits in spec/limits.json "calibration"): a table per corner and the verdict
+# (zith.views.calibrate; limits in spec/limits.json "calibration"): a table per corner and the verdict
 CALIBRATION_CELLS ?= sg13g2_inv_1 sg13g2_nand2_1 sg13g2_a21oi_1
 calibrate: $(VENV)/.installed $(KPEX_VENV)/.installed
 	for corner in typ slow; do \
-	  $(PY) -m zith.char.calibrate --corner $$corner --out $(BUILD)/calibrate/$$corner.lib --compare \
+	  $(PY) -m zith.views.calibrate --corner $$corner --out $(BUILD)/calibrate/$$corner.lib --compare \
 	    $(PROCESSES) $(CALIBRATION_CELLS) || exit 1; done
 
 # ---- views (into build/views; `make regen` copies them over the committed views/) ---------------
@@ -191,17 +196,17 @@ $(VIEWS)/zith.lef: $(GDS_FILES) $(CELLS:%=cells/%/cell.json) $(LEF_PY) $(KIT_LAY
 # deck done: phase, done/total, the slowest so far; run folder build/char/views/<cell>/<corner>).
 # The Liberty of a corner is assembled from its parts and the cells' areas.
 $(PARTS)/%.json: $(PEX)/$$(notdir $$*)/$$(notdir $$*).pex.spice cells/$$(notdir $$*)/cell.json \
-                 $(PART_PY) $(CHAR_SPEC) $(KIT_MODELS) $(KIT_LIBERTY) $(VENV)/.installed
+                 $(CHAR_PY) $(CHAR_SPEC) $(KIT_MODELS) $(KIT_LIBERTY) $(VENV)/.installed
 	$(PY) -m zith.char.characterise --part $@ --corner $(patsubst %/,%,$(dir $*)) --cells $(notdir $*) \
 	  --netlist $< --worker views $(PROCESSES)
 
 liberty: $(LIBERTY)
-$(VIEWS)/zith_%.lib: $(CELLS:%=$(PARTS)/$$*/%.json) $(GDS_FILES) $(CELLS:%=cells/%/cell.json) $(CHAR_PY) \
+$(VIEWS)/zith_%.lib: $(CELLS:%=$(PARTS)/$$*/%.json) $(GDS_FILES) $(CELLS:%=cells/%/cell.json) $(LIB_PY) \
                      $(CHAR_SPEC) $(KIT_LIBERTY) $(KIT_LAYERS)
-	$(PY) -m zith.char.characterise --assemble $@ $(filter $(PARTS)/%,$^)
+	$(PY) -m zith.views.liberty --assemble $@ $(filter $(PARTS)/%,$^)
 
 verilog: $(VIEWS)/zith.v
-$(VIEWS)/zith.v: $(firstword $(LIBERTY)) $(CELLS:%=cells/%/cell.json) $(VERILOG_PY) spec/limits.json
+$(VIEWS)/zith.v: $(firstword $(LIBERTY)) $(CELLS:%=cells/%/cell.json) $(VERILOG_PY)
 	$(PY) -m zith.views.verilog $@ $<
 
 # ---- every cell at all five processes and -40/27/125/150 C (build/sweep; results per cell committed
@@ -210,8 +215,9 @@ $(VIEWS)/zith.v: $(firstword $(LIBERTY)) $(CELLS:%=cells/%/cell.json) $(VERILOG_
 # Jobs (cell x corner x bench) run JOBS at once (empty: one per core this process may use), one
 # ngspice each; a rerun skips every job whose inputs have not changed (zith/char/sweep.py)
 WORKERS = $(if $(JOBS),--workers $(JOBS),)
-sweep: gds
+sweep: pex
 	$(PY) -m zith.char.sweep $(WORKERS)
+	$(PY) -m zith.views.liberty --sweep $(BUILD)/sweep
 
 # ---- the routed blocks (ORFS, block/<design>), signed off with the kit's DRC and LVS and timed by
 # OpenSTA on the loop-free view at the default corners ------------------------------------------

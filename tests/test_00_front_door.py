@@ -68,7 +68,7 @@ def commands_of_cell(cell: str) -> dict:
             "extraction": [f".venv/bin/python -m zith.signoff.pex {cell} --run-dir build/pex/{cell}"],
             "parts": [f".venv/bin/python -m zith.char.characterise --part build/views/parts/{c}/{cell}.json "
                       f"--corner {c} --cells {cell} \\" for c in corners],
-            "assembled": [f".venv/bin/python -m zith.char.characterise --assemble build/views/zith_{c}.lib"
+            "assembled": [f".venv/bin/python -m zith.views.liberty --assemble build/views/zith_{c}.lib"
                           for c in corners] + [".venv/bin/python -m zith.views.lef --out build/views/zith.lef",
                                                ".venv/bin/python -m zith.views.verilog build/views/zith.v"]}
 
@@ -247,13 +247,13 @@ def test_missing_kit_is_one_nokit_line(tmp_path, how):
 
 def test_characterise_unknown_cell_leaves_no_folder(tmp_path):
     out = tmp_path / "out"
-    line = one_line(run_module("zith.char.characterise", "--corner", spec.default_corners()[0],
+    line = one_line(run_module("zith.views.liberty", "--corner", spec.default_corners()[0],
                                "--cells", "zith_nand9_1", "--out-dir", str(out)))
     assert line.startswith("error: no cell 'zith_nand9_1'") and not out.exists()
 
 
 def test_characterise_unknown_corner_names_the_corners(tmp_path):
-    line = one_line(run_module("zith.char.characterise", "--corner", "tt_9p99V_27C", "--out-dir",
+    line = one_line(run_module("zith.views.liberty", "--corner", "tt_9p99V_27C", "--out-dir",
                                str(tmp_path / "out")))
     assert line.startswith("error: no corner 'tt_9p99V_27C'") and spec.default_corners()[0] in line
 
@@ -261,7 +261,7 @@ def test_characterise_unknown_corner_names_the_corners(tmp_path):
 def test_assembling_what_is_not_a_part_is_one_line(tmp_path):
     bad = tmp_path / "bad.json"
     bad.write_text('{"cell": "zith_th22_1"}\n')
-    line = one_line(run_module("zith.char.characterise", "--assemble", str(tmp_path / "x.lib"), str(bad)))
+    line = one_line(run_module("zith.views.liberty", "--assemble", str(tmp_path / "x.lib"), str(bad)))
     assert line == f"error: {bad}: not a Liberty part (keys cell, corner, netlist_kind, result)"
 
 

@@ -69,7 +69,7 @@ def test_liberty_cut_in_the_middle_of_a_cell(tmp_path, lib):
     damaged = _copy(tmp_path, lib, lines[:cut - 1] + [half])
     problems = _problems_with(damaged, [p for p in LIBS if p != lib] + [LEF, VERILOG])
     assert len(problems) == 2, problems
-    assert problems[0].startswith(f"{damaged}:{cut}: zith.views.liberty: ") and "not closed" in problems[0]
+    assert problems[0].startswith(f"{damaged}:{cut}: zith.libertyfile: ") and "not closed" in problems[0]
     assert problems[1].startswith(f"{damaged}:{cut}: sta: Error "), problems
 
 
@@ -98,7 +98,7 @@ def test_liberty_damage_sta_reads_silently_is_found_by_the_projects_reader(tmp_p
     damaged = _copy(tmp_path, lib, lines)
     problems = _problems_with(damaged, [])
     assert len(problems) == 1, problems
-    assert problems[0].startswith(f"{damaged}:{n}: zith.views.liberty: '{shown}"), problems
+    assert problems[0].startswith(f"{damaged}:{n}: zith.libertyfile: '{shown}"), problems
     assert problems[0].endswith("' is not a number"), problems
 
 

@@ -10,7 +10,6 @@ import pytest
 
 from zith import catalogue, logic, pool, spec
 from zith.char import hold
-from zith.char import ngspice as ng
 from zith.netlist import cdl_to_spice, device_models
 
 TH_CELLS = hold.th_cells()

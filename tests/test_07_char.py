@@ -9,7 +9,7 @@ import pytest
 from zith import catalogue, kit, logic, pool, spec
 from zith.char import benches, characterise, compare, deck, hold, kit_built, ngspice, waveform
 from zith.netlist import NetlistError, cdl_to_spice, select_subckts, subckt_ports
-from zith.views import liberty
+from zith.libertyfile import read_liberty
 
 CASES = Path(__file__).parent / "cases" / "char"
 CELL = "zith_th22_1"
@@ -467,7 +467,7 @@ def test_max_capacitance_follows_the_slowest_output_transition(order):
 def test_library_defaults_are_the_kit_liberty_values(corner):
     """default_input_pin_cap, default_max_capacitance, default_max_fanout ... as the kit's (read from
     the kit Liberty of the corner), whatever our pins' capacitances are."""
-    kit_lib = liberty.read_liberty(kit.stdcell_lib(spec.corners()[corner]["kit_liberty"]))
+    kit_lib = read_liberty(kit.stdcell_lib(spec.corners()[corner]["kit_liberty"]))
     conv = characterise.conventions(corner)
     assert conv["defaults"] == {k: kit_lib["defaults"][k] for k in characterise.KIT_DEFAULTS}
     assert conv["defaults"]["default_max_capacitance"] == 0.3 and conv["defaults"]["default_max_fanout"] == 8

@@ -1,12 +1,12 @@
-"""The calibration stage (zith.char.calibrate): the characteriser, unchanged, on sg13g2_inv_1,
+"""The calibration stage (zith.views.calibrate): the characteriser, unchanged, on sg13g2_inv_1,
 sg13g2_nand2_1 and sg13g2_a21oi_1 at the kit's typ and slow corners, compared with the kit's Liberty
 within spec/limits.json "calibration"; each limit's term fails just past it on both sides (the kit's
 values of that entry type scaled) and holds just inside."""
 import pytest
 
 from zith import pool, spec
-from zith.char import calibrate
-from zith.char.calibrate import Point
+from zith.views import calibrate
+from zith.views.calibrate import Point
 
 CELLS = ["sg13g2_inv_1", "sg13g2_nand2_1", "sg13g2_a21oi_1"]
 CORNERS = sorted(spec.calibration_corners())
@@ -91,7 +91,7 @@ def test_an_entry_type_not_compared_at_all_breaks_the_calibration(calibrated):
 
 
 def test_a_missing_liberty_is_an_error_not_a_pass(tmp_path):
-    from zith.views.liberty import LibertyError
+    from zith.libertyfile import LibertyError
     with pytest.raises(LibertyError):
         calibrate.compare(tmp_path / "none.lib", "typ", CELLS)
 

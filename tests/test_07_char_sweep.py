@@ -25,11 +25,10 @@ def committed(cell: str) -> dict:
 
 
 @pytest.fixture(scope="module")
-def fresh(cell_gds):
+def fresh(cell_pex):
     """The CI corner of CELL through every job of the sweep: (run summary, {kind: result})."""
-    cell_gds(CELL)
     shutil.rmtree(OUT, ignore_errors=True)
-    sweep.prepare([CELL], OUT)
+    sweep.prepare({CELL: cell_pex(CELL)}, OUT)
     todo = sweep.jobs([CELL], [CORNER])
     lines = []
     done = sweep.run_all(todo, OUT, pool.cores(), report=lines.append)
@@ -85,6 +84,11 @@ def test_a_rerun_runs_nothing_and_a_changed_netlist_runs_its_jobs_again(fresh, t
 def test_a_job_without_its_extracted_netlist_fails(tmp_path):
     with pytest.raises(sweep.SweepError, match="no extracted netlist"):
         sweep.run_job(sweep.SweepJob("null", CELL, CORNER), tmp_path)
+
+
+def test_preparing_without_an_extraction_fails(tmp_path):
+    with pytest.raises(sweep.SweepError, match="no extracted netlist .*: run `make pex`"):
+        sweep.prepare({CELL: tmp_path / "absent" / f"{CELL}.pex.spice"}, tmp_path / "sweep")
 
 
 def test_a_garbled_job_result_is_an_error_not_a_skip(fresh, tmp_path):
@@ -250,10 +254,9 @@ def test_summary_sets_each_state_holding_cell_beside_its_kit_built_equivalent_at
 
 # ---------------------------------------------------------------- what a job's digest covers
 
-# modules that change no figure: the cost ledger, the pool, file writing, the extractor's environment
-# (the extraction is covered by the netlist's own digest)
-NO_FIGURES = {"zith/cost.py", "zith/pool.py", "zith/files.py", "zith/signoff/kit_env.py",
-              "zith/__init__.py", "zith/char/__init__.py", "zith/views/__init__.py", "zith/signoff/__init__.py"}
+# modules that change no figure: the cost ledger, the pool, file writing, the package files (the
+# extraction, zith.signoff.pex, is covered by the netlist's own digest)
+NO_FIGURES = {"zith/cost.py", "zith/pool.py", "zith/files.py", "zith/__init__.py", "zith/char/__init__.py"}
 
 
 def _zith_imports(path) -> set:

@@ -9,7 +9,7 @@ from pathlib import Path
 
 import pytest
 
-from zith import catalogue, logic, pool, spec
+from zith import catalogue, libertyfile, logic, pool, spec
 from zith.char import characterise, compare
 from zith.views import liberty
 
@@ -91,14 +91,14 @@ def write_copy(text: str, name: str) -> Path:
 
 
 def read_copy(text: str, name: str) -> dict:
-    return liberty.read_liberty(write_copy(text, name))
+    return libertyfile.read_liberty(write_copy(text, name))
 
 
 # ------------------------------------------------------------------ reading
 
 @pytest.mark.parametrize("corner", CORNERS)
 def test_one_liberty_per_corner_holds_every_catalogue_cell(corner):
-    assert liberty.characterised(liberty.read_liberty(committed(corner))) == CELLS
+    assert libertyfile.characterised(libertyfile.read_liberty(committed(corner))) == CELLS
 
 
 @pytest.mark.parametrize("corner", CORNERS)
@@ -106,7 +106,7 @@ def test_one_liberty_per_corner_holds_every_catalogue_cell(corner):
 def test_liberty_cell_has_the_form_of_its_logic(name, corner):
     """TH cells: statetable with the internal node and state_function; combinational cells: the
     cell.json function; an arc from every input that moves the output, with the logic's sense."""
-    lib = liberty.read_liberty(committed(corner))
+    lib = libertyfile.read_liberty(committed(corner))
     cell, data, cell_logic = lib["cells"][name], catalogue.cell(name), logic.of(name)
     y = cell["pins"]["Y"]
     if "statetable" in data:
@@ -128,7 +128,7 @@ def test_liberty_cell_has_the_form_of_its_logic(name, corner):
 
 
 def test_a32oi_function_and_negative_unate_arcs_from_every_input():
-    y = liberty.read_liberty(committed(CORNERS[0]))["cells"]["zith_a32oi_1"]["pins"]["Y"]
+    y = libertyfile.read_liberty(committed(CORNERS[0]))["cells"]["zith_a32oi_1"]["pins"]["Y"]
     assert y["function"] == "!((A1&A2&A3)|(B1&B2))"
     assert sorted((a["related_pin"], a["timing_sense"]) for a in y["timing"] if "when" not in a) == [
         (p, "negative_unate") for p in ("A1", "A2", "A3", "B1", "B2")]
@@ -140,7 +140,7 @@ def test_a32oi_b1_has_a_when_group_per_side_input_case_and_a_default_as_the_kit_
     """B1 moves Y in 7 cases (B2=1, A1 A2 A3 not all 1): 7 timing and 7 internal_power groups with
     `when` and `sdf_cond` over the other four inputs, then the default group; the default's delay
     is the largest of the cases' at every point, its power their mean."""
-    y = liberty.read_liberty(committed(corner))["cells"]["zith_a32oi_1"]["pins"]["Y"]
+    y = libertyfile.read_liberty(committed(corner))["cells"]["zith_a32oi_1"]["pins"]["Y"]
     timing = [g for g in y["timing"] if g["related_pin"] == "B1"]
     power = [g for g in y["internal_power"] if g["related_pin"] == "B1"]
     cases = [g for g in timing if "when" in g]
@@ -163,13 +163,13 @@ def test_a32oi_b1_has_a_when_group_per_side_input_case_and_a_default_as_the_kit_
 
 @pytest.mark.parametrize("corner", CORNERS)
 def test_header_defaults_are_the_kit_liberty_values(corner):
-    ours = liberty.read_liberty(committed(corner))["defaults"]
+    ours = libertyfile.read_liberty(committed(corner))["defaults"]
     assert {k: ours[k] for k in characterise.KIT_DEFAULTS} == characterise.conventions(corner)["defaults"]
 
 
 @pytest.mark.parametrize("corner", CORNERS)
 def test_liberty_units_and_indices_are_the_kits(corner):
-    ours = liberty.read_liberty(committed(corner))
+    ours = libertyfile.read_liberty(committed(corner))
     conv = characterise.conventions(corner)
     assert ours["units"] == conv["units"] and ours["thresholds"] == conv["thresholds"]
     assert ours["default_max_transition"] == conv["default_max_transition"]
@@ -181,7 +181,7 @@ def test_liberty_units_and_indices_are_the_kits(corner):
 def test_liberty_area_is_the_layout_boundary(name, cell_gds):
     area = characterise.cell_area(cell_gds(name), name)
     for corner in CORNERS:
-        assert liberty.read_liberty(committed(corner))["cells"][name]["area"] == pytest.approx(area)
+        assert libertyfile.read_liberty(committed(corner))["cells"][name]["area"] == pytest.approx(area)
 
 
 # ------------------------------------------------------------------ tools read it
@@ -266,7 +266,7 @@ def netlists(cell_pex):
     kind = kinds.pop()
     if kind == "extracted":
         return {name: cell_pex(name) for name in CELLS}
-    return {name: characterise.netlist_path(kind, name, worker="test") for name in CELLS}
+    return {name: characterise.netlist_path(kind, name) for name in CELLS}
 
 
 @pytest.fixture(scope="module")
@@ -275,8 +275,8 @@ def fresh(netlists):
     use, from a characterisation of every cell at every table point."""
     results = characterise.recharacterise([committed(c) for c in CORNERS], worker="test/recheck",
                                           processes=PROCESSES, netlists=netlists)
-    characterise.write_views(results, characterise.netlist_kind_of(committed(CORNERS[0])), FRESH)
-    return {c: characterise.liberty_file(FRESH, c) for c in CORNERS}
+    liberty.write_views(results, characterise.netlist_kind_of(committed(CORNERS[0])), FRESH)
+    return {c: liberty.liberty_file(FRESH, c) for c in CORNERS}
 
 
 @pytest.mark.parametrize("corner", CORNERS)
@@ -366,7 +366,7 @@ def test_fresh_liberty_missing_or_cut_short_is_found(fresh, tmp_path):
     found = compare.liberty_text_disagreements(committed(CORNERS[0]).read_text(), cut.read_text(),
                                                TOLERANCE.rel, TOLERANCE.abs, liberty.PASSIVE_TEMPLATE)
     assert any("line count" in f for f in found)
-    with pytest.raises(liberty.LibertyError, match="none.lib: no such Liberty file"):
+    with pytest.raises(libertyfile.LibertyError, match="none.lib: no such Liberty file"):
         compare.liberty_file_disagreements(committed(CORNERS[0]), tmp_path / "none.lib")
 
 
@@ -374,12 +374,12 @@ def test_fresh_liberty_missing_or_cut_short_is_found(fresh, tmp_path):
 
 @pytest.mark.parametrize("corner", CORNERS)
 def test_delay_monotonic_in_load_and_slew(corner):
-    assert compare.monotony_violations(liberty.read_liberty(committed(corner))) == []
+    assert compare.monotony_violations(libertyfile.read_liberty(committed(corner))) == []
 
 
 def test_monotony_check_catches_a_dip_in_load_and_in_slew():
     lib_text = committed(CORNERS[0]).read_text()
-    lib = liberty.read_liberty(committed(CORNERS[0]))
+    lib = libertyfile.read_liberty(committed(CORNERS[0]))
     below_left = table_value(lib, "B", "cell_fall", (4, 2))
     below_up = table_value(lib, "B", "cell_fall", (3, 3))
     target = table_value(lib, "B", "cell_fall", (4, 3))

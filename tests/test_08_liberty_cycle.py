@@ -11,6 +11,7 @@ import pytest
 
 from zith import catalogue, kit, spec
 from zith.crosscheck import spice
+from zith.libertyfile import read_liberty
 from zith.views import liberty
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -87,7 +88,7 @@ def liberty_energy(cell: dict, i: int, load: float, vdd: float, times: list) -> 
 @pytest.fixture(scope="module")
 def cycles(cell_pex):
     """{slew index: (Liberty energy, supplied energy)} of the committed tt Liberty."""
-    lib = liberty.read_liberty(catalogue.committed_liberty(CORNER))
+    lib = read_liberty(catalogue.committed_liberty(CORNER))
     corner = spec.corner(CORNER)
     netlist = cell_pex(CELL)
     subckt = spice.subcircuit_text(netlist, CELL)
@@ -109,7 +110,7 @@ def test_internal_power_adds_up_to_the_supply_energy_over_a_cycle(i, cycles):
 
 @pytest.mark.parametrize("factor", [2.0, 0.5])
 def test_an_edge_off_by_a_factor_of_2_breaks_the_cycle(factor, cycles):
-    lib = liberty.read_liberty(catalogue.committed_liberty(CORNER))
+    lib = read_liberty(catalogue.committed_liberty(CORNER))
     switching = next(g for g in lib["cells"][CELL]["pins"]["Y"]["internal_power"]
                      if g.get("related_pin") == "B" and not g.get("when"))["tables"]
     for i in SLEWS:

@@ -8,7 +8,7 @@ import pytest
 
 from zith import catalogue, logic, spec
 from zith.views import verilog
-from zith.views.liberty import characterised, read_liberty
+from zith.libertyfile import characterised, read_liberty
 
 CELLS = characterised(read_liberty(verilog.TT_LIBERTY))
 # the UDP comes from cell.json alone: its tests cover every state-holding cell of the catalogue

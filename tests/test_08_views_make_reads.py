@@ -139,7 +139,7 @@ def test_part_rule_names_what_the_characteriser_reads(part):
 
 def test_liberty_rule_names_what_the_assembly_reads(part, tmp_path):
     path, _ = part
-    read = files_read(tmp_path, "zith.char.characterise", "--assemble", tmp_path / "x.lib", path)
+    read = files_read(tmp_path, "zith.views.liberty", "--assemble", tmp_path / "x.lib", path)
     target = f"build/views/zith_{CORNER}.lib"
     named = prerequisites(target)
     assert {f"build/views/parts/{CORNER}/{c}.json" for c in catalogue.names()} <= named

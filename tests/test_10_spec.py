@@ -9,7 +9,7 @@ import shutil
 import pytest
 
 from zith import catalogue, kit, spec
-from zith.views.liberty import read_liberty
+from zith.libertyfile import read_liberty
 
 CASES = catalogue.ROOT / "tests" / "cases" / "spec"
 VIEWS = catalogue.ROOT / "views"

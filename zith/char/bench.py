@@ -3,24 +3,27 @@ spec/char.json's cost goal; with --finer, the method's largest deviation per ent
 with 16 times finer steps (spec/char.json finer_step) at the finer_step_points of the first default
 corner, leakage included (the test of that check refines the leakage walk of one cell only).
 
-    python -m zith.char.bench [--processes N] [--finer] [CELL ...]          (make bench-char)
+    python -m zith.char.bench --netlists DIR [--processes N] [--finer] [CELL ...]     (make bench-char)
 
-A benchmark, not a test: seconds depend on the machine and on what else runs on it. Every catalogue
-cell is extracted once (zith.signoff.pex, shared by the corners as `make liberty` shares it) and
+A benchmark, not a test: seconds depend on the machine and on what else runs on it. `make bench-char`
+extracts every catalogue cell afresh (zith.signoff.pex, into build/char/bench_pex/<cell>/, one cell
+after another) and then runs this on those netlists (DIR/<cell>/<cell>.pex.spice): each cell is
 characterised at each default corner in its own pool, in a fresh run folder (build/char/bench). A
 cell's cost at a corner is the core-seconds (user + system) of its ngspice processes there, from the
-cost ledger (zith.cost), plus its extraction divided over the corners, plus an equal share of this
-process's own time at that corner (reading waveforms, building tables). Written to
-build/char/bench/bench.json.
+cost ledger (zith.cost), plus its extraction (the kpex runs of this run, $ZITH_RUN, charged to the
+cell in the ledger) divided over the corners, plus an equal share of this process's own time at that
+corner (reading waveforms, building tables). Written to build/char/bench/bench.json.
 """
 import json
 import os
 import resource
 import shutil
 import time
+from pathlib import Path
 
-from zith import catalogue, cli, cost, pool, spec
+from zith import catalogue, cli, cost, pool, spec, ZithError
 from zith.char import characterise, compare, ngspice
+from zith.netlist import NETLIST_SUFFIX
 
 WORKER = "bench"
 
@@ -44,11 +47,33 @@ def _charged(lines: list) -> dict:
     return found
 
 
-def measure(cells: list, corners: list, processes: int) -> dict:
+def extraction_core_s(cells: list) -> dict:
+    """{cell: core-seconds} of the kpex runs of this run ($ZITH_RUN) charged to each cell in the cost
+    ledger: `make bench-char` extracts every cell just before it runs this module."""
+    found = {}
+    for entry in cost.entries():
+        if entry["run"] == cost.run_id() and entry["tool"] == "kpex" and entry["subject"] in cells:
+            found[entry["subject"]] = found.get(entry["subject"], 0.0) + entry["core_s"]
+    missing = [c for c in cells if c not in found]
+    if missing:
+        raise ZithError(f"no extraction of {', '.join(missing)} in the cost ledger of run {cost.run_id()}: "
+                        f"run `make bench-char`, which extracts the cells first")
+    return found
+
+
+def netlists_in(folder: Path, cells: list) -> dict:
+    """{cell: folder/<cell>/<cell>.pex.spice}, each of which must exist."""
+    found = {c: Path(folder) / c / f"{c}{NETLIST_SUFFIX}" for c in cells}
+    missing = [str(p) for p in found.values() if not p.exists()]
+    if missing:
+        raise ZithError(f"no extracted netlist {', '.join(missing)}: run `make bench-char`")
+    return found
+
+
+def measure(cells: list, corners: list, processes: int, netlists: dict, extraction: dict) -> dict:
+    """{cell: {corner: core-seconds by part}, "_wall_s": {corner: s}} on `netlists` ({cell: path});
+    `extraction` gives each cell's extraction core-seconds."""
     shutil.rmtree(ngspice.run_folder(WORKER), ignore_errors=True)
-    mark = len(_ledger_lines())
-    netlists = {c: characterise.netlist_path("extracted", c, worker=WORKER) for c in cells}
-    extraction = _charged(_ledger_lines()[mark:])
     table = {}
     for corner in corners:
         mark, own, started = len(_ledger_lines()), _own_seconds(), time.monotonic()
@@ -66,11 +91,11 @@ def measure(cells: list, corners: list, processes: int) -> dict:
     return table
 
 
-def finer_deviations(cells: list, processes: int) -> dict:
+def finer_deviations(cells: list, processes: int, netlists: dict) -> dict:
     """{entry type: (largest |relative deviation|, where, method value, refined value)} of the
-    method against characterise.finer at the finer_step_points of the first default corner."""
+    method against characterise.finer at the finer_step_points of the first default corner, on
+    `netlists` ({cell: path})."""
     corner, points = spec.default_corners()[0], [tuple(p) for p in spec.value("char", "finer_step_points")]
-    netlists = {c: characterise.netlist_path("extracted", c, worker=WORKER) for c in cells}
     jobs = [characterise.Job(c, netlists[c], corner, ngspice.run_folder(WORKER, kind, c, corner),
                              points=points, refined=kind == "refined")
             for kind in ("method", "refined") for c in cells]
@@ -89,14 +114,19 @@ def main(argv=None) -> int:
     ap.add_argument("cells", nargs="*", help="catalogue cell names (default: all)")
     ap.add_argument("--processes", type=int, default=None, help="ngspice at once (default: one per core)")
     ap.add_argument("--finer", action="store_true", help="the finer-step deviations instead of the cost")
+    ap.add_argument("--netlists", type=Path, required=True,
+                    help="the folder of the extractions, <DIR>/<cell>/<cell>.pex.spice (make bench-char's)")
     args = ap.parse_args(argv)
     cells, corners = args.cells or catalogue.names(), spec.default_corners()
+    for cell in cells:
+        catalogue.cell_json(cell)
     processes = args.processes or pool.cores()
+    netlists = netlists_in(args.netlists, cells)
     if args.finer:
-        for kind, (deviation, where, u, v) in sorted(finer_deviations(cells, processes).items()):
+        for kind, (deviation, where, u, v) in sorted(finer_deviations(cells, processes, netlists).items()):
             print(f"{kind:<16}{100 * deviation:8.3f} %  {where}: {u:.6g} vs finer {v:.6g}")
         return 0
-    table = measure(cells, corners, processes)
+    table = measure(cells, corners, processes, netlists, extraction_core_s(cells))
     goal = spec.value("char", "cost_goal_core_s")
     print(f"{'cell':<16}" + "".join(f"{c:>16}" for c in corners) + "   (core-s: ngspice + extraction share + Python share)")
     for cell in cells:

@@ -1,5 +1,6 @@
-"""Characterise the catalogue cells at one or more corners and write their Liberty views (one file per
-corner, every cell in it).
+"""Characterise the catalogue cells: each cell's tables at a corner, from ngspice runs on a netlist
+it is given (the extraction `make pex` wrote, or the hand CDL); the characteriser extracts nothing
+and writes no Liberty (zith.views.liberty writes it from these results).
 
 The logic of each cell comes from its cell.json (zith.logic, zith.char.benches); the decks from
 zith.char.deck; ngspice runs them (zith.char.ngspice) and zith.char.waveform measures the waveforms.
@@ -7,13 +8,10 @@ Conventions (units, thresholds, slew and load indices, default_max_transition) a
 kit's Liberty of the corner (`kit_liberty` in spec/corners.json) at run time, so that our tables
 line up with the kit's. The method's numbers are spec/char.json's.
 
-    python -m zith.char.characterise --corner tt_1p20V_27C ss_1p08V_125C --out-dir build/views
-
-`make liberty` runs it per cell and corner instead, each into a part (the cell's tables as JSON), and
-assembles the Liberty of a corner from its parts:
+`make liberty` runs it per cell and corner, each into a part (the cell's tables as JSON), and
+zith.views.liberty assembles the Liberty of a corner from its parts:
 
     python -m zith.char.characterise --part P.json --corner C --cells CELL --netlist CELL.pex.spice
-    python -m zith.char.characterise --assemble zith_C.lib P1.json P2.json ...
 
 Method:
 1. state walk (one run per cell): from all inputs 0, single-input steps through every reachable
@@ -29,7 +27,7 @@ Method:
    window's start and end (within settled_level_fraction of the supply);
 3. leakage: the leakage walk holds every reachable state (spec/char.json "leakage").
 
-Conventions of the figures, the kit's where its Liberty shows them (zith.char.calibrate compares a
+Conventions of the figures, the kit's where its Liberty shows them (zith.views.calibrate compares a
 kit cell characterised here with the kit's Liberty; spec/limits.json "calibration" holds the figures
 reached on sg13g2_inv_1, nand2_1 and a21oi_1 at typ 25 C and slow 125 C):
 - delays at input/output_threshold_pct, transitions between the slew thresholds, one input changing
@@ -69,11 +67,11 @@ from concurrent.futures import ThreadPoolExecutor, as_completed
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from zith import catalogue, cli, cost, kit, logic, pool, spec, ZithError
+from zith import catalogue, cli, kit, logic, pool, spec, ZithError
 from zith.char import benches, deck, ngspice, waveform
-from zith.netlist import NETLIST_SUFFIX, SI_PREFIX, cdl_to_spice
 from zith.files import write_aside
-from zith.views import liberty
+from zith.libertyfile import characterised, read_liberty
+from zith.netlist import NETLIST_SUFFIX, SI_PREFIX, cdl_to_spice, extracted
 
 DEFAULT_WORKER = "views"
 LIBRARY_PREFIX = "zith_"    # a corner's library is zith_<corner>, in zith_<corner>.lib
@@ -106,7 +104,7 @@ def kit_liberty_of(corner: dict) -> str:
 def conventions(corner_name: str) -> dict:
     """The kit Liberty's units, thresholds, table indices and default_max_transition."""
     corner = deck.corner(corner_name)
-    kit_lib = liberty.read_liberty(kit.stdcell_lib(kit_liberty_of(corner)))
+    kit_lib = read_liberty(kit.stdcell_lib(kit_liberty_of(corner)))
     delay = [t for t in kit_lib["templates"].values()
              if t.get("variable_1") == "input_net_transition"
              and t.get("variable_2") == "total_output_net_capacitance"]
@@ -150,15 +148,16 @@ def method() -> dict:
 
 # ------------------------------------------------------------------ netlists
 
-def netlist_path(choice: str, cell: str, worker: str = DEFAULT_WORKER) -> Path:
-    """'cdl' -> the hand CDL; 'extracted' -> zith.signoff.pex.extract of build/gds/<cell>.gds into
-    build/char/<worker>/pex/<cell> (once per call: every corner of a run shares it); anything else
-    is a path."""
+def netlist_path(choice: str, cell: str) -> Path:
+    """'cdl' -> the hand CDL; 'extracted' -> the extraction `make pex` wrote of the cell's layout
+    (zith.netlist.extracted; the characteriser extracts nothing itself); anything else is a path."""
     if choice == "cdl":
         return catalogue.cdl(cell)
     if choice == "extracted":
-        from zith.signoff import pex
-        return Path(pex.extract(cell, run_dir=ngspice.run_folder(worker, "pex", cell)))
+        path = extracted(cell)
+        if not path.exists():
+            raise CharError(f"{cell}: no extraction at {path}: run `make pex`")
+        return path
     return Path(choice)
 
 
@@ -636,7 +635,7 @@ def characterise_cells(cells: list, netlists: dict, corners: list, worker: str =
     return {corner: [r for r in results if r["corner"]["name"] == corner] for corner in corners}
 
 
-# ------------------------------------------------------------------ library assembly
+# ------------------------------------------------------------------ the library's description (zith.views.liberty writes it)
 
 def cell_area(gds_path, cell: str) -> float:
     """Area in µm² of the cell's prBoundary.boundary box in its GDS."""
@@ -686,7 +685,7 @@ def max_capacitance(result: dict) -> float:
 
 def liberty_cell(result: dict, area: float, data: dict = None) -> dict:
     """The description of one cell that zith.views.liberty writes; `data` is its cell.json (default:
-    the catalogue's; a kit cell gives its own, zith.char.calibrate)."""
+    the catalogue's; a kit cell gives its own, zith.views.calibrate)."""
     data = data or catalogue.cell(result["cell"])
     cell = {"name": result["cell"], "area": area, "footprint": data["footprint"],
             "outputs": data["outputs"], "inputs": data["inputs"],
@@ -736,31 +735,15 @@ def recharacterise(committed: list, worker: str = "recheck", processes: int = No
     """{corner: fresh results} of every cell of each `committed` Liberty, at its corner, on the
     netlist kind its comment names (zith.char.compare compares them). `netlists` ({cell: path})
     saves making the netlists of that kind again."""
-    libs = [liberty.read_liberty(p) for p in committed]
+    libs = [read_liberty(p) for p in committed]
     kinds = {netlist_kind_of(p) for p in committed}
     if len(kinds) != 1:
         raise CharError(f"the committed views come from different netlists: {sorted(kinds)}")
     kind = kinds.pop()
-    cells = list(dict.fromkeys(c for data in libs for c in liberty.characterised(data)))
-    netlists = netlists or {c: netlist_path(kind, c, worker=worker) for c in cells}
+    cells = list(dict.fromkeys(c for data in libs for c in characterised(data)))
+    netlists = netlists or {c: netlist_path(kind, c) for c in cells}
     corners = [data["name"].removeprefix(LIBRARY_PREFIX) for data in libs]
     return characterise_cells(cells, netlists, corners, worker, processes, report)
-
-
-def liberty_file(out_dir: Path, corner: str) -> Path:
-    return Path(out_dir) / f"{LIBRARY_PREFIX}{corner}.lib"
-
-
-def write_views(results: dict, netlist_kind: str, out_dir: Path) -> list:
-    """One Liberty per corner of `results` ({corner: [result per cell]}) in out_dir, by the writer
-    `make regen` uses; returns the paths."""
-    return [write_library(liberty_file(out_dir, corner), found, netlist_kind) for corner, found in results.items()]
-
-
-def write_library(path: Path, results: list, netlist_kind: str) -> Path:
-    """The Liberty of one corner's results (one per cell), with the areas of the cells' layouts."""
-    areas = {r["cell"]: layout_area(r["cell"]) for r in results}
-    return liberty.write_liberty(Path(path), library(results, areas, netlist_kind))
 
 
 PART_KEYS = ("cell", "corner", "netlist_kind", "result")
@@ -777,7 +760,7 @@ def netlist_kind_of_file(path: Path, cell: str) -> str:
 
 
 def write_part(path: Path, result: dict, netlist_kind: str) -> Path:
-    """One cell's tables at one corner, as `--assemble` reads them."""
+    """One cell's tables at one corner, as zith.views.liberty's `--assemble` reads them (read_part)."""
     part = {"cell": result["cell"], "corner": result["corner"]["name"], "netlist_kind": netlist_kind,
             "result": result}
     Path(path).parent.mkdir(parents=True, exist_ok=True)
@@ -795,77 +778,41 @@ def read_part(path: Path) -> dict:
     return part
 
 
-def assemble(lib: Path, part_paths: list) -> Path:
-    """The Liberty `lib` of one corner from parts of that corner, cells in catalogue order."""
-    parts = [read_part(p) for p in part_paths]
-    if not parts:
-        raise CharError(f"{lib}: no parts to assemble")
-    for key in ("corner", "netlist_kind"):
-        seen = sorted({p[key] for p in parts})
-        if len(seen) != 1:
-            raise CharError(f"{lib}: the parts differ in {key}: {', '.join(seen)}")
-    cells = [p["cell"] for p in parts]
-    for cell in cells:
-        catalogue.cell_json(cell)
-    if len(set(cells)) != len(cells):
-        raise CharError(f"{lib}: a cell has two parts: {', '.join(sorted(cells))}")
-    order = catalogue.names()
-    results = [p["result"] for p in sorted(parts, key=lambda p: order.index(p["cell"]))]
-    return write_library(lib, results, parts[0]["netlist_kind"])
-
-
 def main(argv=None) -> int:
     parser = cli.ArgumentParser(prog="python -m zith.char.characterise",
                                      description=__doc__.split("\n")[0])
-    parser.add_argument("--corner", nargs="+", help="corners of spec/corners.json")
+    parser.add_argument("--part", type=Path, required=True,
+                        help="the part written: one cell's tables at one corner, as JSON")
+    parser.add_argument("--corner", required=True, help="a corner of spec/corners.json")
+    parser.add_argument("--cells", nargs=1, required=True, metavar="CELL", help="the catalogue cell")
     parser.add_argument("--netlist", default="extracted",
-                        help="'extracted' (zith.signoff.pex of build/gds), 'cdl' (the hand CDL), or, with "
-                             "--part, the netlist file (an extraction *.pex.spice or the cell's CDL)")
-    parser.add_argument("--cells", nargs="*", default=None, help="default: every catalogue cell")
-    parser.add_argument("--out-dir", help="folder of the Liberty files zith_<corner>.lib")
-    parser.add_argument("--part", type=Path, help="one cell at one corner: its tables as JSON, to assemble")
-    parser.add_argument("--assemble", type=Path, metavar="LIB", help="write LIB from the PARTs of one corner")
-    parser.add_argument("parts", nargs="*", metavar="PART", help="with --assemble: the parts")
+                        help="'extracted' (`make pex`'s build/pex/<cell>/<cell>.pex.spice), 'cdl' (the hand "
+                             "CDL), or the netlist file (an extraction *.pex.spice or the cell's CDL)")
+    add_run_options(parser)
+    args = parser.parse_args(argv)
+    cell, corner = args.cells[0], args.corner
+    catalogue.cell_json(cell)
+    spec.corner(corner)
+    processes = args.processes or pool.cores()
+    started = time.monotonic()
+    if args.netlist in ("extracted", "cdl"):
+        netlist, kind = netlist_path(args.netlist, cell), args.netlist
+    else:
+        netlist = Path(args.netlist)
+        kind = netlist_kind_of_file(netlist, cell)
+    results = characterise_cells([cell], {cell: netlist}, [corner], worker=args.worker, processes=processes,
+                                 report=None if args.quiet else (lambda line: print(line, flush=True)))
+    print(f"{write_part(args.part, results[corner][0], kind)} written")
+    print(f"1 cell x 1 corner in {time.monotonic() - started:.1f} s on {processes} process(es)")
+    return 0
+
+
+def add_run_options(parser) -> None:
+    """The options of a characterisation run (this module's and zith.views.liberty's)."""
     parser.add_argument("--processes", type=int, default=None,
                         help="ngspice processes at once (default: the cores this process may use)")
     parser.add_argument("--worker", default=DEFAULT_WORKER, help="run folder build/char/<worker>/")
     parser.add_argument("--quiet", action="store_true", help="no line per deck done")
-    args = parser.parse_args(argv)
-    if args.assemble:
-        print(f"{assemble(args.assemble, args.parts)} written ({len(args.parts)} part(s))")
-        return 0
-    if not args.corner or bool(args.part) == bool(args.out_dir):
-        parser.error("give --corner and one of --out-dir, --part (or --assemble LIB PART ...)")
-    cells = args.cells or catalogue.names()
-    for cell in cells:
-        catalogue.cell_json(cell)
-    for corner in args.corner:
-        spec.corner(corner)
-    processes = args.processes or pool.cores()
-    report = None if args.quiet else (lambda line: print(line, flush=True))
-    started = time.monotonic()
-    if args.part:
-        if len(cells) != 1 or len(args.corner) != 1:
-            parser.error("--part takes one cell (--cells) at one corner")
-        if args.netlist in ("extracted", "cdl"):
-            netlist, kind = netlist_path(args.netlist, cells[0], worker=args.worker), args.netlist
-        else:
-            netlist = Path(args.netlist)
-            kind = netlist_kind_of_file(netlist, cells[0])
-        results = characterise_cells(cells, {cells[0]: netlist}, args.corner, worker=args.worker,
-                                     processes=processes, report=report)
-        print(f"{write_part(args.part, results[args.corner[0]][0], kind)} written")
-    else:
-        if args.netlist not in ("extracted", "cdl"):
-            parser.error("--out-dir characterises on 'extracted' or 'cdl' netlists")
-        netlists = {c: netlist_path(args.netlist, c, worker=args.worker) for c in cells}
-        results = characterise_cells(cells, netlists, args.corner, worker=args.worker,
-                                     processes=processes, report=report)
-        for path in write_views(results, args.netlist, Path(args.out_dir)):
-            print(f"{path} written ({', '.join(cells)})")
-    print(f"{len(cells)} cell(s) x {len(args.corner)} corner(s) in {time.monotonic() - started:.1f} s "
-          f"on {processes} process(es)")
-    return 0
 
 
 if __name__ == "__main__":

@@ -6,6 +6,7 @@ from pathlib import Path
 
 from zith import spec
 from zith.char.characterise import unit_scale
+from zith.libertyfile import read_liberty
 
 TIMING_KINDS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 POWER_KINDS = ("rise_power", "fall_power")
@@ -87,14 +88,19 @@ def liberty_text_disagreements(committed: str, fresh: str, rel: float, abs_time:
     return out
 
 
+def passive_template() -> str:
+    """The template our Liberty writer gives the tables of hidden power (spec/limits.json
+    table_templates, as zith.views.liberty reads it)."""
+    return spec.value("limits", "table_templates")["passive"]
+
+
 def liberty_file_disagreements(committed, fresh, tolerance: str = "recharacterisation") -> list:
     """liberty_text_disagreements of two Liberty files at the spec tolerance (spec/limits.json)."""
-    from zith.views import liberty
     entry = spec.load("limits")["tolerances"][tolerance]
-    lib = liberty.read_liberty(fresh)
+    lib = read_liberty(fresh)
     abs_time = in_time_unit(lib, float(entry["abs"]), entry["unit"])
     return liberty_text_disagreements(Path(committed).read_text(), Path(fresh).read_text(),
-                                      float(entry["rel"]), abs_time, liberty.PASSIVE_TEMPLATE)
+                                      float(entry["rel"]), abs_time, passive_template())
 
 
 # ------------------------------------------------------------------ the method against a finer step

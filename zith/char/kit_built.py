@@ -17,7 +17,7 @@ from pathlib import Path
 from zith import catalogue, kit, logic, spec, ZithError
 from zith.char import deck, ngspice
 from zith.netlist import cdl_to_spice, select_subckts, subckt_ports
-from zith.views.liberty import read_liberty
+from zith.libertyfile import read_liberty
 
 SUPPLIES = ("VDD", "VSS")
 

@@ -12,18 +12,21 @@
     loads      delays against load at spec/sweep.json's load_plot_corner, ours and the kit-built
                equivalent's, both on their schematic netlists (as the datasheet's kit comparison).
 
-Each job has a run folder of its own (build/sweep/runs/<kind>/<cell>/<corner>) and runs one ngspice
+Every job runs on the cell's extracted netlist as `make pex` wrote it (build/pex/<cell>/, zith.signoff.pex;
+`make sweep` makes it first), copied into the sweep's folder (build/sweep/pex/<cell>/) by `prepare`: the
+sweep extracts nothing itself. Each job has a run folder of its own (build/sweep/runs/<kind>/<cell>/<corner>) and runs one ngspice
 at a time; a pool of worker processes runs as many jobs at once. A job's result
 (build/sweep/jobs/<kind>/<cell>/<corner>.json) records the digest of everything it was made from (its
 netlist, cell.json, spec/, the benches' code and the corner), and a rerun skips every job whose digest
 has not changed. A line per job done says how many are done out of how many, and the slowest so far.
-Then the results are assembled: a Liberty per corner (build/sweep/zith_<corner>.lib), a results file
-per cell (build/sweep/cells/<cell>.json, committed by `make regen` as cells/<cell>/sweep.json) and the
-cross-cell table build/sweep/summary.md.
+Then the results are assembled: a results file per cell (build/sweep/cells/<cell>.json, committed by
+`make regen` as cells/<cell>/sweep.json) and the cross-cell table build/sweep/summary.md. The Liberty
+of each corner (build/sweep/zith_<corner>.lib) is written from the Liberty jobs' results by the views
+stage, `python -m zith.views.liberty --sweep build/sweep` (make sweep runs it after this).
 
     python -m zith.char.sweep --workers 8           # prepare, every job, assemble
     python -m zith.char.sweep --list                # the job ids, one a line
-    python -m zith.char.sweep --prepare             # the extractions only (once, before --job)
+    python -m zith.char.sweep --prepare             # the netlists only (once, before --job)
     python -m zith.char.sweep --job hold/zith_th22_1/ss_1p08V_150C
     python -m zith.char.sweep --assemble            # from the job results present; names what is missing
 """
@@ -41,7 +44,8 @@ from pathlib import Path
 from zith import catalogue, cli, pool, spec, ZithError
 from zith.catalogue import BUILD, ROOT
 from zith.char import characterise, hold, hysteresis, kit_built
-from zith.views import liberty
+from zith.files import write_aside
+from zith.netlist import extracted
 
 OUT = BUILD / "sweep"
 KINDS = ("liberty", "hold", "null", "vmin", "vmin_kit", "loads")
@@ -52,7 +56,7 @@ STATE_KINDS = ("hold", "null", "vmin", "vmin_kit")      # only cells that hold s
 COMMON_CODE = ("zith/logic.py", "zith/spec.py", "zith/catalogue.py", "zith/cli.py", "zith/kit.py",
                "zith/netlist.py", "zith/char/deck.py", "zith/char/ngspice.py")
 CHARACTERISER = ("zith/char/characterise.py", "zith/char/benches.py", "zith/char/waveform.py",
-                 "zith/views/liberty.py")
+                 "zith/libertyfile.py")
 HYSTERESIS = ("zith/char/hysteresis.py", "zith/char/hold.py")
 CODE = {"liberty": CHARACTERISER, "loads": CHARACTERISER + ("zith/char/kit_built.py",),
         "hold": ("zith/char/hold.py",), "null": HYSTERESIS, "vmin": HYSTERESIS,
@@ -294,27 +298,22 @@ def run_job(job: SweepJob, out: Path = OUT) -> tuple:
 
 # ------------------------------------------------------------------ preparing and running them all
 
-def prepare(cells: list, out: Path = OUT, workers: int = None) -> dict:
-    """{cell: extracted netlist} in out/pex/<cell>, extracted again only when the cell's GDS or CDL
-    changed (their digest beside the netlist)."""
-    from zith.signoff import pex
-
-    def one(cell: str) -> Path:
-        gds = catalogue.gds(cell)
-        if not gds.exists():
-            raise SweepError(f"{cell}: no layout at {gds}: run `make gds`")
-        folder = extracted_netlist(cell, out).parent
-        stamp = folder / "inputs.sha256"
-        digest = _files_digest([gds, catalogue.cdl(cell)])
-        netlist = extracted_netlist(cell, out)
-        if not (netlist.exists() and stamp.exists() and stamp.read_text().strip() == digest):
-            made = pex.extract(cell, run_dir=folder)
-            if made != netlist:
-                raise SweepError(f"{cell}: the extraction wrote {made}, not {netlist}")
-            stamp.write_text(digest + "\n")
-        return netlist
-
-    return dict(zip(cells, pool.in_parallel(one, [(c,) for c in cells], workers)))
+def prepare(netlists: dict, out: Path = OUT) -> dict:
+    """{cell: the sweep's copy of its extracted netlist, out/pex/<cell>/<cell>.pex.spice}: each of
+    `netlists` ({cell: path}, the extractions `make pex` wrote) copied there where the copy differs.
+    The jobs read and digest that copy, so a later `make pex` changes nothing under a running sweep,
+    and `--job` runs elsewhere read the same netlist."""
+    found = {}
+    for cell, source in netlists.items():
+        source = Path(source)
+        if not source.exists():
+            raise SweepError(f"{cell}: no extracted netlist at {source}: run `make pex`")
+        copy = extracted_netlist(cell, out)
+        if not (copy.exists() and copy.read_bytes() == source.read_bytes()):
+            copy.parent.mkdir(parents=True, exist_ok=True)
+            write_aside(copy, lambda part: part.write_bytes(source.read_bytes()))
+        found[cell] = copy
+    return found
 
 
 class Progress:
@@ -504,16 +503,6 @@ def _vmin_entry(found: dict) -> dict:
     return {k: found[k] for k in VMIN_KEYS}
 
 
-def write_libraries(found: dict, out: Path) -> list:
-    """build/sweep/zith_<corner>.lib of every corner whose cells all have a Liberty result."""
-    by_corner = {}
-    for job, result in found.items():
-        if job.kind == "liberty":
-            by_corner.setdefault(job.corner, []).append(result)
-    return characterise.write_views({c: sorted(rs, key=lambda r: catalogue.names().index(r["cell"]))
-                                     for c, rs in by_corner.items()}, "extracted", Path(out))
-
-
 def _volts(entry: dict) -> str:
     v = entry["vdd_min_V"]
     if v is None:
@@ -581,14 +570,13 @@ def summary_text(cells: dict, run: dict) -> str:
 
 
 def assemble(cells: list, out: Path = OUT, run: dict = None) -> dict:
-    """Every corner's Liberty, every cell's results file and summary.md from the stored job
-    results (all of them must be there and current); returns {cell: results}."""
+    """Every cell's results file and summary.md from the stored job results (all of them must be
+    there and current); returns {cell: results}."""
     out = Path(out)
     todo = jobs(cells)
     found = results_of(todo, out)
     # jobs run by --job elsewhere (a cluster's array): their results carry no workers count
     run = run or {"command": "python -m zith.char.sweep --assemble", "commit": git_commit(), "workers": None}
-    write_libraries(found, out)
     per_cell = {cell: cell_results(cell, found, run) for cell in cells}
     folder = out / "cells"
     folder.mkdir(parents=True, exist_ok=True)
@@ -608,7 +596,8 @@ def main(argv=None) -> int:
     parser.add_argument("--out", default=str(OUT), help="the sweep's folder (default build/sweep)")
     what = parser.add_mutually_exclusive_group()
     what.add_argument("--list", action="store_true", help="print the job ids, one a line")
-    what.add_argument("--prepare", action="store_true", help="only extract the cells' netlists")
+    what.add_argument("--prepare", action="store_true",
+                      help="only copy the cells' extracted netlists (make pex's) into the sweep's folder")
     what.add_argument("--job", help="run one job (kind/cell/corner), skipped when up to date")
     what.add_argument("--assemble", action="store_true", help="only assemble the stored results")
     args = parser.parse_args(argv)
@@ -631,7 +620,7 @@ def main(argv=None) -> int:
         return 0
     workers = args.workers or pool.cores()
     started = time.monotonic()
-    prepare(cells, out, workers)
+    prepare({cell: extracted(cell) for cell in cells}, out)
     print(f"sweep: {len(cells)} extracted netlist(s) ready in {time.monotonic() - started:.1f} s", flush=True)
     if args.prepare:
         return 0

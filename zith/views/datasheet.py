@@ -29,7 +29,7 @@ from zith import catalogue, cli, kit, pool, spec, ZithError
 from zith.char import hold, kit_built
 from zith.char.sweep import highest_supply, run_text
 from zith.views import lef, plots, verilog
-from zith.views.liberty import characterised, read_liberty
+from zith.libertyfile import characterised, read_liberty
 
 LEVEL = {"L": "0", "H": "1"}
 STATE_NAMES = {"null": "held NULL (Y=0)", "data": "held DATA (Y=1)"}

@@ -3,7 +3,7 @@
     python -m zith.views.readable [files...]
 
 Default: views/zith_*.lib, views/zith.lef and views/zith.v. A Liberty (.lib) goes through the project's
-reader (zith.views.liberty.read_liberty) and OpenSTA's `read_liberty`; a LEF (.lef) through klayout.db,
+reader (zith.libertyfile.read_liberty) and OpenSTA's `read_liberty`; a LEF (.lef) through klayout.db,
 after the kit's tech LEF, and through a check of its MACRO/END pairs and its END LIBRARY (klayout.db reads a
 LEF without END LIBRARY, or one with no macro at all, without a word); a Verilog (.v) through
 `iverilog -gspecify`.
@@ -24,10 +24,10 @@ from pathlib import Path
 
 from zith import catalogue, cli, cost, kit
 from zith.catalogue import BUILD, ROOT
-from zith.views import liberty
+from zith import libertyfile
 
 TIMEOUT_S = 60
-READER = "zith.views.liberty"
+READER = "zith.libertyfile"
 OURS = "zith.views.readable"
 STA_MARK = "zith.views.readable: read"
 
@@ -100,8 +100,8 @@ def _run(args: list, folder: Path, tool: str, report: _Report):
 def _liberty_reader(path: Path, report: _Report):
     """The cell count our reader finds, or None after its problem line."""
     try:
-        return len(liberty.read_liberty(path)["cells"])
-    except liberty.LibertyError as err:
+        return len(libertyfile.read_liberty(path)["cells"])
+    except libertyfile.LibertyError as err:
         report.add(err.line, READER, str(err).removeprefix(f"line {err.line}: "))
     except Exception as err:  # the reader's own failure on this text is a finding, not a crash of the check
         report.add(0, READER, f"{type(err).__name__}: {err}")

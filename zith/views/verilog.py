@@ -24,7 +24,7 @@ import subprocess
 from pathlib import Path
 
 from zith import catalogue, cli, cost, logic
-from zith.views.liberty import characterised, read_liberty
+from zith.libertyfile import characterised, read_liberty
 
 VERILOG = catalogue.committed_verilog()
 TT_LIBERTY = catalogue.committed_liberty("tt_1p20V_27C")

@@ -1,14 +1,15 @@
 """Calibration: the characteriser, unchanged, run on kit cells and compared with the kit's own Liberty.
 
-    python -m zith.char.calibrate --corner typ --out build/calibrate/typ.lib sg13g2_inv_1 sg13g2_a21oi_1
-    python -m zith.char.calibrate --corner slow --out F --compare sg13g2_nand2_1   # and the verdict
+    python -m zith.views.calibrate --corner typ --out build/calibrate/typ.lib sg13g2_inv_1 sg13g2_a21oi_1
+    python -m zith.views.calibrate --corner slow --out F --compare sg13g2_nand2_1   # and the verdict
 
 A kit cell is extracted from the kit's layout against the kit's CDL by zith.signoff.pex (as our cells
 are from theirs), its pins and function are read from the kit Liberty of the corner, and it is
 characterised by zith.char.characterise at that corner's own process, supply and temperature
 (spec/corners.json "calibration": typ 1.20 V 25 C, slow 1.08 V 125 C). The Liberty written is ours
 (the characteriser's writer), so a tool would read a kit cell characterised by us as it reads our
-cells.
+cells. It uses the extraction, the characteriser and the Liberty writer, so it sits in the views stage,
+above all three.
 
 The comparison (`compare`) takes every entry of our Liberty that the kit's holds too, point by point:
 delay and transition (every table point of every timing group, the groups matched by related pin and
@@ -28,6 +29,8 @@ from pathlib import Path
 
 from zith import catalogue, cli, kit, logic, pool, spec, ZithError
 from zith.char import characterise, ngspice
+from zith.libertyfile import read_liberty
+from zith.signoff import pex
 from zith.views import liberty
 
 ENTRY_TYPES = ("delay", "transition", "rise_power", "fall_power", "power_sum", "pin_capacitance",
@@ -45,7 +48,7 @@ class CalibrationError(ZithError, ValueError):
 # ------------------------------------------------------------------ kit cells as cell data
 
 def kit_liberty(corner: str) -> dict:
-    return liberty.read_liberty(kit.stdcell_lib(spec.calibration_corners()[corner]["kit_liberty"]))
+    return read_liberty(kit.stdcell_lib(spec.calibration_corners()[corner]["kit_liberty"]))
 
 
 def kit_cell_data(cell: str, kit_lib: dict) -> dict:
@@ -69,7 +72,6 @@ def kit_cell_data(cell: str, kit_lib: dict) -> dict:
 
 def extract(cell: str, worker: str) -> Path:
     """The kit cell's layout extracted by zith.signoff.pex against the kit's CDL."""
-    from zith.signoff import pex
     return pex.extract(cell, run_dir=FOLDER / worker / "pex" / cell, gds=kit.stdcell_gds(),
                        schematic=kit.stdcell_cdl())
 
@@ -269,7 +271,7 @@ def verdict(points: list, missing: list, bounds: dict = None) -> list:
 
 def compare(ours_path: Path, corner: str, cells: list) -> tuple:
     """(points, missing) of `cells` in our Liberty at ours_path against the kit's at `corner`."""
-    return points_of(liberty.read_liberty(ours_path), kit_liberty(corner), cells)
+    return points_of(read_liberty(ours_path), kit_liberty(corner), cells)
 
 
 def table(points: list, floors: dict) -> str:
@@ -282,7 +284,7 @@ def table(points: list, floors: dict) -> str:
 
 
 def main(argv=None) -> int:
-    parser = cli.ArgumentParser(prog="python -m zith.char.calibrate", description=__doc__.split("\n")[0])
+    parser = cli.ArgumentParser(prog="python -m zith.views.calibrate", description=__doc__.split("\n")[0])
     parser.add_argument("--corner", required=True, choices=sorted(spec.calibration_corners()),
                         help="a kit Liberty corner of spec/corners.json \"calibration\"")
     parser.add_argument("--out", required=True, type=Path, help="the Liberty written (our characterisation)")
