@@ -295,8 +295,9 @@ def test_traceback_only_with_zith_debug():
 
 
 def test_views_are_read_and_the_front_door_checked_before_any_flow():
-    """.ci/stages: the committed views are read (stage parse) and this file runs (stage front) before the
-    template, the layouts and the routed blocks."""
+    """.ci/stages: the committed views are read (stage parse), and this file and the house order of the
+    imports (tests/test_00_front_imports.py) run (stage front), before the template, the layouts and the
+    routed blocks."""
     done = subprocess.run([".ci/stages"], cwd=ROOT, env=dict(os.environ, LIST="1"), capture_output=True, text=True)
     assert done.returncode == 0, done.stderr
     order = [line.split()[1].rstrip(":") for line in done.stdout.splitlines() if line.startswith("stage ")]
@@ -304,4 +305,4 @@ def test_views_are_read_and_the_front_door_checked_before_any_flow():
     assert order.index("front") < order.index("block")
     plan = dict(line.split(": ", 1) for line in done.stdout.splitlines() if line.startswith("stage "))
     assert plan["stage parse"] == "tests/test_00_parse_views.py"
-    assert plan["stage front"] == "tests/test_00_front_door.py"
+    assert plan["stage front"] == "tests/test_00_front_door.py tests/test_00_front_imports.py"

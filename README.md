@@ -49,14 +49,17 @@ the order by hand; no cell uses it.
 
 ## How a cell is characterised
 
-`python -m zith.char.characterise --corner <corner> [<corner> ...] --out-dir <folder>` writes one Liberty
-per corner, `zith_<corner>.lib`, holding every cell, from ngspice runs on the extracted netlists (one
-extraction per cell, shared by the corners). `make liberty` takes the same method a cell and a corner at
-a time: `--part` characterises one cell at one corner on its extraction (`build/pex/<cell>/`, made by
+`python -m zith.views.liberty --corner <corner> [<corner> ...] --out-dir <folder>` writes one Liberty
+per corner, `zith_<corner>.lib`, holding every cell, from ngspice runs on the extracted netlists that
+`make pex` wrote (`build/pex/<cell>/`, one extraction per cell, shared by the corners; `--netlist cdl`
+takes the hand CDL). `make liberty` takes the same method a cell and a corner at a time:
+`python -m zith.char.characterise --part` characterises one cell at one corner on its extraction (made by
 `python -m zith.signoff.pex <cell>`) into a part (`build/views/parts/<corner>/<cell>.json`), and
-`--assemble` writes a corner's Liberty from its parts, so a changed cell is characterised again alone.
-Both print a line per ngspice process done (phase, done out of total, the slowest so far). The method's
-numbers are `spec/char.json`'s, each with the measurement behind it:
+`python -m zith.views.liberty --assemble` writes a corner's Liberty from its parts, so a changed cell is
+characterised again alone. The characteriser (`zith/char/`) extracts nothing and writes no Liberty: it
+runs on the netlist file it is given, and the views stage writes what it measured. Both print a line per
+ngspice process done (phase, done out of total, the slowest so far). The method's numbers are
+`spec/char.json`'s, each with the measurement behind it:
 
 1. **Logic** (`zith/logic.py`, `zith/char/benches.py`): from cell.json alone, the next output of every
    input state (statetable or `function`), the reachable stable states, the walk from all inputs at 0
@@ -100,7 +103,7 @@ numbers are `spec/char.json`'s, each with the measurement behind it:
 
 ## Calibration against the kit: `make calibrate`
 
-`python -m zith.char.calibrate --corner typ|slow --out FILE [--compare] CELL...` characterises kit cells
+`python -m zith.views.calibrate --corner typ|slow --out FILE [--compare] CELL...` characterises kit cells
 with the characteriser as it is (each extracted from the kit's layout by `zith.signoff.pex`, its logic
 read from the kit Liberty, at the kit corner's own process, supply and temperature from
 `spec/corners.json` "calibration") and writes our Liberty of them; `--compare` sets every entry of it
@@ -109,8 +112,9 @@ type's median |deviation| and worst point against `spec/limits.json` "calibratio
 the figures measured. `make calibrate` runs sg13g2_inv_1, sg13g2_nand2_1 and sg13g2_a21oi_1 at both
 corners; `tests/test_07_char_calibrate.py` does the same in CI and moves each limit's term just past its
 edge on both sides. Figures (median |deviation|, worst point; typ / slow) from
-`python -m zith.char.calibrate --corner typ|slow --compare sg13g2_inv_1 sg13g2_nand2_1 sg13g2_a21oi_1` on the
-working tree that became commit 2c30e62 (the figures behind `spec/limits.json` "calibration"):
+`python -m zith.char.calibrate --corner typ|slow --compare sg13g2_inv_1 sg13g2_nand2_1 sg13g2_a21oi_1` (now
+`python -m zith.views.calibrate`, the same code in the views stage) on the working tree that became
+commit 2c30e62 (the figures behind `spec/limits.json` "calibration"):
 delay 3.5 % / 3.3 %, worst +15.2 % / −13.2 %; transition 3.5 % / 1.7 %, worst −22.4 % / −23.9 %;
 pin capacitance 6.0 % / 6.2 %; leakage 4.4 % / 0.9 %; rise_power 16 % / 17 %, fall_power 26 % / 27 %,
 their sum +15 % / +16 % (the kit's power tables fall with load at 0.3 pF).
@@ -125,7 +129,9 @@ the committed files (within 1 % or 0.5 ps; every other line equal; tests/test_08
 extraction's share and the characteriser's own Python) by `python -m zith.char.bench --processes 4` at
 commit 47a0995 on an 8-core machine, against about 250 before (issue 14's measurement; `UNMET.md`
 holds the goal of 30).
-`python -m zith.char.bench --finer` prints each entry type's largest deviation from the 16 times finer
+`make bench-char` extracts each cell afresh and then runs `python -m zith.char.bench --netlists
+build/char/bench_pex`, which reads the extractions' core-seconds back from the run's cost ledger.
+`python -m zith.char.bench --netlists DIR --finer` prints each entry type's largest deviation from the 16 times finer
 run at tt; at commit 47a0995 (`--processes 2`): delays 0.16 %, transitions 0.22 %, switching power
 0.14 % (3.8 % on a32oi's B1 fall_power at (0, 0), −5e-5 pJ, 2e-6 pJ from the finer run: within the
 absolute part of the tolerance), hidden power 0.37 %, pin capacitance 0.05 %, leakage 0.03 %.
@@ -141,7 +147,9 @@ Icarus on `views/zith.v`, which must agree at every step.
 
 ## Across temperature: `make sweep`
 
-`make sweep` (`python -m zith.char.sweep`) takes every catalogue cell through the five processes at
+`make sweep` (after `make pex`: `python -m zith.char.sweep`, then `python -m zith.views.liberty --sweep
+build/sweep`) takes every catalogue cell, on the extraction `make pex` wrote (copied into
+`build/sweep/pex/<cell>/`; the sweep extracts nothing itself), through the five processes at
 −40, 27, 125 and 150 °C of `spec/corners.json`'s sweep, as independent jobs of one cell, one corner and
 one bench each (`zith/char/sweep.py`):
 
@@ -160,10 +168,10 @@ thread. A line per job done says how many are done out of how many, and the slow
 (`build/sweep/jobs/<kind>/<cell>/<corner>.json`) records the digest of what it was made from: the
 extracted netlist, cell.json and the CDL, `spec/` (reasons left out), the code its kind of bench runs,
 the corner. A rerun skips every job whose digest is unchanged; a failed job does not stop the others,
-and a rerun retries only what is missing. Then the sweep writes a Liberty per corner
-(`build/sweep/zith_<corner>.lib`), the results of each cell (`build/sweep/cells/<cell>.json`) and the
-cross-cell table `build/sweep/summary.md` (the lowest holding supply per temperature, worst process
-named, ours beside the kit-built equivalent's). `make regen` commits each cell's results as
+and a rerun retries only what is missing. Then the sweep writes the results of each cell
+(`build/sweep/cells/<cell>.json`) and the cross-cell table `build/sweep/summary.md` (the lowest holding supply per temperature, worst process
+named, ours beside the kit-built equivalent's), and the views stage writes a Liberty per corner from the
+Liberty jobs' results (`build/sweep/zith_<corner>.lib`). `make regen` commits each cell's results as
 `cells/<cell>/sweep.json` and draws the datasheet's images from them (`zith/views/plots.py`: delay,
 withstood current and lowest holding supply against temperature, delay against load beside the
 kit-built equivalent, the layout with the kit's layer properties); every datasheet carries the
@@ -193,12 +201,13 @@ now come from the hand CDL.
 The jobs are independent, so an existing engine runs the same ones. On a shared filesystem:
 
 ```
-python -m zith.char.sweep --prepare                   # the extractions, once (a minute on one core)
+make pex && python -m zith.char.sweep --prepare      # the extractions, once (a minute on one core)
 python -m zith.char.sweep --list > jobs.txt           # one job id a line
 # SLURM: one array task per job, one core each
 sbatch --array=1-$(wc -l < jobs.txt) --cpus-per-task=1 \
   --wrap 'python -m zith.char.sweep --job "$(sed -n ${SLURM_ARRAY_TASK_ID}p jobs.txt)"'
-python -m zith.char.sweep --assemble                  # after the array: Liberty, results, summary.md
+python -m zith.char.sweep --assemble                  # after the array: results, summary.md
+python -m zith.views.liberty --sweep build/sweep      # and the Liberty of each corner
 ```
 
 With Dask, `client.map` over the ids, each task calling `zith.char.sweep.run_job(parse_job(id))`
@@ -340,11 +349,13 @@ zith_th22_1 in the application on PATH and compares it, layer by layer, with `ma
 |---|---|
 | cell data, hand netlists | `cells/<cell>/cell.json`, `cells/<cell>/<cell>.cdl`, `cells/<cell>/datasheet.md`; hold-cut copies `cells/<cell>/<cell>.hold{0,1}_cut.cdl` |
 | cell logic | `zith/logic.py` (statetable or function, stable states, single-input walks, side-input cases) |
-| characterisation | `zith/char/`: `characterise.py` (runs, tables, Liberty assembly), `benches.py` (what to simulate, from the logic), `deck.py` (every deck of the characteriser, netlist expansion), `ngspice.py` (the runner), `waveform.py` (crossings and readings), `hold.py`, `kit_built.py` (kit-built equivalents and the comparison beside them), `compare.py` (committed against fresh Liberty, the finer-step check, monotony), `bench.py` (`make bench-char`) |
+| the house order of the code | `zith/house.py`: the stages lowest first (base, rules, template, pcell, signoff, char, crosscheck, views, block), each importing only its own and earlier stages, sign-off, characterisation and the independent bench never each other; `tests/test_00_front_imports.py` walks every import of `zith/` against it |
+| shared file formats (base) | `zith/netlist.py` (SPICE/CDL text: logical lines, `cdl_to_spice`, subcircuit ports and blocks, the .subckt line rewritten, devices, extracted capacitance per net, SPICE numbers and SI prefixes, where `make pex` writes), `zith/libertyfile.py` (the Liberty reader, `read_liberty`) |
+| characterisation | `zith/char/`: `characterise.py` (runs, tables, the Liberty description, parts), `benches.py` (what to simulate, from the logic), `deck.py` (every deck of the characteriser, netlist expansion), `ngspice.py` (the runner), `waveform.py` (crossings and readings), `hold.py`, `kit_built.py` (kit-built equivalents and the comparison beside them), `compare.py` (committed against fresh Liberty, the finer-step check, monotony), `bench.py` (`make bench-char`); each runs on the netlist file it is given and imports nothing of `zith.signoff` or `zith.views` |
 | independent bench | `zith/crosscheck/` (imports nothing from `zith.char` or `zith.views`) |
 | tool runs at once | `zith/pool.py`: independent ngspice runs, one per core; many layouts in one kit DRC run (`zith/signoff/drc.py` `run_drc_batch`) and many compares in one LVS run per tool (`zith/signoff/lvs_batch.py`) |
 | layout generator | `zith/pcell/` (network strings → rows → exact router → polish → drawing; `access.py`: a pin the first route leaves out of a Metal2 track's reach gets a via landing and the row is routed again); `python -m zith.pcell.generate <cell>` writes `build/gds/<cell>.gds` and `<cell>.search.json` (what was tried); in KLayout, `import zith.pcell.library as z; z.register()` gives the PCell `ZithGate` in library `zith` |
-| sign-off | `zith/signoff/`: `drc.py`, `lvs.py` (kit decks), `pin_access.py` (OpenROAD's pin access at every Metal2 track offset), `netgen_lvs.py` (Magic extraction with the kit's magicrc, netgen against the hand CDL), `xor.py`, `abut.py`; each returns a PASS/FAIL/UNKNOWN verdict |
+| sign-off | `zith/signoff/`: `drc.py`, `lvs.py` (kit decks), `pex.py` (klayout-pex extraction, `make pex`), `pin_access.py` (OpenROAD's pin access at every Metal2 track offset), `netgen_lvs.py` (Magic extraction with the kit's magicrc, netgen against the hand CDL), `xor.py`, `abut.py`; each returns a PASS/FAIL/UNKNOWN verdict |
 | our choices, each with a reason | `spec/`: `template.json` (recorded from the kit GDS), `corners.json`, `rc.json` (RC set per corner), `sdc.json` (block constraints), `limits.json` (Liberty limits, tolerances of the gates), `hold.json` (disturbance, interval, temperature), `sim.json` (vector simulations), `generator.json` (search limits), `widths.json` (width goals per cell), `ci.json` (the CI's core-second allowance, each routed design's budget, the gap between copies in one DRC run; no figure of a cell comes from it) |
 | LEF abstract (committed) | `views/zith.lef` (use with the kit's `sg13g2_tech.lef` and `sg13g2_stdcell.lef`, which defines `CoreSite`) |
 | Liberty (committed) | `views/zith_<corner>.lib`, e.g. `views/zith_tt_1p20V_27C.lib`, `views/zith_ss_1p08V_125C.lib` |
@@ -352,7 +363,7 @@ zith_th22_1 in the application on PATH and compares it, layer by layer, with `ma
 | vector files | `tests/cases/sim/<cell>/*.vec` |
 | layout GDS (generated, never committed) | `build/gds/<cell>.gds` (`make gds`); extraction `build/pex/<cell>/` (`make pex`) |
 | freshly built views | `build/views/` (`make views`; Liberty parts in `build/views/parts/<corner>/`; `make regen` copies the views to `views/`) |
-| corner sweep | `zith/char/sweep.py` (the jobs, their pool and digests, the assembly), `zith/char/hysteresis.py` (return to NULL, lowest holding supply); `build/sweep/zith_<corner>.lib`, `build/sweep/cells/<cell>.json`, `build/sweep/summary.md`; committed per cell as `cells/<cell>/sweep.json` with the datasheet's images (`zith/views/plots.py`) |
+| corner sweep | `zith/char/sweep.py` (the jobs, their pool and digests, the assembly), `zith/char/hysteresis.py` (return to NULL, lowest holding supply); `build/sweep/zith_<corner>.lib` (`zith/views/liberty.py --sweep`), `build/sweep/cells/<cell>.json`, `build/sweep/summary.md`; committed per cell as `cells/<cell>/sweep.json` with the datasheet's images (`zith/views/plots.py`) |
 | ORFS designs | `block/spine/` (a Muller ring), `block/ncl_add4/` (a 4-bit NCL adder pipeline with all four cells; its README says what it computes), `block/common/` (the PDN and pre-floorplan scripts they share); each with config.mk, constraint.sdc, Verilog and loops.json; results under `build/block/` |
 | routed blocks | `zith/block.py` (ORFS runs, sign-off of the merged GDS, the kit-built variant, OpenSTA per corner), `zith/loopfree.py` (the loop-free timing view built from loops.json, and its verdict), `zith/block_sim.py` (a block's Icarus testbench, judged from its summary line) |
 | figures not yet met | `UNMET.md` |
