@@ -31,10 +31,10 @@ class NetlistError(ZithError, ValueError):
     kit's, ports that do not agree, a number that does not read."""
 
 
-def extracted(cell: str) -> Path:
-    """build/pex/<cell>/<cell>.pex.spice: where `make pex` (zith.signoff.pex) writes the extraction of
-    the cell's layout, the netlist every stage after it simulates."""
-    return BUILD / "pex" / cell / f"{cell}{NETLIST_SUFFIX}"
+def extracted(cell: str, folder: Path = None) -> Path:
+    """<folder>/<cell>/<cell>.pex.spice; by default folder is build/pex, where `make pex`
+    (zith.signoff.pex) writes the extraction of the cell's layout that every stage after it simulates."""
+    return Path(folder or BUILD / "pex") / cell / f"{cell}{NETLIST_SUFFIX}"
 
 
 # ---------------------------------------------------------------- lines and numbers

@@ -54,7 +54,7 @@ def sweep_corners(folder: Path = SPEC) -> dict:
 
 
 def calibration_corners(folder: Path = SPEC) -> dict:
-    """The kit's Liberty corners of zith.char.calibrate ('typ', 'slow'), in the form of corners()."""
+    """The kit's Liberty corners of zith.views.calibrate ('typ', 'slow'), in the form of corners()."""
     return load("corners", folder)["calibration"]["corners"]
 
 
@@ -295,7 +295,7 @@ def _slow_corner(folder: Path = SPEC) -> str:
 
 
 def liberty_differences(lib: dict, corner_name: str, folder: Path = SPEC) -> list:
-    """Where a Liberty (as zith.views.liberty.read_liberty gives it) leaves the corner and limits."""
+    """Where a Liberty (as zith.libertyfile.read_liberty gives it) leaves the corner and limits."""
     want = corner(corner_name, folder)
     limits = load("limits", folder)
     problems = []

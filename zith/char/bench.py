@@ -23,7 +23,7 @@ from pathlib import Path
 
 from zith import catalogue, cli, cost, pool, spec, ZithError
 from zith.char import characterise, compare, ngspice
-from zith.netlist import NETLIST_SUFFIX
+from zith.netlist import extracted
 
 WORKER = "bench"
 
@@ -63,7 +63,7 @@ def extraction_core_s(cells: list) -> dict:
 
 def netlists_in(folder: Path, cells: list) -> dict:
     """{cell: folder/<cell>/<cell>.pex.spice}, each of which must exist."""
-    found = {c: Path(folder) / c / f"{c}{NETLIST_SUFFIX}" for c in cells}
+    found = {c: extracted(c, folder) for c in cells}
     missing = [str(p) for p in found.values() if not p.exists()]
     if missing:
         raise ZithError(f"no extracted netlist {', '.join(missing)}: run `make bench-char`")

@@ -129,7 +129,7 @@ def result_path(job: SweepJob, out: Path) -> Path:
 
 
 def extracted_netlist(cell: str, out: Path) -> Path:
-    return Path(out) / "pex" / cell / f"{cell}.pex.spice"
+    return extracted(cell, Path(out) / "pex")
 
 
 def _sha(data: bytes) -> str:
