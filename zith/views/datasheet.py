@@ -39,7 +39,7 @@ from zith.char import hold, kit_built
 from zith.char.sweep import figure_specs, highest_supply, run_text
 from zith.char.sweep import sources as sweep_sources
 from zith.views import lef, plots, verilog
-from zith.views.liberty import characterised, read_liberty
+from zith.libertyfile import characterised, read_liberty
 
 LEVEL = {"L": "0", "H": "1"}
 STATE_NAMES = {"null": "held NULL (Y=0)", "data": "held DATA (Y=1)"}
