@@ -19,8 +19,10 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-if str(ROOT) not in sys.path:
-    sys.path.insert(0, str(ROOT))
+TESTS = ROOT / "tests"
+for _path in (ROOT, TESTS):     # zith, and the tests' own modules (conftest, faults, liberty_tree)
+    if str(_path) not in sys.path:
+        sys.path.insert(0, str(_path))
 os.environ.setdefault("PDK", "ihp-sg13g2")  # kit tools read $PDK_ROOT/$PDK; the environment says sky130A
 
 from zith import cost  # noqa: E402  (after ROOT is on the path)

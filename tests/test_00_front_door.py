@@ -304,4 +304,4 @@ def test_views_are_read_and_the_front_door_checked_before_any_flow():
     assert order.index("front") < order.index("block")
     plan = dict(line.split(": ", 1) for line in done.stdout.splitlines() if line.startswith("stage "))
     assert plan["stage parse"] == "tests/test_00_parse_views.py"
-    assert plan["stage front"] == "tests/test_00_front_door.py"
+    assert plan["stage front"].split() == ["tests/test_00_front_door.py", "tests/test_00_front_faults.py"]

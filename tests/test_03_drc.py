@@ -12,8 +12,9 @@ import shutil
 import klayout.db as db
 import pytest
 
+from faults import layouts
 from zith import catalogue, kit, pool, rules, spec, template
-from zith.signoff import damage, kit_cell_gds, run_folder
+from zith.signoff import kit_cell_gds, run_folder
 from zith.signoff.abut import abutment_array, check_abutment, neighbour_sequence, write_abutment_array
 from zith.signoff.drc import BATCH_TOP, Copy, judge_drc, judge_drc_batch, run_drc, run_drc_batch
 from zith.signoff.verdict import FAIL, PASS, UNKNOWN, Verdict
@@ -42,11 +43,11 @@ def _copies(name: str, gds) -> dict:
               "abut": (None, Copy(f"{name}__abut", *write_abutment_array(gds, name, run_folder("drc", name, "abut"))))}
     for layer, rule, _ in SQUEEZES:
         damaged = run_folder("drc", name, f"{rule}_under") / f"{name}.{rule.lower()}_under.gds"
-        squeeze = damage.write_damaged(gds, name, damaged, damage.squeeze_space, layer, rule)
+        squeeze = layouts.write_damaged(gds, name, damaged, layouts.squeeze_space, layer, rule)
         copies[rule] = (squeeze, Copy(f"{name}__{rule}_under", damaged, name))
     run_dir = run_folder("drc", name, "crowd")
     damaged = run_dir / f"{name}.m1_crowds_edge.gds"
-    crowd = damage.write_damaged(gds, name, damaged, damage.crowd_cell_edge, "Metal1.drawing", "M1_b")
+    crowd = layouts.write_damaged(gds, name, damaged, layouts.crowd_cell_edge, "Metal1.drawing", "M1_b")
     copies["crowd_alone"] = (crowd, Copy(f"{name}__crowd_alone", damaged, name))
     copies["crowd_abut"] = (crowd, Copy(f"{name}__crowd_abut", *write_abutment_array(damaged, name, run_dir / "abut")))
     return copies

@@ -15,9 +15,10 @@ import shutil
 import klayout.db as db
 import pytest
 
+from faults import layouts, lvs_copies, netlists
 from zith import catalogue, kit
 from zith.char.deck import subckt_ports
-from zith.signoff import damage, kit_cell_cdl, kit_cell_gds, remove_stale, run_folder
+from zith.signoff import kit_cell_cdl, kit_cell_gds, remove_stale, run_folder
 from zith.signoff.lvs import KINDS, compare_log, judge_lvs, run_lvs
 from zith.signoff.lvs_batch import BATCH_TOP, Copy, cell_name, cell_sections, run_lvs_batch, run_netgen_lvs_batch
 from zith.signoff.netgen_lvs import judge_netgen_lvs, run_netgen_lvs
@@ -55,9 +56,9 @@ def _damaged_schematic(run_dir, name, cdl, text_change, *args):
 def _a32oi_copies(gds, cdl) -> dict:
     run_dir = run_folder("lvs", A32OI, "copies")
     labels = run_dir / f"{A32OI}.a1_b1_swapped.gds"
-    damage.write_damaged(gds, A32OI, labels, damage.swap_labels, "A1", "B1")
+    layouts.write_damaged(gds, A32OI, labels, layouts.swap_labels, "A1", "B1")
     return {"a1_b1_labels": (labels, cdl),
-            "a1_b1_devices": (gds, _damaged_schematic(run_dir, A32OI, cdl, damage.swap_inputs, "A1", "B1"))}
+            "a1_b1_devices": (gds, _damaged_schematic(run_dir, A32OI, cdl, netlists.swap_inputs, "A1", "B1"))}
 
 
 @pytest.fixture(scope="module")
@@ -67,8 +68,8 @@ def copies(cell_gds) -> dict:
     found = {}
     for entry in SUBJECTS:
         name, gds, cdl, pins = _subject(entry, cell_gds)
-        mine = damage.lvs_faults(name, gds, cdl, pins, run_folder("lvs", name, "copies"),
-                                 polygons=entry.startswith("catalogue:"))
+        mine = lvs_copies.fault_list(name, gds, cdl, pins, run_folder("lvs", name, "copies"),
+                                     polygons=entry.startswith("catalogue:"))
         if name == A32OI:
             mine.update(_a32oi_copies(gds, cdl))
         for what, (layout, schematic) in mine.items():
@@ -134,7 +135,7 @@ def test_lvs_swap_of_asymmetric_inputs_shows_only_as_port_mismatch(request):
     """The case the cross reference hides (it says Match): only the compare log tells, in a lone run."""
     gds, cdl = kit_cell_gds(KIT_REFERENCE), kit_cell_cdl(KIT_REFERENCE)
     run_dir = _folder(request)
-    schematic = _damaged_schematic(run_dir, KIT_REFERENCE, cdl, damage.swap_inputs, "A1", "B1")
+    schematic = _damaged_schematic(run_dir, KIT_REFERENCE, cdl, netlists.swap_inputs, "A1", "B1")
     verdict = run_lvs(gds, KIT_REFERENCE, schematic, run_dir / "lvs")
     assert verdict.status == FAIL, str(verdict)
     assert verdict.counts["port_mismatch"] == 2

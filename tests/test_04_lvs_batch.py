@@ -11,8 +11,9 @@ import shutil
 import klayout.db as db
 import pytest
 
+from faults import layouts, lvs_copies
 from zith import catalogue, kit, pool
-from zith.signoff import damage, lvs_batch, run_folder
+from zith.signoff import lvs_batch, run_folder
 from zith.signoff.lvs import run_lvs
 from zith.signoff.lvs_batch import (Copy, cell_name, judge_lvs_batch, judge_netgen_lvs_batch, run_lvs_batch,
                                     run_netgen_lvs_batch)
@@ -35,9 +36,10 @@ def faults(cell_gds):
     gds, cdl = cell_gds(NAME), catalogue.cdl(NAME)
     folder = run_folder("batch_inputs", NAME)
     labels = folder / f"{NAME}.swap_labels.gds"
-    damage.write_damaged(gds, NAME, labels, damage.swap_labels, "A1", "B1")
-    faults = {**damage.lvs_faults(NAME, gds, cdl, ("A1", "B1"), folder, polygons=True), "swap_labels": (labels, cdl)}
-    copies = [Copy(what, layout, NAME, schematic) for what, (layout, schematic) in faults.items()]
+    layouts.write_damaged(gds, NAME, labels, layouts.swap_labels, "A1", "B1")
+    listed = {**lvs_copies.fault_list(NAME, gds, cdl, ("A1", "B1"), folder, polygons=True),
+              "swap_labels": (labels, cdl)}
+    copies = [Copy(what, layout, NAME, schematic) for what, (layout, schematic) in listed.items()]
     both = [c for c in copies if not c.tag.endswith("_polygon")]
     polygons = [c for c in copies if c.tag.endswith("_polygon")]
     return {"kit": both, "netgen": both + polygons}

@@ -4,8 +4,9 @@ import re
 import klayout.db as db
 import pytest
 
+from faults import layouts
 from zith import catalogue, kit
-from zith.signoff import damage, extract_cell, read_layout, run_folder
+from zith.signoff import extract_cell, read_layout, run_folder
 from zith.signoff.verdict import FAIL, PASS, UNKNOWN
 from zith.signoff.xor import find_equal_kit_cell
 
@@ -48,7 +49,7 @@ def test_xor_tells_kit_copy_with_one_metal1_edge_moved_by_grid_step(request):
     """The pass side at its limit: one Metal1 edge 5 nm off makes it a different cell."""
     gds = _renamed_kit_copy(request)
     moved = _folder(request) / "zith_copy.m1_edge_moved.gds"
-    damage.write_damaged(gds, "zith_copy", moved, damage.squeeze_space, "Metal1.drawing", "M1_b")
+    layouts.write_damaged(gds, "zith_copy", moved, layouts.squeeze_space, "Metal1.drawing", "M1_b")
     verdict = find_equal_kit_cell(moved, "zith_copy")
     assert verdict.status == PASS, str(verdict)
 

@@ -164,14 +164,14 @@ def _kit_state_net(cell: str) -> str:
 def test_kit_state_net_is_an_internal_net_driven_by_one_kit_output_with_a_reason(cell):
     entry = catalogue.cell(cell)["kit_equivalent"]
     net = entry["state_net"]
-    drivers = [(i["name"], p) for i in kit_built.instances(cell) for p, n in i["pins"].items()
+    drivers = [(i["name"], p) for i in kit_built.instances(catalogue.cell(cell)) for p, n in i["pins"].items()
                if n == net and kit_built.pin_direction(i["cell"], p) == "output"]
     assert len(drivers) == 1 and net not in catalogue.cell(cell)["inputs"] + catalogue.cell(cell)["outputs"]
     assert entry["state_net_why"].strip(), "state_net without its reason"
 
 
 def _kit_netlist(cell: str):
-    return kit_built.write_netlist(cell, RUNS / "netlists" / cell)
+    return kit_built.write_netlist(catalogue.cell(cell), RUNS / "netlists" / cell)
 
 
 def test_probe_refuses_a_state_net_the_kit_built_equivalent_does_not_have():

@@ -23,6 +23,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
+from faults import kit_equivalents
 from zith import catalogue, kit, logic, pool, spec
 from zith.char import kit_built
 from zith.char import deck, ngspice as ng
@@ -412,46 +413,33 @@ def test_comparison_catches_the_extracted_netlist_with_two_inputs_swapped(cell, 
 
 @pytest.mark.parametrize("cell", CELLS)
 def test_kit_built_equivalent_wires_up_to_the_cell_ports_and_logic(cell):
-    assert kit_built.wiring_problems(cell) == []
-    ports = deck.subckt_ports(kit_built.netlist_text(cell), kit_built.subckt_name(cell))
+    data = catalogue.cell(cell)
+    assert kit_built.wiring_problems(data) == []
+    ports = deck.subckt_ports(kit_built.netlist_text(data), kit_built.subckt_name(cell))
     assert ports == cdl_ports(cell)
-    assert kit_built.logic_mismatches(cell) == []
+    assert kit_built.logic_mismatches(data) == []
 
 
 @pytest.mark.parametrize("cell", CELLS)
 def test_kit_built_wiring_check_fails_on_an_open_pin_and_on_a_second_driver(cell):
-    open_pin = copy.deepcopy(kit_built.instances(cell))
-    dropped = next(iter(open_pin[0]["pins"]))
-    del open_pin[0]["pins"][dropped]
-    assert any(f"pin {dropped} " in p for p in kit_built.wiring_problems(cell, open_pin))
+    open_pin, dropped = kit_equivalents.pin_left_open(catalogue.cell(cell))
+    assert any(f"pin {dropped} " in p for p in kit_built.wiring_problems(open_pin))
     out = catalogue.cell(cell)["outputs"][0]
-    feedback = set(kit_built.feedback_pins(cell))
-    driver = next(i for i in kit_built.instances(cell)
-                  if any(n == out and (i["name"], p) not in feedback for p, n in i["pins"].items()))
-    two = copy.deepcopy(kit_built.instances(cell)) + [dict(copy.deepcopy(driver), name="u_second")]
-    assert any(f"output {out} " in p for p in kit_built.wiring_problems(cell, two))
+    two = kit_equivalents.second_driver(catalogue.cell(cell))
+    assert any(f"output {out} " in p for p in kit_built.wiring_problems(two))
     with pytest.raises(kit_built.KitBuiltError):
-        kit_built.netlist_text(cell, two)
-
-
-def _inputs_exchanged(cell: str, pins: tuple) -> list:
-    """The kit-built instances with the nets of two of our inputs exchanged (a wrong pin)."""
-    given = copy.deepcopy(kit_built.instances(cell))
-    swap = {pins[0]: pins[1], pins[1]: pins[0]}
-    for inst in given:
-        inst["pins"] = {p: swap.get(n, n) for p, n in inst["pins"].items()}
-    return given
+        kit_built.netlist_text(two)
 
 
 def kit_damages(cell: str) -> dict:
-    """name -> damaged instances: the feedback cut (when there is feedback) and the first pair of
-    inputs whose exchange the cell's logic tells apart."""
-    found = {}
-    if kit_built.feedback_pins(cell):
-        found["feedback_cut"] = kit_built.feedback_cut(cell)
+    """name -> a damaged copy of the cell's data: the feedback cut (when there is feedback) and the
+    first pair of inputs whose exchange the cell's logic tells apart."""
+    data, found = catalogue.cell(cell), {}
+    if kit_built.feedback_pins(data):
+        found["feedback_cut"] = kit_equivalents.feedback_cut(data)
     pairs = distinguishable_pairs(cell)
     if pairs:
-        found[f"{pairs[0][0]}_{pairs[0][1]}_exchanged"] = _inputs_exchanged(cell, pairs[0])
+        found[f"{pairs[0][0]}_{pairs[0][1]}_exchanged"] = kit_equivalents.inputs_exchanged(data, pairs[0])
     return found
 
 
@@ -464,7 +452,7 @@ def test_every_cell_has_a_kit_built_damage():
 
 @pytest.mark.parametrize("cell,damage", KIT_DAMAGES)
 def test_kit_built_logic_check_fails_on_a_damaged_equivalent(cell, damage):
-    assert kit_built.logic_mismatches(cell, kit_damages(cell)[damage]) != []
+    assert kit_built.logic_mismatches(kit_damages(cell)[damage]) != []
 
 
 @pytest.fixture(scope="module")
@@ -473,9 +461,8 @@ def kit_netlist():
 
     def get(cell: str, damage: str = None) -> Path:
         if (cell, damage) not in done:
-            given = kit_damages(cell)[damage] if damage else None
-            done[(cell, damage)] = kit_built.write_netlist(
-                cell, _run_folder(cell, "kit_built", damage or "intact"), given)
+            data = kit_damages(cell)[damage] if damage else catalogue.cell(cell)
+            done[(cell, damage)] = kit_built.write_netlist(data, _run_folder(cell, "kit_built", damage or "intact"))
         return done[(cell, damage)]
 
     return get

@@ -6,6 +6,7 @@ from pathlib import Path
 
 import pytest
 
+from faults import kit_equivalents
 from zith import catalogue, kit, logic, pool, spec
 from zith.char import benches, characterise, compare, deck, hold, kit_built, ngspice, waveform
 from zith.views import liberty
@@ -174,9 +175,10 @@ def test_characteriser_refuses_a_cell_that_loses_its_held_data(name):
 
 def test_characteriser_refuses_a_kit_built_th22_without_feedback(tmp_path):
     """The kit-built TH22 with its fed-back input tied to VSS instead of Y is an AND: Y = A*B."""
-    assert kit_built.feedback_pins(CELL)
+    data = catalogue.cell(CELL)
+    assert kit_built.feedback_pins(data)
     path = tmp_path / "kit_built_th22.no_feedback.sp"
-    path.write_text(kit_built.netlist_text(CELL, kit_built.feedback_cut(CELL)))
+    path.write_text(kit_built.netlist_text(kit_equivalents.feedback_cut(data)))
     with pytest.raises(characterise.CharError, match="logic gives"):
         characterise.characterise(path, TT, CELL, worker="test/kit_no_feedback", points=MID,
                                   subckt=kit_built.subckt_name(CELL))
@@ -284,12 +286,12 @@ def test_leakage_of_the_finer_gate_has_no_absolute_part():
 def test_flatten_expands_a_kit_built_netlist_onto_bench_nets():
     """The kit-built TH22 (three kit cells in a wrapper) becomes device lines on plain node names;
     every port is on its bench net and no node is left hierarchical."""
-    text = kit_built.netlist_text(CELL)
+    text = kit_built.netlist_text(catalogue.cell(CELL))
     nets = deck.bench_nets(["A", "B"], ["Y"])
     flat = deck.flatten(text, kit_built.subckt_name(CELL), nets)
     devices = [l for l in flat.lines if l.startswith("X")]
     kit_devices = sum(len(deck.select_subckts(text, [c]).splitlines()) - 2 for c in
-                      [i["cell"] for i in kit_built.instances(CELL)])
+                      [i["cell"] for i in kit_built.instances(catalogue.cell(CELL))])
     assert len(devices) == kit_devices
     used = {f for l in flat.lines for f in l.split()[1:5]}
     assert {"y", "a", "b", "vdd", "vss"} <= used

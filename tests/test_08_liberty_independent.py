@@ -22,8 +22,10 @@ from pathlib import Path
 
 import pytest
 
+import liberty_tree
+from faults import liberty_entries
 from zith import catalogue, pool, spec
-from zith.crosscheck import bench, compare, damage, library
+from zith.crosscheck import bench, compare, library
 
 ROOT = Path(__file__).resolve().parents[1]
 CORNERS = spec.default_corners()
@@ -73,10 +75,10 @@ def clean(benches, libraries):
 def doctored(case: tuple, name: str, change) -> Path:
     """A copy of the committed Liberty holding only the case's cell, changed by change(tree, cell)."""
     cell, corner = case
-    tree = damage.only_cell(damage.load(committed(corner)), cell)
+    tree = liberty_tree.only_cell(liberty_tree.load(committed(corner)), cell)
     change(tree, cell)
     safe = re.sub(r"[^\w.+-]+", "_", name)          # a `when` in the name: no spaces, * or !
-    return damage.save(tree, DOCTORED / f"{cell}_{corner}_{safe}.lib")
+    return liberty_tree.save(tree, DOCTORED / f"{cell}_{corner}_{safe}.lib")
 
 
 def problems_of(path: Path, case: tuple, benches) -> list:
@@ -86,7 +88,9 @@ def problems_of(path: Path, case: tuple, benches) -> list:
 # ------------------------------------------------------------------ independence and agreement
 
 def test_bench_imports_nothing_from_the_characteriser():
-    code = ("import sys, zith.crosscheck, zith.crosscheck.damage; "
+    code = ("import importlib, pkgutil, sys, zith.crosscheck; "
+            "[importlib.import_module(m.name) for m in pkgutil.iter_modules(zith.crosscheck.__path__, "
+            "'zith.crosscheck.')]; "
             "print(sorted(m for m in sys.modules if m.startswith(('zith.char', 'zith.views', "
             "'zith.logic'))))")
     done = subprocess.run([sys.executable, "-c", code], capture_output=True, text=True, cwd=ROOT)
@@ -146,7 +150,7 @@ def _check_edge(case, d, band, side, past, clean, benches) -> None:
     none just inside (the problems of the committed Liberty are the agreement test's)."""
     value = _edge_value(d, band, side, past)
     name = f"edge_{'_'.join(map(str, d.key))}_{'past' if past else 'inside'}_{side:+d}"
-    found = problems_of(doctored(case, name, lambda t, c: damage.set_entry(t, c, d.key, value)),
+    found = problems_of(doctored(case, name, lambda t, c: liberty_entries.set_entry(t, c, d.key, value)),
                         case, benches)
     new = [f for f in found if f not in clean[case].problems()]
     if past:
@@ -199,7 +203,7 @@ def test_tolerance_edge_where_the_time_abs_part_binds(side, past, clean, benches
 def test_entry_off_by_a_factor_of_2_is_caught(target, factor, clean, benches):
     case, d = _largest(clean, EDGE_TARGETS[target])
     path = doctored(case, f"x{factor}_{'_'.join(map(str, d.key))}",
-                    lambda t, c: damage.set_entry(t, c, d.key, d.liberty * factor))
+                    lambda t, c: liberty_entries.set_entry(t, c, d.key, d.liberty * factor))
     assert any(d.where in f for f in problems_of(path, case, benches))
 
 
@@ -214,7 +218,7 @@ SWAPS = [("timing", "cell_rise", "cell_fall"), ("timing", "rise_transition", "fa
 
 def _swap_tables_and_check(case, group, first, second, related, output, benches) -> None:
     path = doctored(case, f"swap_{first}_{related}",
-                    lambda t, c: damage.swap_tables(damage.arc(t, c, output, related, group),
+                    lambda t, c: liberty_entries.swap_tables(liberty_tree.arc(t, c, output, related, group),
                                                     first, second))
     found = problems_of(path, case, benches)
     assert any(f"{related}->{output} {first}(" in f for f in found), found
@@ -263,7 +267,7 @@ HIDDEN_SWAP_MISSES = "hidden rise_power and fall_power swapped"     # the UNMET.
 
 def _hidden_swap_caught(case: tuple, pin: str, benches) -> bool:
     path = doctored(case, f"swap_hidden_{pin}",
-                    lambda t, c: damage.swap_tables(damage.hidden(t, c, pin), "rise_power",
+                    lambda t, c: liberty_entries.swap_tables(liberty_tree.hidden(t, c, pin), "rise_power",
                                                     "fall_power"))
     found = problems_of(path, case, benches)
     return (any(f"{pin} hidden rise_power(" in f for f in found)
@@ -301,7 +305,7 @@ def test_a_hidden_swap_listed_as_missed_is_still_missed(benches):
 def test_unateness_flipped_is_caught(case, benches):
     related, output = _first_arc(case, benches)
     path = doctored(case, f"flip_{related}",
-                    lambda t, c: damage.flip_sense(damage.arc(t, c, output, related)))
+                    lambda t, c: liberty_entries.flip_sense(liberty_tree.arc(t, c, output, related)))
     assert any(f"{related}->{output} timing_sense" in f for f in problems_of(path, case, benches))
 
 
@@ -310,7 +314,7 @@ def test_capacitance_range_min_taken_for_max_is_caught(case, benches, libraries)
     pin = benches[case].logic.inputs[0]
     low = libraries[case[1]].cells[case[0]].pins[pin].attributes["rise_capacitance_range"][0]
     path = doctored(case, f"range_min_for_max_{pin}",
-                    lambda t, c: damage.set_entry(t, c, ("range", pin, "rise", 1), low))
+                    lambda t, c: liberty_entries.set_entry(t, c, ("range", pin, "rise", 1), low))
     assert any(f"{pin} rise_capacitance_range max" in f for f in problems_of(path, case, benches))
 
 
@@ -318,7 +322,7 @@ def test_capacitance_range_min_taken_for_max_is_caught(case, benches, libraries)
 def test_cell_leakage_min_taken_for_mean_is_caught(case, benches, libraries):
     lowest = min(v for _, v in libraries[case[1]].cells[case[0]].leakage)
     path = doctored(case, "leakage_min_for_mean",
-                    lambda t, c: damage.set_entry(t, c, ("cell_leakage_power",), lowest))
+                    lambda t, c: liberty_entries.set_entry(t, c, ("cell_leakage_power",), lowest))
     assert any("cell_leakage_power" in f for f in problems_of(path, case, benches))
 
 
@@ -328,7 +332,7 @@ def test_cell_leakage_min_taken_for_mean_is_caught(case, benches, libraries):
 def test_table_with_slew_and_load_transposed_is_caught_off_the_diagonal(case, group, table, benches):
     related, output = _first_arc(case, benches)
     path = doctored(case, f"transposed_{table}_{related}",
-                    lambda t, c: damage.transpose(damage.arc(t, c, output, related, group), table))
+                    lambda t, c: liberty_entries.transpose(liberty_tree.arc(t, c, output, related, group), table))
     found = [f for f in problems_of(path, case, benches) if f"{related}->{output} {table}(" in f]
     assert found and all("(0,6)" in f or "(6,0)" in f for f in found)
 
@@ -356,7 +360,7 @@ def test_when_group_table_off_by_a_factor_of_2_is_caught(kind, clean, benches):
     case, d = _target(clean, lambda d: d.key[0] == kind and d.key[3] is not None)
     _, output, related, when, table, _ = d.key
     path = doctored(case, f"x2_when_{kind}_{related}_{table}",
-                    lambda t, c: damage.scale(damage.arc(t, c, output, related, kind, when),
+                    lambda t, c: liberty_entries.scale(liberty_tree.arc(t, c, output, related, kind, when),
                                               table, 2.0))
     found = problems_of(path, case, benches)
     assert any(f"{related}->{output} when {when} {table}(" in f for f in found), found
@@ -395,8 +399,8 @@ def test_two_when_groups_conditions_swapped_is_caught(kind, clean, benches, libr
         f"{margin:.2f} bands of each other: a swap cannot be told")
 
     def swap(tree, cell):
-        damage.swap_conditions(damage.arc(tree, cell, output, related, kind, first),
-                               damage.arc(tree, cell, output, related, kind, second))
+        liberty_entries.swap_conditions(liberty_tree.arc(tree, cell, output, related, kind, first),
+                               liberty_tree.arc(tree, cell, output, related, kind, second))
 
     found = problems_of(doctored(case, f"swapped_when_{kind}_{related}", swap), case, benches)
     assert any(f"{related}->{output} when {w} " in f for w in (first, second) for f in found), found
@@ -432,11 +436,11 @@ def test_default_timing_table_min_of_the_cases_for_max_is_caught(order, clean, b
 
     def min_for_max(tree, cell):
         if order == "reversed":
-            damage.reverse_conditional(tree, cell, output, related, "timing")
-        holding = [g for w, g in damage.arcs(tree, cell, output, related)
+            liberty_entries.reverse_conditional(tree, cell, output, related, "timing")
+        holding = [g for w, g in liberty_tree.arcs(tree, cell, output, related)
                    if w is not None and table in [t.group_name for t in g.groups]]
         assert len(holding) > 1
-        damage.pointwise_min(damage.arc(tree, cell, output, related), table, holding)
+        liberty_entries.pointwise_min(liberty_tree.arc(tree, cell, output, related), table, holding)
 
     path = doctored(case, f"min_for_max_{related}_{table}_{order}", min_for_max)
     found = problems_of(path, case, benches)
@@ -449,7 +453,7 @@ def test_default_timing_table_min_of_the_cases_for_max_is_caught(order, clean, b
 def test_fall_power_negative_as_the_old_convention_is_caught(case, benches):
     related, output = _first_arc(case, benches)
     path = doctored(case, f"negative_fall_power_{related}",
-                    lambda t, c: damage.negate(damage.arc(t, c, output, related, "internal_power"),
+                    lambda t, c: liberty_entries.negate(liberty_tree.arc(t, c, output, related, "internal_power"),
                                                "fall_power"))
     assert any(f"{related}->{output} fall_power(" in f for f in problems_of(path, case, benches))
 
@@ -467,11 +471,11 @@ def test_leakage_from_vdd_alone_as_the_old_convention_is_caught(case, benches, l
     inputs = {s: parts["inputs"] / scale for s, parts in b.leakage_parts.items()}
 
     def vdd_alone(tree, cell):
-        for when, group in damage.leakage_groups(tree, cell):
+        for when, group in liberty_tree.leakage_groups(tree, cell):
             state = [s for s in inputs if b.logic.when_holds(when, s)]
             group["value"] = float(group["value"]) - inputs[state[0]]
-        total = damage.cell(tree, cell)["cell_leakage_power"]
-        damage.cell(tree, cell)["cell_leakage_power"] = (
+        total = liberty_tree.cell(tree, cell)["cell_leakage_power"]
+        liberty_tree.cell(tree, cell)["cell_leakage_power"] = (
             float(total) - sum(inputs.values()) / len(inputs))
 
     found = problems_of(doctored(case, "leakage_vdd_alone", vdd_alone), case, benches)
@@ -500,7 +504,7 @@ def test_the_user_cell_is_in_the_views():
 @pytest.mark.parametrize("case", USER_CASES, ids=[c for _, c in USER_CASES])
 def test_th23_a_to_y_cell_rise_and_cell_fall_swapped_is_reported(case, benches):
     path = doctored(case, "user_A_cell_rise_fall_swapped",
-                    lambda t, c: damage.swap_tables(damage.arc(t, c, "Y", "A"), "cell_rise",
+                    lambda t, c: liberty_entries.swap_tables(liberty_tree.arc(t, c, "Y", "A"), "cell_rise",
                                                     "cell_fall"))
     found = problems_of(path, case, benches)
     assert any(f.startswith("delay:") and "A->Y cell_rise(" in f for f in found)
@@ -510,6 +514,6 @@ def test_th23_a_to_y_cell_rise_and_cell_fall_swapped_is_reported(case, benches):
 @pytest.mark.parametrize("case", USER_CASES, ids=[c for _, c in USER_CASES])
 def test_th23_a_to_y_timing_sense_flipped_is_reported(case, benches):
     path = doctored(case, "user_A_sense_flipped",
-                    lambda t, c: damage.flip_sense(damage.arc(t, c, "Y", "A")))
+                    lambda t, c: liberty_entries.flip_sense(liberty_tree.arc(t, c, "Y", "A")))
     found = problems_of(path, case, benches)
     assert any("A->Y timing_sense negative_unate" in f for f in found)

@@ -17,8 +17,8 @@ from pathlib import Path
 
 import pytest
 
+from faults import layouts, loop_lists
 from zith import block, block_sim, catalogue, loopfree, pool, spec
-from zith.signoff import damage
 from zith.signoff import drc as drc_signoff
 from zith.signoff import lvs as lvs_signoff
 from zith.signoff.verdict import FAIL, PASS, UNKNOWN
@@ -55,8 +55,8 @@ def drc_verdicts(designs) -> dict:
     """tag -> the kit DRC verdict of each signed design's merged GDS and of the spine with two Metal2
     wires squeezed 5 nm under their space (SQUEEZED), from one run."""
     squeezed = RUN_DIR / SQUEEZED / "spine.gds"
-    where = damage.write_damaged(block.Run(RUN_DIR, SPINE).gds, "spine", squeezed, damage.squeeze_space,
-                                 "Metal2.drawing", "Mn_b")
+    where = layouts.write_damaged(block.Run(RUN_DIR, SPINE).gds, "spine", squeezed, layouts.squeeze_space,
+                                  "Metal2.drawing", "Mn_b")
     verdicts = block.drc_together(list(SIGNED), RUN_DIR, {SQUEEZED: (squeezed, "spine", SPINE)})
     return {**verdicts, "squeeze": where}
 
@@ -282,7 +282,7 @@ def test_shuffled_instance_order_gives_the_same_timing(designs, timing):
 def test_loop_list_missing_one_pin_is_caught_by_opensta_loop_cut(designs, design, left_out):
     loops = block.read_loops(design)
     assert left_out in [p for _, p in loops.pins]
-    result = block.sta(design, RUN_DIR, CORNERS[0], loops=loops.without(left_out),
+    result = block.sta(design, RUN_DIR, CORNERS[0], loops=loop_lists.pin_left_out(loops, left_out),
                        out_name=f"sta_{design.tag}_without_{left_out.replace('/', '_')}")
     assert result.verdict.status == FAIL, str(result.verdict)
     assert result.verdict.counts["loop_cuts"] >= 1

@@ -175,24 +175,24 @@ def kit_built(design: Design) -> tuple:
             continue
         ports = set(inst.pins)
         parts[inst.name] = inst.cell
-        for part in kit_equivalents.instances(inst.cell):
+        for part in kit_equivalents.instances(catalogue.cell(inst.cell)):
             pins = {p: (inst.pins[n] if n in ports else f"{inst.name}_{n}") for p, n in part["pins"].items()}
             instances.append(loopfree.Instance(part["cell"], f"{inst.name}_{part['name']}", pins))
-        wires += sorted({f"{inst.name}_{n}" for part in kit_equivalents.instances(inst.cell)
+        wires += sorted({f"{inst.name}_{n}" for part in kit_equivalents.instances(catalogue.cell(inst.cell))
                          for n in part["pins"].values() if n not in ports})
 
     def mapped(pin: str, direction: str) -> list:
         name, port = loopfree.split_pin(pin)
         if name not in parts:
             return [pin]
-        return [f"{name}_{part['name']}/{p}" for part in kit_equivalents.instances(parts[name])
+        return [f"{name}_{part['name']}/{p}" for part in kit_equivalents.instances(catalogue.cell(parts[name]))
                 for p, n in part["pins"].items()
                 if n == port and kit_equivalents.pin_direction(part["cell"], p) == direction]
 
     loops = [{"kind": g["kind"], "why": g.get("why", ""),
               "pins": [q for pin in g["pins"] for q in mapped(pin, "input")]} for g in data["loops"]]
     holds = [f"{name}_{part}/{pin}" for name, cell in parts.items()
-             for part, pin in kit_equivalents.feedback_pins(cell)]
+             for part, pin in kit_equivalents.feedback_pins(catalogue.cell(cell))]
     if holds:
         loops.append({"kind": "hold", "why": "the kit-built threshold gates' own feedback", "pins": holds})
     regs = data.get("registers")

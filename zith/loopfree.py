@@ -16,7 +16,7 @@ What is timed on the view (zith.block writes the script, `judge_view` reads the 
 """
 import json
 import re
-from dataclasses import dataclass, field, replace
+from dataclasses import dataclass, field
 from functools import lru_cache
 from pathlib import Path
 
@@ -119,10 +119,6 @@ class Loops:
     pins: tuple               # (kind, "inst/pin") of every loop-closing pin
     data_pins: tuple          # "inst/pin" of every register data input
     output_pins: tuple        # "inst/pin" of every register output
-
-    def without(self, pin: str) -> "Loops":
-        """The same list with one loop-closing pin left out (a must-fail copy)."""
-        return replace(self, pins=tuple(p for p in self.pins if p[1] != pin))
 
 
 def read_loops(path: Path) -> Loops:

@@ -7,8 +7,11 @@ Every signal pin of each kit cell is mapped to a net; a net named as one of our 
 port, any other net is internal; VDD and VSS connect to the supplies. An input pin on one of our
 cell's output nets is a feedback pin (the loop that holds a threshold gate's state).
 
-    netlist_text(cell)     # kit subcircuits (from the kit CDL) + .subckt kit_<cell>
-    kit_area(cell)         # um2, the sum of the kit Liberty areas of its instances
+The functions that read the equivalent take the cell's data, what zith.catalogue.cell returns:
+
+    data = catalogue.cell("zith_th22_1")
+    netlist_text(data)     # kit subcircuits (from the kit CDL) + .subckt kit_zith_th22_1
+    kit_area(data)         # um2, the sum of the kit Liberty areas of its instances
 """
 import json
 from functools import lru_cache
@@ -29,16 +32,17 @@ def subckt_name(cell: str) -> str:
     return f"kit_{cell}"
 
 
-def instances(cell: str) -> list:
-    data = catalogue.cell(cell).get("kit_equivalent")
-    if not data or not data.get("instances"):
-        raise KitBuiltError(f"{cell}: cell.json has no kit_equivalent instances")
-    return data["instances"]
+def instances(data: dict) -> list:
+    """The equivalent's kit cell instances, from the cell's data (cell.json "kit_equivalent")."""
+    entry = data.get("kit_equivalent")
+    if not entry or not entry.get("instances"):
+        raise KitBuiltError(f"{data['name']}: cell.json has no kit_equivalent instances")
+    return entry["instances"]
 
 
-def kit_cells(cell: str) -> list:
+def kit_cells(data: dict) -> list:
     """The kit cells the equivalent uses, each once, in the order of first use."""
-    return list(dict.fromkeys(i["cell"] for i in instances(cell)))
+    return list(dict.fromkeys(i["cell"] for i in instances(data)))
 
 
 def kit_liberty_corner() -> str:
@@ -51,10 +55,10 @@ def _kit_liberty(corner: str) -> dict:
     return read_liberty(kit.stdcell_lib(corner))
 
 
-def kit_area(cell: str) -> float:
+def kit_area(data: dict) -> float:
     """um2: the kit Liberty areas of the equivalent's instances, summed."""
     lib = _kit_liberty(kit_liberty_corner())
-    return sum(lib["cells"][i["cell"]]["area"] for i in instances(cell))
+    return sum(lib["cells"][i["cell"]]["area"] for i in instances(data))
 
 
 def _directions(kit_cell: str) -> dict:
@@ -72,13 +76,13 @@ def our_ports(cell: str) -> list:
     return deck.subckt_ports(deck.cdl_to_spice(catalogue.cdl(cell)), cell)
 
 
-def wiring_problems(cell: str, given: list = None) -> list:
+def wiring_problems(data: dict) -> list:
     """What keeps the instances from being our cell: an unknown kit pin, a kit pin left open, an
     input of ours used nowhere, an output of ours not driven by exactly one kit output, an
     internal net without a driver."""
-    data, given = catalogue.cell(cell), given if given is not None else instances(cell)
+    cell = data["name"]
     problems, drivers, used = [], {}, set()
-    for inst in given:
+    for inst in instances(data):
         directions = _directions(inst["cell"])
         for pin in set(inst["pins"]) - set(directions):
             problems.append(f"{inst['name']}: {inst['cell']} has no signal pin {pin}")
@@ -102,57 +106,47 @@ def wiring_problems(cell: str, given: list = None) -> list:
     return problems
 
 
-def feedback_pins(cell: str, given: list = None) -> list:
+def feedback_pins(data: dict) -> list:
     """(instance name, pin) of every kit input pin on one of our cell's output nets."""
-    outs = set(catalogue.cell(cell)["outputs"])
-    given = given if given is not None else instances(cell)
-    return [(i["name"], pin) for i in given for pin, net in i["pins"].items()
+    outs = set(data["outputs"])
+    return [(i["name"], pin) for i in instances(data) for pin, net in i["pins"].items()
             if net in outs and _directions(i["cell"]).get(pin) == "input"]
 
 
-def feedback_cut(cell: str) -> list:
-    """The instances with every feedback pin tied to VSS: the loop that holds the state opened
-    (a damaged copy the benches must refuse)."""
-    cut = set(feedback_pins(cell))
-    return [dict(i, pins={p: "VSS" if (i["name"], p) in cut else n for p, n in i["pins"].items()})
-            for i in instances(cell)]
-
-
-def netlist_text(cell: str, given: list = None) -> str:
+def netlist_text(data: dict) -> str:
     """ngspice text: the kit cells' subcircuits (kit CDL through cdl_to_spice) and a wrapper
-    `.subckt kit_<cell>` with our cell's ports in its hand CDL's order. `given` replaces the
-    cell.json instances (a damaged copy in a test)."""
-    given = given if given is not None else instances(cell)
-    problems = wiring_problems(cell, given)
+    `.subckt kit_<cell>` with our cell's ports in its hand CDL's order."""
+    cell = data["name"]
+    problems = wiring_problems(data)
     if problems:
         raise KitBuiltError(f"kit_equivalent of {cell}: " + "; ".join(problems))
-    kit_spice = deck.select_subckts(deck.cdl_to_spice(kit.stdcell_cdl()),
-                                       list(dict.fromkeys(i["cell"] for i in given)))
-    lines = [f"* {subckt_name(cell)}: {cell} built from kit cells (cells/{cell}/cell.json "
-             f"kit_equivalent, written by zith.char.kit_built)", kit_spice.rstrip(),
+    kit_spice = deck.select_subckts(deck.cdl_to_spice(kit.stdcell_cdl()), kit_cells(data))
+    lines = [f"* {subckt_name(cell)}: {cell} built from kit cells (the cell's kit_equivalent, "
+             f"written by zith.char.kit_built)", kit_spice.rstrip(),
              f".subckt {subckt_name(cell)} {' '.join(our_ports(cell))}"]
-    for inst in given:
+    for inst in instances(data):
         nets = {**{s: s for s in SUPPLIES}, **inst["pins"]}
         lines.append(deck.instance_line(inst["name"], inst["cell"], kit_spice, nets).rstrip())
     lines.append(".ends")
     return "\n".join(lines) + "\n"
 
 
-def write_netlist(cell: str, folder: Path, given: list = None) -> Path:
+def write_netlist(data: dict, folder: Path) -> Path:
+    """folder/kit_<cell>.sp: netlist_text of the cell's data, written."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    path = folder / f"{subckt_name(cell)}.sp"
-    path.write_text(netlist_text(cell, given))
+    path = folder / f"{subckt_name(data['name'])}.sp"
+    path.write_text(netlist_text(data))
     return path
 
 
 # ---------------------------------------------------------------- logic of the kit cells
 
-def _functions(given: list) -> list:
+def _functions(data: dict) -> list:
     """[(instance, output pin, net, callable)] from the kit Liberty's `function` of each output."""
     lib = _kit_liberty(kit_liberty_corner())
     out = []
-    for inst in given:
+    for inst in instances(data):
         for pin, direction in _directions(inst["cell"]).items():
             if direction == "output":
                 text = lib["cells"][inst["cell"]]["pins"][pin]["function"]
@@ -178,17 +172,17 @@ def _levels(pins, values) -> str:
     return " ".join(f"{p}={v}" for p, v in zip(pins, values))
 
 
-def logic_mismatches(cell: str, given: list = None) -> list:
-    """Where the kit cells' Liberty functions, wired as given, differ from our cell's logic
-    (zith.logic): from every stable state the two reach together (our state with every value of
-    the kit cells' internal nets that leads there), every single-input change. Empty when the
-    equivalent is the same state machine."""
-    given = given if given is not None else instances(cell)
-    cell_logic = logic.of(cell)
-    functions = _functions(given)
+def logic_mismatches(data: dict) -> list:
+    """Where the kit cells' Liberty functions, wired as the cell's data says, differ from our cell's
+    logic (zith.logic, from the same data): from every stable state the two reach together (our
+    state with every value of the kit cells' internal nets that leads there), every single-input
+    change. Empty when the equivalent is the same state machine."""
+    cell = data["name"]
+    cell_logic = logic.CellLogic(data)
+    functions = _functions(data)
     limit = 2 * len(functions) + 2
     state = cell_logic.initial()
-    nets = {n: 0 for inst in given for n in inst["pins"].values()}
+    nets = {n: 0 for inst in instances(data) for n in inst["pins"].values()}
     nets.update(zip(cell_logic.inputs, state[0]))
     nets.update(zip(cell_logic.outputs, state[1]))
     start = (state, tuple(sorted(_settle(functions, nets, limit).items())))
@@ -218,10 +212,10 @@ def logic_mismatches(cell: str, given: list = None) -> list:
 COMPARE_POINTS = ((1, 1), (3, 3))   # (slew, load) index points the datasheet sets side by side
 
 
-def description(cell: str) -> str:
+def description(data: dict) -> str:
     """'2 x sg13g2_nand2_1 + sg13g2_o21ai_1' of the equivalent's instances."""
     counts = {}
-    for inst in instances(cell):
+    for inst in instances(data):
         counts[inst["cell"]] = counts.get(inst["cell"], 0) + 1
     return " + ".join(f"{n} x {c}" if n > 1 else c for c, n in counts.items())
 
@@ -242,12 +236,13 @@ def compare(cell: str, corners=None, processes: int = 2, worker: str = "kit_buil
     build/char/<worker>/<cell>/compare.json."""
     from zith.char import characterise
     corners = list(corners or spec.default_corners())
+    data = catalogue.cell(cell)
     folder = ngspice.run_folder(worker, cell)
-    kit_netlist = write_netlist(cell, folder)
+    kit_netlist = write_netlist(data, folder)
     points = [tuple(p) for p in COMPARE_POINTS]
-    report = {"cell": cell, "points": [list(p) for p in points], "description": description(cell),
-              "cells": kit_cells(cell), "kit_liberty": kit_liberty_corner(),
-              "area": {"ours": characterise.layout_area(cell), "kit": kit_area(cell)}, "corners": {}}
+    report = {"cell": cell, "points": [list(p) for p in points], "description": description(data),
+              "cells": kit_cells(data), "kit_liberty": kit_liberty_corner(),
+              "area": {"ours": characterise.layout_area(cell), "kit": kit_area(data)}, "corners": {}}
     for corner in corners:
         jobs = [characterise.Job(cell, catalogue.cdl(cell), corner, folder / "ours" / corner, points=points),
                 characterise.Job(cell, kit_netlist, corner, folder / "kit" / corner,

@@ -221,7 +221,7 @@ def kit_state_net(cell: str) -> str:
 
 
 def _vmin_kit(job: SweepJob, netlist: Path, folder: Path) -> dict:
-    kit_netlist = kit_built.write_netlist(job.cell, folder / "netlist")
+    kit_netlist = kit_built.write_netlist(catalogue.cell(job.cell), folder / "netlist")
     return hysteresis.lowest_holding_supply(kit_netlist, job.cell, job.corner, folder,
                                             subckt=kit_built.subckt_name(job.cell),
                                             state_net=kit_state_net(job.cell))
@@ -236,13 +236,13 @@ def load_row(corner: str) -> list:
 def _loads(job: SweepJob, netlist: Path, folder: Path) -> dict:
     """Ours and the kit-built equivalent on their schematic netlists (the kit has none extracted of
     the equivalent), so that the two stand on the same footing."""
-    kit_netlist = kit_built.write_netlist(job.cell, folder / "netlist")
+    kit_netlist = kit_built.write_netlist(catalogue.cell(job.cell), folder / "netlist")
     points = load_row(job.corner)
     ours = characterise.Job(job.cell, catalogue.cdl(job.cell), job.corner, folder / "ours", points=points)
     kit = characterise.Job(job.cell, kit_netlist, job.corner, folder / "kit",
                            subckt=kit_built.subckt_name(job.cell), points=points)
     found_ours, found_kit = characterise.characterise_many([ours, kit], processes=1)
-    return {"description": kit_built.description(job.cell), "ours": found_ours, "kit": found_kit}
+    return {"description": kit_built.description(catalogue.cell(job.cell)), "ours": found_ours, "kit": found_kit}
 
 
 BENCHES = {"liberty": _liberty, "hold": _hold, "null": _null, "vmin": _vmin,

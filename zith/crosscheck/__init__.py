@@ -8,8 +8,9 @@ edges (VDD, inputs held high and VSS), a `when` group per side-input case and a 
 Kept apart from the characteriser on purpose: it imports nothing from zith.char, zith.views or
 zith.logic. Its own parts: cell_logic (the cell's logic from cell.json), spice (netlist text for
 the kit's models, .spiceinit, runner and parsing), bench (decks of many probes, `.meas` cards, DC
-leakage), library (Liberty reading through PyPI's liberty-parser), compare (entry by entry,
-tolerances from spec/limits.json) and damage (doctored copies for must-fail cases).
+leakage), library (Liberty reading through PyPI's liberty-parser) and compare (entry by entry,
+tolerances from spec/limits.json). The damaged Liberty copies its must-fail cases read are made by
+the tests (tests/faults/liberty_entries.py), not here.
 
     benches = bench.measure([(cell, corner, netlist), ...], processes=3)
     reports = check_library("views/zith_tt_1p20V_27C.lib", benches)

@@ -41,7 +41,7 @@ _SDF_TERM = re.compile(r"^\s*(\w+)\s*==\s*1'b([01])\s*$")
 @dataclass
 class Deviation:
     """One Liberty value against the bench (both in the Liberty's units). `key` locates the value
-    for zith.crosscheck.damage.set_entry: ("timing" | "internal_power", output, related, when,
+    in the Liberty: ("timing" | "internal_power", output, related, when,
     table, (i, j)) with when None for the default group, ("hidden", pin, table, (i,)),
     ("pin", pin, attribute), ("range", pin, edge, 0 | 1), ("leakage", when) or
     ("cell_leakage_power",)."""

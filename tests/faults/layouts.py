@@ -1,9 +1,9 @@
-"""Damaged copies of a layout or schematic, for the sign-off gates' must-fail cases.
+"""Deliberate test faults in copies of a layout, for the sign-off gates' must-fail cases.
 
-Layout damage works in place on a klayout.db cell (flattened first); `write_damaged` makes the copy.
-Each function returns what it changed, so a test can say where the defect is.
+Each fault works in place on a klayout.db cell (flattening it first where it looks at shapes) that
+`write_damaged` read from one GDS and writes to another: the layout it was read from is not changed.
+Each returns what it changed, so that a test can say where the defect is.
 """
-import re
 from pathlib import Path
 from typing import Callable, NamedTuple
 
@@ -20,7 +20,8 @@ class Squeeze(NamedTuple):
 
 
 def write_damaged(gds: Path, topcell: str, out_gds: Path, damage: Callable, *args, **kwargs):
-    """Read gds, apply damage(layout, cell, ...) to topcell, write out_gds; returns the damage's result."""
+    """Deliberate test fault: writes out_gds, a copy of gds with damage(layout, cell, ...) applied to
+    topcell (one of the faults below); returns the damage's result."""
     layout = read_layout(gds)
     result = damage(layout, layout.cell(topcell), *args, **kwargs)
     out_gds.parent.mkdir(parents=True, exist_ok=True)
@@ -30,7 +31,8 @@ def write_damaged(gds: Path, topcell: str, out_gds: Path, damage: Callable, *arg
 
 def squeeze_space(layout: db.Layout, cell: db.Cell, layer_name: str, rule_name: str,
                   under_nm: int = None) -> Squeeze:
-    """Bring the closest pair of shapes on a layer that keeps the rule's space to rule − under_nm.
+    """Deliberate test fault: brings the closest pair of shapes on a layer that keeps the rule's space
+    to rule − under_nm.
 
     The facing edge of one shape is pushed toward the other (a strip is added), so nothing else moves.
     Only pairs facing each other squarely (projection metric) are considered.
@@ -52,7 +54,8 @@ def squeeze_space(layout: db.Layout, cell: db.Cell, layer_name: str, rule_name: 
 
 def crowd_cell_edge(layout: db.Layout, cell: db.Cell, layer_name: str, rule_name: str,
                     under_nm: int = None) -> Squeeze:
-    """Stretch the shape nearest the right cell edge toward it, to half of rule − under_nm, on the grid.
+    """Deliberate test fault: stretches the shape nearest the right cell edge toward it, to half of
+    rule − under_nm, on the grid.
 
     The cell alone stays clean; mirrored beside itself (or beside a neighbour keeping half the rule)
     the space across the edge is rule − under_nm or one grid step less (170 nm for M1_b 180, under 5).
@@ -76,7 +79,7 @@ def crowd_cell_edge(layout: db.Layout, cell: db.Cell, layer_name: str, rule_name
     return Squeeze(strip, 2 * (edge_x - facing.p1.x), 2 * keep)
 
 
-def sole_contacts(layout: db.Layout, cell: db.Cell) -> list:
+def _sole_contacts(layout: db.Layout, cell: db.Cell) -> list:
     """Cont shapes that alone join their Metal1 shape to a piece of diffusion or poly, bottom-left first."""
     cell.flatten(-1, True)
     metal = _polygons(layout, cell, "Metal1.drawing")
@@ -91,8 +94,9 @@ def sole_contacts(layout: db.Layout, cell: db.Cell) -> list:
 
 
 def remove_only_contact_of_node(layout: db.Layout, cell: db.Cell, which: int = 0) -> db.Box:
-    """Delete a contact on which a node's connection depends; returns where it was."""
-    sole = sole_contacts(layout, cell)
+    """Deliberate test fault: deletes a contact on which a node's connection depends; returns where it
+    was."""
+    sole = _sole_contacts(layout, cell)
     if not sole:
         raise ValueError(f"every contact of {cell.name} has a parallel one")
     shape = sole[which]
@@ -102,7 +106,8 @@ def remove_only_contact_of_node(layout: db.Layout, cell: db.Cell, which: int = 0
 
 
 def cut_inner_node(layout: db.Layout, cell: db.Cell) -> db.Box:
-    """Split the Metal1 shape of an unlabelled net between contacts that land on different pieces.
+    """Deliberate test fault: splits the Metal1 shape of an unlabelled net between contacts that land
+    on different pieces.
 
     The slit is M1_b wide and crosses the whole shape; returns the slit (clipped to the shape).
     """
@@ -127,7 +132,8 @@ def cut_inner_node(layout: db.Layout, cell: db.Cell) -> db.Box:
 
 
 def pin_as_polygon(layout: db.Layout, cell: db.Cell, pin: str) -> db.Polygon:
-    """Draw the pin shapes of `pin` as one merged polygon again (as the generator once did).
+    """Deliberate test fault: draws the pin shapes of `pin` as one merged polygon again (as the
+    generator once did).
 
     Returns the polygon; raises if the pin is a single rectangle, which no merge can make a polygon."""
     li = _layer_index(layout, "Metal1.pin")
@@ -145,7 +151,18 @@ def pin_as_polygon(layout: db.Layout, cell: db.Cell, pin: str) -> db.Polygon:
     return polygons[0]
 
 
-def multi_rectangle_pins(layout: db.Layout, cell: db.Cell) -> list:
+def pins_as_polygons(gds: Path, topcell: str, folder: Path) -> dict:
+    """Deliberate test fault: for each signal pin drawn as several rectangles, a copy of the layout
+    with that pin drawn as one polygon (pin_as_polygon); {pin: the copy, folder/<topcell>.<pin>_polygon.gds}."""
+    drawn = read_layout(gds)
+    copies = {}
+    for pin in _multi_rectangle_pins(drawn, drawn.cell(topcell)):
+        copies[pin] = Path(folder) / f"{topcell}.{pin}_polygon.gds"
+        write_damaged(gds, topcell, copies[pin], pin_as_polygon, pin)
+    return copies
+
+
+def _multi_rectangle_pins(layout: db.Layout, cell: db.Cell) -> list:
     """The signal pins (not VDD, VSS) drawn as several rectangles that merge into one polygon: the
     pins pin_as_polygon can damage."""
     pins = db.Region(cell.shapes(_layer_index(layout, "Metal1.pin"))).merged()
@@ -158,7 +175,8 @@ def multi_rectangle_pins(layout: db.Layout, cell: db.Cell) -> list:
 
 
 def swap_labels(layout: db.Layout, cell: db.Cell, a: str, b: str) -> tuple:
-    """Exchange the names of two pin labels, as if the layout's inputs a and b were swapped."""
+    """Deliberate test fault: exchanges the names of two pin labels, as if the layout's inputs a and b
+    were swapped."""
     li = _layer_index(layout, "Metal1.text")
     moved = []
     for shape in cell.shapes(li).each():
@@ -176,73 +194,8 @@ def _texts(layout, cell) -> list:
     return [(s.text_string, s.text_pos) for s in _shapes(layout, cell, "Metal1.text") if s.is_text()]
 
 
-def change_device_width(cdl_text: str, device: str, new_w: str) -> str:
-    """The CDL with device `device` (e.g. 'MN0') given width new_w (e.g. '640.00n')."""
-    pattern = re.compile(rf"^({re.escape(device)}\s.*?\bw=)(\S+)", re.IGNORECASE | re.MULTILINE)
-    text, n = pattern.subn(lambda m: m.group(1) + new_w, cdl_text)
-    if n != 1:
-        raise ValueError(f"device {device} with a w= parameter found {n} times, expected once")
-    return text
-
-
-def device_width_nm(cdl_text: str, device: str) -> int:
-    """The w= of one device in nm ('740.00n' -> 740, '1.12u' -> 1120)."""
-    m = re.search(rf"^{re.escape(device)}\s.*?\bw=([0-9.]+)([unm]?)", cdl_text, re.IGNORECASE | re.MULTILINE)
-    if not m:
-        raise ValueError(f"no device {device} with a w= parameter")
-    scale = {"u": 1000.0, "n": 1.0, "m": 1e6, "": 1e9}[m.group(2).lower()]
-    return int(round(float(m.group(1)) * scale))
-
-
-def swap_inputs(cdl_text: str, pin_a: str, pin_b: str) -> str:
-    """The CDL with nets pin_a and pin_b exchanged at every device terminal (the header keeps them)."""
-    swap = {pin_a: pin_b, pin_b: pin_a}
-    lines = []
-    for line in cdl_text.splitlines():
-        words = line.split()
-        if words and words[0][0] not in ".*+":
-            words = [words[0]] + [w if "=" in w else swap.get(w, w) for w in words[1:]]
-            line = " ".join(words)
-        lines.append(line)
-    return "\n".join(lines) + "\n"
-
-
-def lvs_faults(name: str, gds: Path, cdl: Path, swap: tuple, folder: Path, polygons: bool = False) -> dict:
-    """what -> (layout, schematic) of the fixed list an LVS is judged by on one cell, each damage in a
-    copy of its own written to `folder`: 'clean'; the layout with its only contact of a node removed or
-    an inner node's Metal1 cut; the schematic's first MOSFET one grid step narrower ('narrower'); the
-    schematic's devices with the inputs `swap` exchanged ('swap_inputs'); with `polygons`, each pin
-    drawn as several rectangles drawn again as one polygon ('<pin>_polygon', a loss Magic may make)."""
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    text = Path(cdl).read_text()
-
-    def layout(what, change, *args):
-        out = folder / f"{name}.{what}.gds"
-        write_damaged(gds, name, out, change, *args)
-        return out, cdl
-
-    def schematic(what, changed):
-        out = folder / f"{name}.{what}.cdl"
-        out.write_text(changed)
-        return gds, out
-
-    device = next(line.split()[0] for line in text.splitlines() if line[:1].upper() == "M")
-    narrower = f"{device_width_nm(text, device) - rules.nm('grid')}n"
-    faults = {"clean": (gds, cdl),
-              "remove_only_contact_of_node": layout("remove_only_contact_of_node", remove_only_contact_of_node),
-              "cut_inner_node": layout("cut_inner_node", cut_inner_node),
-              "narrower": schematic("narrower", change_device_width(text, device, narrower)),
-              "swap_inputs": schematic("swap_inputs", swap_inputs(text, *swap))}
-    if polygons:
-        drawn = read_layout(gds)
-        for pin in multi_rectangle_pins(drawn, drawn.cell(name)):
-            faults[f"{pin}_polygon"] = layout(f"{pin}_polygon", pin_as_polygon, pin)
-    return faults
-
-
 def _under(under_nm) -> int:
-    """How far a must-fail case breaks its rule (nm): the project's choice in spec/limits.json."""
+    """How far a must-fail case breaks its rule (nm): spec/limits.json drc_under_by_nm unless given."""
     return spec.value("limits", "drc_under_by_nm") if under_nm is None else under_nm
 
 

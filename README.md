@@ -355,6 +355,7 @@ zith_th22_1 in the application on PATH and compares it, layer by layer, with `ma
 | corner sweep | `zith/char/sweep.py` (the jobs, their pool and digests, the assembly), `zith/char/hysteresis.py` (return to NULL, lowest holding supply); `build/sweep/zith_<corner>.lib`, `build/sweep/cells/<cell>.json`, `build/sweep/summary.md`; committed per cell as `cells/<cell>/sweep.json` with the datasheet's images (`zith/views/plots.py`) |
 | ORFS designs | `block/spine/` (a Muller ring), `block/ncl_add4/` (a 4-bit NCL adder pipeline with all four cells; its README says what it computes), `block/common/` (the PDN and pre-floorplan scripts they share); each with config.mk, constraint.sdc, Verilog and loops.json; results under `build/block/` |
 | routed blocks | `zith/block.py` (ORFS runs, sign-off of the merged GDS, the kit-built variant, OpenSTA per corner), `zith/loopfree.py` (the loop-free timing view built from loops.json, and its verdict), `zith/block_sim.py` (a block's Icarus testbench, judged from its summary line) |
+| deliberate test faults | `tests/faults/` (imported by the tests as `from faults import ...`): damaged copies of a layout (`layouts.py`), a CDL (`netlists.py`), the LVS fault list of one cell (`lvs_copies.py`), a Liberty (`liberty_entries.py`, located with `tests/liberty_tree.py`), a cell's kit-built equivalent (`kit_equivalents.py`) and a block's loop list (`loop_lists.py`); `tests/test_00_front_faults.py` fails on fault-making code under `zith/` |
 | figures not yet met | `UNMET.md` |
 
 ## Packages
