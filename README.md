@@ -338,7 +338,7 @@ zith_th22_1 in the application on PATH and compares it, layer by layer, with `ma
 
 | what | where |
 |---|---|
-| cell data, hand netlists | `cells/<cell>/cell.json`, `cells/<cell>/<cell>.cdl`, `cells/<cell>/datasheet.md`; hold-cut copies `cells/<cell>/<cell>.hold{0,1}_cut.cdl` |
+| cell data, hand netlists | `cells/<cell>/cell.json`, `cells/<cell>/<cell>.cdl`, `cells/<cell>/datasheet.md`; hold-cut copies `cells/<cell>/<cell>.hold{0,1}_cut.cdl` (deliberately damaged copies of the hand CDL, written by `zith.char.hold.cut_copy`; the hold benches and the datasheet measure them) |
 | cell logic | `zith/logic.py` (statetable or function, stable states, single-input walks, side-input cases) |
 | characterisation | `zith/char/`: `characterise.py` (runs, tables, Liberty assembly), `benches.py` (what to simulate, from the logic), `deck.py` (every deck of the characteriser, netlist expansion), `ngspice.py` (the runner), `waveform.py` (crossings and readings), `hold.py`, `kit_built.py` (kit-built equivalents and the comparison beside them), `compare.py` (committed against fresh Liberty, the finer-step check, monotony), `bench.py` (`make bench-char`) |
 | independent bench | `zith/crosscheck/` (imports nothing from `zith.char` or `zith.views`) |
