@@ -367,7 +367,7 @@ zith_th22_1 in the application on PATH and compares it, layer by layer, with `ma
 
 | what | where |
 |---|---|
-| cell data, hand netlists | `cells/<cell>/cell.json`, `cells/<cell>/<cell>.cdl`, `cells/<cell>/datasheet.md`; hold-cut copies `cells/<cell>/<cell>.hold{0,1}_cut.cdl` |
+| cell data, hand netlists | `cells/<cell>/cell.json`, `cells/<cell>/<cell>.cdl`, `cells/<cell>/datasheet.md`; hold-cut copies `cells/<cell>/<cell>.hold{0,1}_cut.cdl` (deliberately damaged copies of the hand CDL, written by `zith.char.hold.cut_copy`; the hold benches and the datasheet measure them) |
 | cell logic | `zith/logic.py` (statetable or function, stable states, single-input walks, side-input cases) |
 | the house order of the code | `zith/house.py`: the stages lowest first (base, rules, template, pcell, signoff, char, crosscheck, views, block), each importing only its own and earlier stages, sign-off, characterisation and the independent bench never each other; `tests/test_00_front_imports.py` walks every import of `zith/` against it |
 | shared file formats (base) | `zith/netlist.py` (SPICE/CDL text: logical lines, `cdl_to_spice`, subcircuit ports and blocks, the .subckt line rewritten, devices, extracted capacitance per net, SPICE numbers and SI prefixes, where `make pex` writes), `zith/libertyfile.py` (the Liberty reader, `read_liberty`) |
@@ -387,6 +387,7 @@ zith_th22_1 in the application on PATH and compares it, layer by layer, with `ma
 | ORFS designs | `block/spine/` (a Muller ring), `block/ncl_add4/` (a 4-bit NCL adder pipeline with all four cells; its README says what it computes), `block/common/` (the PDN and pre-floorplan scripts they share); each with config.mk, constraint.sdc, Verilog and loops.json; results under `build/block/` |
 | routed blocks | `zith/block.py` (ORFS runs, sign-off of the merged GDS, the kit-built variant, OpenSTA per corner), `zith/loopfree.py` (the loop-free timing view built from loops.json, and its verdict), `zith/block_sim.py` (a block's Icarus testbench, judged from its summary line) |
 | the run behind a generated document | `zith/provenance.py` (a document's sources from make's database and the writer's imports; whether a commit holds them) |
+| deliberate test faults | `tests/faults/` (imported by the tests as `from faults import ...`): damaged copies of a layout (`layouts.py`), a CDL (`netlists.py`), the LVS fault list of one cell (`lvs_copies.py`), a Liberty (`liberty_entries.py`, located with `tests/liberty_tree.py`), a cell's kit-built equivalent (`kit_equivalents.py`) and a block's loop list (`loop_lists.py`); `tests/test_00_front_faults.py` fails on fault-making code under `zith/` |
 | figures not yet met | `UNMET.md` |
 
 ## Packages
