@@ -10,13 +10,12 @@ extraction and the bench stays independent of both. A module no stage holds fail
 The gate is shown to fail: a copy of zith/ with one upward import planted (a deliberate test fault,
 added by this test to the copy) is reported as exactly that arrow.
 """
-import ast
 import shutil
 from pathlib import Path
 
 import pytest
 
-from zith import catalogue, house
+from zith import catalogue, house, provenance
 
 ROOT = catalogue.ROOT
 
@@ -40,20 +39,11 @@ def imports(module: str, path: Path, known: dict) -> list:
     """[(line, imported module)] of every zith module the file imports; `from p import n` names the
     module p.n where there is one, else p itself."""
     found = []
-    for node in ast.walk(ast.parse(path.read_text(), str(path))):
-        if isinstance(node, ast.Import):
-            found += [(node.lineno, a.name) for a in node.names if a.name.split(".")[0] == "zith"]
-        elif isinstance(node, ast.ImportFrom):
-            base = node.module or ""
-            if node.level:
-                package = _package_of(module, path).split(".")
-                package = package[:len(package) - node.level + 1]
-                base = ".".join(package + ([node.module] if node.module else []))
-            if base.split(".")[0] != "zith":
-                continue
-            for alias in node.names:
-                whole = f"{base}.{alias.name}"
-                found.append((node.lineno, whole if whole in known else base))
+    for line, base, names in provenance.import_statements(path, _package_of(module, path)):
+        if base.split(".")[0] != "zith":
+            continue
+        found += [(line, base)] if not names else \
+            [(line, f"{base}.{n}" if f"{base}.{n}" in known else base) for n in names]
     return found
 
 

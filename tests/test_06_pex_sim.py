@@ -10,7 +10,7 @@ the file's outputs at every step.
 
 Must-fail: a model whose UDP lost its hold rows (each state-holding cell); the extracted netlist with
 two inputs swapped on its .subckt line, the layout swap (a '<pin>_versus_<pin>.vec' file names the
-pair and must tell them apart: the user's zith_a32oi_1 with A1 and B1 swapped); a kit-built
+pair and must tell them apart: zith_a32oi_1 with A1 and B1 swapped); a kit-built
 equivalent with its feedback cut, or with two inputs exchanged.
 """
 import copy

@@ -10,7 +10,7 @@ past it, on both sides; a factor of 2 (in a default and in a `when` group), rise
 the unateness flipped, min taken for max (capacitance range; the cases of a default timing table),
 min taken for mean (leakage), a transposed table, two `when` groups' conditions swapped, a negative
 fall_power and leakage counted from VDD alone (the old conventions), and a header default off the
-kit's are caught; and so are the user's damaged zith_th23_1 copies.
+kit's are caught; and so are the damaged zith_th23_1 copies of its A->Y arc.
 
 The benches take about 330-390 core-seconds of ngspice for the four cells at both corners (4
 minutes with 2 processes, extraction included); one ngspice per core.
@@ -31,7 +31,7 @@ ROOT = Path(__file__).resolve().parents[1]
 CORNERS = spec.default_corners()
 PROCESSES = pool.cores()     # one ngspice per core
 DOCTORED = catalogue.BUILD / "crosscheck" / "doctored"
-USER_CELL = "zith_th23_1"          # the user's damaged copies: its A->Y arc
+DAMAGED_CELL = "zith_th23_1"        # the damaged copies of its A->Y arc
 
 
 def committed(corner: str) -> Path:
@@ -492,18 +492,18 @@ def test_header_default_off_the_kit_is_caught(name, benches):
     assert any(name in f for f in problems_of(doctored(case, f"header_{name}", off), case, benches))
 
 
-# ------------------------------------------------------------------ the user's damaged copies
+# ------------------------------------------------------------------ the damaged zith_th23_1 copies
 
-USER_CASES = [(cell, corner) for cell, corner in CASES if cell == USER_CELL]
-
-
-def test_the_user_cell_is_in_the_views():
-    assert [corner for _, corner in USER_CASES] == CORNERS
+DAMAGED_CASES = [(cell, corner) for cell, corner in CASES if cell == DAMAGED_CELL]
 
 
-@pytest.mark.parametrize("case", USER_CASES, ids=[c for _, c in USER_CASES])
+def test_the_damaged_cell_is_in_the_views():
+    assert [corner for _, corner in DAMAGED_CASES] == CORNERS
+
+
+@pytest.mark.parametrize("case", DAMAGED_CASES, ids=[c for _, c in DAMAGED_CASES])
 def test_th23_a_to_y_cell_rise_and_cell_fall_swapped_is_reported(case, benches):
-    path = doctored(case, "user_A_cell_rise_fall_swapped",
+    path = doctored(case, "damaged_A_cell_rise_fall_swapped",
                     lambda t, c: liberty_entries.swap_tables(liberty_tree.arc(t, c, "Y", "A"), "cell_rise",
                                                     "cell_fall"))
     found = problems_of(path, case, benches)
@@ -511,9 +511,9 @@ def test_th23_a_to_y_cell_rise_and_cell_fall_swapped_is_reported(case, benches):
     assert any(f.startswith("delay:") and "A->Y cell_fall(" in f for f in found)
 
 
-@pytest.mark.parametrize("case", USER_CASES, ids=[c for _, c in USER_CASES])
+@pytest.mark.parametrize("case", DAMAGED_CASES, ids=[c for _, c in DAMAGED_CASES])
 def test_th23_a_to_y_timing_sense_flipped_is_reported(case, benches):
-    path = doctored(case, "user_A_sense_flipped",
+    path = doctored(case, "damaged_A_sense_flipped",
                     lambda t, c: liberty_entries.flip_sense(liberty_tree.arc(t, c, "Y", "A")))
     found = problems_of(path, case, benches)
     assert any("A->Y timing_sense negative_unate" in f for f in found)

@@ -89,7 +89,8 @@ def test_resimulation_tolerance_is_5_percent_or_2_ps(measured, reference, allowe
     assert spec.tolerance("resimulation").allows(measured, reference) is allowed
 
 
-def test_tolerances_of_the_gates_are_as_briefed():
+def test_tolerances_of_the_gates_are_not_loosened():
+    """The values the gates were set with; a change to one is a change of the specification, made here too."""
     assert spec.tolerance("recharacterisation") == spec.Tolerance(rel=0.01, abs=0.0005)
     assert spec.tolerance("resimulation") == spec.Tolerance(rel=0.05, abs=0.002)
     assert spec.value("limits", "drc_under_by_nm") == 5
@@ -230,7 +231,7 @@ def test_every_number_of_the_method_carries_its_reason(name):
             assert set(entry) == {"value", "why"} and entry["why"].strip(), key
 
 
-def test_finer_step_check_is_as_briefed():
+def test_finer_step_check_is_not_loosened():
     """16 times finer steps, 0.5 % (issue 14); the cost goal 30 core-seconds per cell and corner."""
     assert spec.value("char", "finer_step") == 16
     assert spec.value("char", "finer_step_tolerance")["rel"] == 0.005

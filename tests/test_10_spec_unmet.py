@@ -5,11 +5,10 @@ a measured figure that names a committed result agrees with it, and a run it nam
 This file runs in the last stage: a catalogue cell that got here has passed every stage before it."""
 import re
 import shutil
-import subprocess
 
 import pytest
 
-from zith import catalogue, spec
+from zith import catalogue, provenance, spec
 from zith.template import load as load_template
 from zith.views.lef import read_lef
 
@@ -166,18 +165,7 @@ def test_a_measured_figure_off_the_committed_view_fails():
     assert _reader(changed)(changed) == (mine + 1, committed) and mine + 1 != committed
 
 
-def _commit_exists(commit: str) -> bool:
-    return subprocess.run(["git", "cat-file", "-e", f"{commit}^{{commit}}"], cwd=ROOT,
-                          capture_output=True).returncode == 0
-
-
 def test_each_commit_a_row_names_exists(rows):
     named = {c for r in rows for col in ("measured", "source", "reason") for c in COMMIT.findall(r[col])}
     assert named, "no row names a commit"
-    assert sorted(c for c in named if not _commit_exists(c)) == []
-
-
-def test_a_commit_that_does_not_exist_is_seen():
-    assert _commit_exists(subprocess.run(["git", "rev-parse", "HEAD"], cwd=ROOT, capture_output=True,
-                                         text=True, check=True).stdout.strip())
-    assert not _commit_exists("0123456789abcdef0123456789abcdef01234567")
+    assert sorted(c for c in named if not provenance.commit_exists(c)) == []

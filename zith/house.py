@@ -7,7 +7,8 @@ import of zith/ (those inside functions too) against this.
 Why this order:
 - base: what every stage reads (the kit's paths, spec/, the catalogue, the cost ledger, the pool, the
   cells' logic) and the two file formats more than one stage reads: netlist text (zith.netlist,
-  sign-off and characterisation) and Liberty (zith.libertyfile, characterisation and the views);
+  sign-off and characterisation) and Liberty (zith.libertyfile, characterisation and the views), and
+  which commit holds the files a document was made from (zith.provenance, the sweep and the datasheet);
 - rules < template < pcell: the rule values, the cell template drawn from them, the generator;
 - signoff: DRC, LVS, XOR, abutment, extraction and pin access of the generated layouts;
 - char: the characteriser and the benches on a netlist they are given (the extraction `make pex`
@@ -23,7 +24,7 @@ Why this order:
 
 STAGES = (
     ("base", ("zith", "zith.catalogue", "zith.cli", "zith.cost", "zith.files", "zith.house", "zith.kit",
-              "zith.libertyfile", "zith.logic", "zith.netlist", "zith.pool", "zith.spec")),
+              "zith.libertyfile", "zith.logic", "zith.netlist", "zith.pool", "zith.provenance", "zith.spec")),
     ("rules", ("zith.rules",)),
     ("template", ("zith.template",)),
     ("pcell", ("zith.pcell",)),

@@ -176,21 +176,27 @@ def _module_file(root: Path, name: str):
     return None
 
 
-def _imported_names(path: Path, package: str) -> set:
-    """The modules a file imports anywhere in it, absolute; `from a import b` names a.b too (b may be
-    a module)."""
-    found = set()
+def import_statements(path: Path, package: str) -> list:
+    """[(line, module, names)] of every import in a file, anywhere in it, the module absolute (a
+    relative one resolved against `package`); `import a.b` gives names (), `from a import b, c` ('b', 'c')."""
+    found = []
     for node in ast.walk(ast.parse(path.read_text(), str(path))):
         if isinstance(node, ast.Import):
-            found.update(alias.name for alias in node.names)
+            found += [(node.lineno, alias.name, ()) for alias in node.names]
         elif isinstance(node, ast.ImportFrom):
             base = node.module or ""
             if node.level:
                 parts = package.split(".")[:len(package.split(".")) - node.level + 1]
                 base = ".".join(parts + ([node.module] if node.module else []))
-            found.add(base)
-            found.update(f"{base}.{alias.name}" for alias in node.names)
+            found.append((node.lineno, base, tuple(alias.name for alias in node.names)))
     return found
+
+
+def _imported_names(path: Path, package: str) -> set:
+    """The modules a file imports anywhere in it, absolute; `from a import b` names a.b too (b may be
+    a module)."""
+    return {name for _, base, names in import_statements(path, package)
+            for name in (base, *(f"{base}.{n}" for n in names))}
 
 
 def imported_files(modules, root: Path = ROOT, top: str = "zith") -> set:

@@ -3,7 +3,9 @@
 A TH cell holds its output while its inputs alone do not decide it:
     held NULL: Y=0 where the same inputs would also keep Y=1 (a TH22 with one input DATA);
     held DATA: Y=1 where the same inputs would also keep Y=0 (a TH22 with one input still DATA).
-Leakage alone drifts the held node one way or the other depending on the corner (KIT_NOTES §6), so
+Leakage alone drifts the held node one way or the other depending on the corner (a schematic TH22
+without its hold0 branch kept its held 0 for 100 us at tt, ss and ff at 125 C, and lost it in about
+2 us at fs, in a bench run before this module was written), so
 each bench draws a stated current (spec/hold.json) from the state node against the held state over
 the stated interval, and the cell must keep its output on its side of VDD/2.
 
@@ -28,6 +30,7 @@ so that chain never conducts: hold0 = set' (pMOS, keeps NULL), hold1 = reset' (n
 the paper's naming. These are the damaged copies the benches must catch; the committed ones,
 cells/<cell>/<cell>.hold{0,1}_cut.cdl, are cut_copy of the hand CDL, and each copy's header says so.
 """
+import re
 from pathlib import Path
 
 from zith import catalogue, logic, pool, spec, ZithError

@@ -2,7 +2,8 @@
 
 Magic and netgen both exit 0 on a mismatch, so the verdict is read off what they wrote:
 - the ports Magic put on the extracted subcircuit must be the CDL's pins (Magic makes a port only from
-  a label on a pin shape it reads as rectangles, KIT_NOTES §3);
+  a label on a pin shape it reads as rectangles: a TH22 whose Metal1 pin was one non-rectangular
+  polygon came out of its extraction without that port);
 - netgen's report must end in 'Circuits match uniquely.', say 'Cell pin lists are equivalent.' for the
   top cell, and mark no pin as a mismatch.
 A missing, empty or foreign report is UNKNOWN.

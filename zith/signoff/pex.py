@@ -4,8 +4,8 @@
 
 Why kpex and not Magic: kpex extracts devices with KLayout's SG13G2 LVS deck, the same device
 recognition as the kit's sign-off LVS, and its 2.5D engine gives both coupling capacitance and wire
-resistance; Magic 8.3.629 counts sidewall capacitance 1.3-1.5x higher (KIT_NOTES §3) and writes its
-devices in a form netgen and our CDL do not share.
+resistance; Magic 8.3.629 counts sidewall capacitance 1.3-1.5x higher than kpex on the same layouts
+(measured when the extraction was chosen) and writes its devices in a form netgen and our CDL do not share.
 
 kpex exits 0 even when its own LVS fails, so the result is judged here: a netlist must exist for the
 right cell, carry as many devices of each model as the hand CDL, and offer the CDL's ports. The

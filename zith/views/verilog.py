@@ -17,7 +17,7 @@ the slowest case at every point); any other pin one unconditional path from its 
 
     python -m zith.views.verilog            # writes views/zith.v from views/zith_tt_1p20V_27C.lib
 
-Yosys cannot read UDPs: synthesis and the flow read the Liberty instead (KIT_NOTES §4).
+Yosys cannot read UDPs (its read_verilog stops on a `primitive`): synthesis and the flow read the Liberty instead.
 """
 import itertools
 import math
