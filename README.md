@@ -376,7 +376,7 @@ zith_th22_1 in the application on PATH and compares it, layer by layer, with `ma
 | tool runs at once | `zith/pool.py`: independent ngspice runs, one per core; many layouts in one kit DRC run (`zith/signoff/drc.py` `run_drc_batch`) and many compares in one LVS run per tool (`zith/signoff/lvs_batch.py`) |
 | layout generator | `zith/pcell/` (network strings → rows → exact router → polish → drawing; `access.py`: a pin the first route leaves out of a Metal2 track's reach gets a via landing and the row is routed again); `python -m zith.pcell.generate <cell>` writes `build/gds/<cell>.gds` and `<cell>.search.json` (what was tried); in KLayout, `import zith.pcell.library as z; z.register()` gives the PCell `ZithGate` in library `zith` |
 | sign-off | `zith/signoff/`: `drc.py`, `lvs.py` (kit decks), `pex.py` (klayout-pex extraction, `make pex`), `pin_access.py` (OpenROAD's pin access at every Metal2 track offset), `netgen_lvs.py` (Magic extraction with the kit's magicrc, netgen against the hand CDL), `xor.py`, `abut.py`; each returns a PASS/FAIL/UNKNOWN verdict |
-| our choices, each with a reason | `spec/`: `template.json` (recorded from the kit GDS), `corners.json`, `rc.json` (RC set per corner), `sdc.json` (block constraints), `limits.json` (Liberty limits, tolerances of the gates), `hold.json` (disturbance, interval, temperature), `sim.json` (vector simulations), `generator.json` (search limits), `widths.json` (width goals per cell), `ci.json` (the CI's core-second allowance, each routed design's budget, the gap between copies in one DRC run; no figure of a cell comes from it) |
+| our choices, each with a reason | `spec/`: `template.json` (recorded from the kit GDS), `corners.json`, `rc.json` (RC set per corner), `sdc.json` (block constraints), `limits.json` (Liberty limits, tolerances of the gates), `hold.json` (disturbance, interval, temperature), `sim.json` (vector simulations), `generator.json` (search limits), `widths.json` (width goals per cell), `ci.json` (the CI's wall limit and core-second allowance, each routed design's budget, the gap between copies in one DRC run; no figure of a cell comes from it), `plan.json` (the library plan: every type in every drive, and the later releases; no figure comes from it either) |
 | LEF abstract (committed) | `views/zith.lef` (use with the kit's `sg13g2_tech.lef` and `sg13g2_stdcell.lef`, which defines `CoreSite`) |
 | Liberty (committed) | `views/zith_<corner>.lib`, e.g. `views/zith_tt_1p20V_27C.lib`, `views/zith_ss_1p08V_125C.lib` |
 | Verilog model (committed) | `views/zith.v` (UDP with hysteresis and reset for TH cells, `assign` for combinational cells; specify delays from the tt Liberty: an `if (<sdf_cond>)` path per side-input case of the Liberty and `ifnone` with the default group's) |
@@ -388,7 +388,7 @@ zith_th22_1 in the application on PATH and compares it, layer by layer, with `ma
 | routed blocks | `zith/block.py` (ORFS runs, sign-off of the merged GDS, the kit-built variant, OpenSTA per corner), `zith/loopfree.py` (the loop-free timing view built from loops.json, and its verdict), `zith/block_sim.py` (a block's Icarus testbench, judged from its summary line) |
 | the run behind a generated document | `zith/provenance.py` (a document's sources from make's database and the writer's imports; whether a commit holds them) |
 | deliberate test faults | `tests/faults/` (imported by the tests as `from faults import ...`): damaged copies of a layout (`layouts.py`), a CDL (`netlists.py`), the LVS fault list of one cell (`lvs_copies.py`), a Liberty (`liberty_entries.py`, located with `tests/liberty_tree.py`), a cell's kit-built equivalent (`kit_equivalents.py`) and a block's loop list (`loop_lists.py`); `tests/test_00_front_faults.py` fails on fault-making code under `zith/` |
-| figures not yet met | `UNMET.md` |
+| what the library owes (cells, figures, views, faults, later items) | `UNMET.md`, held to the library plan `spec/plan.json` by `tests/test_10_spec_unmet.py` |
 
 ## Packages
 
