@@ -17,7 +17,7 @@ import pytest
 
 from zith import catalogue, provenance
 from zith.char import kit_built
-from zith.signoff import pex
+from zith.netlist import device_models
 from zith.views import lef
 
 ROOT = catalogue.ROOT
@@ -135,10 +135,10 @@ def front_problems(text: str) -> list:
             problems.append(f"{cell} is no catalogue cell")
             continue
         w, h = macros[cell]["size"]
-        counted = sum(pex.device_models(catalogue.cdl(cell), cell).values())
+        counted = sum(device_models(catalogue.cdl(cell), cell).values())
         for what, stated, truth in (("devices", devices, counted),
                                     ("area", area, round(w * h * lef.UM_PER_DBU ** 2, 2)),
-                                    ("kit-built area", kit, round(kit_built.kit_area(cell), 2))):
+                                    ("kit-built area", kit, round(kit_built.kit_area(catalogue.cell(cell)), 2))):
             if stated != truth:
                 problems.append(f"{cell} {what}: {stated}, the committed views/CDL/kit give {truth}")
     return problems
