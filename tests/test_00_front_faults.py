@@ -128,24 +128,20 @@ def test_scan_of_an_empty_product_fails(tmp_path):
     assert fault_code_in_product(tmp_path) == [f"{tmp_path}: no Python modules to scan"]
 
 
-def test_a_fault_whose_docstring_is_garbled_is_reported(faults_copy):
-    layouts = faults_copy / "layouts.py"
-    text = layouts.read_text()
-    opening = '    """Deliberate test fault: exchanges the names of two pin labels'
-    assert text.count(opening) == 1
-    layouts.write_text(text.replace(opening, '    """Exchanges the names of two pin labels'))
+@pytest.mark.parametrize("module, docstring, changed, function", [
+    ("layouts.py", '    """Deliberate test fault: exchanges the names of two pin labels',
+     '    """Exchanges the names of two pin labels', "swap_labels"),                     # garbled
+    ("loop_lists.py", '    """Deliberate test fault: the same list with one loop-closing pin left out."""\n',
+     "", "pin_left_out"),                                                                # removed
+])
+def test_a_fault_whose_docstring_is_garbled_or_removed_is_reported(faults_copy, module, docstring, changed,
+                                                                    function):
+    path = faults_copy / module
+    text = path.read_text()
+    assert text.count(docstring) == 1
+    path.write_text(text.replace(docstring, changed))
     problems = undeclared_faults(faults_copy)
-    assert len(problems) == 1 and problems[0].startswith("layouts.py:") and "swap_labels" in problems[0], problems
-
-
-def test_a_fault_whose_docstring_is_removed_is_reported(faults_copy):
-    module = faults_copy / "loop_lists.py"
-    text = module.read_text()
-    line = '    """Deliberate test fault: the same list with one loop-closing pin left out."""\n'
-    assert text.count(line) == 1
-    module.write_text(text.replace(line, ""))
-    problems = undeclared_faults(faults_copy)
-    assert len(problems) == 1 and "pin_left_out" in problems[0], problems
+    assert len(problems) == 1 and problems[0].startswith(f"{module}:") and function in problems[0], problems
 
 
 def test_faults_moved_away_are_reported(tmp_path):

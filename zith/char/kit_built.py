@@ -1,4 +1,5 @@
-"""The kit-built equivalent of a catalogue cell: what a user builds today from kit cells instead.
+"""The kit-built equivalent of a catalogue cell: the same function built from kit cells, as a designer
+would build it where the kit lacks the gate.
 
 cells/<cell>/cell.json holds it as data under "kit_equivalent":
     {"why": ..., "instances": [{"name": "u_set", "cell": "sg13g2_nand2_1",
@@ -9,8 +10,8 @@ cell's output nets is a feedback pin (the loop that holds a threshold gate's sta
 
 The functions that read the equivalent take the cell's data, what zith.catalogue.cell returns:
 
-    data = catalogue.cell("zith_th22_1")
-    netlist_text(data)     # kit subcircuits (from the kit CDL) + .subckt kit_zith_th22_1
+    data = catalogue.cell(name)
+    netlist_text(data)     # kit subcircuits (from the kit CDL) + .subckt kit_<name>
     kit_area(data)         # um2, the sum of the kit Liberty areas of its instances
 """
 import json
