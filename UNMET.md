@@ -65,6 +65,7 @@ written in that issue's text, on the commit it names, not repeated here.
 | fault | the PCell's placed cell name | the catalogue cell's name, as the LEF's | `ZithGate` when the KLayout application places zith_th22_1 | issue 28's trial | the PCell names the cell after its declaration | 28 |
 | fault | the datasheets' spelling and pictures | one spelling per unit; a scale bar and pin names on the layout picture; the netlist named beside every figure that exists for two netlists | µm² and um2, °C and C; no scale, no pin names; a pin capacitance and a delay appear twice with two values (extracted and schematic) and the reader is not told which is which | issue 28's reading of cells/*/datasheet.md | not written | 28 |
 | fault | two survivors of a seeded mutation draw | each killed by a test | the variant test in `zith/block.py`'s entry swapped (the kit-built netlist routed when the base design is asked for); a Liberty output pin declared `direction : input` passes the independent bench with no finding (a missing output pin crashes it) | issue 28's draw | no test calls the entry with a valid design; the bench does not check directions | 28 |
+| fault | the extraction is not the same run to run | `make pex` on the same GDS writes the same netlist, so every figure of a cell repeats | two klayout-pex extractions of the same zith_th23_1 GDS (clean clones of 0728e3a and of 6b01772, byte-identical GDS) differ beyond the date line: internal net numbers (`$8`/`$9`) and the coupling-capacitance fragments on Metal1 (four Cext lines more in one). On the clone of 6b01772, zith_th23_1's hold0-cut copy lost its held NULL at ff 125 °C after 0.24 us where the committed datasheet (and the run on 0728e3a) says 0.23, and tests/test_09_datasheet.py::test_datasheet_figures_match_their_sources[zith_th23_1] failed on that one line; the CI runs at 0728e3a (8 and 2 cores) passed it | `CI=true bash .ci/run` on clean clones of 0728e3a and 6b01772, 8 cores; their build/pex/zith_th23_1/zith_th23_1.pex.spice compared | not found yet: kpex runs KLayout with many threads (the extraction's thread count is not pinned to one); a figure whose rounding sits at a boundary then moves by its last digit, and a datasheet check that compares text line by line fails on it | 17 |
 | fault | hidden rise_power and fall_power swapped on one input pin, caught by the independent bench (a failing test case kept as a listed miss) | caught on every pin | missed where the pin's hidden rise and fall differ by less than the 1 fJ hidden-power tolerance (the figure row above): zith_th22n_1 B (tt_1p20V_27C), zith_th22n_1 RST (tt_1p20V_27C), zith_th23_1 A (tt_1p20V_27C), zith_a32oi_1 A3 (tt_1p20V_27C), zith_a32oi_1 B2 (tt_1p20V_27C), zith_th22_1 B (ss_1p08V_125C), zith_th22n_1 B (ss_1p08V_125C), zith_th22n_1 RST (ss_1p08V_125C), zith_th23_1 A (ss_1p08V_125C), zith_a32oi_1 A3 (ss_1p08V_125C), zith_a32oi_1 B1 (ss_1p08V_125C), zith_a32oi_1 B2 (ss_1p08V_125C) (12 of 26 pin-corners; every cell is caught on another pin) | tests/test_08_liberty_independent.py on the committed views (it checks this list each run) | the hidden-power tolerance | 15 |
 | later | static PCHB full-adder sum and carry cells | in the library, as the cells above | not built | spec/plan.json | a later release | not yet filed |
 | later | weighted threshold gates up to four inputs | in the library | not built (block/ncl_add4 builds its TH34w2 from zith_a32oi_1 and kit gates) | spec/plan.json | a later release | not yet filed |
