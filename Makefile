@@ -87,8 +87,12 @@ KIT_MODELS  := $(KIT)/libs.tech/ngspice/models/cornerMOSlv.lib \
                $(wildcard $(KIT)/libs.tech/ngspice/models/sg13g2_moslv_*.lib) \
                $(wildcard $(KIT)/libs.tech/ngspice/osdi/*.osdi)
 KIT_LIBERTY := $(wildcard $(KIT)/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_*.lib)
+# what OpenROAD's pin access reads when the generator asks it (zith.pcell.router): the kit's LEF and the
+# flow's tracks and routing layers
+KIT_ROUTER  := $(KIT)/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef $(KIT)/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef \
+               $(FLOW_HOME)/platforms/ihp-sg13g2/make_tracks.tcl $(FLOW_HOME)/platforms/ihp-sg13g2/config.mk
 # a kit file that is missing stops make with the `nokit` line (it is never made here)
-$(sort $(KIT_LAYOUT) $(KIT_MODELS)):
+$(sort $(KIT_LAYOUT) $(KIT_MODELS) $(KIT_ROUTER)):
 	@python3 -m zith.kit $@
 
 # ---- what each step's Python reads (tests/test_08_views_make_reads.py compares these with the files
@@ -96,8 +100,8 @@ $(sort $(KIT_LAYOUT) $(KIT_MODELS)):
 BASE_PY    := $(addprefix zith/,__init__.py catalogue.py cli.py cost.py kit.py)
 GEN_PY     := $(BASE_PY) zith/files.py zith/rules.py zith/spec.py \
               zith/template/__init__.py zith/template/draw.py \
-              $(addprefix zith/pcell/,__init__.py access.py draw.py generate.py grid.py network.py \
-                                      placement.py polish.py route.py)
+              $(addprefix zith/pcell/,__init__.py abstract.py access.py draw.py generate.py grid.py network.py \
+                                      placement.py polish.py route.py router.py)
 GEN_SPEC   := spec/generator.json spec/limits.json spec/template.json
 PEX_PY     := $(BASE_PY) zith/files.py zith/netlist.py zith/signoff/__init__.py zith/signoff/pex.py
 CHAR_PY    := $(BASE_PY) zith/files.py zith/spec.py zith/logic.py zith/pool.py zith/netlist.py \
@@ -106,8 +110,8 @@ CHAR_PY    := $(BASE_PY) zith/files.py zith/spec.py zith/logic.py zith/pool.py z
 # the Liberty of a corner: the views' writer, assembling the characteriser's parts
 LIB_PY     := $(CHAR_PY) zith/views/__init__.py zith/views/liberty.py
 CHAR_SPEC  := spec/char.json spec/corners.json spec/limits.json spec/rc.json
-LEF_PY     := $(BASE_PY) zith/files.py zith/signoff/__init__.py zith/signoff/verdict.py \
-              zith/views/__init__.py zith/views/lef.py
+LEF_PY     := $(BASE_PY) zith/files.py zith/pcell/__init__.py zith/pcell/abstract.py \
+              zith/signoff/__init__.py zith/signoff/verdict.py zith/views/__init__.py zith/views/lef.py
 VERILOG_PY := $(BASE_PY) zith/spec.py zith/logic.py zith/libertyfile.py zith/views/__init__.py \
               zith/views/verilog.py
 
@@ -154,7 +158,7 @@ kitcheck: $(VENV)/.installed
 # ---- layout ------------------------------------------------------------------------------------
 gds: $(GDS_FILES)
 
-$(GDS)/%.gds: cells/%/cell.json $(GEN_PY) $(GEN_SPEC) $(KIT_LAYOUT) $(VENV)/.installed
+$(GDS)/%.gds: cells/%/cell.json $(GEN_PY) $(GEN_SPEC) $(KIT_LAYOUT) $(KIT_ROUTER) $(VENV)/.installed
 	$(PY) -m zith.pcell.generate $*
 
 # the extracted netlist each Liberty part is characterised on (klayout-pex, one core)

@@ -135,7 +135,7 @@ def test_lef_without_end_library(tmp_path):
 
 def test_verilog_syntax_error(tmp_path):
     lines = _lines(VERILOG)
-    n = _line_of(lines, "assign Y = ")
+    n = next(k for k, line in enumerate(lines, 1) if "assign Y = " in line and "));" in line)
     lines[n - 1] = lines[n - 1].replace("));", ");", 1)
     damaged = _copy(tmp_path, VERILOG, lines)
     problems = _problems_with(damaged, LIBS + [LEF])

@@ -3,9 +3,10 @@ import json
 import subprocess
 import sys
 
+import klayout.db as db
 import pytest
 
-from zith import kit, rules
+from zith import catalogue, kit, rules, spec
 from zith.catalogue import ROOT
 from zith.template import SPEC, load, record
 
@@ -73,3 +74,36 @@ def test_rule_value_follows_a_doctored_kit_json(tmp_path, monkeypatch):
 def test_unknown_rule_name_is_an_error():
     with pytest.raises(KeyError, match="not in the kit"):
         rules.um("M1_zz")
+
+
+# ---- before anything is drawn: the kit lacks every cell the library owes ----------------------------
+def _kit_lef_macros():
+    return [line.split()[1] for line in kit.stdcell_lef().read_text().splitlines() if line.startswith("MACRO ")]
+
+
+def _kit_cell_kinds() -> set:
+    """The kinds of the kit's cells, from its GDS and its LEF (sg13g2_<kind>_<drive> -> kind)."""
+    layout = db.Layout()
+    layout.read(str(kit.stdcell_gds()))
+    gds_cells = {c.name for c in layout.each_cell()}
+    lef_cells = set(_kit_lef_macros())
+    assert len(gds_cells & lef_cells) >= 80
+    return {c.split("_")[1] for c in gds_cells | lef_cells if c.count("_") >= 2}
+
+
+def test_kit_has_none_of_the_cells_the_library_owes():
+    """Checked on the kit's own cell list (GDS and LEF) before any cell is drawn: no kind of the plan
+    (spec/plan.json: the threshold gates, a31oi, a32oi, a33oi, o31ai, o32ai, nand5, nor5), no catalogue
+    cell's kind, and no C-element, majority or threshold gate under another name."""
+    kinds = _kit_cell_kinds()
+    owed = set(spec.load("plan")["types"]["value"])
+    assert {"a31oi", "a33oi", "o31ai", "o32ai", "nand5", "nor5"} <= owed
+    assert kinds & owed == set()
+    assert kinds & {name.split("_")[1] for name in catalogue.names()} == set()
+    assert not {k for k in kinds if k.startswith(("th", "celem", "muller", "maj"))}
+
+
+def test_the_kit_check_sees_the_kit_cells_it_has():
+    """The same reading finds the wide gates the kit has (a21oi, a221oi, o21ai, nand4, nor4): a reading
+    that found nothing would pass the test above."""
+    assert {"a21oi", "a221oi", "o21ai", "nand4", "nor4"} <= _kit_cell_kinds()

@@ -335,19 +335,72 @@ def test_pcell_forwards_to_the_generator():
     assert variant.bbox() == direct.bbox()
 
 
-def test_kit_has_no_threshold_gate_nor_the_catalogue_cells():
-    """Checked again on the kit's own cell list (GDS and LEF): no th22n, a32oi, th23 or any C-element."""
-    layout = db.Layout()
-    layout.read(str(kit.stdcell_gds()))
-    gds_cells = {c.name for c in layout.each_cell()}
-    lef_cells = set(_kit_lef_macros())
-    assert len(gds_cells & lef_cells) >= 80
-    for name in CELLS:
-        kind = name.split("_")[1]
-        assert not any(kind in c.split("_") for c in gds_cells | lef_cells), kind
-    kinds = {c.split("_")[1] for c in gds_cells | lef_cells if c.count("_") >= 2}
-    assert not {k for k in kinds if k.startswith(("th", "celem", "muller", "a32", "maj", "o32", "nand5"))}
+# ---- the landing repair and OpenROAD's acceptance ------------------------------------------------
+@pytest.mark.parametrize("name", CELLS)
+def test_landing_pins_only_grow_and_the_last_round_reaches_every_pin(cell_gds, name):
+    """Each round's landing pins hold the last round's and every pin it lost (by the model or by
+    OpenROAD); the route drawn is the last round's, refused by neither."""
+    rounds = _report(cell_gds, name)["rounds"]
+    for before, after in zip(rounds, rounds[1:]):
+        lost = set(before["model_missing"]) | set(before["router_refused"] or [])
+        assert lost and set(after["landing_pins"]) == set(before["landing_pins"]) | lost, (before, after)
+    last = rounds[-1]
+    assert last["model_missing"] == {} and last["router_refused"] == [], last
+    assert last["landing_pins"] == _report(cell_gds, name)["landing_pins"]
 
 
-def _kit_lef_macros():
-    return [line.split()[1] for line in kit.stdcell_lef().read_text().splitlines() if line.startswith("MACRO ")]
+def test_some_cell_needed_more_than_one_landing_repair_and_some_the_router_refused():
+    """The repair runs until no pin is missing: a pin the first landings moved out of reach takes a
+    landing of its own (zith_a33oi_1: its first route left A2 and A3 out of reach, the route with
+    their landings A1, B1 and B3); and OpenROAD refused a pin the generator's model passed
+    (zith_a33oi_1's B2 after those two repairs, zith_o32ai_1's B2 on its first route), which then
+    took a landing."""
+    reports = {n: json.loads(generate.report_path(catalogue.gds(n)).read_text()) for n in CELLS}
+    repaired = [n for n, r in reports.items() if sum(bool(x["model_missing"]) for x in r["rounds"]) >= 2]
+    refused = [n for n, r in reports.items() if any(x["router_refused"] for x in r["rounds"])]
+    assert repaired and refused, (repaired, refused)
+
+
+def _stub_search(monkeypatch, calls):
+    """generate.search answering at once with a route-less Search at one width (draw stubbed too)."""
+    def search(params, landing_pins=(), least_sites=0):
+        calls.append(tuple(landing_pins))
+        return generate.Search(params["name"], tuple(landing_pins), sites=max(least_sites, 7))
+    monkeypatch.setattr(generate, "search", search)
+    monkeypatch.setattr(generate, "draw", lambda params, found, layout=None: None)
+
+
+def test_a_pin_the_model_refuses_with_its_own_landing_stops_the_repair(monkeypatch):
+    calls = []
+    _stub_search(monkeypatch, calls)
+    monkeypatch.setattr(generate, "missing_offsets", lambda cell, layout: {"A1": [30]})
+    with pytest.raises(generate.LayoutError, match="out of the tracks' reach with landings"):
+        generate.search_accepted(catalogue.cell(TH22) | {"name": "zith_x_1"})
+    assert calls == [(), ("A1",)]
+
+
+def test_a_pin_openroad_refuses_with_its_own_landing_stops_the_repair(monkeypatch):
+    calls = []
+    _stub_search(monkeypatch, calls)
+    answers = iter([{"B"}, {"A", "B"}, {"A"}])
+    monkeypatch.setattr(generate, "missing_offsets", lambda cell, layout: {})
+    monkeypatch.setattr(generate, "router_refusals", lambda params, found: next(answers))
+    with pytest.raises(generate.LayoutError, match="OpenROAD's pin access reaches no access point of A with"):
+        generate.search_accepted(catalogue.cell(TH22))
+    assert calls == [(), ("B",), ("A", "B")]
+
+
+def test_the_router_refuses_the_a32oi_pin_boxed_in_at_the_metal1_space():
+    """zith.pcell.router's answer on a LEF whose B1 another net's Metal1 hems in (the sign-off's case)."""
+    from zith.pcell import router
+    case = catalogue.ROOT / "tests" / "cases" / "pin_access" / "zith_a32oi_1.b1_boxed.lef"
+    assert router.refused_pins(case, catalogue.BUILD / "pin_access" / "router_b1_boxed", "zith_a32oi_1") == {"B1"}
+
+
+def test_openroad_that_does_not_complete_is_no_answer(monkeypatch, tmp_path):
+    from zith.pcell import router
+    report = tmp_path / router.REPORT
+    report.write_text("[INFO DRT-0165] Start pin access.\n")
+    monkeypatch.setattr(router, "pin_access", lambda *a, **k: router.read_report(report))
+    with pytest.raises(router.RouterError, match="did not complete"):
+        router.refused_pins(tmp_path / "any.lef", tmp_path, "zith_th22_1")

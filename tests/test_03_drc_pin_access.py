@@ -11,7 +11,7 @@ import klayout.db as db
 import pytest
 
 from zith import catalogue, kit, rules, spec
-from zith.pcell import access
+from zith.pcell import access, router
 from zith.signoff import pin_access, read_layout
 from zith.signoff.verdict import FAIL, PASS, UNKNOWN
 from zith.template.draw import layer_index
@@ -29,7 +29,7 @@ def router_verdict(cell_gds):
 
 def test_router_reaches_every_pin_of_every_cell_at_every_offset(router_verdict):
     assert router_verdict.status == PASS, str(router_verdict)
-    assert set(pin_access.macros(LEF.read_text())) == set(catalogue.names())
+    assert set(router.macros(LEF.read_text())) == set(catalogue.names())
 
 
 def test_router_refuses_a32oi_whose_b1_is_boxed_in_at_the_metal1_space():
@@ -46,11 +46,11 @@ def test_pin_access_unknown_when_openroad_does_not_complete(tmp_path):
 
 
 def test_placements_give_every_offset_once_per_orientation():
-    cells = pin_access.macros(LEF.read_text())
-    placed = pin_access.placements(cells)
+    cells = router.macros(LEF.read_text())
+    placed = router.placements(cells)
     site, half = kit_site_nm(), access.track_pitch_nm() // 2
     for cell in cells:
-        for orient in pin_access.ORIENTATIONS:
+        for orient in router.ORIENTATIONS:
             xs = [x for _, c, x, _, o in placed if c == cell and o == orient]
             assert sorted((x * site) % half for x in xs) == access.offsets_nm()
 

@@ -16,7 +16,7 @@ import klayout.db as db
 import pytest
 
 from faults import layouts, lvs_copies, netlists
-from zith import catalogue, kit
+from zith import catalogue, kit, logic
 from zith.netlist import subckt_ports
 from zith.signoff import kit_cell_cdl, kit_cell_gds, remove_stale, run_folder
 from zith.signoff.lvs import KINDS, compare_log, judge_lvs, run_lvs
@@ -26,7 +26,11 @@ from zith.signoff.verdict import FAIL, PASS, UNKNOWN
 
 KIT_REFERENCE = "sg13g2_a21oi_1"
 SUBJECTS = [f"kit:{KIT_REFERENCE}"] + [f"catalogue:{name}" for name in catalogue.names()]
-A32OI = "zith_a32oi_1"     # A1 and B1 are not symmetric: a swap changes the circuit
+GROUP_HEADS = ("A1", "B1")  # the kit's names for the first inputs of two groups (a21oi, o21ai, a22oi)
+# the cells whose A1 and B1 are not symmetric: a swap changes the circuit (a31oi, a32oi, a33oi, o31ai,
+# o32ai; not nand5 or nor5, whose inputs are all alike, nor the threshold gates, which have no groups)
+GROUP_SWAPPED = [name for name in catalogue.names() if set(GROUP_HEADS) <= set(catalogue.cell(name)["inputs"])
+                 and logic.of(name).tells_apart(*GROUP_HEADS)]
 LAYOUT_BREAKS = ("remove_only_contact_of_node", "cut_inner_node")
 
 
@@ -53,25 +57,25 @@ def _damaged_schematic(run_dir, name, cdl, text_change, *args):
     return out
 
 
-def _a32oi_copies(gds, cdl) -> dict:
-    run_dir = run_folder("lvs", A32OI, "copies")
-    labels = run_dir / f"{A32OI}.a1_b1_swapped.gds"
-    layouts.write_damaged(gds, A32OI, labels, layouts.swap_labels, "A1", "B1")
+def _group_swap_copies(name, gds, cdl) -> dict:
+    run_dir = run_folder("lvs", name, "copies")
+    labels = run_dir / f"{name}.a1_b1_swapped.gds"
+    layouts.write_damaged(gds, name, labels, layouts.swap_labels, *GROUP_HEADS)
     return {"a1_b1_labels": (labels, cdl),
-            "a1_b1_devices": (gds, _damaged_schematic(run_dir, A32OI, cdl, netlists.swap_inputs, "A1", "B1"))}
+            "a1_b1_devices": (gds, _damaged_schematic(run_dir, name, cdl, netlists.swap_inputs, *GROUP_HEADS))}
 
 
 @pytest.fixture(scope="module")
 def copies(cell_gds) -> dict:
-    """(name, what) -> Copy of every subject's copies; what is also 'a1_b1_*' for zith_a32oi_1 and
-    '<pin>_polygon' (Magic+netgen only) for the catalogue cells."""
+    """(name, what) -> Copy of every subject's copies; what is also 'a1_b1_*' for the cells of
+    GROUP_SWAPPED and '<pin>_polygon' (Magic+netgen only) for the catalogue cells."""
     found = {}
     for entry in SUBJECTS:
         name, gds, cdl, pins = _subject(entry, cell_gds)
         mine = lvs_copies.fault_list(name, gds, cdl, pins, run_folder("lvs", name, "copies"),
                                      polygons=entry.startswith("catalogue:"))
-        if name == A32OI:
-            mine.update(_a32oi_copies(gds, cdl))
+        if name in GROUP_SWAPPED:
+            mine.update(_group_swap_copies(name, gds, cdl))
         for what, (layout, schematic) in mine.items():
             found[(name, what)] = Copy(f"c{len(found)}", layout, name, schematic)
     return found
@@ -225,9 +229,17 @@ def test_netgen_lvs_fails_exactly_when_magic_loses_a_pin_drawn_as_one_polygon(co
     assert lost, f"Magic kept every polygon pin of {name}"
 
 
+def test_every_cell_with_two_input_groups_has_its_group_swap_copies():
+    """The cells whose A1 and B1 a swap tells apart are exactly the and-or-invert and or-and-invert
+    cells of the catalogue: a cell that gains groups cannot drop out of the swap tests unnoticed."""
+    grouped = [n for n in catalogue.names() if set(GROUP_HEADS) <= set(catalogue.cell(n)["inputs"])]
+    assert GROUP_SWAPPED == grouped and len(grouped) >= 5, (GROUP_SWAPPED, grouped)
+
+
+@pytest.mark.parametrize("name", GROUP_SWAPPED)
 @pytest.mark.parametrize("tool", RUNS)
-def test_both_lvs_fail_when_a1_and_b1_are_swapped_in_the_a32oi_layout(request, tool):
-    verdict = request.getfixturevalue(RUNS[tool])[(A32OI, "a1_b1_labels")]
+def test_both_lvs_fail_when_a1_and_b1_are_swapped_in_the_layout(request, tool, name):
+    verdict = request.getfixturevalue(RUNS[tool])[(name, "a1_b1_labels")]
     assert verdict.status == FAIL, str(verdict)
     if tool == "kit":
         assert verdict.counts["port_mismatch"] == 2
@@ -235,14 +247,16 @@ def test_both_lvs_fail_when_a1_and_b1_are_swapped_in_the_a32oi_layout(request, t
         assert verdict.counts["pin_mismatches"] >= 1
 
 
+@pytest.mark.parametrize("name", GROUP_SWAPPED)
 @pytest.mark.parametrize("tool", RUNS)
-def test_both_lvs_fail_when_a1_and_b1_are_swapped_in_the_a32oi_hand_cdl(request, copies, tool):
+def test_both_lvs_fail_when_a1_and_b1_are_swapped_in_the_hand_cdl(request, copies, tool, name):
     """The user's damaged copy: the hand CDL's devices wire A1 where B1 belongs and B1 where A1 belongs
     (the .SUBCKT line keeps its order), against the intact layout. The swap is made in the device lines
     because that is the mistake that changes the circuit: both tools match pins by name, so the same two
-    names swapped only in the port list reorder the ports and pass. The topology still matches (a32oi is
-    the same graph with A1 and B1 renamed), so only the pin evidence shows it, and it must name A1 and B1."""
-    verdict = request.getfixturevalue(RUNS[tool])[(A32OI, "a1_b1_devices")]
+    names swapped only in the port list reorder the ports and pass. The topology still matches (an
+    exchange of two inputs only renames two nets of the same graph), so only the pin evidence shows
+    it, and it must name A1 and B1."""
+    verdict = request.getfixturevalue(RUNS[tool])[(name, "a1_b1_devices")]
     assert verdict.status == FAIL, str(verdict)
     if tool == "kit":
         assert not any(verdict.counts[kind] for kind in KINDS), str(verdict)
@@ -250,7 +264,7 @@ def test_both_lvs_fail_when_a1_and_b1_are_swapped_in_the_a32oi_hand_cdl(request,
         assert sorted(re.findall(r"Port mismatch '\w+' vs\. '\w+'", verdict.detail)) == \
             ["Port mismatch 'A1' vs. 'B1'", "Port mismatch 'B1' vs. 'A1'"], str(verdict)
     else:
-        mine = cell_sections(verdict.report.read_text(errors="replace"))[cell_name(copies[(A32OI, "a1_b1_devices")])]
+        mine = cell_sections(verdict.report.read_text(errors="replace"))[cell_name(copies[(name, "a1_b1_devices")])]
         assert sorted(re.findall(r"^(\w+)\s*\|(\w+) \*\*Mismatch\*\*", mine, re.MULTILINE)) == \
             [("A1", "B1"), ("B1", "A1")], str(verdict)
 

@@ -54,21 +54,6 @@ def swap_named(cell: str, case: Path):
     return (pins[m.group(1)], pins[m.group(2)]) if m and m.group(1) in pins and m.group(2) in pins else None
 
 
-def distinguishable_pairs(cell: str) -> list:
-    """Input pairs (in pin order) whose exchange changes the cell's next outputs in some stable state."""
-    lg = logic.of(cell)
-    pairs = []
-    for p, q in itertools.combinations(lg.inputs, 2):
-        i, j = lg.inputs.index(p), lg.inputs.index(q)
-        for ins, outs in lg.stable_states():
-            swapped = list(ins)
-            swapped[i], swapped[j] = ins[j], ins[i]
-            if lg.next_outputs(tuple(swapped), outs) != lg.next_outputs(ins, outs):
-                pairs.append((p, q))
-                break
-    return pairs
-
-
 CASES = [(c, p) for c in CELLS for p in cases_of(c)]
 SWAP_CASES = [(c, p, swap_named(c, p)) for c, p in CASES if swap_named(c, p)]
 STATE_HOLDING = [c for c in CELLS if logic.of(c).sequential]
@@ -152,9 +137,12 @@ def test_combinational_vectors_hold_every_single_input_change_from_every_input_s
 
 @pytest.mark.parametrize("cell", COMBINATIONAL)
 def test_combinational_cell_has_a_file_telling_two_of_its_inputs_apart(cell):
-    """'<p>_versus_<q>.vec' for a pair whose exchange changes the function (the layout swap)."""
+    """'<p>_versus_<q>.vec' for a pair whose exchange changes the function (the layout swap); a cell
+    whose function no exchange changes (nand5, nor5: every input alike) has none, and names none."""
     named = [pins for c, _, pins in SWAP_CASES if c == cell]
-    assert named and all(pins in distinguishable_pairs(cell) for pins in named), named
+    pairs = logic.of(cell).distinguishable_pairs()
+    assert all(pins in pairs for pins in named), named
+    assert bool(named) == bool(pairs), (named, pairs)
 
 
 # ---------------------------------------------------------------- extraction
@@ -437,13 +425,17 @@ def test_kit_built_wiring_check_fails_on_an_open_pin_and_on_a_second_driver(cell
 
 def kit_damages(cell: str) -> dict:
     """name -> a damaged copy of the cell's data: the feedback cut (when there is feedback) and the
-    first pair of inputs whose exchange the cell's logic tells apart."""
+    first pair of inputs whose exchange the cell's logic tells apart; where neither exists (a cell
+    whose inputs are all alike, nand5 and nor5), two pins of the kit cell that drives the output
+    exchanged."""
     data, found = catalogue.cell(cell), {}
     if kit_built.feedback_pins(data):
         found["feedback_cut"] = kit_equivalents.feedback_cut(data)
-    pairs = distinguishable_pairs(cell)
+    pairs = logic.of(cell).distinguishable_pairs()
     if pairs:
         found[f"{pairs[0][0]}_{pairs[0][1]}_exchanged"] = kit_equivalents.inputs_exchanged(data, pairs[0])
+    if not found:
+        found["driver_pins_exchanged"] = kit_equivalents.driver_pins_exchanged(data)
     return found
 
 

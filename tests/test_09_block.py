@@ -1,10 +1,11 @@
 """Stage block: the routed blocks of block/ through ORFS (ihp-sg13g2), signed off on their merged GDS.
 
 - spine: three zith_th22_1 in a Muller ring;
-- ncl_add4: a 4-bit dual-rail NCL adder in two pipeline stages with all four of our cells, and the same
-  netlist with kit-built threshold gates (FLOW_VARIANT kit_built) for the figures beside it;
-- gcd_zith: ORFS's gcd synthesised with zith_a32oi_1 offered, and synthesised without our views
-  (FLOW_VARIANT kit_only) for the area beside it.
+- ncl_add4: a 4-bit dual-rail NCL adder in two pipeline stages with the four cells it was built with,
+  and the same netlist with kit-built threshold gates (FLOW_VARIANT kit_built) for the figures beside it;
+- every_cell: every catalogue cell once between kit cells, with no loop (no loops.json);
+- gcd_zith: ORFS's gcd synthesised with every combinational zith cell offered, and synthesised without
+  our views (FLOW_VARIANT kit_only) for the area beside it.
 Every flow runs at once in build/block/test/ (one share of the cores each), then the kit's DRC and LVS
 on the merged GDS, and OpenSTA on the loop-free view (zith.loopfree) at both default corners. Every
 verdict also has a damaged input that must not pass.
@@ -18,7 +19,7 @@ from pathlib import Path
 import pytest
 
 from faults import layouts, loop_lists
-from zith import block, block_sim, catalogue, loopfree, pool, spec
+from zith import block, block_sim, catalogue, logic, loopfree, pool, spec
 from zith.signoff import drc as drc_signoff
 from zith.signoff import lvs as lvs_signoff
 from zith.signoff.verdict import FAIL, PASS, UNKNOWN
@@ -26,9 +27,12 @@ from zith.signoff.verdict import FAIL, PASS, UNKNOWN
 CASES = Path(__file__).parent / "cases" / "block"
 RUN_DIR = catalogue.BUILD / "block" / "test"
 SPINE, NCL, GCD = block.Design("spine"), block.Design("ncl_add4"), block.Design("gcd_zith")
+EVERY = block.Design("every_cell")
 GCD_KIT_ONLY = block.Design("gcd_zith", "kit_only")
-SIGNED = (SPINE, NCL, GCD)                # the designs whose merged GDS is signed off
-TIMED = ("spine_base", "ncl_add4_base", "ncl_add4_kit_built")
+SIGNED = (SPINE, NCL, EVERY, GCD)         # the designs whose merged GDS is signed off
+TIMED = ("spine_base", "ncl_add4_base", "ncl_add4_kit_built", "every_cell_base")
+# the cells ncl_add4 was built with
+NCL_CELLS = ("zith_a32oi_1", "zith_th22_1", "zith_th22n_1", "zith_th23_1")
 CORNERS = spec.default_corners()
 SEED = 20261217
 
@@ -40,7 +44,7 @@ def designs(cell_gds) -> dict:
         cell_gds(name)                 # the layouts the configs read, current with the sources
     shutil.rmtree(RUN_DIR, ignore_errors=True)
     kit_built = block.write_kit_built(NCL, RUN_DIR / "kit_built")
-    found = {d.tag: d for d in (SPINE, NCL, kit_built, GCD, GCD_KIT_ONLY)}
+    found = {d.tag: d for d in (SPINE, NCL, kit_built, EVERY, GCD, GCD_KIT_ONLY)}
     flows = {tag: (d, block.STAGES[:1] if d is GCD_KIT_ONLY else block.STAGES) for tag, d in found.items()}
     times = block.run_flows(flows, RUN_DIR, pool.cores())
     (RUN_DIR / "stage_seconds.json").write_text(json.dumps(times, indent=1))
@@ -83,17 +87,39 @@ def timing(designs) -> dict:
 
 # ---- the designs and the views the flow reads ----------------------------------------------------
 
-@pytest.mark.parametrize("design", (SPINE, NCL), ids=lambda d: d.name)
-def test_config_reads_the_layout_of_every_catalogue_cell_the_design_instantiates(design):
+def additional_gds(design) -> list:
+    """The cells whose layout the design's config.mk reads (ADDITIONAL_GDS), sorted."""
     config = design.config.read_text().replace("\\\n", " ")
     gds = re.search(r"^export ADDITIONAL_GDS\s*=\s*(.*)$", config, re.MULTILINE).group(1).split()
-    assert block.our_cells(design) and sorted(Path(g).stem for g in gds) == block.our_cells(design)
+    return sorted(Path(g).stem for g in gds)
 
 
-def test_ncl_block_uses_every_catalogue_cell_with_kit_cells():
+@pytest.mark.parametrize("design", (SPINE, NCL, EVERY), ids=lambda d: d.name)
+def test_config_reads_the_layout_of_every_catalogue_cell_the_design_instantiates(design):
+    assert block.our_cells(design) and additional_gds(design) == block.our_cells(design)
+
+
+def test_ncl_block_uses_the_cells_it_was_built_with_and_kit_cells():
     cells = set(block.instance_cells(NCL).values())
+    assert set(NCL_CELLS) <= cells and set(NCL_CELLS) <= set(catalogue.names())
+    assert any(c.startswith("sg13g2_") for c in cells)
+
+
+def test_every_cell_block_instantiates_every_catalogue_cell_with_kit_cells():
+    """A cell added to the catalogue and left out of block/every_cell/every_cell.v fails here."""
+    cells = set(block.instance_cells(EVERY).values())
     assert set(catalogue.names()) <= cells
     assert any(c.startswith("sg13g2_") for c in cells)
+    assert not EVERY.loops.exists()
+
+
+def test_gcd_config_offers_every_combinational_catalogue_cell_and_reads_its_layout():
+    """Synthesis may take every catalogue cell but the state-holding ones (dont_use): the config reads
+    the layout of each it may take."""
+    combinational = [c for c in catalogue.names() if not logic.of(c).sequential]
+    dont_use = set(GCD.variables["DONT_USE_CELLS"].split())
+    assert combinational and additional_gds(GCD) == combinational
+    assert {c for c in catalogue.names() if c in dont_use} == set(catalogue.names()) - set(combinational)
 
 
 def test_kit_built_variant_has_none_of_our_cells_and_passes_the_same_testbench(tmp_path):
@@ -114,7 +140,8 @@ def test_footprint_check_catches_our_cell_with_kit_and2_footprint():
 
 # ---- routing -------------------------------------------------------------------------------------
 
-@pytest.mark.parametrize("tag", ["spine_base", "ncl_add4_base", "ncl_add4_kit_built", "gcd_zith_base"])
+@pytest.mark.parametrize("tag", ["spine_base", "ncl_add4_base", "ncl_add4_kit_built", "every_cell_base",
+                                 "gcd_zith_base"])
 def test_block_routes_with_zero_router_drc_violations(designs, tag):
     verdict = block.route_verdict(designs[tag], RUN_DIR)
     assert verdict.status == PASS, str(verdict)
@@ -199,7 +226,8 @@ def swap_instance_pins(netlist: Path, out: Path, first: str, second: str, index:
 @pytest.mark.parametrize("design, first, second, index", [
     (SPINE, "inv1", "inv2", 2),                  # the ring's two acknowledge inverters trade their inputs
     (NCL, "fa0_s0_set", "fa0_s1_set", 2),        # two sum gates of bit 0 trade their A1 rails
-], ids=["spine", "ncl_add4"])
+    (EVERY, "u_a31oi", "u_o31ai", 2),            # a31oi's A1 (x0 buffered) and o31ai's A1 (x0 inverted)
+], ids=["spine", "ncl_add4", "every_cell"])
 def test_lvs_fails_when_two_instances_trade_an_input(lvs_netlists, lvs_verdicts, design, first, second, index):
     damaged = swap_instance_pins(lvs_netlists[design.tag], RUN_DIR / f"{design.tag}.{first}_{second}.cdl",
                                  first, second, index)
@@ -226,6 +254,38 @@ def test_loop_free_view_is_timed_whole_within_budgets(timing, design, corner):
     assert result.verdict.counts["loop_cuts"] == 0
     handshakes = {loopfree.split_pin(p)[0] for k, p in block.read_loops(design).pins if k == "handshake"}
     assert result.verdict.counts["handshake_cycles"] >= 1 and handshakes
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_every_cell_block_is_timed_whole_within_budget(timing, corner):
+    """No loop list and no loop: OpenSTA cuts nothing, and every output port (each behind one of our
+    cells) is an endpoint within the path budget."""
+    result = timing[(EVERY.tag, corner)]
+    assert result.verdict.status == PASS, str(result.verdict)
+    counts = result.verdict.counts
+    assert (counts["loop_cuts"], counts["untimed_endpoints"], counts["handshake_cycles"]) == (0, 0, 0)
+    outputs = loopfree.read_netlist(EVERY.verilog.read_text()).port_names("output")
+    assert len(outputs) == len(catalogue.names()) and set(outputs) <= set(result.endpoints)
+
+
+def test_routed_every_cell_block_keeps_each_of_our_instances(designs):
+    routed = block.routed_cells(EVERY, RUN_DIR)
+    made = {}
+    for cell in block.instance_cells(EVERY).values():
+        made[cell] = made.get(cell, 0) + 1
+    assert {c: routed.get(c, 0) for c in catalogue.names()} == {c: made[c] for c in catalogue.names()}
+
+
+def test_a_loop_in_a_design_without_loop_list_fails_its_timing(designs, timing):
+    """every_cell's routed netlist with u_th22's B on its own output: OpenSTA cuts that loop itself."""
+    routed = loopfree.read_netlist((block.Run(RUN_DIR, EVERY).results / "6_final.v").read_text())
+    th22 = routed.instance("u_th22")
+    th22.pins["B"] = th22.pins["Y"]
+    looped = RUN_DIR / "every_cell.th22_loop.v"
+    looped.write_text(loopfree.write_netlist(routed))
+    result = block.sta(EVERY, RUN_DIR, CORNERS[0], netlist=looped, out_name="sta_every_cell_th22_loop")
+    assert result.verdict.status == FAIL, str(result.verdict)
+    assert result.verdict.counts["loop_cuts"] >= 1
 
 
 @pytest.mark.parametrize("corner", CORNERS)
@@ -371,20 +431,37 @@ def test_figures_beside_kit_built(designs, timing):
         assert ours[corner]["worst_cycle_ns"] > 0 and kits[corner]["worst_cycle_ns"] > 0
 
 
-# ---- real synthesis: zith_a32oi_1 offered to ABC on ORFS's gcd --------------------------------------
+# ---- real synthesis: every combinational zith cell offered to ABC on ORFS's gcd ---------------------
 
-def test_synthesis_maps_zith_a32oi_1_on_gcd_and_the_routed_block_keeps_it(designs):
-    """ABC (ORFS's default abc script) takes the cell; the same synthesis without our views is the
-    reference. Figures in build/block/test/synthesis.json."""
+def zith_instances(verilog: Path) -> dict:
+    """instance -> cell of every instance of our cells in a netlist (yosys's attributes left out)."""
+    text = re.sub(r"\(\*.*?\*\)", "", verilog.read_text(), flags=re.S)
+    return {i.name: i.cell for i in loopfree.read_netlist(text).instances if i.cell in catalogue.names()}
+
+
+def per_cell(instances: dict) -> dict:
+    counts = {}
+    for cell in instances.values():
+        counts[cell] = counts.get(cell, 0) + 1
+    return dict(sorted(counts.items()))
+
+
+def test_synthesis_maps_zith_cells_on_gcd_and_the_routed_block_keeps_them(designs):
+    """ABC (ORFS's default abc script) takes at least one of our cells, and the routed netlist holds
+    exactly the instances of ours that synthesis made; the same synthesis without our views is the
+    reference. Figures, with the count of each of our cells taken, in build/block/test/synthesis.json."""
     ours, kit_only = block.synth_figures(GCD, RUN_DIR), block.synth_figures(GCD_KIT_ONLY, RUN_DIR)
-    routed = block.routed_cells(GCD, RUN_DIR)
-    (RUN_DIR / "synthesis.json").write_text(json.dumps({"with_zith": ours, "kit_only": kit_only,
-                                                        "routed_zith_a32oi_1": routed.get("zith_a32oi_1", 0)},
-                                                       indent=1))
-    assert ours["by_cell"].get("zith_a32oi_1", 0) >= 1
-    assert routed.get("zith_a32oi_1", 0) == ours["by_cell"]["zith_a32oi_1"]
+    run = block.Run(RUN_DIR, GCD)
+    synthesised, routed = zith_instances(run.results / "1_2_yosys.v"), zith_instances(run.results / "6_final.v")
+    taken = {c: n for c, n in ours["by_cell"].items() if c.startswith("zith_")}
+    (RUN_DIR / "synthesis.json").write_text(json.dumps({
+        "with_zith": ours, "kit_only": kit_only, "zith_taken": dict(sorted(taken.items())),
+        "routed_zith": per_cell(routed)}, indent=1))
+    assert taken and set(taken) <= set(catalogue.names())
+    assert per_cell(synthesised) == dict(sorted(taken.items()))
+    assert routed == synthesised
     assert not any(c.startswith("zith_") for c in kit_only["by_cell"])
-    assert not any(c.startswith("zith_th") for c in routed)
+    assert not any(logic.of(c).sequential for c in routed.values())
 
 
 def test_flows_share_the_cores_and_a_finished_flow_leaves_its_share_to_the_others():

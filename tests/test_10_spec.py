@@ -149,11 +149,12 @@ def test_view_constraints_carry_the_block_budgets_of_spec(design):
 @pytest.mark.parametrize("design", sorted(p.parent.name for p in (catalogue.ROOT / "block").glob("*/loops.json")))
 def test_wire_reports_carry_the_spec_s_wire_constraint_above_every_cycle_budget(design):
     """Each acknowledge wire's report is constrained by spec/sdc.json's wire_max_delay_ns, which lies
-    above every block's cycle budget (so a wire never reads as a violation)."""
+    above every block's cycle budget (so a wire never reads as a violation; a block with no loop, such
+    as every_cell, has none)."""
     from zith import block, loopfree
     d = block.Design(design)
     wire = spec.load("sdc")["loop_free_view"]["wire_max_delay_ns"]["value"]
-    assert wire > max(b["cycle_ns"]["value"] for b in spec.load("sdc")["blocks"].values())
+    assert wire > max(b["cycle_ns"]["value"] for b in spec.load("sdc")["blocks"].values() if "cycle_ns" in b)
     _, cuts = loopfree.loop_free_view(loopfree.read_netlist(d.verilog.read_text()), block.read_loops(d))
     text = loopfree.wire_reports(cuts)
     assert cuts and {float(m) for m in re.findall(r"^set_max_delay (\S+)", text, re.M)} == {wire}
@@ -330,3 +331,34 @@ def test_temperatures_past_the_kit_range_are_told_on_both_sides():
     assert spec.past_kit_range([low, high]) == []
     assert spec.past_kit_range([low - 1, 27, high + 1]) == [low - 1, high + 1]
     assert spec.past_kit_range(spec.load("corners")["sweep"]["temperatures"]) == [150]
+
+
+# ---- width goals scaled from a kit cell ------------------------------------------------------------
+def _goal_from_reference(name: str) -> int:
+    from zith.netlist import device_models
+    from zith.pcell.bench import kit_sites
+    ref = spec.width_reference(name)
+    ref_devices = sum(device_models(kit.stdcell_cdl(), ref).values())
+    devices = sum(device_models(catalogue.cdl(name), name).values())
+    return spec.scaled_goal(kit_sites(ref), ref_devices, devices)
+
+
+REFERENCED = [n for n in catalogue.names() if spec.width_reference(n)]
+
+
+@pytest.mark.parametrize("name", REFERENCED)
+def test_a_width_goal_is_its_kit_reference_scaled_by_the_devices(name):
+    """spec/widths.json's goal of a cell with a kit_reference is that kit cell's width in sites (kit LEF)
+    per device (kit CDL) times the cell's devices (hand CDL), rounded down."""
+    assert spec.width_goal(name) == _goal_from_reference(name)
+
+
+def test_every_and_or_invert_and_wide_gate_has_a_kit_reference():
+    combinational = [n for n in catalogue.names() if "function" in catalogue.cell(n)]
+    assert sorted(REFERENCED) == sorted(combinational) and len(combinational) >= 7
+
+
+@pytest.mark.parametrize("sites, devices, ref_devices, goal", [(6, 8, 8, 6), (8, 12, 10, 9), (8, 10, 10, 8),
+                                                               (8, 8, 10, 6), (6, 9, 8, 6)])
+def test_scaled_goal_rounds_down_and_keeps_an_equal_count_at_the_reference(sites, devices, ref_devices, goal):
+    assert spec.scaled_goal(sites, ref_devices, devices) == goal

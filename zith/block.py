@@ -439,6 +439,10 @@ def budgets(design: Design) -> dict:
 
 
 def read_loops(design: Design) -> loopfree.Loops:
+    """The design's loop list; none for a design without loops.json, whose view is then its routed
+    netlist as it is (a loop it has after all is one OpenSTA cuts, and judge_view fails on that cut)."""
+    if not design.loops.exists():
+        return loopfree.Loops((), (), ())
     return loopfree.read_loops(design.loops)
 
 
@@ -495,7 +499,7 @@ def main(argv=None) -> int:
         print(f"{stage:10s} {seconds:6.1f} s")
     verdicts = [route_verdict(design, args.run_dir), drc(design, args.run_dir, args.cores),
                 lvs(design, args.run_dir, write_lvs_netlist(design, args.run_dir))]
-    timing = [sta(design, args.run_dir, corner) for corner in spec.default_corners()] if design.loops.exists() else []
+    timing = [sta(design, args.run_dir, corner) for corner in spec.default_corners()] if design.sdc.exists() else []
     for verdict in verdicts + [t.verdict for t in timing]:
         print(verdict)
     for corner, t in zip(spec.default_corners(), timing):

@@ -9,7 +9,9 @@ Why this order:
   cells' logic) and the two file formats more than one stage reads: netlist text (zith.netlist,
   sign-off and characterisation) and Liberty (zith.libertyfile, characterisation and the views), and
   which commit holds the files a document was made from (zith.provenance, the sweep and the datasheet);
-- rules < template < pcell: the rule values, the cell template drawn from them, the generator;
+- rules < template < pcell: the rule values, the cell template drawn from them, the generator, with
+  the LEF abstract of a layout and OpenROAD's pin access on it, which the generator's acceptance asks
+  (the views stage writes the library's LEF from the same abstract);
 - signoff: DRC, LVS, XOR, abutment, extraction and pin access of the generated layouts;
 - char: the characteriser and the benches on a netlist they are given (the extraction `make pex`
   wrote, or the hand CDL); they import nothing of sign-off (SEPARATE), so extraction is run by its

@@ -211,6 +211,21 @@ class CellLogic:
                     queue.append(nxt)
         return seen
 
+    def tells_apart(self, p: str, q: str) -> bool:
+        """Whether exchanging inputs p and q changes the next outputs in some stable state: a netlist
+        or layout with the two swapped is then another cell."""
+        i, j = self.inputs.index(p), self.inputs.index(q)
+        for ins, outs in self.stable_states():
+            swapped = list(ins)
+            swapped[i], swapped[j] = ins[j], ins[i]
+            if self.next_outputs(tuple(swapped), outs) != self.next_outputs(ins, outs):
+                return True
+        return False
+
+    def distinguishable_pairs(self) -> list:
+        """Every input pair (in pin order) that tells_apart."""
+        return [(p, q) for p, q in itertools.combinations(self.inputs, 2) if self.tells_apart(p, q)]
+
     # ------------------------------------------------------------ arcs
 
     def level(self, state: tuple, pin: str) -> int:

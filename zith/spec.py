@@ -173,6 +173,18 @@ def width_goal(cell: str, folder: Path = SPEC):
     return entry["value"] if isinstance(entry, dict) else None
 
 
+def width_reference(cell: str, folder: Path = SPEC):
+    """The kit cell the cell's width goal is scaled from (spec/widths.json kit_reference), or None."""
+    entry = load("widths", folder).get(cell)
+    return entry.get("kit_reference") if isinstance(entry, dict) else None
+
+
+def scaled_goal(reference_sites: int, reference_devices: int, devices: int) -> int:
+    """A width goal from a kit reference: its sites per device times the cell's devices, rounded down
+    (a cell of as many devices as the reference gets the reference's width)."""
+    return reference_sites * devices // reference_devices
+
+
 def width_goal_problem(cell: str, sites: int, goal: int, rows: list):
     """Why a cell's drawn width and UNMET.md disagree, or None: a width within its goal has no row
     there; a wider one has exactly one, whose measured figure is the width drawn."""

@@ -1,5 +1,5 @@
-# ORFS's gcd (platform ihp-sg13g2) with zith_a32oi_1 offered to synthesis. The Verilog and SDC are
-# read from ORFS at run time. Run through zith.block (WORK_HOME under build/block/).
+# ORFS's gcd (platform ihp-sg13g2) with every combinational zith cell offered to synthesis. The
+# Verilog and SDC are read from ORFS at run time. Run through zith.block (WORK_HOME under build/block/).
 #   FLOW_VARIANT=kit_only: the same run without our LEF, GDS and Liberty, for comparison.
 export DESIGN_NAME     = gcd
 export DESIGN_NICKNAME = gcd_zith
@@ -12,15 +12,18 @@ export VERILOG_FILES = $(FLOW_HOME)/designs/src/gcd/gcd.v
 export SDC_FILE      = $(FLOW_HOME)/designs/ihp-sg13g2/gcd/constraint.sdc
 
 # ORFS's own gcd sets SWAP_ARITH_OPERATORS=1 (and with it OPENROAD_HIERARCHICAL=1): synthesis then
-# maps with `abc_new` and a GIA-only script, which takes no zith_a32oi_1 on gcd (and gives 16 % less
+# maps with `abc_new` and a GIA-only script, which took no zith_a32oi_1 on gcd (and gave 16 % less
 # area than the default). The default `abc` with abc_speed.script, which every design without that
-# option gets, takes it: this run asks whether a user's default flow uses the cell.
+# option gets, took it: this run asks which of our cells a user's default flow uses.
 export TNS_END_PERCENT = 100
 
 ifneq ($(FLOW_VARIANT),kit_only)
 export ADDITIONAL_LEFS     = $(ZITH_ROOT)/views/zith.lef
-export ADDITIONAL_GDS      = $(ZITH_ROOT)/build/gds/zith_a32oi_1.gds $(ZITH_ROOT)/build/gds/zith_th22_1.gds \
-                             $(ZITH_ROOT)/build/gds/zith_th22n_1.gds $(ZITH_ROOT)/build/gds/zith_th23_1.gds
+# the layout of every cell synthesis may take: the combinational ones (the threshold gates are dont_use)
+export ADDITIONAL_GDS      = $(ZITH_ROOT)/build/gds/zith_a31oi_1.gds $(ZITH_ROOT)/build/gds/zith_a32oi_1.gds \
+                             $(ZITH_ROOT)/build/gds/zith_a33oi_1.gds $(ZITH_ROOT)/build/gds/zith_nand5_1.gds \
+                             $(ZITH_ROOT)/build/gds/zith_nor5_1.gds $(ZITH_ROOT)/build/gds/zith_o31ai_1.gds \
+                             $(ZITH_ROOT)/build/gds/zith_o32ai_1.gds
 export ADDITIONAL_TYP_LIBS = $(ZITH_ROOT)/views/zith_tt_1p20V_27C.lib
 endif
 

@@ -24,6 +24,19 @@ def inputs_exchanged(data: dict, pins: tuple) -> dict:
                                   for i in kit_built.instances(data)])
 
 
+def driver_pins_exchanged(data: dict) -> dict:
+    """Deliberate test fault: the nets of the first two input pins (in the kit cell's pin order) of the
+    kit cell that drives the cell's first output exchanged: a wrong pin inside the equivalent, which
+    changes the function where those two pins differ (nand2b's A_N and B)."""
+    out = data["outputs"][0]
+    instances = copy.deepcopy(kit_built.instances(data))
+    driver = next(i for i in instances if any(kit_built.pin_direction(i["cell"], p) == "output" and n == out
+                                             for p, n in i["pins"].items()))
+    first, second = [p for p in driver["pins"] if kit_built.pin_direction(driver["cell"], p) == "input"][:2]
+    driver["pins"][first], driver["pins"][second] = driver["pins"][second], driver["pins"][first]
+    return _with_instances(data, instances)
+
+
 def pin_left_open(data: dict) -> tuple:
     """Deliberate test fault: the first pin of the first kit cell of the equivalent left unconnected;
     (the changed data, that pin)."""

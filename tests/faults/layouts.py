@@ -19,6 +19,9 @@ class Squeeze(NamedTuple):
     space_after: int     # dbu
 
 
+RAILS = ("VDD", "VSS")
+
+
 def write_damaged(gds: Path, topcell: str, out_gds: Path, damage: Callable, *args, **kwargs):
     """Deliberate test fault: writes out_gds, a copy of gds with damage(layout, cell, ...) applied to
     topcell (one of the faults below); returns the damage's result."""
@@ -107,28 +110,37 @@ def remove_only_contact_of_node(layout: db.Layout, cell: db.Cell, which: int = 0
 
 def cut_inner_node(layout: db.Layout, cell: db.Cell) -> db.Box:
     """Deliberate test fault: splits the Metal1 shape of an unlabelled net between contacts that land
-    on different pieces.
+    on different pieces; in a cell with no such shape (zith_nand5_1, whose inner nodes are all shared
+    diffusion), the Metal1 shape of a signal pin instead, its pin shapes cut along with it, so that one
+    piece keeps the label and the other leaves the net.
 
     The slit is M1_b wide and crosses the whole shape; returns the slit (clipped to the shape).
     """
-    li = _layer_index(layout, "Metal1.drawing")
     cell.flatten(-1, True)
     slit_width = _to_dbu(layout, rules.nm("M1_b"))
     labelled = _label_points(layout, cell)
+    signal = [pos for text, pos in _texts(layout, cell) if text not in RAILS]
     lower = _lower_pieces(layout, cell)
     contacts = [s.bbox() for s in _shapes(layout, cell, "Cont.drawing")]
-    for poly in _polygons(layout, cell, "Metal1.drawing"):
-        if any(poly.inside(p) for p in labelled):
-            continue
+    polygons = _polygons(layout, cell, "Metal1.drawing")
+    unlabelled = [poly for poly in polygons if not any(poly.inside(p) for p in labelled)]
+    pinned = [poly for poly in polygons if any(poly.inside(p) for p in signal)]
+    for poly in unlabelled + pinned:
         inside = [(c, _index_at(lower, c.center())) for c in contacts if poly.inside(c.center())]
         slit = _separating_slit(poly.bbox(), [c for c in inside if c[1] is not None], slit_width)
         if slit is not None:
             cut = db.Region(slit) & db.Region(poly)
+            li = _layer_index(layout, "Metal1.drawing")
             metal = db.Region(cell.begin_shapes_rec(li)) - cut
             cell.shapes(li).clear()
             cell.shapes(li).insert(metal.merged())
+            pin_shapes = cell.shapes(_layer_index(layout, "Metal1.pin"))
+            for shape in [s for s in pin_shapes.each() if not (db.Region(s.bbox()) & cut).is_empty()]:
+                for piece in (db.Region(shape.bbox()) - cut).each():
+                    pin_shapes.insert(piece.bbox())
+                pin_shapes.erase(shape)
             return cut.bbox()
-    raise ValueError(f"{cell.name} has no unlabelled Metal1 shape joining two separate pieces")
+    raise ValueError(f"{cell.name} has no Metal1 shape joining two separate pieces that a slit can split")
 
 
 def pin_as_polygon(layout: db.Layout, cell: db.Cell, pin: str) -> db.Polygon:

@@ -46,7 +46,9 @@ POINTS = tuple(map(tuple, spec.value("limits", "resimulation_points")))    # (sl
 HIDDEN_SLEWS = tuple(spec.value("limits", "resimulation_hidden_slews"))   # slew indices, quiet edges
 EDGE_AT = 0.2e-9                    # the first edge of a probe (it starts from a DC point)
 SETTLE = 3e-9                       # window: the ramp, then SETTLE plus SETTLE_PER_FARAD of the
-SETTLE_PER_FARAD = 60e-9 / 1e-12    # load (outputs within 0.1 % of the rail up to 0.3 pF at ss)
+SETTLE_PER_FARAD = 120e-9 / 1e-12   # load (outputs within 0.1 % of the rail up to 0.3 pF at ss 125 C:
+#                                     zith_nor5_1's five pMOS in series, the slowest, reach 99 % 24.7 ns
+#                                     after the ramp at 0.3 pF with a 4 ns time constant left)
 WALK_SETTLE = 1e-9                  # a walk step: the fastest ramp, then this (the smallest load
 #                                     settles within 0.1 % of its rail in a tenth of it)
 JOIN_RAMP = 1e-12                   # the load switch closes over this time

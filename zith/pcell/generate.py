@@ -4,11 +4,15 @@
 
 Parse the stages, list the rows of straight gates (gate order, shared diffusions, breaks), then from the
 narrowest width the gate columns allow, let the most promising rows race at each width with the exact
-router (zith.pcell.route) and widen by one site when none routes.  The first route found is polished,
-checked and drawn.  A cell may name its order (`gate_order`), which then fixes the rows tried.
+router (zith.pcell.route) and widen by one site when none routes.  The first route found is polished
+and checked.  A pin out of the Metal2 tracks' reach at some placement, by the generator's model
+(zith.pcell.access) or by OpenROAD's own pin access (zith.pcell.router), takes a via landing and the
+search runs again, until both reach every pin; then the route is drawn.  A cell may name its order
+(`gate_order`), which then fixes the rows tried.
 """
 import json
 import sys
+import tempfile
 from dataclasses import asdict, dataclass, field
 from pathlib import Path
 
@@ -16,7 +20,7 @@ import klayout.db as db
 
 from zith import catalogue, cli, cost, rules, spec, ZithError
 from zith.files import write_aside
-from zith.pcell import network, placement
+from zith.pcell import abstract, network, placement, router
 from zith.pcell.access import missing_offsets
 from zith.pcell.draw import RowDrawing, draw_cell
 from zith.pcell.grid import lattice_for
@@ -44,6 +48,7 @@ class Search:
     cell: str
     landing_pins: tuple = ()
     attempts: list = field(default_factory=list)
+    rounds: list = field(default_factory=list)      # each search's landing pins and what refused its route
     sites: int = 0
     order: str = ""
     drawing: object = None
@@ -195,33 +200,57 @@ def draw(params: dict, found: Search, layout: db.Layout = None) -> db.Cell:
                      grid_nm())
 
 
-def search_reachable(params: dict) -> Search:
-    """The route of `search`, searched again with a via landing on each pin that the first route
-    leaves out of a track's reach at some placement (zith.pcell.access); a cell whose pins all reach
-    keeps its first route."""
-    found = search(params)
+def router_refusals(params: dict, found: Search) -> set:
+    """The pins of the drawn route that OpenROAD's own pin access (zith.pcell.router) reaches at no
+    access point at some track offset, upright or flipped, read from the layout's abstract
+    (zith.pcell.abstract) in a scratch folder."""
     layout = db.Layout()
-    unreachable = missing_offsets(draw(params, found, layout), layout)
-    if not unreachable:
-        return found
-    # a landing only adds constraints: the widths the first search found no route at are not tried again
-    again = search(params, tuple(sorted(unreachable)), found.sites)
-    again.attempts = found.attempts + again.attempts
-    layout = db.Layout()
-    still = missing_offsets(draw(params, again, layout), layout)
-    if still:
-        raise LayoutError(f"{params['name']}: pins out of the tracks' reach with landings: {still}")
-    return again
+    cell = draw(params, found, layout)
+    macro = abstract.macro_from_layout(layout, cell, params["name"], params["inputs"], params["outputs"])
+    with tempfile.TemporaryDirectory(prefix="pin_access.") as tmp:
+        lef = Path(tmp) / "cell.lef"
+        lef.write_text(abstract.library_text([macro]))
+        return router.refused_pins(lef, Path(tmp), params["name"])
+
+
+def search_accepted(params: dict) -> Search:
+    """The route of `search` whose every pin reaches a Metal2 track at every placement: by the
+    generator's model (zith.pcell.access) first, then, where the model passes, by OpenROAD's own pin
+    access (zith.pcell.router), which can refuse a pin the model passed. Each pin either refuses
+    takes a via landing and the search runs again, from the width reached (a landing only adds
+    constraints). The set of landing pins only grows (a route that moves gates to make room for one
+    landing can take the access of another pin), so the repair ends within one search per pin; a pin
+    refused with its own landing stops it. Each round (its landing pins, the model's missing offsets
+    per pin, the pins OpenROAD refused) stands in the search's record."""
+    landing, least, attempts, rounds = (), 0, [], []
+    while True:
+        found = search(params, landing, least)
+        attempts += found.attempts
+        layout = db.Layout()
+        missing = missing_offsets(draw(params, found, layout), layout)
+        refused = set() if missing else router_refusals(params, found)
+        rounds.append({"landing_pins": list(landing), "model_missing": missing,
+                       "router_refused": None if missing else sorted(refused)})
+        lost = set(missing) | refused
+        if not lost:
+            found.attempts, found.rounds = attempts, rounds
+            return found
+        if lost <= set(landing):
+            if missing:
+                raise LayoutError(f"{params['name']}: pins out of the tracks' reach with landings: {missing}")
+            raise LayoutError(f"{params['name']}: OpenROAD's pin access reaches no access point of "
+                              f"{', '.join(sorted(refused))} with landings")
+        landing, least = tuple(sorted(set(landing) | lost)), found.sites
 
 
 def build(params: dict, layout: db.Layout = None) -> db.Cell:
     """Draw the cell described by `params` (a catalogue cell.json) into `layout`."""
-    return draw(params, search_reachable(params), layout)
+    return draw(params, search_accepted(params), layout)
 
 
 def report(found: Search) -> dict:
     return {"cell": found.cell, "sites": found.sites, "order": found.order, "landing_pins": list(found.landing_pins),
-            "conflicts": found.conflicts,
+            "rounds": found.rounds, "conflicts": found.conflicts,
             "solver_seconds": round(found.seconds, 3), "proved_narrower": found.proved_narrower(),
             "attempts": [asdict(a) for a in found.attempts]}
 
@@ -235,7 +264,7 @@ def write_gds(name: str, path: Path = None) -> Path:
     """Write the cell's GDS (default build/gds/<cell>.gds) and its search report beside it."""
     params = catalogue.cell(name)
     try:
-        found = search_reachable(params)
+        found = search_accepted(params)
     except (network.NetworkError, placement.OrderError, LayoutError) as err:  # named with the file to fix
         raise type(err)(f"{catalogue.cell_json(name).relative_to(catalogue.ROOT)}: {err}") from None
     path = Path(path or catalogue.gds(name))

@@ -14,6 +14,12 @@ with those files:
 | `zith_th22n_1` | TH22 with an active-high `RST` that forces Y = 0 (NULL) | 14 | 18.14 µm² | that loop + nor2b (32.66 µm²) |
 | `zith_th23_1` | TH23 (2 of 3) with hysteresis, static | 20 | 29.03 µm² | a22oi + or2 + o21ai + nand2, fed back (36.25 µm²) |
 | `zith_a32oi_1` | Y = !((A1&A2&A3) \| (B1&B2)), the kit's pin names | 10 | 14.52 µm² | and3 + a21oi (21.77 µm²) |
+| `zith_a31oi_1` | Y = !((A1&A2&A3) \| B1) | 8 | 12.70 µm² | nand3 + nor2b (18.14 µm²) |
+| `zith_a33oi_1` | Y = !((A1&A2&A3) \| (B1&B2&B3)) | 12 | 16.33 µm² | 2 × nand3 + and2 (27.22 µm²) |
+| `zith_o31ai_1` | Y = !((A1\|A2\|A3) & B1) | 8 | 12.70 µm² | nor3 + nand2b (18.14 µm²) |
+| `zith_o32ai_1` | Y = !((A1\|A2\|A3) & (B1\|B2)) | 10 | 14.52 µm² | or3 + o21ai (21.77 µm²) |
+| `zith_nand5_1` | Y = !(A&B&C&D&E) | 10 | 12.70 µm² | nand4 + nand2b (19.96 µm²) |
+| `zith_nor5_1` | Y = !(A\|B\|C\|D\|E) | 10 | 14.52 µm² | nor4 + nor2b (19.96 µm²) |
 
 Each cell is data (`cells/<cell>/cell.json`: pull networks, pins, widths, state table or function, reset,
 kit-built equivalent) plus a hand-written netlist (`cells/<cell>/<cell>.cdl`). The layout is generated from
@@ -46,8 +52,20 @@ run.
    paths where that is shorter, more contacts per diffusion where they fit, then the rules read a second
    way on the result. **Draw** (`zith/pcell/draw.py`): pins as rectangles on Metal1.pin with the label in
    one, on a routing-grid point.
+6. **Pin access** (`zith/pcell/access.py`, `zith/pcell/router.py`): every pin must take a Via1 at each
+   of the seven offsets at which the platform's Metal2 tracks cross a placed cell. The generator's model
+   asks that of the drawn route first; where it passes, OpenROAD's own `pin_access` is asked on the
+   route's LEF abstract (`zith/pcell/abstract.py`, the abstract the LEF view is written from), the cell
+   placed at every offset, upright and flipped. A pin either refuses takes a via landing (a run of its
+   Metal1 with room for the via pad) and the search runs again from the width reached; the set of
+   landing pins only grows, so the repair ends within one search per pin, and a pin refused with its own
+   landing stops the generator with one line. The search report (`<cell>.search.json`) holds each round:
+   its landing pins, the model's missing offsets per pin and the pins OpenROAD refused. OpenROAD must be
+   on PATH for `make gds`.
 
-`make bench` prints each cell's generation seconds on one core, solver conflicts and width in sites.
+`make bench` prints each cell's generation seconds on one core, solver conflicts and width in sites,
+beside its width goal and the kit cell that goal is scaled from (`spec/widths.json`, e.g. the kit's
+nand4_1 for an 8-device cell).
 `gate_order` in a cell.json (e.g. `"A B B A = Y # Z"`, `#` a break, `=` a widened diffusion) still fixes
 the order by hand; no cell uses it.
 
@@ -237,7 +255,8 @@ a line that starts with `nokit:`. ORFS is found through `FLOW_HOME`. Kit tools n
 
 Every file `make` builds is a target whose prerequisites are the files it is made from: a cell's GDS
 (`build/gds/<cell>.gds`) its cell.json, the generator's modules, `spec/generator.json`, `limits.json`
-and `template.json`, and the kit's rule deck and layer table; its extraction (`build/pex/<cell>/`) the
+and `template.json`, the kit's rule deck and layer table, and what OpenROAD's pin access reads (the kit's
+LEF, the platform's tracks and routing layers); its extraction (`build/pex/<cell>/`) the
 GDS, the hand CDL and klayout-pex; a Liberty part (one cell at one corner) the extraction, the
 characteriser's modules, its spec files and the kit's models and Liberty; the Liberty of a corner its
 parts and the cells' areas; the LEF every GDS; the Verilog the tt Liberty. So a second `make` with
@@ -374,8 +393,8 @@ zith_th22_1 in the application on PATH and compares it, layer by layer, with `ma
 | characterisation | `zith/char/`: `characterise.py` (runs, tables, the Liberty description, parts), `benches.py` (what to simulate, from the logic), `deck.py` (every deck of the characteriser, netlist expansion), `ngspice.py` (the runner), `waveform.py` (crossings and readings), `hold.py`, `kit_built.py` (kit-built equivalents and the comparison beside them), `compare.py` (committed against fresh Liberty, the finer-step check, monotony), `bench.py` (`make bench-char`); each runs on the netlist file it is given and imports nothing of `zith.signoff` or `zith.views` |
 | independent bench | `zith/crosscheck/` (imports nothing from `zith.char` or `zith.views`) |
 | tool runs at once | `zith/pool.py`: independent ngspice runs, one per core; many layouts in one kit DRC run (`zith/signoff/drc.py` `run_drc_batch`) and many compares in one LVS run per tool (`zith/signoff/lvs_batch.py`) |
-| layout generator | `zith/pcell/` (network strings → rows → exact router → polish → drawing; `access.py`: a pin the first route leaves out of a Metal2 track's reach gets a via landing and the row is routed again); `python -m zith.pcell.generate <cell>` writes `build/gds/<cell>.gds` and `<cell>.search.json` (what was tried); in KLayout, `import zith.pcell.library as z; z.register()` gives the PCell `ZithGate` in library `zith` |
-| sign-off | `zith/signoff/`: `drc.py`, `lvs.py` (kit decks), `pex.py` (klayout-pex extraction, `make pex`), `pin_access.py` (OpenROAD's pin access at every Metal2 track offset), `netgen_lvs.py` (Magic extraction with the kit's magicrc, netgen against the hand CDL), `xor.py`, `abut.py`; each returns a PASS/FAIL/UNKNOWN verdict |
+| layout generator | `zith/pcell/` (network strings → rows → exact router → polish → drawing; `access.py` and `router.py`: a pin out of a Metal2 track's reach, by the generator's model or by OpenROAD's pin access on the route's abstract (`abstract.py`), gets a via landing and the row is routed again, until both reach every pin); `python -m zith.pcell.generate <cell>` writes `build/gds/<cell>.gds` and `<cell>.search.json` (what was tried); in KLayout, `import zith.pcell.library as z; z.register()` gives the PCell `ZithGate` in library `zith` |
+| sign-off | `zith/signoff/`: `drc.py`, `lvs.py` (kit decks), `pex.py` (klayout-pex extraction, `make pex`), `pin_access.py` (OpenROAD's pin access at every Metal2 track offset, run by `zith/pcell/router.py`, as a verdict), `netgen_lvs.py` (Magic extraction with the kit's magicrc, netgen against the hand CDL), `xor.py`, `abut.py`; each returns a PASS/FAIL/UNKNOWN verdict |
 | our choices, each with a reason | `spec/`: `template.json` (recorded from the kit GDS), `corners.json`, `rc.json` (RC set per corner), `sdc.json` (block constraints), `limits.json` (Liberty limits, tolerances of the gates), `hold.json` (disturbance, interval, temperature), `sim.json` (vector simulations), `generator.json` (search limits), `widths.json` (width goals per cell), `ci.json` (the CI's wall limit and core-second allowance, each routed design's budget, the gap between copies in one DRC run; no figure of a cell comes from it), `plan.json` (the library plan: every type in every drive, and the later releases; no figure comes from it either) |
 | LEF abstract (committed) | `views/zith.lef` (use with the kit's `sg13g2_tech.lef` and `sg13g2_stdcell.lef`, which defines `CoreSite`) |
 | Liberty (committed) | `views/zith_<corner>.lib`, e.g. `views/zith_tt_1p20V_27C.lib`, `views/zith_ss_1p08V_125C.lib` |
@@ -384,7 +403,7 @@ zith_th22_1 in the application on PATH and compares it, layer by layer, with `ma
 | layout GDS (generated, never committed) | `build/gds/<cell>.gds` (`make gds`); extraction `build/pex/<cell>/` (`make pex`) |
 | freshly built views | `build/views/` (`make views`; Liberty parts in `build/views/parts/<corner>/`; `make regen` copies the views to `views/`) |
 | corner sweep | `zith/char/sweep.py` (the jobs, their pool and digests, the assembly), `zith/char/hysteresis.py` (return to NULL, lowest holding supply); `build/sweep/zith_<corner>.lib` (`zith/views/liberty.py --sweep`), `build/sweep/cells/<cell>.json`, `build/sweep/summary.md`; committed per cell as `cells/<cell>/sweep.json` with the datasheet's images (`zith/views/plots.py`) |
-| ORFS designs | `block/spine/` (a Muller ring), `block/ncl_add4/` (a 4-bit NCL adder pipeline with all four cells; its README says what it computes), `block/common/` (the PDN and pre-floorplan scripts they share); each with config.mk, constraint.sdc, Verilog and loops.json; results under `build/block/` |
+| ORFS designs | `block/spine/` (a Muller ring), `block/ncl_add4/` (a 4-bit NCL adder pipeline with the four cells it was built with; its README says what it computes), `block/every_cell/` (every catalogue cell once between kit cells, no loop: a cell left out of it fails tests/test_09_block.py), `block/gcd_zith/` (ORFS's gcd with every combinational cell offered to synthesis), `block/common/` (the PDN and pre-floorplan scripts they share); each with config.mk, all but gcd_zith with constraint.sdc and Verilog, and loops.json where the netlist has loops; results under `build/block/` |
 | routed blocks | `zith/block.py` (ORFS runs, sign-off of the merged GDS, the kit-built variant, OpenSTA per corner), `zith/loopfree.py` (the loop-free timing view built from loops.json, and its verdict), `zith/block_sim.py` (a block's Icarus testbench, judged from its summary line) |
 | the run behind a generated document | `zith/provenance.py` (a document's sources from make's database and the writer's imports; whether a commit holds them) |
 | deliberate test faults | `tests/faults/` (imported by the tests as `from faults import ...`): damaged copies of a layout (`layouts.py`), a CDL (`netlists.py`), the LVS fault list of one cell (`lvs_copies.py`), a Liberty (`liberty_entries.py`, located with `tests/liberty_tree.py`), a cell's kit-built equivalent (`kit_equivalents.py`) and a block's loop list (`loop_lists.py`); `tests/test_00_front_faults.py` fails on fault-making code under `zith/` |

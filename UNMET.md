@@ -28,13 +28,15 @@ written in that issue's text, on the commit it names, not repeated here.
 | cell | zith_a32oi_2 | the same, every device doubled | not built | cells/ holds no folder for it | as zith_th22_2 | 22 |
 | cell | zith_th22d_2 | the same | not built | cells/ holds no folder for it | its _1 and the per-stage widths come first | 21, 22 |
 | cell | zith_th33_2 | the same | not built | cells/ holds no folder for it | its _1 and the per-stage widths come first | 21, 22 |
-| cell | zith_a31oi_2 | the same | not built | cells/ holds no folder for it | its _1 and the per-stage widths come first | 20, 22 |
-| cell | zith_a33oi_2 | the same | not built | cells/ holds no folder for it | its _1 and the per-stage widths come first | 20, 22 |
-| cell | zith_o31ai_2 | the same | not built | cells/ holds no folder for it | its _1 and the per-stage widths come first | 20, 22 |
-| cell | zith_o32ai_2 | the same | not built | cells/ holds no folder for it | its _1 and the per-stage widths come first | 20, 22 |
-| cell | zith_nand5_2 | the same | not built | cells/ holds no folder for it | its _1 and the per-stage widths come first | 20, 22 |
-| cell | zith_nor5_2 | the same | not built | cells/ holds no folder for it | its _1 and the per-stage widths come first | 20, 22 |
+| cell | zith_a31oi_2 | the same | not built | cells/ holds no folder for it | cell.json has one w_nmos and one w_pmos for every device: the per-stage widths and fingers come first (its _1 stands) | 22 |
+| cell | zith_a33oi_2 | the same | not built | cells/ holds no folder for it | cell.json has one w_nmos and one w_pmos for every device: the per-stage widths and fingers come first (its _1 stands) | 22 |
+| cell | zith_o31ai_2 | the same | not built | cells/ holds no folder for it | cell.json has one w_nmos and one w_pmos for every device: the per-stage widths and fingers come first (its _1 stands) | 22 |
+| cell | zith_o32ai_2 | the same | not built | cells/ holds no folder for it | cell.json has one w_nmos and one w_pmos for every device: the per-stage widths and fingers come first (its _1 stands) | 22 |
+| cell | zith_nand5_2 | the same | not built | cells/ holds no folder for it | cell.json has one w_nmos and one w_pmos for every device: the per-stage widths and fingers come first (its _1 stands) | 22 |
+| cell | zith_nor5_2 | the same | not built | cells/ holds no folder for it | cell.json has one w_nmos and one w_pmos for every device: the per-stage widths and fingers come first (its _1 stands) | 22 |
 | figure | zith_th23_1 width | ≤ 13 sites (spec/widths.json) | 16 sites (rows tried and proved unroutable: 12 of 12 at 13 sites, 8 of 12 at 14, 2 of 4 at 15) | `views/zith.lef` (SIZE of zith_th23_1) | the narrower widths' other rows end UNKNOWN (the search's budget spent): neither a route nor a proof | 5, 21 |
+| figure | zith_a31oi_1 width | ≤ 6 sites (spec/widths.json: the kit's nand4_1 puts 8 devices in 6) | 7 sites (both rows of four straight gates that fit 6 sites proved unroutable, 2 of 2 INFEASIBLE) | `views/zith.lef` (SIZE of zith_a31oi_1) and its search report (`make gds`, build/gds/zith_a31oi_1.search.json) | the generator's exact router proves that neither row it places at 6 sites routes; what lets the kit's nand4_1 hold its 8 devices in 6 sites where these rows do not route was not examined | 20 |
+| figure | zith_o31ai_1 width | ≤ 6 sites (spec/widths.json: the kit's nand4_1 puts 8 devices in 6) | 7 sites (both rows of four straight gates that fit 6 sites proved unroutable, 2 of 2 INFEASIBLE) | `views/zith.lef` (SIZE of zith_o31ai_1) and its search report (`make gds`, build/gds/zith_o31ai_1.search.json) | as zith_a31oi_1 (the same networks, nMOS and pMOS exchanged) | 20 |
 | figure | zith_th23_1 generation time on one core (`make bench`) | < 60 s | 455 s wall, 1.87 M solver conflicts (428 s in the solver). Until it is under the goal, CI does not generate it a second time to compare a one-at-a-time run byte for byte with `make gds`'s side-by-side one (tests/test_02_pcell.py does so for the other cells) | `make bench` at commit 7425127, one core | the first route leaves pin A out of some Metal2 tracks' reach, so the search runs again at its width (16 sites) with a via landing on A (zith.pcell.access) | 5, 21 |
 | figure | characterisation cost per cell and corner (mean of the four cells at tt 27 °C and ss 125 °C: ngspice, the extraction's share and the characteriser's own Python) | ≤ 30 core-s (spec/char.json cost_goal_core_s) | 43.8 core-s (zith_th22_1 22, zith_th22n_1 36, zith_a32oi_1 57, zith_th23_1 59; about 250 before). Not measured again since issue 15, which runs every side-input case at every point (zith_a32oi_1: 23 cases for each edge where 5 were run at every point before), so the figure is higher now | `python -m zith.char.bench --processes 4` at commit 47a0995, 8-core machine | every time step costs about 3 Newton iterations of 10–20 PSP devices, an edge 60–110 steps at the accuracy the finer-step check asks, and zith_a32oi_1 has 114 hidden edges at 7 slews | 14 |
 | figure | the whole CI on 2 cores (GNU `time` around `.ci/run` on a clean clone with an empty HOME; `make cost`'s ledger and projection from that run) | at most 800 core-s and 200 per catalogue cell (spec/ci.json ci_core_s: 1600 for the four cells, plus zith_th23_1's generation beyond 60 s), and for 24 cells 5600 core-s within 60 min | 2428 core-s in 26.9 min at commit 0728e3a (2490 core-s in 28.0 min at e178a18; 2688 core-s in 30.3 min at 3d28ac8; 3221 core-s in 36.5 min at b333fe6 before issue 16); the ledger of the 3d28ac8 run projects 11494 core-s and 130 min for 24 cells | `taskset -c 0,1 .ci/run` at commit 0728e3a (and e178a18, 3d28ac8, b333fe6), the other six cores idle | the Liberty stage, 767 core-s at e178a18 (both default corners characterised afresh at every point and every side-input case, the independent bench, the finer-step check; zith_a32oi_1 alone 322), whose cost per cell and corner is the row above; and the routed blocks, 622 core-s whatever the cell count (ORFS's pin access, run in both global and detailed routing, is about a third of the flows) | 14, 16 |
@@ -51,15 +53,13 @@ written in that issue's text, on the commit it names, not repeated here.
 | fault | port order of the `.SUBCKT` line | a swap of two ports in a hand CDL's `.SUBCKT` line fails LVS | zith_a32oi_1 with A1 and B1 swapped there: PASS from the kit LVS and netgen; PEX rewrites the extracted netlist to the CDL's order and the vector simulations wire by it, so every check is green while a flow that instantiates the cell by position wires it wrong | issue 18's trial on a clone of 2dae72b | both tools match pins by name; nothing compares the order with cell.json's | 18 |
 | fault | netgen's property errors | a device size error fails `zith.signoff.netgen_lvs` | W 740 → 755 nm (+2.0 %), L 130 → 135 nm (+3.8 %), W and L both doubled on one nMOS of zith_a32oi_1's CDL: netgen reports each ("Property errors were found"), the verdict is PASS for all three (the kit LVS fails all three) | issue 18's trial on a clone of 2dae72b | the verdict reads only "Circuits match uniquely" | 18 |
 | fault | a half-written sign-off report | refused with one line naming the cell | kpex's own LVS mismatch becomes only a header line in the extracted netlist, which the characteriser and the datasheet go on using; a DRC run whose log says it completed but which wrote no `.lyrdb` is not noticed | issue 18's reading of zith/signoff | not checked | 18 |
-| fault | checks that cannot run and pass | a check that cannot run fails | a missing SPEF gives STA without parasitics (zith/block.py); a design without loops.json is never timed, so gcd_zith's clock is never checked; the ngspice runner accepts `nan`; the re-characterisation skips a point whose fresh value is missing; the loop-free verdict counts only lines that start with "Error"; the CI's 3600 s limit is printed, never enforced | issue 19's reading of the code at 2dae72b | not checked | 19 |
+| fault | checks that cannot run and pass | a check that cannot run fails | a missing SPEF gives STA without parasitics (zith/block.py); a design without a constraint.sdc of its own is never timed (since issue 20 a design without loops.json is timed as its routed netlist stands: block/every_cell), so gcd_zith's clock is never checked; the ngspice runner accepts `nan`; the re-characterisation skips a point whose fresh value is missing; the loop-free verdict counts only lines that start with "Error"; the CI's 3600 s limit is printed, never enforced | issue 19's reading of the code at 2dae72b | not checked | 19 |
 | fault | chosen worst, least and greatest values | each tested on unequal inputs in both orders | tested one way for two values only; untested: the slowest side-input case that sets a timing table, the output transition that cuts max_capacitance, default_input_pin_cap, the Verilog delay over timing groups, the kit comparison's worst edge, the largest withstood current and the state a cut copy loses, the worst cycle, slack and wire, the independent bench's slowest context and best tie | issue 19's reading of tests/ at 2dae72b | not tested | 19 |
 | fault | checks over several items without a case where one item fails alone | one item just past its limit fails while the rest pass, each side and term | hold over five processes, STA at two corners (must-fail runs at the first corner only), the path budget (no must-fail case), the re-characterisation per corner (delay at tt only, leakage at ss only), the cycle budget (failing side only) | issue 19's reading of tests/ at 2dae72b | not tested | 19 |
-| fault | four survivors of a seeded mutation draw | each killed by a test | zith/loopfree.py `or` → `and` (a loop pin on an input-driven net accepted), zith/views/lef.py `or` → `and` (a prBoundary that is not one rectangle accepted), zith/views/liberty.py `> 1` → `> 2` (the "slowest of N cases" comments drop out; no test runs the Liberty writer), zith/signoff/lvs.py `and` → `or` (a block's verdict moves between UNKNOWN and FAIL) | issue 19's draw (24 mutants over 16 modules) | no test reaches them | 19 |
+| fault | four survivors of a seeded mutation draw | each killed by a test | zith/loopfree.py `or` → `and` (a loop pin on an input-driven net accepted), zith/views/lef.py `or` → `and` (a prBoundary that is not one rectangle accepted; that check has since moved to zith/pcell/abstract.py), zith/views/liberty.py `> 1` → `> 2` (the "slowest of N cases" comments drop out; no test runs the Liberty writer), zith/signoff/lvs.py `and` → `or` (a block's verdict moves between UNKNOWN and FAIL) | issue 19's draw (24 mutants over 16 modules) | no test reaches them | 19 |
 | fault | the sweep's `vmin` and its name | "the lowest supply at which hysteresis still holds" names the bistable supply | the figure is the supply at which the hold chain still carries the stated 10 nA (zith_th22_1, ss −40 °C: 0.378 / 0.444 / 0.510 V at 1 / 10 / 100 nA; both held states exist as DC solutions down to 0.10–0.15 V); at 0 A the probe "holds" at 0.02 V, so it cannot tell held from lost | issue 27's second bench (outside the repository) against the committed sweep results | the bench judges a held state over a fixed interval against a current | 27 |
 | fault | where the hold comparison disturbs the kit-built loop | each loop disturbed at its weakest node, named | ours at Z, the kit-built at n_hold, not its weakest: at its output Y the same 10 nA gives 0.445 / 0.3875 / 0.263 V (ss −40 / 27 / 150 °C) against 0.422 / 0.362 / 0.233 V; disturbed each at its weakest node the two tie within 2 mV, while the datasheets show the kit-built loop holding 22–29 mV lower | issue 27's second bench (outside the repository) | the current is applied at the state net cell.json names | 27 |
 | fault | one sweep job failed once under load | every job passes, or the cause is known | `make sweep JOBS=4` on a clone of 464402b (other runs sharing the cores) failed 1 of 324 jobs: FileNotFoundError on build/sweep/runs/liberty/zith_th22n_1/ff_1p32V_150C/arcs1/arcs.log, the folder arcs1 missing; alone it passed, and all 80 liberty jobs passed when run again under the same load | issue 27's run | cause unknown | 27 |
-| fault | the generator's pin model against OpenROAD's pin access | the generator accepts a cell only where OpenROAD reaches every pin at every Metal2 offset | zith_o32ai_1's B1: accepted by the generator's model, no access by OpenROAD at the 120 nm offset | issue 20's trial on a clone of 2dae72b | the generator asks its own model, not OpenROAD | 20 |
-| fault | the landing repair of zith.pcell.access | repeats until no pin is missing (the set only grows) | one pass: the gates it moves take access from pins that had it (o31ai A1, nor5 A, a33oi A1/B1/B3); repeated until none was missing, o31ai_1 routed at 7 sites, nor5_1 at 8, a33oi_1 at 9, no cell that passes today changed | issue 20's trial on a clone of 2dae72b | `search_reachable` makes one repair pass | 20 |
 | fault | the front door's promise on the sign-off entries | an unknown cell, a missing GDS or a missing report gives one line and exit 2 and leaves no folder | `zith.signoff.drc` and `zith.signoff.lvs` run the kit's scripts on a missing GDS, report UNKNOWN and leave folders in build/signoff; `zith.signoff.xor`, `abut`, `netgen_lvs` and `pin_access` print 24–31-line tracebacks | issue 28's trial on a clean clone | not checked at the entries | 28 |
 | fault | long silences and buried failures | no phase of `make` silent for more than about 30 s; a failing `make test` stage ends with its first failure | the first `make` prints nothing for 253 s while zith_th23_1 is generated and ends with no summary; a Liberty cut at line 1500 fails the parse stage with the line buried under 9 knock-on failures and 298 lines | issue 28's trial on a clean clone | not built | 28 |
 | fault | the PCell's placed cell name | the catalogue cell's name, as the LEF's | `ZithGate` when the KLayout application places zith_th22_1 | issue 28's trial | the PCell names the cell after its declaration | 28 |
