@@ -1,9 +1,10 @@
 # Zith
 
 Zith is a standard-cell library for the IHP SG13G2 open PDK: NULL Convention Logic threshold gates with
-hysteresis, drawn on the kit's own cell template so that they abut the kit's cells and run through
+hysteresis, and the wide and-or-invert, or-and-invert, NAND and NOR gates that dual-rail logic needs and
+the kit lacks, drawn on the kit's own cell template so that they abut the kit's cells and run through
 OpenROAD-flow-scripts (platform `ihp-sg13g2`) beside them. The cells so far; each area is the committed
-LEF's (views/zith.lef, which `make regen` writes, unchanged since commit 7425127), each device count the
+LEF's (views/zith.lef, which `make regen` writes, last changed at commit c6f07b2), each device count the
 hand CDL's, each kit-built area the kit's typ_1p20V_25C Liberty areas of its cells (as
 `python -m zith.views.datasheet` sets them beside ours); tests/test_09_views_docs_runs.py compares each
 with those files:

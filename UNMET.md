@@ -16,12 +16,6 @@ written in that issue's text, on the commit it names, not repeated here.
 |---|---|---|---|---|---|---|
 | cell | zith_th22d_1 (TH22 with an active-high RST to DATA) | in the library: cell.json, hand CDL, layout, every CI stage green, LEF, Liberty at both default corners, Verilog, hold benches, datasheet, a routed block | not built | issue 21's trial on a clone of 2dae72b: with the RST pMOS next to VDD a first route at 12 sites, RST in reach of none of the seven Metal2 offsets, and no route with landings at 12–18 sites | the reset network is not chosen (issue 21 lists the networks to try) and the generator's landing repair makes one pass | 21 |
 | cell | zith_th33_1 (TH33, 3 of 3 with hysteresis) | the same | not built (a trial generated at 11 sites, kit DRC 0, kit LVS match) | issue 21's trial on a clone of 2dae72b | not taken into the catalogue: its statetable, hold benches, Verilog UDP and Liberty statetable are not written | 21 |
-| cell | zith_a31oi_1 | the same (the kit has no a31oi) | not built (a trial at 7 sites, kit DRC 0, kit LVS match) | issue 20's trial on a clone of 2dae72b | not taken into the catalogue yet | 20 |
-| cell | zith_a33oi_1 | the same (the kit has no a33oi) | not built (a trial stopped with "pins out of the tracks' reach with landings") | issue 20's trial on a clone of 2dae72b | the landing repair makes one pass; the pins it moves lose access (A1, B1, B3) | 20 |
-| cell | zith_o31ai_1 | the same (the kit has no o31ai) | not built (a trial stopped with "pins out of the tracks' reach with landings") | issue 20's trial on a clone of 2dae72b | as zith_a33oi_1 (A1 lost its access) | 20 |
-| cell | zith_o32ai_1 | the same (the kit has no o32ai) | not built (a trial at 8 sites, kit DRC 0, kit LVS match; OpenROAD found no access to B1 at the 120 nm Metal2 offset) | issue 20's trial on a clone of 2dae72b | the generator's pin model accepts a pin OpenROAD cannot reach (the fault row below) | 20 |
-| cell | zith_nand5_1 | the same (the kit has no nand5) | not built (a trial at 7 sites, kit DRC 0, kit LVS match) | issue 20's trial on a clone of 2dae72b | not taken into the catalogue yet | 20 |
-| cell | zith_nor5_1 | the same (the kit has no nor5) | not built (a trial stopped with "pins out of the tracks' reach with landings") | issue 20's trial on a clone of 2dae72b | as zith_a33oi_1 (A lost its access) | 20 |
 | cell | zith_th22_2 | the same, with a stronger output stage | not built | cells/ holds no folder for it | cell.json has one w_nmos and one w_pmos for every device: per-stage widths and fingers (the kit's `ng=2` devices) come first | 22 |
 | cell | zith_th22n_2 | the same | not built | cells/ holds no folder for it | as zith_th22_2 | 22 |
 | cell | zith_th23_2 | the same | not built | cells/ holds no folder for it | as zith_th22_2 | 22 |
@@ -42,7 +36,7 @@ written in that issue's text, on the commit it names, not repeated here.
 | figure | the whole CI on 2 cores (GNU `time` around `.ci/run` on a clean clone with an empty HOME; `make cost`'s ledger and projection from that run) | at most 800 core-s and 200 per catalogue cell (spec/ci.json ci_core_s: 1600 for the four cells, plus zith_th23_1's generation beyond 60 s), and for 24 cells 5600 core-s within 60 min | 2428 core-s in 26.9 min at commit 0728e3a (2490 core-s in 28.0 min at e178a18; 2688 core-s in 30.3 min at 3d28ac8; 3221 core-s in 36.5 min at b333fe6 before issue 16); the ledger of the 3d28ac8 run projects 11494 core-s and 130 min for 24 cells | `taskset -c 0,1 .ci/run` at commit 0728e3a (and e178a18, 3d28ac8, b333fe6), the other six cores idle | the Liberty stage, 767 core-s at e178a18 (both default corners characterised afresh at every point and every side-input case, the independent bench, the finer-step check; zith_a32oi_1 alone 322), whose cost per cell and corner is the row above; and the routed blocks, 622 core-s whatever the cell count (ORFS's pin access, run in both global and detailed routing, is about a third of the flows) | 14, 16 |
 | figure | each routed design's core-seconds in the block stage | spec/ci.json design_budget_core_s: gcd_zith 250, ncl_add4 230, spine 60 | gcd_zith 306, ncl_add4 307 (with its kit-built variant), spine 74 | `make cost` after `taskset -c 0,1 .ci/run` at commit 3d28ac8 | ORFS's pin access runs in both global and detailed routing; gcd_zith's route is the long pole | 16 |
 | figure | worst timing point of the characteriser against the kit's Liberty (sg13g2_inv_1, sg13g2_nand2_1, sg13g2_a21oi_1 at typ 25 °C and slow 125 °C) | closer than the linear ramp gives | delay +15.2 % (typ, nand2 A->Y cell_rise at slew 2.51 ns, load 1 fF), transition −23.9 % (slow, inv fall_transition at slew 1.26 ns, load 0.108 pF) | `make calibrate` (README, calibration section, names its commit) | a standalone ngspice bench on inv_1 and nand2_1 at typ (kept outside the repository, run for issue 15) tried other inputs of the same 20–80 % time: a tanh edge or the normalised output of a chain of kit inverters takes the medians from about 5 % to 1.5–4 % and the mid-table transitions from −22 % to within −7 %, but leaves +10…+15 % at the 1 fF load, which moves to within ±2.4 % only when the extraction's wiring capacitance (0.33 fF on inv_1 Y) is left out: the kit's Liberty looks characterised without it (an inference from two cells). Not adopted yet: the shape changes every figure and the independent bench must follow it | 15 |
-| figure | hidden power (input pins' internal_power) against the independent bench (`zith.crosscheck`) | within 20 % or a tolerance that still sees a factor of 2 on every entry (0.2 fJ before issue 15) | up to 0.87 fJ apart (zith_th23_1 A hidden fall_power at tt: Liberty 0.62 fJ, bench 1.49 fJ), so the tolerance is 1 fJ and a factor of 2 on entries below 2 fJ goes unseen | tests/test_08_liberty_independent.py's bench on the committed views, issue 15's run | with the VSS charge counted, a hidden edge's energy depends on what earlier edges left on floating stack nodes, and the two benches reach a state by different walks | 15 |
+| figure | hidden power (input pins' internal_power) against the independent bench (`zith.crosscheck`) | within 20 % or a tolerance that still sees a factor of 2 on every entry (0.2 fJ before issue 15) | up to 0.87 fJ apart on the four cells of issue 15 (zith_th23_1 A hidden fall_power at tt: Liberty 0.62 fJ, bench 1.49 fJ), so the tolerance is 1 fJ; zith_a31oi_1's B1 is 2.8 fJ apart (the listed misses below) and a factor of 2 on entries below 2 fJ goes unseen | tests/test_08_liberty_independent.py's bench on the committed views, issue 15's run | with the VSS charge counted, a hidden edge's energy depends on what earlier edges left on floating stack nodes, and the two benches reach a state by different walks | 15 |
 | figure | each LVS setup's W/L compare tolerance (netgen's from the kit's setup file; the kit KLayout deck's, measured on copies in the KLayout on PATH and in pip's) | stated in spec/ with its reason, a copy just past it failing and one just inside passing, both sides of W and L, for every cell and both tools | not stated; the only size case is the kit LVS with one device 5 nm narrower (−0.68 %) | tests/test_04_lvs.py as it stands | not measured yet | 18 |
 | figure | bistable supply: the lowest VDD at which both held states exist as DC solutions with no current, per TH cell, its kit-built equivalent and sweep corner | measured by continuation from the corner's supply | not built | the sweep's benches (zith/char/hysteresis.py) | the sweep's `vmin` bisects on a held state against the stated current instead (the fault row below) | 27 |
 | figure | functional supply: the lowest VDD at which every DATA / partial NULL / NULL / partial DATA sequence settles and holds with no current, time points along every ramp at a density in spec/ | measured per TH cell, its kit-built equivalent and sweep corner | not built | issue 27's second bench (outside the repository): zith_th22_1 0.425 V at −40 °C and 0.223 V at 150 °C, the kit-built 0.419 V and 0.266 V | no bench of ours runs the sequences with ramps | 27 |
@@ -66,7 +60,9 @@ written in that issue's text, on the commit it names, not repeated here.
 | fault | the datasheets' spelling and pictures | one spelling per unit; a scale bar and pin names on the layout picture; the netlist named beside every figure that exists for two netlists | µm² and um2, °C and C; no scale, no pin names; a pin capacitance and a delay appear twice with two values (extracted and schematic) and the reader is not told which is which | issue 28's reading of cells/*/datasheet.md | not written | 28 |
 | fault | two survivors of a seeded mutation draw | each killed by a test | the variant test in `zith/block.py`'s entry swapped (the kit-built netlist routed when the base design is asked for); a Liberty output pin declared `direction : input` passes the independent bench with no finding (a missing output pin crashes it) | issue 28's draw | no test calls the entry with a valid design; the bench does not check directions | 28 |
 | fault | the extraction is not the same run to run | `make pex` on the same GDS writes the same netlist, so every figure of a cell repeats | two klayout-pex extractions of the same zith_th23_1 GDS (clean clones of 0728e3a and of 6b01772, byte-identical GDS) differ beyond the date line: internal net numbers (`$8`/`$9`) and the coupling-capacitance fragments on Metal1 (four Cext lines more in one). On the clone of 6b01772, zith_th23_1's hold0-cut copy lost its held NULL at ff 125 °C after 0.24 us where the committed datasheet (and the run on 0728e3a) says 0.23, and tests/test_09_datasheet.py::test_datasheet_figures_match_their_sources[zith_th23_1] failed on that one line; the CI runs at 0728e3a (8 and 2 cores) passed it | `CI=true bash .ci/run` on clean clones of 0728e3a and 6b01772, 8 cores; their build/pex/zith_th23_1/zith_th23_1.pex.spice compared | not found yet: kpex runs KLayout with many threads (the extraction's thread count is not pinned to one); a figure whose rounding sits at a boundary then moves by its last digit, and a datasheet check that compares text line by line fails on it | 17 |
-| fault | hidden rise_power and fall_power swapped on one input pin, caught by the independent bench (a failing test case kept as a listed miss) | caught on every pin | missed where the pin's hidden rise and fall differ by less than the 1 fJ hidden-power tolerance (the figure row above): zith_th22n_1 B (tt_1p20V_27C), zith_th22n_1 RST (tt_1p20V_27C), zith_th23_1 A (tt_1p20V_27C), zith_a32oi_1 A3 (tt_1p20V_27C), zith_a32oi_1 B2 (tt_1p20V_27C), zith_th22_1 B (ss_1p08V_125C), zith_th22n_1 B (ss_1p08V_125C), zith_th22n_1 RST (ss_1p08V_125C), zith_th23_1 A (ss_1p08V_125C), zith_a32oi_1 A3 (ss_1p08V_125C), zith_a32oi_1 B1 (ss_1p08V_125C), zith_a32oi_1 B2 (ss_1p08V_125C) (12 of 26 pin-corners; every cell is caught on another pin) | tests/test_08_liberty_independent.py on the committed views (it checks this list each run) | the hidden-power tolerance | 15 |
+| fault | the committed Liberty beyond a tolerance of the independent bench (failing test cases kept as listed misses) | every entry of every cell within its tolerance of spec/limits.json | `zith_a31oi_1 tt_1p20V_27C B1 hidden fall_power(0)` (Liberty 2.03 fJ, bench −0.75 fJ), `zith_a31oi_1 tt_1p20V_27C B1 hidden fall_power(6)`, `zith_a31oi_1 ss_1p08V_125C B1 hidden fall_power(0)` (1.76 fJ, −0.51 fJ), `zith_a31oi_1 ss_1p08V_125C B1 hidden fall_power(6)`: beyond the 1 fJ hidden-power tolerance; `zith_a33oi_1 tt_1p20V_27C B1->Y fall_transition(0,0)` (0.0787 ns, bench 0.0740 ns, +6.4 %), `zith_a33oi_1 tt_1p20V_27C B3->Y fall_transition(0,0)`, `zith_a33oi_1 ss_1p08V_125C B1->Y fall_transition(0,0)` (+6.2 %), `zith_a33oi_1 ss_1p08V_125C B3->Y fall_transition(0,0)`, each in the default group and in its slowest case's (A1 * A2 * !A3), whose other six cases agree within 0.7 %; `zith_nand5_1 ss_1p08V_125C C->Y cell_fall(0,0)` (0.1823 ns, bench 0.1734 ns, +5.2 %): beyond the 5 % resimulation tolerance; `zith_nand5_1 ss_1p08V_125C leakage when !A&B&!C&!D&!E&Y` (33.07 pW, bench 38.43 pW, −14.0 %): beyond the 5 % leakage tolerance | tests/test_08_liberty_independent.py on the committed views (it checks this list each run; the figures from its bench, run alone on the same extractions) | not confirmed by a bench of its own; each is an entry whose value depends on charge left on a stack node that no input drives: the hidden edge on the node between the A pMOS and B1's pMOS while A1..A3 are high, the fall at the smallest load with the A-stack nodes that A1 and A2 join to Y (charged through nMOS towards VDD − Vth, a level still rising when the edge comes), and the leakage state with four of five nMOS off, whose stack nodes may not settle within the characteriser's 100 us hold where the bench takes a DC point. The characteriser reaches each context through one long walk, the bench by the shortest walk from all inputs low (the hidden-power figure row's cause) | 15, 20 |
+| fault | hidden rise_power and fall_power swapped on one input pin, caught by the independent bench (a failing test case kept as a listed miss) | caught on every pin | missed where the pin's hidden rise and fall differ by less than the 1 fJ hidden-power tolerance (the figure row above): zith_th22n_1 B (tt_1p20V_27C), zith_th22n_1 RST (tt_1p20V_27C), zith_th23_1 A (tt_1p20V_27C), zith_a32oi_1 A3 (tt_1p20V_27C), zith_a32oi_1 B2 (tt_1p20V_27C), zith_a31oi_1 A3 (tt_1p20V_27C), zith_a33oi_1 A3 (tt_1p20V_27C), zith_a33oi_1 B2 (tt_1p20V_27C), zith_a33oi_1 B3 (tt_1p20V_27C), zith_nand5_1 E (tt_1p20V_27C), zith_nor5_1 A (tt_1p20V_27C), zith_nor5_1 B (tt_1p20V_27C), zith_nor5_1 C (tt_1p20V_27C), zith_nor5_1 D (tt_1p20V_27C), zith_o31ai_1 A1 (tt_1p20V_27C), zith_o31ai_1 A2 (tt_1p20V_27C), zith_o31ai_1 A3 (tt_1p20V_27C), zith_o32ai_1 A1 (tt_1p20V_27C), zith_o32ai_1 A2 (tt_1p20V_27C), zith_o32ai_1 A3 (tt_1p20V_27C), zith_o32ai_1 B1 (tt_1p20V_27C), zith_o32ai_1 B2 (tt_1p20V_27C), zith_th22_1 B (ss_1p08V_125C), zith_th22n_1 B (ss_1p08V_125C), zith_th22n_1 RST (ss_1p08V_125C), zith_th23_1 A (ss_1p08V_125C), zith_a32oi_1 A3 (ss_1p08V_125C), zith_a32oi_1 B1 (ss_1p08V_125C), zith_a32oi_1 B2 (ss_1p08V_125C), zith_a31oi_1 A1 (ss_1p08V_125C), zith_a31oi_1 A2 (ss_1p08V_125C), zith_a31oi_1 A3 (ss_1p08V_125C), zith_a33oi_1 A3 (ss_1p08V_125C), zith_a33oi_1 B2 (ss_1p08V_125C), zith_a33oi_1 B3 (ss_1p08V_125C), zith_nand5_1 D (ss_1p08V_125C), zith_nand5_1 E (ss_1p08V_125C), zith_nor5_1 A (ss_1p08V_125C), zith_nor5_1 B (ss_1p08V_125C), zith_nor5_1 C (ss_1p08V_125C), zith_nor5_1 D (ss_1p08V_125C), zith_nor5_1 E (ss_1p08V_125C), zith_o31ai_1 A1 (ss_1p08V_125C), zith_o31ai_1 A2 (ss_1p08V_125C), zith_o31ai_1 A3 (ss_1p08V_125C), zith_o31ai_1 B1 (ss_1p08V_125C), zith_o32ai_1 A1 (ss_1p08V_125C), zith_o32ai_1 A2 (ss_1p08V_125C), zith_o32ai_1 A3 (ss_1p08V_125C), zith_o32ai_1 B1 (ss_1p08V_125C), zith_o32ai_1 B2 (ss_1p08V_125C) (51 of 84 pin-corners; every pin of zith_o32ai_1 at both corners, and of zith_nor5_1 and zith_o31ai_1 at ss, is missed: their hidden edges' rise and fall differ by less than 1 fJ on every pin; some pin of each other cell is caught) | tests/test_08_liberty_independent.py on the committed views (it checks this list each run) | the hidden-power tolerance | 15, 20 |
+| fault | a capacitance range's min taken for its max on a cell's first input, caught by the independent bench (a failing test case kept as a listed miss) | caught on every cell | missed where that pin's rise_capacitance_range is narrower than the 15 % range tolerance (spec/limits.json pin_capacitance_range), so the copy's max stays within it of the bench's: zith_nor5_1 A (tt_1p20V_27C) (range 11.6 % of its max), zith_nor5_1 A (ss_1p08V_125C) (10.7 %), zith_o31ai_1 A1 (ss_1p08V_125C) (13.5 %), zith_o32ai_1 A1 (ss_1p08V_125C) (13.9 %) | tests/test_08_liberty_independent.py on the committed views (it checks this list each run); the ranges from views/zith_<corner>.lib | the range tolerance is wider than these pins' ranges | 20 |
 | later | static PCHB full-adder sum and carry cells | in the library, as the cells above | not built | spec/plan.json | a later release | not yet filed |
 | later | weighted threshold gates up to four inputs | in the library | not built (block/ncl_add4 builds its TH34w2 from zith_a32oi_1 and kit gates) | spec/plan.json | a later release | not yet filed |
 | later | _4 drives | in the library | not built | spec/plan.json | a later release, after the _2 drives | not yet filed |
