@@ -38,6 +38,7 @@ from zith import catalogue, cli, kit, pool, provenance, spec, ZithError
 from zith.char import hold, kit_built
 from zith.char.sweep import figure_specs, highest_supply, run_text
 from zith.char.sweep import sources as sweep_sources
+from zith.pcell import abstract
 from zith.views import lef, plots, verilog
 from zith.libertyfile import characterised, read_liberty
 
@@ -195,7 +196,7 @@ def size_and_pins(cell: str, path: Path = None) -> dict:
     if site is None:
         raise DatasheetError(f"{path}: macro {cell} names no SITE")
     data = catalogue.cell(cell)
-    names = list(data["outputs"]) + list(data["inputs"]) + list(lef.POWER)
+    names = list(data["outputs"]) + list(data["inputs"]) + list(abstract.POWER)
     missing = [p for p in names if p not in macro["pins"]]
     if missing:
         raise DatasheetError(f"{path}: macro {cell} has no pin {', '.join(missing)}")
@@ -353,7 +354,7 @@ def figures(cell: str, workers: int = 1, netlist: Path = None) -> dict:
 # ---------------------------------------------------------------- text
 
 def _rect(box) -> str:
-    return f"({lef._um(box.left)}, {lef._um(box.bottom)})–({lef._um(box.right)}, {lef._um(box.top)})"
+    return f"({abstract._um(box.left)}, {abstract._um(box.bottom)})–({abstract._um(box.right)}, {abstract._um(box.top)})"
 
 
 def _size_and_pins(layout: dict) -> list:
@@ -362,8 +363,8 @@ def _size_and_pins(layout: dict) -> list:
     lines = ["## Size and pins", "",
              "From the committed views/zith.lef (`python -m zith.views.lef`, `make lef`, copied over by "
              "`make regen`); the site's size from the kit's sg13g2_stdcell.lef.", "",
-             f"{lef._um(w)} × {lef._um(h)} µm ({w * h * lef.UM_PER_DBU ** 2:.2f} µm²), {layout['sites']} "
-             f"sites of {layout['site']} ({lef._um(site_w)} × {lef._um(site_h)} µm).", "",
+             f"{abstract._um(w)} × {abstract._um(h)} µm ({w * h * abstract.UM_PER_DBU ** 2:.2f} µm²), {layout['sites']} "
+             f"sites of {layout['site']} ({abstract._um(site_w)} × {abstract._um(site_h)} µm).", "",
              "| pin | direction | use | Metal1 rectangles of the port (µm, lower left–upper right) |",
              "|---|---|---|---|"]
     for name, pin in layout["pins"].items():
