@@ -2,7 +2,7 @@
 
 A32OI: 3-input AND and 2-input AND into a 2-input NOR, Y = !((A1&A2&A3)|(B1&B2)); pin names as the kit's a21oi and a221oi.
 
-Written by `python -m zith.views.datasheet --sweep build/sweep/cells` at commit a74316693548ee33ac7e0656a8cc227341680431 from cell.json, the LEF and Liberty views, the hold benches and the kit comparison; do not edit. That commit holds every file these figures are made from (zith.views.datasheet.sources: cell.json and the hand CDL, spec/, the package pins, the zith code of the layout, the extraction, the views, the sweep and this writer); the LEF and Liberty views it reads are the committed views/, which `make regen` makes from those files before it runs this writer. The tables from the sweep name the sweep's run.
+Written by `python -m zith.views.datasheet --sweep build/sweep/cells` at commit 2ca1826ac78f37fff5d5fa474edb9d6f28923789 from cell.json, the LEF and Liberty views, the hold benches and the kit comparison; do not edit. That commit holds every file these figures are made from (zith.views.datasheet.sources: cell.json and the hand CDL, spec/, the package pins, the zith code of the layout, the extraction, the views, the sweep and this writer); the LEF and Liberty views it reads are the committed views/, which `make regen` makes from those files before it runs this writer. The tables from the sweep name the sweep's run.
 
 ## Size and pins
 
@@ -59,7 +59,7 @@ Liberty cell_rise / cell_fall of each arc's default timing group (the one withou
 | A1->Y | 0.233 | 0.244 | 0.349 | 0.381 |
 | A2->Y | 0.242 | 0.250 | 0.361 | 0.393 |
 | A3->Y | 0.248 | 0.254 | 0.371 | 0.401 |
-| B1->Y | 0.225 | 0.163 | 0.333 | 0.245 |
+| B1->Y | 0.224 | 0.163 | 0.333 | 0.245 |
 | B2->Y | 0.233 | 0.166 | 0.346 | 0.253 |
 
 ## Side-input cases
@@ -73,11 +73,11 @@ Where several states of the other inputs let an input move the output, each such
 | A1->Y | `(A2 * A3 * !B1 * !B2)` | rise, fall | 0.186 | 0.244 | 0.273 | 0.381 |
 | A2->Y | `(A1 * A3 * B1 * !B2)` | rise, fall | 0.242 | 0.245 | 0.361 | 0.384 |
 | A2->Y | `(A1 * A3 * !B1 * B2)` | rise, fall | 0.230 | 0.244 | 0.344 | 0.383 |
-| A2->Y | `(A1 * A3 * !B1 * !B2)` | rise, fall | 0.192 | 0.250 | 0.282 | 0.393 |
+| A2->Y | `(A1 * A3 * !B1 * !B2)` | rise, fall | 0.192 | 0.250 | 0.283 | 0.393 |
 | A3->Y | `(A1 * A2 * B1 * !B2)` | rise, fall | 0.248 | 0.247 | 0.371 | 0.389 |
 | A3->Y | `(A1 * A2 * !B1 * B2)` | rise, fall | 0.238 | 0.246 | 0.356 | 0.388 |
 | A3->Y | `(A1 * A2 * !B1 * !B2)` | rise, fall | 0.197 | 0.254 | 0.290 | 0.401 |
-| B1->Y | `(A1 * A2 * !A3 * B2)` | rise, fall | 0.225 | 0.163 | 0.333 | 0.245 |
+| B1->Y | `(A1 * A2 * !A3 * B2)` | rise, fall | 0.224 | 0.163 | 0.333 | 0.245 |
 | B1->Y | `(A1 * !A2 * A3 * B2)` | rise, fall | 0.216 | 0.163 | 0.320 | 0.245 |
 | B1->Y | `(A1 * !A2 * !A3 * B2)` | rise, fall | 0.172 | 0.162 | 0.250 | 0.244 |
 | B1->Y | `(!A1 * A2 * A3 * B2)` | rise, fall | 0.206 | 0.162 | 0.305 | 0.245 |
@@ -94,7 +94,7 @@ Where several states of the other inputs let an input move the output, each such
 
 ## Across temperature
 
-Every process at -40, 27, 125, 150 C on the extracted netlist, from the sweep (zith.char.sweep): made by `python -m zith.char.sweep --workers 8` at commit a74316693548ee33ac7e0656a8cc227341680431 (8 workers, 64 jobs run, 260 taken up to date from an earlier run with the same inputs); its results are cells/zith_a32oi_1/sweep.json. The kit's corners span -40 to 125 C: at 150 C its models are used past that range.
+Every process at -40, 27, 125, 150 C on the extracted netlist, from the sweep (zith.char.sweep): made by `python -m zith.char.sweep --workers 6` at commit 2ca1826ac78f37fff5d5fa474edb9d6f28923789 (6 workers, 0 jobs run, 450 taken up to date from an earlier run with the same inputs); its results are cells/zith_a32oi_1/sweep.json. The kit's corners span -40 to 125 C: at 150 C its models are used past that range.
 
 Worst-edge delay (ns): the slowest arc edge at table point (3, 3) (input slew 0.3294 ns, load 0.0648 pF).
 
@@ -113,7 +113,7 @@ Kit-built: sg13g2_and3_1 + sg13g2_a21oi_1, wired as cell.json's kit_equivalent s
 
 | | area (um2) | tt_1p20V_27C (1, 1) (ns) | tt_1p20V_27C (3, 3) (ns) | ss_1p08V_125C (1, 1) (ns) | ss_1p08V_125C (3, 3) (ns) |
 |---|---|---|---|---|---|
-| zith_a32oi_1 | 14.52 | 0.248 | 0.574 | 0.393 | 0.883 |
+| zith_a32oi_1 | 14.52 | 0.248 | 0.574 | 0.394 | 0.883 |
 | kit-built | 21.77 | 0.287 | 0.600 | 0.429 | 0.901 |
 
 Table points are (slew index, load index) of the kit's 7x7 template.
@@ -123,7 +123,7 @@ Table points are (slew index, load index) of the kit's 7x7 template.
 | zith_a32oi_1 | 2.61 | 154.1 | 2.46 | 500.1 |
 | kit-built | 2.31 | 257.3 | 2.16 | 1054.0 |
 
-Worst-edge delay (ns) against load at tt_1p20V_27C, input slew 0.3294 ns, beside the kit-built equivalent (sg13g2_and3_1 + sg13g2_a21oi_1), both on their schematic netlists by the same benches, from the sweep made by `python -m zith.char.sweep --workers 8` at commit a74316693548ee33ac7e0656a8cc227341680431 (8 workers, 64 jobs run, 260 taken up to date from an earlier run with the same inputs):
+Worst-edge delay (ns) against load at tt_1p20V_27C, input slew 0.3294 ns, beside the kit-built equivalent (sg13g2_and3_1 + sg13g2_a21oi_1), both on their schematic netlists by the same benches, from the sweep made by `python -m zith.char.sweep --workers 6` at commit 2ca1826ac78f37fff5d5fa474edb9d6f28923789 (6 workers, 0 jobs run, 450 taken up to date from an earlier run with the same inputs):
 
 | load (pF) | 0.001 | 0.0234 | 0.039 | 0.0648 | 0.108 | 0.18 | 0.3 |
 |---|---|---|---|---|---|---|---|
