@@ -212,13 +212,54 @@ def _rise_just_past(model_text: str, liberty: dict, wanted) -> str:
     return model_text.replace(line, changed, 1)
 
 
+def _level_flipped(line: str, k: int) -> str:
+    """The specify line with the k-th level of its condition inverted."""
+    level = list(re.finditer(r"== 1'b([01])", line))[k]
+    return line[:level.start(1)] + str(1 - int(level.group(1))) + line[level.end(1):]
+
+
+def _new_paths(model_text: str, line: str, changed: str) -> set:
+    """The paths the model gives once `line` is replaced by `changed` and did not give before."""
+    return set(verilog.specify_paths(model_text.replace(line, changed, 1))) - set(verilog.specify_paths(model_text))
+
+
 def test_specify_check_fails_when_a_case_condition_changes(model_text, liberty):
+    """The first conditional path's first level inverted. On a cell whose cases cover all but one
+    combination of the other inputs (zith_a31oi_1's B1: every A1 A2 A3 but 1 1 1) that gives another
+    case's condition: the model then gives that path twice and lacks its own case."""
     _cased_pairs(liberty)
     line = _first_if_line(model_text)
-    level = re.search(r"== 1'b([01])", line)
-    changed = line[:level.start(1)] + str(1 - int(level.group(1))) + line[level.end(1):]
+    changed = _level_flipped(line, 0)
     problems = verilog.specify_mismatches(model_text.replace(line, changed, 1), liberty)
-    assert any("Verilog only" in p for p in problems) and any("Liberty only" in p for p in problems)
+    assert any("Liberty only" in p for p in problems), problems
+    if not _new_paths(model_text, line, changed):
+        assert any("given more than once" in p for p in problems), problems
+    else:
+        assert any("Verilog only" in p for p in problems), problems
+
+
+def test_specify_check_fails_when_a_case_condition_changes_to_one_the_liberty_lacks(model_text, liberty):
+    """A conditional path's condition inverted in the first level that leads out of the arc's cases:
+    the model's path is in Verilog only, the case it lost in Liberty only."""
+    _cased_pairs(liberty)
+    for line in (l for l in model_text.splitlines() if l.strip().startswith("if (")):
+        for k in range(line.count("1'b")):
+            changed = _level_flipped(line, k)
+            if _new_paths(model_text, line, changed):
+                problems = verilog.specify_mismatches(model_text.replace(line, changed, 1), liberty)
+                assert any("Verilog only" in p for p in problems) and any("Liberty only" in p for p in problems)
+                assert not any("given more than once" in p for p in problems), problems
+                return
+    pytest.fail("no conditional path's level leads out of its arc's cases")
+
+
+def test_specify_check_fails_when_a_path_is_given_twice(model_text, liberty):
+    """A conditional path written a second time with the same delays: the model agrees with the
+    Liberty on every path it gives, but a simulator takes one of two."""
+    _cased_pairs(liberty)
+    line = _first_if_line(model_text)
+    problems = verilog.specify_mismatches(model_text.replace(line, f"{line}\n{line}", 1), liberty)
+    assert len(problems) == 1 and "given more than once" in problems[0], problems
 
 
 def test_specify_check_fails_when_a_case_delay_is_written_just_past_the_rounding(model_text, liberty):

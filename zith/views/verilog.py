@@ -23,6 +23,7 @@ import itertools
 import math
 import re
 import subprocess
+from collections import Counter
 from pathlib import Path
 
 from zith import catalogue, cli, cost, logic, spec
@@ -313,11 +314,9 @@ def path_condition(m: re.Match):
     return IFNONE if m.group("ifnone") else None
 
 
-def specify_paths(verilog: str) -> dict:
-    """{(module, input, output, condition): (rise_ns, fall_ns, polarity '+', '-' or '')} read back
-    from the specify lines of a model (condition as path_condition gives it; '= d;' gives d for
-    both edges)."""
-    found, module = {}, None
+def _path_lines(verilog: str):
+    """(key, (rise_ns, fall_ns, polarity)) of every specify path line of a model, in order."""
+    module = None
     for line in verilog.splitlines():
         m = re.match(r"\s*module\s+(\w+)", line)
         if m:
@@ -325,9 +324,21 @@ def specify_paths(verilog: str) -> dict:
         m = _PATH.match(line)
         if m and module:
             rise, fall = (m.group("rise"), m.group("fall")) if m.group("rise") else (m.group("both"),) * 2
-            key = (module, m.group("pin"), m.group("out"), path_condition(m))
-            found[key] = (float(rise), float(fall), m.group("polarity"))
-    return found
+            yield (module, m.group("pin"), m.group("out"), path_condition(m)), (float(rise), float(fall),
+                                                                                m.group("polarity"))
+
+
+def specify_paths(verilog: str) -> dict:
+    """{(module, input, output, condition): (rise_ns, fall_ns, polarity '+', '-' or '')} read back
+    from the specify lines of a model (condition as path_condition gives it; '= d;' gives d for
+    both edges; of a path given twice, the last)."""
+    return dict(_path_lines(verilog))
+
+
+def repeated_paths(verilog: str) -> list:
+    """The keys of specify_paths that the model gives more than once (a simulator takes one of them)."""
+    counts = Counter(key for key, _ in _path_lines(verilog))
+    return sorted((key for key, n in counts.items() if n > 1), key=_sort_key)
 
 
 def write_verilog(path: Path = VERILOG, liberty_path: Path = TT_LIBERTY) -> Path:
@@ -400,12 +411,12 @@ def _sort_key(key: tuple) -> tuple:
 
 def specify_mismatches(verilog: str, liberty: dict, point: tuple = SPECIFY_POINT) -> list:
     """Differences between a model's specify paths and the Liberty's timing groups at `point`
-    (expected_paths): one text per path that is missing on either side (a changed condition is
-    both), whose polarity is not the Liberty's timing_sense, or whose delay differs by more than
+    (expected_paths): one text per path that the model gives more than once, that is missing on
+    either side (a condition changed to one the Liberty lacks is both), whose polarity is not the Liberty's timing_sense, or whose delay differs by more than
     the model's rounding (ROUNDING_NS) on an edge it has."""
     tolerance = ROUNDING_NS + 1e-9
     written = specify_paths(verilog)
-    problems = []
+    problems = [f"{key}: given more than once in Verilog" for key in repeated_paths(verilog)]
     for name in characterised(liberty):
         want = expected_paths(liberty, name, point)
         senses = arc_senses(liberty, name)
