@@ -182,31 +182,58 @@ def _remove_one_gate(cell: str, gds: Path, out: Path) -> Path:
     return out
 
 
-@pytest.mark.parametrize("cell", CELLS)
-def test_extraction_fails_when_one_device_is_missing(cell, cell_gds, tmp_path):
-    damaged = _remove_one_gate(cell, cell_gds(cell), tmp_path / f"{cell}.one_gate_removed.gds")
-    with pytest.raises(pex.PexError, match="devices"):
-        pex.extract(cell, run_dir=catalogue.BUILD / "sim" / cell / "pex.one_gate_removed", gds=damaged)
-
-
-def test_extraction_fails_when_the_cell_is_not_in_the_layout(cell_gds):
-    cell = CELLS[0]
-    with pytest.raises(pex.PexError):
-        pex.extract(f"{cell}_absent", run_dir=catalogue.BUILD / "sim" / cell / "pex.absent",
-                    gds=cell_gds(cell), schematic=catalogue.cdl(cell))
-
-
-@pytest.mark.parametrize("cell", CELLS)
-def test_extraction_fails_when_the_schematic_names_another_pin(cell, cell_gds, tmp_path):
+def _pin_renamed(cell: str, folder: Path) -> Path:
+    """The hand CDL with the cell's last input renamed in its .SUBCKT line."""
     pin = catalogue.cell(cell)["inputs"][-1]
-    schematic = tmp_path / f"{cell}.pin_{pin}_renamed.cdl"
+    schematic = folder / f"{cell}.pin_{pin}_renamed.cdl"
     renamed, n = re.subn(rf"^(\.SUBCKT {cell}\b.*\s){pin}(\s)", rf"\g<1>{pin}X\2",
                          catalogue.cdl(cell).read_text(), count=1, flags=re.M | re.I)
-    assert n == 1
+    assert n == 1, f"{cell}: no {pin} in the .SUBCKT line"
     schematic.write_text(renamed)
-    with pytest.raises(pex.PexError):
-        pex.extract(cell, run_dir=catalogue.BUILD / "sim" / cell / "pex.pin_renamed",
-                    gds=cell_gds(cell), schematic=schematic)
+    return schematic
+
+
+def _extraction_error(name: str, run_dir: Path, gds: Path, schematic: Path = None):
+    """The PexError pex.extract raises on these inputs, or None when it extracts (any other error
+    propagates)."""
+    try:
+        pex.extract(name, run_dir=run_dir, gds=gds, schematic=schematic)
+    except pex.PexError as err:
+        return err
+    return None
+
+
+@pytest.fixture(scope="module")
+def broken_extractions(cell_gds, tmp_path_factory) -> dict:
+    """(cell, what) -> the PexError (or None) of each damaged extraction: every cell's layout with one
+    gate removed, every cell's CDL with a pin renamed, and the first cell asked for under a name the
+    layout lacks; one kpex per core at once, each in a run folder of its own."""
+    folder = tmp_path_factory.mktemp("broken_pex")
+    jobs = {}
+    for cell in CELLS:
+        damaged = _remove_one_gate(cell, cell_gds(cell), folder / f"{cell}.one_gate_removed.gds")
+        jobs[(cell, "one_gate_removed")] = (cell, _run_folder(cell, "pex.one_gate_removed"), damaged)
+        jobs[(cell, "pin_renamed")] = (cell, _run_folder(cell, "pex.pin_renamed"), cell_gds(cell),
+                                       _pin_renamed(cell, folder))
+    first = CELLS[0]
+    jobs[(first, "absent")] = (f"{first}_absent", _run_folder(first, "pex.absent"), cell_gds(first),
+                               catalogue.cdl(first))
+    return dict(zip(jobs, pool.in_parallel(_extraction_error, list(jobs.values()))))
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_extraction_fails_when_one_device_is_missing(cell, broken_extractions):
+    error = broken_extractions[(cell, "one_gate_removed")]
+    assert isinstance(error, pex.PexError) and re.search("devices", str(error)), error
+
+
+def test_extraction_fails_when_the_cell_is_not_in_the_layout(broken_extractions):
+    assert isinstance(broken_extractions[(CELLS[0], "absent")], pex.PexError)
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_extraction_fails_when_the_schematic_names_another_pin(cell, broken_extractions):
+    assert isinstance(broken_extractions[(cell, "pin_renamed")], pex.PexError)
 
 
 # ---------------------------------------------------------------- ngspice and Icarus

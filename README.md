@@ -204,13 +204,14 @@ hour: it runs every bench of one corner (`spec/sweep.json` ci_corner, ss 1.08 V 
 and compares the figures with the committed ones (`tests/test_07_char_sweep.py`); it checks that each
 image was drawn from the committed results and today's layout (`tests/test_09_datasheet.py`).
 
-What it costs (the whole sweep of the four cells: 324 jobs, 20 Liberty files):
+What it costs (the whole sweep of the four cells: 324 jobs, 20 Liberty files; of the ten cells since issue 20: 450 jobs):
 
 | run | workers | sweep wall | extractions | slowest job | core-seconds |
 |---|---|---|---|---|---|
-| `python -m zith.char.sweep --workers 8`, commit d976c6f, this 8-core machine alone (the run of the committed results) | 8 | 531 s (8.9 min) | 28 s | 43 s (liberty, zith_th23_1, fs −40 °C) | 4018 (user + system) |
+| `python -m zith.char.sweep --workers 8`, commit d976c6f, this 8-core machine alone (the run of the four cells' results until issue 20) | 8 | 531 s (8.9 min) | 28 s | 43 s (liberty, zith_th23_1, fs −40 °C) | 4018 (user + system) |
 | the same at commit 683715c, before the `loads` job also ran ours on the hand CDL | 8 | 466 s (7.8 min) | 23 s | 32 s | 3533 |
 | `taskset -c 0,1 make sweep JOBS=2` on a clean clone of commit 44370f5, empty HOME, while another run used the other six cores | 2 | 1908 s (31.8 min); the whole `make sweep` with its setup and GDS 36.0 min | 21 s | 51 s (null, zith_th23_1, fs 27 °C) | 4040 for the whole `make` |
+| `make sweep JOBS=8` at commit c6f07b2, the ten cells (the run of the committed results: 406 jobs, 44 more taken from a first run at 5 workers, stopped), on this 8-core machine beside the char-stage tests and a 2-core CI run, so not alone: its seconds are high | 8 | 62 min for the 406 jobs | – | 702 s (liberty, zith_a33oi_1, sf 125 °C) | 34 932 s of the jobs' own time (liberty 29 570, of which zith_a33oi_1 10 439, zith_o32ai_1 4 422, zith_a32oi_1 4 346; the five other combinational cells 1 540–1 720 each) |
 
 The jobs' own seconds at commit d976c6f, by kind (jobs, seconds in all, the longest): liberty 80, 1858 s,
 43 s; null 60, 744 s, 37 s; vmin 60, 650 s, 18 s; vmin_kit 60, 514 s, 14 s; hold 60, 181 s, 5 s; loads 4,
@@ -349,15 +350,23 @@ kit tools' start-up, so the stages start them far fewer times:
 What it cost, `taskset -c 0,1 .ci/run` on a clean clone with an empty HOME on this 8-core machine (the
 other six cores idle), core-seconds from GNU `time` and, per stage, from `make cost`'s ledger:
 
-| | commit b333fe6 (before) | commit 3d28ac8 |
-|---|---|---|
-| wall, core-seconds | 36.5 min, 3221 | 30.3 min, 2688 |
-| pcell, drc, lvs | 319, 424, 146 | 350, 177, 55 |
-| block (gcd_zith, ncl_add4, spine) | 740 (342, 313, 83) | 690 (306, 307, 74) |
-| pex, sim, char, views | 250, 147, 944, 163 | 253, 130, 803, 141 |
+| | commit b333fe6 (before) | commit 3d28ac8 | commit c6f07b2 (ten cells, issue 20; see below) |
+|---|---|---|---|
+| wall, core-seconds | 36.5 min, 3221 | 30.3 min, 2688 | 93.6 min, 8841 (test stages only) |
+| pcell, drc, lvs | 319, 424, 146 | 350, 177, 55 | 897, 287, 78 |
+| block (gcd_zith, ncl_add4, spine) | 740 (342, 313, 83) | 690 (306, 307, 74) | 1118 (483, 423, 102; every_cell 106) |
+| pex, sim, char, views | 250, 147, 944, 163 | 253, 130, 803, 141 | 967, 166, 5174, 89 |
 
-The run is still over its allowance, and `make cost` projects 130 minutes for 24 cells: `UNMET.md` says
-which stages hold it up.
+The run at c6f07b2 (`taskset -c 0,1 .ci/run` with KEEP_GOING=1 on a clean clone, empty HOME) was not alone:
+a CI run on six other cores and the sweep ran beside it, so its seconds are high, the blocks' most of
+all. Its char, views and spec stages failed on faults fixed since (the committed sweep results and
+datasheets of the six new cells were not yet made, and the datasheet writer stopped at once), so its
+views figure is low. Against 3d28ac8's run, which was alone, the six cells of issue 20 and the load beside them added
+about 6 150 core-seconds to the test stages, 4 371 of them in the char stage (zith_a33oi_1 alone 1 812: six inputs, each with up to seven side-input
+cases characterised at every point, afresh and by the independent bench).
+
+The run is over its allowance and over the 60 minutes on 2 cores, and `make cost` projects 205 minutes
+for 24 cells: `UNMET.md` says which stages hold it up.
 
 ## The PCell in KLayout
 
