@@ -86,7 +86,7 @@ def test_bisect_refuses_an_empty_bracket():
 
 # ---------------------------------------------------------------- the cases, from zith.logic
 
-ORDERS_PER_WAVE = {"zith_th22_1": [2], "zith_th22n_1": [2], "zith_th23_1": [2, 2, 2, 6]}
+ORDERS_PER_WAVE = {"zith_th22_1": [2], "zith_th22n_1": [2], "zith_th23_1": [2, 2, 2, 6], "zith_th33_1": [6]}
 
 
 @pytest.mark.parametrize("cell", sorted(ORDERS_PER_WAVE))
@@ -103,6 +103,10 @@ def test_every_data_wave_returns_in_every_order_once(cell):
 
 def test_th23_waves_are_every_pair_and_all_three():
     assert hysteresis.waves("zith_th23_1") == [("A", "B"), ("A", "C"), ("B", "C"), ("A", "B", "C")]
+
+
+def test_th33_has_one_wave_of_all_three():
+    assert hysteresis.waves("zith_th33_1") == [("A", "B", "C")]
 
 
 def test_a_reset_pin_is_never_part_of_a_wave():

@@ -39,6 +39,7 @@ STEP_NS = spec.value("sim", "step_ns")
 EDGE_NS = spec.value("sim", "edge_ns")
 SAMPLE_BEFORE_NS = spec.value("sim", "sample_before_ns")
 TRAN_STEP_NS = spec.value("sim", "tran_step_ns")
+TRAN_MAX_STEP_NS = spec.value("sim", "tran_max_step_ns")
 LOAD_PF = spec.value("sim", "load_pf")
 LEVEL_FRACTION = spec.value("sim", "logic_level_fraction")
 
@@ -280,7 +281,7 @@ def spice_outputs(netlist: Path, subckt: str, cell: str, corner_name: str, case:
     text += f"Xcell {' '.join(nets[p] for p in cdl_ports(cell))} {subckt}\n"
     for out in lg.outputs:
         text += f"CL{out} out_{out} 0 {LOAD_PF:g}p\n"
-    text += f".tran {TRAN_STEP_NS:g}n {len(rows) * STEP_NS:g}n\n"
+    text += f".tran {TRAN_STEP_NS:g}n {len(rows) * STEP_NS:g}n 0 {TRAN_MAX_STEP_NS:g}n\n"
     names = []
     for k in range(len(rows)):
         for out in lg.outputs:

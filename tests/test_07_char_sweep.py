@@ -280,13 +280,51 @@ def test_each_kind_of_job_is_digested_with_every_module_its_figures_come_from(ki
     assert listed <= seen and seen - listed - NO_FIGURES == set()
 
 
-def test_the_ci_budgets_and_the_plan_are_in_no_digest_and_every_other_spec_file_is(tmp_path):
+LEFT_OUT = ("ci.json", "plan.json", "widths.json", "sim.json", "sdc.json", "generator.json", "template.json")
+
+
+def test_the_spec_files_no_figure_comes_from_are_in_no_digest_and_every_other_spec_file_is(tmp_path):
     import shutil
     shutil.copytree(catalogue.ROOT / "spec", tmp_path / "spec")
     names = sorted(p.name for p in sweep.figure_specs(tmp_path / "spec"))
-    assert "ci.json" not in names and "plan.json" not in names
-    assert names == sorted(p.name for p in (catalogue.ROOT / "spec").glob("*.json")
-                           if p.name not in ("ci.json", "plan.json"))
+    assert set(sweep.NO_FIGURE_SPECS) == set(LEFT_OUT) and not set(LEFT_OUT) & set(names)
+    assert names == sorted(p.name for p in (catalogue.ROOT / "spec").glob("*.json") if p.name not in LEFT_OUT)
+
+
+def _spec_readers(tree, stems: set) -> set:
+    """Names of the functions of a module's syntax tree that read one of the spec files `stems`
+    through zith.spec's load or value (spec.load("widths"), or load("widths") inside zith/spec.py)."""
+    import ast
+
+    def reads(node) -> bool:
+        func = getattr(node, "func", None)
+        name = getattr(func, "attr", None) or getattr(func, "id", None)
+        return (isinstance(node, ast.Call) and name in ("load", "value") and bool(node.args)
+                and isinstance(node.args[0], ast.Constant) and node.args[0].value in stems)
+    return {f.name for f in ast.walk(tree) if isinstance(f, ast.FunctionDef) and any(map(reads, ast.walk(f)))}
+
+
+def test_a_module_reading_a_left_out_spec_file_is_seen():
+    import ast
+    code = ('def goal(cell):\n    return spec.value("widths", cell)\n'
+            'def step():\n    return spec.load("char")["lte"]\n'
+            'def kind():\n    return "widths"\n')
+    assert _spec_readers(ast.parse(code), {"widths", "sim"}) == {"goal"}
+
+
+def test_no_module_a_job_runs_reads_a_spec_file_left_out_of_the_digests():
+    """No digested module (nor zith/char/sweep.py) names a left-out spec file, and none calls a
+    function of zith/spec.py that reads one (the width goals, the SDC)."""
+    import ast
+    stems = {name.removesuffix(".json") for name in LEFT_OUT}
+    modules = set(sweep.COMMON_CODE) | {m for code in sweep.CODE.values() for m in code} | {"zith/char/sweep.py"}
+    trees = {m: ast.parse((catalogue.ROOT / m).read_text()) for m in modules}
+    readers = _spec_readers(trees.pop("zith/spec.py"), stems)
+    assert readers, "zith/spec.py reads none of the left-out files: this test looks at the wrong names"
+    for module, tree in trees.items():
+        assert not _spec_readers(tree, stems), module
+        called = {n.attr for n in ast.walk(tree) if isinstance(n, ast.Attribute)}
+        assert not called & readers, (module, called & readers)
 
 
 def test_a_changed_reason_runs_no_job_again_and_a_changed_value_does():

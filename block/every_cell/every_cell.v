@@ -22,11 +22,12 @@ module every_cell (
     output y_o32ai,
     output y_th22,
     output y_th22n,
-    output y_th23
+    output y_th23,
+    output y_th33
 );
   wire p0, p1, p2, p3, p4, p5, p6, p7, rst_b;
   wire n0, n1, n2, n3, n4, n5, n6, n7;
-  wire w_a31oi, w_a32oi, w_a33oi, w_nand5, w_nor5, w_o31ai, w_o32ai, w_th22, w_th22n, w_th23;
+  wire w_a31oi, w_a32oi, w_a33oi, w_nand5, w_nor5, w_o31ai, w_o32ai, w_th22, w_th22n, w_th23, w_th33;
 
   sg13g2_buf_1 bx0 (.A(x0), .X(p0));
   sg13g2_buf_1 bx1 (.A(x1), .X(p1));
@@ -57,6 +58,7 @@ module every_cell (
   zith_th22_1  u_th22  (.A(p6), .B(n5), .Y(w_th22));
   zith_th22n_1 u_th22n (.A(p2), .B(n7), .RST(rst_b), .Y(w_th22n));
   zith_th23_1  u_th23  (.A(p1), .B(n4), .C(p7), .Y(w_th23));
+  zith_th33_1  u_th33  (.A(n1), .B(p4), .C(n6), .Y(w_th33));
 
   sg13g2_inv_1 o_a31oi (.A(w_a31oi), .Y(y_a31oi));
   sg13g2_inv_1 o_a32oi (.A(w_a32oi), .Y(y_a32oi));
@@ -68,4 +70,5 @@ module every_cell (
   sg13g2_inv_1 o_th22  (.A(w_th22),  .Y(y_th22));
   sg13g2_inv_1 o_th22n (.A(w_th22n), .Y(y_th22n));
   sg13g2_inv_1 o_th23  (.A(w_th23),  .Y(y_th23));
+  sg13g2_inv_1 o_th33  (.A(w_th33),  .Y(y_th33));
 endmodule

@@ -155,9 +155,13 @@ def without_reasons(data):
     return data
 
 
-# spec files no figure comes from: the CI's own choices (its budgets, how sign-off runs are batched)
-# and the library plan (what is owed)
-NO_FIGURE_SPECS = ("ci.json", "plan.json")
+# spec files no figure comes from: the CI's own choices (its budgets, how sign-off runs are batched),
+# the library plan (what is owed), the width goals (what a layout is judged by), the vector
+# simulations' settings and the blocks' SDC (tests and flows that make no figure of a job); the
+# generator's and the template's choices reach a figure only through the layout, whose extracted
+# netlist is digested itself
+NO_FIGURE_SPECS = ("ci.json", "plan.json", "widths.json", "sim.json", "sdc.json", "generator.json",
+                   "template.json")
 
 
 def figure_specs(folder: Path = ROOT / "spec") -> list:

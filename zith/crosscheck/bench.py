@@ -65,6 +65,9 @@ QUIET_STEP = 5e-11                  # largest time step of a deck of quiet edges
 # within 0.07 %, transitions 0.54 % (at (6,0)), energies 3e-5 pJ, capacitances 0.04 % (quiet
 # edges at the slowest slew 1 %)
 MAX_PROBES = 30                     # probes in one deck, so the work splits over processes
+SOLVER = ".options klu"             # ngspice's KLU for a deck's sparse matrix: a deck of 30 probes
+#                                     of zith_a33oi_1 (extracted, tt) ran in 3.4 s against 5.6 s with
+#                                     the default Sparse 1.3, every printed value the same to 7 digits
 INTEGRATOR_FARAD = 1e-12            # charge integrators: 1 V per pC
 INTEGRATOR_OHM = 1e15               # their DC path only (time constant 1000 s)
 SUPPLY, GROUND = "VDD", "VSS"       # the kit's supply port names
@@ -319,7 +322,7 @@ def transient_deck(bench: Bench, subckt: str, corner: dict, probes: list) -> tup
     slot = walk_slot(bench.slews, bench.loads)
     t_edge = edge_time(probes, bench.slews, bench.loads)
     lines = [f"* zith.crosscheck: {bench.cell} {bench.corner}, {len(probes)} probes",
-             models_line(corner), f".temp {corner['temperature']}", subckt.strip()]
+             models_line(corner), f".temp {corner['temperature']}", SOLVER, subckt.strip()]
     names, stop = [], 0.0
     for k, probe in enumerate(probes):
         span = span_of(probe, t_edge, bench.slews, bench.loads)
@@ -342,7 +345,7 @@ def leakage_deck(bench: Bench, subckt: str, corner: dict, states: list) -> tuple
     (l<k>o<m>)."""
     logic, vdd = bench.logic, bench.vdd
     lines = [f"* zith.crosscheck leakage: {bench.cell} {bench.corner}", models_line(corner),
-             f".temp {corner['temperature']}", subckt.strip()]
+             f".temp {corner['temperature']}", SOLVER, subckt.strip()]
     names = []
     for k, (ins, outs) in enumerate(states):
         nets = {SUPPLY: f"s{k}", GROUND: "0"}
