@@ -86,7 +86,7 @@ def test_bisect_refuses_an_empty_bracket():
 
 # ---------------------------------------------------------------- the cases, from zith.logic
 
-ORDERS_PER_WAVE = {"zith_th22_1": [2], "zith_th22n_1": [2], "zith_th23_1": [2, 2, 2, 6], "zith_th33_1": [6]}
+ORDERS_PER_WAVE = {"zith_th22_1": [2], "zith_th22n_1": [2], "zith_th23_1": [2, 2, 2, 6], "zith_th33_1": [6], "zith_th22d_1": [2]}
 
 
 @pytest.mark.parametrize("cell", sorted(ORDERS_PER_WAVE))

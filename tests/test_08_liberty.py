@@ -127,6 +127,26 @@ def test_liberty_cell_has_the_form_of_its_logic(name, corner):
         "process": 1.0, "temperature": c["temperature"], "voltage": c["voltage"]}
 
 
+def arc_senses(lib: dict, name: str) -> set:
+    return {(a["related_pin"], a["timing_sense"]) for a in lib["cells"][name]["pins"]["Y"]["timing"]}
+
+
+@pytest.mark.parametrize("name", [c for c in CELLS if "reset" in catalogue.cell(c)])
+def test_a_reset_arc_given_the_wrong_sense_leaves_the_form_of_its_logic(name):
+    """The first timing group of the reset pin with its sense flipped: the arcs' senses are no
+    longer the logic's, which test_liberty_cell_has_the_form_of_its_logic asserts."""
+    text, pin = committed(CORNERS[0]).read_text(), catalogue.cell(name)["reset"]["pin"]
+    c0, c1 = _cell_span(text, name)
+    g0, g1 = (c0 + k for k in _timing_group(text[c0:c1], pin))
+    sense = re.search(r"timing_sense : (\w+);", text[g0:g1]).group(1)
+    other = {"positive_unate": "negative_unate", "negative_unate": "positive_unate"}[sense]
+    flipped = text[:g0] + text[g0:g1].replace(f"timing_sense : {sense};", f"timing_sense : {other};") + text[g1:]
+    cell_logic = logic.of(name)
+    wanted = {(p, cell_logic.sense(p, o)) for p, o in cell_logic.arcs()}
+    assert arc_senses(libertyfile.read_liberty(committed(CORNERS[0])), name) == wanted
+    assert arc_senses(read_copy(flipped, f"{name}_reset_sense_flipped.lib"), name) != wanted
+
+
 def test_a32oi_function_and_negative_unate_arcs_from_every_input():
     y = libertyfile.read_liberty(committed(CORNERS[0]))["cells"]["zith_a32oi_1"]["pins"]["Y"]
     assert y["function"] == "!((A1&A2&A3)|(B1&B2))"

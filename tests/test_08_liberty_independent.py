@@ -348,6 +348,24 @@ def test_unateness_flipped_is_caught(case, benches):
     assert any(f"{related}->{output} timing_sense" in f for f in problems_of(path, case, benches))
 
 
+RESET_CASES = [(cell, corner) for cell, corner in CASES if "reset" in catalogue.cell(cell)]
+
+
+def test_every_cell_with_a_reset_is_in_the_views_at_every_corner():
+    resets = sorted(c for c in catalogue.names() if "reset" in catalogue.cell(c))
+    assert resets and RESET_CASES == [(c, corner) for corner in CORNERS for c in resets]
+
+
+@pytest.mark.parametrize("case", RESET_CASES, ids=[f"{c}-{k}" for c, k in RESET_CASES])
+def test_a_reset_arc_given_the_wrong_sense_is_caught(case, benches):
+    """The reset pin's arc with its timing_sense flipped (zith_th22n_1's RST clears Y, a negative
+    arc; zith_th22d_1's sets it, a positive one)."""
+    pin = catalogue.cell(case[0])["reset"]["pin"]
+    path = doctored(case, f"reset_{pin}_sense_flipped",
+                    lambda t, c: liberty_entries.flip_sense(liberty_tree.arc(t, c, "Y", pin)))
+    assert any(f"{pin}->Y timing_sense" in f for f in problems_of(path, case, benches))
+
+
 def _range_min_for_max_caught(case: tuple, pin: str, benches, libraries) -> bool:
     low = libraries[case[1]].cells[case[0]].pins[pin].attributes["rise_capacitance_range"][0]
     path = doctored(case, f"range_min_for_max_{pin}",

@@ -13,6 +13,7 @@ export ADDITIONAL_GDS      = $(ZITH_ROOT)/build/gds/zith_a31oi_1.gds $(ZITH_ROOT
                              $(ZITH_ROOT)/build/gds/zith_a33oi_1.gds $(ZITH_ROOT)/build/gds/zith_nand5_1.gds \
                              $(ZITH_ROOT)/build/gds/zith_nor5_1.gds $(ZITH_ROOT)/build/gds/zith_o31ai_1.gds \
                              $(ZITH_ROOT)/build/gds/zith_o32ai_1.gds $(ZITH_ROOT)/build/gds/zith_th22_1.gds \
+                             $(ZITH_ROOT)/build/gds/zith_th22d_1.gds \
                              $(ZITH_ROOT)/build/gds/zith_th22n_1.gds $(ZITH_ROOT)/build/gds/zith_th23_1.gds \
                              $(ZITH_ROOT)/build/gds/zith_th33_1.gds
 export ADDITIONAL_TYP_LIBS = $(ZITH_ROOT)/views/zith_tt_1p20V_27C.lib

@@ -21,13 +21,14 @@ module every_cell (
     output y_o31ai,
     output y_o32ai,
     output y_th22,
+    output y_th22d,
     output y_th22n,
     output y_th23,
     output y_th33
 );
   wire p0, p1, p2, p3, p4, p5, p6, p7, rst_b;
   wire n0, n1, n2, n3, n4, n5, n6, n7;
-  wire w_a31oi, w_a32oi, w_a33oi, w_nand5, w_nor5, w_o31ai, w_o32ai, w_th22, w_th22n, w_th23, w_th33;
+  wire w_a31oi, w_a32oi, w_a33oi, w_nand5, w_nor5, w_o31ai, w_o32ai, w_th22, w_th22d, w_th22n, w_th23, w_th33;
 
   sg13g2_buf_1 bx0 (.A(x0), .X(p0));
   sg13g2_buf_1 bx1 (.A(x1), .X(p1));
@@ -56,6 +57,7 @@ module every_cell (
   zith_o31ai_1 u_o31ai (.A1(n0), .A2(n1), .A3(n2), .B1(p3), .Y(w_o31ai));
   zith_o32ai_1 u_o32ai (.A1(n4), .A2(n5), .A3(n6), .B1(p7), .B2(p0), .Y(w_o32ai));
   zith_th22_1  u_th22  (.A(p6), .B(n5), .Y(w_th22));
+  zith_th22d_1 u_th22d (.A(n3), .B(p5), .RST(rst_b), .Y(w_th22d));
   zith_th22n_1 u_th22n (.A(p2), .B(n7), .RST(rst_b), .Y(w_th22n));
   zith_th23_1  u_th23  (.A(p1), .B(n4), .C(p7), .Y(w_th23));
   zith_th33_1  u_th33  (.A(n1), .B(p4), .C(n6), .Y(w_th33));
@@ -68,6 +70,7 @@ module every_cell (
   sg13g2_inv_1 o_o31ai (.A(w_o31ai), .Y(y_o31ai));
   sg13g2_inv_1 o_o32ai (.A(w_o32ai), .Y(y_o32ai));
   sg13g2_inv_1 o_th22  (.A(w_th22),  .Y(y_th22));
+  sg13g2_inv_1 o_th22d (.A(w_th22d), .Y(y_th22d));
   sg13g2_inv_1 o_th22n (.A(w_th22n), .Y(y_th22n));
   sg13g2_inv_1 o_th23  (.A(w_th23),  .Y(y_th23));
   sg13g2_inv_1 o_th33  (.A(w_th33),  .Y(y_th33));

@@ -30,7 +30,7 @@ endif
 # The threshold gates are statetable cells: ABC's read_lib skips them (no `function`) and dfflibmap
 # maps only ff/latch groups, so synthesis takes none today (a run offering them gave the same netlist);
 # dont_use keeps it so for every step of the flow, whatever a later Liberty says.
-export DONT_USE_CELLS += zith_th22_1 zith_th22n_1 zith_th23_1 zith_th33_1
+export DONT_USE_CELLS += zith_th22_1 zith_th22d_1 zith_th22n_1 zith_th23_1 zith_th33_1
 
 # A fixed floorplan, so the die does not move with the synthesis result. Core 105.6 x 102.06 um
 # (220 sites x 27 rows, about 56 % used after placement): the kit's power grid needs 54 um or more.

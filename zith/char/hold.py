@@ -301,10 +301,13 @@ def hold_deck(spice: str, cell: str, corner: dict, state: str, current: float, i
     ramp = f"PWL(0 0 {start:g} 0 {start + EDGE:g} {current:g})"
     step = interval / TRAN_POINTS
     # the run goes one step past the interval: ngspice may find a measurement AT its last time
-    # point out of interval
+    # point out of interval. KLU, as the characteriser's decks: with the default Sparse 1.3 the
+    # extracted hold0-cut copy of zith_th22d_1 at sf 125 C stopped ("timestep too small") where
+    # its output flips, 0.78 us into the held NULL; with KLU it runs and loses NULL at 0.77 us
     return (deck.header(f"hold {state} of {cell}", corner) + _dut(spice, cell) +
             f"VDD vdd 0 {vdd}\n" + _inputs_stepped(cell, state, vdd) +
             f"Idist {_current_source(state, ramp)}\n"
+            ".option klu\n"
             f".tran {step:g} {end + step:g}\n"
             f".meas tran zm_ymin min v({y}) from={start:g} to={end:g}\n"
             f".meas tran zm_ymax max v({y}) from={start:g} to={end:g}\n"
