@@ -71,11 +71,18 @@ def test_datasheet_says_where_the_kit_models_are_used_past_their_range(name):
     assert [[int(t) for t in m.split(",")] for m in told] == ([past] if past else [])
 
 
+RESET_TYPE = {"L": ("`clear`", "negative_unate"), "H": ("`preset`", "positive_unate")}
+
+
 def test_reset_cell_datasheet_says_why_its_reset_arc_is_combinational():
-    for name in CELLS:
-        if "reset" in catalogue.cell(name):
-            text = datasheet.datasheet_path(name).read_text()
-            assert "not `clear`" in text and "disables clear and preset arcs by default" in text
+    """zith_th22n_1's RST would be a `clear` (negative_unate), zith_th22d_1's a `preset`."""
+    resets = [name for name in CELLS if "reset" in catalogue.cell(name)]
+    assert resets
+    for name in resets:
+        kind, sense = RESET_TYPE[next(iter(catalogue.cell(name)["reset"]["forces"].values()))]
+        text = datasheet.datasheet_path(name).read_text()
+        assert f"not {kind}" in text and f"({sense})" in text, name
+        assert "disables clear and preset arcs by default" in text
 
 
 @pytest.mark.parametrize("name", CELLS)

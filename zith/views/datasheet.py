@@ -425,15 +425,24 @@ def _function(data: dict) -> list:
         lines.append("| " + " | ".join(LEVEL.get(v, v) for v in levels) + f" | {after} |")
     lines += ["", "Change one input at a time, as NCL does; '-' is either level."]
     if "reset" in data:
-        r = data["reset"]
-        forced = ", ".join(f"{o} = {LEVEL[v]}" for o, v in r["forces"].items())
-        lines += ["", f"{r['pin']} is active {r['active']}: it forces {forced}. Its arc to the output "
-                  "is typed `combinational` (negative_unate) in the Liberty, not `clear`: OpenSTA "
-                  "disables clear and preset arcs by default, so a reset arc of those types would go "
-                  "untimed in a block (tests/test_08_liberty.py checks both). cell_fall of the arc is "
-                  "the reset asserted with Y = 1; cell_rise is the reset released with every input "
-                  "DATA."]
+        lines += ["", _reset_text(data["reset"])]
     return lines + [""]
+
+
+# what a reset forcing each level is called in Liberty, its arc's sense, and its two edges
+RESET_KINDS = {"L": ("clear", "negative_unate", "cell_fall of the arc is the reset asserted with Y = 1; "
+                     "cell_rise is the reset released with every input DATA"),
+               "H": ("preset", "positive_unate", "cell_rise of the arc is the reset asserted with Y = 0; "
+                     "cell_fall is the reset released with every input NULL")}
+
+
+def _reset_text(r: dict) -> str:
+    forced = ", ".join(f"{o} = {LEVEL[v]}" for o, v in r["forces"].items())
+    kind, sense, edges = RESET_KINDS[next(iter(r["forces"].values()))]
+    return (f"{r['pin']} is active {r['active']}: it forces {forced}. Its arc to the output is typed "
+            f"`combinational` ({sense}) in the Liberty, not `{kind}`: OpenSTA disables clear and preset "
+            "arcs by default, so a reset arc of those types would go untimed in a block "
+            f"(tests/test_08_liberty.py checks both). {edges}.")
 
 
 def _pins_and_delays(lib: dict) -> list:

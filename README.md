@@ -13,7 +13,9 @@ with those files:
 |---|---|---|---|---|
 | `zith_th22_1` | TH22, a 2-input Muller C-element, static | 12 | 16.33 µm² | 2 × nand2 + o21ai, fed back (23.59 µm²) |
 | `zith_th22n_1` | TH22 with an active-high `RST` that forces Y = 0 (NULL) | 14 | 18.14 µm² | that loop + nor2b (32.66 µm²) |
+| `zith_th22d_1` | TH22 with the same `RST` forcing Y = 1 (DATA) | 14 | 19.96 µm² | nand2 + o21ai + nand3b, fed back (29.03 µm²) |
 | `zith_th23_1` | TH23 (2 of 3) with hysteresis, static | 20 | 29.03 µm² | a22oi + or2 + o21ai + nand2, fed back (36.25 µm²) |
+| `zith_th33_1` | TH33 (3 of 3) with hysteresis, static | 16 | 19.96 µm² | nand3 + or2 + o21ai + nand2, fed back (34.47 µm²) |
 | `zith_a32oi_1` | Y = !((A1&A2&A3) \| (B1&B2)), the kit's pin names | 10 | 14.52 µm² | and3 + a21oi (21.77 µm²) |
 | `zith_a31oi_1` | Y = !((A1&A2&A3) \| B1) | 8 | 12.70 µm² | nand3 + nor2b (18.14 µm²) |
 | `zith_a33oi_1` | Y = !((A1&A2&A3) \| (B1&B2&B3)) | 12 | 16.33 µm² | 2 × nand3 + and2 (27.22 µm²) |

@@ -31,7 +31,7 @@ written in that issue's text, on the commit it names, not repeated here.
 | figure | zith_o31ai_1 width | ≤ 6 sites (spec/widths.json: the kit's nand4_1 puts 8 devices in 6) | 7 sites (both rows of four straight gates that fit 6 sites proved unroutable, 2 of 2 INFEASIBLE) | `views/zith.lef` (SIZE of zith_o31ai_1) and its search report (`make gds`, build/gds/zith_o31ai_1.search.json) | as zith_a31oi_1 (the same networks, nMOS and pMOS exchanged) | 20 |
 | figure | zith_th22d_1 width | ≤ 10 sites (spec/widths.json, as zith_th22n_1) | 11 sites (every row the generator places at 10 sites proved unroutable, 12 of 12 INFEASIBLE) | `views/zith.lef` (SIZE of zith_th22d_1) and its search report (`make gds`, build/gds/zith_th22d_1.search.json) | its reset sits in the hysteresis stage (a pMOS in series with the whole pull-up, next to Z, and an nMOS to VSS) where zith_th22n_1's sits in its output NOR; the generator proves each row it places at 10 sites unroutable. Of the other networks issue 21 lists, none was generated here (the issue's trial: the RST pMOS next to VDD no route at 12–18 sites; an inner inverter with a NAND output stage, 16 devices, 12 sites) | 21 |
 | figure | zith_th23_1 generation time on one core (`make bench`) | < 60 s | 455 s wall, 1.87 M solver conflicts (428 s in the solver). Until it is under the goal, CI does not generate it a second time to compare a one-at-a-time run byte for byte with `make gds`'s side-by-side one (tests/test_02_pcell.py does so for the other cells) | `make bench` at commit 7425127, one core | the first route leaves pin A out of some Metal2 tracks' reach, so the search runs again at its width (16 sites) with a via landing on A (zith.pcell.access) | 5, 21 |
-| figure | zith_th22d_1 generation time on one core (`make bench`) | < 60 s | 504 k solver conflicts, 84 s in the solver (`python -m zith.pcell.generate zith_th22d_1` at commit 88ee58b with this cell added, on one core beside an 8-worker `make regen`, so not alone; `make bench` alone not run) | build/gds/zith_th22d_1.search.json of that run | three routing rounds: the first route left RST out of reach of five Metal2 offsets, the second A of one, the third routes with landings on A and RST; each round searches the rows again | 21 |
+| figure | zith_th22d_1 generation time on one core (`make bench`) | < 60 s | 504 k solver conflicts, 84 s in the solver (`python -m zith.pcell.generate zith_th22d_1` at commit 88ee58b with this cell added, on one core beside an 8-worker `make regen`, so not alone; `make bench` alone not run). Until it is under the goal, CI does not generate it a second time to compare a one-at-a-time run byte for byte with `make gds`'s side-by-side one, as zith_th23_1 | build/gds/zith_th22d_1.search.json of that run | three routing rounds: the first route left RST out of reach of five Metal2 offsets, the second A of one, the third routes with landings on A and RST; each round searches the rows again | 21 |
 | figure | characterisation cost per cell and corner (mean of the four cells at tt 27 °C and ss 125 °C: ngspice, the extraction's share and the characteriser's own Python) | ≤ 30 core-s (spec/char.json cost_goal_core_s) | 43.8 core-s (zith_th22_1 22, zith_th22n_1 36, zith_a32oi_1 57, zith_th23_1 59; about 250 before). Not measured again since issue 15, which runs every side-input case at every point (zith_a32oi_1: 23 cases for each edge where 5 were run at every point before), so the figure is higher now | `python -m zith.char.bench --processes 4` at commit 47a0995, 8-core machine | every time step costs about 3 Newton iterations of 10–20 PSP devices, an edge 60–110 steps at the accuracy the finer-step check asks, and zith_a32oi_1 has 114 hidden edges at 7 slews | 14 |
 | figure | the whole CI on 2 cores (GNU `time` around `.ci/run` on a clean clone with an empty HOME; `make cost`'s ledger and projection from that run) | within 60 min (spec/ci.json ci_wall_s), and at most 800 core-s and 200 per catalogue cell (spec/ci.json ci_core_s: 3107 for the ten cells with zith_th23_1's generation beyond 60 s, as `make cost` counts it), and for 24 cells 5600 core-s within 60 min | with the ten cells of issue 20: 8841 core-s of test stages in 93.6 min at commit c6f07b2 (`taskset -c 0,1 .ci/run` with KEEP_GOING=1, beside a 6-core CI run and the sweep, so high; the char stage alone 5174 core-s and 48 min, zith_a33oi_1 1812 of them); the ledger of that run projects 205 min for 24 cells. With the four cells: 2428 core-s in 26.9 min at commit 0728e3a (2490 core-s in 28.0 min at e178a18; 2688 core-s in 30.3 min at 3d28ac8; 3221 core-s in 36.5 min at b333fe6 before issue 16); the ledger of the 3d28ac8 run projects 11494 core-s and 130 min for 24 cells | `taskset -c 0,1 .ci/run` at commit 0728e3a (and e178a18, 3d28ac8, b333fe6), the other six cores idle; at c6f07b2 with KEEP_GOING=1, other runs beside it | the Liberty stage, 767 core-s at e178a18 (both default corners characterised afresh at every point and every side-input case, the independent bench, the finer-step check; zith_a32oi_1 alone 322), whose cost per cell and corner is the row above; and the routed blocks, 622 core-s whatever the cell count (ORFS's pin access, run in both global and detailed routing, is about a third of the flows); with the six cells of issue 20 the Liberty stage grew most (zith_a33oi_1, zith_o32ai_1 and zith_a32oi_1 1812, 618 and 629 core-s), then the extraction stage (967) and the generation (897, zith_th23_1's 395 on one core the long pole) | 14, 16, 20 |
 | figure | each routed design's core-seconds in the block stage | spec/ci.json design_budget_core_s: gcd_zith 250, ncl_add4 230, spine 60, every_cell 100 | gcd_zith 306, ncl_add4 307 (with its kit-built variant), spine 74 at 3d28ac8 (alone); at c6f07b2, beside a 6-core CI run and the sweep: gcd_zith 483 (every combinational cell offered since issue 20), ncl_add4 423, spine 102, every_cell 106 (budget 100) | `make cost` after `taskset -c 0,1 .ci/run` at commit 3d28ac8, and with KEEP_GOING=1 at c6f07b2 | ORFS's pin access runs in both global and detailed routing; gcd_zith's route is the long pole | 16 |
