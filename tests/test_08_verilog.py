@@ -75,9 +75,12 @@ def test_udp_reset_forces_its_level_whatever_the_other_inputs_and_state(name):
     for ins in itertools.product("01x", repeat=len(st["inputs"])):
         if ins[k] == active:
             assert table.get((ins, "?")) == forced, ins
-    unknown = tuple("x" if i == k else "1" for i in range(len(st["inputs"])))
-    assert verilog.resolved(st["rows"], unknown, "1") == "x"
-    assert (unknown, "1") not in table and (unknown, "?") not in table
+    other = "1" if forced == "0" else "0"     # the other inputs that, without the reset, give the other level
+    unknown = tuple("x" if i == k else other for i in range(len(st["inputs"])))
+    assert verilog.resolved(st["rows"], unknown, other) == "x"
+    assert (unknown, other) not in table and (unknown, "?") not in table
+    agreeing = tuple("x" if i == k else forced for i in range(len(st["inputs"])))
+    assert verilog.resolved(st["rows"], agreeing, forced) == forced
 
 
 def test_verilog_expression_keeps_liberty_operators_and_precedence():

@@ -65,9 +65,11 @@ QUIET_STEP = 5e-11                  # largest time step of a deck of quiet edges
 # within 0.07 %, transitions 0.54 % (at (6,0)), energies 3e-5 pJ, capacitances 0.04 % (quiet
 # edges at the slowest slew 1 %)
 MAX_PROBES = 30                     # probes in one deck, so the work splits over processes
-SOLVER = ".options klu"             # ngspice's KLU for a deck's sparse matrix: a deck of 30 probes
-#                                     of zith_a33oi_1 (extracted, tt) ran in 3.4 s against 5.6 s with
-#                                     the default Sparse 1.3, every printed value the same to 7 digits
+SOLVER = ".options klu"             # ngspice's KLU for a deck's sparse matrix, not the default
+#                                     Sparse 1.3: the ten cells of c77468c at both default corners
+#                                     took 1577 core-s against 2120, delays, transitions and input
+#                                     charges within 1e-6 of their value, energies within 0.01 %,
+#                                     leakage within 0.11 % (4 processes each, two runs side by side)
 INTEGRATOR_FARAD = 1e-12            # charge integrators: 1 V per pC
 INTEGRATOR_OHM = 1e15               # their DC path only (time constant 1000 s)
 SUPPLY, GROUND = "VDD", "VSS"       # the kit's supply port names

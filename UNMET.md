@@ -61,8 +61,8 @@ written in that issue's text, on the commit it names, not repeated here.
 | fault | the datasheets' spelling and pictures | one spelling per unit; a scale bar and pin names on the layout picture; the netlist named beside every figure that exists for two netlists | µm² and um2, °C and C; no scale, no pin names; a pin capacitance and a delay appear twice with two values (extracted and schematic) and the reader is not told which is which | issue 28's reading of cells/*/datasheet.md | not written | 28 |
 | fault | two survivors of a seeded mutation draw | each killed by a test | the variant test in `zith/block.py`'s entry swapped (the kit-built netlist routed when the base design is asked for); a Liberty output pin declared `direction : input` passes the independent bench with no finding (a missing output pin crashes it) | issue 28's draw | no test calls the entry with a valid design; the bench does not check directions | 28 |
 | fault | the extraction is not the same run to run | `make pex` on the same GDS writes the same netlist, so every figure of a cell repeats | two klayout-pex extractions of the same zith_th23_1 GDS (clean clones of 0728e3a and of 6b01772, byte-identical GDS) differ beyond the date line: internal net numbers (`$8`/`$9`) and the coupling-capacitance fragments on Metal1 (four Cext lines more in one). On the clone of 6b01772, zith_th23_1's hold0-cut copy lost its held NULL at ff 125 °C after 0.24 us where the committed datasheet (and the run on 0728e3a) says 0.23, and tests/test_09_datasheet.py::test_datasheet_figures_match_their_sources[zith_th23_1] failed on that one line; the CI runs at 0728e3a (8 and 2 cores) passed it | `CI=true bash .ci/run` on clean clones of 0728e3a and 6b01772, 8 cores; their build/pex/zith_th23_1/zith_th23_1.pex.spice compared | not found yet: kpex runs KLayout with many threads (the extraction's thread count is not pinned to one); a figure whose rounding sits at a boundary then moves by its last digit, and a datasheet check that compares text line by line fails on it | 17 |
-| fault | the committed Liberty beyond a tolerance of the independent bench (failing test cases kept as listed misses) | every entry of every cell within its tolerance of spec/limits.json | `zith_a31oi_1 tt_1p20V_27C B1 hidden fall_power(0)` (Liberty 2.03 fJ, bench −0.75 fJ), `zith_a31oi_1 tt_1p20V_27C B1 hidden fall_power(6)`, `zith_a31oi_1 ss_1p08V_125C B1 hidden fall_power(0)` (1.76 fJ, −0.51 fJ), `zith_a31oi_1 ss_1p08V_125C B1 hidden fall_power(6)`: beyond the 1 fJ hidden-power tolerance; `zith_a33oi_1 tt_1p20V_27C B1->Y fall_transition(0,0)` (0.0787 ns, bench 0.0740 ns, +6.4 %), `zith_a33oi_1 tt_1p20V_27C B3->Y fall_transition(0,0)`, `zith_a33oi_1 ss_1p08V_125C B1->Y fall_transition(0,0)` (+6.2 %), `zith_a33oi_1 ss_1p08V_125C B3->Y fall_transition(0,0)`, each in the default group and in its slowest case's (A1 * A2 * !A3), whose other six cases agree within 0.7 %; `zith_nand5_1 ss_1p08V_125C C->Y cell_fall(0,0)` (0.1823 ns, bench 0.1734 ns, +5.2 %): beyond the 5 % resimulation tolerance; `zith_nand5_1 ss_1p08V_125C leakage when !A&B&!C&!D&!E&Y` (33.07 pW, bench 38.43 pW, −14.0 %): beyond the 5 % leakage tolerance | tests/test_08_liberty_independent.py on the committed views (it checks this list each run; the figures from its bench, run alone on the same extractions) | not confirmed by a bench of its own; each is an entry whose value depends on charge left on a stack node that no input drives: the hidden edge on the node between the A pMOS and B1's pMOS while A1..A3 are high, the fall at the smallest load with the A-stack nodes that A1 and A2 join to Y (charged through nMOS towards VDD − Vth, a level still rising when the edge comes), and the leakage state with four of five nMOS off, whose stack nodes may not settle within the characteriser's 100 us hold where the bench takes a DC point. The characteriser reaches each context through one long walk, the bench by the shortest walk from all inputs low (the hidden-power figure row's cause) | 15, 20 |
-| fault | hidden rise_power and fall_power swapped on one input pin, caught by the independent bench (a failing test case kept as a listed miss) | caught on every pin | missed where the pin's hidden rise and fall differ by less than the 1 fJ hidden-power tolerance (the figure row above): zith_th22n_1 B (tt_1p20V_27C), zith_th22n_1 RST (tt_1p20V_27C), zith_th23_1 A (tt_1p20V_27C), zith_a32oi_1 A3 (tt_1p20V_27C), zith_a32oi_1 B2 (tt_1p20V_27C), zith_a31oi_1 A3 (tt_1p20V_27C), zith_a33oi_1 A3 (tt_1p20V_27C), zith_a33oi_1 B2 (tt_1p20V_27C), zith_a33oi_1 B3 (tt_1p20V_27C), zith_nand5_1 E (tt_1p20V_27C), zith_nor5_1 A (tt_1p20V_27C), zith_nor5_1 B (tt_1p20V_27C), zith_nor5_1 C (tt_1p20V_27C), zith_nor5_1 D (tt_1p20V_27C), zith_o31ai_1 A1 (tt_1p20V_27C), zith_o31ai_1 A2 (tt_1p20V_27C), zith_o31ai_1 A3 (tt_1p20V_27C), zith_o32ai_1 A1 (tt_1p20V_27C), zith_o32ai_1 A2 (tt_1p20V_27C), zith_o32ai_1 A3 (tt_1p20V_27C), zith_o32ai_1 B1 (tt_1p20V_27C), zith_o32ai_1 B2 (tt_1p20V_27C), zith_th22_1 B (ss_1p08V_125C), zith_th22n_1 B (ss_1p08V_125C), zith_th22n_1 RST (ss_1p08V_125C), zith_th23_1 A (ss_1p08V_125C), zith_a32oi_1 A3 (ss_1p08V_125C), zith_a32oi_1 B1 (ss_1p08V_125C), zith_a32oi_1 B2 (ss_1p08V_125C), zith_a31oi_1 A1 (ss_1p08V_125C), zith_a31oi_1 A2 (ss_1p08V_125C), zith_a31oi_1 A3 (ss_1p08V_125C), zith_a33oi_1 A3 (ss_1p08V_125C), zith_a33oi_1 B2 (ss_1p08V_125C), zith_a33oi_1 B3 (ss_1p08V_125C), zith_nand5_1 D (ss_1p08V_125C), zith_nand5_1 E (ss_1p08V_125C), zith_nor5_1 A (ss_1p08V_125C), zith_nor5_1 B (ss_1p08V_125C), zith_nor5_1 C (ss_1p08V_125C), zith_nor5_1 D (ss_1p08V_125C), zith_nor5_1 E (ss_1p08V_125C), zith_o31ai_1 A1 (ss_1p08V_125C), zith_o31ai_1 A2 (ss_1p08V_125C), zith_o31ai_1 A3 (ss_1p08V_125C), zith_o31ai_1 B1 (ss_1p08V_125C), zith_o32ai_1 A1 (ss_1p08V_125C), zith_o32ai_1 A2 (ss_1p08V_125C), zith_o32ai_1 A3 (ss_1p08V_125C), zith_o32ai_1 B1 (ss_1p08V_125C), zith_o32ai_1 B2 (ss_1p08V_125C) (51 of 84 pin-corners; every pin of zith_o32ai_1 at both corners, and of zith_nor5_1 and zith_o31ai_1 at ss, is missed: their hidden edges' rise and fall differ by less than 1 fJ on every pin; some pin of each other cell is caught) | tests/test_08_liberty_independent.py on the committed views (it checks this list each run) | the hidden-power tolerance | 15, 20 |
+| fault | the committed Liberty beyond a tolerance of the independent bench (failing test cases kept as listed misses) | every entry of every cell within its tolerance of spec/limits.json | `zith_a31oi_1 tt_1p20V_27C B1 hidden fall_power(0)` (Liberty 2.03 fJ, bench −0.75 fJ), `zith_a31oi_1 tt_1p20V_27C B1 hidden fall_power(6)`, `zith_a31oi_1 ss_1p08V_125C B1 hidden fall_power(0)` (1.76 fJ, −0.51 fJ), `zith_a31oi_1 ss_1p08V_125C B1 hidden fall_power(6)`: beyond the 1 fJ hidden-power tolerance; `zith_a33oi_1 tt_1p20V_27C B1->Y fall_transition(0,0)` (0.0787 ns, bench 0.0740 ns, +6.4 %), `zith_a33oi_1 tt_1p20V_27C B3->Y fall_transition(0,0)`, `zith_a33oi_1 ss_1p08V_125C B1->Y fall_transition(0,0)` (+6.2 %), `zith_a33oi_1 ss_1p08V_125C B3->Y fall_transition(0,0)`, each in the default group and in its slowest case's (A1 * A2 * !A3), whose other six cases agree within 0.7 %; `zith_nand5_1 ss_1p08V_125C C->Y cell_fall(0,0)` (0.1823 ns, bench 0.1734 ns, +5.2 %): beyond the 5 % resimulation tolerance; `zith_nand5_1 ss_1p08V_125C leakage when !A&B&!C&!D&!E&Y` (33.07 pW, bench 38.43 pW, −14.0 %): beyond the 5 % leakage tolerance; `zith_th22d_1 tt_1p20V_27C RST hidden fall_power(0)` (Liberty −0.65 fJ, bench 1.14 fJ), `zith_th22d_1 tt_1p20V_27C RST hidden fall_power(6)`, `zith_th22d_1 ss_1p08V_125C RST hidden fall_power(0)` (−0.46 fJ, 1.03 fJ), `zith_th22d_1 ss_1p08V_125C RST hidden fall_power(6)`: beyond the 1 fJ hidden-power tolerance (these four from the bench run on the views `make regen` wrote at commit 1322efa, the extractions of that run) | tests/test_08_liberty_independent.py on the committed views (it checks this list each run; the figures from its bench, run alone on the same extractions) | not confirmed by a bench of its own; each is an entry whose value depends on charge left on a stack node that no input drives: the hidden edge on the node between the A pMOS and B1's pMOS while A1..A3 are high, the fall at the smallest load with the A-stack nodes that A1 and A2 join to Y (charged through nMOS towards VDD − Vth, a level still rising when the edge comes), and the leakage state with four of five nMOS off, whose stack nodes may not settle within the characteriser's 100 us hold where the bench takes a DC point. zith_th22d_1's RST falling with an input DATA releases the node between the RST pMOS and the rest of Z's pull-up, which floats while RST is high (reset and hold0 both off), into Z: how much charge it holds depends on the walk. The characteriser reaches each context through one long walk, the bench by the shortest walk from all inputs low (the hidden-power figure row's cause) | 15, 20, 21 |
+| fault | hidden rise_power and fall_power swapped on one input pin, caught by the independent bench (a failing test case kept as a listed miss) | caught on every pin | missed where the pin's hidden rise and fall differ by less than the 1 fJ hidden-power tolerance (the figure row above): zith_th22n_1 B (tt_1p20V_27C), zith_th22n_1 RST (tt_1p20V_27C), zith_th23_1 A (tt_1p20V_27C), zith_a32oi_1 A3 (tt_1p20V_27C), zith_a32oi_1 B2 (tt_1p20V_27C), zith_a31oi_1 A3 (tt_1p20V_27C), zith_a33oi_1 A3 (tt_1p20V_27C), zith_a33oi_1 B2 (tt_1p20V_27C), zith_a33oi_1 B3 (tt_1p20V_27C), zith_nand5_1 E (tt_1p20V_27C), zith_nor5_1 A (tt_1p20V_27C), zith_nor5_1 B (tt_1p20V_27C), zith_nor5_1 C (tt_1p20V_27C), zith_nor5_1 D (tt_1p20V_27C), zith_o31ai_1 A1 (tt_1p20V_27C), zith_o31ai_1 A2 (tt_1p20V_27C), zith_o31ai_1 A3 (tt_1p20V_27C), zith_o32ai_1 A1 (tt_1p20V_27C), zith_o32ai_1 A2 (tt_1p20V_27C), zith_o32ai_1 A3 (tt_1p20V_27C), zith_o32ai_1 B1 (tt_1p20V_27C), zith_o32ai_1 B2 (tt_1p20V_27C), zith_th22_1 B (ss_1p08V_125C), zith_th22n_1 B (ss_1p08V_125C), zith_th22n_1 RST (ss_1p08V_125C), zith_th23_1 A (ss_1p08V_125C), zith_a32oi_1 A3 (ss_1p08V_125C), zith_a32oi_1 B1 (ss_1p08V_125C), zith_a32oi_1 B2 (ss_1p08V_125C), zith_a31oi_1 A1 (ss_1p08V_125C), zith_a31oi_1 A2 (ss_1p08V_125C), zith_a31oi_1 A3 (ss_1p08V_125C), zith_a33oi_1 A3 (ss_1p08V_125C), zith_a33oi_1 B2 (ss_1p08V_125C), zith_a33oi_1 B3 (ss_1p08V_125C), zith_nand5_1 D (ss_1p08V_125C), zith_nand5_1 E (ss_1p08V_125C), zith_nor5_1 A (ss_1p08V_125C), zith_nor5_1 B (ss_1p08V_125C), zith_nor5_1 C (ss_1p08V_125C), zith_nor5_1 D (ss_1p08V_125C), zith_nor5_1 E (ss_1p08V_125C), zith_o31ai_1 A1 (ss_1p08V_125C), zith_o31ai_1 A2 (ss_1p08V_125C), zith_o31ai_1 A3 (ss_1p08V_125C), zith_o31ai_1 B1 (ss_1p08V_125C), zith_o32ai_1 A1 (ss_1p08V_125C), zith_o32ai_1 A2 (ss_1p08V_125C), zith_o32ai_1 A3 (ss_1p08V_125C), zith_o32ai_1 B1 (ss_1p08V_125C), zith_o32ai_1 B2 (ss_1p08V_125C), zith_th22d_1 A (tt_1p20V_27C), zith_th22d_1 RST (tt_1p20V_27C), zith_th22d_1 A (ss_1p08V_125C), zith_th22d_1 B (ss_1p08V_125C), zith_th22d_1 RST (ss_1p08V_125C), zith_th33_1 C (ss_1p08V_125C) (57 of 96 pin-corners; every pin of zith_o32ai_1 at both corners, and of zith_nor5_1, zith_o31ai_1 and zith_th22d_1 at ss, is missed: their hidden edges' rise and fall differ by less than 1 fJ on every pin; some pin of each other cell is caught) | tests/test_08_liberty_independent.py on the committed views (it checks this list each run) | the hidden-power tolerance | 15, 20, 21 |
 | fault | a capacitance range's min taken for its max on a cell's first input, caught by the independent bench (a failing test case kept as a listed miss) | caught on every cell | missed where that pin's rise_capacitance_range is narrower than the 15 % range tolerance (spec/limits.json pin_capacitance_range), so the copy's max stays within it of the bench's: zith_nor5_1 A (tt_1p20V_27C) (range 11.6 % of its max), zith_nor5_1 A (ss_1p08V_125C) (10.7 %), zith_o31ai_1 A1 (ss_1p08V_125C) (13.5 %), zith_o32ai_1 A1 (ss_1p08V_125C) (13.9 %) | tests/test_08_liberty_independent.py on the committed views (it checks this list each run); the ranges from views/zith_<corner>.lib | the range tolerance is wider than these pins' ranges | 20 |
 | later | static PCHB full-adder sum and carry cells | in the library, as the cells above | not built | spec/plan.json | a later release | not yet filed |
 | later | weighted threshold gates up to four inputs | in the library | not built (block/ncl_add4 builds its TH34w2 from zith_a32oi_1 and kit gates) | spec/plan.json | a later release | not yet filed |
