@@ -310,6 +310,67 @@ endmodule
 `endcelldefine
 
 `timescale 1ns/1ps
+primitive zith_th22d_1_udp (q, a, b, rst);
+	output q;
+	reg q;
+	input a, b, rst;
+
+	table
+	//  a b rst : q : q+
+		0 0 0 : ? : 0;
+		0 0 1 : ? : 1;
+		0 1 0 : ? : -;
+		0 1 1 : ? : 1;
+		0 1 x : 1 : -;
+		0 x 0 : 0 : -;
+		0 x 1 : ? : 1;
+		1 0 0 : ? : -;
+		1 0 1 : ? : 1;
+		1 0 x : 1 : -;
+		1 1 0 : ? : 1;
+		1 1 1 : ? : 1;
+		1 1 x : ? : 1;
+		1 x 0 : 1 : -;
+		1 x 1 : ? : 1;
+		1 x x : 1 : -;
+		x 0 0 : 0 : -;
+		x 0 1 : ? : 1;
+		x 1 0 : 1 : -;
+		x 1 1 : ? : 1;
+		x 1 x : 1 : -;
+		x x 1 : ? : 1;
+	endtable
+endprimitive
+
+`timescale 1ns/1ps
+`celldefine
+// zith_th22d_1: TH22d: TH22 with a reset input that forces Y to 1 (DATA), static form
+module zith_th22d_1 (Y, A, B, RST);
+
+	output Y;
+	input A, B, RST;
+
+	// Function
+	wire int_fwire_IQ;
+
+	zith_th22d_1_udp (int_fwire_IQ, A, B, RST);
+	buf (Y, int_fwire_IQ);
+
+	// Timing: cell_rise/cell_fall of zith_tt_1p20V_27C.lib at index point (1, 1) (input slew 0.0966 ns, load 0.0234 pF)
+	// An input with side-input cases: one `if (<sdf_cond>)` path per case timing group, `ifnone` from the default group (the slowest case at every point).
+	specify
+		(A +=> Y) = (0.224, 0.302);
+		(B +=> Y) = (0.219, 0.293);
+		if (A == 1'b1 && B == 1'b0) (RST +=> Y) = (0.169, 0.266);  // fall: the default group's, the case's group has no fall table
+		if (A == 1'b0 && B == 1'b1) (RST +=> Y) = (0.165, 0.266);  // fall: the default group's, the case's group has no fall table
+		if (A == 1'b0 && B == 1'b0) (RST +=> Y) = (0.165, 0.266);
+		ifnone (RST +=> Y) = (0.169, 0.266);
+	endspecify
+
+endmodule
+`endcelldefine
+
+`timescale 1ns/1ps
 primitive zith_th22n_1_udp (q, a, b, rst);
 	output q;
 	reg q;
@@ -430,6 +491,67 @@ module zith_th23_1 (Y, A, B, C);
 		if (A == 1'b1 && B == 1'b0) (C +=> Y) = (0.228, 0.296);  // fall: the default group's, the case's group has no fall table
 		if (A == 1'b0 && B == 1'b1) (C +=> Y) = (0.236, 0.296);  // fall: the default group's, the case's group has no fall table
 		ifnone (C +=> Y) = (0.236, 0.296);
+	endspecify
+
+endmodule
+`endcelldefine
+
+`timescale 1ns/1ps
+primitive zith_th33_1_udp (q, a, b, c);
+	output q;
+	reg q;
+	input a, b, c;
+
+	table
+	//  a b c : q : q+
+		0 0 0 : ? : 0;
+		0 0 1 : ? : -;
+		0 0 x : 0 : -;
+		0 1 0 : ? : -;
+		0 1 1 : ? : -;
+		0 1 x : ? : -;
+		0 x 0 : 0 : -;
+		0 x 1 : ? : -;
+		0 x x : 0 : -;
+		1 0 0 : ? : -;
+		1 0 1 : ? : -;
+		1 0 x : ? : -;
+		1 1 0 : ? : -;
+		1 1 1 : ? : 1;
+		1 1 x : 1 : -;
+		1 x 0 : ? : -;
+		1 x 1 : 1 : -;
+		1 x x : 1 : -;
+		x 0 0 : 0 : -;
+		x 0 1 : ? : -;
+		x 0 x : 0 : -;
+		x 1 0 : ? : -;
+		x 1 1 : 1 : -;
+		x 1 x : 1 : -;
+		x x 0 : 0 : -;
+		x x 1 : 1 : -;
+	endtable
+endprimitive
+
+`timescale 1ns/1ps
+`celldefine
+// zith_th33_1: TH33: 3-input NCL threshold gate with hysteresis (3 of 3), static form
+module zith_th33_1 (Y, A, B, C);
+
+	output Y;
+	input A, B, C;
+
+	// Function
+	wire int_fwire_IQ;
+
+	zith_th33_1_udp (int_fwire_IQ, A, B, C);
+	buf (Y, int_fwire_IQ);
+
+	// Timing: cell_rise/cell_fall of zith_tt_1p20V_27C.lib at index point (1, 1) (input slew 0.0966 ns, load 0.0234 pF)
+	specify
+		(A +=> Y) = (0.259, 0.292);
+		(B +=> Y) = (0.262, 0.301);
+		(C +=> Y) = (0.256, 0.295);
 	endspecify
 
 endmodule

@@ -2,7 +2,7 @@
 
 TH22: 2-input NCL threshold gate with hysteresis (Muller C-element), static form.
 
-Written by `python -m zith.views.datasheet --sweep build/sweep/cells` at commit 92c9d35a51eb96869e3b983e8894fc19e244de87 from cell.json, the LEF and Liberty views, the hold benches and the kit comparison; do not edit. That commit holds every file these figures are made from (zith.views.datasheet.sources: cell.json and the hand CDL, spec/, the package pins, the zith code of the layout, the extraction, the views, the sweep and this writer); the LEF and Liberty views it reads are the committed views/, which `make regen` makes from those files before it runs this writer. The tables from the sweep name the sweep's run.
+Written by `python -m zith.views.datasheet --sweep build/sweep/cells` at commit bd13cc17d3c0d52526c7c33d051953c94ddd57a0 from cell.json, the LEF and Liberty views, the hold benches and the kit comparison; do not edit. That commit holds every file these figures are made from (zith.views.datasheet.sources: cell.json and the hand CDL, spec/, the package pins, the zith code of the layout, the extraction, the views, the sweep and this writer); the LEF and Liberty views it reads are the committed views/, which `make regen` makes from those files before it runs this writer. The tables from the sweep name the sweep's run.
 
 ## Size and pins
 
@@ -62,7 +62,7 @@ Liberty cell_rise / cell_fall of each arc's default timing group (the one withou
 
 ## Across temperature
 
-Every process at -40, 27, 125, 150 C on the extracted netlist, from the sweep (zith.char.sweep): made by `python -m zith.char.sweep --workers 6` at commit 92c9d35a51eb96869e3b983e8894fc19e244de87 (6 workers, 0 jobs run, 450 taken up to date from an earlier run with the same inputs); its results are cells/zith_th22_1/sweep.json. The kit's corners span -40 to 125 C: at 150 C its models are used past that range.
+Every process at -40, 27, 125, 150 C on the extracted netlist, from the sweep (zith.char.sweep): made by `python -m zith.char.sweep --workers 8` at commit bd13cc17d3c0d52526c7c33d051953c94ddd57a0 (8 workers, 652 jobs run); its results are cells/zith_th22_1/sweep.json. The kit's corners span -40 to 125 C: at 150 C its models are used past that range.
 
 Worst-edge delay (ns): the slowest arc edge at table point (3, 3) (input slew 0.3294 ns, load 0.0648 pF).
 
@@ -125,8 +125,8 @@ Damaged copies at 125 C (the extracted netlist with one hold chain's output-gate
 
 | copy | loses | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|---|
-| hold0 cut | held NULL (Y=0) | 0.40 | 0.43 | 0.33 | 0.51 | 0.34 |
-| hold1 cut | held DATA (Y=1) | 0.29 | 0.39 | 0.11 | 0.22 | 0.36 |
+| hold0 cut | held NULL (Y=0) | 0.39 | 0.43 | 0.33 | 0.51 | 0.34 |
+| hold1 cut | held DATA (Y=1) | 0.30 | 0.39 | 0.11 | 0.22 | 0.36 |
 
 ## Beside the kit-built equivalent
 
@@ -144,7 +144,7 @@ Table points are (slew index, load index) of the kit's 7x7 template.
 | zith_th22_1 | 5.36 | 233.5 | 5.00 | 853.3 |
 | kit-built | 5.63 | 310.4 | 5.26 | 1317.7 |
 
-Worst-edge delay (ns) against load at tt_1p20V_27C, input slew 0.3294 ns, beside the kit-built equivalent (2 x sg13g2_nand2_1 + sg13g2_o21ai_1), both on their schematic netlists by the same benches, from the sweep made by `python -m zith.char.sweep --workers 6` at commit 92c9d35a51eb96869e3b983e8894fc19e244de87 (6 workers, 0 jobs run, 450 taken up to date from an earlier run with the same inputs):
+Worst-edge delay (ns) against load at tt_1p20V_27C, input slew 0.3294 ns, beside the kit-built equivalent (2 x sg13g2_nand2_1 + sg13g2_o21ai_1), both on their schematic netlists by the same benches, from the sweep made by `python -m zith.char.sweep --workers 8` at commit bd13cc17d3c0d52526c7c33d051953c94ddd57a0 (8 workers, 652 jobs run):
 
 | load (pF) | 0.001 | 0.0234 | 0.039 | 0.0648 | 0.108 | 0.18 | 0.3 |
 |---|---|---|---|---|---|---|---|
