@@ -4,7 +4,7 @@ Zith is a standard-cell library for the IHP SG13G2 open PDK: NULL Convention Log
 hysteresis, and the wide and-or-invert, or-and-invert, NAND and NOR gates that dual-rail logic needs and
 the kit lacks, drawn on the kit's own cell template so that they abut the kit's cells and run through
 OpenROAD-flow-scripts (platform `ihp-sg13g2`) beside them. The cells so far; each area is the committed
-LEF's (views/zith.lef, which `make regen` writes, last changed at commit c6f07b2), each device count the
+LEF's (views/zith.lef, which `make regen` writes, last changed at commit ddcbfeb), each device count the
 hand CDL's, each kit-built area the kit's typ_1p20V_25C Liberty areas of its cells (as
 `python -m zith.views.datasheet` sets them beside ours); tests/test_09_views_docs_runs.py compares each
 with those files:
@@ -206,7 +206,7 @@ hour: it runs every bench of one corner (`spec/sweep.json` ci_corner, ss 1.08 V 
 and compares the figures with the committed ones (`tests/test_07_char_sweep.py`); it checks that each
 image was drawn from the committed results and today's layout (`tests/test_09_datasheet.py`).
 
-What it costs (the whole sweep of the four cells: 324 jobs, 20 Liberty files; of the ten cells since issue 20: 450 jobs):
+What it costs (the whole sweep of the four cells: 324 jobs, 20 Liberty files; of the ten cells since issue 20: 450 jobs; of the twelve since issue 21: 652 jobs):
 
 | run | workers | sweep wall | extractions | slowest job | core-seconds |
 |---|---|---|---|---|---|
@@ -214,6 +214,7 @@ What it costs (the whole sweep of the four cells: 324 jobs, 20 Liberty files; of
 | the same at commit 683715c, before the `loads` job also ran ours on the hand CDL | 8 | 466 s (7.8 min) | 23 s | 32 s | 3533 |
 | `taskset -c 0,1 make sweep JOBS=2` on a clean clone of commit 44370f5, empty HOME, while another run used the other six cores | 2 | 1908 s (31.8 min); the whole `make sweep` with its setup and GDS 36.0 min | 21 s | 51 s (null, zith_th23_1, fs 27 °C) | 4040 for the whole `make` |
 | `make sweep JOBS=8` at commit c6f07b2, the ten cells (the run of the committed results: 406 jobs, 44 more taken from a first run at 5 workers, stopped), on this 8-core machine beside the char-stage tests and a 2-core CI run, so not alone: its seconds are high | 8 | 62 min for the 406 jobs | – | 702 s (liberty, zith_a33oi_1, sf 125 °C) | 34 932 s of the jobs' own time (liberty 29 570, of which zith_a33oi_1 10 439, zith_o32ai_1 4 422, zith_a32oi_1 4 346; the five other combinational cells 1 540–1 720 each) |
+| `make regen JOBS=8` at commit bd13cc1 (its sweep `python -m zith.char.sweep --workers 8`), the twelve cells, every job run again (the committed results), on this 8-core machine beside test runs of one to eight processes at a time, so not alone | 8 | 3420 s (57.0 min) for the 652 jobs | – | 554 s (liberty, zith_a33oi_1, tt 27 °C) | not read |
 
 The jobs' own seconds at commit d976c6f, by kind (jobs, seconds in all, the longest): liberty 80, 1858 s,
 43 s; null 60, 744 s, 37 s; vmin 60, 650 s, 18 s; vmin_kit 60, 514 s, 14 s; hold 60, 181 s, 5 s; loads 4,
